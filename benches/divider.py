@@ -1,0 +1,225 @@
+# ---------------------------------------------------------------------------
+# divider.py: divide ratios counted on the oscillator-driven divider
+# ---------------------------------------------------------------------------
+import csv
+
+import numpy as np
+
+from benches import sim, waves
+from benches.osc import PHASES, RUNNING
+
+# ratios and the oscillator's fastest operating point
+SETTINGS       = (8, 12, 13, 14, 15, 16, 17, 18, 19)
+BAND_CODE      = 0
+VCTRL_FRACTION = 0.7
+WORKERS        = 2
+
+# run length and counting window
+STEPS_PER_CYCLE = 50
+START_S         = 0.5e-9
+SETTLE_PERIODS  = 2
+COUNT_PERIODS   = 4
+TIMING_RUN_S    = 3e-9
+TIMING_STEP_S   = 2e-12
+LENGTH_MARGIN   = 1.1
+
+# pfd fb input, div2 input and logic clock, beside the 1 fF wire
+FB_GATES_F = 2e-15
+
+CELLS = {"tspc23", "div_ext", "ring_stage", "ring_start", "band_cell", "clk_buf"}
+
+
+class DividerError(sim.SimError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Measurement
+# ---------------------------------------------------------------------------
+
+def ring_edges(t, v, vdd, start):
+    """Rising mid-rail edges of the divider's input after start; it must swing rail to rail."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    late = t >= start
+    if np.count_nonzero(late) < 2:
+        raise DividerError(f"no samples after {start:g} s")
+    if v[late].min() > 0.2 * vdd or v[late].max() < 0.8 * vdd:
+        raise DividerError("divider input does not swing rail to rail")
+    try:
+        edges = waves.crossings(t, v, vdd / 2, "rise")
+    except waves.WaveError as error:
+        raise DividerError(str(error)) from error
+    return edges[edges >= start]
+
+
+def cycle_counts(ring, fb):
+    """Ring rising edges in each interval (fb[k], fb[k+1]] between successive fb rising edges."""
+    ring = np.asarray(ring, dtype=float)
+    fb = np.asarray(fb, dtype=float)
+    if fb.size < 2:
+        return np.zeros(0, dtype=int)
+    if ring.size == 0 or ring[0] > fb[0] or ring[-1] < fb[-1]:
+        raise DividerError("ring edges do not span the fb edges being counted")
+    if np.any(np.diff(ring) <= 0) or np.any(np.diff(fb) <= 0):
+        raise DividerError("edge times are not increasing")
+    after = np.searchsorted(ring, fb, side="right")
+    return np.diff(after)
+
+
+def count_errors(t, fin, fb, vdd, n, start=START_S, settle=SETTLE_PERIODS, periods=COUNT_PERIODS):
+    """Wrong counts in the first periods fb periods after start and settle; a missing period is an error.
+
+    Returns the error count and the counts that were found.
+    """
+    if n < 1 or periods < 1:
+        raise DividerError("divide ratio and period count must be positive")
+    ring = ring_edges(t, fin, vdd, start)
+    try:
+        fb_edges = waves.crossings(t, fb, vdd / 2, "rise")
+    except waves.WaveError as error:
+        raise DividerError(str(error)) from error
+    fb_edges = fb_edges[fb_edges >= start][settle:settle + periods + 1]
+    counts = cycle_counts(ring, fb_edges)
+    errors = int(np.count_nonzero(counts != n)) + (periods - counts.size)
+    return errors, counts
+
+
+def summary(rows):
+    """Total errors, lowest input frequency and highest divider power over (errors, fin_hz, power_w) rows."""
+    if not rows:
+        raise DividerError("no divider runs to summarise")
+    errors, fin, power = (np.array(column, dtype=float) for column in zip(*rows))
+    if not (np.all(np.isfinite(fin)) and np.all(np.isfinite(power)) and np.all(np.isfinite(errors))):
+        raise DividerError("a divider run left a non-finite figure")
+    return int(errors.sum()), fin.min(), power.max()
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def bench_body(corner, n, tstop, step):
+    vdd = corner.vdd
+    bands = "\n".join(f"vb{i} b{i} 0 {vdd * ((BAND_CODE >> i) & 1):.4g}" for i in range(5))
+    ratio = "\n".join(f"vn{i} n{i} 0 {vdd * ((n >> i) & 1):.4g}" for i in range(5))
+    levels = " ".join(f"v({name})={vdd * RUNNING[name]:.4g}" for name in PHASES)
+    return f"""
+* supplies and controls
+vsupply vdd 0 {vdd}
+vdivider vdd_div 0 {vdd}
+vground vss 0 0
+vvctrl vctrl 0 {VCTRL_FRACTION * vdd:.5g}
+vstart start 0 0
+{bands}
+{ratio}
+
+* oscillator, its buffers and the PHY load
+xvco vctrl b0 b1 b2 b3 b4 start {" ".join(PHASES)} vdd vss vco
+xload {" ".join(PHASES)} clk0 clk90 clk180 clk270 fin vdd vss vco_load
+cphy0 clk0 vss 100f
+cphy90 clk90 vss 100f
+cphy180 clk180 vss 100f
+cphy270 clk270 vss 100f
+
+* divider on its own supply, fb into its next stages
+xdiv fin n0 n1 n2 n3 n4 fb vdd_div vss divider
+cwire_fin fin vss {{1f*wire_scale}}
+cwire_fb fb vss {{1f*wire_scale}}
+cgates_fb fb vss {FB_GATES_F:g}
+
+* The operating point of the ring and the divider's dynamic nodes does not
+* converge, so the run starts from the initial conditions alone (uic).
+.ic {levels}
+.options method=trap
+.control
+set wr_vecnames
+set wr_singlescale
+tran {step:.4g} {tstop:.4g} 0 {step:.4g} uic
+wrdata wave.dat v(fin) v(fb) i(vdivider)
+.endc
+"""
+
+
+def deck(corner, name, n, tstop, step):
+    return sim.deck(corner, f"divider {name}", bench_body(corner, n, tstop, step),
+                    blocks=["vco", "vco_load", "divider"])
+
+
+def supply_power(t, current, vdd, start):
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    late = t >= start
+    if np.count_nonzero(late) < 2:
+        raise DividerError(f"no supply samples after {start:g} s")
+    # ngspice gives a source's current flowing into its positive node
+    return -vdd * np.trapezoid(current[late], t[late]) / (t[late][-1] - t[late][0])
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+
+def check_cells(corner):
+    missing = CELLS - corner.leaf_cells()
+    if missing:
+        raise DividerError("leaf cells missing from the corner's netlist: " + ", ".join(sorted(missing)))
+
+
+def time_input(corner):
+    """Input frequency from a short run at N = 8, used to size the counting runs."""
+    result = sim.run(corner, "timing", deck(corner, "timing", 8, TIMING_RUN_S, TIMING_STEP_S))
+    table = result.table("wave.dat")
+    edges = ring_edges(table["time"], table["v(fin)"], corner.vdd, START_S)
+    if edges.size < 4:
+        raise DividerError(f"timing: only {edges.size} input edges after {START_S:g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def count_runs(corner, fin_hz):
+    period = 1 / fin_hz
+    jobs = []
+    for n in SETTINGS:
+        tstop = START_S + LENGTH_MARGIN * (SETTLE_PERIODS + COUNT_PERIODS + 1) * n * period
+        jobs.append((f"n{n:02d}", deck(corner, f"n{n:02d}", n, tstop, period / STEPS_PER_CYCLE), ()))
+    rows, records = [], []
+    for n, result in zip(SETTINGS, sim.run_many(corner, jobs, workers=WORKERS)):
+        table = result.table("wave.dat")
+        t = table["time"]
+        try:
+            errors, counts = count_errors(t, table["v(fin)"], table["v(fb)"], corner.vdd, n)
+            edges = ring_edges(t, table["v(fin)"], corner.vdd, START_S)
+        except DividerError as error:
+            raise DividerError(f"{result.name}: {error}") from error
+        measured = (edges.size - 1) / (edges[-1] - edges[0])
+        if measured * LENGTH_MARGIN < fin_hz:
+            raise DividerError(f"{result.name}: input at {measured / 1e9:.3f} GHz is too slow for the run's length")
+        power = supply_power(t, table["i(vdivider)"], corner.vdd, START_S)
+        rows.append((errors, measured, power))
+        records.append((n, errors, " ".join(str(c) for c in counts), measured, power))
+    return rows, records
+
+
+def write_counts(corner, records):
+    with open(corner.workdir / "divider_counts.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["n", "errors", "counts", "fin_ghz", "power_uw"])
+        for n, errors, counts, fin, power in records:
+            writer.writerow([n, errors, counts, f"{fin / 1e9:.4f}", f"{power * 1e6:.2f}"])
+
+
+def bench(corner):
+    check_cells(corner)
+    fin_hz = time_input(corner)
+    rows, records = count_runs(corner, fin_hz)
+    write_counts(corner, records)
+    errors, fin_min, power_max = summary(rows)
+    sim.report({
+        "count_errors": errors,
+        "fin_ghz": fin_min / 1e9,
+        "power_uw": power_max * 1e6,
+    })
+
+
+if __name__ == "__main__":
+    sim.main(bench)

@@ -1,0 +1,206 @@
+# ---------------------------------------------------------------------------
+# test_divider.py: ring-cycle counts between feedback edges
+# ---------------------------------------------------------------------------
+import pathlib
+
+import numpy as np
+import pytest
+
+from benches import divider, sim
+
+CASES = pathlib.Path(__file__).parent / "cases" / "divider"
+
+VDD = 0.7
+PERIOD = 200e-12
+EDGE = 10e-12
+STEP = 2e-12
+
+
+def square(t, rises, high):
+    """Rail-to-rail pulses starting at each time in rises, each high for its entry in high."""
+    v = np.zeros_like(t)
+    for start, width in zip(rises, np.broadcast_to(high, np.shape(rises))):
+        up = np.clip((t - start) / EDGE, 0, 1)
+        down = np.clip((t - start - width) / EDGE, 0, 1)
+        v = np.maximum(v, VDD * (up - down))
+    return v
+
+
+def ring_wave(stop):
+    t = np.arange(0.0, stop, STEP)
+    return t, square(t, np.arange(0.0, stop, PERIOD), PERIOD / 2)
+
+
+def fb_wave(t, ring_index, delay=40e-12, high=3 * PERIOD):
+    """fb rising delay after each ring rising edge listed in ring_index."""
+    rises = np.asarray(ring_index) * PERIOD + np.broadcast_to(delay, np.shape(ring_index))
+    return square(t, rises, high)
+
+
+def divided(n, periods=10, delay=40e-12, high=3 * PERIOD):
+    t, fin = ring_wave((periods + 1) * n * PERIOD)
+    return t, fin, fb_wave(t, np.arange(1, periods + 1) * n, delay, high)
+
+
+# ---------------------------------------------------------------- known answers
+
+@pytest.mark.parametrize("n", [8, 12, 19])
+def test_exact_division_has_no_error(n):
+    t, fin, fb = divided(n)
+    errors, counts = divider.count_errors(t, fin, fb, VDD, n)
+    assert errors == 0
+    assert list(counts) == [n] * divider.COUNT_PERIODS
+
+
+@pytest.mark.parametrize("actual, asked", [(12, 13), (13, 12), (16, 8), (8, 16)])
+def test_wrong_ratio_fails_every_period(actual, asked):
+    t, fin, fb = divided(actual)
+    errors, _ = divider.count_errors(t, fin, fb, VDD, asked)
+    assert errors == divider.COUNT_PERIODS
+
+
+def test_one_slipped_cycle_is_one_error():
+    n = 12
+    index = np.arange(1, 11) * n
+    index[5:] += 1
+    t, fin = ring_wave(12 * n * PERIOD)
+    errors, counts = divider.count_errors(t, fin, fb_wave(t, index), VDD, n, start=0.0, settle=2)
+    assert errors == 1
+    assert list(counts) == [12, 12, 13, 12]
+
+
+def test_start_up_periods_are_not_counted():
+    n = 12
+    index = np.arange(1, 11) * n
+    index[1] += 5
+    t, fin = ring_wave(12 * n * PERIOD)
+    fb = fb_wave(t, index)
+    assert divider.count_errors(t, fin, fb, VDD, n, start=0.0, settle=2)[0] == 0
+    assert divider.count_errors(t, fin, fb, VDD, n, start=0.0, settle=0)[0] == 2
+
+
+# ---------------------------------------------------------------- edges
+
+def test_fb_falling_edges_are_not_counted():
+    # Alternate high times move every falling edge but no rising edge.
+    n = 12
+    index = np.arange(1, 11) * n
+    t, fin = ring_wave(12 * n * PERIOD)
+    high = np.where(np.arange(10) % 2 == 0, 2 * PERIOD, 5 * PERIOD)
+    errors, counts = divider.count_errors(t, fin, fb_wave(t, index, high=high), VDD, n, start=0.0)
+    assert errors == 0
+    assert list(counts) == [n] * divider.COUNT_PERIODS
+
+
+def test_ring_falling_edges_are_not_counted():
+    # fb lands before the ring's fall in even periods and after it in odd ones,
+    # so falling edges would count n + 1 and n - 1 in turn.
+    n = 12
+    index = np.arange(1, 11) * n
+    delay = np.where(np.arange(10) % 2 == 0, 40e-12, 140e-12)
+    t, fin = ring_wave(12 * n * PERIOD)
+    errors, counts = divider.count_errors(t, fin, fb_wave(t, index, delay=delay), VDD, n, start=0.0)
+    assert errors == 0
+    assert list(counts) == [n] * divider.COUNT_PERIODS
+
+
+def test_inverted_fb_is_caught():
+    n = 12
+    index = np.arange(1, 11) * n
+    t, fin = ring_wave(12 * n * PERIOD)
+    high = np.where(np.arange(10) % 2 == 0, 2 * PERIOD, 5 * PERIOD)
+    inverted = VDD - fb_wave(t, index, high=high)
+    assert divider.count_errors(t, fin, inverted, VDD, n, start=0.0)[0] > 0
+
+
+# ---------------------------------------------------------------- missing edges
+
+def test_stuck_fb_counts_every_period_as_an_error():
+    t, fin = ring_wave(100 * PERIOD)
+    for level in (0.0, VDD):
+        errors, counts = divider.count_errors(t, fin, np.full_like(t, level), VDD, 12)
+        assert errors == divider.COUNT_PERIODS
+        assert counts.size == 0
+
+
+def test_too_few_fb_edges_count_as_errors():
+    n = 12
+    t, fin = ring_wave(6 * n * PERIOD)
+    fb = fb_wave(t, np.arange(1, 4) * n)
+    errors, counts = divider.count_errors(t, fin, fb, VDD, n, start=0.0, settle=0)
+    assert list(counts) == [n, n]
+    assert errors == divider.COUNT_PERIODS - 2
+
+
+def test_half_swing_fb_has_no_edges():
+    t, fin, fb = divided(12)
+    errors, _ = divider.count_errors(t, fin, 0.4 * fb, VDD, 12)
+    assert errors == divider.COUNT_PERIODS
+
+
+# ---------------------------------------------------------------- garbled input
+
+def test_stopped_ring_fails():
+    t, fin, fb = divided(12)
+    with pytest.raises(divider.DividerError):
+        divider.count_errors(t, np.full_like(t, VDD), fb, VDD, 12)
+
+
+def test_ring_that_stops_early_fails():
+    t, fin, fb = divided(12)
+    fin[t > 5 * 12 * PERIOD] = 0.0
+    with pytest.raises(divider.DividerError):
+        divider.count_errors(t, fin, fb, VDD, 12)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "reversed"])
+def test_garbled_waveform_fails(damage):
+    t, fin, fb = divided(12)
+    if damage == "nan":
+        fin[len(fin) // 2] = np.nan
+    elif damage == "short":
+        fb = fb[:-10]
+    else:
+        t = t[::-1]
+    with pytest.raises(divider.DividerError):
+        divider.count_errors(t, fin, fb, VDD, 12)
+
+
+def test_garbled_data_file_fails():
+    result = sim.Result("n12", "", {}, CASES)
+    with pytest.raises(sim.SimError):
+        result.table("garbled_wave.dat")
+    with pytest.raises(sim.SimError):
+        result.table("absent_wave.dat")
+
+
+def test_data_file_round_trip(tmp_path):
+    t, fin, fb = divided(12)
+    current = np.full_like(t, -20e-6)
+    with open(tmp_path / "wave.dat", "w") as handle:
+        handle.write(" time v(fin) v(fb) i(vdivider)\n")
+        np.savetxt(handle, np.column_stack([t, fin, fb, current]))
+    table = sim.Result("n12", "", {}, tmp_path).table("wave.dat")
+    assert divider.count_errors(table["time"], table["v(fin)"], table["v(fb)"], VDD, 12)[0] == 0
+    power = divider.supply_power(table["time"], table["i(vdivider)"], VDD, 0.0)
+    assert power == pytest.approx(14e-6, rel=1e-9)
+
+
+# ---------------------------------------------------------------- summary
+
+@pytest.mark.parametrize("rows", [
+    [(0, 5.0e9, 20e-6), (2, 4.9e9, 18e-6), (1, 5.1e9, 17e-6)],
+    [(1, 5.1e9, 17e-6), (2, 4.9e9, 18e-6), (0, 5.0e9, 20e-6)],
+])
+def test_summary_takes_the_worst_in_either_order(rows):
+    errors, fin, power = divider.summary(rows)
+    assert errors == 3
+    assert fin == pytest.approx(4.9e9)
+    assert power == pytest.approx(20e-6)
+
+
+def test_summary_of_nothing_fails():
+    with pytest.raises(divider.DividerError):
+        divider.summary([])
+    with pytest.raises(divider.DividerError):
+        divider.summary([(0, np.nan, 1e-6)])

@@ -1,0 +1,181 @@
+# ---------------------------------------------------------------------------
+# test_osc.py: ring frequency, band overlap, band pick and start-up check
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches import osc
+
+VDD = 0.7
+
+
+def square(frequency, stop, delay=0.0, rise=15e-12, step=0.5e-12, low=0.0, high=VDD):
+    t = np.arange(0.0, stop, step)
+    period = 1 / frequency
+    phase = np.mod(t - delay, period) / period
+    edge = rise / period
+    v = np.interp(phase, [0, edge, 0.5, 0.5 + edge, 1.0], [low, high, high, low, low])
+    return t, v
+
+
+# ---------------------------------------------------------------- ring frequency
+
+def test_frequency_of_known_square():
+    t, v = square(4.75e9, 4e-9)
+    assert osc.ring_frequency(t, v, VDD, settle=0.5e-9) == pytest.approx(4.75e9, rel=1e-3)
+
+
+def test_frequency_ignores_the_settling_part():
+    t_fast, v_fast = square(8e9, 1e-9)
+    t_slow, v_slow = square(3e9, 4e-9, delay=1e-9)
+    t = np.concatenate([t_fast, t_slow[t_slow >= 1e-9]])
+    v = np.concatenate([v_fast, v_slow[t_slow >= 1e-9]])
+    assert osc.ring_frequency(t, v, VDD, settle=1.05e-9) == pytest.approx(3e9, rel=2e-3)
+
+
+def test_half_swing_is_not_a_ring():
+    t, v = square(4e9, 4e-9, low=0.2, high=0.5)
+    with pytest.raises(osc.OscError, match="rail to rail"):
+        osc.ring_frequency(t, v, VDD, settle=0.5e-9)
+
+
+def test_too_few_cycles_fail():
+    t, v = square(2e9, 2e-9)
+    with pytest.raises(osc.OscError, match="rising edges"):
+        osc.ring_frequency(t, v, VDD, settle=0.2e-9)
+
+
+@pytest.mark.parametrize("t, v", [
+    (np.array([]), np.array([])),
+    (np.linspace(0, 1e-9, 50), np.full(50, np.nan)),
+])
+def test_garbled_waveform_fails(t, v):
+    with pytest.raises(osc.OscError):
+        osc.ring_frequency(t, v, VDD, settle=0.0)
+
+
+# ---------------------------------------------------------------- band overlap
+
+def test_overlap_of_known_pair():
+    # shared span 4.0 to 4.2 GHz over the narrower band's 0.4 GHz
+    assert osc.band_overlaps([4.0, 3.8], [4.5, 4.2]) == pytest.approx([50.0])
+
+
+def test_disjoint_bands_overlap_zero():
+    assert osc.band_overlaps([4.0, 3.0], [4.5, 3.5]) == pytest.approx([0.0])
+
+
+def test_overlap_of_each_pair():
+    low = np.array([5.0, 4.7, 4.5, 4.3])
+    high = np.array([5.6, 5.2, 4.75, 4.8])
+    assert osc.band_overlaps(low, high) == pytest.approx([40.0, 20.0, 100.0])
+
+
+def test_worst_pair_found_in_either_order():
+    low = np.array([5.0, 4.9, 4.5])
+    high = np.array([5.6, 5.05, 5.0])
+    forward = osc.band_overlaps(low, high)
+    backward = osc.band_overlaps(low[::-1], high[::-1])
+    assert forward == pytest.approx([100 / 3, 200 / 3])
+    assert backward == pytest.approx([200 / 3, 100 / 3])
+    assert forward.min() == pytest.approx(backward.min())
+
+
+def test_band_falling_with_control_fails():
+    with pytest.raises(osc.OscError, match="band 1"):
+        osc.band_overlaps([4.0, 3.9], [4.5, 3.8])
+
+
+@pytest.mark.parametrize("low, high", [
+    ([4.0], [4.5]),
+    ([4.0, 3.8], [4.5]),
+    ([4.0, np.nan], [4.5, 4.2]),
+])
+def test_garbled_band_table_fails(low, high):
+    with pytest.raises(osc.OscError):
+        osc.band_overlaps(low, high)
+
+
+# ---------------------------------------------------------------- band pick
+
+def test_nearest_band_on_log_scale():
+    low = np.array([6.0, 4.5, 3.4, 2.9])
+    high = np.array([6.8, 5.1, 3.8, 3.2])
+    assert osc.nearest_band(low, high, 4.75) == 1
+    assert osc.nearest_band(low, high, 3.0) == 3
+    assert osc.nearest_band(low[::-1], high[::-1], 4.75) == 2
+    assert osc.nearest_band(low[::-1], high[::-1], 3.0) == 0
+
+
+def test_nearest_band_uses_window_centre_not_an_end():
+    # band 0 reaches 4.0 at its bottom end, band 1 is centred on 4.0
+    assert osc.nearest_band([4.0, 3.8], [4.8, 4.2], 4.0) == 1
+    assert osc.nearest_band([3.8, 4.0], [4.2, 4.8], 4.0) == 0
+
+
+@pytest.mark.parametrize("low, high", [([], []), ([4.0, 0.0], [4.5, 4.2]), ([4.0, 3.0], [4.5])])
+def test_garbled_table_has_no_nearest_band(low, high):
+    with pytest.raises(osc.OscError):
+        osc.nearest_band(low, high, 4.0)
+
+
+# ---------------------------------------------------------------- start-up
+
+def test_antiphase_ring_oscillates():
+    t, positive = square(3e9, 4e-9)
+    _, negative = square(3e9, 4e-9, delay=0.5 / 3e9)
+    assert osc.oscillates(t, positive, negative, VDD, start=1e-9)
+
+
+def test_latched_ring_does_not_oscillate():
+    t = np.linspace(0, 4e-9, 2000)
+    assert not osc.oscillates(t, np.zeros_like(t), np.full_like(t, VDD), VDD, start=1e-9)
+
+
+def test_common_mode_swing_is_not_a_start():
+    t, v = square(3e9, 4e-9)
+    assert not osc.oscillates(t, v, v, VDD, start=1e-9)
+
+
+def test_ring_that_dies_before_the_window_fails():
+    t, positive = square(3e9, 4e-9)
+    _, negative = square(3e9, 4e-9, delay=0.5 / 3e9)
+    late = t >= 1.5e-9
+    positive[late], negative[late] = 0.0, VDD
+    assert not osc.oscillates(t, positive, negative, VDD, start=2e-9)
+
+
+def test_start_check_without_samples_fails():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(osc.OscError):
+        osc.oscillates(t, np.zeros_like(t), np.zeros_like(t), VDD, start=2e-9)
+
+
+def test_common_side_before_start():
+    t = np.linspace(0, 1e-9, 101)
+    low = np.zeros_like(t)
+    high = np.full_like(t, VDD)
+    assert osc.common_side(t, low, low, VDD, before=0.5e-9) == -1
+    assert osc.common_side(t, high, high, VDD, before=0.5e-9) == 1
+    assert osc.common_side(t, low, high, VDD, before=0.5e-9) == 0
+    assert osc.common_side(t, high, low, VDD, before=0.5e-9) == 0
+
+
+def test_weak_common_mode_low_counts_as_low():
+    t = np.linspace(0, 1e-9, 101)
+    assert osc.common_side(t, np.full_like(t, 0.21), np.full_like(t, 0.22), VDD, before=0.5e-9) == -1
+    assert osc.common_side(t, np.full_like(t, 0.21), np.full_like(t, 0.5), VDD, before=0.5e-9) == 0
+
+
+def test_side_is_read_before_the_given_time():
+    t = np.linspace(0, 1e-9, 101)
+    positive = np.where(t < 0.5e-9, 0.0, VDD)
+    negative = np.zeros_like(t)
+    assert osc.common_side(t, positive, negative, VDD, before=0.4e-9) == -1
+    assert osc.common_side(t, positive, negative, VDD, before=0.8e-9) == 0
+
+
+def test_common_side_without_samples_fails():
+    t = np.linspace(1e-9, 2e-9, 10)
+    with pytest.raises(osc.OscError):
+        osc.common_side(t, np.zeros_like(t), np.zeros_like(t), VDD, before=0.5e-9)

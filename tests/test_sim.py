@@ -1,0 +1,66 @@
+# ---------------------------------------------------------------------------
+# test_sim.py: ngspice log checks and corner set-up
+# ---------------------------------------------------------------------------
+import pathlib
+
+import pytest
+
+from benches import sim
+
+CASES = pathlib.Path(__file__).parent / "cases" / "sim"
+
+
+def test_failed_run_is_caught():
+    with pytest.raises(sim.SimError):
+        sim.check_log("run", (CASES / "failed_run.log").read_text())
+
+
+@pytest.mark.parametrize("line", [
+    "Error: unknown subckt: xvco vctrl b0 vco",
+    "Error on line 12 : undefined parameter mismatch",
+    "doAnalyses: TRAN:  Timestep too small",
+    "Warning: singular matrix:  check node n1",
+    "meas tran t1 when v(a)=0.35 rise=3 failed!",
+])
+def test_each_fatal_line_is_caught(line):
+    with pytest.raises(sim.SimError):
+        sim.check_log("run", f"Circuit: x\n{line}\n")
+
+
+def test_clean_run_passes_and_prints():
+    log = (CASES / "clean_run.log").read_text()
+    sim.check_log("run", log)
+    assert sim.printed_values(log)["fmax_ghz"] == pytest.approx(4.912)
+
+
+def test_missing_environment_fails(monkeypatch):
+    for key in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(key, raising=False)
+    with pytest.raises(sim.SimError):
+        sim.Corner.from_env()
+
+
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / "garbled.dat").write_text((CASES / "garbled.dat").read_text())
+    result = sim.Result("run", "", {}, tmp_path)
+    with pytest.raises((sim.SimError, ValueError)):
+        result.table("garbled.dat")
+    with pytest.raises(sim.SimError):
+        result.table("absent.dat")
+
+
+def test_deck_holds_seed_only_with_mismatch(tmp_path):
+    corner = sim.Corner("tt", "tt", 0.7, 25, 1, 1, 1, tmp_path / "h", tmp_path / "n", tmp_path)
+    nominal = sim.deck(corner, "title", "R1 a 0 1k")
+    seeded = sim.deck(corner, "title", "R1 a 0 1k", seed=3)
+    assert ".param mismatch=0" in nominal and ".option seed" not in nominal
+    assert ".param mismatch=1" in seeded and ".option seed=3" in seeded
+    assert nominal.splitlines()[0] == "* title"
+    lines = seeded.splitlines()
+    assert lines.index(".option seed=3") < min(i for i, line in enumerate(lines) if line.startswith(".include"))
+
+
+def test_unmeasured_figure_fails(capsys):
+    with pytest.raises(sim.SimError):
+        sim.report({"fmax_ghz": float("nan")})
+    assert "fmax_ghz" not in capsys.readouterr().out
