@@ -5,23 +5,33 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists test signoff loop clean
+.PHONY: all setup netlists test signoff loop plots clean
 
 all: netlists
 
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p $${HOME:-/tmp}/.xschem
+
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/symbols/*.sym xschem/netlist.sh
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/symbols/*.sym xschem/netlist.sh | setup
 	xschem/netlist.sh $* $@
 
-test: netlists
+test: setup netlists
 	$(PYTHON) -m pytest -q
 
-signoff: netlists
+signoff: setup netlists
 	signoff run signoff/qpll.toml
 
-loop: netlists
+loop: setup netlists
 	signoff sim signoff/qpll.toml loop --corner tt
+
+# plots of the last whole sign-off run, written by benches/osc.py and benches/loop.py
+plots:
+	cp build/signoff/qpll/spec/osc/tt/tuning.png doc/plots/tuning_tt.png
+	cp build/signoff/qpll/spec/loop/tt/lock.png doc/plots/lock_tt.png
+	cp build/signoff/qpll/spec/loop/tt/spectrum.png doc/plots/spectrum_tt.png
 
 clean:
 	rm -rf build

@@ -46,13 +46,13 @@ C {lab_pin.sym} 1260 0 0 0 {name=l16 lab=pbias}
 C {lab_pin.sym} 1300 30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1300 0 0 0 {name=l18 lab=vdd}
 T {pump B} 1325 -55 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 0 200 0 0 {name=N5 model=pmos_lvt nfin=1 l=40n}
+C {pmos_lvt.sym} 0 200 0 0 {name=N5 model=pmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 20 170 0 0 {name=l19 lab=va}
 C {lab_pin.sym} -20 200 0 0 {name=l20 lab=win_a}
 C {lab_pin.sym} 20 230 0 0 {name=l21 lab=pout}
 C {lab_pin.sym} 20 200 0 0 {name=l22 lab=vdd}
-T {40n: halves off leakage at ss} 45 145 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 320 200 0 0 {name=N6 model=pmos_lvt nfin=1 l=40n}
+T {4 fins: a small drop keeps the pumps out of triode} 45 145 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 320 200 0 0 {name=N6 model=pmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 340 170 0 0 {name=l23 lab=vb}
 C {lab_pin.sym} 300 200 0 0 {name=l24 lab=win_b}
 C {lab_pin.sym} 340 230 0 0 {name=l25 lab=pout}
