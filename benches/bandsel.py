@@ -98,19 +98,8 @@ def worst_threshold(points):
 
 # ---------------------------------------------------------------- decks
 
-def seeded_deck(corner, title, text, seed):
-    """sim.deck with the seed's option ahead of the corner header.
-
-    ngspice keeps the first .option seed it reads and the header holds one of
-    its own, so left in place every seed would draw the same devices.
-    """
-    lines = sim.deck(corner, title, text, blocks=["bandsel"], seed=seed).split("\n")
-    option = f".option seed={int(seed)}"
-    if lines.count(option) != 1:
-        raise sim.SimError(f"deck for seed {seed} does not hold one {option} line")
-    lines.remove(option)
-    lines.insert(1, option)
-    return "\n".join(lines)
+def bandsel_deck(corner, title, text, seed):
+    return sim.deck(corner, title, text, blocks=["bandsel"], seed=seed)
 
 
 DRIVER = """
@@ -220,7 +209,7 @@ def bench(corner):
     jobs = []
     for variant, deck_corner in variants.items():
         for seed in SEEDS:
-            text = seeded_deck(deck_corner, f"bandsel trim {variant} seed {seed}",
+            text = bandsel_deck(deck_corner, f"bandsel trim {variant} seed {seed}",
                                body(REF_PERIOD, TRIM_CYCLES * REF_PERIOD + REF_PERIOD, TRIM_CYCLES * REF_PERIOD,
                                     trim_stop(), None), seed)
             jobs.append((deck_corner, f"trim_{variant}_s{seed}", text))
@@ -232,7 +221,7 @@ def bench(corner):
 
     def decision_job(variant, seed, difference_pct, tag):
         fb_period = REF_PERIOD * (1 + difference_pct / 100)
-        text = seeded_deck(variants[variant], f"bandsel decision {variant} seed {seed} at {difference_pct:+.4f}%",
+        text = bandsel_deck(variants[variant], f"bandsel decision {variant} seed {seed} at {difference_pct:+.4f}%",
                            body(fb_period, None, None, decision_stop(fb_period), trims[(variant, seed)]), seed)
         return variants[variant], f"dec_{variant}_s{seed}_{tag}", text
 
@@ -263,14 +252,14 @@ def bench(corner):
     for seed in SEEDS:
         for ratio in SLOW_RATIOS:
             fb_period = REF_PERIOD * ratio
-            text = seeded_deck(corner, f"bandsel ratio {ratio} seed {seed}",
+            text = bandsel_deck(corner, f"bandsel ratio {ratio} seed {seed}",
                                body(fb_period, None, None, decision_stop(fb_period), trims[("nominal", seed)]), seed)
             jobs.append((corner, f"band_s{seed}_r{ratio}", text))
             expected.append((ratio < 1, True))
         # run ends one ref period after the ref window, while the long fb window is still open
         fb_period = REF_PERIOD * SLOW_RATIOS[0]
         window = 3 * REF_PERIOD
-        text = seeded_deck(corner, f"bandsel cut run seed {seed}",
+        text = bandsel_deck(corner, f"bandsel cut run seed {seed}",
                            body(fb_period, window, None, REF_DELAY + RUN_DELAY + window + 2e-9,
                                 trims[("nominal", seed)]), seed)
         jobs.append((corner, f"band_s{seed}_cut", text))

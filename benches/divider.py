@@ -39,18 +39,10 @@ class DividerError(sim.SimError):
 
 def ring_edges(t, v, vdd, start):
     """Rising mid-rail edges of the divider's input after start; it must swing rail to rail."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    late = t >= start
-    if np.count_nonzero(late) < 2:
-        raise DividerError(f"no samples after {start:g} s")
-    if v[late].min() > 0.2 * vdd or v[late].max() < 0.8 * vdd:
-        raise DividerError("divider input does not swing rail to rail")
     try:
-        edges = waves.crossings(t, v, vdd / 2, "rise")
+        return waves.swinging_edges(t, v, vdd, start)
     except waves.WaveError as error:
         raise DividerError(str(error)) from error
-    return edges[edges >= start]
 
 
 def cycle_counts(ring, fb):

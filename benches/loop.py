@@ -13,10 +13,10 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 SETTINGS = (19, 12)
 ICP_CODE = 38
-CYCLES_RUN = 60
+CYCLES_RUN = 90
 CYCLES_JUDGED = 16
 PHY_LOAD = "100f"
-START_ERROR = 0.2e-9
+START_ERROR = 0.15e-9
 
 
 # ---------------------------------------------------------------- bench parts
@@ -25,14 +25,6 @@ def bits(value, width):
     return [(value >> i) & 1 for i in range(width)]
 
 
-DRIVER = """
-.subckt bench_driver in out vdd vss
-Np1 mid in vdd vdd pmos_lvt nfin=3 l=20n
-Nn1 mid in vss vss nmos_lvt nfin=2 l=20n
-Np2 out mid vdd vdd pmos_lvt nfin=6 l=20n
-Nn2 out mid vss vss nmos_lvt nfin=4 l=20n
-.ends bench_driver
-"""
 
 
 def static_level(name, node, level):
@@ -42,7 +34,7 @@ def static_level(name, node, level):
 
 
 def oscillator_deck(corner, n, code, vctrl, stop):
-    body = [DRIVER, "Vdd vdd 0 pwl(0 0 0.5n {vdd})", "Vbench vbench 0 {vdd}"]
+    body = [sim.DRIVER, "Vdd vdd 0 pwl(0 0 0.5n {vdd})", "Vbench vbench 0 {vdd}"]
     for i, bit in enumerate(bits(code, 5)):
         body.append(static_level(f"b{i}", f"b{i}", bit))
     for i, bit in enumerate(bits(n, 5)):
@@ -113,7 +105,7 @@ def core_deck(corner, n, code, vctrl, ref_delay, cp_en_at, stop, step_max):
     # The core powers up from zero with the filter preset, since an operating
     # point of the whole core, with its latching ring and dynamic divider, does
     # not converge.
-    body = [DRIVER, "Vdd vdd 0 pwl(0 0 0.5n {vdd})", "Vbench vbench 0 {vdd}"]
+    body = [sim.DRIVER, "Vdd vdd 0 pwl(0 0 0.5n {vdd})", "Vbench vbench 0 {vdd}"]
     half = T_REF / 2
     body.append(f"Vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6g} 20p 20p {half - 20e-12:.6g} {T_REF:.6g})")
     body.append("xref ref_src ref vbench 0 bench_driver")
@@ -198,6 +190,14 @@ def phase_spectrum(edges):
         return frequency, 20 * np.log10(amplitude / 2)
 
 
+def settling_drift(skew):
+    """Change of the skew across the judged window: last four edges against the first four."""
+    skew = np.asarray(skew, dtype=float)
+    if skew.size < 8 or not np.all(np.isfinite(skew)):
+        raise waves.WaveError("too few or garbled skews to judge settling")
+    return float(abs(np.mean(skew[-4:]) - np.mean(skew[:4])))
+
+
 def supply_power_mw(time, current, vdd, start, stop):
     """Mean power drawn from the source over [start, stop]."""
     window = (time >= start) & (time <= stop)
@@ -209,21 +209,32 @@ def supply_power_mw(time, current, vdd, start, stop):
 
 # ---------------------------------------------------------------- one setting
 
-def first_fb_edge(corner, n, code, vctrl):
-    """First divider edge after 3 ns with the pump held off, from a short run of the same core."""
-    text = core_deck(corner, n, code, vctrl, ref_delay=10e-9, cp_en_at=10e-9, stop=6e-9,
+def pump_off_run(corner, n, code, vctrl, tag):
+    """The same core with the pump held off: first divider edge after 3 ns, and
+    clk0 frequency from 3 to 8 ns."""
+    text = core_deck(corner, n, code, vctrl, ref_delay=20e-9, cp_en_at=20e-9, stop=8e-9,
                      step_max=T_REF / n / 50)
-    data = sim.run(corner, f"loop_n{n}_start", text).table("loop.dat")
-    edges = waves.crossings(data["time"], data["v(fb)"], corner.vdd / 2, "rise")
+    data = sim.run(corner, f"loop_n{n}_{tag}", text).table("loop.dat")
+    time = data["time"]
+    edges = waves.crossings(time, data["v(fb)"], corner.vdd / 2, "rise")
     edges = edges[edges > 3e-9]
     if edges.size == 0:
-        raise sim.SimError(f"N={n}: no divider edge within 6 ns of start")
-    return float(edges[0])
+        raise sim.SimError(f"N {n}: no divider edge from 3 to 8 ns after start")
+    frequency = waves.frequency(time, data["v(clk0)"], corner.vdd / 2, start=3e-9)
+    return float(edges[0]), frequency
 
 
 def closed_loop(corner, n):
     code, vctrl, gain = band_and_preset(corner, n)
-    fb_edge = first_fb_edge(corner, n, code, vctrl)
+
+    # The oscillator runs above set the band and a first preset. The core
+    # itself then corrects the preset, since its power-up moves vctrl a little.
+    target = n * F_REF
+    _, frequency = pump_off_run(corner, n, code, vctrl, "preset")
+    vctrl += (target - frequency) / gain
+    vctrl = min(max(vctrl, 0.3 * corner.vdd), 0.7 * corner.vdd)
+    fb_edge, frequency = pump_off_run(corner, n, code, vctrl, "start")
+    preset_error_pct = 100 * (frequency - target) / target
 
     # ref comes START_ERROR after fb, so the loop starts with fb early
     ref_first = fb_edge + START_ERROR
@@ -240,6 +251,7 @@ def closed_loop(corner, n):
     ref_edges = ref_edges[ref_edges >= ref_first - 0.1e-9]
     fb_edges = fb_edges[fb_edges >= cp_en_at]
     error, skew_tail = lock_error(ref_edges, fb_edges, CYCLES_JUDGED)
+    drift = settling_drift(skew_tail)
     skew_all = waves.skews(ref_edges, fb_edges)
 
     window_start = fb_edges[-CYCLES_JUDGED - 1]
@@ -250,6 +262,7 @@ def closed_loop(corner, n):
     power = supply_power_mw(time, data["i(vdd)"], corner.vdd, window_start, window_stop)
     return {
         "n": n, "code": code, "vctrl_preset": vctrl, "kvco": gain,
+        "preset_error_pct": preset_error_pct, "drift_ps": drift * 1e12,
         "lock_error_ps": error * 1e12, "initial_error_ps": skew_all[0] * 1e12,
         "spur_dbc": spur, "power_mw": power,
         "time": time, "vctrl": data["v(vctrl)"], "fb_edges": fb_edges, "skew": skew_all,
@@ -300,7 +313,8 @@ def bench(corner):
         results = list(pool.map(lambda n: closed_loop(corner, n), SETTINGS))
     for result in results:
         print(f"N {result['n']}: band {result['code']}, vctrl preset {result['vctrl_preset']:.3f} V, "
-              f"Kvco {result['kvco'] / 1e9:.2f} GHz/V, start error {result['initial_error_ps']:.0f} ps, "
+              f"Kvco {result['kvco'] / 1e9:.2f} GHz/V, frequency at preset {result['preset_error_pct']:+.2f}%, "
+              f"start error {result['initial_error_ps']:.0f} ps, drift {result['drift_ps']:.1f} ps, "
               f"lock error {result['lock_error_ps']:.1f} ps, spur {result['spur_dbc']:.1f} dBc, "
               f"power {result['power_mw']:.2f} mW", file=sys.stderr)
     for result in results:
@@ -316,6 +330,7 @@ def bench(corner):
     for result in results:
         figures[f"lock_error_n{result['n']}_ps"] = result["lock_error_ps"]
         figures[f"spur_n{result['n']}_dbc"] = result["spur_dbc"]
+    figures["lock_drift_ps"] = max(result["drift_ps"] for result in results)
     sim.report(figures)
 
 

@@ -52,14 +52,8 @@ class OscError(sim.SimError):
 
 def ring_frequency(t, v, vdd, settle, cycles_min=CYCLES_MIN):
     """Mean frequency of a full-swing ring node from its rising mid-rail crossings after settle."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    late = t >= settle
-    if np.count_nonzero(late) < 2:
-        raise OscError(f"no samples after {settle:g} s")
-    if v[late].min() > 0.2 * vdd or v[late].max() < 0.8 * vdd:
-        raise OscError("ring node does not swing rail to rail")
     try:
+        waves.swinging_edges(t, v, vdd, settle)
         return waves.frequency(t, v, vdd / 2, start=settle, cycles_min=cycles_min)
     except waves.WaveError as error:
         raise OscError(str(error)) from error

@@ -157,24 +157,8 @@ def settle_time(t, v, target, tolerance, start, stop):
     return float(times[outside[-1] + 1] - start)
 
 
-def read_table(result, filename):
-    """wrdata columns; a file numpy cannot read fails as a measurement."""
-    try:
-        return result.table(filename)
-    except ValueError as error:
-        raise MeasureError(f"{result.name}: {filename} is garbled: {error}") from error
-
-
 # ---------------------------------------------------------------- bench parts
 
-DRIVER = """
-.subckt bench_driver in out vdd vss
-Np1 mid in vdd vdd pmos_lvt nfin=3 l=20n
-Nn1 mid in vss vss nmos_lvt nfin=2 l=20n
-Np2 out mid vdd vdd pmos_lvt nfin=6 l=20n
-Nn2 out mid vss vss nmos_lvt nfin=4 l=20n
-.ends bench_driver
-"""
 
 WIRES = ("ref", "fb", "up", "upb", "dn", "dnb", "ibias", "vctrl", "cfilt")
 
@@ -218,23 +202,6 @@ def enable_after(delay):
             "xden en_src en vdd 0 bench_driver\n")
 
 
-def seeded_deck(corner, title, body, seed):
-    """sim.deck, with the sample's seed moved ahead of the corner header.
-
-    The corner header carries an .option seed of its own and ngspice keeps the
-    first one it reads, so without the move every seed gives the same sample.
-    """
-    lines = sim.deck(corner, title, body, seed=seed).split("\n")
-    if seed is None:
-        return "\n".join(lines)
-    option = f".option seed={int(seed)}"
-    if lines.count(option) != 1:
-        raise MeasureError(f"deck for seed {seed} does not hold one {option} line")
-    lines.remove(option)
-    lines.insert(1, option)
-    return "\n".join(lines)
-
-
 # ---------------------------------------------------------------- static phase error
 
 def phase_plan(skews_by_level):
@@ -264,7 +231,7 @@ def phase_deck(corner, seed, skews_by_level):
     # The step is capped at 2 ps: at 4 ps ngspice stops at some clock edges
     # with a time step too small. vntol is 10 uV because at ff the operating
     # point of the PFD driving the pump fails to converge at the default.
-    body = DRIVER + f"""
+    body = sim.DRIVER + f"""
 Vdd vdd 0 {{vdd}}
 Vref ref_src 0 {clock_pwl(ref)}
 Vfb fb_src 0 {clock_pwl(fb)}
@@ -286,7 +253,7 @@ set wr_singlescale
 wrdata phase.dat i(vmeter) v(ref) v(fb)
 .endc
 """
-    return seeded_deck(corner, f"pfdcp bench: net charge against skew, seed {seed}", body, seed), windows
+    return sim.deck(corner, f"pfdcp bench: net charge against skew, seed {seed}", body, seed=seed), windows
 
 
 def phase_pass(corner, tag, plans):
@@ -299,7 +266,7 @@ def phase_pass(corner, tag, plans):
     results = sim.run_many(corner, jobs, workers=2)
     points = {}
     for seed, result in zip(plans, results):
-        data = read_table(result, "phase.dat")
+        data = result.table("phase.dat")
         windows = window_sets[seed]
         spans = [(start, stop) for _, start, stop in windows]
         # positive charge is net up, into vctrl
@@ -352,7 +319,7 @@ def current_deck(corner):
     up_edges = [time + 8e-9 for time, _ in steps]
     down_edges = [time + 10e-9 for time, _ in steps]
     stop = len(CURVE) * period
-    body = DRIVER + f"""
+    body = sim.DRIVER + f"""
 Vdd vdd 0 {{vdd}}
 Vup up_src 0 {pulse_pwl(up_edges, width)}
 Vupb upb_src 0 {pulse_pwl(up_edges, width, invert=True)}
@@ -389,7 +356,7 @@ def pulse_current(t, current, edges, width):
 
 def pump_current(corner):
     deck, steps, up_edges, down_edges, width = current_deck(corner)
-    data = read_table(sim.run(corner, "current", deck), "current.dat")
+    data = sim.run(corner, "current", deck).table("current.dat")
     # the meter reads current from the pump into vctrl as positive
     up = pulse_current(data["time"], data["i(vmeter)"], up_edges, width)
     down = [-i for i in pulse_current(data["time"], data["i(vmeter)"], down_edges, width)]
@@ -414,7 +381,7 @@ def preset_deck(corner):
     for bit in (0, 1):
         steps = [(k * PRESET_SEG, (code >> bit) & 1) for k, code in enumerate(TAP_ORDER)]
         selects.append(level_pwl(steps, EDGE))
-    body = DRIVER + f"""
+    body = sim.DRIVER + f"""
 Vdd vdd 0 {{vdd}}
 Vref ref_src 0 {clock_pwl(ref_edges)}
 Vfb fb_src 0 {clock_pwl(fb_edges, fb_period / 2)}
@@ -448,7 +415,7 @@ wrdata preset.dat v(vctrl)
 
 def preset_hold(corner):
     """Worst distance from the nominal tap (a fraction of vdd) and worst settling time."""
-    data = read_table(sim.run(corner, "preset", preset_deck(corner)), "preset.dat")
+    data = sim.run(corner, "preset", preset_deck(corner)).table("preset.dat")
     t, v = data["time"], data["v(vctrl)"]
     errors, settles = [], []
     for k, code in enumerate(TAP_ORDER):

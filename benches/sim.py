@@ -71,6 +71,18 @@ class Corner:
         return set(re.findall(r"^\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE))
 
 
+# Clock and control driver of the benches: real edges and a real source
+# impedance in front of every block input.
+DRIVER = """
+.subckt bench_driver in out vdd vss
+Np1 mid in vdd vdd pmos_lvt nfin=3 l=20n
+Nn1 mid in vss vss nmos_lvt nfin=2 l=20n
+Np2 out mid vdd vdd pmos_lvt nfin=6 l=20n
+Nn2 out mid vss vss nmos_lvt nfin=4 l=20n
+.ends bench_driver
+"""
+
+
 def deck(corner, title, body, blocks=(), seed=None):
     """A whole deck: the corner's header and cells, the SPICE levels named, and the body.
 

@@ -40,6 +40,18 @@ def crossings(t, v, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def swinging_edges(t, v, vdd, start):
+    """Rising mid-rail edges after start of a node that must swing rail to rail."""
+    t, v = _checked(t, v)
+    late = t >= start
+    if np.count_nonzero(late) < 2:
+        raise WaveError(f"no samples after {start:g} s")
+    if v[late].min() > 0.2 * vdd or v[late].max() < 0.8 * vdd:
+        raise WaveError("node does not swing rail to rail")
+    edges = crossings(t, v, vdd / 2, "rise")
+    return edges[edges >= start]
+
+
 def frequency(t, v, level, start=0.0, cycles_min=3):
     """Mean frequency from the rising edges after start."""
     edges = crossings(t, v, level, "rise")

@@ -51,7 +51,8 @@ its severity, the fix, and the test or run that covers it now.
        offset trim with shorted inputs, 1.5 mV resolution at ss.
      - bandsel bench at every corner, seeds 1 to 5, both orders
        (threshold_pct), and with a 5% pump mismatch added in the bench
-       (threshold_mismatch_pct).
+       (threshold_mismatch_pct, own row band_detector_pump_mismatch). Both
+       miss at tt so far and are on the pending list.
    * - R4
      - The lock detector sampled on the edges it counted, so four exact
        64-cycle windows took about 7.7 us and cal_fail fired on a locked
@@ -66,8 +67,8 @@ its severity, the fix, and the test or run that covers it now.
      - high
      - cp_en holds the PFD in reset whenever the preset holds vctrl.
      - pfdcp bench at every corner: preset, PFD and pump with cp_en low and
-       fb at 2.4 times ref, preset_error_mv within 2 mV of each tap. The
-       logic-bench check on cp_en is not built.
+       fb at 2.4 times ref, preset_error_mv within 2 mV of each tap (own row
+       preset_hold). The logic-bench check on cp_en is not built.
    * - R6
      - A trim asking for code 80 was clipped to 63 without a flag, and a
        stopped fb hung the count handshake.
@@ -105,8 +106,10 @@ its severity, the fix, and the test or run that covers it now.
        stable, and the oscillator had no start input.
      - high
      - A start input forces one stage's outputs apart during reset.
-     - osc bench, start_failures: start from both static states, seeds 1
-       to 5, at every corner.
+     - osc bench, start_failures (own row ring_start): start from both
+       static states, seeds 1 to 5, at every corner. The static states
+       turned out not to be stable on this kit, so the check also confirms
+       that each run sits in the state it was set to before start rises.
    * - S2
      - With the slowest trial band, ten reference cycles a bit are too few
        for two chopped windows, and a comparison after one window calls a
@@ -114,5 +117,36 @@ its severity, the fix, and the test or run that covers it now.
      - high
      - The comparator is clocked only after both capacitors have taken both
        charges; a window that never completes reads as slow.
-     - bandsel bench, slow_band_errors at fb periods of 1.8 and 0.6 times
-       ref. The logic's timeout is not built.
+     - bandsel bench, slow_band_errors (own row slow_band) at fb periods of
+       1.8 and 0.6 times ref, and on a run cut short. The logic's slot length
+       and timeout are not built.
+
+2 Changes to the plan
+=====================
+
+Two changes to the plan were made while the blocks were designed. Each was
+worked through against the failing cases above before it was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Covered by
+   * - The band detector runs both pumps together, steered first into one
+       capacitor for a reference period and then into the other for a
+       feedback period. The bs_swap and bs_rst ports are gone, run low
+       resets the detector, and dec is set to slow as each run starts.
+     - Both capacitors integrate the same current, so pump mismatch cancels
+       without a swap, and a swap clocked on ref could not be timed against
+       the asynchronous feedback windows. The offset trim needs 32
+       reference cycles, not 16.
+     - bandsel bench, threshold_mismatch_pct and slow_band_errors. The
+       logic's timing of run and trim is not built.
+   * - The oscillator's fine range is 16 to 18% a band, not about 12%, and
+       Kvco is higher than 0.43 f per volt (3.4 GHz/V at 4.75 GHz, tt).
+     - At 12% the overlap at the fast end of the bank fell to 15% at ss.
+       The gain trim then asks for a lower pump code than 38.
+     - osc bench (band_overlap); the loop bench measures Kvco at its
+       preset. The model and trim are not built.

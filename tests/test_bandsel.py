@@ -123,13 +123,3 @@ def test_mismatch_without_pump_fails(tmp_path):
     netlist.write_text(".subckt div2 in out\nN3 a b c d pmos_lvt nfin={ 1 }\n.ends\n")
     with pytest.raises(sim.SimError):
         bandsel.mismatched(corner_for(netlist, tmp_path))
-
-
-# ---------------------------------------------------------------- decks
-
-def test_seed_option_comes_ahead_of_the_header(tmp_path):
-    corner = corner_for(tmp_path / "cells.spice", tmp_path)
-    lines = bandsel.seeded_deck(corner, "title", "R1 a 0 1k", 3).splitlines()
-    assert lines[0] == "* title" and lines[1] == ".option seed=3"
-    assert lines.index(".option seed=3") < min(i for i, line in enumerate(lines) if line.startswith(".include"))
-    assert lines.count(".option seed=3") == 1 and ".param mismatch=1" in lines

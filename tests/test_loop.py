@@ -93,3 +93,21 @@ def test_spectrum_peaks_at_the_modulation():
     frequency, level = loop.phase_spectrum(modulated_edges(amplitude))
     peak = frequency[np.argmax(level[1:]) + 1]
     assert peak == pytest.approx(250e6, rel=0.1)
+
+
+@pytest.mark.parametrize("start, stop", [(-14e-12, -20e-12), (-20e-12, -14e-12)])
+def test_drift_is_a_magnitude_in_either_direction(start, stop):
+    skew = np.linspace(start, stop, 16)
+    assert loop.settling_drift(skew) == pytest.approx(abs(np.mean(skew[-4:]) - np.mean(skew[:4])), rel=1e-9)
+    assert loop.settling_drift(skew) == pytest.approx(0.8 * 6e-12, rel=1e-6)
+
+
+def test_drift_of_a_settled_loop_is_zero():
+    assert loop.settling_drift(np.full(16, 3e-12)) == 0
+
+
+def test_drift_rejects_garbled_skews():
+    with pytest.raises(waves.WaveError):
+        loop.settling_drift(np.ones(4))
+    with pytest.raises(waves.WaveError):
+        loop.settling_drift(np.array([1.0] * 15 + [np.nan]))

@@ -179,19 +179,10 @@ def test_settle_time_of_unsettled_wave_fails():
 def test_garbled_wrdata_file_fails():
     result = sim.Result("phase", "", {}, CASES)
     with pytest.raises(sim.SimError):
-        pfdcp.read_table(result, "garbled_phase.dat")
+        result.table("garbled_phase.dat")
 
 
 def test_missing_wrdata_file_fails():
     result = sim.Result("phase", "", {}, CASES)
     with pytest.raises(sim.SimError):
-        pfdcp.read_table(result, "absent.dat")
-
-
-def test_seed_goes_ahead_of_the_corner_header(tmp_path):
-    corner = sim.Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 1, tmp_path / "header.spice",
-                        tmp_path / "cells.spice", tmp_path)
-    lines = pfdcp.seeded_deck(corner, "title", "R1 a 0 1k", 3).split("\n")
-    assert lines[1] == ".option seed=3"
-    assert lines.index(".option seed=3") < lines.index(f".include {corner.header}")
-    assert lines.count(".option seed=3") == 1
+        result.table("absent.dat")
