@@ -100,7 +100,8 @@ its severity, the fix, and the test or run that covers it now.
        0 to vdd and the model clips as the circuit does.
      - osc bench sweeps the bands nearest 3.0 and 4.75 GHz from 0 to vdd;
        pfdcp bench measures the pump current from 0 to vdd; loop bench
-       starts with a 0.2 ns phase error. The model comparison is not built.
+       starts with a 0.15 ns phase error and shows it settled (lock_settled).
+       The model comparison is not built.
    * - S1
      - The even-stage ring has two static states that weak keepers leave
        stable, and the oscillator had no start input.

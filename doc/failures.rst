@@ -161,3 +161,14 @@ are grouped by block in the order the blocks were built.
    keeps the first one it reads, so the seed that a deck added after the
    header was ignored. Fix: a deck's seed line now comes ahead of the
    header.
+
+5.5 Lock judged before the loop had settled
+   Cause: the first loop bench ran 60 reference cycles from a 0.2 ns start
+   error with a preset taken from oscillator runs alone. At ss the skew was
+   still drifting 0.3 ps a cycle through the judged window, so it read
+   19.8 ps on its way to 26 ps; the tail follows the filter zero (R C1 about
+   100 ns). Fix: the core itself corrects the preset with the pump held off
+   (frequency within 0.03% of target), the start error is 0.15 ns, the run
+   is 90 cycles, and the drift across the judged window is a row of its own
+   (lock_settled, at most 2 ps). The settled figure at ss, 26.0 ps, misses
+   the lock row and is on the pending list.
