@@ -46,9 +46,9 @@ with estimated wire loads, no layout. The model rows have no figure yet.
 | static_phase_error | at most 20 ps | 18.5 | 27.7 | 14.6 | pfdcp | open |
 | quadrature | at most 3 deg | | | | quad, not built | open |
 | lock_typical | at most 20 ps, tt | 4.3 | | | loop | met |
-| lock | at most 20 ps | 4.3 | 26.0 | LOCK_FF | loop | open |
-| ref_spur | at most -32 dBc | -58.4 | -42.4 | SPUR_FF | loop | met |
-| ref_spur_stretch | at most -35 dBc, stretch | -58.4 | -42.4 | SPUR_FF | loop | met |
+| lock | at most 20 ps | 4.3 | 26.0 | 3.0 | loop | open |
+| ref_spur | at most -32 dBc | -58.4 | -42.4 | -66.0 | loop | met |
+| ref_spur_stretch | at most -35 dBc, stretch | -58.4 | -42.4 | -66.0 | loop | met |
 | power | at most 16 mW at 4.75 GHz, tt | 2.81 | | | loop | met |
 | calibration_time, bandwidth_low, bandwidth_high, phase_margin, jitter | | | | | model, not built | open |
 | model_agreement | at most 20% | | | | agree, not built | open |
@@ -62,7 +62,7 @@ The project adds rows of its own for cases of the design review.
 | preset_hold | at most 2 mV | 0.07 | 0.83 | 0.46 | pfdcp | met |
 | band_detector_pump_mismatch | at most 1.0% | 1.45 | 2.86 | 2.11 | bandsel | open |
 | slow_band | 0 wrong decisions | 0 | 0 | 0 | bandsel | met |
-| lock_settled | at most 2 ps | 0.6 | 0.8 | DRIFT_FF | loop | met |
+| lock_settled | at most 2 ps | 0.6 | 0.8 | 0.3 | loop | met |
 
 Not run yet: the shortest bench of each block at the crossings of the
 specification's ranges, every row with the wire loads doubled, and the loop
