@@ -146,7 +146,7 @@ worked through against the failing cases above before it was kept.
      - bandsel bench, threshold_mismatch_pct and slow_band_errors. The
        logic's timing of run and trim is not built.
    * - The oscillator's fine range is 16 to 18% a band, not about 12%, and
-       Kvco is higher than 0.43 f per volt (3.4 GHz/V at 4.75 GHz, tt).
+       Kvco is higher than 0.43 f per volt (3.4 GHz/V at 4.75 GHz, tt, schematic, loop bench of the sign-off run).
      - At 12% the overlap at the fast end of the bank fell to 15% at ss.
        The gain trim then asks for a lower pump code than 38.
      - osc bench (band_overlap); the loop bench measures Kvco at its

@@ -7,7 +7,10 @@ Design failures
 ===============
 
 Each failure met while designing is listed with its cause and its fix. They
-are grouped by block in the order the blocks were built.
+are grouped by block in the order the blocks were built. The figures in these
+notes are from the schematic, in the block's own bench run at the corner
+named while it was designed, not from the sign-off run. Sections 3.6, 4.7
+and 5.5 also quote the sign-off run that the README's results come from.
 
 1 Oscillator
 ============
