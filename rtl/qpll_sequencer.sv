@@ -1,0 +1,228 @@
+// ---------------------------------------------------------------------------
+// qpll_sequencer.sv: calibration steps, watchdogs and status
+// ---------------------------------------------------------------------------
+module qpll_sequencer
+  import qpll_pkg::*;
+(
+  input  logic       clock,
+  input  logic       reset_n,
+
+  // registers
+  input  logic       cal_request,
+  input  logic       recal_enable,
+  input  logic       band_override_enable,
+  input  logic       code_override_enable,
+  input  logic [4:0] n_register,
+  input  logic [4:0] band_override,
+  input  logic [5:0] code_override,
+  input  logic [7:0] gain_register,
+
+  // band search
+  output logic       search_enable,
+  input  logic       search_done,
+  input  logic       search_fail,
+  input  logic [3:0] search_cause,
+  input  logic [4:0] search_band,
+  input  logic       search_run,
+  input  logic       search_check_tap,
+
+  // gain trim
+  output logic       trim_enable,
+  output logic [4:0] n_lock,
+  output logic [7:0] gain_k,
+  input  logic       trim_done,
+  input  logic       trim_fail,
+  input  logic [3:0] trim_cause,
+  input  logic [5:0] trim_code,
+  input  logic       trim_active,
+  input  logic       trim_high_tap,
+
+  // lock detector
+  output logic       lock_enable,
+  input  logic       lock_locked,
+  input  logic       lock_lost,
+
+  // core controls, registered in the top
+  output logic [4:0] band,
+  output logic [5:0] code,
+  output logic       cp_en,
+  output logic [4:0] n,
+  output logic       vc_hold,
+  output logic [1:0] vc_sel,
+  output logic       bs_run,
+  output logic       bs_trim,
+
+  // status
+  output logic       locked,
+  output logic       cal_done,
+  output logic       cal_fail,
+  output logic [3:0] cause,
+  output logic [4:0] band_found,
+  output logic [5:0] code_found
+);
+
+  typedef enum logic [3:0] {PRESET, SEARCH, TRIM, CLOSE, LOCKING, LOCKED, TRACK, FAILED} state_t;
+
+  state_t      state;
+  logic [10:0] timer;
+  logic [10:0] guard;
+  logic        use_band_override;
+  logic        use_code_override;
+
+  // ---------------------------------------------------------------- steps
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      state             <= PRESET;
+      timer             <= '0;
+      guard             <= '0;
+      n_lock            <= 5'd16;
+      gain_k            <= '0;
+      use_band_override <= 1'b0;
+      use_code_override <= 1'b0;
+      band_found        <= 5'd16;
+      code_found        <= 6'd32;
+      locked            <= 1'b0;
+      cal_done          <= 1'b0;
+      cause             <= CAUSE_NONE;
+    end else if (cal_request || (state == PRESET && timer == 0)) begin
+      // every calibration starts here, the one after reset too
+      state             <= PRESET;
+      timer             <= 11'd1;
+      n_lock            <= n_register;
+      gain_k            <= gain_register;
+      use_band_override <= band_override_enable;
+      use_code_override <= code_override_enable;
+      locked            <= 1'b0;
+      cal_done          <= 1'b0;
+      cause             <= CAUSE_NONE;
+    end else begin
+      timer <= timer + 11'd1;
+      if (guard != 0) guard <= guard - 11'd1;
+
+      case (state)
+
+        PRESET:
+          if (timer == PRESET_CYCLES - 1) begin
+            timer <= '0;
+            if (use_band_override) begin
+              band_found <= band_override;
+              state      <= state_t'(use_code_override ? CLOSE : TRIM);
+            end else begin
+              state <= SEARCH;
+            end
+            if (use_code_override) code_found <= code_override;
+          end
+
+        SEARCH:
+          if (search_done) begin
+            timer      <= '0;
+            band_found <= search_band;
+            if (search_fail) begin
+              state <= FAILED;
+              cause <= search_cause;
+            end else begin
+              state <= state_t'(use_code_override ? CLOSE : TRIM);
+            end
+          end else if (timer == SEARCH_LIMIT) begin
+            state <= FAILED;
+            cause <= CAUSE_WATCHDOG;
+          end
+
+        TRIM:
+          if (trim_done) begin
+            timer <= '0;
+            if (trim_fail) begin
+              state <= FAILED;
+              cause <= trim_cause;
+            end else begin
+              state      <= CLOSE;
+              code_found <= trim_code;
+            end
+          end else if (timer == TRIM_LIMIT) begin
+            state <= FAILED;
+            cause <= CAUSE_WATCHDOG;
+          end
+
+        // vctrl back at the 0.5 vdd tap before the loop closes
+        CLOSE:
+          if (timer == CLOSE_CYCLES - 1) begin
+            timer <= '0;
+            state <= LOCKING;
+          end
+
+        // The lock timeout runs from closing. The detector starts after the
+        // loop's own settling time, so its windows see a settled loop.
+        LOCKING:
+          if (lock_locked) begin
+            state    <= LOCKED;
+            locked   <= 1'b1;
+            cal_done <= 1'b1;
+            guard    <= 11'(LOCK_GUARD);
+          end else if (timer == LOCK_TIMEOUT - 1) begin
+            state <= FAILED;
+            cause <= CAUSE_NO_LOCK;
+          end
+
+        // A loss of lock soon after calibration would only recalibrate into
+        // the same state, so it fails instead.
+        LOCKED:
+          if (lock_lost) begin
+            locked <= 1'b0;
+            if (guard != 0) begin
+              state    <= FAILED;
+              cal_done <= 1'b0;
+              cause    <= CAUSE_LOST;
+            end else if (recal_enable) begin
+              state <= PRESET;
+              timer <= '0;
+            end else begin
+              state <= TRACK;
+            end
+          end
+
+        // lost without recalibration; the loop stays closed
+        TRACK:
+          if (lock_locked) begin
+            state  <= LOCKED;
+            locked <= 1'b1;
+          end
+
+        default: ;
+      endcase
+    end
+
+  // ---------------------------------------------------------------- sub-blocks
+  assign search_enable = state == SEARCH;
+  assign trim_enable   = state == TRIM;
+  assign lock_enable   = (state == LOCKING && timer >= LOCK_WAIT) || state == LOCKED || state == TRACK;
+  assign cal_fail      = state == FAILED;
+
+  // ---------------------------------------------------------------- core controls
+  logic loop_closed;
+
+  assign loop_closed = state == LOCKING || state == LOCKED || state == TRACK;
+
+  always_comb begin
+    band    = state == SEARCH ? search_band : band_found;
+    code    = code_found;
+    n       = (state == TRIM && trim_active) ? 5'(TRIM_N) : n_lock;
+    vc_hold = !loop_closed;
+    cp_en   = loop_closed;
+    bs_run  = 1'b0;
+    bs_trim = 1'b0;
+    case (state)
+      PRESET: begin
+        vc_sel  = TAP_060;
+        bs_trim = timer >= 1 && timer <= OFFSET_TRIM_CYCLES;
+        bs_run  = timer >= 1 && timer <= OFFSET_TRIM_CYCLES + 1;
+      end
+      SEARCH: begin
+        vc_sel = search_check_tap ? TAP_050 : TAP_060;
+        bs_run = search_run;
+      end
+      TRIM:    vc_sel = trim_high_tap ? TAP_065 : TAP_035;
+      default: vc_sel = TAP_050;
+    endcase
+  end
+
+endmodule
