@@ -27,6 +27,10 @@ signoff: setup netlists
 loop: setup netlists
 	signoff sim signoff/qpll.toml loop --corner tt
 
+.PHONY: logic
+logic: setup
+	$(PYTHON) -m tb.run
+
 # plots of the last whole sign-off run, written by benches/osc.py and benches/loop.py
 plots:
 	cp build/signoff/qpll/spec/osc/tt/tuning.png doc/plots/tuning_tt.png

@@ -89,21 +89,25 @@ module qpll_regs
     end
 
   // ---------------------------------------------------------------- reads
-  always_comb
-    case (reg_addr)
-      ADDR_CONTROL: reg_rdata = {4'd0, code_override_enable, band_override_enable, recal_enable, 1'b0};
-      ADDR_N:       reg_rdata = {3'd0, n_register};
-      ADDR_BAND:    reg_rdata = {3'd0, band_override};
-      ADDR_CODE:    reg_rdata = {2'd0, code_override};
-      ADDR_GAIN:    reg_rdata = gain_register;
-      ADDR_STATUS:  reg_rdata = {cause, refused, cal_fail, cal_done, locked};
-      ADDR_BAND_IN: reg_rdata = {3'd0, band_found};
-      ADDR_CODE_IN: reg_rdata = {2'd0, code_found};
-      ADDR_LOW_L:   reg_rdata = count_low[7:0];
-      ADDR_LOW_H:   reg_rdata = {5'd0, count_low[10:8]};
-      ADDR_HIGH_L:  reg_rdata = count_high[7:0];
-      ADDR_HIGH_H:  reg_rdata = {5'd0, count_high[10:8]};
-      default:      reg_rdata = 8'd0;
-    endcase
+  logic [7:0] words [16];
+
+  assign words[ADDR_CONTROL] = {4'd0, code_override_enable, band_override_enable, recal_enable, 1'b0};
+  assign words[ADDR_N]       = {3'd0, n_register};
+  assign words[ADDR_BAND]    = {3'd0, band_override};
+  assign words[ADDR_CODE]    = {2'd0, code_override};
+  assign words[ADDR_GAIN]    = gain_register;
+  assign words[ADDR_STATUS]  = {cause, refused, cal_fail, cal_done, locked};
+  assign words[ADDR_BAND_IN] = {3'd0, band_found};
+  assign words[ADDR_CODE_IN] = {2'd0, code_found};
+  assign words[ADDR_LOW_L]   = count_low[7:0];
+  assign words[ADDR_LOW_H]   = {5'd0, count_low[10:8]};
+  assign words[ADDR_HIGH_L]  = count_high[7:0];
+  assign words[ADDR_HIGH_H]  = {5'd0, count_high[10:8]};
+  assign words[12]           = 8'd0;
+  assign words[13]           = 8'd0;
+  assign words[14]           = 8'd0;
+  assign words[15]           = 8'd0;
+
+  assign reg_rdata = words[reg_addr];
 
 endmodule

@@ -85,9 +85,10 @@ module qpll_sequencer
       cal_done          <= 1'b0;
       cause             <= CAUSE_NONE;
     end else if (cal_request || (state == PRESET && timer == 0)) begin
-      // every calibration starts here, the one after reset too
+      // Every calibration starts here, the one after reset too. A request
+      // takes one cycle with run low so that the detector restarts.
       state             <= PRESET;
-      timer             <= 11'd1;
+      timer             <= cal_request ? 11'd0 : 11'd1;
       n_lock            <= n_register;
       gain_k            <= gain_register;
       use_band_override <= band_override_enable;

@@ -1,0 +1,356 @@
+# ---------------------------------------------------------------------------
+# cases.py: cases of the logic bench
+# ---------------------------------------------------------------------------
+import cocotb
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.types import Logic, LogicArray
+
+from model import calibration
+from tb import harness
+from tb.harness import BAND, CAUSES, CODE, CONTROL, DIVIDER, GAIN, REF_PS, STATUS, Bench
+from tb.tables import corner_table
+
+TRIM_N = calibration.TRIM_N
+
+# detector error of each N in the corner cases
+ERRORS = {12: 0.01, 16: 0.0, 19: -0.01}
+
+
+def in_trim(bench):
+    return lambda: bench.value("n") == TRIM_N
+
+
+def closed(bench):
+    return lambda: bench.value("vc_hold") == 0
+
+
+def edge_scale(table, n, tap, side):
+    """Scale that puts N times the reference 0.2% above (side +1) or below (-1) a band's
+    frequency at the tap, on a band that the search at 0.6 vdd itself picks, trying the
+    bands nearest the unscaled table's own first."""
+    target = n * harness.F_REF
+    decide = calibration.table_decision(table.freq, target)
+    own = calibration.search_band(decide, check=False)
+    for band in sorted(range(31), key=lambda code: abs(code - own)):
+        scale = target / (table.freq(band, tap) * (1 + 0.002 * side))
+        decide = calibration.table_decision(table.scaled(scale).freq, target)
+        try:
+            picked = calibration.search_band(decide, check=False)
+        except calibration.CalibrationError:
+            continue
+        wanted = band if tap == calibration.CHECK_TAP or side < 0 else band - 1
+        if picked == wanted:
+            return scale
+    raise ValueError(f"no band of the table has its edge at N = {n}, tap {tap}")
+
+
+async def calibrated(dut, name, table, n=16, error=0.0, control=0):
+    """A bench started from reset, calibrated at n and locked."""
+    bench = Bench(dut, name, table, error)
+    await bench.start()
+    if n != 16 or control:
+        await bench.request(n=n, control=control)
+    await bench.calibrate(n)
+    return bench
+
+
+# ---------------------------------------------------------------- corners and N
+
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "ss", "ff"], n=[12, 16, 19])
+async def calibration_at(dut, corner, n):
+    bench = await calibrated(dut, f"calibration_{corner}_n{n}", corner_table(corner), n, ERRORS[n])
+    await bench.hold_lock(8)
+    bench.finish()
+
+
+# ---------------------------------------------------------------- band edges
+
+@cocotb.test()
+@cocotb.parametrize(tap=[calibration.SEARCH_TAP, calibration.CHECK_TAP], side=[-1, 1])
+async def band_edge(dut, tap, side):
+    table = corner_table("tt")
+    table = table.scaled(edge_scale(table, 16, tap, side))
+    where = "above" if side > 0 else "below"
+    bench = await calibrated(dut, f"edge_{where}_{tap:.1f}vdd", table)
+    await bench.hold_lock(4)
+    bench.finish()
+
+
+# ---------------------------------------------------------------- lock detector
+
+@cocotb.test()
+async def coincident_edges(dut):
+    bench = Bench(dut, "coincident_edges", corner_table("tt"))
+    bench.jitter_ps = 30
+    await bench.start()
+    await bench.calibrate(16)
+    bench.edge_offsets = []
+    await bench.hold_lock(40)
+    worst = max(abs(offset) for offset in bench.edge_offsets)
+    bench.figures["edge_offset_ps"] = worst
+    bench.check(worst <= 30 and len(bench.edge_offsets) > 1000,
+                f"fb edges held within {worst} ps of ref over {len(bench.edge_offsets)} edges")
+    bench.finish()
+
+
+@cocotb.test()
+async def stuck_one_percent(dut):
+    bench = Bench(dut, "stuck_one_percent", corner_table("tt"))
+    bench.stuck = -0.01
+    await bench.start()
+    await bench.calibrate(16, expect=CAUSES["no_lock"])
+    after_close = (bench.outcome_ps - bench.close_ps) / REF_PS
+    bench.check(abs(after_close - 500) <= 3, f"cal_fail {after_close:.0f} cycles after closing, not 500")
+    bench.check(not bench.ever_locked, "locked was asserted on a loop 1% off")
+    bench.finish()
+
+
+# ---------------------------------------------------------------- fb stopped
+
+@cocotb.test()
+async def fb_stopped_in_search(dut):
+    bench = Bench(dut, "fb_stopped_in_search", corner_table("tt"))
+    bench.fb_stopped = True
+    bench.search_stopped = True
+    await bench.start()
+    await bench.calibrate(16)
+    took = bench.figures["fail_time_us"]
+    bench.check(took < 0.5, f"search failed after {took} us")
+    bench.finish()
+
+
+@cocotb.test()
+async def fb_stopped_in_trim(dut):
+    bench = Bench(dut, "fb_stopped_in_trim", corner_table("tt"))
+    await bench.start()
+    await bench.until(in_trim(bench))
+    bench.fb_stopped = True
+    began = bench.now_ps()
+    await bench.calibrate(16, expect=CAUSES["count"])
+    cycles = (bench.outcome_ps - began) / REF_PS
+    limit = 16 + 256 + 8
+    bench.check(cycles <= limit, f"cal_fail {cycles:.0f} cycles into the trim, limit {limit}")
+    bench.finish()
+
+
+@cocotb.test()
+async def fb_stopped_in_lock_wait(dut):
+    bench = Bench(dut, "fb_stopped_in_lock_wait", corner_table("tt"))
+    await bench.start()
+    await bench.until(closed(bench))
+    await bench.cycles(50)
+    bench.fb_stopped = True
+    await bench.calibrate(16, expect=CAUSES["no_lock"])
+    after_close = (bench.outcome_ps - bench.close_ps) / REF_PS
+    bench.check(abs(after_close - 500) <= 3, f"cal_fail {after_close:.0f} cycles after closing, not 500")
+    bench.finish()
+
+
+# ---------------------------------------------------------------- failed search and trim
+
+@cocotb.test()
+@cocotb.parametrize(scale=[3.0, 0.3])
+async def band_out_of_reach(dut, scale):
+    bench = Bench(dut, f"bands_times_{scale:g}", corner_table("tt").scaled(scale))
+    await bench.start()
+    await bench.calibrate(16)
+    bench.check(bench.value("cal_fail") == 1, "calibration did not fail")
+    bench.finish()
+
+
+@cocotb.test()
+@cocotb.parametrize(gain=[0.4, 0.1])
+async def oscillator_gain(dut, gain):
+    bench = Bench(dut, f"gain_times_{gain:g}", corner_table("tt").with_gain(gain))
+    await bench.start()
+    await bench.request(n=19)
+    await bench.calibrate(19)
+    bench.check(bench.value("cal_fail") == 1, "calibration did not fail")
+    bench.finish()
+
+
+# ---------------------------------------------------------------- loss of lock
+
+@cocotb.test()
+async def lost_within_guard(dut):
+    bench = await calibrated(dut, "lost_within_guard", corner_table("tt"), control=harness.RECAL)
+    mark = len(bench.decisions)
+    bench.stuck = -0.01
+    await bench.until(lambda: bench.value("locked") == 0, 1024)
+    result, _ = await bench.outcome(4)
+    status = await bench.read(STATUS)
+    bench.check(result == "fail" and status >> 4 == CAUSES["lost"], f"ended {result}, status {status:#04x}")
+    await bench.cycles(600)
+    bench.check(bench.value("vc_hold") == 1 and bench.value("cal_fail") == 1 and bench.decisions_since(mark) == [],
+                "a loss of lock within the guard recalibrated or released the preset")
+    bench.finish()
+
+
+@cocotb.test()
+async def recalibration_fails_again(dut):
+    table = corner_table("tt")
+    bench = await calibrated(dut, "recalibration_fails_again", table, control=harness.RECAL)
+    await bench.cycles(1100)
+    bench.stuck = -0.01
+    bench.check(await bench.until(lambda: bench.value("vc_hold") == 1, 1000), "no recalibration after lock was lost")
+    bench.restart_record()
+    await bench.calibrate(16, expect=CAUSES["no_lock"])
+    mark = len(bench.decisions)
+    await bench.cycles(1500)
+    bench.check(bench.value("cal_fail") == 1 and bench.decisions_since(mark) == [],
+                "calibration ran again after the recalibration failed")
+    bench.finish()
+
+
+@cocotb.test()
+async def recalibration_after_drift(dut):
+    table = corner_table("tt")
+    bench = await calibrated(dut, "recalibration_after_drift", table, control=harness.RECAL)
+    first = bench.figures["band"]
+    await bench.cycles(1100)
+    bench.table = table.scaled(0.88)
+    bench.check(await bench.until(lambda: bench.value("vc_hold") == 1, 1000), "no recalibration after lock was lost")
+    bench.restart_record()
+    await bench.calibrate(16)
+    bench.check(bench.figures["band"] != first, "the recalibration kept the band of the old table")
+    await bench.hold_lock(8)
+    bench.finish()
+
+
+# ---------------------------------------------------------------- reset during calibration
+
+@cocotb.test()
+async def reset_in_trim(dut):
+    bench = Bench(dut, "reset_in_trim", corner_table("tt"))
+    await bench.start()
+    await bench.until(in_trim(bench))
+    await bench.cycles(100)
+    await bench.reset()
+    await bench.calibrate(16)
+    await bench.hold_lock(4)
+    bench.finish()
+
+
+# ---------------------------------------------------------------- registers
+
+@cocotb.test()
+async def registers(dut):
+    table = corner_table("tt")
+    bench = Bench(dut, "registers", table)
+    await bench.start()
+
+    defaults = {CONTROL: 0, DIVIDER: 16, BAND: 16, CODE: 32, GAIN: harness.GAIN_RESET, STATUS: 0}
+    for address, value in defaults.items():
+        read = await bench.read(address)
+        bench.check(read == value, f"register {address} reads {read} after reset, not {value}")
+
+    # refused writes change nothing
+    for address, value in ((DIVIDER, 11), (DIVIDER, 20), (DIVIDER, 0xFF), (CODE, 6), (CODE, 64), (BAND, 32)):
+        before = await bench.read(address)
+        await bench.write(address, value)
+        after = await bench.read(address)
+        status = await bench.read(STATUS)
+        bench.check(after == before and status & 0x08, f"write of {value} to {address} was not refused")
+        await bench.write(STATUS, 0)
+        bench.check(not await bench.read(STATUS) & 0x08, "refused flag not cleared by a write to status")
+
+    # accepted writes at the ends of each range
+    for address, value in ((DIVIDER, 12), (DIVIDER, 19), (CODE, 7), (CODE, 63), (BAND, 0), (BAND, 31)):
+        await bench.write(address, value)
+        read = await bench.read(address)
+        bench.check(read == value and not await bench.read(STATUS) & 0x08, f"write of {value} to {address} failed")
+
+    # both overrides: no decision and no trim
+    await bench.write(BAND, 9)
+    await bench.write(CODE, 40)
+    await bench.write(DIVIDER, 16)
+    await bench.request(control=harness.BAND_OVERRIDE | harness.CODE_OVERRIDE)
+    bench.trim_seen = False
+    result, _ = await bench.outcome(2000)
+    bench.check(result == "locked", f"override calibration ended {result}")
+    bench.check(bench.decisions == [] and not bench.trim_seen, "a decision or a trim ran under both overrides")
+    bench.check(bench.value("b") == 9 and bench.value("c") == 40, "override band or code not on the pins")
+
+    # band override alone: the trim runs on that band
+    await bench.request(control=harness.BAND_OVERRIDE)
+    bench.figures["band"] = 9
+    result, _ = await bench.outcome(2000)
+    low = await bench.read_count(harness.COUNT_LOW)
+    high = await bench.read_count(harness.COUNT_HIGH)
+    code, _ = harness.expected_code(low, high, 16, harness.GAIN_RESET)
+    bench.check(result == "locked" and bench.decisions == [], f"band override calibration ended {result}")
+    bench.check(bench.value("b") == 9 and bench.value("c") == code, f"code {bench.value('c')}, model {code}")
+    for label, count, tap in (("low", low, 0.35), ("high", high, 0.65)):
+        bench.check(count in harness.count_range(table.freq(9, tap)), f"count at the {label} tap {count}")
+    bench.finish()
+
+
+# ---------------------------------------------------------------- reset test
+
+OUTPUT_BUSES = ["b", "c", "cp_en", "n", "vc_hold", "vc_sel", "start", "bs_run", "bs_trim",
+                "locked", "cal_done", "cal_fail", "reg_rdata"]
+
+
+@cocotb.test()
+async def reset_unknowns(dut):
+    """Outputs after reset, first with every input driven, then with unknown inputs where
+    the IP allows them: every input but rst_n and ref in reset, and fb, bs_dec and
+    reg_wdata (reg_we low) through the preset step after it."""
+    from cocotb.clock import Clock
+
+    unknowns = []
+
+    async def look(label):
+        await ReadOnly()
+        for name in OUTPUT_BUSES:
+            if not getattr(dut, name).value.is_resolvable:
+                unknowns.append(f"{label}: {name}")
+        await Timer(1, unit="ps")
+
+    async def sweep_addresses(label):
+        for address in range(16):
+            dut.reg_addr.value = address
+            await Timer(10, unit="ps")
+            await look(f"{label}, address {address}")
+
+    for unknown in (False, True):
+        label = "inputs unknown" if unknown else "inputs driven"
+        dut.rst_n.value = 0
+        if unknown:
+            dut.fb.value = Logic("X")
+            dut.bs_dec.value = Logic("X")
+            dut.reg_we.value = Logic("X")
+            dut.reg_addr.value = LogicArray("XXXX")
+            dut.reg_wdata.value = LogicArray("XXXXXXXX")
+        else:
+            dut.fb.value = 0
+            dut.bs_dec.value = 0
+            dut.reg_we.value = 0
+            dut.reg_addr.value = 0
+            dut.reg_wdata.value = 0
+        await Timer(1, unit="ns")
+        await look(f"{label}, as rst_n falls")
+        if not unknown:
+            Clock(dut.ref_clk, REF_PS, unit="ps").start(start_high=True)
+        for _ in range(3):
+            await RisingEdge(dut.ref_clk)
+        await look(f"{label}, in reset")
+
+        await FallingEdge(dut.ref_clk)
+        dut.reg_we.value = 0
+        dut.reg_addr.value = 0
+        dut.rst_n.value = 1
+        for cycles in (1, 4, 15):
+            for _ in range(cycles):
+                await RisingEdge(dut.ref_clk)
+            await look(f"{label}, {cycles} cycles after release")
+            await FallingEdge(dut.ref_clk)
+            await sweep_addresses(f"{label}, after release")
+
+    bench = Bench(dut, "reset_unknowns")
+    bench.figures["reset_unknowns"] = len(unknowns)
+    for text in unknowns:
+        dut._log.error(f"unknown output, {text}")
+    bench.checks = 2 * len(OUTPUT_BUSES)
+    bench.finish()

@@ -1,0 +1,110 @@
+# Calibration and lock logic
+
+The logic runs on the reference clock (4 ns) and on the divider output fb (1.25 ns at the fastest band at N = 8). It brings the core out of reset, selects the band, trims the pump current, closes the loop and watches lock. Every control to the core leaves from a flop on ref's rising edge. The only logic clocked by fb is the edge counter in `qpll_fb_count`.
+
+| module             | function                                                               |
+|--------------------|------------------------------------------------------------------------|
+| `qpll_logic`       | top: reset synchroniser, output flops, connections                     |
+| `qpll_sequencer`   | calibration steps, watchdogs, status                                   |
+| `qpll_band_search` | 5-bit successive approximation and the check at 0.5 vdd                |
+| `qpll_gain_trim`   | two count windows at N = 8 and the pump code                           |
+| `qpll_lock_detect` | lock windows, lock and loss of lock                                    |
+| `qpll_fb_count`    | fb edges between window bounds, handed to the ref domain               |
+| `qpll_regs`        | register port                                                          |
+| `qpll_sync`        | two-flop synchroniser                                                  |
+| `qpll_pkg`         | step lengths, taps and failure causes                                  |
+
+## 1 Ports
+
+The reference clock port is named `ref_clk` because `ref` is a SystemVerilog keyword. The core's control ports keep the names of the analog core.
+
+| port                  | direction | function                                                        |
+|-----------------------|-----------|-----------------------------------------------------------------|
+| `ref_clk`             | input     | 250 MHz reference                                               |
+| `fb`                  | input     | divider output                                                  |
+| `rst_n`               | input     | asynchronous reset, released synchronously to `ref_clk`         |
+| `reg_addr[3:0]`       | input     | register address                                                |
+| `reg_wdata[7:0]`      | input     | write data, taken on `ref_clk` while `reg_we` is high           |
+| `reg_we`              | input     | write enable                                                    |
+| `reg_rdata[7:0]`      | output    | read data of `reg_addr`, combinational, 0 in reset              |
+| `locked`              | output    | lock declared and held                                          |
+| `cal_done`            | output    | last calibration ended in lock                                  |
+| `cal_fail`            | output    | last calibration failed, cause in STATUS                        |
+| `b[4:0]`              | output    | band, code 0 the fastest                                        |
+| `c[5:0]`              | output    | pump code                                                       |
+| `cp_en`               | output    | pump enable, low whenever `vc_hold` is high                     |
+| `n[4:0]`              | output    | divider setting N                                               |
+| `vc_hold`             | output    | preset holds vctrl and the C1 node                              |
+| `vc_sel[1:0]`         | output    | preset tap: 0 for 0.35, 1 for 0.5, 2 for 0.6, 3 for 0.65 vdd    |
+| `start`               | output    | ring start, high during reset                                   |
+| `bs_run`, `bs_trim`   | output    | band detector run and comparator offset trim                    |
+| `bs_dec`              | input     | band detector decision, high when the ring is fast              |
+
+## 2 Calibration
+
+A calibration starts after reset, on a write of 1 to CONTROL bit 0, and on a loss of lock when recalibration is enabled. It latches N, K and the override enables as it starts, so a register write during a calibration takes effect at the next one.
+
+The steps and their lengths in reference cycles are listed below, with the times of the bench's case at tt and N = 16.
+
+| step    | cycles        | action                                                                                |
+|---------|---------------|---------------------------------------------------------------------------------------|
+| preset  | 34            | vctrl at 0.6 vdd, pump off; `bs_trim` high 32 cycles, `bs_run` one cycle longer        |
+| search  | 68 to 78      | 10 a bit from 10000; a slot for band 0 when the search ends there; 6 settle and 10 for the check at 0.5 vdd |
+| trim    | about 570     | N = 8; at 0.35 and then 0.65 vdd, settle 16 and count 256; code from the counts        |
+| close   | 16            | N restored, vctrl at 0.5 vdd                                                          |
+| lock    | 100 and 160   | loop closed; windows start 100 cycles later, one opening window and four counted ones |
+
+A search slot is 10 cycles: the band changes as `bs_run` rises, `bs_run` stays high for 9 cycles, and the decision is read through a two-flop synchroniser as the slot ends, 28 ns after `bs_run` rose. The detector holds its decision at slow until the comparator fires, so a decision that has not come by then reads slow. The search keeps the slowest band still fast at 0.6 vdd. When that band is still fast at 0.5 vdd the next slower band is taken, so lock falls on the straight part of the tuning curve.
+
+Each trim window is bounded on ref's falling edge and counts fb edges, so a count is the model's whole count or one more. The code is round(K N / d) with d the count at 0.65 vdd less the count at 0.35 vdd, computed as floor((2 K N + d) / (2 d)) by nine restoring steps. It is never clipped.
+
+Lock windows are 32 reference cycles, bounded on ref's falling edge, half a period away from the fb edges of a locked loop. Lock is declared when the fb count less 32, summed over the last four windows, is exactly zero. Once locked, the differences are accumulated, and lock is lost when the sum reaches 4 either way or a window's count does not return.
+
+## 3 Failures
+
+Every path that cannot end in lock ends in `cal_fail`, with the pump off, vctrl held at 0.5 vdd and the cause in STATUS. The logic then waits for a request. A calibration is never retried by itself.
+
+| cause | condition                                                                | ends within                          |
+|-------|--------------------------------------------------------------------------|--------------------------------------|
+| 1     | search ends at band 0 and band 0 is still slow                           | the search step                      |
+| 2     | search ends at band 31 still fast                                        | the search step                      |
+| 3     | count difference under 16                                                | the trim step                        |
+| 4     | a count window never opened or its count never returned                  | the window end, or 32 cycles after it |
+| 5     | code outside 7 to 63                                                     | the trim step                        |
+| 6     | lock not declared within 500 cycles (2 us) of closing                    | 500 cycles after closing             |
+| 7     | lock lost within 1024 cycles of being declared after a calibration       | the loss of lock                     |
+| 8     | search over 128 cycles or trim over 1024 cycles                          | that watchdog                        |
+
+Cause 7 stops a loop that cannot hold lock from recalibrating without end. A loss of lock after the guard recalibrates when CONTROL bit 1 is set. Otherwise the loop stays closed, `locked` falls and the detector keeps looking for lock.
+
+## 4 Registers
+
+The registers are written on the rising edge of `ref_clk` while `reg_we` is high. A write of a value outside its range is refused whole, leaves the register unchanged and sets STATUS bit 3.
+
+| address | name       | bits | access | reset | function                                                       |
+|---------|------------|------|--------|-------|----------------------------------------------------------------|
+| 0x0     | CONTROL    | 0    | W      | 0     | 1 starts a calibration, reads 0                                |
+|         |            | 1    | RW     | 0     | recalibrate on loss of lock                                    |
+|         |            | 2    | RW     | 0     | band override enable                                           |
+|         |            | 3    | RW     | 0     | code override enable                                           |
+| 0x1     | N          | 4:0  | RW     | 16    | divider ratio in lock, 12 to 19                                |
+| 0x2     | BAND       | 4:0  | RW     | 16    | band override, 0 to 31                                         |
+| 0x3     | CODE       | 5:0  | RW     | 32    | pump code override, 7 to 63                                    |
+| 0x4     | K          | 7:0  | RW     | 160   | trim constant                                                  |
+| 0x5     | STATUS     | 0    | R      | 0     | locked                                                         |
+|         |            | 1    | R      | 0     | cal_done                                                       |
+|         |            | 2    | R      | 0     | cal_fail                                                       |
+|         |            | 3    | R, W   | 0     | a write was refused; any write to STATUS clears it             |
+|         |            | 7:4  | R      | 0     | failure cause                                                  |
+| 0x6     | BAND_FOUND | 4:0  | R      | 16    | band in use                                                    |
+| 0x7     | CODE_FOUND | 5:0  | R      | 32    | pump code in use                                               |
+| 0x8     | COUNT_LOW  | 7:0  | R      | 0     | count at 0.35 vdd, bits 7:0 (0x9 holds bits 10:8)              |
+| 0xA     | COUNT_HIGH | 7:0  | R      | 0     | count at 0.65 vdd, bits 7:0 (0xB holds bits 10:8)              |
+
+With the band override the search is skipped and BAND is used. With the code override the trim is skipped and CODE is used. K = 160 puts the code near 37 at N = 12 and 19 on the tt band table of the bench.
+
+## 5 Clock domains and reset
+
+The fb counter runs free and restarts at every window bound. A bound is a toggle from ref's falling edge, synchronised into fb by two flops. The counter copies its count into a holding register as it sees the toggle and returns the toggle, which crosses back by two flops. The holding register is stable from then until the next bound, so the ref side reads it without a multi-bit hazard. The detector decision crosses by two flops.
+
+`rst_n` clears every flop at once and is released through two flops on `ref_clk`. The fb flops leave reset asynchronously to fb. Only the free counter can catch that edge, and the first count after a reset or any gap is discarded.
