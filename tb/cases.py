@@ -2,6 +2,7 @@
 # cases.py: cases of the logic bench
 # ---------------------------------------------------------------------------
 import cocotb
+from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.types import Logic, LogicArray
 
@@ -83,10 +84,12 @@ async def band_edge(dut, tap, side):
 async def coincident_edges(dut):
     bench = Bench(dut, "coincident_edges", corner_table("tt"))
     bench.jitter_ps = 30
+    bench.fb_edges = []
     await bench.start()
     await bench.calibrate(16)
     bench.edge_offsets = []
     await bench.hold_lock(40)
+    bench.check(bench.model_lock() is not None, "the model's detector does not declare lock on the same edges")
     worst = max(abs(offset) for offset in bench.edge_offsets)
     bench.figures["edge_offset_ps"] = worst
     bench.check(worst <= 30 and len(bench.edge_offsets) > 1000,
@@ -98,11 +101,13 @@ async def coincident_edges(dut):
 async def stuck_one_percent(dut):
     bench = Bench(dut, "stuck_one_percent", corner_table("tt"))
     bench.stuck = -0.01
+    bench.fb_edges = []
     await bench.start()
     await bench.calibrate(16, expect=CAUSES["no_lock"])
     after_close = (bench.outcome_ps - bench.close_ps) / REF_PS
     bench.check(abs(after_close - 500) <= 3, f"cal_fail {after_close:.0f} cycles after closing, not 500")
     bench.check(not bench.ever_locked, "locked was asserted on a loop 1% off")
+    bench.check(bench.model_lock() is None, "the model's detector declares lock on the same edges")
     bench.finish()
 
 
@@ -297,8 +302,6 @@ async def reset_unknowns(dut):
     """Outputs after reset, first with every input driven, then with unknown inputs where
     the IP allows them: every input but rst_n and ref in reset, and fb, bs_dec and
     reg_wdata (reg_we low) through the preset step after it."""
-    from cocotb.clock import Clock
-
     unknowns = []
 
     async def look(label):

@@ -6,6 +6,7 @@ import os
 import random
 
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
@@ -18,6 +19,7 @@ TAPS          = {0: 0.35, 1: 0.50, 2: 0.60, 3: 0.65}
 DETECTOR_PS   = 1000       # comparator and latch after the fb window
 GAIN_RESET    = 160
 SEED          = 7
+MONITORED     = 5          # invariants the monitor holds every cycle
 
 # ---------------------------------------------------------------- registers
 CONTROL, DIVIDER, BAND, CODE, GAIN, STATUS, BAND_FOUND, CODE_FOUND = range(8)
@@ -105,6 +107,8 @@ class Bench:
         self.ever_locked = False
         self.trim_seen = False
         self.edge_offsets = None
+        self.fb_edges = None
+        self.monitored = False
         self.figures = {}
 
     # ---------------------------------------------------------------- checks
@@ -123,7 +127,7 @@ class Bench:
 
     def finish(self):
         """Write the case's record for the runner and fail the cocotb test on any miss."""
-        record = {"case": self.name, "checks": self.checks + len(self.violations),
+        record = {"case": self.name, "checks": self.checks + (MONITORED if self.monitored else 0),
                   "failures": self.failures, "figures": self.figures}
         path = os.environ.get("LOGIC_RESULTS")
         if path:
@@ -254,6 +258,8 @@ class Bench:
                 period = loop.period(time_s, band, n)
             rise_ps = int(round(time_s * 1e12))
             jitter = self.random.randint(-self.jitter_ps, self.jitter_ps) if self.jitter_ps and loop else 0
+            if loop and self.fb_edges is not None:
+                self.fb_edges.append(rise_ps + jitter)
             if loop and self.edge_offsets is not None:
                 nearest = round((rise_ps + jitter) / REF_PS) * REF_PS
                 self.edge_offsets.append(rise_ps + jitter - nearest)
@@ -289,6 +295,7 @@ class Bench:
     # ---------------------------------------------------------------- invariants
     async def monitor(self):
         dut = self.dut
+        self.monitored = True
         hold_before = 1
         while True:
             await RisingEdge(dut.ref_clk)
@@ -393,6 +400,13 @@ class Bench:
         else:
             self.check(result == "fail" and cause == expect, f"ended {result} with cause {cause}, not {expect}")
         return result, cause
+
+    def model_lock(self):
+        """Window at which the model's own detector declares lock on the fb edges since closing."""
+        first = (self.close_ps // REF_PS + 1) * REF_PS
+        ref_edges = np.arange(first, self.now_ps(), REF_PS) * 1e-12
+        differences = calibration.window_counts(ref_edges, np.array(self.fb_edges) * 1e-12)
+        return calibration.lock_declared(differences)
 
     async def hold_lock(self, windows):
         """Lock must stand for this many windows."""
