@@ -437,7 +437,7 @@ class Loop:
         self.first_ref_s = (close // REF_PS + 1) * REF_PS * 1e-12
         self.index = 0
         slope = bench.table.slope(band) / bench.table.freq(band, calibration.RELEASE_TAP)
-        omega = 2 * 3.141592653589793 * LOOP_NATURAL_HZ
+        omega = 2 * np.pi * LOOP_NATURAL_HZ
         self.proportional = 2 * omega / max(slope, 0.05)
         self.integral_gain = omega ** 2 / max(slope, 0.05)
 
