@@ -54,7 +54,7 @@ The steps and their lengths in reference cycles are listed below, with the times
 | close   | 16            | N restored, vctrl at 0.5 vdd                                                          |
 | lock    | 100 and 160   | loop closed; windows start 100 cycles later, one opening window and four counted ones |
 
-A search slot is 10 cycles. The band changes as `bs_run` rises and `bs_run` stays high for 9 cycles. `bs_dec` is sampled 28 ns after `bs_run` rose and taken through a two-flop synchroniser as the slot ends. The detector holds its decision at slow until the comparator fires, so a decision that has not come by then reads slow. Only an fb period over about 1.8 reference periods takes that long, and such a band is slow. The search keeps the slowest band still fast at 0.6 vdd. When that band is still fast at 0.5 vdd the next slower band is taken, so lock falls on the straight part of the tuning curve.
+A search slot is 10 cycles. The band changes as `bs_run` rises and `bs_run` stays high for 9 cycles. `bs_dec` is sampled 28 ns after `bs_run` rose and taken through a two-flop synchroniser as the slot ends. The detector holds its decision at slow until the comparator fires, so a decision that has not come by then reads slow. A fast band, whose fb period is under the reference period, decides within about 23 ns (two reference periods, up to 3.5 fb periods and the comparator), so only a slow band can run out of time. The search keeps the slowest band still fast at 0.6 vdd. When that band is still fast at 0.5 vdd the next slower band is taken, so lock falls on the straight part of the tuning curve.
 
 Each trim window is bounded on ref's falling edge and counts fb edges, so a count is the model's whole count or one more. The code is round(K N / d) with d the count at 0.65 vdd less the count at 0.35 vdd, computed as floor((2 K N + d) / (2 d)) by nine restoring steps. It is never clipped.
 
