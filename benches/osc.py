@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# osc.py: oscillator tuning curves, band overlap and start-up
+# osc.py: oscillator tuning curves, band overlap, linearity and start-up
 # ---------------------------------------------------------------------------
 import concurrent.futures
 import csv
@@ -7,22 +7,36 @@ import csv
 import numpy as np
 
 from benches import sim, waves
+from model import calibration
 
 PHASES = [f"ph{45 * k}" for k in range(8)]
 CODES = range(32)
 WINDOW = (0.3, 0.7)
+LOCK_REGION = (0.35, 0.65)
+SETTINGS = range(12, 20)
 TARGETS_GHZ = (3.0, 4.75)
-SWEEP_POINTS = 9
 SEEDS = range(1, 6)
 WORKERS = 2
 
+# Control levels of each run, as fractions of vdd, in the order applied
+TABLE_LEVELS = (0.5, WINDOW[0], calibration.SEARCH_TAP, WINDOW[1])
+SLOPE_LEVELS = tuple(np.round(np.linspace(*LOCK_REGION, 7), 3))
+SWEEP_LEVELS = (0.0, 0.175) + SLOPE_LEVELS + (0.825, 1.0)
+
+# Run length and time step. A level is measured on the rising edges of all
+# eight ring nodes, so that under two cycles give several whole periods.
 STEPS_PER_CYCLE = 50
 MAX_STEP_S = 8e-12
 RETRIES = 2
-MEASURED_CYCLES = 10
-SETTLE_S = 0.2e-9
-SETTLE_CYCLES = 1
-CYCLES_MIN = 6
+FIRST_SETTLE_S = 0.2e-9
+SETTLE_CYCLES = 0.5
+PLANNED_CYCLES = 1.8
+CYCLES_MIN = 2
+LEVEL_EDGE_S = 20e-12
+
+# Pilot runs at both ends of the bank, sized for any corner: (step, stop)
+PILOT_LEVEL = 0.5
+PILOTS = {0: (1.5e-12, 0.95e-9), 31: (5e-12, 3.2e-9)}
 
 # Start-up timing: settle latched, assert, hold, release, look for oscillation
 START_RISE_S = 0.3e-9
@@ -32,9 +46,13 @@ START_LOOK_S = 1.5e-9
 START_WINDOW_S = 2.5e-9
 START_CASE = (31, 0.7)
 
-# Bank and control slopes, used only to pick each run's time step
-BANK_SLOPE = 1 / 10
-FINE_SLOPE = 0.3
+# Control slope, used only to size each run
+FINE_SLOPE = 0.4
+
+# vctrl is held by the filter's shunt capacitor, fed through a small resistor
+# so that each level settles well within the settling cycle.
+VCTRL_CAP = "220f"
+VCTRL_RESISTOR = "100"
 
 # Two static states of the common-mode latch, and one running state
 LATCH_A = {"ph0": 0, "ph180": 0, "ph45": 1, "ph225": 1, "ph90": 0, "ph270": 0, "ph135": 1, "ph315": 1}
@@ -50,13 +68,52 @@ class OscError(sim.SimError):
 # Measurement
 # ---------------------------------------------------------------------------
 
-def ring_frequency(t, v, vdd, settle, cycles_min=CYCLES_MIN):
-    """Mean frequency of a full-swing ring node from its rising mid-rail crossings after settle."""
+def ring_frequency(t, v, vdd, settle, cycles_min=CYCLES_MIN, stop=None):
+    """Mean frequency of a full-swing ring node from its rising mid-rail crossings between settle and stop."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if stop is not None:
+        keep = t <= stop
+        t, v = t[keep], v[keep]
     try:
         waves.swinging_edges(t, v, vdd, settle)
         return waves.frequency(t, v, vdd / 2, start=settle, cycles_min=cycles_min)
     except waves.WaveError as error:
         raise OscError(str(error)) from error
+
+
+def phase_frequency(t, nodes, vdd, start, stop):
+    """Ring frequency from the rising mid-rail edges of all its nodes between start and stop.
+
+    Every run of len(nodes) consecutive edges spans one period whatever the
+    skew between the nodes, so the period is the mean of those spans. Each
+    node must swing rail to rail and rise once in every such run.
+    """
+    t = np.asarray(t, dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise OscError(f"no samples between {start:g} and {stop:g} s")
+    times, labels = [], []
+    for label, v in enumerate(nodes):
+        try:
+            edges = waves.crossings(t[inside], np.asarray(v, dtype=float)[inside], vdd / 2, "rise")
+        except waves.WaveError as error:
+            raise OscError(str(error)) from error
+        window = np.asarray(v, dtype=float)[inside]
+        if window.min() > 0.2 * vdd or window.max() < 0.8 * vdd:
+            raise OscError(f"node {label} does not swing rail to rail")
+        times.append(edges)
+        labels.append(np.full(edges.size, label))
+    times = np.concatenate(times)
+    labels = np.concatenate(labels)
+    order = np.argsort(times, kind="stable")
+    times, labels = times[order], labels[order]
+    count = len(nodes)
+    if times.size < count + 1:
+        raise OscError(f"only {times.size} rising edges of {count} nodes between {start:g} and {stop:g} s")
+    if np.any(labels[count:] != labels[:-count]):
+        raise OscError("ring nodes do not rise once each in every period")
+    return 1 / float(np.mean(times[count:] - times[:-count]))
 
 
 def band_overlaps(low, high):
@@ -87,6 +144,34 @@ def nearest_band(low, high, target):
         raise OscError("band table is empty or holds a non-positive frequency")
     distance = np.abs(0.5 * (np.log(low) + np.log(high)) - np.log(target))
     return int(np.argmin(distance))
+
+
+def slope_spread(vctrl, hz):
+    """Mean tuning slope over a sweep and the worst deviation of a local slope from it.
+
+    The mean is the chord from the first to the last point; a local slope is
+    taken between neighbouring points. Returns (mean in Hz/V, spread in percent).
+    """
+    vctrl = np.asarray(vctrl, dtype=float)
+    hz = np.asarray(hz, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != hz.shape or vctrl.size < 3:
+        raise OscError("a slope sweep needs equal columns of three points or more")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(hz))):
+        raise OscError("slope sweep holds a non-finite value")
+    if np.any(np.diff(vctrl) <= 0):
+        raise OscError("slope sweep control voltages do not rise")
+    mean = (hz[-1] - hz[0]) / (vctrl[-1] - vctrl[0])
+    if mean <= 0:
+        raise OscError("frequency does not rise over the slope sweep")
+    local = np.diff(hz) / np.diff(vctrl)
+    return mean, 100 * float(np.max(np.abs(local / mean - 1)))
+
+
+def worst_spread(sweeps):
+    """Largest slope spread, in percent, over (vctrl, hz) sweeps."""
+    if len(sweeps) == 0:
+        raise OscError("no slope sweep to judge")
+    return max(slope_spread(vctrl, hz)[1] for vctrl, hz in sweeps)
 
 
 def oscillates(t, positive, negative, vdd, start, cycles_min=3):
@@ -126,18 +211,60 @@ def common_side(t, positive, negative, vdd, before):
 # Decks
 # ---------------------------------------------------------------------------
 
-def estimate_hz(reference_hz, code, fraction, reference_code=16):
-    """Rough frequency of a band, scaled from one measured point, to choose a run's time step."""
-    bank = (1 + reference_code * BANK_SLOPE) / (1 + code * BANK_SLOPE)
-    return reference_hz * bank * (1 + FINE_SLOPE * (fraction - 0.5))
+def estimate_hz(pilots, code, fraction):
+    """Rough frequency of a band, to size a run: period linear in the code between the pilot runs."""
+    first, last = min(pilots), max(pilots)
+    period = 1 / pilots[first] + (1 / pilots[last] - 1 / pilots[first]) * (code - first) / (last - first)
+    return (1 + FINE_SLOPE * (fraction - PILOT_LEVEL)) / period
+
+
+def estimate_from_table(table, code, fraction):
+    """Frequency of a measured band at any level, to size its sweep."""
+    levels = sorted(table)
+    hz = [table[level][code] for level in levels]
+    if fraction < levels[0]:
+        return hz[0] * (1 + FINE_SLOPE * (fraction - levels[0]))
+    if fraction > levels[-1]:
+        return hz[-1] * (1 + FINE_SLOPE * (fraction - levels[-1]))
+    return float(np.interp(fraction, levels, hz))
+
+
+def staircase(vdd, levels, periods):
+    """vctrl steps and the measuring window of each level.
+
+    Each level holds for its settling and measured cycles; the first one also
+    waits FIRST_SETTLE_S for the ring to leave its initial state.
+    """
+    points = [(0.0, levels[0] * vdd)]
+    windows = []
+    time = 0.0
+    for index, (level, period) in enumerate(zip(levels, periods)):
+        if index:
+            points.append((time, levels[index - 1] * vdd))
+            time += LEVEL_EDGE_S
+            points.append((time, level * vdd))
+        else:
+            time += FIRST_SETTLE_S
+        start = time + SETTLE_CYCLES * period
+        time = start + PLANNED_CYCLES * period
+        windows.append((start, time))
+    return " ".join(f"{t:.6g} {v:.5g}" for t, v in points), windows, time
+
+
+def static_level(name, node, level):
+    """A control held at a rail through 1 kohm, as a register output would be."""
+    volts = "{vdd}" if level else "0"
+    return f"v{name} {node}_src 0 {volts}\nr{name} {node}_src {node} 1k"
 
 
 # Every run skips the operating point (uic) and starts from the ring levels
 # given. The first Newton pass of an operating point can find the idle band
 # switches and the start override singular.
-def bench_body(corner, code, vctrl, tstop, step, state=RUNNING, start=False, probes=("ph0",)):
+def bench_body(corner, code, vctrl, tstop, step, state=RUNNING, start=False, probes=("ph0",), stairs=None):
+    """Ring, loads and drivers; vctrl starts at the given volts and follows stairs (PWL points) if given."""
     vdd = corner.vdd
-    bits = "\n".join(f"vb{i} b{i} 0 {vdd * ((code >> i) & 1):.4g}" for i in range(5))
+    bits = "\n".join(static_level(f"b{i}", f"b{i}", (code >> i) & 1) for i in range(5))
+    control = f"pwl({stairs})" if stairs else f"{vctrl:.5g}"
     if start:
         source = (f"pwl(0 0 {START_RISE_S:g} 0 {START_RISE_S + START_EDGE_S:g} {vdd} "
                   f"{START_FALL_S:g} {vdd} {START_FALL_S + START_EDGE_S:g} 0)")
@@ -145,10 +272,15 @@ def bench_body(corner, code, vctrl, tstop, step, state=RUNNING, start=False, pro
         source = "0"
     levels = " ".join(f"v({name})={vdd * state[name]:.4g}" for name in PHASES)
     return f"""
-* supplies and controls
+* supplies: the ring on its own source
 vsupply vdd 0 {vdd}
+vring vdd_ring 0 {vdd}
 vground vss 0 0
-vvctrl vctrl 0 {vctrl:.5g}
+
+* control and band bits
+vvctrl vctrl_src 0 {control}
+rvctrl vctrl_src vctrl {VCTRL_RESISTOR}
+cvctrl vctrl vss {VCTRL_CAP}
 {bits}
 
 * start driver: 20 ps edges through two inverters
@@ -159,7 +291,7 @@ nstart2p start start_mid vdd vdd pmos_lvt nfin=4 l=20n
 nstart2n start start_mid vss vss nmos_lvt nfin=4 l=20n
 
 * oscillator and its loads
-xvco vctrl b0 b1 b2 b3 b4 start {" ".join(PHASES)} vdd vss vco
+xvco vctrl b0 b1 b2 b3 b4 start {" ".join(PHASES)} vdd_ring vss vco
 xload {" ".join(PHASES)} clk0 clk90 clk180 clk270 fdiv vdd vss vco_load
 cphy0 clk0 vss 100f
 cphy90 clk90 vss 100f
@@ -167,13 +299,13 @@ cphy180 clk180 vss 100f
 cphy270 clk270 vss 100f
 xdiv fdiv div_out vss div_modout vss vdd vss tspc23
 
-.ic {levels}
+.ic {levels} v(vctrl)={vctrl:.5g}
 .options method=trap
 .control
 set wr_vecnames
 set wr_singlescale
 tran {step:.4g} {tstop:.4g} 0 {step:.4g} uic
-wrdata wave.dat {" ".join(f"v({p})" for p in probes)} i(vsupply)
+wrdata wave.dat {" ".join(f"v({p})" for p in probes)} i(vring)
 .endc
 """
 
@@ -201,28 +333,38 @@ def run_retrying(corner, jobs):
         return [future.result() for future in futures]
 
 
-def run_points(corner, points, reference_hz):
-    """Frequency at each (name, code, fraction), settled, over about ten cycles."""
-    jobs, settles = [], []
-    for name, code, fraction in points:
-        period = 1 / estimate_hz(reference_hz, code, fraction)
-        settle = SETTLE_S + SETTLE_CYCLES * period
-        stop = settle + MEASURED_CYCLES * period
+def run_stairs(corner, runs, estimate):
+    """Frequency and ring supply power at each level of each (name, code, levels) run.
 
-        def make_text(step, name=name, code=code, fraction=fraction, stop=stop):
-            body = bench_body(corner, code, fraction * corner.vdd, stop, step)
+    estimate(code, level) sizes the runs. Returns two arrays of shape (runs, levels).
+    """
+    jobs, windows = [], []
+    for name, code, levels in runs:
+        periods = [1 / estimate(code, level) for level in levels]
+        points, level_windows, stop = staircase(corner.vdd, levels, periods)
+
+        def make_text(step, name=name, code=code, levels=levels, points=points, stop=stop):
+            body = bench_body(corner, code, levels[0] * corner.vdd, stop, step, stairs=points, probes=PHASES)
             return sim.deck(corner, f"osc {name}", body, blocks=["vco", "vco_load"])
 
-        jobs.append((name, make_text, min(period / STEPS_PER_CYCLE, MAX_STEP_S)))
-        settles.append(settle)
-    hz = []
-    for result, settle in zip(run_retrying(corner, jobs), settles):
+        jobs.append((name, make_text, min(min(periods) / STEPS_PER_CYCLE, MAX_STEP_S)))
+        windows.append(level_windows)
+    hz, watts = [], []
+    for result, level_windows in zip(run_retrying(corner, jobs), windows):
         table = result.table("wave.dat")
-        try:
-            hz.append(ring_frequency(table["time"], table["v(ph0)"], corner.vdd, settle))
-        except OscError as error:
-            raise OscError(f"{result.name}: {error}") from error
-    return np.array(hz)
+        t, current = table["time"], table["i(vring)"]
+        nodes = [table[f"v({name})"] for name in PHASES]
+        row_hz, row_watts = [], []
+        for start, stop in level_windows:
+            try:
+                row_hz.append(phase_frequency(t, nodes, corner.vdd, start, stop))
+            except OscError as error:
+                raise OscError(f"{result.name}, level from {start:.4g} s: {error}") from error
+            inside = (t >= start) & (t <= stop)
+            row_watts.append(-corner.vdd * np.trapezoid(current[inside], t[inside]) / (stop - start))
+        hz.append(row_hz)
+        watts.append(row_watts)
+    return np.array(hz), np.array(watts)
 
 
 # ---------------------------------------------------------------------------
@@ -235,31 +377,51 @@ def check_cells(corner):
         raise OscError("leaf cells missing from the corner's netlist: " + ", ".join(sorted(missing)))
 
 
-def time_ring(corner):
-    """20 ns of the loaded ring at band 16 and mid control, at 2 ps steps, run alone."""
-    before = sim.children_cpu_s()
-    body = bench_body(corner, 16, 0.5 * corner.vdd, 20e-9, 2e-12)
-    text = sim.deck(corner, "osc ring20ns", body, blocks=["vco", "vco_load"])
-    result = sim.run(corner, "ring20ns", text)
-    cpu = sim.children_cpu_s() - before
-    table = result.table("wave.dat")
-    hz = ring_frequency(table["time"], table["v(ph0)"], corner.vdd, 2e-9)
-    return cpu, hz
+def pilot(corner):
+    """Frequency of the fastest and slowest bands at mid control: {code: Hz}."""
+    jobs = []
+    for code, (step, stop) in PILOTS.items():
+        def make_text(step, code=code, stop=stop):
+            body = bench_body(corner, code, PILOT_LEVEL * corner.vdd, stop, step)
+            return sim.deck(corner, f"osc pilot{code:02d}", body, blocks=["vco", "vco_load"])
+        jobs.append((f"pilot{code:02d}", make_text, step))
+    hz = {}
+    for code, result in zip(PILOTS, run_retrying(corner, jobs)):
+        table = result.table("wave.dat")
+        try:
+            hz[code] = ring_frequency(table["time"], table["v(ph0)"], corner.vdd, FIRST_SETTLE_S)
+        except OscError as error:
+            raise OscError(f"{result.name}: {error}") from error
+    return hz
 
 
-def band_table(corner, reference_hz):
-    points = [(f"band{code:02d}_{fraction:.1f}", code, fraction) for code in CODES for fraction in WINDOW]
-    hz = run_points(corner, points, reference_hz).reshape(len(CODES), len(WINDOW))
-    return hz[:, 0], hz[:, 1]
+def band_table(corner, pilots):
+    """Every band at the window's ends and the search and check taps: {level: frequencies}."""
+    runs = [(f"band{code:02d}", code, TABLE_LEVELS) for code in CODES]
+    hz, _ = run_stairs(corner, runs, lambda code, level: estimate_hz(pilots, code, level))
+    return {level: hz[:, column] for column, level in enumerate(TABLE_LEVELS)}
 
 
-def sweep(corner, codes, reference_hz):
-    fractions = np.linspace(0.0, 1.0, SWEEP_POINTS)
-    points = [(f"sweep{code:02d}_{i}", code, fraction) for code in codes for i, fraction in enumerate(fractions)]
-    return fractions, run_points(corner, points, reference_hz).reshape(len(codes), SWEEP_POINTS)
+def search(table, n):
+    """Band that the calibration's search and check pick for N, on the bench's own table."""
+    def frequency(code, tap):
+        if tap not in table:
+            raise OscError(f"search asked for tap {tap} that the band table does not hold")
+        return table[tap][code]
+
+    try:
+        return calibration.search_band(calibration.table_decision(frequency, n * calibration.F_REF))
+    except calibration.CalibrationError as error:
+        raise OscError(f"N = {n}: {error}") from error
 
 
-def start_up(corner, reference_hz):
+def sweep(corner, codes, table):
+    runs = [(f"sweep{code:02d}", code, SWEEP_LEVELS) for code in codes]
+    hz, watts = run_stairs(corner, runs, lambda code, level: estimate_from_table(table, code, level))
+    return dict(zip(codes, hz)), dict(zip(codes, watts))
+
+
+def start_up(corner, pilots):
     """Both static states and every seed, at the slowest band and the top of the window.
 
     The top of the window gives the stage's pull-down the most current to
@@ -267,6 +429,7 @@ def start_up(corner, reference_hz):
     """
     code, fraction = START_CASE
     stop = START_FALL_S + START_LOOK_S + START_WINDOW_S
+    period = 1 / estimate_hz(pilots, code, fraction)
     jobs = []
     expected = []
     for label, state in (("a", LATCH_A), ("b", LATCH_B)):
@@ -279,7 +442,6 @@ def start_up(corner, reference_hz):
                                   start=True, probes=("ph0", "ph180"))
                 return sim.deck(corner, f"osc {name}", body, blocks=["vco", "vco_load"], seed=seed)
 
-            period = 1 / estimate_hz(reference_hz, code, fraction)
             jobs.append((name, make_text, min(period / STEPS_PER_CYCLE, MAX_STEP_S)))
     failures = 0
     for result, side in zip(run_retrying(corner, jobs), expected):
@@ -292,37 +454,48 @@ def start_up(corner, reference_hz):
     return failures
 
 
-def write_outputs(corner, low, high, codes, fractions, swept):
+def write_outputs(corner, table, picks, swept, slopes):
     with open(corner.workdir / "osc_bands.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["code", f"f_ghz_at_{WINDOW[0]:.1f}vdd", f"f_ghz_at_{WINDOW[1]:.1f}vdd"])
+        writer.writerow(["code"] + [f"f_ghz_at_{level:.2f}vdd" for level in sorted(table)])
         for code in CODES:
-            writer.writerow([code, f"{low[code] / 1e9:.5f}", f"{high[code] / 1e9:.5f}"])
+            writer.writerow([code] + [f"{table[level][code] / 1e9:.5f}" for level in sorted(table)])
     with open(corner.workdir / "osc_sweep.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "vctrl_v", "vctrl_fraction", "f_ghz"])
-        for row, code in enumerate(codes):
-            for fraction, hz in zip(fractions, swept[row]):
-                writer.writerow([code, f"{fraction * corner.vdd:.4f}", f"{fraction:.3f}", f"{hz / 1e9:.5f}"])
-    plot(corner, low, high, codes, fractions, swept)
+        for code, hz in swept.items():
+            for fraction, value in zip(SWEEP_LEVELS, hz):
+                writer.writerow([code, f"{fraction * corner.vdd:.4f}", f"{fraction:.3f}", f"{value / 1e9:.5f}"])
+    with open(corner.workdir / "osc_lock.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["n", "target_ghz", "code", "kvco_ghz_per_v", "slope_spread_pct"])
+        for n in SETTINGS:
+            mean, spread = slopes[n]
+            writer.writerow([n, f"{n * calibration.F_REF / 1e9:.3f}", picks[n], f"{mean / 1e9:.4f}", f"{spread:.2f}"])
+    plot(corner, table, picks, swept)
 
 
-def plot(corner, low, high, codes, fractions, swept):
+def plot(corner, table, picks, swept):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
     for code in CODES:
-        axes.plot(np.array(WINDOW) * corner.vdd, [low[code] / 1e9, high[code] / 1e9], color="0.7", lw=0.8)
-    for row, code in enumerate(codes):
-        axes.plot(fractions * corner.vdd, swept[row] / 1e9, marker="o", ms=3, label=f"band {code}")
+        axes.plot(np.array(WINDOW) * corner.vdd, [table[WINDOW[0]][code] / 1e9, table[WINDOW[1]][code] / 1e9],
+                  color="0.7", lw=0.8)
+    for code, hz in swept.items():
+        settings = [n for n in SETTINGS if picks[n] == code]
+        label = f"band {code}, N = " + ", ".join(str(n) for n in settings)
+        axes.plot(np.array(SWEEP_LEVELS) * corner.vdd, hz / 1e9, marker="o", ms=2, lw=1, label=label)
     for target in TARGETS_GHZ:
         axes.axhline(target, color="k", ls=":", lw=0.8)
+    for level in LOCK_REGION:
+        axes.axvline(level * corner.vdd, color="k", ls="--", lw=0.6)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
     axes.set_title(f"Tuning curves, corner {corner.name}", fontsize=9)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=5)
     figure.tight_layout()
     figure.savefig(corner.workdir / "tuning.png")
     plt.close(figure)
@@ -330,23 +503,34 @@ def plot(corner, low, high, codes, fractions, swept):
 
 def bench(corner):
     check_cells(corner)
-    cpu, reference_hz = time_ring(corner)
+    pilots = pilot(corner)
 
-    low, high = band_table(corner, reference_hz)
-    overlaps = band_overlaps(low, high)
-    codes = sorted({nearest_band(low, high, target * 1e9) for target in TARGETS_GHZ})
-    fractions, swept = sweep(corner, codes, reference_hz)
-    write_outputs(corner, low, high, codes, fractions, swept)
+    table = band_table(corner, pilots)
+    overlaps = band_overlaps(table[WINDOW[0]], table[WINDOW[1]])
+    picks = {n: search(table, n) for n in SETTINGS}
 
-    failures = start_up(corner, reference_hz)
+    codes = sorted(set(picks.values()))
+    swept, watts = sweep(corner, codes, table)
+    region = [SWEEP_LEVELS.index(level) for level in SLOPE_LEVELS]
+    vctrl = np.array(SLOPE_LEVELS) * corner.vdd
+    slopes = {n: slope_spread(vctrl, swept[picks[n]][region]) for n in SETTINGS}
+    write_outputs(corner, table, picks, swept, slopes)
 
-    sim.report({
-        "ring20ns_cpu_s": cpu,
-        "fmin_ghz": low.min() / 1e9,
-        "fmax_ghz": high.max() / 1e9,
+    failures = start_up(corner, pilots)
+
+    figures = {
+        "fmin_ghz": table[WINDOW[0]].min() / 1e9,
+        "fmax_ghz": table[WINDOW[1]].max() / 1e9,
         "overlap_min_pct": overlaps.min(),
+        "slope_spread_pct": worst_spread([(vctrl, swept[picks[n]][region]) for n in SETTINGS]),
         "start_failures": failures,
-    })
+    }
+    for n in SETTINGS:
+        figures[f"band_n{n}"] = picks[n]
+        figures[f"kvco_n{n}_ghz_per_v"] = slopes[n][0] / 1e9
+    mid = SWEEP_LEVELS.index(0.5)
+    figures["ring_power_n19_mw"] = watts[picks[19]][mid] * 1e3
+    sim.report(figures)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_osc.py: ring frequency, band overlap, band pick and start-up check
+# test_osc.py: ring frequency, band overlap, slopes, band pick, start-up
 # ---------------------------------------------------------------------------
 import numpy as np
 import pytest
@@ -40,9 +40,19 @@ def test_half_swing_is_not_a_ring():
 
 
 def test_too_few_cycles_fail():
-    t, v = square(2e9, 2e-9)
+    t, v = square(2e9, 0.2e-9 + (osc.CYCLES_MIN - 0.5) / 2e9)
     with pytest.raises(osc.OscError, match="rising edges"):
         osc.ring_frequency(t, v, VDD, settle=0.2e-9)
+
+
+def test_frequency_between_settle_and_stop():
+    t_first, v_first = square(3e9, 2e-9)
+    t_second, v_second = square(4e9, 4e-9, delay=2e-9)
+    late = t_second >= 2e-9
+    t = np.concatenate([t_first, t_second[late]])
+    v = np.concatenate([v_first, v_second[late]])
+    assert osc.ring_frequency(t, v, VDD, settle=0.1e-9, stop=1.95e-9) == pytest.approx(3e9, rel=2e-3)
+    assert osc.ring_frequency(t, v, VDD, settle=2.05e-9, stop=4e-9) == pytest.approx(4e9, rel=2e-3)
 
 
 @pytest.mark.parametrize("t, v", [
@@ -52,6 +62,60 @@ def test_too_few_cycles_fail():
 def test_garbled_waveform_fails(t, v):
     with pytest.raises(osc.OscError):
         osc.ring_frequency(t, v, VDD, settle=0.0)
+
+
+# ---------------------------------------------------------------- all ring nodes
+
+def ring_nodes(frequency, stop, skews=None, count=8):
+    """count nodes of one ring, each a square wave delayed by its share of the period."""
+    period = 1 / frequency
+    skews = np.zeros(count) if skews is None else np.asarray(skews)
+    nodes = []
+    for k in range(count):
+        t, v = square(frequency, stop, delay=k * period / count + skews[k])
+        nodes.append(v)
+    return t, nodes
+
+
+def test_phase_frequency_of_known_ring():
+    t, nodes = ring_nodes(4.75e9, 1.2e-9)
+    assert osc.phase_frequency(t, nodes, VDD, 0.1e-9, 1.2e-9) == pytest.approx(4.75e9, rel=1e-3)
+
+
+def test_phase_frequency_ignores_skew_between_nodes():
+    t, nodes = ring_nodes(3e9, 2e-9, skews=[0, 9e-12, -7e-12, 15e-12, 0, -3e-12, 11e-12, 4e-12])
+    assert osc.phase_frequency(t, nodes, VDD, 0.1e-9, 2e-9) == pytest.approx(3e9, rel=1e-3)
+
+
+def test_phase_frequency_under_two_cycles():
+    t, nodes = ring_nodes(5e9, 1e-9)
+    assert osc.phase_frequency(t, nodes, VDD, 0.5e-9, 0.5e-9 + 1.3 / 5e9) == pytest.approx(5e9, rel=1e-3)
+
+
+def test_phase_frequency_window_too_short_fails():
+    t, nodes = ring_nodes(5e9, 1e-9)
+    with pytest.raises(osc.OscError, match="rising edges"):
+        osc.phase_frequency(t, nodes, VDD, 0.5e-9, 0.5e-9 + 0.9 / 5e9)
+
+
+def test_phase_frequency_with_a_node_stuck_fails():
+    t, nodes = ring_nodes(4e9, 2e-9)
+    nodes[3] = np.full_like(t, VDD)
+    with pytest.raises(osc.OscError, match="node 3"):
+        osc.phase_frequency(t, nodes, VDD, 0.1e-9, 2e-9)
+
+
+def test_phase_frequency_with_a_node_at_twice_the_rate_fails():
+    t, nodes = ring_nodes(3e9, 2e-9)
+    _, nodes[5] = square(6e9, 2e-9)
+    with pytest.raises(osc.OscError, match="once each"):
+        osc.phase_frequency(t, nodes, VDD, 0.1e-9, 2e-9)
+
+
+def test_phase_frequency_without_samples_fails():
+    t, nodes = ring_nodes(3e9, 1e-9)
+    with pytest.raises(osc.OscError):
+        osc.phase_frequency(t, nodes, VDD, 2e-9, 3e-9)
 
 
 # ---------------------------------------------------------------- band overlap
@@ -94,6 +158,81 @@ def test_band_falling_with_control_fails():
 def test_garbled_band_table_fails(low, high):
     with pytest.raises(osc.OscError):
         osc.band_overlaps(low, high)
+
+
+# ---------------------------------------------------------------- tuning slope
+
+REGION = np.linspace(0.245, 0.455, 7)
+
+
+def test_straight_line_has_no_spread():
+    mean, spread = osc.slope_spread(REGION, 4.5e9 + 3e9 * (REGION - 0.245))
+    assert mean == pytest.approx(3e9)
+    assert spread == pytest.approx(0.0, abs=1e-9)
+
+
+def test_quadratic_spread_is_known():
+    # local slopes of v squared run from 2 v0 + h to 2 v1 - h, the chord is v0 + v1
+    v = np.linspace(0.35, 0.65, 7)
+    mean, spread = osc.slope_spread(v, v ** 2)
+    assert mean == pytest.approx(1.0)
+    assert spread == pytest.approx(25.0)
+
+
+def test_knee_spread_is_known():
+    # flat for two steps, then 2 GHz/V: chord 4/6 of the slope, so the flat part is 100% off
+    hz = 4e9 + 2e9 * np.clip(REGION - REGION[2], 0, None)
+    mean, spread = osc.slope_spread(REGION, hz)
+    assert mean == pytest.approx(2e9 * 4 / 6)
+    assert spread == pytest.approx(100.0)
+
+
+def test_spread_is_scale_free():
+    v = np.linspace(0.35, 0.65, 7)
+    assert osc.slope_spread(v, 5e9 * v ** 2)[1] == pytest.approx(osc.slope_spread(v, v ** 2)[1])
+
+
+def test_worst_spread_in_either_order():
+    v = np.linspace(0.35, 0.65, 7)
+    straight = (v, 1e9 * v)
+    curved = (v, 1e9 * v ** 2)
+    assert osc.worst_spread([straight, curved]) == pytest.approx(25.0)
+    assert osc.worst_spread([curved, straight]) == pytest.approx(25.0)
+
+
+def test_falling_curve_fails():
+    with pytest.raises(osc.OscError, match="does not rise"):
+        osc.slope_spread(REGION, 5e9 - 1e9 * REGION)
+
+
+@pytest.mark.parametrize("vctrl, hz", [
+    (REGION[:2], np.array([4.5e9, 4.6e9])),
+    (REGION, np.full(6, 4.5e9)),
+    (REGION, np.where(REGION > 0.3, np.nan, 4.5e9)),
+    (REGION[::-1], 4.5e9 + 3e9 * REGION),
+    (np.array([]), np.array([])),
+])
+def test_garbled_sweep_fails(vctrl, hz):
+    with pytest.raises(osc.OscError):
+        osc.slope_spread(vctrl, hz)
+
+
+def test_no_sweep_to_judge_fails():
+    with pytest.raises(osc.OscError):
+        osc.worst_spread([])
+
+
+# ---------------------------------------------------------------- control steps
+
+def test_staircase_windows_follow_the_levels():
+    points, windows, stop = osc.staircase(0.7, (0.3, 0.5), (200e-12, 250e-12))
+    first = osc.FIRST_SETTLE_S + osc.SETTLE_CYCLES * 200e-12
+    assert windows[0] == pytest.approx((first, first + osc.PLANNED_CYCLES * 200e-12))
+    second = windows[0][1] + osc.LEVEL_EDGE_S + osc.SETTLE_CYCLES * 250e-12
+    assert windows[1] == pytest.approx((second, second + osc.PLANNED_CYCLES * 250e-12))
+    assert stop == pytest.approx(windows[1][1])
+    values = [float(x) for x in points.split()]
+    assert values[1] == pytest.approx(0.21) and values[-1] == pytest.approx(0.35)
 
 
 # ---------------------------------------------------------------- band pick
@@ -179,3 +318,35 @@ def test_common_side_without_samples_fails():
     t = np.linspace(1e-9, 2e-9, 10)
     with pytest.raises(osc.OscError):
         osc.common_side(t, np.zeros_like(t), np.zeros_like(t), VDD, before=0.5e-9)
+
+
+# ---------------------------------------------------------------- run sizing
+
+def test_estimate_between_the_pilots():
+    pilots = {0: 8e9, 31: 2e9}
+    assert osc.estimate_hz(pilots, 0, osc.PILOT_LEVEL) == pytest.approx(8e9)
+    assert osc.estimate_hz(pilots, 31, osc.PILOT_LEVEL) == pytest.approx(2e9)
+    # period halfway between 125 and 500 ps
+    assert osc.estimate_hz(pilots, 15.5, osc.PILOT_LEVEL) == pytest.approx(1 / 312.5e-12)
+    assert osc.estimate_hz(pilots, 0, 1.0) > osc.estimate_hz(pilots, 0, 0.0)
+
+
+def test_estimate_from_table_inside_and_beyond():
+    table = {0.3: np.array([4e9]), 0.7: np.array([5e9])}
+    assert osc.estimate_from_table(table, 0, 0.5) == pytest.approx(4.5e9)
+    assert osc.estimate_from_table(table, 0, 0.0) < 4e9
+    assert osc.estimate_from_table(table, 0, 1.0) > 5e9
+
+
+# ---------------------------------------------------------------- search on the table
+
+def test_search_without_its_tap_fails():
+    table = {0.3: np.linspace(7e9, 2e9, 32), 0.7: np.linspace(8e9, 2.4e9, 32)}
+    with pytest.raises(osc.OscError, match="tap"):
+        osc.search(table, 19)
+
+
+def test_search_beyond_the_bank_fails():
+    table = {level: np.full(32, 1e9) for level in osc.TABLE_LEVELS}
+    with pytest.raises(osc.OscError, match="N = 12"):
+        osc.search(table, 12)

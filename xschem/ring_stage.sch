@@ -56,33 +56,64 @@ C {lab_pin.sym} 1700 -30 0 0 {name=l29 lab=out_p}
 C {lab_pin.sym} 1660 0 0 0 {name=l30 lab=out_n}
 C {lab_pin.sym} 1700 30 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1700 0 0 0 {name=l32 lab=vss}
-C {nmos_lvt.sym} 1920 0 0 0 {name=NF model=nmos_lvt nfin=8 l=40n}
+C {nmos_lvt.sym} 1920 0 0 0 {name=NF model=nmos_lvt nfin=7 l=40n}
 C {lab_pin.sym} 1940 -30 0 0 {name=l33 lab=tail}
 C {lab_pin.sym} 1900 0 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 1940 30 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1940 0 0 0 {name=l36 lab=vss}
-T {fixed footer: 82% of the tail at mid control, 62% at the top} 1900 50 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2160 0 0 0 {name=NC model=nmos_lvt nfin=8 l=40n}
+T {fixed footer: the untuned share of the tail} 1900 50 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2160 0 0 0 {name=NC1 model=nmos_lvt nfin=8 l=40n}
 C {lab_pin.sym} 2180 -30 0 0 {name=l37 lab=tail}
 C {lab_pin.sym} 2140 0 0 0 {name=l38 lab=vctrl}
-C {lab_pin.sym} 2180 30 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 2180 30 0 0 {name=l39 lab=stack}
 C {lab_pin.sym} 2180 0 0 0 {name=l40 lab=vss}
-T {control device: 16% fine range, for 15% band overlap at ss} 2140 50 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2400 0 0 0 {name=NC2 model=nmos_lvt nfin=8 l=40n}
+C {lab_pin.sym} 2420 -30 0 0 {name=l41 lab=stack}
+C {lab_pin.sym} 2380 0 0 0 {name=l42 lab=vctrl}
+C {lab_pin.sym} 2420 30 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 2420 0 0 0 {name=l44 lab=vss}
+T {stacked pair on vctrl: knee in mid-range} 2140 50 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2640 0 0 0 {name=NL model=nmos_lvt nfin=5 l=40n}
+C {lab_pin.sym} 2660 -30 0 0 {name=l45 lab=tail}
+C {lab_pin.sym} 2620 0 0 0 {name=l46 lab=lifted}
+C {lab_pin.sym} 2660 30 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 2660 0 0 0 {name=l48 lab=vss}
+T {control on vctrl lifted by the follower} 2620 50 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2880 0 0 0 {name=NP model=pmos_lvt nfin=32 l=40n}
+C {lab_pin.sym} 2900 -30 0 0 {name=l49 lab=vss}
+C {lab_pin.sym} 2860 0 0 0 {name=l50 lab=vctrl}
+C {lab_pin.sym} 2900 30 0 0 {name=l51 lab=lifted}
+C {lab_pin.sym} 2900 0 0 0 {name=l52 lab=vdd}
+T {follower: wide, so weak inversion keeps the lift small} 2860 50 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 3120 0 0 0 {name=NS model=pmos_lvt nfin=1 l=200n}
+C {lab_pin.sym} 3140 -30 0 0 {name=l53 lab=lifted}
+C {lab_pin.sym} 3100 0 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 3140 30 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 3140 0 0 0 {name=l56 lab=vdd}
+T {follower load: long and narrow for a small current} 3100 50 0 0 0.15 0.15 {}
+T {The lifted device alone bends over at the top of the lock region, the stacked pair} 1920 120 0 0 0.15 0.15 {}
+T {alone has its knee inside it. Their sum keeps the tuning slope straight there.} 1920 140 0 0 0.15 0.15 {}
 C {cap.sym} 0 300 0 0 {name=Cw_in_p value=0.15f*wire_scale}
-C {lab_pin.sym} 0 270 0 0 {name=l41 lab=in_p}
-C {lab_pin.sym} 0 330 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 0 270 0 0 {name=l57 lab=in_p}
+C {lab_pin.sym} 0 330 0 0 {name=l58 lab=vss}
 C {cap.sym} 240 300 0 0 {name=Cw_in_n value=0.15f*wire_scale}
-C {lab_pin.sym} 240 270 0 0 {name=l43 lab=in_n}
-C {lab_pin.sym} 240 330 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 240 270 0 0 {name=l59 lab=in_n}
+C {lab_pin.sym} 240 330 0 0 {name=l60 lab=vss}
 C {cap.sym} 480 300 0 0 {name=Cw_out_p value=0.15f*wire_scale}
-C {lab_pin.sym} 480 270 0 0 {name=l45 lab=out_p}
-C {lab_pin.sym} 480 330 0 0 {name=l46 lab=vss}
+C {lab_pin.sym} 480 270 0 0 {name=l61 lab=out_p}
+C {lab_pin.sym} 480 330 0 0 {name=l62 lab=vss}
 C {cap.sym} 720 300 0 0 {name=Cw_out_n value=0.15f*wire_scale}
-C {lab_pin.sym} 720 270 0 0 {name=l47 lab=out_n}
-C {lab_pin.sym} 720 330 0 0 {name=l48 lab=vss}
+C {lab_pin.sym} 720 270 0 0 {name=l63 lab=out_n}
+C {lab_pin.sym} 720 330 0 0 {name=l64 lab=vss}
 C {cap.sym} 960 300 0 0 {name=Cw_vctrl value=0.15f*wire_scale}
-C {lab_pin.sym} 960 270 0 0 {name=l49 lab=vctrl}
-C {lab_pin.sym} 960 330 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} 960 270 0 0 {name=l65 lab=vctrl}
+C {lab_pin.sym} 960 330 0 0 {name=l66 lab=vss}
 C {cap.sym} 1200 300 0 0 {name=Cw_tail value=0.15f*wire_scale}
-C {lab_pin.sym} 1200 270 0 0 {name=l51 lab=tail}
-C {lab_pin.sym} 1200 330 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 1200 270 0 0 {name=l67 lab=tail}
+C {lab_pin.sym} 1200 330 0 0 {name=l68 lab=vss}
+C {cap.sym} 1440 300 0 0 {name=Cw_stack value=0.15f*wire_scale}
+C {lab_pin.sym} 1440 270 0 0 {name=l69 lab=stack}
+C {lab_pin.sym} 1440 330 0 0 {name=l70 lab=vss}
+C {cap.sym} 1680 300 0 0 {name=Cw_lifted value=0.15f*wire_scale}
+C {lab_pin.sym} 1680 270 0 0 {name=l71 lab=lifted}
+C {lab_pin.sym} 1680 330 0 0 {name=l72 lab=vss}
