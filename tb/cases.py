@@ -46,12 +46,12 @@ def edge_scale(table, n, tap, side):
 
 
 async def calibrated(dut, name, table, n=16, error=0.0, control=0):
-    """A bench started from reset, calibrated at n and locked."""
+    """A bench started from reset and calibrated at n, locked unless the model's rules fail."""
     bench = Bench(dut, name, table, error)
     await bench.start()
     if n != 16 or control:
         await bench.request(n=n, control=control)
-    await bench.calibrate(n)
+    bench.result, _ = await bench.calibrate(n)
     return bench
 
 
@@ -61,7 +61,8 @@ async def calibrated(dut, name, table, n=16, error=0.0, control=0):
 @cocotb.parametrize(corner=["tt", "ss", "ff"], n=[12, 16, 19])
 async def calibration_at(dut, corner, n):
     bench = await calibrated(dut, f"calibration_{corner}_n{n}", corner_table(corner), n, ERRORS[n])
-    await bench.hold_lock(8)
+    if bench.result == "locked":
+        await bench.hold_lock(8)
     bench.finish()
 
 

@@ -14,6 +14,7 @@ TABLES = ROOT / "tb" / "tables"
 CONFIG = ROOT / "build" / "tables.toml"
 CORNERS = ("tt", "ss", "ff")
 TAPS = (0.30, 0.35, 0.50, 0.60, 0.65, 0.70)
+LEVELS = (0.50, 0.30, 0.35, 0.60, 0.65, 0.70)      # order of the steps in each run
 CODES = range(32)
 RING_FILES = ["spice/vco.spice", "spice/vco_load.spice", "xschem/ring_stage.sch",
               "xschem/band_cell.sch", "xschem/ring_start.sch", "xschem/clk_buf.sch"]
@@ -56,9 +57,10 @@ def ring_revision():
 
 def bench(corner):
     osc.check_cells(corner)
-    _, reference_hz = osc.time_ring(corner)
-    points = [(f"band{code:02d}_{tap:.2f}", code, tap) for code in CODES for tap in TAPS]
-    hz = osc.run_points(corner, points, reference_hz).reshape(len(CODES), len(TAPS))
+    pilots = osc.pilot(corner)
+    runs = [(f"band{code:02d}", code, LEVELS) for code in CODES]
+    measured, _ = osc.run_stairs(corner, runs, lambda code, level: osc.estimate_hz(pilots, code, level))
+    hz = measured[:, [LEVELS.index(tap) for tap in TAPS]]
 
     TABLES.mkdir(parents=True, exist_ok=True)
     with open(table_path(corner.name), "w", newline="") as handle:
