@@ -21,7 +21,7 @@ WORKERS = 2
 # Control levels of each run, as fractions of vdd, in the order applied
 TABLE_LEVELS = (0.5, WINDOW[0], calibration.SEARCH_TAP, WINDOW[1])
 SLOPE_LEVELS = tuple(np.round(np.linspace(*LOCK_REGION, 7), 3))
-SWEEP_LEVELS = (0.0, 0.175) + SLOPE_LEVELS + (0.825, 1.0)
+SWEEP_LEVELS = (0.0,) + SLOPE_LEVELS + (1.0,)
 
 # Run length and time step. A level is measured on the rising edges of all
 # eight ring nodes, so that under two cycles give several whole periods.
@@ -30,7 +30,7 @@ MAX_STEP_S = 8e-12
 RETRIES = 2
 FIRST_SETTLE_S = 0.2e-9
 SETTLE_CYCLES = 0.5
-PLANNED_CYCLES = 1.8
+PLANNED_CYCLES = 1.5
 CYCLES_MIN = 2
 LEVEL_EDGE_S = 20e-12
 
@@ -43,7 +43,7 @@ START_RISE_S = 0.3e-9
 START_FALL_S = 0.8e-9
 START_EDGE_S = 20e-12
 START_LOOK_S = 1.5e-9
-START_WINDOW_S = 2.5e-9
+START_WINDOW_S = 3.0e-9
 START_CASE = (31, 0.7)
 
 # Control slope, used only to size each run

@@ -15,8 +15,8 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=bottom}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sel}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {3 fins a unit: on-state RC 4 ps, small off-state junction} -20 50 0 0 0.15 0.15 {}
-C {cap.sym} 0 300 0 0 {name=C1 value=1.4f*w*cfac}
+T {3 fins a unit: small on-state RC and off-state junction} -20 50 0 0 0.15 0.15 {}
+C {cap.sym} 0 300 0 0 {name=C1 value=1.65f*w*cfac}
 C {lab_pin.sym} 0 270 0 0 {name=l5 lab=node}
 C {lab_pin.sym} 0 330 0 0 {name=l6 lab=bottom}
 T {w units of MOM capacitor} 20 340 0 0 0.15 0.15 {}

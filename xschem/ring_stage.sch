@@ -56,24 +56,24 @@ C {lab_pin.sym} 1700 -30 0 0 {name=l29 lab=out_p}
 C {lab_pin.sym} 1660 0 0 0 {name=l30 lab=out_n}
 C {lab_pin.sym} 1700 30 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1700 0 0 0 {name=l32 lab=vss}
-C {nmos_lvt.sym} 1920 0 0 0 {name=NF model=nmos_lvt nfin=7 l=40n}
+C {nmos_lvt.sym} 1920 0 0 0 {name=NF model=nmos_lvt nfin=6 l=40n}
 C {lab_pin.sym} 1940 -30 0 0 {name=l33 lab=tail}
 C {lab_pin.sym} 1900 0 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 1940 30 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1940 0 0 0 {name=l36 lab=vss}
 T {fixed footer: the untuned share of the tail} 1900 50 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2160 0 0 0 {name=NC1 model=nmos_lvt nfin=8 l=40n}
+C {nmos_lvt.sym} 2160 0 0 0 {name=NC1 model=nmos_lvt nfin=10 l=40n}
 C {lab_pin.sym} 2180 -30 0 0 {name=l37 lab=tail}
 C {lab_pin.sym} 2140 0 0 0 {name=l38 lab=vctrl}
 C {lab_pin.sym} 2180 30 0 0 {name=l39 lab=stack}
 C {lab_pin.sym} 2180 0 0 0 {name=l40 lab=vss}
-C {nmos_lvt.sym} 2400 0 0 0 {name=NC2 model=nmos_lvt nfin=8 l=40n}
+C {nmos_lvt.sym} 2400 0 0 0 {name=NC2 model=nmos_lvt nfin=10 l=40n}
 C {lab_pin.sym} 2420 -30 0 0 {name=l41 lab=stack}
 C {lab_pin.sym} 2380 0 0 0 {name=l42 lab=vctrl}
 C {lab_pin.sym} 2420 30 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 2420 0 0 0 {name=l44 lab=vss}
 T {stacked pair on vctrl: knee in mid-range} 2140 50 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2640 0 0 0 {name=NL model=nmos_lvt nfin=5 l=40n}
+C {nmos_lvt.sym} 2640 0 0 0 {name=NL model=nmos_lvt nfin=6 l=40n}
 C {lab_pin.sym} 2660 -30 0 0 {name=l45 lab=tail}
 C {lab_pin.sym} 2620 0 0 0 {name=l46 lab=lifted}
 C {lab_pin.sym} 2660 30 0 0 {name=l47 lab=vss}
