@@ -9,14 +9,14 @@ import numpy as np
 from benches import sim, waves
 from model import calibration
 
-PHASES = [f"ph{45 * k}" for k in range(8)]
-CODES = range(32)
-WINDOW = (0.3, 0.7)
+PHASES      = [f"ph{45 * k}" for k in range(8)]
+CODES       = range(32)
+WINDOW      = (0.3, 0.7)
 LOCK_REGION = (0.35, 0.65)
-SETTINGS = range(12, 20)
+SETTINGS    = range(12, 20)
 TARGETS_GHZ = (3.0, 4.75)
-SEEDS = range(1, 6)
-WORKERS = 2
+SEEDS       = range(1, 6)
+WORKERS     = 2
 
 # Control levels of each run, as fractions of vdd, in the order applied
 TABLE_LEVELS = (0.5, WINDOW[0], calibration.SEARCH_TAP, WINDOW[1])
@@ -26,32 +26,32 @@ SWEEP_LEVELS = (0.0,) + SLOPE_LEVELS + (1.0,)
 # Run length and time step. A level is measured on the rising edges of all
 # eight ring nodes, so that under two cycles give several whole periods.
 STEPS_PER_CYCLE = 50
-MAX_STEP_S = 8e-12
-RETRIES = 2
-FIRST_SETTLE_S = 0.2e-9
-SETTLE_CYCLES = 0.5
-PLANNED_CYCLES = 1.5
-CYCLES_MIN = 2
-LEVEL_EDGE_S = 20e-12
+MAX_STEP_S      = 8e-12
+RETRIES         = 2
+FIRST_SETTLE_S  = 0.2e-9
+SETTLE_CYCLES   = 0.5
+PLANNED_CYCLES  = 1.5
+CYCLES_MIN      = 2
+LEVEL_EDGE_S    = 20e-12
 
 # Pilot runs at both ends of the bank, sized for any corner: (step, stop)
 PILOT_LEVEL = 0.5
-PILOTS = {0: (1.5e-12, 0.95e-9), 31: (5e-12, 3.2e-9)}
+PILOTS      = {0: (1.5e-12, 0.95e-9), 31: (5e-12, 3.2e-9)}
 
 # Start-up timing: settle latched, assert, hold, release, look for oscillation
-START_RISE_S = 0.3e-9
-START_FALL_S = 0.8e-9
-START_EDGE_S = 20e-12
-START_LOOK_S = 1.5e-9
+START_RISE_S   = 0.3e-9
+START_FALL_S   = 0.8e-9
+START_EDGE_S   = 20e-12
+START_LOOK_S   = 1.5e-9
 START_WINDOW_S = 3.0e-9
-START_CASE = (31, 0.7)
+START_CASE     = (31, 0.7)
 
 # Control slope, used only to size each run
 FINE_SLOPE = 0.4
 
 # vctrl is held by the filter's shunt capacitor, fed through a small resistor
 # so that each level settles well within the settling cycle.
-VCTRL_CAP = "220f"
+VCTRL_CAP      = "220f"
 VCTRL_RESISTOR = "100"
 
 # Two static states of the common-mode latch, and one running state
@@ -134,16 +134,6 @@ def band_overlaps(low, high):
     shared = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
     narrower = np.minimum(span[:-1], span[1:])
     return 100 * np.clip(shared, 0, None) / narrower
-
-
-def nearest_band(low, high, target):
-    """Band whose window centre (geometric mean of its ends) lies nearest target on a log scale."""
-    low = np.asarray(low, dtype=float)
-    high = np.asarray(high, dtype=float)
-    if low.shape != high.shape or low.size == 0 or np.any(low <= 0) or np.any(high <= 0):
-        raise OscError("band table is empty or holds a non-positive frequency")
-    distance = np.abs(0.5 * (np.log(low) + np.log(high)) - np.log(target))
-    return int(np.argmin(distance))
 
 
 def slope_spread(vctrl, hz):

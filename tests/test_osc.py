@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_osc.py: ring frequency, band overlap, slopes, band pick, start-up
+# test_osc.py: ring frequency, band overlap, slopes, search, start-up
 # ---------------------------------------------------------------------------
 import numpy as np
 import pytest
@@ -233,29 +233,6 @@ def test_staircase_windows_follow_the_levels():
     assert stop == pytest.approx(windows[1][1])
     values = [float(x) for x in points.split()]
     assert values[1] == pytest.approx(0.21) and values[-1] == pytest.approx(0.35)
-
-
-# ---------------------------------------------------------------- band pick
-
-def test_nearest_band_on_log_scale():
-    low = np.array([6.0, 4.5, 3.4, 2.9])
-    high = np.array([6.8, 5.1, 3.8, 3.2])
-    assert osc.nearest_band(low, high, 4.75) == 1
-    assert osc.nearest_band(low, high, 3.0) == 3
-    assert osc.nearest_band(low[::-1], high[::-1], 4.75) == 2
-    assert osc.nearest_band(low[::-1], high[::-1], 3.0) == 0
-
-
-def test_nearest_band_uses_window_centre_not_an_end():
-    # band 0 reaches 4.0 at its bottom end, band 1 is centred on 4.0
-    assert osc.nearest_band([4.0, 3.8], [4.8, 4.2], 4.0) == 1
-    assert osc.nearest_band([3.8, 4.0], [4.2, 4.8], 4.0) == 0
-
-
-@pytest.mark.parametrize("low, high", [([], []), ([4.0, 0.0], [4.5, 4.2]), ([4.0, 3.0], [4.5])])
-def test_garbled_table_has_no_nearest_band(low, high):
-    with pytest.raises(osc.OscError):
-        osc.nearest_band(low, high, 4.0)
 
 
 # ---------------------------------------------------------------- start-up
