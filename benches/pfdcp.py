@@ -7,23 +7,27 @@ import numpy as np
 
 from benches import sim, waves
 
-F_REF      = 250e6
-T_REF      = 1 / F_REF
-EDGE       = 18e-12
-ICP_CODE   = 38
-SEEDS      = (1, 2, 3, 4, 5)
-LEVELS     = (0.3, 0.5, 0.7)
-WINDOW     = (0.3, 0.7)
-FIRST_SKEW = (-24e-12, -8e-12, 8e-12, 24e-12)
-REFINE     = 2e-12
-PASSES     = 3
-SETTLE     = 2
-CURVE      = tuple(round(0.1 * k, 1) for k in range(11))
-TAPS       = {0: 0.35, 1: 0.5, 2: 0.6, 3: 0.65}
-TAP_ORDER  = (0, 3, 0, 2, 0, 1)    # each tap entered from its farthest tap
-PRESET_SEG = 60e-9
-PRESET_TOL = 2e-3
-FB_RATIO   = 2.4
+F_REF        = 250e6
+T_REF        = 1 / F_REF
+EDGE         = 18e-12
+SEEDS        = (1, 2, 3, 4, 5)
+WINDOW       = (0.3, 0.7)
+INFO_CODES   = (7, 63)
+STAND_INS    = (25, 40)        # in place of the codes the trim gives at N = 12 and 19
+LEVELS       = (0.3, 0.5, 0.7)
+SKEWS        = (-10e-12, 10e-12)
+FIRST_EDGE   = 0.35e-9
+PAIR_SPACING = 0.3e-9
+LEAD         = 0.05e-9
+ENABLE       = 0.2e-9
+CURVE        = tuple(round(0.05 * k, 2) for k in range(21))
+RELEASE_SEL  = (1, 0)          # sel0, sel1 of the 0.5 vdd tap, where the loop is released
+RING_STAGES  = 4
+TAPS         = {0: 0.35, 1: 0.5, 2: 0.6, 3: 0.65}
+TAP_ORDER    = (0, 3, 2, 1)
+PRESET_SEG   = 50e-9
+PRESET_TOL   = 2e-3
+FB_RATIO     = 2.4
 
 
 class MeasureError(sim.SimError):
@@ -98,24 +102,24 @@ def zero_crossing(skews, charges):
     return float(skews[i] - charges[i] * (skews[i + 1] - skews[i]) / (charges[i + 1] - charges[i]))
 
 
-def next_skews(skews, charges):
-    """Skews for the next pass: a bracket around the interpolated zero, or None when bracketed closely."""
+def charge_zero(skews, charges):
+    """Skew of zero net charge: interpolated when bracketed, else on the line through the two nearest points."""
     skews = np.asarray(skews, dtype=float)
     charges = np.asarray(charges, dtype=float)
-    order = np.argsort(skews)
-    skews, charges = skews[order], charges[order]
-    below = skews[charges < 0]
-    above = skews[charges > 0]
-    if below.size and above.size and below.max() < above.min():
-        if above.min() - below.max() <= 2.5 * REFINE:
-            return None
-        estimate = zero_crossing(skews, charges)
-        return (estimate - REFINE, estimate + REFINE)
-    slope = np.polyfit(skews, charges, 1)[0]
-    if not slope > 0:
-        raise MeasureError("net charge does not rise with skew")
-    estimate = float(skews[np.argmin(np.abs(charges))] - charges[np.argmin(np.abs(charges))] / slope)
-    return (estimate - 3 * REFINE, estimate + 3 * REFINE)
+    if skews.size < 2 or skews.shape != charges.shape:
+        raise MeasureError("need two or more skew and charge pairs")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
+        raise MeasureError("non-finite skew or charge")
+    if np.all(charges < 0) or np.all(charges > 0):
+        order = np.argsort(np.abs(charges))[:2]
+        (s0, s1), (q0, q1) = skews[order], charges[order]
+        if s0 == s1:
+            raise MeasureError("repeated skew")
+        slope = (q1 - q0) / (s1 - s0)
+        if not slope > 0:
+            raise MeasureError("net charge does not rise with skew")
+        return float(s0 - q0 / slope)
+    return zero_crossing(skews, charges)
 
 
 def worst_magnitude(values):
@@ -159,20 +163,41 @@ def settle_time(t, v, target, tolerance, start, stop):
 
 # ---------------------------------------------------------------- bench parts
 
-
 WIRES = ("ref", "fb", "up", "upb", "dn", "dnb", "ibias", "vctrl", "cfilt")
 
 
 def code_bits(code):
+    if not 0 <= code < 64:
+        raise MeasureError(f"pump code {code} outside 0 to 63")
     return [(code >> i) & 1 for i in range(6)]
 
 
+def static_level(name, node, level):
+    """A register-held control level through 1 kohm."""
+    volts = "{vdd}" if level else "0"
+    return f"V{name} {node}_src 0 {volts}\nR{name} {node}_src {node} 1k\n"
+
+
 def static_inputs(code):
-    lines = []
-    for i, bit in enumerate(code_bits(code)):
-        level = "{vdd}" if bit else "0"
-        lines.append(f"Vc{i} c{i}_src 0 {level}\nxdc{i} c{i}_src c{i} vdd 0 bench_driver\n")
-    return "".join(lines)
+    return "".join(static_level(f"c{i}", f"c{i}", bit) for i, bit in enumerate(code_bits(code)))
+
+
+def code_alters(code, vdd):
+    """Control lines that set the code sources to a new code."""
+    return "".join(f"alter vc{i} dc={vdd if bit else 0}\n" for i, bit in enumerate(code_bits(code)))
+
+
+def idle_preset():
+    """The preset with hold low and the release tap selected."""
+    return (static_level("hold", "hold", 0) + static_level("sel0", "sel0", RELEASE_SEL[0])
+            + static_level("sel1", "sel1", RELEASE_SEL[1]))
+
+
+def ring_load(node):
+    # The control devices of the four ring stages, 8 fins at 40 nm each, in
+    # saturation as in the running ring. A device with drain, source and body
+    # all at ground leaves its inner nodes singular at the operating point.
+    return "".join(f"Nring{k} vdd {node} 0 0 nmos_lvt nfin=8 l=40n\n" for k in range(RING_STAGES))
 
 
 def clock_pwl(edges, high=None):
@@ -197,181 +222,191 @@ def wires(nets):
     return "".join(f"Cw_{net} {net} 0 {{1f*wire_scale}}\n" for net in nets)
 
 
-def enable_after(delay):
-    return (f"Ven en_src 0 pwl(0 0 {delay:.4e} 0 {delay + EDGE:.4e} {{vdd}})\n"
-            "xden en_src en vdd 0 bench_driver\n")
+# ---------------------------------------------------------------- leakage
 
-
-# ---------------------------------------------------------------- static phase error
-
-def phase_plan(skews_by_level):
-    """Reference edges, fb edges, hold steps and measurement windows for one run."""
-    start = 1e-9
-    ref, fb, hold, windows = [], [], [], []
-    cycle = 0
-    for level, skews in skews_by_level:
-        hold.append((max(0.0, start + cycle * T_REF - 0.9e-9), level))
-        for _ in range(SETTLE):
-            ref.append(start + cycle * T_REF)
-            fb.append(start + cycle * T_REF)
-            cycle += 1
-        for skew in skews:
-            edge = start + cycle * T_REF
-            ref.append(edge)
-            fb.append(edge + skew)
-            windows.append((level, edge - 1e-9, edge + T_REF - 1e-9))
-            cycle += 1
-    return ref, fb, hold, windows, start + cycle * T_REF
-
-
-def phase_deck(corner, seed, skews_by_level):
-    ref, fb, hold, windows, stop = phase_plan(skews_by_level)
-    # cp_en rises after 0.3 ns. Held high from t = 0, the reset loop has no DC
-    # solution (the set nodes float) and the operating point fails.
-    # The step is capped at 2 ps: at 4 ps ngspice stops at some clock edges
-    # with a time step too small. vntol is 10 uV because at ff the operating
-    # point of the PFD driving the pump fails to converge at the default.
+def leakage_deck(corner, codes):
+    """Pump (cp_en low), preset (hold low) and ring load on a swept vctrl, one sweep per code."""
+    step = CURVE[1] * corner.vdd
+    sweeps = "".join(code_alters(code, corner.vdd)
+                     + f"dc vlevel 0 {corner.vdd + step / 2:.5f} {step:.5f}\n"
+                     + f"wrdata leak_c{code:02d}.dat i(vmeter) i(vmc1)\n" for code in codes)
     body = sim.DRIVER + f"""
 Vdd vdd 0 {{vdd}}
-Vref ref_src 0 {clock_pwl(ref)}
-Vfb fb_src 0 {clock_pwl(fb)}
-xdref ref_src ref vdd 0 bench_driver
-xdfb fb_src fb vdd 0 bench_driver
-{enable_after(0.3e-9)}{static_inputs(ICP_CODE)}
+{static_level("ref", "ref", 0)}{static_level("fb", "fb", 0)}{static_level("en", "en", 0)}{static_inputs(codes[0])}{idle_preset()}
 xpfd ref fb en up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vpump vdd 0 cp
+xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vout vdd 0 cp
 xbias ibias vdd 0 cp_bias
-Vmeter vpump vctrl 0
-xlpf vctrl cfilt 0 lpf
-Vhold cfilt 0 {level_pwl(hold)}
-{wires(WIRES)}
-.options method=trap reltol=1e-4 vntol=1e-5
+xpre vout cpre sel0 sel1 hold vdd 0 preset
+{ring_load("vout")}
+Vlevel vctrl 0 0
+Vmeter vout vctrl 0
+Vmc1 cpre vctrl 0
+{wires(("up", "upb", "dn", "dnb", "ibias", "vout", "cpre"))}
+.options rshunt=1e12
 .control
-tran 1p {stop:.6e} 0 2p
 set wr_vecnames
 set wr_singlescale
-wrdata phase.dat i(vmeter) v(ref) v(fb)
-.endc
+{sweeps}.endc
 """
-    return sim.deck(corner, f"pfdcp bench: net charge against skew, seed {seed}", body, seed=seed), windows
+    return sim.deck(corner, "pfdcp bench: current into the filter with pump and preset idle", body)
 
 
-def phase_pass(corner, tag, plans):
-    """One run per seed; plans maps seed to [(level, skews)]. Returns {(seed, level): (skews, charges)}."""
-    jobs, window_sets = [], {}
-    for seed, skews_by_level in plans.items():
-        text, windows = phase_deck(corner, seed, skews_by_level)
-        jobs.append((f"phase_{tag}_s{seed}", text, ()))
-        window_sets[seed] = windows
-    results = sim.run_many(corner, jobs, workers=2)
-    points = {}
-    for seed, result in zip(plans, results):
-        data = result.table("phase.dat")
-        windows = window_sets[seed]
-        spans = [(start, stop) for _, start, stop in windows]
-        # positive charge is net up, into vctrl
-        charges = window_charges(data["time"], data["i(vmeter)"], spans)
-        skews = window_skews(data["time"], data["v(ref)"], data["v(fb)"], corner.vdd / 2, spans)
-        for (level, _, _), skew, charge in zip(windows, skews, charges):
-            measured = points.setdefault((seed, level), ([], []))
-            measured[0].append(skew)
-            measured[1].append(charge)
-    return points
+def sweep(table, column, points):
+    """The swept control voltage and one current column of a DC sweep."""
+    swept = [name for name in table if name.startswith("v")]
+    if len(swept) != 1 or column not in table or table[swept[0]].size != points:
+        raise MeasureError(f"sweep of {column} is garbled: {len(swept)} sweep columns, {points} points expected")
+    return table[swept[0]], table[column]
 
 
-def static_phase_error(corner):
-    points = {(seed, level): ([], []) for seed in SEEDS for level in LEVELS}
-    plans = {seed: [(level, FIRST_SKEW) for level in LEVELS] for seed in SEEDS}
-    for attempt in range(PASSES):
-        for key, (skews, charges) in phase_pass(corner, f"p{attempt + 1}", plans).items():
-            points[key][0].extend(skews)
-            points[key][1].extend(charges)
-        plans = {}
-        for (seed, level), (skews, charges) in points.items():
-            following = next_skews(skews, charges)
-            if following is not None:
-                plans.setdefault(seed, []).append((level, following))
-        if not plans:
-            break
-    if plans:
-        raise sim.SimError(f"zero of net charge not bracketed within {REFINE * 1e12:g} ps after {PASSES} passes")
-    errors = {key: zero_crossing(*value) for key, value in points.items()}
-    return errors
+def leakage(corner, codes):
+    """{code: (vctrl, current into vctrl and C1)}, positive into the filter."""
+    result = sim.run(corner, "leakage", leakage_deck(corner, codes))
+    currents = {}
+    for code in codes:
+        table = result.table(f"leak_c{code:02d}.dat")
+        vctrl, into_vctrl = sweep(table, "i(vmeter)", len(CURVE))
+        _, into_c1 = sweep(table, "i(vmc1)", len(CURVE))
+        currents[code] = (vctrl, into_vctrl + into_c1)
+    return currents
 
 
 # ---------------------------------------------------------------- pump current
 
-def pulse_pwl(edges, width, invert=False):
-    """Pulses of the width given, rising at each edge; inverted pulses rest high."""
-    rest, active = ("{vdd}", "0") if invert else ("0", "{vdd}")
-    points = [f"0 {rest}"]
-    for edge in edges:
-        points += [f"{edge:.6e} {rest}", f"{edge + EDGE:.6e} {active}",
-                   f"{edge + width:.6e} {active}", f"{edge + width + EDGE:.6e} {rest}"]
-    return "pwl(" + " ".join(points) + ")"
-
-
-def current_deck(corner):
-    """vctrl stepped from 0 to vdd by a source; at each step an up pulse, then a down pulse."""
-    period = 12e-9
-    width = 0.5e-9
-    steps = [(k * period, fraction) for k, fraction in enumerate(CURVE)]
-    up_edges = [time + 8e-9 for time, _ in steps]
-    down_edges = [time + 10e-9 for time, _ in steps]
-    stop = len(CURVE) * period
+def current_deck(corner, codes, seed=None):
+    """Up and down held on in turn, vctrl swept from 0 to vdd by a source, one pair of sweeps per code."""
+    step = CURVE[1] * corner.vdd
+    dc_line = f"dc vctrl 0 {corner.vdd + step / 2:.5f} {step:.5f}\n"
+    up = "alter vup dc={v}\nalter vupb dc=0\nalter vdn dc=0\nalter vdnb dc={v}\n".format(v=corner.vdd)
+    down = "alter vup dc=0\nalter vupb dc={v}\nalter vdn dc={v}\nalter vdnb dc=0\n".format(v=corner.vdd)
+    sweeps = "".join(code_alters(code, corner.vdd) + up + dc_line + f"wrdata up_c{code:02d}.dat i(vmeter)\n"
+                     + down + dc_line + f"wrdata down_c{code:02d}.dat i(vmeter)\n" for code in codes)
     body = sim.DRIVER + f"""
 Vdd vdd 0 {{vdd}}
-Vup up_src 0 {pulse_pwl(up_edges, width)}
-Vupb upb_src 0 {pulse_pwl(up_edges, width, invert=True)}
-Vdn dn_src 0 {pulse_pwl(down_edges, width)}
-Vdnb dnb_src 0 {pulse_pwl(down_edges, width, invert=True)}
-xdup up_src up vdd 0 bench_driver
-xdupb upb_src upb vdd 0 bench_driver
-xddn dn_src dn vdd 0 bench_driver
-xddnb dnb_src dnb vdd 0 bench_driver
-{static_inputs(ICP_CODE)}
+{static_level("up", "up", 0)}{static_level("upb", "upb", 1)}{static_level("dn", "dn", 0)}{static_level("dnb", "dnb", 1)}{static_inputs(codes[0])}
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vpump vdd 0 cp
 xbias ibias vdd 0 cp_bias
 Vmeter vpump vctrl 0
-Vctrl vctrl 0 {level_pwl(steps)}
+Vctrl vctrl 0 0
 {wires(("up", "upb", "dn", "dnb", "ibias", "vctrl"))}
-.options method=trap vntol=1e-5
+.options rshunt=1e12
 .control
-tran 2p {stop:.6e} 0 10p
 set wr_vecnames
 set wr_singlescale
-wrdata current.dat i(vmeter)
-.endc
+{sweeps}.endc
 """
-    deck = sim.deck(corner, "pfdcp bench: pump current against vctrl", body)
-    return deck, steps, up_edges, down_edges, width
+    title = "pfdcp bench: pump current against vctrl" + ("" if seed is None else f", seed {seed}")
+    return sim.deck(corner, title, body, seed=seed)
 
 
-def pulse_current(t, current, edges, width):
-    """Mean current over the middle of each pulse, after the switching settles."""
-    spans = [(edge + 0.3 * width, edge + 0.9 * width) for edge in edges]
-    charges = window_charges(t, current, spans)
-    return [q / (stop - start) for q, (start, stop) in zip(charges, spans)]
+def pump_current(corner, codes, seed=None):
+    """{code: (vctrl, up, down)}, both currents positive."""
+    name = "current" if seed is None else f"current_s{seed}"
+    result = sim.run(corner, name, current_deck(corner, codes, seed))
+    currents = {}
+    for code in codes:
+        vctrl, up = sweep(result.table(f"up_c{code:02d}.dat"), "i(vmeter)", len(CURVE))
+        _, down = sweep(result.table(f"down_c{code:02d}.dat"), "i(vmeter)", len(CURVE))
+        currents[code] = (vctrl, up, -down)
+    return currents
 
 
-def pump_current(corner):
-    deck, steps, up_edges, down_edges, width = current_deck(corner)
-    data = sim.run(corner, "current", deck).table("current.dat")
-    # the meter reads current from the pump into vctrl as positive
-    up = pulse_current(data["time"], data["i(vmeter)"], up_edges, width)
-    down = [-i for i in pulse_current(data["time"], data["i(vmeter)"], down_edges, width)]
-    vctrl = [fraction * corner.vdd for _, fraction in steps]
+def write_currents(corner, currents):
     with open(corner.workdir / "pfdcp_current.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["vctrl_v", "up_ua", "down_ua"])
-        for v, u, d in zip(vctrl, up, down):
-            writer.writerow([f"{v:.4f}", f"{u * 1e6:.3f}", f"{d * 1e6:.3f}"])
-    return np.array(vctrl), np.array(up), np.array(down)
+        writer.writerow(["code", "vctrl_v", "up_ua", "down_ua"])
+        for code, (vctrl, up, down) in sorted(currents.items()):
+            for v, u, d in zip(vctrl, up, down):
+                writer.writerow([code, f"{v:.4f}", f"{u * 1e6:.3f}", f"{d * 1e6:.3f}"])
+
+
+# ---------------------------------------------------------------- static phase error
+
+def pair_plan():
+    """Reference edges, fb edges and charge windows of the skews at one level."""
+    ref, fb, windows = [], [], []
+    for k, skew in enumerate(SKEWS):
+        edge = FIRST_EDGE + k * PAIR_SPACING
+        ref.append(edge)
+        fb.append(edge + skew)
+        windows.append((edge - LEAD, edge - LEAD + PAIR_SPACING))
+    return ref, fb, windows, windows[-1][1] + LEAD
+
+
+def phase_deck(corner, code, seed):
+    """One transient per level, each from its own operating point, in one run."""
+    ref, fb, windows, stop = pair_plan()
+    runs = "".join(f"alter vlevel dc={level * corner.vdd:.5f}\ntran 1p {stop:.4e} 0 2p\n"
+                   f"wrdata phase_{k}.dat i(vmeter) i(vmc1) v(ref) v(fb)\n" for k, level in enumerate(LEVELS))
+
+    # Each level starts from its operating point with cp_en low and the PFD
+    # in reset, the state it holds between edges in lock, so the replica bias
+    # and the filter start settled. A step within one transient would need
+    # some 25 ns for the replica to settle at code 7.
+    # The step is capped at 2 ps: at 4 ps ngspice stops at some clock edges
+    # with a time step too small.
+    body = sim.DRIVER + f"""
+Vdd vdd 0 {{vdd}}
+Vref ref_src 0 {clock_pwl(ref, PAIR_SPACING / 2)}
+Vfb fb_src 0 {clock_pwl(fb, PAIR_SPACING / 2)}
+xdref ref_src ref vdd 0 bench_driver
+xdfb fb_src fb vdd 0 bench_driver
+Ven en_src 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + EDGE:.4e} {{vdd}})
+Ren en_src en 1k
+{static_inputs(code)}{idle_preset()}
+xpfd ref fb en up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vout vdd 0 cp
+xbias ibias vdd 0 cp_bias
+xpre vout cpre sel0 sel1 hold vdd 0 preset
+{ring_load("vout")}
+Vmeter vout vctrl 0
+Vmc1 cpre cfilt 0
+xlpf vctrl cfilt 0 lpf
+Vlevel cfilt 0 {LEVELS[0] * corner.vdd:.5f}
+{wires(WIRES + ("vout", "cpre"))}
+.options method=trap reltol=1e-4 vntol=1e-5 rshunt=1e12
+.control
+set wr_vecnames
+set wr_singlescale
+{runs}.endc
+"""
+    title = f"pfdcp bench: net charge against skew, code {code}" + ("" if seed is None else f", seed {seed}")
+    return sim.deck(corner, title, body, seed=seed), windows
+
+
+def phase_points(result, windows, vdd, leak):
+    """{level: (skews, charges)} with the leakage of the rest of the reference period added."""
+    vctrl, current = leak
+    rest = T_REF - (windows[0][1] - windows[0][0])
+    points = {}
+    for k, level in enumerate(LEVELS):
+        data = result.table(f"phase_{k}.dat")
+
+        # positive charge is net into vctrl and C1
+        charges = window_charges(data["time"], data["i(vmeter)"] + data["i(vmc1)"], windows)
+        skews = window_skews(data["time"], data["v(ref)"], data["v(fb)"], vdd / 2, windows)
+        idle = float(np.interp(level * vdd, vctrl, current))
+        points[level] = (skews, [charge + idle * rest for charge in charges])
+    return points
+
+
+def static_phase_error(corner, keys, leaks):
+    """{(code, seed, level): skew of zero net charge over a reference period} for (code, seed) keys."""
+    jobs, windows = [], None
+    for code, seed in keys:
+        text, windows = phase_deck(corner, code, seed)
+        jobs.append((f"phase_c{code:02d}_" + ("nominal" if seed is None else f"s{seed}"), text, ()))
+    results = sim.run_many(corner, jobs, workers=2)
+    errors = {}
+    for (code, seed), result in zip(keys, results):
+        for level, (skews, charges) in phase_points(result, windows, corner.vdd, leaks[code]).items():
+            errors[(code, seed, level)] = charge_zero(skews, charges)
+    return errors
 
 
 # ---------------------------------------------------------------- preset hold
 
-def preset_deck(corner):
+def preset_deck(corner, code):
     """Preset, PFD and pump with cp_en low and fb at 2.4 times ref; taps in turn."""
     stop = len(TAP_ORDER) * PRESET_SEG
     ref_edges = list(np.arange(0.5e-9, stop, T_REF))
@@ -379,7 +414,7 @@ def preset_deck(corner):
     fb_edges = list(np.arange(0.7e-9, stop, fb_period))
     selects = []
     for bit in (0, 1):
-        steps = [(k * PRESET_SEG, (code >> bit) & 1) for k, code in enumerate(TAP_ORDER)]
+        steps = [(k * PRESET_SEG, (tap >> bit) & 1) for k, tap in enumerate(TAP_ORDER)]
         selects.append(level_pwl(steps, EDGE))
     body = sim.DRIVER + f"""
 Vdd vdd 0 {{vdd}}
@@ -387,20 +422,18 @@ Vref ref_src 0 {clock_pwl(ref_edges)}
 Vfb fb_src 0 {clock_pwl(fb_edges, fb_period / 2)}
 xdref ref_src ref vdd 0 bench_driver
 xdfb fb_src fb vdd 0 bench_driver
-Ven en_src 0 0
-xden en_src en vdd 0 bench_driver
-Vhold hold_src 0 {{vdd}}
-xdhold hold_src hold vdd 0 bench_driver
+{static_level("en", "en", 0)}{static_level("hold", "hold", 1)}
 Vsel0 sel0_src 0 {selects[0]}
 Vsel1 sel1_src 0 {selects[1]}
-xdsel0 sel0_src sel0 vdd 0 bench_driver
-xdsel1 sel1_src sel1 vdd 0 bench_driver
-{static_inputs(ICP_CODE)}
+Rsel0 sel0_src sel0 1k
+Rsel1 sel1_src sel1 1k
+{static_inputs(code)}
 xpfd ref fb en up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vctrl vdd 0 cp
 xbias ibias vdd 0 cp_bias
 xlpf vctrl cfilt 0 lpf
 xpre vctrl cfilt sel0 sel1 hold vdd 0 preset
+{ring_load("vctrl")}
 {wires(WIRES + ("sel0", "sel1", "hold", "en"))}
 .options method=trap vntol=1e-5
 .control
@@ -413,13 +446,13 @@ wrdata preset.dat v(vctrl)
     return sim.deck(corner, "pfdcp bench: preset hold against a running PFD", body)
 
 
-def preset_hold(corner):
+def preset_hold(corner, code):
     """Worst distance from the nominal tap (a fraction of vdd) and worst settling time."""
-    data = sim.run(corner, "preset", preset_deck(corner)).table("preset.dat")
+    data = sim.run(corner, "preset", preset_deck(corner, code)).table("preset.dat")
     t, v = data["time"], data["v(vctrl)"]
     errors, settles = [], []
-    for k, code in enumerate(TAP_ORDER):
-        target = TAPS[code] * corner.vdd
+    for k, tap in enumerate(TAP_ORDER):
+        target = TAPS[tap] * corner.vdd
         start, stop = k * PRESET_SEG, (k + 1) * PRESET_SEG
         tail = (t >= stop - 10e-9) & (t <= stop)
         errors.append(worst_magnitude(v[tail] - target))
@@ -430,6 +463,10 @@ def preset_hold(corner):
 
 # ---------------------------------------------------------------- bench
 
+def trimmed_codes(corner):
+    return STAND_INS
+
+
 def bench(corner):
     try:
         measure(corner)
@@ -438,16 +475,38 @@ def bench(corner):
 
 
 def measure(corner):
-    errors = static_phase_error(corner)
-    vctrl, up, down = pump_current(corner)
-    middle = int(np.argmin(np.abs(vctrl - 0.5 * corner.vdd)))
-    preset_error, preset_settle = preset_hold(corner)
+    trimmed = trimmed_codes(corner)
+    codes = sorted(set(trimmed) | set(INFO_CODES))
+    low, high = WINDOW[0] * corner.vdd, WINDOW[1] * corner.vdd
+
+    leaks = leakage(corner, codes)
+    inside = [current[(vctrl >= low - 1e-6) & (vctrl <= high + 1e-6)] for vctrl, current in leaks.values()]
+
+    currents = pump_current(corner, codes)
+    write_currents(corner, currents)
+    seeded = [pump_current(corner, codes, seed) for seed in SEEDS]
+    unit = np.mean([np.interp(0.5 * corner.vdd, v, (u + d) / 2) / code for code, (v, u, d) in currents.items()])
+
+    # Codes 7 and 63 are printed for information, from nominal devices
+    keys = [(code, seed) for code in trimmed for seed in SEEDS] + [(code, None) for code in INFO_CODES]
+    errors = static_phase_error(corner, keys, leaks)
+    preset_error, preset_settle = preset_hold(corner, trimmed[0])
+
+    def spe(selected):
+        return worst_magnitude([e for (code, _, _), e in errors.items() if code in selected]) * 1e12
+
     sim.report({
-        "spe_ps": worst_magnitude(list(errors.values())) * 1e12,
-        "icp_ua": (up[middle] + down[middle]) / 2 * 1e6,
-        "updn_mismatch_pct": mismatch_pct(vctrl, up, down, WINDOW[0] * corner.vdd, WINDOW[1] * corner.vdd),
+        "spe_ps": spe(trimmed),
+        "spe_code7_ps": spe((7,)),
+        "spe_code63_ps": spe((63,)),
+        "mismatch_pct": max(mismatch_pct(v, u, d, low, high) for v, u, d in currents.values()),
+        "mismatch_seeds_pct": max(mismatch_pct(v, u, d, low, high) for run in seeded for v, u, d in run.values()),
+        "leakage_na": worst_magnitude(np.concatenate(inside)) * 1e9,
+        "unit_ua": unit * 1e6,
         "preset_error_mv": preset_error * 1e3,
         "preset_settle_ns": preset_settle * 1e9,
+        "trim_code_low": trimmed[0],
+        "trim_code_high": trimmed[1],
     })
 
 

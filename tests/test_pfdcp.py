@@ -113,20 +113,67 @@ def test_zero_crossing_of_garbled_input_fails():
         pfdcp.zero_crossing([-10e-12, 10e-12, 20e-12], [-1e-16, 1e-16])
 
 
-def test_next_skews_brackets_the_estimate():
-    skews = [-24e-12, -8e-12, 8e-12, 24e-12]
-    charges = [ICP * (s - 3e-12) for s in skews]
-    low, high = pfdcp.next_skews(skews, charges)
-    assert (low + high) / 2 == pytest.approx(3e-12, abs=1e-15)
-    assert high - low == pytest.approx(2 * pfdcp.REFINE)
-    assert pfdcp.next_skews([1e-12, 5e-12], [-1e-17, 1e-17]) is None
+def test_charge_zero_interpolates_a_bracketed_zero():
+    skews = [-10e-12, 10e-12]
+    charges = [ICP * (s - 4.0e-12) for s in skews]
+    assert pfdcp.charge_zero(skews, charges) == pytest.approx(4.0e-12, abs=1e-15)
 
 
-def test_next_skews_extrapolates_an_unbracketed_zero():
-    skews = [-24e-12, -8e-12, 8e-12, 24e-12]
-    charges = [ICP * (s + 30e-12) for s in skews]
-    low, high = pfdcp.next_skews(skews, charges)
-    assert (low + high) / 2 == pytest.approx(-30e-12, abs=1e-15)
+@pytest.mark.parametrize("offset", [-17e-12, 23e-12])
+def test_charge_zero_extrapolates_either_side(offset):
+    skews = [-10e-12, 10e-12]
+    charges = [ICP * (s - offset) for s in skews]
+    assert pfdcp.charge_zero(skews, charges) == pytest.approx(offset, abs=1e-15)
+    assert pfdcp.charge_zero(skews[::-1], charges[::-1]) == pytest.approx(offset, abs=1e-15)
+
+
+def test_charge_zero_of_known_pump():
+    skews = [-10e-12, 10e-12]
+    t, current, windows = pump_cycles(skews, offset=-6.3e-12)
+    charges = pfdcp.window_charges(t, current, windows)
+    assert pfdcp.charge_zero(skews, charges) == pytest.approx(-6.3e-12, abs=0.1e-12)
+
+
+def test_charge_zero_refuses_falling_charge():
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.charge_zero([-10e-12, 10e-12], [2e-16, 1e-16])
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.charge_zero([-10e-12, 10e-12], [1e-16, -1e-16])
+
+
+def test_charge_zero_of_garbled_input_fails():
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.charge_zero([-10e-12], [1e-16])
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.charge_zero([-10e-12, np.inf], [1e-16, 2e-16])
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.charge_zero([5e-12, 5e-12], [1e-16, 2e-16])
+
+
+# ---------------------------------------------------------------- codes
+
+def test_code_bits_lsb_first():
+    assert pfdcp.code_bits(25) == [1, 0, 0, 1, 1, 0]
+    assert pfdcp.code_bits(40) == [0, 0, 0, 1, 0, 1]
+    assert "alter vc5 dc=0.7" in pfdcp.code_alters(40, 0.7)
+    assert "alter vc0 dc=0\n" in pfdcp.code_alters(40, 0.7)
+
+
+@pytest.mark.parametrize("code", [-1, 64])
+def test_code_outside_the_dac_fails(code):
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.code_bits(code)
+
+
+# ---------------------------------------------------------------- charge windows of one level
+
+def test_pair_windows_hold_one_edge_pair_each():
+    ref, fb, windows, stop = pfdcp.pair_plan()
+    assert len(windows) == len(pfdcp.SKEWS)
+    for r, f, (start, end), skew in zip(ref, fb, windows, pfdcp.SKEWS):
+        assert start < min(r, f) and max(r, f) + 0.2e-9 < end
+        assert f - r == pytest.approx(skew)
+    assert windows[0][1] <= windows[1][0] and windows[-1][1] < stop
 
 
 # ---------------------------------------------------------------- worst picks
@@ -182,7 +229,58 @@ def test_garbled_wrdata_file_fails():
         result.table("garbled_phase.dat")
 
 
+def test_sweep_reads_one_current_column():
+    result = sim.Result("leakage", "", {}, CASES)
+    vctrl, current = pfdcp.sweep(result.table("leak_sweep.dat"), "i(vmeter)", 3)
+    assert vctrl == pytest.approx([0.21, 0.35, 0.49])
+    assert current == pytest.approx([-2e-9, 1e-9, 4e-9])
+
+
+def test_sweep_of_the_wrong_length_fails():
+    result = sim.Result("leakage", "", {}, CASES)
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.sweep(result.table("leak_sweep.dat"), "i(vmeter)", len(pfdcp.CURVE))
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.sweep(result.table("leak_sweep.dat"), "i(vmc1)", 3)
+
+
 def test_missing_wrdata_file_fails():
     result = sim.Result("phase", "", {}, CASES)
     with pytest.raises(sim.SimError):
         result.table("absent.dat")
+
+
+# ---------------------------------------------------------------- one phase run
+
+def write_phase_run(folder, offset, vdd=0.7, step=0.5e-12):
+    """Charge and clock tables of one phase run: a pump with the given offset at every level."""
+    ref_edges, fb_edges, windows, stop = pfdcp.pair_plan()
+    t = np.arange(0.0, stop, step)
+    current = np.zeros_like(t)
+    ref = np.zeros_like(t)
+    fb = np.zeros_like(t)
+    for r, f in zip(ref_edges, fb_edges):
+        current += np.where((t >= r) & (t < r + 60e-12 + (f - r) - offset), ICP, 0.0)
+        current -= np.where((t >= r) & (t < r + 60e-12), ICP, 0.0)
+        ref += np.clip((t - r) / 18e-12, 0, 1) * (t < r + 0.1e-9) * vdd
+        fb += np.clip((t - f) / 18e-12, 0, 1) * (t < f + 0.1e-9) * vdd
+    for k in range(len(pfdcp.LEVELS)):
+        with open(folder / f"phase_{k}.dat", "w") as handle:
+            handle.write("time i(vmeter) i(vmc1) v(ref) v(fb)\n")
+            for row in zip(t, current, np.zeros_like(t), ref, fb):
+                handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+    return windows
+
+
+def test_phase_points_add_the_idle_current_of_the_period(tmp_path):
+    windows = write_phase_run(tmp_path, offset=2.0e-12)
+    result = sim.Result("phase", "", {}, tmp_path)
+    idle = 20e-9
+    leak = (np.array([0.0, 0.7]), np.array([idle, idle]))
+    points = pfdcp.phase_points(result, windows, 0.7, leak)
+    rest = pfdcp.T_REF - (windows[0][1] - windows[0][0])
+    assert sorted(points) == sorted(pfdcp.LEVELS)
+    for skews, charges in points.values():
+        # idle current into the filter calls for less up time, so the zero moves early
+        expected = 2.0e-12 - idle * rest / ICP
+        assert pfdcp.charge_zero(skews, charges) == pytest.approx(expected, abs=0.1e-12)

@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l11 lab=ibias}
 C {lab_pin.sym} -20 200 0 0 {name=l12 lab=gate}
 C {lab_pin.sym} 20 230 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 20 200 2 0 {name=l14 lab=vdd}
-T {Iref out to the pump's 8-fin diode} 60 240 0 0 0.15 0.15 {}
+T {Iref out to the pump's 12-fin diode, unit current Iref/12} 60 240 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 420 200 0 0 {name=Na1 model=nmos_lvt nfin=4 l=40n}
 C {lab_pin.sym} 440 170 0 0 {name=l15 lab=load}
 C {lab_pin.sym} 400 200 0 0 {name=l16 lab=sense}
