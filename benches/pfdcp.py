@@ -2,6 +2,7 @@
 # pfdcp.py: PFD and pump phase error, pump current, preset hold
 # ---------------------------------------------------------------------------
 import csv
+import sys
 
 import numpy as np
 
@@ -23,6 +24,8 @@ ENABLE       = 0.2e-9
 CURVE        = tuple(round(0.05 * k, 2) for k in range(21))
 RELEASE_SEL  = (1, 0)          # sel0, sel1 of the 0.5 vdd tap, where the loop is released
 RING_STAGES  = 4
+R_BIAS       = 35e3           # times rfac; the unit current is 0.5 vdd over it, divided by 12
+UNIT_DIVISOR = 12
 TAPS         = {0: 0.35, 1: 0.5, 2: 0.6, 3: 0.65}
 TAP_ORDER    = (0, 3, 2, 1)
 PRESET_SEG   = 50e-9
@@ -344,7 +347,9 @@ def phase_deck(corner, code, seed):
     # and the filter start settled. A step within one transient would need
     # some 25 ns for the replica to settle at code 7.
     # The step is capped at 2 ps: at 4 ps ngspice stops at some clock edges
-    # with a time step too small.
+    # with a time step too small. noopiter starts each operating point with
+    # gmin stepping, because a plain Newton pass at ff leaves the PFD's reset
+    # pull-up singular before gmin stepping recovers it.
     body = sim.DRIVER + f"""
 Vdd vdd 0 {{vdd}}
 Vref ref_src 0 {clock_pwl(ref, PAIR_SPACING / 2)}
@@ -364,7 +369,7 @@ Vmc1 cpre cfilt 0
 xlpf vctrl cfilt 0 lpf
 Vlevel cfilt 0 {LEVELS[0] * corner.vdd:.5f}
 {wires(WIRES + ("vout", "cpre"))}
-.options method=trap reltol=1e-4 vntol=1e-5 rshunt=1e12
+.options method=trap reltol=1e-4 vntol=1e-5 rshunt=1e12 noopiter
 .control
 set wr_vecnames
 set wr_singlescale
@@ -485,12 +490,22 @@ def measure(corner):
     currents = pump_current(corner, codes)
     write_currents(corner, currents)
     seeded = [pump_current(corner, codes, seed) for seed in SEEDS]
-    unit = np.mean([np.interp(0.5 * corner.vdd, v, (u + d) / 2) / code for code, (v, u, d) in currents.items()])
+    design_unit = 0.5 * corner.vdd / (R_BIAS * corner.rfac) / UNIT_DIVISOR
+    units = {code: np.interp(0.5 * corner.vdd, v, (u + d) / 2) / code for code, (v, u, d) in currents.items()}
+    for code, (v, u, d) in currents.items():
+        print(f"code {code}: Icp {units[code] * code * 1e6:.2f} uA at 0.5 vdd, "
+              f"{(units[code] / design_unit - 1) * 100:+.2f}% from {code} units of {design_unit * 1e6:.4f} uA, "
+              f"up/down mismatch {mismatch_pct(v, u, d, low, high):.3f}% nominal, "
+              f"{max(mismatch_pct(*run[code], low, high) for run in seeded):.2f}% over seeds", file=sys.stderr)
 
     # Codes 7 and 63 are printed for information, from nominal devices
     keys = [(code, seed) for code in trimmed for seed in SEEDS] + [(code, None) for code in INFO_CODES]
     errors = static_phase_error(corner, keys, leaks)
     preset_error, preset_settle = preset_hold(corner, trimmed[0])
+
+    for code, seed in keys:
+        levels = ", ".join(f"{errors[(code, seed, level)] * 1e12:+.2f} ps at {level} vdd" for level in LEVELS)
+        print(f"code {code}, {'nominal' if seed is None else f'seed {seed}'}: zero net charge at {levels}", file=sys.stderr)
 
     def spe(selected):
         return worst_magnitude([e for (code, _, _), e in errors.items() if code in selected]) * 1e12
@@ -502,7 +517,8 @@ def measure(corner):
         "mismatch_pct": max(mismatch_pct(v, u, d, low, high) for v, u, d in currents.values()),
         "mismatch_seeds_pct": max(mismatch_pct(v, u, d, low, high) for run in seeded for v, u, d in run.values()),
         "leakage_na": worst_magnitude(np.concatenate(inside)) * 1e9,
-        "unit_ua": unit * 1e6,
+        "unit_ua": np.mean(list(units.values())) * 1e6,
+        "unit_error_pct": worst_magnitude([unit / design_unit - 1 for unit in units.values()]) * 100,
         "preset_error_mv": preset_error * 1e3,
         "preset_settle_ns": preset_settle * 1e9,
         "trim_code_low": trimmed[0],
