@@ -21,13 +21,13 @@ C {ipin.sym} -400 400 0 0 {name=p11 lab=ibias}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=vctrl}
 C {iopin.sym} -400 480 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -400 520 0 0 {name=p14 lab=vss}
-C {nmos_lvt.sym} 0 0 0 0 {name=Nb model=nmos_lvt nfin=12 l=160n}
+C {nmos_lvt.sym} 0 0 0 0 {name=Nb model=nmos_lvt nfin=12 l=320n}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 2 0 {name=l4 lab=vss}
 T {Iref of 10 uA over 12 fins: unit current Iref/12} 60 40 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 420 0 0 0 {name=Nm0 model=nmos_lvt nfin=1 l=160n}
+C {nmos_lvt.sym} 420 0 0 0 {name=Nm0 model=nmos_lvt nfin=1 l=320n}
 C {lab_pin.sym} 440 -30 0 0 {name=l5 lab=dac0}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 440 30 0 0 {name=l7 lab=vss}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 820 0 0 0 {name=l10 lab=c0}
 C {lab_pin.sym} 860 30 0 0 {name=l11 lab=dac0}
 C {lab_pin.sym} 860 0 2 0 {name=l12 lab=vss}
 T {code switch as wide as its bit} 900 40 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1260 0 0 0 {name=Nm1 model=nmos_lvt nfin=2 l=160n}
+C {nmos_lvt.sym} 1260 0 0 0 {name=Nm1 model=nmos_lvt nfin=2 l=320n}
 C {lab_pin.sym} 1280 -30 0 0 {name=l13 lab=dac1}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 1280 30 0 0 {name=l15 lab=vss}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l17 lab=pgate}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=c1}
 C {lab_pin.sym} 20 230 0 0 {name=l19 lab=dac1}
 C {lab_pin.sym} 20 200 2 0 {name=l20 lab=vss}
-C {nmos_lvt.sym} 420 200 0 0 {name=Nm2 model=nmos_lvt nfin=4 l=160n}
+C {nmos_lvt.sym} 420 200 0 0 {name=Nm2 model=nmos_lvt nfin=4 l=320n}
 C {lab_pin.sym} 440 170 0 0 {name=l21 lab=dac2}
 C {lab_pin.sym} 400 200 0 0 {name=l22 lab=ibias}
 C {lab_pin.sym} 440 230 0 0 {name=l23 lab=vss}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 860 170 0 0 {name=l25 lab=pgate}
 C {lab_pin.sym} 820 200 0 0 {name=l26 lab=c2}
 C {lab_pin.sym} 860 230 0 0 {name=l27 lab=dac2}
 C {lab_pin.sym} 860 200 2 0 {name=l28 lab=vss}
-C {nmos_lvt.sym} 1260 200 0 0 {name=Nm3 model=nmos_lvt nfin=8 l=160n}
+C {nmos_lvt.sym} 1260 200 0 0 {name=Nm3 model=nmos_lvt nfin=8 l=320n}
 C {lab_pin.sym} 1280 170 0 0 {name=l29 lab=dac3}
 C {lab_pin.sym} 1240 200 0 0 {name=l30 lab=ibias}
 C {lab_pin.sym} 1280 230 0 0 {name=l31 lab=vss}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 20 370 0 0 {name=l33 lab=pgate}
 C {lab_pin.sym} -20 400 0 0 {name=l34 lab=c3}
 C {lab_pin.sym} 20 430 0 0 {name=l35 lab=dac3}
 C {lab_pin.sym} 20 400 2 0 {name=l36 lab=vss}
-C {nmos_lvt.sym} 420 400 0 0 {name=Nm4 model=nmos_lvt nfin=16 l=160n}
+C {nmos_lvt.sym} 420 400 0 0 {name=Nm4 model=nmos_lvt nfin=16 l=320n}
 C {lab_pin.sym} 440 370 0 0 {name=l37 lab=dac4}
 C {lab_pin.sym} 400 400 0 0 {name=l38 lab=ibias}
 C {lab_pin.sym} 440 430 0 0 {name=l39 lab=vss}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 860 370 0 0 {name=l41 lab=pgate}
 C {lab_pin.sym} 820 400 0 0 {name=l42 lab=c4}
 C {lab_pin.sym} 860 430 0 0 {name=l43 lab=dac4}
 C {lab_pin.sym} 860 400 2 0 {name=l44 lab=vss}
-C {nmos_lvt.sym} 1260 400 0 0 {name=Nm5 model=nmos_lvt nfin=32 l=160n}
+C {nmos_lvt.sym} 1260 400 0 0 {name=Nm5 model=nmos_lvt nfin=32 l=320n}
 C {lab_pin.sym} 1280 370 0 0 {name=l45 lab=dac5}
 C {lab_pin.sym} 1240 400 0 0 {name=l46 lab=ibias}
 C {lab_pin.sym} 1280 430 0 0 {name=l47 lab=vss}
@@ -90,13 +90,13 @@ C {lab_pin.sym} 20 570 0 0 {name=l49 lab=pgate}
 C {lab_pin.sym} -20 600 0 0 {name=l50 lab=c5}
 C {lab_pin.sym} 20 630 0 0 {name=l51 lab=dac5}
 C {lab_pin.sym} 20 600 2 0 {name=l52 lab=vss}
-C {pmos_lvt.sym} 420 600 0 0 {name=Npd model=pmos_lvt nfin=128 l=160n}
+C {pmos_lvt.sym} 420 600 0 0 {name=Npd model=pmos_lvt nfin=128 l=320n}
 C {lab_pin.sym} 440 570 0 0 {name=l53 lab=pgate}
 C {lab_pin.sym} 400 600 0 0 {name=l54 lab=pgate}
 C {lab_pin.sym} 440 630 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 440 600 2 0 {name=l56 lab=vdd}
-T {160 nm mirrors hold the unit ratio within about 1.5% over the window} 480 640 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 840 600 0 0 {name=Npu model=pmos_lvt nfin=128 l=160n}
+T {320 nm mirrors: Icp within 4% of the code times Iref/12 at 0.5 vdd} 480 640 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 840 600 0 0 {name=Npu model=pmos_lvt nfin=128 l=320n}
 C {lab_pin.sym} 860 570 0 0 {name=l57 lab=psrc}
 C {lab_pin.sym} 820 600 0 0 {name=l58 lab=pgate}
 C {lab_pin.sym} 860 630 0 0 {name=l59 lab=vdd}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 1280 770 0 0 {name=l77 lab=dump}
 C {lab_pin.sym} 1240 800 0 0 {name=l78 lab=dnb}
 C {lab_pin.sym} 1280 830 0 0 {name=l79 lab=nsrc}
 C {lab_pin.sym} 1280 800 2 0 {name=l80 lab=vss}
-C {pmos_lvt.sym} 0 1000 0 0 {name=Npr model=pmos_lvt nfin=32 l=160n}
+C {pmos_lvt.sym} 0 1000 0 0 {name=Npr model=pmos_lvt nfin=32 l=320n}
 C {lab_pin.sym} 20 970 0 0 {name=l81 lab=psr}
 C {lab_pin.sym} -20 1000 0 0 {name=l82 lab=pgate}
 C {lab_pin.sym} 20 1030 0 0 {name=l83 lab=vdd}
@@ -158,7 +158,7 @@ C {res.sym} 420 1200 0 0 {name=Rz value=15k*rfac}
 C {lab_pin.sym} 420 1170 0 0 {name=l99 lab=ccz}
 C {lab_pin.sym} 420 1230 0 0 {name=l100 lab=rep}
 T {moves the Miller zero into the left half-plane at code 7} 480 1240 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 840 1200 0 0 {name=Nab1 model=nmos_lvt nfin=2 l=160n}
+C {nmos_lvt.sym} 840 1200 0 0 {name=Nab1 model=nmos_lvt nfin=2 l=320n}
 C {lab_pin.sym} 860 1170 0 0 {name=l101 lab=apb}
 C {lab_pin.sym} 820 1200 0 0 {name=l102 lab=ibias}
 C {lab_pin.sym} 860 1230 0 0 {name=l103 lab=vss}
@@ -180,7 +180,7 @@ C {lab_pin.sym} 440 1370 0 0 {name=l113 lab=rbl}
 C {lab_pin.sym} 400 1400 0 0 {name=l114 lab=vctrl}
 C {lab_pin.sym} 440 1430 0 0 {name=l115 lab=rant}
 C {lab_pin.sym} 440 1400 2 0 {name=l116 lab=vss}
-C {nmos_lvt.sym} 840 1400 0 0 {name=Nra5 model=nmos_lvt nfin=2 l=160n}
+C {nmos_lvt.sym} 840 1400 0 0 {name=Nra5 model=nmos_lvt nfin=2 l=320n}
 C {lab_pin.sym} 860 1370 0 0 {name=l117 lab=rant}
 C {lab_pin.sym} 820 1400 0 0 {name=l118 lab=ibias}
 C {lab_pin.sym} 860 1430 0 0 {name=l119 lab=vss}
@@ -311,7 +311,7 @@ C {lab_pin.sym} 860 2570 0 0 {name=l213 lab=dump}
 C {lab_pin.sym} 820 2600 0 0 {name=l214 lab=apl}
 C {lab_pin.sym} 860 2630 0 0 {name=l215 lab=vss}
 C {lab_pin.sym} 860 2600 2 0 {name=l216 lab=vss}
-C {pmos_lvt.sym} 1260 2600 0 0 {name=Nap5 model=pmos_lvt nfin=64 l=160n}
+C {pmos_lvt.sym} 1260 2600 0 0 {name=Nap5 model=pmos_lvt nfin=64 l=320n}
 C {lab_pin.sym} 1280 2570 0 0 {name=l217 lab=apt}
 C {lab_pin.sym} 1240 2600 0 0 {name=l218 lab=pgate}
 C {lab_pin.sym} 1280 2630 0 0 {name=l219 lab=vdd}
