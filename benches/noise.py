@@ -18,7 +18,8 @@ STEPS_PER_CYCLE = 100
 SETTLE_S        = 1e-9       # before the kicks
 FREQUENCY_SETTLE_S = 0.4e-9
 FREQUENCY_CYCLES = 10
-FIRST_CODE      = 8
+FIRST_CODE      = 5
+FIRST_GUESS     = 0.7        # first run sized for a ring this much slower than target
 SEARCH_RUNS     = 6
 WORKERS         = 2
 
@@ -81,6 +82,12 @@ def nearest_band(measured, target):
         raise NoiseError(f"no two adjacent bands measured around {target / 1e9:.3f} GHz")
     distance = [abs(np.log(measured[code] / target)) for code in bracket]
     return bracket[int(np.argmin(distance))]
+
+
+def bank_estimate(measured, code, slope=osc.BANK_SLOPE):
+    """Frequency of a band scaled from the nearest measured band by the bank model."""
+    nearest = min(measured, key=lambda c: abs(c - code))
+    return measured[nearest] * (1 + slope * nearest) / (1 + slope * code)
 
 
 def next_code(measured, target, slope=osc.BANK_SLOPE, top=31):
@@ -315,9 +322,11 @@ def frozen_deck(corner, code, points):
     for node in ("ph0", "ph180"):
         lines += [f"xband_{node}_{i} {node} b{i} vss band_cell w={1 << i}" for i in range(5)]
 
-    # noopiter goes straight to gmin stepping: a plain first Newton pass finds
-    # the buffer nodes singular and ngspice warns, though the point converges.
-    control = [".options noopiter", ".control", "set wr_vecnames", "set wr_singlescale"]
+    # Skip the plain first Newton pass and shunt every node with 1 Gohm. Without
+    # them ngspice finds a buffer's inner node singular (first pass at tt, gmin
+    # stepping at ff) and warns, though the point converges; with them the
+    # noise at ph0 moves by under one part in a million.
+    control = [".options noopiter rshunt=1e9", ".control", "set wr_vecnames", "set wr_singlescale"]
     for index, point in enumerate(points):
         for port, node in FROZEN.items():
             control.append(f"alter v{port} dc = {point[node]:.6f}")
@@ -406,15 +415,16 @@ def frequency(corner, code, fraction, period):
 
 def find_band(corner, target=TARGET_HZ):
     """Band whose frequency at VCTRL lies nearest target, from a short search."""
-    guess_period = 1 / target
     measured = {}
     code = FIRST_CODE
+    estimate = FIRST_GUESS * target
     for _ in range(SEARCH_RUNS):
-        measured[code] = frequency(corner, code, VCTRL, guess_period)
+        measured[code] = frequency(corner, code, VCTRL, 1 / estimate)
         if band_bracket(measured, target) is not None:
             band = nearest_band(measured, target)
             return band, measured[band], measured
         code = next_code(measured, target)
+        estimate = bank_estimate(measured, code)
     raise NoiseError(f"no band found near {target / 1e9:.3f} GHz in {SEARCH_RUNS} runs")
 
 

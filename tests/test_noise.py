@@ -1,0 +1,295 @@
+# ---------------------------------------------------------------------------
+# test_noise.py: sensitivity fit, device noise, shaping and jitter
+# ---------------------------------------------------------------------------
+import pathlib
+
+import numpy as np
+import pytest
+
+from benches import noise, sim
+from model import noise as phase_noise
+
+CASES = pathlib.Path(__file__).parent / "cases" / "noise"
+PERIOD = 206e-12
+Q_MAX = 10e-15
+
+
+def case_table(name):
+    return sim.Result(name, "", {}, CASES).table(name)
+
+
+def loop(**changes):
+    values = dict(icp=29e-6, r=12e3, c1=8.8e-12, c2=220e-15, n=19, kvco=3e9)
+    values.update(changes)
+    return phase_noise.Loop(**values)
+
+
+def sources(**changes):
+    values = dict(ring=phase_noise.RingNoise(white=1e4, flicker=1e9), pump_white=3e-23,
+                  pump_flicker=3e-19, pump_duty=0.015, resistor=2e-16)
+    values.update(changes)
+    return phase_noise.Sources(**values)
+
+
+# ---------------------------------------------------------------- integration
+
+def test_flat_profile_integrates_to_its_closed_form():
+    # -120 dBc/Hz from 10 kHz to 100 MHz: 2e-12 (1e8 - 1e4) rad^2, 0.47387 ps at 4.75 GHz
+    f = np.logspace(3, 9, 61)
+    s_phi = np.full_like(f, phase_noise.dbc_to_s_phi(-120.0))
+    variance = phase_noise.integrate(f, s_phi)
+    assert variance == pytest.approx(2e-12 * (1e8 - 1e4), rel=1e-6)
+    assert phase_noise.jitter_s(variance) * 1e12 == pytest.approx(0.47387, rel=1e-4)
+
+
+def test_power_law_integrates_to_its_closed_form():
+    f = np.logspace(4, 8, 9)
+    s_phi = 1e3 / f**2
+    assert phase_noise.integrate(f, s_phi) == pytest.approx(1e3 * (1e-4 - 1e-8), rel=1e-4)
+
+
+def test_dbc_round_trip():
+    assert phase_noise.s_phi_to_dbc(phase_noise.dbc_to_s_phi(-97.5)) == pytest.approx(-97.5)
+    assert phase_noise.dbc_to_s_phi(-100.0) == pytest.approx(2e-10)
+
+
+def test_density_short_of_the_band_fails():
+    f = np.logspace(5, 9, 41)
+    with pytest.raises(phase_noise.NoiseError, match="spans"):
+        phase_noise.integrate(f, np.full_like(f, 1e-12))
+
+
+@pytest.mark.parametrize("bad", [np.nan, -1e-12, 0.0])
+def test_garbled_density_fails(bad):
+    f = np.logspace(4, 8, 41)
+    s_phi = np.full_like(f, 1e-12)
+    s_phi[7] = bad
+    with pytest.raises(phase_noise.NoiseError):
+        phase_noise.integrate(f, s_phi)
+
+
+# ---------------------------------------------------------------- shaping
+
+def test_reference_is_multiplied_by_n_squared_in_band():
+    densities = phase_noise.output_noise([1e4], loop(), sources())
+    assert densities["reference"][0] == pytest.approx(19**2 * phase_noise.dbc_to_s_phi(-150), rel=0.01)
+
+
+def test_ring_is_free_running_far_out():
+    ring = phase_noise.RingNoise(white=1e4, flicker=1e9)
+    densities = phase_noise.output_noise([5e9], loop(), sources(ring=ring))
+    assert densities["ring"][0] == pytest.approx(ring.s_phi(5e9)[()], rel=0.01)
+
+
+def test_pump_in_band_is_its_input_phase_noise_times_n_squared():
+    # white only: duty * S / (Icp / 2 pi)^2 at the PFD, N^2 at the output
+    densities = phase_noise.output_noise([1e4], loop(), sources(pump_flicker=0.0))
+    expected = 0.015 * 3e-23 * (2 * np.pi / 29e-6) ** 2 * 19**2
+    assert densities["pump"][0] == pytest.approx(expected, rel=0.01)
+
+
+def test_crossover_follows_icp_r_kvco_over_two_pi_n():
+    expected = 29e-6 * 12e3 * 3e9 / (2 * np.pi * 19)
+    assert phase_noise.crossover_hz(loop()) == pytest.approx(expected, rel=0.08)
+
+
+def test_shares_add_up_and_each_source_counts_once():
+    result = phase_noise.random_jitter(loop(), sources())
+    assert sum(result.share_pct.values()) == pytest.approx(100.0)
+    assert result.rj_ps == pytest.approx(np.sqrt(sum(v**2 for v in result.by_source.values())))
+
+
+def test_bad_loop_fails():
+    with pytest.raises(phase_noise.NoiseError):
+        phase_noise.random_jitter(loop(kvco=np.nan), sources())
+    with pytest.raises(phase_noise.NoiseError):
+        phase_noise.random_jitter(loop(), sources(pump_duty=1.5))
+
+
+# ---------------------------------------------------------------- ring sensitivity
+
+def gamma(x):
+    """Normalised sensitivity used to build the synthetic record."""
+    return 0.5 * np.cos(2 * np.pi * x) - 0.1
+
+
+def synthetic_record(kicks, charges, classes=16, cycles=120, missing=None):
+    """Crossings of a ring with a slow period drift and the phase steps that gamma gives.
+
+    Each kick's phase is taken after the lead left by the kicks before it,
+    as the ring would see it. Returns the crossings, the steps and the phases.
+    """
+    def drift(t):
+        return 2e-17 * (t / PERIOD) ** 2
+
+    first = 0.2e-9 + np.arange(cycles) * PERIOD
+    steps, phases = [], []
+    for when, charge in zip(kicks["time"], charges):
+        edges = first + drift(first) + sum(steps)
+        phase = (when - edges[edges <= when][-1]) / PERIOD
+        phases.append(phase)
+        steps.append(-gamma(phase) * charge / Q_MAX * PERIOD / (2 * np.pi))
+    records = []
+    for index in range(classes):
+        nominal = 0.2e-9 + (index / classes + np.arange(cycles)) * PERIOD
+        t = nominal + drift(nominal)
+        for when, step in zip(kicks["time"], steps):
+            t = np.where(t > when, t + step, t)
+        if index == missing:
+            t = np.delete(t, 40)
+        records.append(t)
+    return records, np.array(steps), np.array(phases)
+
+
+def kick_times(count=20, spacing=4):
+    generator = np.random.default_rng(3)
+    phase = generator.uniform(0, 1, count)
+    time = 0.2e-9 + (3 + spacing * np.arange(count) + phase) * PERIOD
+    return {"phase": phase, "time": time}
+
+
+def test_phase_steps_recover_known_steps_and_period():
+    kicks = kick_times()
+    charges = 0.25e-15 * np.where(np.arange(20) % 2 == 0, 1.0, -1.0)
+    records, steps, _ = synthetic_record(kicks, charges)
+    found, period, residual = noise.phase_steps(records, kicks["time"], 1.2 * PERIOD)
+    assert np.max(np.abs(found - steps)) < 1e-17
+    assert period == pytest.approx(PERIOD + 2e-17, rel=1e-3)
+    assert residual < 1e-17
+
+
+def test_sensitivity_of_a_synthetic_record():
+    kicks = kick_times()
+    charges = 0.25e-15 * np.where(np.arange(20) % 2 == 0, 1.0, -1.0)
+    records, _, expected = synthetic_record(kicks, charges)
+    steps, period, _ = noise.phase_steps(records, kicks["time"], 1.2 * PERIOD)
+    phases = noise.kick_phases(records[0], kicks["time"], period)
+    isf = noise.sensitivity(steps, charges, period)
+    assert np.allclose(phases, expected, atol=1e-4)
+    assert np.allclose(isf * Q_MAX, gamma(expected), atol=1e-3)
+
+
+def test_charge_that_advances_the_edge_is_positive():
+    isf = noise.sensitivity([-1e-13], [1e-15], PERIOD)
+    assert isf[0] > 0
+
+
+def test_missing_crossing_fails():
+    kicks = kick_times()
+    records, _, _ = synthetic_record(kicks, np.full(20, 0.25e-15), missing=5)
+    with pytest.raises(noise.NoiseError, match="misses or repeats"):
+        noise.phase_steps(records, kicks["time"], 1.2 * PERIOD)
+
+
+def test_kicks_too_close_fail():
+    kicks = kick_times(spacing=1)
+    records, _, _ = synthetic_record(kicks, np.full(20, 0.25e-15), cycles=40)
+    with pytest.raises(noise.NoiseError, match="holds only"):
+        noise.phase_steps(records, kicks["time"], 1.2 * PERIOD)
+
+
+# ---------------------------------------------------------------- ring phase noise
+
+PHASES = np.arange(32) / 32
+
+
+def test_white_noise_through_a_flat_sensitivity():
+    isf_phase = np.arange(16) / 16
+    isf = np.full(16, 2e13)
+    node = (0.0, PHASES, np.full(32, 3e-23), {"n1": np.zeros(32)})
+    ring = phase_noise.ring_noise(isf_phase, isf, [node, node], stages=4)
+    assert ring.white == pytest.approx(8 * (2e13) ** 2 * 3e-23 / (2 * np.pi) ** 2, rel=1e-9)
+    assert ring.flicker == 0
+
+
+def test_flicker_meets_only_the_mean_sensitivity():
+    isf_phase = np.arange(64) / 64
+    flicker = {"n1": np.full(32, 1e-17)}
+    cosine = (0.0, PHASES, np.zeros(32), flicker)
+    odd = phase_noise.ring_noise(isf_phase, 2e13 * np.cos(2 * np.pi * isf_phase), [cosine])
+    even = phase_noise.ring_noise(isf_phase, 2e13 * (1 + np.cos(2 * np.pi * isf_phase)), [cosine])
+    assert odd.flicker < 1e-3 * even.flicker
+    assert even.flicker == pytest.approx((2e13) ** 2 * 1e-17 / (2 * np.pi) ** 2, rel=1e-3)
+
+
+def test_node_offset_moves_the_sensitivity():
+    isf_phase = np.arange(64) / 64
+    isf = 2e13 * np.where(isf_phase < 0.5, 1.0, 0.0)
+    noisy_first_half = np.where(PHASES < 0.5, 1e-22, 0.0)
+    same = phase_noise.ring_noise(isf_phase, isf, [(0.0, PHASES, noisy_first_half, {})])
+    moved = phase_noise.ring_noise(isf_phase, isf, [(0.5, PHASES, noisy_first_half, {})])
+    assert moved.white < 0.1 * same.white
+
+
+def test_uneven_bias_points_fail():
+    isf_phase = np.arange(16) / 16
+    phases = np.sort(np.random.default_rng(1).uniform(0, 1, 32))
+    with pytest.raises(phase_noise.NoiseError, match="evenly"):
+        phase_noise.ring_noise(isf_phase, np.ones(16), [(0.0, phases, np.ones(32), {})])
+
+
+def test_repeated_kick_phase_fails():
+    with pytest.raises(phase_noise.NoiseError, match="share a phase"):
+        phase_noise.periodic_interp([0.3], [0.1, 0.2, 0.2, 0.7], [1.0, 2.0, 3.0, 4.0])
+
+
+# ---------------------------------------------------------------- device noise tables
+
+def test_device_noise_of_a_known_table():
+    white, flicker = noise.device_noise(case_table("pump_noise.dat"), 1e4, 1e8)
+    assert white == pytest.approx(2.5e-23, rel=1e-4)
+    assert flicker["n.xcp.npu"] == pytest.approx(9e-20, rel=1e-6)
+    assert flicker["n.xcp.nnd"] == pytest.approx(1.6e-19, rel=1e-6)
+
+
+def test_table_without_flicker_parts_fails():
+    with pytest.raises(noise.NoiseError, match="1/f"):
+        noise.device_noise(case_table("no_flicker.dat"), 1e4, 1e8)
+
+
+def test_table_without_the_white_frequency_fails():
+    with pytest.raises(noise.NoiseError, match="lacks"):
+        noise.device_noise(case_table("one_frequency.dat"), 1e4, 1e8)
+
+
+def test_garbled_table_fails():
+    with pytest.raises(sim.SimError):
+        noise.device_noise(case_table("garbled.dat"), 1e4, 1e8)
+
+
+def test_missing_table_fails():
+    with pytest.raises(sim.SimError):
+        noise.device_noise(case_table("absent.dat"), 1e4, 1e8)
+
+
+# ---------------------------------------------------------------- band choice
+
+@pytest.mark.parametrize("measured, expected", [
+    ({5: 4.90e9, 6: 4.70e9}, 6),
+    ({5: 4.78e9, 6: 4.50e9}, 5),
+    ({6: 4.70e9, 5: 4.90e9}, 6),
+    ({6: 4.50e9, 5: 4.78e9}, 5),
+])
+def test_nearest_band_in_both_orders(measured, expected):
+    assert noise.nearest_band(measured, 4.75e9) == expected
+
+
+def test_unbracketed_bands_fail():
+    with pytest.raises(noise.NoiseError):
+        noise.nearest_band({4: 5.2e9, 6: 4.6e9}, 4.75e9)
+
+
+def test_next_band_follows_the_bank_model_and_steps_toward_target():
+    assert noise.next_code({8: 4.2e9}, 4.75e9) == 6
+    assert noise.next_code({8: 4.2e9, 6: 4.6e9}, 4.75e9) == 5
+    assert noise.next_code({2: 5.6e9, 4: 5.0e9}, 4.75e9) == 5
+
+
+def test_bank_estimate_scales_from_the_nearest_band():
+    assert noise.bank_estimate({4: 5.0e9, 8: 4.0e9}, 5) == pytest.approx(5.0e9 * 1.4 / 1.5)
+    assert noise.bank_estimate({8: 4.0e9, 4: 5.0e9}, 7) == pytest.approx(4.0e9 * 1.8 / 1.7)
+
+
+def test_bank_that_cannot_reach_fails():
+    with pytest.raises(noise.NoiseError, match="does not reach"):
+        noise.next_code({0: 4.0e9}, 4.75e9)
