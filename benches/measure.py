@@ -1,0 +1,388 @@
+# ---------------------------------------------------------------------------
+# measure.py: block measurements that feed the phase-domain model
+# ---------------------------------------------------------------------------
+import concurrent.futures
+import re
+import threading
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from benches import sim, waves
+from model import calibration, loop, tuning
+
+WORKERS      = 2
+PHASES       = ("ph0", "ph45", "ph90", "ph135", "ph180", "ph225", "ph270", "ph315")
+RUNNING      = {"ph0": 0, "ph180": 1, "ph45": 0, "ph225": 1, "ph90": 1, "ph270": 0, "ph135": 1, "ph315": 0}
+PHY_LOAD     = "100f"
+
+# Stepped control voltage: each level held for whole ring cycles, the
+# first cycle after a step left out
+SETTLE_CYCLES   = 1
+MEASURED_CYCLES = 3
+STEPS_PER_CYCLE = 50
+RAMP            = 0.1e-9
+RETRIES         = 2
+
+# Ring frequency law fitted on the first ring at tt, used only to size each
+# run's levels and time step: f = F_BAND0 g(fraction) / (1 + BANK_SLOPE band)
+F_BAND0     = 7.0e9
+BANK_SLOPE  = 0.097
+SHAPE       = ((0.0, 0.5, 1.0), (0.94, 1.0, 1.24))
+MARGIN_COLD = 0.5          # before the corner's first run
+MARGIN      = 0.15         # once the corner's scale is known
+
+# Each N's band from 0 to vdd, and two points either side of its lock point
+CURVE       = (0.0, 0.2, 0.35, 0.5, 0.65, 1.0)
+LOCK_SPAN   = 0.03
+PUMP_POINTS = 41
+
+
+class MeasureError(sim.SimError):
+    pass
+
+
+# ---------------------------------------------------------------- filter
+
+def spice_number(text):
+    """A SPICE value with its scale suffix (12k, 8.8p, 200f, 1meg)."""
+    match = re.fullmatch(r"\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)\s*(meg|[tgkmunpf])?\s*", text, re.IGNORECASE)
+    if not match:
+        raise MeasureError(f"not a SPICE value: {text!r}")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+             "p": 1e-12, "f": 1e-15, None: 1.0}
+    return float(match.group(1)) * scale[(match.group(2) or "").lower() or None]
+
+
+def element_value(expression, corner):
+    """An element value such as '{ 12k*rfac }' at the corner."""
+    text = expression.strip().strip("{}").strip()
+    factors = {"rfac": corner.rfac, "cfac": corner.cfac, "wire_scale": corner.wire_scale}
+    value = 1.0
+    for term in text.split("*"):
+        term = term.strip()
+        value *= factors[term] if term in factors else spice_number(term)
+    return value
+
+
+def filter_values(corner):
+    """R, C1 and C2 of the lpf cell in the corner's netlist, wires included."""
+    text = corner.netlist.read_text()
+    body = re.search(r"^\.subckt\s+lpf\s+(\S+)\s+(\S+)\s+(\S+)\s*$(.*?)^\.ends", text,
+                     re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise MeasureError("no lpf cell in the corner's netlist")
+    vctrl, middle, ground = body.group(1), body.group(2), body.group(3)
+    resistance, c1, c2 = [], [], []
+    for line in body.group(4).splitlines():
+        parts = line.split(None, 3)
+        if len(parts) < 4 or parts[0][0].lower() not in "rc":
+            continue
+        nodes = {parts[1], parts[2]}
+        value = element_value(parts[3], corner)
+        if parts[0][0].lower() == "r" and nodes == {vctrl, middle}:
+            resistance.append(value)
+        elif parts[0][0].lower() == "c" and nodes == {middle, ground}:
+            c1.append(value)
+        elif parts[0][0].lower() == "c" and nodes == {vctrl, ground}:
+            c2.append(value)
+    if len(resistance) != 1 or not c1 or not c2:
+        raise MeasureError("lpf cell is not one R in series with C1 and C2 in shunt")
+    return resistance[0], sum(c1), sum(c2)
+
+
+# ---------------------------------------------------------------- oscillator
+
+def static_level(name, node, level):
+    """A register-held control level through 1 kohm."""
+    volts = "{vdd}" if level else "0"
+    return f"V{name} {node}_src 0 {volts}\nR{name} {node}_src {node} 1k\n"
+
+
+def estimate_hz(band, fraction, scale=1.0):
+    shape = np.interp(fraction, *SHAPE)
+    return scale * F_BAND0 * shape / (1 + BANK_SLOPE * band)
+
+
+def schedule(band, fractions, scale, margin):
+    """Start time of each level and the run's time step.
+
+    Each level lasts the measured cycles plus the settling cycle at the
+    slowest frequency the estimate allows, and the step gives 50 steps to a
+    cycle at the fastest.
+    """
+    slow = [estimate_hz(band, f, scale) * (1 - margin) for f in fractions]
+    fast = max(estimate_hz(band, f, scale) for f in fractions) * (1 + margin)
+    starts = [0.0]
+    for hz in slow:
+        starts.append(starts[-1] + RAMP + (SETTLE_CYCLES + MEASURED_CYCLES + 0.5) / hz)
+    return starts, 1 / (STEPS_PER_CYCLE * fast)
+
+
+def vctrl_pwl(fractions, starts, vdd):
+    points = [f"0 {fractions[0] * vdd:.5f}"]
+    for k in range(1, len(fractions)):
+        points += [f"{starts[k]:.5e} {fractions[k - 1] * vdd:.5f}",
+                   f"{starts[k] + RAMP:.5e} {fractions[k] * vdd:.5f}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def oscillator_deck(corner, band, fractions, starts, step):
+    """The loaded ring at one band, its control stepped through the fractions of vdd."""
+    body = [sim.DRIVER, "Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}"]
+    body += [static_level(f"b{i}", f"b{i}", (band >> i) & 1) for i in range(calibration.BAND_BITS)]
+    body.append(f"Vctrl vctrl_src 0 {vctrl_pwl(fractions, starts, corner.vdd)}\nRctrl vctrl_src vctrl 1k")
+    body.append("Vstart start_src 0 0\nxstart start_src start vbench 0 bench_driver")
+    body.append(f"xvco vctrl b0 b1 b2 b3 b4 start {' '.join(PHASES)} vdd 0 vco")
+    body.append(f"xload {' '.join(PHASES)} clk0 clk90 clk180 clk270 fdiv vdd 0 vco_load")
+    body += [f"Cphy_{phase} {phase} 0 {PHY_LOAD}" for phase in ("clk0", "clk90", "clk180", "clk270")]
+    body.append("xdiv fdiv div_out 0 div_modout 0 vdd 0 tspc23")
+    levels = " ".join(f"v({name})={corner.vdd * RUNNING[name]:.4g}" for name in PHASES)
+    body.append(f".ic {levels} v(vctrl)={fractions[0] * corner.vdd:.5f}")
+
+    # The run skips the operating point, since a first Newton pass of the
+    # latching ring with idle band switches can be singular.
+    body.append(f"""
+.options method=trap
+.save v(ph0)
+.control
+tran {step:.4g} {starts[-1]:.5e} 0 {step:.4g} uic
+set wr_vecnames
+set wr_singlescale
+wrdata ring.dat v(ph0)
+.endc
+""")
+    return sim.deck(corner, f"measure: ring at band {band}", "\n".join(body), blocks=["vco", "vco_load"])
+
+
+def level_frequencies(t, v, vdd, starts):
+    """Mean frequency over each held level, the first cycle after each step left out."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    edges = waves.crossings(t, v, vdd / 2, "rise")
+    if v.max() < 0.8 * vdd or v.min() > 0.2 * vdd:
+        raise MeasureError("ring node does not swing rail to rail")
+    hz = []
+    for k in range(len(starts) - 1):
+        inside = edges[(edges >= starts[k] + RAMP) & (edges <= starts[k + 1])][SETTLE_CYCLES:]
+        if inside.size < MEASURED_CYCLES + 1:
+            raise MeasureError(f"level {k}: {inside.size} rising edges after settling, "
+                               f"{MEASURED_CYCLES + 1} needed")
+        hz.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(hz)
+
+
+# ---------------------------------------------------------------- pump
+
+def pump_deck(corner, code, direction):
+    """The pump at a code with up or down held on, vctrl swept by a source."""
+    on = {"up": {"up": 1, "upb": 0, "dn": 0, "dnb": 1}, "down": {"up": 0, "upb": 1, "dn": 1, "dnb": 0}}[direction]
+    body = [sim.DRIVER, "Vdd vdd 0 {vdd}"]
+    for node, level in on.items():
+        body.append(f"V{node} {node}_src 0 {'{vdd}' if level else '0'}\nxd{node} {node}_src {node} vdd 0 bench_driver")
+    for i in range(6):
+        body.append(f"Vc{i} c{i}_src 0 {'{vdd}' if (code >> i) & 1 else '0'}\nxdc{i} c{i}_src c{i} vdd 0 bench_driver")
+    body.append("xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vpump vdd 0 cp")
+    body.append("xbias ibias vdd 0 cp_bias")
+    body.append("Vmeter vpump vctrl 0\nVctrl vctrl 0 0")
+    body += [f"Cw_{net} {net} 0 {{1f*wire_scale}}" for net in ("up", "upb", "dn", "dnb", "ibias", "vctrl")]
+    step = corner.vdd / (PUMP_POINTS - 1)
+
+    # rshunt adds 1 pA/V on every node. Without it the operating point of
+    # the off dump switch is singular at some codes before gmin stepping.
+    body.append(f"""
+.options vntol=1e-5 rshunt=1e12
+.control
+dc vctrl 0 {corner.vdd + step / 2:.5f} {step:.6f}
+set wr_vecnames
+set wr_singlescale
+wrdata pump.dat i(vmeter)
+.endc
+""")
+    return sim.deck(corner, f"measure: pump {direction} current at code {code}", "\n".join(body))
+
+
+# ---------------------------------------------------------------- results
+
+@dataclass
+class Calibration:
+    n: int
+    error: float
+    band: int
+    code: int
+    counts: tuple
+    decisions: list
+    frequencies: dict = field(default_factory=dict)
+    sources: dict = field(default_factory=dict)
+
+
+@dataclass
+class BandCurve:
+    band: int
+    n: int
+    curve: tuning.TuningCurve
+    lock_vctrl: float
+    sources: tuple
+
+
+@dataclass
+class Pump:
+    code: int
+    curve: tuning.PumpCurve
+    sources: tuple
+
+
+class Blocks:
+    """Measurements of one corner, each run once in this process."""
+
+    def __init__(self, corner, workers=WORKERS):
+        self.corner = corner
+        self.workers = workers
+        self.lock = threading.Lock()
+        self.ring = {}
+        self.pumps = {}
+        self.scale = None
+
+    def shared(self, table, key, work):
+        """work() once for key, other threads waiting for its result."""
+        with self.lock:
+            owner = key not in table
+            if owner:
+                table[key] = concurrent.futures.Future()
+        if owner:
+            try:
+                table[key].set_result(work())
+            except Exception as error:
+                table[key].set_exception(error)
+                raise
+        return table[key].result()
+
+    # ------------------------------------------------------------ ring
+
+    def run_ring(self, band, fractions):
+        name = f"ring_b{band:02d}_" + "_".join(f"{round(1000 * f):04d}" for f in fractions)
+        with self.lock:
+            scale = self.scale
+        margin = MARGIN_COLD if scale is None else MARGIN
+        starts, step = schedule(band, fractions, scale or 1.0, margin)
+        for retry in range(RETRIES + 1):
+            try:
+                result = sim.run(self.corner, name, oscillator_deck(self.corner, band, fractions, starts, step))
+                break
+            except sim.SimError:
+                log = self.corner.workdir / name / f"{name}.log"
+                stalled = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
+                if not stalled or retry == RETRIES:
+                    raise
+
+                # The gate-current model can stall Newton at a large step,
+                # and the failure moves or vanishes with the step.
+                step /= 2
+        table = result.table("ring.dat")
+        try:
+            hz = level_frequencies(table["time"], table["v(ph0)"], self.corner.vdd, starts)
+        except (waves.WaveError, MeasureError) as error:
+            raise MeasureError(f"{name}: {error}") from None
+        with self.lock:
+            if self.scale is None:
+                self.scale = float(np.mean([h / estimate_hz(band, f) for h, f in zip(hz, fractions)]))
+        return hz, name
+
+    def frequencies(self, band, fractions):
+        """Frequency (Hz) and source run of the band at each fraction of vdd."""
+        keys = [(band, round(float(f), 4)) for f in fractions]
+        owned = []
+        with self.lock:
+            for key in keys:
+                if key not in self.ring:
+                    self.ring[key] = concurrent.futures.Future()
+                    owned.append(key)
+        if owned:
+            try:
+                hz, name = self.run_ring(band, [key[1] for key in owned])
+                for key, value in zip(owned, hz):
+                    self.ring[key].set_result((float(value), name))
+            except Exception as error:
+                for key in owned:
+                    self.ring[key].set_exception(error)
+                raise
+        return [self.ring[key].result() for key in keys]
+
+    def frequency(self, band, fraction):
+        return self.frequencies(band, [fraction])[0][0]
+
+    def measured_curve(self, band):
+        """Every point measured so far on the band, as a tuning curve."""
+        with self.lock:
+            keys = sorted(key for key in self.ring if key[0] == band and self.ring[key].done())
+        points = [(fraction, *self.ring[(band, fraction)].result()) for _, fraction in keys]
+        vctrl = [fraction * self.corner.vdd for fraction, _, _ in points]
+        curve = tuning.TuningCurve(vctrl, [hz for _, hz, _ in points])
+        return curve, tuple(sorted({name for _, _, name in points}))
+
+    def band_curve(self, band, n):
+        """The band from 0 to vdd, with two points either side of N's lock point."""
+        self.frequencies(band, CURVE)
+        curve, _ = self.measured_curve(band)
+        target = n * calibration.F_REF
+        try:
+            lock = curve.control_at(target) / self.corner.vdd
+        except tuning.CurveError as error:
+            raise MeasureError(f"N {n}, band {band}: {error}") from None
+        near = [float(np.clip(lock + offset, 0.0, 1.0)) for offset in (-LOCK_SPAN, LOCK_SPAN)]
+        self.frequencies(band, [round(f, 4) for f in near])
+        curve, sources = self.measured_curve(band)
+        return BandCurve(band, n, curve, curve.control_at(target), sources)
+
+    # ------------------------------------------------------------ pump
+
+    def pump(self, code):
+        def work():
+            jobs = [(f"pump_c{code:02d}_{direction}", pump_deck(self.corner, code, direction))
+                    for direction in ("up", "down")]
+            tables = [sim.run(self.corner, name, text).table("pump.dat") for name, text in jobs]
+            sweep = [name for name in tables[0] if name.startswith("v")]
+            if len(sweep) != 1:
+                raise MeasureError(f"pump sweep at code {code}: no single sweep column")
+            vctrl = tables[0][sweep[0]]
+            up = tables[0]["i(vmeter)"]
+            down = -tables[1]["i(vmeter)"]
+            if vctrl.size != PUMP_POINTS or down.size != PUMP_POINTS:
+                raise MeasureError(f"pump sweep at code {code}: {vctrl.size} points, {PUMP_POINTS} expected")
+            return Pump(code, tuning.PumpCurve(vctrl, up, down), tuple(name for name, _ in jobs))
+        return self.shared(self.pumps, code, work)
+
+    # ------------------------------------------------------------ calibration
+
+    def calibrate(self, n, error=0.0, k=None):
+        """Band search, its check and the gain trim on this corner's ring runs."""
+        k = loop.TRIM_CONSTANT if k is None else k
+        target = n * calibration.F_REF
+        decisions = []
+
+        def faster(band, tap):
+            decision = calibration.table_decision(self.frequency, target, error)(band, tap)
+            decisions.append((band, tap, decision))
+            return decision
+
+        band = calibration.search_band(faster)
+        measured = self.frequencies(band, calibration.TRIM_TAPS)
+        counts = tuple(calibration.trim_count(hz) for hz, _ in measured)
+        code = calibration.trim_code(counts[0], counts[1], n, k)
+        result = Calibration(n, error, band, code, counts, decisions)
+        points = [(visited, tap) for visited, tap, _ in decisions]
+        points += [(band, tap) for tap in calibration.TRIM_TAPS]
+        for visited, tap in points:
+            result.frequencies[(visited, tap)], result.sources[(visited, tap)] = \
+                self.frequencies(visited, [tap])[0]
+        return result
+
+    def map(self, function, items):
+        """function over items, with at most the pool's ngspice runs at once."""
+        with concurrent.futures.ThreadPoolExecutor(max_workers=self.workers) as pool:
+            return list(pool.map(function, items))
+
+
+def calibrate(corner, n, error=0.0, blocks=None):
+    """Band, code and counts that the calibration rules pick at this corner."""
+    return (blocks or Blocks(corner)).calibrate(n, error)
