@@ -109,3 +109,19 @@ def trim_constant(target=NOMINAL_BANDWIDTH):
 
 
 TRIM_CONSTANT = trim_constant()
+
+
+# ---------------------------------------------------------------- at the lock point
+
+def at_lock(n, curve, pump, r, c1, c2, f_ref=calibration.F_REF):
+    """Loop figures where the band runs at N f_ref, with its local slope there.
+
+    pump is measured at the trimmed code, so count quantisation and code
+    rounding are in its current.
+    """
+    vctrl = curve.control_at(n * f_ref)
+    kvco = curve.slope(vctrl)
+    icp = float(pump.mean(vctrl))
+    result = figures(icp, kvco, n, r, c1, c2, f_ref)
+    result.update(lock_vctrl=vctrl, kvco_hz_per_v=kvco, icp_a=icp)
+    return result
