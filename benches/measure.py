@@ -36,6 +36,7 @@ MARGIN      = 0.15         # once the corner's scale is known
 CURVE       = (0.0, 0.2, 0.35, 0.5, 0.65, 1.0)
 LOCK_SPAN   = 0.03
 PUMP_POINTS = 41
+LOAD_HZ     = 100e6
 
 
 class MeasureError(sim.SimError):
@@ -89,6 +90,46 @@ def filter_values(corner):
     if len(resistance) != 1 or not c1 or not c2:
         raise MeasureError("lpf cell is not one R in series with C1 and C2 in shunt")
     return resistance[0], sum(c1), sum(c2)
+
+
+def load_deck(corner, code):
+    """Every block on vctrl but the filter, idle, at mid-rail, for an AC run."""
+    body = [sim.DRIVER, "Vdd vdd 0 {vdd}"]
+    idle = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "hold": 0, "sel0": 0, "sel1": 0}
+    for node, level in idle.items():
+        body.append(f"V{node} {node}_src 0 {'{vdd}' if level else '0'}\nxd{node} {node}_src {node} vdd 0 bench_driver")
+    for i in range(6):
+        body.append(f"Vc{i} c{i}_src 0 {'{vdd}' if (code >> i) & 1 else '0'}\nxdc{i} c{i}_src c{i} vdd 0 bench_driver")
+    body.append("xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vctrl vdd 0 cp")
+    body.append("xbias ibias vdd 0 cp_bias")
+    body.append("xpre vctrl cfilt sel0 sel1 hold vdd 0 preset")
+    body.append("Vcfilt cfilt 0 {0.5*vdd}")
+
+    # Ring stages held in one static state: their control devices load
+    # vctrl as they would at a point of the cycle, which is an estimate.
+    body.append("Vhigh high 0 {vdd}")
+    for k in range(4):
+        body.append(f"xstage{k} high 0 out{k}p out{k}n vctrl vdd 0 ring_stage")
+    body.append("Cw_vctrl vctrl 0 {1f*wire_scale}")
+    body.append("Vctrl vctrl 0 dc {0.5*vdd} ac 1")
+    body.append(f"""
+.options rshunt=1e12
+.control
+ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}
+let load = -imag(i(vctrl)) / (2 * pi * {LOAD_HZ:g})
+print load
+.endc
+""")
+    return sim.deck(corner, "measure: blocks on vctrl, filter excluded", "\n".join(body))
+
+
+def vctrl_load(corner, code=32):
+    """Capacitance that the pump, the preset, the ring and the wire add to C2."""
+    result = sim.run(corner, "vctrl_load", load_deck(corner, code), expect=("load",))
+    load = result.values["load"]
+    if not 0 < load < 1e-12:
+        raise MeasureError(f"vctrl load of {load:g} F is not a few fF")
+    return load
 
 
 # ---------------------------------------------------------------- oscillator

@@ -16,6 +16,16 @@ BAND_BITS    = 5
 LOCK_WINDOW  = 32
 LOCK_WINDOWS = 4
 UNLOCK_COUNT = 4
+LOCK_WATCHDOG = 500      # reference cycles from closing, 2 us
+
+# Sequencer steps before the loop closes, in reference cycles
+SEQUENCE = (
+    ("preset and offset trim",  32),
+    ("band search and check",   66),
+    ("trim at the low tap",    272),
+    ("trim at the high tap",   272),
+    ("code, release and close", 16),
+)
 
 
 class CalibrationError(ValueError):
@@ -75,6 +85,17 @@ def trim_code(count_low, count_high, n, k):
     if not CODE_RANGE[0] <= code <= CODE_RANGE[1]:
         raise CalibrationError(f"code {code} outside {CODE_RANGE[0]} to {CODE_RANGE[1]}")
     return code
+
+
+# ---------------------------------------------------------------- timing
+
+def calibration_time(lock_cycles, f_ref=F_REF):
+    """Seconds from preset codes to locked: the sequencer's steps, then lock."""
+    if lock_cycles is None or not np.isfinite(lock_cycles) or lock_cycles < 0:
+        raise CalibrationError("lock was not declared")
+    if lock_cycles > LOCK_WATCHDOG:
+        raise CalibrationError(f"lock declared after {lock_cycles:g} cycles, past the watchdog of {LOCK_WATCHDOG}")
+    return (sum(cycles for _, cycles in SEQUENCE) + lock_cycles) / f_ref
 
 
 # ---------------------------------------------------------------- lock detector

@@ -178,11 +178,12 @@ def skews(ref_edges, fb_edges):
 
 # ---------------------------------------------------------------- acquisition
 
-def lock_cycles(trace, window=calibration.LOCK_WINDOW, windows=calibration.LOCK_WINDOWS):
-    """Reference cycles from the first reference edge to the declaration of lock, or None.
+def lock_cycles(trace, window=calibration.LOCK_WINDOW, windows=calibration.LOCK_WINDOWS,
+                f_ref=calibration.F_REF):
+    """Reference cycles from the loop's closing (t = 0) to the declaration of lock, or None.
 
-    The detector's windows run from the loop's closing, each bounded half a
-    reference period after a reference edge.
+    The detector's windows run from the first reference edge, each bounded
+    half a reference period after a reference edge.
     """
     usable = (trace.ref_edges.size - 1) // window
     if usable < windows:
@@ -192,4 +193,13 @@ def lock_cycles(trace, window=calibration.LOCK_WINDOW, windows=calibration.LOCK_
     declared = calibration.lock_declared(differences, windows)
     if declared is None:
         return None
-    return (declared + 1) * window
+    bound = edges[(declared + 1) * window] + 0.5 / f_ref
+    return bound * f_ref
+
+
+def acquire(n, curve, pump, loop_filter, vdd, phase_error, cycles=calibration.LOCK_WATCHDOG,
+            f_ref=calibration.F_REF):
+    """Lock from the release tap: cycles to lock declared (None if never) and the trace."""
+    start = calibration.RELEASE_TAP * vdd
+    trace = simulate(n, curve, pump, loop_filter, start, start, cycles, phase_error=phase_error, f_ref=f_ref)
+    return lock_cycles(trace, f_ref=f_ref), trace

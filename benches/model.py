@@ -1,0 +1,71 @@
+# ---------------------------------------------------------------------------
+# model.py: phase-domain model rows from this corner's block runs
+# ---------------------------------------------------------------------------
+import itertools
+import sys
+
+from benches import measure, sim
+from model import calibration, corner as model_corner, loop
+
+
+def noise_estimate(corner, blocks, outcomes):
+    """Random jitter at 4.75 GHz (ps rms), an estimate from block sensitivities and device noise."""
+    try:
+        from benches import noise
+    except ImportError:
+        raise sim.SimError("rj_ps: the noise estimate (benches/noise.py) is not in this tree") from None
+    return noise.rj_ps(corner, blocks, outcomes)
+
+
+def bench(corner):
+    blocks = measure.Blocks(corner)
+
+    # search and trim on this corner's ring runs
+    cases = list(itertools.product(model_corner.N_RANGE, model_corner.DETECTOR_ERRORS))
+    calibrations = blocks.map(lambda case: blocks.calibrate(*case), cases)
+
+    # each chosen band from 0 to vdd, the pump at each trimmed code
+    pairs = sorted({(result.band, result.n) for result in calibrations})
+    curves = dict(zip(pairs, blocks.map(lambda pair: blocks.band_curve(*pair), pairs)))
+    codes = sorted({result.code for result in calibrations})
+    pumps = dict(zip(codes, blocks.map(blocks.pump, codes)))
+    r, c1, c2 = measure.filter_values(corner)
+    c2 += measure.vctrl_load(corner)
+
+    outcomes = []
+    for result in calibrations:
+        case = model_corner.Case(result.n, result.error, result.band, result.code,
+                                 curves[(result.band, result.n)].curve, pumps[result.code].curve)
+        outcomes.append(model_corner.evaluate(case, r, c1, c2, corner.vdd))
+
+    for outcome, result in zip(outcomes, calibrations):
+        case = outcome.case
+        print(f"N {case.n} detector {case.error:+.1%}: band {case.band}, code {case.code}, "
+              f"counts {result.counts}, lock at {outcome.lock_fraction:.3f} vdd, "
+              f"Kvco {outcome.kvco_hz_per_v / 1e9:.2f} GHz/V, Icp {outcome.icp_a * 1e6:.1f} uA, "
+              f"bandwidth {outcome.bandwidth_hz / 1e6:.2f} MHz, margin {outcome.margin_deg:.1f} deg, "
+              f"locked {outcome.lock_cycles:.0f} cycles after closing", file=sys.stderr)
+    print(f"filter R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e15:.1f} fF with the vctrl load; "
+          f"K {loop.TRIM_CONSTANT}", file=sys.stderr)
+
+    figures = model_corner.rows(outcomes)
+    for outcome in outcomes:
+        if outcome.case.error == 0.0:
+            n = outcome.case.n
+            figures[f"band_n{n}"] = outcome.case.band
+            figures[f"code_n{n}"] = outcome.case.code
+            figures[f"lockpoint_n{n}_vdd"] = outcome.lock_fraction
+            figures[f"bw_n{n}_mhz"] = outcome.bandwidth_hz / 1e6
+    figures["trim_constant"] = loop.TRIM_CONSTANT
+
+    # The other figures are printed before a missing noise estimate fails the bench
+    try:
+        figures["rj_ps"] = noise_estimate(corner, blocks, outcomes)
+    except sim.SimError:
+        sim.report(figures)
+        raise
+    sim.report(figures)
+
+
+if __name__ == "__main__":
+    sim.main(bench)
