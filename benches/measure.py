@@ -47,7 +47,7 @@ class MeasureError(sim.SimError):
 
 def spice_number(text):
     """A SPICE value with its scale suffix (12k, 8.8p, 200f, 1meg)."""
-    match = re.fullmatch(r"\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)\s*(meg|[tgkmunpf])?\s*", text, re.IGNORECASE)
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\s*", text, re.IGNORECASE)
     if not match:
         raise MeasureError(f"not a SPICE value: {text!r}")
     scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,

@@ -1,0 +1,101 @@
+# ---------------------------------------------------------------------------
+# test_measure.py: filter values, stepped ring levels and run schedules
+# ---------------------------------------------------------------------------
+import pathlib
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from benches import measure
+
+CASES = pathlib.Path(__file__).parent / "cases" / "model"
+VDD = 0.7
+
+
+def corner(netlist, rfac=1.15, cfac=0.9):
+    return SimpleNamespace(rfac=rfac, cfac=cfac, wire_scale=1.0, netlist=CASES / netlist, vdd=VDD)
+
+
+# ---------------------------------------------------------------- values
+
+@pytest.mark.parametrize("text, value", [("12k", 12e3), ("8.8p", 8.8e-12), ("200f", 200e-15),
+                                         ("1meg", 1e6), ("1e-3", 1e-3), ("35K", 35e3)])
+def test_spice_numbers(text, value):
+    assert measure.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["twelve", "12 k", "", "1.2.3p"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(measure.MeasureError):
+        measure.spice_number(text)
+
+
+def test_filter_values_at_the_corner():
+    r, c1, c2 = measure.filter_values(corner("lpf.spice"))
+    assert r == pytest.approx(12e3 * 1.15)
+    assert c1 == pytest.approx(8.8e-12 * 0.9 + 0.15e-15)
+    assert c2 == pytest.approx(200e-15 * 0.9 + 0.15e-15)
+
+
+@pytest.mark.parametrize("netlist", ["lpf_missing.spice", "lpf_two_resistors.spice", "lpf_garbled.spice"])
+def test_bad_filter_netlist_fails(netlist):
+    with pytest.raises(measure.MeasureError):
+        measure.filter_values(corner(netlist))
+
+
+# ---------------------------------------------------------------- stepped levels
+
+def stepped_wave(frequencies, starts, step=1e-12):
+    """Full-swing square wave whose frequency changes at each level start."""
+    t = np.arange(0.0, starts[-1], step)
+    phase = np.zeros_like(t)
+    for k, hz in enumerate(frequencies):
+        inside = t >= starts[k]
+        phase[inside] = (phase[np.flatnonzero(inside)[0] - 1] if k else 0.0) + hz * (t[inside] - starts[k])
+    v = np.where(np.mod(phase + 0.25, 1.0) < 0.5, VDD, 0.0)
+    return t, v
+
+
+@pytest.mark.parametrize("frequencies", [(3.0e9, 4.5e9), (4.5e9, 3.0e9)])
+def test_level_frequencies_in_both_orders(frequencies):
+    starts = [0.0, 2.5e-9, 5.0e-9]
+    t, v = stepped_wave(frequencies, starts)
+    hz = measure.level_frequencies(t, v, VDD, starts)
+    assert hz == pytest.approx(frequencies, rel=2e-3)
+
+
+def test_too_few_cycles_in_a_level_fail():
+    starts = [0.0, 0.8e-9, 3.0e-9]
+    t, v = stepped_wave((3.0e9, 3.0e9), starts)
+    with pytest.raises(measure.MeasureError, match="level 0"):
+        measure.level_frequencies(t, v, VDD, starts)
+
+
+def test_half_swing_ring_fails():
+    starts = [0.0, 3e-9]
+    t, v = stepped_wave((4e9,), starts)
+    with pytest.raises(measure.MeasureError, match="rail to rail"):
+        measure.level_frequencies(t, 0.3 + 0.2 * v / VDD, VDD, starts)
+
+
+def test_garbled_wave_fails():
+    starts = [0.0, 3e-9]
+    t, v = stepped_wave((4e9,), starts)
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.level_frequencies(t, v, VDD, starts)
+
+
+# ---------------------------------------------------------------- schedule
+
+@pytest.mark.parametrize("band", [0, 16, 31])
+def test_schedule_holds_enough_cycles_at_the_slow_edge_of_the_margin(band):
+    fractions = [0.0, 0.5, 1.0]
+    starts, step = measure.schedule(band, fractions, 1.0, measure.MARGIN)
+    for k, fraction in enumerate(fractions):
+        slowest = measure.estimate_hz(band, fraction) * (1 - measure.MARGIN)
+        cycles = (starts[k + 1] - starts[k] - measure.RAMP) * slowest
+        assert cycles >= measure.SETTLE_CYCLES + measure.MEASURED_CYCLES
+    fastest = max(measure.estimate_hz(band, f) for f in fractions) * (1 + measure.MARGIN)
+    assert step * fastest == pytest.approx(1 / measure.STEPS_PER_CYCLE)

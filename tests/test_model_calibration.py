@@ -1,0 +1,123 @@
+# ---------------------------------------------------------------------------
+# test_model_calibration.py: band search, gain trim, timing and lock rules
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from model import calibration
+
+F_REF = calibration.F_REF
+
+
+def table(code, tap):
+    """Synthetic bank: 2% a code, 5% over the whole control range."""
+    return 5e9 * (1 - 0.02 * code) * (1 + 0.05 * (tap - 0.5))
+
+
+# ---------------------------------------------------------------- band search
+
+def test_search_keeps_the_slowest_band_still_fast():
+    # at 0.6 vdd band 10 runs 4.020 GHz and band 11 3.920 GHz
+    faster = calibration.table_decision(table, 3.99e9)
+    assert calibration.search_band(faster, check=False) == 10
+
+
+def test_check_takes_the_next_band():
+    # band 10 still runs 4.000 GHz at 0.5 vdd, above the target
+    faster = calibration.table_decision(table, 3.99e9)
+    assert calibration.search_band(faster) == 11
+
+
+def test_check_keeps_a_band_that_is_slow_at_mid_rail():
+    # band 11: 3.92 GHz at 0.6 vdd is above 3.91; 3.90 GHz at 0.5 vdd is not
+    faster = calibration.table_decision(table, 3.91e9)
+    assert calibration.search_band(faster) == 11
+
+
+def test_target_above_the_fastest_band_fails():
+    faster = calibration.table_decision(table, 5.1e9)
+    with pytest.raises(calibration.CalibrationError, match="band 0 still slow"):
+        calibration.search_band(faster)
+
+
+def test_target_below_the_slowest_band_fails():
+    faster = calibration.table_decision(table, 1.0e9)
+    with pytest.raises(calibration.CalibrationError, match="band 31 still fast"):
+        calibration.search_band(faster)
+
+
+@pytest.mark.parametrize("error, expected", [(0.01, True), (-0.01, False)])
+def test_detector_error_sign(error, expected):
+    # the band runs 0.5% below the target
+    faster = calibration.table_decision(lambda code, tap: 0.995 * 4e9, 4e9, error)
+    assert faster(3, 0.6) is expected
+
+
+# ---------------------------------------------------------------- gain trim
+
+@pytest.mark.parametrize("hz, count", [(4.0e9, 512), (4.0039e9, 512), (4.0040e9, 512), (4.0079e9, 513)])
+def test_trim_counts_are_whole(hz, count):
+    assert calibration.trim_count(hz) == count
+
+
+def test_code_from_counts():
+    # 164 x 19 / 80 = 38.95
+    assert calibration.trim_code(552, 632, 19, 164) == 39
+
+
+def test_difference_under_sixteen_fails():
+    with pytest.raises(calibration.CalibrationError, match="difference 15"):
+        calibration.trim_code(500, 515, 12, 164)
+
+
+@pytest.mark.parametrize("low, high, n", [(500, 540, 19), (500, 810, 12)])
+def test_code_outside_range_fails_and_is_never_clipped(low, high, n):
+    # 164 x 19 / 40 = 77.9 and 164 x 12 / 310 = 6.35
+    with pytest.raises(calibration.CalibrationError, match="outside 7 to 63"):
+        calibration.trim_code(low, high, n, 164)
+
+
+@pytest.mark.parametrize("low, high, n, code", [(500, 800, 12, 7), (500, 550, 19, 62)])
+def test_codes_at_the_range_ends_pass(low, high, n, code):
+    assert calibration.trim_code(low, high, n, 164) == code
+
+
+# ---------------------------------------------------------------- timing
+
+def test_calibration_time_adds_the_sequence():
+    before = sum(cycles for _, cycles in calibration.SEQUENCE)
+    assert before == 658
+    assert calibration.calibration_time(130) == pytest.approx(788 / F_REF)
+
+
+@pytest.mark.parametrize("cycles", [None, float("nan"), -1, calibration.LOCK_WATCHDOG + 1])
+def test_lock_never_declared_fails(cycles):
+    with pytest.raises(calibration.CalibrationError):
+        calibration.calibration_time(cycles)
+
+
+# ---------------------------------------------------------------- lock detector
+
+def edges(cycles, ratio):
+    ref = np.arange(1, cycles + 1) / F_REF
+    fb = np.arange(1, int(cycles * ratio) + 8) / (F_REF * ratio)
+    return ref, fb
+
+
+def test_locked_loop_is_declared_after_four_windows():
+    ref, fb = edges(32 * 6 + 1, 1.0)
+    fb = fb + 20e-12
+    assert calibration.lock_declared(calibration.window_counts(ref, fb)) == 3
+
+
+@pytest.mark.parametrize("ratio", [1.01, 0.99])
+def test_one_percent_off_is_never_declared(ratio):
+    ref, fb = edges(32 * 12 + 1, ratio)
+    differences = calibration.window_counts(ref, fb)
+    assert calibration.lock_declared(differences) is None
+
+
+def test_too_few_reference_edges_fail():
+    ref, fb = edges(20, 1.0)
+    with pytest.raises(calibration.CalibrationError):
+        calibration.window_counts(ref, fb)

@@ -1,0 +1,155 @@
+# ---------------------------------------------------------------------------
+# test_model_loop.py: loop bandwidth, phase margin and the trim constant
+# ---------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from model import calibration, corner, loop, tuning
+
+ICP  = 40e-6
+KVCO = 3e9
+N    = 16
+R    = 12e3
+C1   = 8.8e-12
+TINY = 1e-20          # C2 small enough to leave a second-order loop
+FAST = 1e15           # reference fast enough to leave no sampling delay
+
+
+def second_order():
+    """Natural frequency (rad/s) and damping of the loop with C2 and the delay left out."""
+    wn = math.sqrt(ICP * KVCO / (N * C1))
+    zeta = ICP * KVCO * R / (2 * N * wn)
+    return wn, zeta
+
+
+# ---------------------------------------------------------------- known loop
+
+def test_bandwidth_of_second_order_loop():
+    wn, zeta = second_order()
+    a = 1 + 2 * zeta ** 2
+    expected = wn * math.sqrt(a + math.sqrt(a ** 2 + 1)) / (2 * math.pi)
+    result = loop.figures(ICP, KVCO, N, R, C1, TINY, f_ref=FAST)
+    assert result["bandwidth_hz"] == pytest.approx(expected, rel=2e-3)
+
+
+def test_margin_of_second_order_loop():
+    result = loop.figures(ICP, KVCO, N, R, C1, TINY, f_ref=FAST)
+    expected = math.degrees(math.atan(2 * math.pi * result["crossover_hz"] * R * C1))
+    assert result["margin_deg"] == pytest.approx(expected, abs=0.05)
+
+
+def test_sampling_delay_costs_its_phase():
+    ideal = loop.figures(ICP, KVCO, N, R, C1, TINY, f_ref=FAST)
+    sampled = loop.figures(ICP, KVCO, N, R, C1, TINY, f_ref=250e6)
+    lost = 360 * sampled["crossover_hz"] / (2 * 250e6)
+    assert sampled["crossover_hz"] == pytest.approx(ideal["crossover_hz"], rel=1e-3)
+    assert ideal["margin_deg"] - sampled["margin_deg"] == pytest.approx(lost, abs=0.05)
+
+
+def test_double_current_moves_the_bandwidth():
+    single = loop.figures(ICP, KVCO, N, R, C1, 220e-15)["bandwidth_hz"]
+    double = loop.figures(2 * ICP, KVCO, N, R, C1, 220e-15)["bandwidth_hz"]
+    assert double / single > 1.5
+
+
+# ---------------------------------------------------------------- trim constant
+
+def test_trim_constant_is_a_whole_register_value():
+    assert isinstance(loop.TRIM_CONSTANT, int)
+    assert 0 < loop.TRIM_CONSTANT < 256
+
+
+def test_trim_constant_gives_the_nominal_bandwidth():
+    bandwidth = loop.nominal_bandwidth(loop.TRIM_CONSTANT)
+    assert bandwidth == pytest.approx(loop.NOMINAL_BANDWIDTH, rel=0.01)
+
+
+def test_trimmed_gain_holds_over_n_and_supply():
+    # icp kvco / N from the trim does not depend on N or vdd
+    values = [loop.trimmed_gain(164, vdd, 1.0) for vdd in (0.665, 0.7, 0.735)]
+    assert values == pytest.approx([values[0]] * 3, rel=1e-12)
+
+
+# ---------------------------------------------------------------- knee
+
+def knee_curve():
+    """Flat 4.0 GHz up to 0.25 V, then 4 GHz/V."""
+    vctrl = np.arange(0.0, 0.7001, 0.025)
+    hz = 4.0e9 + 4e9 * np.clip(vctrl - 0.25, 0, None)
+    return tuning.TuningCurve(vctrl, hz)
+
+
+def flat_pump(amps):
+    vctrl = np.linspace(0, 0.7, 15)
+    return tuning.PumpCurve(vctrl, np.full(15, amps), np.full(15, amps))
+
+
+def test_local_slope_not_chord_sets_the_bandwidth():
+    curve = knee_curve()
+    n = 18                      # 4.5 GHz, at 0.375 V on the straight part
+    result = loop.at_lock(n, curve, flat_pump(ICP), R, C1, 220e-15)
+    assert result["lock_vctrl"] == pytest.approx(0.375, abs=1e-6)
+    assert result["kvco_hz_per_v"] == pytest.approx(4e9, rel=1e-6)
+
+    # the trim's chord over 0.245 to 0.455 V reads lower
+    taps = np.array(calibration.TRIM_TAPS) * 0.7
+    chord = (curve.frequency(taps[1]) - curve.frequency(taps[0])) / (taps[1] - taps[0])
+    assert chord < 0.99 * 4e9
+    local = loop.figures(ICP, 4e9, n, R, C1, 220e-15)["bandwidth_hz"]
+    assert result["bandwidth_hz"] == pytest.approx(local, rel=1e-9)
+
+
+def test_lock_on_the_flat_part_has_no_gain():
+    curve = knee_curve()
+    with pytest.raises(tuning.CurveError):
+        curve.control_at(3.9e9)
+
+
+# ---------------------------------------------------------------- worst picks
+
+def outcome(n, bandwidth, margin, fraction, seconds):
+    case = corner.Case(n, 0.0, 5, 30, None, None)
+    return corner.Outcome(case, fraction, bandwidth, margin, 3e9, 30e-6, 130, seconds)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_figures_in_both_orders(order):
+    outcomes = [outcome(12, 13e6, 62.0, 0.41, 3.1e-6), outcome(19, 18e6, 58.0, 0.59, 3.4e-6)][::order]
+    rows = corner.rows(outcomes)
+    assert rows["bw_min_mhz"] == pytest.approx(13.0)
+    assert rows["bw_max_mhz"] == pytest.approx(18.0)
+    assert rows["pm_min_deg"] == pytest.approx(58.0)
+    assert rows["lock_point_min_vdd"] == pytest.approx(0.41)
+    assert rows["lock_point_max_vdd"] == pytest.approx(0.59)
+    assert rows["cal_time_us"] == pytest.approx(3.4)
+
+
+def test_no_outcome_fails():
+    with pytest.raises(calibration.CalibrationError):
+        corner.rows([])
+
+
+# ---------------------------------------------------------------- bad input
+
+@pytest.mark.parametrize("icp, kvco", [(0.0, 3e9), (ICP, float("nan")), (ICP, -3e9), (None, 3e9)])
+def test_garbled_loop_values_fail(icp, kvco):
+    with pytest.raises(loop.LoopError):
+        loop.figures(icp, kvco, N, R, C1, 220e-15)
+
+
+@pytest.mark.parametrize("vctrl, hz", [
+    ([0.0, 0.35, 0.7], [4e9, float("nan"), 5e9]),
+    ([0.0, 0.35, 0.7], [4e9, 5e9, 4.5e9]),
+    ([0.0, 0.35, 0.35], [4e9, 4.5e9, 5e9]),
+    ([0.0], [4e9]),
+])
+def test_garbled_tuning_curve_fails(vctrl, hz):
+    with pytest.raises(tuning.CurveError):
+        tuning.TuningCurve(vctrl, hz)
+
+
+def test_lock_outside_the_band_fails():
+    with pytest.raises(tuning.CurveError):
+        loop.at_lock(25, knee_curve(), flat_pump(ICP), R, C1, 220e-15)
