@@ -121,3 +121,39 @@ def test_too_few_reference_edges_fail():
     ref, fb = edges(20, 1.0)
     with pytest.raises(calibration.CalibrationError):
         calibration.window_counts(ref, fb)
+
+
+# ---------------------------------------------------------------- lock point over band edges
+
+def bank(step, gain):
+    """Bands step apart, each tuning by gain over vdd, straight."""
+    def hz(code, tap):
+        return 6e9 * (1 + step) ** -code * (1 + gain * (tap - 0.5))
+    return hz
+
+
+def lock_points(step, gain):
+    """Lock point of every target 0.2% either side of a band's edge at either tap, detector error 1% either sign."""
+    hz = bank(step, gain)
+    points = []
+    for code in range(4, 28):
+        for tap in (calibration.SEARCH_TAP, calibration.CHECK_TAP):
+            for side in (0.998, 1.002):
+                target = hz(code, tap) * side
+                for error in (-0.01, 0.01):
+                    band = calibration.search_band(calibration.table_decision(hz, target, error))
+                    points.append(0.5 + (target / hz(band, 0.5) - 1) / gain)
+    return np.array(points)
+
+
+def test_lock_stays_inside_the_window_with_a_short_band_step():
+    # 5% a band and 50% over vdd: a band step is 0.1 vdd of tuning
+    points = lock_points(0.05, 0.5)
+    assert points.min() >= 0.35 and points.max() <= 0.65
+
+
+@pytest.mark.xfail(strict=True, reason="the check at 0.5 vdd moves a lock point below 0.5 vdd up by a whole "
+                   "band step; with 10% a band and 50% over vdd (0.2 vdd a step) lock reaches 0.70 vdd")
+def test_lock_stays_inside_the_window_with_a_long_band_step():
+    points = lock_points(0.10, 0.5)
+    assert points.min() >= 0.35 and points.max() <= 0.65
