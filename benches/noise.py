@@ -3,13 +3,14 @@
 # ---------------------------------------------------------------------------
 import concurrent.futures
 import re
+import sys
 import time
 from dataclasses import dataclass
 
 import numpy as np
 
-from benches import osc, pfdcp, sim, waves
-from model import noise as phase_noise
+from benches import measure as blocks_measure, osc, pfdcp, sim, waves
+from model import loop as loop_model, noise as phase_noise
 
 TARGET_HZ       = 4.75e9
 VCTRL           = 0.5        # control voltage, fraction of vdd
@@ -41,13 +42,8 @@ F_WHITE         = 1e9        # white noise that folds down from the ring's harmo
 F_PUMP_WHITE    = 1e7        # inside the loop bandwidth
 STAGES          = 4
 
-# Pump and filter at the trimmed code
+# Pump and loop when the bench runs on its own
 PUMP_UNITS      = 35
-UNIT_DIVISOR    = 12         # loop current unit: 0.5 vdd / Rb / 12
-RB              = 35e3
-R_FILTER        = 12e3
-C1_FILTER       = 8.8e-12
-C2_FILTER       = 220e-15
 N_DIVIDE        = 19
 PFD_CYCLES      = 3
 PFD_EDGE        = 18e-12
@@ -489,8 +485,8 @@ def ring_device_noise(corner, code, bias):
 
 
 def pump_code(corner):
-    """Circuit code nearest the loop current PUMP_UNITS * 0.5 vdd / (Rb rfac) / UNIT_DIVISOR."""
-    target = PUMP_UNITS * 0.5 * corner.vdd / (RB * corner.rfac) / UNIT_DIVISOR
+    """Circuit code nearest the loop current of PUMP_UNITS units of the loop model."""
+    target = PUMP_UNITS * loop_model.unit_current(corner.vdd, corner.rfac)
     probe = 32
     text = pump_deck(corner, probe, True, False, "op\nprint i(vmeter)")
     current = sim.run(corner, "pump_unit", text, expect=["i(vmeter)"]).values["i(vmeter)"]
@@ -503,14 +499,13 @@ def pump_code(corner):
     return code, target, unit
 
 
-def pump_noise(corner):
-    """Loop current, circuit code, and the pump's output noise with up and down both on."""
-    code, icp, _ = pump_code(corner)
+def pump_noise(corner, code):
+    """The pump's output noise at a code with up and down both on."""
     analysis = (f"noise v(sense) vctrl lin 2 {F_FLICKER:g} {F_PUMP_WHITE:g} 1\n"
                 "setplot noise1\nwrdata pump.dat all")
     result = sim.run(corner, "pump_noise", pump_deck(corner, code, True, True, analysis))
     white, flicker = device_noise(result.table("pump.dat"), F_FLICKER, F_PUMP_WHITE)
-    return code, icp, white, sum(flicker.values())
+    return white, sum(flicker.values())
 
 
 def reset_width(corner, code):
@@ -545,7 +540,7 @@ class Measured:
     q_max:       float
     fit_residual: float
     pump_code:   int
-    icp:         float       # loop current taken for the estimate
+    icp:         float       # loop current of the nominal loop
     pump_white:  float
     pump_flicker: float
     reset_s:     float
@@ -559,29 +554,36 @@ class Measured:
             pump_duty=self.reset_s * phase_noise.F_REF, resistor=self.resistor)
 
 
-def measure(corner, band=None):
+def measure(corner, band=None, code=None, f_hz=None):
     """Every simulation the estimate needs at this corner.
 
-    With band None the band is searched for; a band given is still run once
-    for its frequency and period.
+    With band None the band is searched for, and with code None the pump
+    runs at the code nearest PUMP_UNITS units. f_hz, the band's frequency at
+    VCTRL, saves a run when known.
     """
     before = sim.children_cpu_s()
     if band is None:
         band, f_hz, search = find_band(corner)
-    else:
+    elif f_hz is None:
         f_hz = frequency(corner, band, VCTRL, 1 / TARGET_HZ)
         search = {band: f_hz}
+    else:
+        search = {}
     period = 1 / f_hz
+    if code is None:
+        code, icp, _ = pump_code(corner)
+    else:
+        icp = code * loop_model.unit_current(corner.vdd, corner.rfac)
 
     # Independent runs, each one ngspice at a time
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         kicked = pool.submit(ring_sensitivity, corner, band, period)
         low = pool.submit(frequency, corner, band, VCTRL - GAIN_STEP, period)
         high = pool.submit(frequency, corner, band, VCTRL + GAIN_STEP, period)
-        pump = pool.submit(pump_noise, corner)
-        kicked, low, high = kicked.result(), low.result(), high.result()
-        code, icp, pump_white, pump_flicker = pump.result()
-        reset = pool.submit(reset_width, corner, code).result()
+        pump = pool.submit(pump_noise, corner, code)
+        reset = pool.submit(reset_width, corner, code)
+        kicked, low, high, reset = kicked.result(), low.result(), high.result(), reset.result()
+        pump_white, pump_flicker = pump.result()
     kvco = (high - low) / (2 * GAIN_STEP * corner.vdd)
     if not kvco > 0:
         raise NoiseError("ring frequency does not rise with the control voltage")
@@ -597,14 +599,15 @@ def measure(corner, band=None):
         band=band, f_hz=f_hz, kvco=kvco, ring=ring, isf_rms=isf_rms, isf_dc=isf_dc,
         q_max=q_max, fit_residual=kicked.residual, pump_code=code, icp=icp,
         pump_white=pump_white, pump_flicker=pump_flicker, reset_s=reset,
-        resistor=phase_noise.resistor_noise(R_FILTER * corner.rfac, corner.temp),
+        resistor=phase_noise.resistor_noise(loop_model.R_FILTER * corner.rfac, corner.temp),
         search=search, cpu_s=sim.children_cpu_s() - before)
 
 
 def nominal_loop(corner, measured):
     """Loop at the corner: filter values scaled, the pump at its loop current, the measured Kvco."""
-    return phase_noise.Loop(icp=measured.icp, r=R_FILTER * corner.rfac, c1=C1_FILTER * corner.cfac,
-                            c2=C2_FILTER * corner.cfac, n=N_DIVIDE, kvco=measured.kvco)
+    return phase_noise.Loop(icp=measured.icp, r=loop_model.R_FILTER * corner.rfac,
+                            c1=loop_model.C1_FILTER * corner.cfac, c2=loop_model.C2_FILTER * corner.cfac,
+                            n=N_DIVIDE, kvco=measured.kvco)
 
 
 def jitter(corner, loop=None, measured=None, gain=None):
@@ -640,11 +643,37 @@ def figures(result, measured, loop):
     return values
 
 
+def plot(corner, result, measured):
+    title = f"Phase noise by source, 4.75 GHz, corner {corner.name}\n{ESTIMATE}"
+    phase_noise.plot(corner.workdir / "phase_noise.png", result, measured.ring, title)
+
+
+def rj_ps(corner, blocks, outcomes):
+    """Random-jitter estimate (ps rms) for the model bench: N = 19, no detector error.
+
+    The loop is the model's at the lock point; the ring runs at the model's
+    band and VCTRL, the pump at the trimmed code.
+    """
+    chosen = [o for o in outcomes if o.case.n == N_DIVIDE and o.case.error == 0.0]
+    if len(chosen) != 1:
+        raise NoiseError(f"{len(chosen)} outcomes at N = {N_DIVIDE} with no detector error, one expected")
+    outcome = chosen[0]
+    r, c1, c2 = blocks_measure.filter_values(corner)
+    c2 += blocks_measure.vctrl_load(corner)
+    loop = phase_noise.Loop(icp=outcome.icp_a, r=r, c1=c1, c2=c2, n=N_DIVIDE, kvco=outcome.kvco_hz_per_v)
+    measured = measure(corner, outcome.case.band, outcome.case.code, blocks.frequency(outcome.case.band, VCTRL))
+    result, measured, loop = jitter(corner, loop, measured)
+    plot(corner, result, measured)
+    print(f"noise: {ESTIMATE}", file=sys.stderr)
+    for name, value in figures(result, measured, loop).items():
+        print(f"noise: {name} = {value:.6g}", file=sys.stderr)
+    return result.rj_ps
+
+
 def bench(corner):
     started = time.process_time()
     result, measured, loop = jitter(corner)
-    title = f"Phase noise by source, 4.75 GHz, corner {corner.name}\n{ESTIMATE}"
-    phase_noise.plot(corner.workdir / "phase_noise.png", result, measured.ring, title)
+    plot(corner, result, measured)
     print(f"random jitter and phase noise below are an {ESTIMATE}")
     sim.report(dict(figures(result, measured, loop), python_cpu_s=time.process_time() - started))
 

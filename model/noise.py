@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model import loop as loop_model
+
 BOLTZMANN   = 1.380649e-23
 F_REF       = 250e6
 F_OUT       = 4.75e9
@@ -39,36 +41,14 @@ class Loop:
             raise NoiseError(f"loop parameters must be positive and finite: {self}")
 
 
-def filter_impedance(f, loop):
-    """Impedance into the filter node: C2 beside R in series with C1."""
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    return (1 + s * loop.r * loop.c1) / (s * (loop.c1 + loop.c2 + s * loop.r * loop.c1 * loop.c2))
-
-
 def open_loop_gain(f, loop):
-    """Open-loop gain of the type-II third-order loop.
-
-    The pump's correction is sampled once a reference period, which is taken
-    as a delay of half that period.
-    """
+    """Open-loop gain of the loop's parameters, as the loop model gives it."""
     loop.check()
-    f = np.asarray(f, dtype=float)
-    s = 2j * np.pi * f
-    delay = np.exp(-s / (2 * loop.f_ref))
-    return loop.icp * loop.kvco * filter_impedance(f, loop) * delay / (s * loop.n)
+    return loop_model.open_loop(f, loop.icp, loop.kvco, loop.n, loop.r, loop.c1, loop.c2, loop.f_ref)
 
 
 def crossover_hz(loop, gain=None):
-    """Lowest frequency at which the open-loop gain falls to one."""
-    gain = gain or (lambda f: open_loop_gain(f, loop))
-    f = np.logspace(4, 10, 6001)
-    magnitude = np.abs(gain(f))
-    below = np.flatnonzero(magnitude < 1)
-    if below.size == 0 or below[0] == 0:
-        raise NoiseError("open-loop gain does not cross one between 10 kHz and 10 GHz")
-    i = below[0]
-    return float(np.exp(np.interp(0.0, [np.log(magnitude[i]), np.log(magnitude[i - 1])],
-                                  [np.log(f[i]), np.log(f[i - 1])])))
+    return loop_model.crossover(gain or (lambda f: open_loop_gain(f, loop)))
 
 
 # ---------------------------------------------------------------------------
