@@ -12,41 +12,40 @@ import numpy as np
 from benches import measure as blocks_measure, osc, pfdcp, sim, waves
 from model import loop as loop_model, noise as phase_noise
 
-TARGET_HZ       = 4.75e9
-VCTRL           = 0.5        # control voltage, fraction of vdd
-GAIN_STEP       = 0.05       # either side of VCTRL for Kvco
-STEPS_PER_CYCLE = 100
-SETTLE_S        = 1e-9       # before the kicks
+TARGET_HZ          = 4.75e9
+VCTRL              = 0.5        # control voltage, fraction of vdd
+GAIN_STEP          = 0.05       # either side of VCTRL for Kvco
+STEPS_PER_CYCLE    = 100
+SETTLE_S           = 1e-9       # before the kicks
 FREQUENCY_SETTLE_S = 0.4e-9
-FREQUENCY_CYCLES = 10
-FIRST_CODE      = 5
-FIRST_GUESS     = 0.7        # first run sized for a ring this much slower than target
-SEARCH_RUNS     = 6
-WORKERS         = 2
+FREQUENCY_CYCLES   = 10
+FIRST_CODE         = 5
+FIRST_GUESS        = 0.7        # first run sized for a ring this much slower than target
+SEARCH_RUNS        = 6
+WORKERS            = 2
 
 # Charge kicks into ph0
-KICKS           = 32
-KICK_SEED       = 1
-KICK_SPACING    = 3          # cycles from kick to kick
-KICK_CHARGE     = 0.25e-15   # about 2% of the node's swing charge
-KICK_WIDTH      = 4e-12
-KICK_SETTLE     = 1.2        # cycles after a kick left out of the fit
-REFERENCE_CYCLES = 3         # clean cycles before the first kick
-DRIFT_ORDER     = 4          # polynomial terms for the slow settling of the period
-SEGMENT_MIN     = 8          # crossings a segment needs
+KICKS              = 32
+KICK_SEED          = 1
+KICK_SPACING       = 3          # cycles from kick to kick
+KICK_CHARGE        = 0.25e-15   # 2% of ph0's swing charge in this bench's tt run (schematic)
+KICK_WIDTH         = 4e-12
+KICK_SETTLE        = 1.2        # cycles after a kick left out of the fit
+REFERENCE_CYCLES   = 3          # clean cycles before the first kick
+DRIFT_ORDER        = 4          # polynomial terms for the slow settling of the period
+SEGMENT_MIN        = 8          # crossings a stretch between kicks needs
 
 # Frozen bias points
-BIAS_POINTS     = 32
-F_FLICKER       = 1e4
-F_WHITE         = 1e9        # white noise that folds down from the ring's harmonics
-F_PUMP_WHITE    = 1e7        # inside the loop bandwidth
-STAGES          = 4
+BIAS_POINTS        = 32
+F_FLICKER          = 1e4
+F_WHITE            = 1e9        # white noise that folds down from the ring's harmonics
+F_PUMP_WHITE       = 1e7        # inside the loop bandwidth
+STAGES             = 4
 
 # Pump and loop when the bench runs on its own
-PUMP_UNITS      = 35
-N_DIVIDE        = 19
-PFD_CYCLES      = 3
-PFD_EDGE        = 18e-12
+PUMP_UNITS         = 35
+N_DIVIDE           = 19
+PFD_CYCLES         = 3
 
 ESTIMATE = "estimate from simulated sensitivities and device noise (schematic)"
 
@@ -250,7 +249,8 @@ vground vss 0 0
 vvctrl vctrl_src 0 {vctrl:.5g}
 rvctrl vctrl_src vctrl 1k
 {bits}
-vstart start 0 0
+vstart start_src 0 0
+rstart start_src start 1k
 
 * oscillator and its loads
 xvco vctrl b0 b1 b2 b3 b4 start {" ".join(osc.PHASES)} vdd vss vco
@@ -320,8 +320,9 @@ def frozen_deck(corner, code, points):
 
     # Skip the plain first Newton pass and shunt every node with 1 Gohm. Without
     # them ngspice finds a buffer's inner node singular (first pass at tt, gmin
-    # stepping at ff) and warns, though the point converges; with them the
-    # noise at ph0 moves by under one part in a million.
+    # stepping at ff) and warns, though the point converges. With them the
+    # noise at ph0 moved by under one part in a million in this deck at ff
+    # (schematic).
     control = [".options noopiter rshunt=1e9", ".control", "set wr_vecnames", "set wr_singlescale"]
     for index, point in enumerate(points):
         for port, node in FROZEN.items():

@@ -97,10 +97,13 @@ def ring_noise(isf_phase, isf, nodes, stages=1):
     White noise is cyclostationary and acts through the mean square of the
     sensitivity it meets. A device's flicker noise is one slow source whose
     gain varies over the cycle, so only the mean of sensitivity times that
-    gain turns it into phase noise; devices are taken as independent.
+    gain turns it into phase noise. Devices are independent of each other,
+    but a device's parts at the nodes of its stage are added before squaring:
+    the tail's noise moves both nodes the same way. For a device whose part
+    at the other node has the opposite sign this overstates its share.
     """
     white_sum = 0.0
-    flicker_sum = 0.0
+    amplitude = {}
     for offset, phase, white, flicker in nodes:
         phase = np.asarray(phase, dtype=float)
         white = np.asarray(white, dtype=float)
@@ -118,7 +121,8 @@ def ring_noise(isf_phase, isf, nodes, stages=1):
             coefficient = np.asarray(coefficient, dtype=float)
             if coefficient.shape != phase.shape or np.any(coefficient < 0):
                 raise NoiseError(f"flicker coefficient of {device} is garbled")
-            flicker_sum += np.mean(gain * np.sqrt(coefficient))**2
+            amplitude[device] = amplitude.get(device, 0.0) + np.mean(gain * np.sqrt(coefficient))
+    flicker_sum = sum(value**2 for value in amplitude.values())
     scale = stages / (2 * np.pi)**2
     return RingNoise(white=scale * white_sum, flicker=scale * flicker_sum)
 

@@ -212,6 +212,18 @@ def test_flicker_meets_only_the_mean_sensitivity():
     assert even.flicker == pytest.approx((2e13) ** 2 * 1e-17 / (2 * np.pi) ** 2, rel=1e-3)
 
 
+def test_one_device_on_both_nodes_adds_before_squaring():
+    isf_phase = np.arange(16) / 16
+    isf = np.full(16, 2e13)
+    tail = {"tail": np.full(32, 1e-17)}
+    both = phase_noise.ring_noise(isf_phase, isf, [(0.0, PHASES, np.zeros(32), tail),
+                                                   (0.5, PHASES, np.zeros(32), tail)])
+    apart = phase_noise.ring_noise(isf_phase, isf, [(0.0, PHASES, np.zeros(32), {"a": tail["tail"]}),
+                                                    (0.5, PHASES, np.zeros(32), {"b": tail["tail"]})])
+    assert both.flicker == pytest.approx(4 * (2e13) ** 2 * 1e-17 / (2 * np.pi) ** 2, rel=1e-9)
+    assert apart.flicker == pytest.approx(both.flicker / 2, rel=1e-9)
+
+
 def test_node_offset_moves_the_sensitivity():
     isf_phase = np.arange(64) / 64
     isf = 2e13 * np.where(isf_phase < 0.5, 1.0, 0.0)
