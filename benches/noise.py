@@ -25,7 +25,7 @@ SEARCH_RUNS        = 6
 WORKERS            = 2
 
 # Charge kicks into ph0
-KICKS              = 32
+KICKS              = 48
 KICK_SEED          = 1
 KICK_SPACING       = 3          # cycles from kick to kick
 KICK_CHARGE        = 0.25e-15   # 2% of ph0's swing charge in this bench's tt run (schematic)
