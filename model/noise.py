@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model import loop as loop_model
+
 BOLTZMANN   = 1.380649e-23
 F_REF       = 250e6
 F_OUT       = 4.75e9
@@ -39,36 +41,14 @@ class Loop:
             raise NoiseError(f"loop parameters must be positive and finite: {self}")
 
 
-def filter_impedance(f, loop):
-    """Impedance into the filter node: C2 beside R in series with C1."""
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    return (1 + s * loop.r * loop.c1) / (s * (loop.c1 + loop.c2 + s * loop.r * loop.c1 * loop.c2))
-
-
 def open_loop_gain(f, loop):
-    """Open-loop gain of the type-II third-order loop.
-
-    The pump's correction is sampled once a reference period, which is taken
-    as a delay of half that period.
-    """
+    """Open-loop gain of the loop's parameters, as the loop model gives it."""
     loop.check()
-    f = np.asarray(f, dtype=float)
-    s = 2j * np.pi * f
-    delay = np.exp(-s / (2 * loop.f_ref))
-    return loop.icp * loop.kvco * filter_impedance(f, loop) * delay / (s * loop.n)
+    return loop_model.open_loop(f, loop.icp, loop.kvco, loop.n, loop.r, loop.c1, loop.c2, loop.f_ref)
 
 
 def crossover_hz(loop, gain=None):
-    """Lowest frequency at which the open-loop gain falls to one."""
-    gain = gain or (lambda f: open_loop_gain(f, loop))
-    f = np.logspace(4, 10, 6001)
-    magnitude = np.abs(gain(f))
-    below = np.flatnonzero(magnitude < 1)
-    if below.size == 0 or below[0] == 0:
-        raise NoiseError("open-loop gain does not cross one between 10 kHz and 10 GHz")
-    i = below[0]
-    return float(np.exp(np.interp(0.0, [np.log(magnitude[i]), np.log(magnitude[i - 1])],
-                                  [np.log(f[i]), np.log(f[i - 1])])))
+    return loop_model.crossover(gain or (lambda f: open_loop_gain(f, loop)))
 
 
 # ---------------------------------------------------------------------------
@@ -117,10 +97,13 @@ def ring_noise(isf_phase, isf, nodes, stages=1):
     White noise is cyclostationary and acts through the mean square of the
     sensitivity it meets. A device's flicker noise is one slow source whose
     gain varies over the cycle, so only the mean of sensitivity times that
-    gain turns it into phase noise; devices are taken as independent.
+    gain turns it into phase noise. Devices are independent of each other,
+    but a device's parts at the nodes of its stage are added before squaring:
+    the tail's noise moves both nodes the same way. For a device whose part
+    at the other node has the opposite sign this overstates its share.
     """
     white_sum = 0.0
-    flicker_sum = 0.0
+    amplitude = {}
     for offset, phase, white, flicker in nodes:
         phase = np.asarray(phase, dtype=float)
         white = np.asarray(white, dtype=float)
@@ -138,7 +121,8 @@ def ring_noise(isf_phase, isf, nodes, stages=1):
             coefficient = np.asarray(coefficient, dtype=float)
             if coefficient.shape != phase.shape or np.any(coefficient < 0):
                 raise NoiseError(f"flicker coefficient of {device} is garbled")
-            flicker_sum += np.mean(gain * np.sqrt(coefficient))**2
+            amplitude[device] = amplitude.get(device, 0.0) + np.mean(gain * np.sqrt(coefficient))
+    flicker_sum = sum(value**2 for value in amplitude.values())
     scale = stages / (2 * np.pi)**2
     return RingNoise(white=scale * white_sum, flicker=scale * flicker_sum)
 
