@@ -5,32 +5,7 @@ import itertools
 import sys
 
 from benches import measure, noise, sim
-from model import corner as model_corner, loop, noise as phase_noise
-
-NOISE_N = 19
-
-
-def noise_estimate(corner, outcomes, r, c1, c2):
-    """Random jitter at 4.75 GHz (ps rms), worst over the N = 19 calibrations.
-
-    An estimate from the ring's simulated sensitivity and device noise, on
-    the loop that the calibration leaves at N = 19.
-    """
-    top = [outcome for outcome in outcomes if outcome.case.n == NOISE_N]
-    if not top:
-        raise sim.SimError(f"rj_ps: no calibration at N = {NOISE_N}")
-    measured = {}
-    worst = None
-    for outcome in top:
-        band = outcome.case.band
-        if band not in measured:
-            measured[band] = noise.measure(corner, band=band)
-        loop_at_lock = phase_noise.Loop(icp=outcome.icp_a, r=r, c1=c1, c2=c2, n=NOISE_N,
-                                        kvco=outcome.kvco_hz_per_v)
-        result, _, _ = noise.jitter(corner, loop=loop_at_lock, measured=measured[band])
-        if worst is None or result.rj_ps > worst.rj_ps:
-            worst = result
-    return worst
+from model import corner as model_corner, loop
 
 
 def bench(corner):
@@ -74,11 +49,7 @@ def bench(corner):
             figures[f"bw_n{n}_mhz"] = outcome.bandwidth_hz / 1e6
     figures["trim_constant"] = loop.TRIM_CONSTANT
 
-    jitter = noise_estimate(corner, outcomes, r, c1, c2)
-    print(f"random jitter below is an {noise.ESTIMATE}", file=sys.stderr)
-    figures["rj_ps"] = jitter.rj_ps
-    for name in phase_noise.SOURCES:
-        figures[f"rj_{name}_ps"] = jitter.by_source[name]
+    figures["rj_ps"] = noise.rj_ps(corner, blocks, outcomes)
     sim.report(figures)
 
 
