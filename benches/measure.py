@@ -11,10 +11,10 @@ import numpy as np
 from benches import sim, waves
 from model import calibration, loop, tuning
 
-WORKERS      = 2
-PHASES       = ("ph0", "ph45", "ph90", "ph135", "ph180", "ph225", "ph270", "ph315")
-RUNNING      = {"ph0": 0, "ph180": 1, "ph45": 0, "ph225": 1, "ph90": 1, "ph270": 0, "ph135": 1, "ph315": 0}
-PHY_LOAD     = "100f"
+WORKERS         = 2
+PHASES          = ("ph0", "ph45", "ph90", "ph135", "ph180", "ph225", "ph270", "ph315")
+RUNNING         = {"ph0": 0, "ph180": 1, "ph45": 0, "ph225": 1, "ph90": 1, "ph270": 0, "ph135": 1, "ph315": 0}
+PHY_LOAD        = "100f"
 
 # Stepped control voltage: each level held for whole ring cycles, the
 # first cycle after a step left out
@@ -26,17 +26,17 @@ RETRIES         = 2
 
 # Ring frequency law fitted on the first ring at tt, used only to size each
 # run's levels and time step: f = F_BAND0 g(fraction) / (1 + BANK_SLOPE band)
-F_BAND0     = 7.0e9
-BANK_SLOPE  = 0.097
-SHAPE       = ((0.0, 0.5, 1.0), (0.94, 1.0, 1.24))
-MARGIN_COLD = 0.5          # before the corner's first run
-MARGIN      = 0.15         # once the corner's scale is known
+F_BAND0         = 7.0e9
+BANK_SLOPE      = 0.097
+SHAPE           = ((0.0, 0.5, 1.0), (0.94, 1.0, 1.24))
+MARGIN_COLD     = 0.5   # before the corner's first run
+MARGIN          = 0.15  # once the corner's scale is known
 
 # Each N's band from 0 to vdd, and two points either side of its lock point
-CURVE       = (0.0, 0.2, 0.35, 0.5, 0.65, 1.0)
-LOCK_SPAN   = 0.03
-PUMP_POINTS = 41
-LOAD_HZ     = 100e6
+CURVE           = (0.0, 0.2, 0.35, 0.5, 0.65, 1.0)
+LOCK_SPAN       = 0.03
+PUMP_POINTS     = 41
+LOAD_HZ         = 100e6
 
 
 class MeasureError(sim.SimError):

@@ -3,23 +3,23 @@
 # ---------------------------------------------------------------------------
 import numpy as np
 
-F_REF        = 250e6
-SEARCH_TAP   = 0.60      # vctrl during the search, fraction of vdd
-CHECK_TAP    = 0.50      # second decision on the chosen band
-RELEASE_TAP  = 0.50
-TRIM_TAPS    = (0.35, 0.65)
-TRIM_N       = 8
-TRIM_WINDOW  = 256       # reference cycles a count
+F_REF          = 250e6
+SEARCH_TAP     = 0.60     # vctrl during the search, fraction of vdd
+CHECK_TAP      = 0.50     # second decision on the chosen band
+RELEASE_TAP    = 0.50
+TRIM_TAPS      = (0.35, 0.65)
+TRIM_N         = 8
+TRIM_WINDOW    = 256      # reference cycles a count
 MIN_DIFFERENCE = 16
-CODE_RANGE   = (7, 63)
-BAND_BITS    = 5
-LOCK_WINDOW  = 32
-LOCK_WINDOWS = 4
-UNLOCK_COUNT = 4
-LOCK_WATCHDOG = 500      # reference cycles from closing, 2 us
+CODE_RANGE     = (7, 63)
+BAND_BITS      = 5
+LOCK_WINDOW    = 32
+LOCK_WINDOWS   = 4
+UNLOCK_COUNT   = 4
+LOCK_WATCHDOG  = 500      # reference cycles from closing, 2 us
 
 # Sequencer steps before the loop closes, in reference cycles
-SEQUENCE = (
+SEQUENCE       = (
     ("preset and offset trim",  32),
     ("band search and check",   66),
     ("trim at the low tap",    272),

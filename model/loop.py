@@ -7,12 +7,12 @@ from scipy import optimize
 from model import calibration
 
 # ---------------------------------------------------------------- design values
-R_FILTER     = 12e3        # times rfac
-C1_FILTER    = 8.8e-12     # times cfac
-C2_FILTER    = 220e-15     # times cfac, with the vctrl loads
-R_BIAS       = 35e3        # times rfac
-BIAS_FRACTION = 0.5        # of vdd across the bias resistor
-UNIT_DIVISOR = 12          # unit current = bias current / 12
+R_FILTER          = 12e3     # times rfac
+C1_FILTER         = 8.8e-12  # times cfac
+C2_FILTER         = 220e-15  # times cfac, with the vctrl loads
+R_BIAS            = 35e3     # times rfac
+BIAS_FRACTION     = 0.5      # of vdd across the bias resistor
+UNIT_DIVISOR      = 12       # unit current = bias current / 12
 NOMINAL_BANDWIDTH = 15e6
 
 

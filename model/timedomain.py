@@ -8,10 +8,10 @@ import numpy as np
 
 from model import calibration
 
-RESET_DELAY = 50e-12
-STEP_ON     = 20e-12       # longest segment with the pump on
-STEP_OFF    = 200e-12      # longest segment with the pump off
-TABLE_POINTS = 4001        # curves sampled from 0 to vdd for the cycle loop
+RESET_DELAY         = 50e-12
+STEP_ON             = 20e-12   # longest segment with the pump on
+STEP_OFF            = 200e-12  # longest segment with the pump off
+TABLE_POINTS        = 4001     # curves sampled from 0 to vdd for the cycle loop
 CROSSING_ITERATIONS = 3
 
 
