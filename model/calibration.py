@@ -19,7 +19,7 @@ UNLOCK_COUNT   = 4
 LOCK_WATCHDOG  = 500      # reference cycles from closing, 2 us
 
 # Sequencer steps before the loop closes, in reference cycles
-SEQUENCE       = (
+SEQUENCE = (
     ("preset and offset trim",  32),
     ("band search and check",   66),
     ("trim at the low tap",    272),
