@@ -30,7 +30,8 @@ F_BAND0         = 7.0e9
 BANK_SLOPE      = 0.097
 SHAPE           = ((0.0, 0.5, 1.0), (0.94, 1.0, 1.24))
 MARGIN_COLD     = 0.5   # before the corner's first run
-MARGIN          = 0.15  # once the corner's scale is known
+MARGIN          = 0.15  # scaled from the corner's other bands
+MARGIN_OWN      = 0.08  # scaled from the band's own nearest point
 
 # Each N's band from 0 to vdd, and two points either side of its lock point
 CURVE           = (0.0, 0.2, 0.35, 0.5, 0.65, 1.0)
@@ -145,19 +146,17 @@ def estimate_hz(band, fraction, scale=1.0):
     return scale * F_BAND0 * shape / (1 + BANK_SLOPE * band)
 
 
-def schedule(band, fractions, scale, margin):
-    """Start time of each level and the run's time step.
+def schedule(estimates, margin):
+    """Start time of each level from its estimated frequency.
 
-    Each level lasts the measured cycles plus the settling cycle at the
-    slowest frequency the estimate allows, and the step gives 50 steps to a
-    cycle at the fastest.
+    Each level lasts one cycle more than the settling and measured cycles at
+    the slowest frequency the margin allows, so that it holds their edges
+    whatever the phase.
     """
-    slow = [estimate_hz(band, f, scale) * (1 - margin) for f in fractions]
-    fast = max(estimate_hz(band, f, scale) for f in fractions) * (1 + margin)
     starts = [0.0]
-    for hz in slow:
-        starts.append(starts[-1] + RAMP + (SETTLE_CYCLES + MEASURED_CYCLES + 0.5) / hz)
-    return starts, 1 / (STEPS_PER_CYCLE * fast)
+    for hz in estimates:
+        starts.append(starts[-1] + RAMP + (SETTLE_CYCLES + MEASURED_CYCLES + 1.2) / (hz * (1 - margin)))
+    return starts
 
 
 def vctrl_pwl(fractions, starts, vdd):
@@ -282,7 +281,7 @@ class Blocks:
         self.lock = threading.Lock()
         self.ring = {}
         self.pumps = {}
-        self.scale = None
+        self.steps = {}
 
     def shared(self, table, key, work):
         """work() once for key, other threads waiting for its result."""
@@ -300,16 +299,57 @@ class Blocks:
 
     # ------------------------------------------------------------ ring
 
+    def estimates(self, band, fractions):
+        """Expected frequency at each level and the margin it needs.
+
+        A band already measured is scaled from its nearest point, another
+        one from the corner's points so far by the bank law.
+        """
+        with self.lock:
+            done = {key: future.result()[0] for key, future in self.ring.items()
+                    if future.done() and future.exception() is None}
+        own = {fraction: hz for (other, fraction), hz in done.items() if other == band}
+        if own:
+            shape = lambda fraction: np.interp(fraction, *SHAPE)
+            nearest = [min(own, key=lambda known: abs(known - f)) for f in fractions]
+            return [own[k] * shape(f) / shape(k) for k, f in zip(nearest, fractions)], MARGIN_OWN
+        if done:
+            scale = float(np.median([hz / estimate_hz(other, f) for (other, f), hz in done.items()]))
+            return [estimate_hz(band, f, scale) for f in fractions], MARGIN
+        return [estimate_hz(band, f) for f in fractions], MARGIN_COLD
+
+    def band_step(self, band):
+        """One time step for every run of a band, 50 steps to a cycle at vdd as estimated.
+
+        Trap at 50 steps a cycle reads the ring about 0.2% slow, so points of
+        one band taken at different steps would bend its local slope.
+        """
+        estimate, _ = self.estimates(band, [1.0])
+        with self.lock:
+            return self.steps.setdefault(band, 1 / (STEPS_PER_CYCLE * estimate[0]))
+
     def run_ring(self, band, fractions):
         name = f"ring_b{band:02d}_" + "_".join(f"{round(1000 * f):04d}" for f in fractions)
-        with self.lock:
-            scale = self.scale
-        margin = MARGIN_COLD if scale is None else MARGIN
-        starts, step = schedule(band, fractions, scale or 1.0, margin)
+        estimates, margin = self.estimates(band, fractions)
+        step = self.band_step(band)
+        for attempt in range(2):
+            starts = schedule(estimates, margin)
+            result = self.run_stepped(name, band, fractions, starts, step)
+            table = result.table("ring.dat")
+            try:
+                return level_frequencies(table["time"], table["v(ph0)"], self.corner.vdd, starts), name
+            except waves.WaveError as error:
+                raise MeasureError(f"{name}: {error}") from None
+            except MeasureError as error:
+                # A level too short for its cycles is run again with the wide margin
+                if attempt or margin == MARGIN_COLD:
+                    raise MeasureError(f"{name}: {error}") from None
+                margin = MARGIN_COLD
+
+    def run_stepped(self, name, band, fractions, starts, step):
         for retry in range(RETRIES + 1):
             try:
-                result = sim.run(self.corner, name, oscillator_deck(self.corner, band, fractions, starts, step))
-                break
+                return sim.run(self.corner, name, oscillator_deck(self.corner, band, fractions, starts, step))
             except sim.SimError:
                 log = self.corner.workdir / name / f"{name}.log"
                 stalled = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
@@ -319,15 +359,6 @@ class Blocks:
                 # The gate-current model can stall Newton at a large step,
                 # and the failure moves or vanishes with the step.
                 step /= 2
-        table = result.table("ring.dat")
-        try:
-            hz = level_frequencies(table["time"], table["v(ph0)"], self.corner.vdd, starts)
-        except (waves.WaveError, MeasureError) as error:
-            raise MeasureError(f"{name}: {error}") from None
-        with self.lock:
-            if self.scale is None:
-                self.scale = float(np.mean([h / estimate_hz(band, f) for h, f in zip(hz, fractions)]))
-        return hz, name
 
     def frequencies(self, band, fractions):
         """Frequency (Hz) and source run of the band at each fraction of vdd."""

@@ -91,11 +91,8 @@ def test_garbled_wave_fails():
 
 @pytest.mark.parametrize("band", [0, 16, 31])
 def test_schedule_holds_enough_cycles_at_the_slow_edge_of_the_margin(band):
-    fractions = [0.0, 0.5, 1.0]
-    starts, step = measure.schedule(band, fractions, 1.0, measure.MARGIN)
-    for k, fraction in enumerate(fractions):
-        slowest = measure.estimate_hz(band, fraction) * (1 - measure.MARGIN)
-        cycles = (starts[k + 1] - starts[k] - measure.RAMP) * slowest
+    estimates = [measure.estimate_hz(band, f) for f in (0.0, 0.5, 1.0)]
+    starts = measure.schedule(estimates, measure.MARGIN)
+    for k, hz in enumerate(estimates):
+        cycles = (starts[k + 1] - starts[k] - measure.RAMP) * hz * (1 - measure.MARGIN)
         assert cycles >= measure.SETTLE_CYCLES + measure.MEASURED_CYCLES
-    fastest = max(measure.estimate_hz(band, f) for f in fractions) * (1 + measure.MARGIN)
-    assert step * fastest == pytest.approx(1 / measure.STEPS_PER_CYCLE)
