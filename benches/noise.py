@@ -318,12 +318,12 @@ def frozen_deck(corner, code, points):
     for node in ("ph0", "ph180"):
         lines += [f"xband_{node}_{i} {node} b{i} vss band_cell w={1 << i}" for i in range(5)]
 
-    # Skip the plain first Newton pass and shunt every node with 1 Gohm. Without
-    # them ngspice finds a buffer's inner node singular (first pass at tt, gmin
-    # stepping at ff) and warns, though the point converges. With them the
-    # noise at ph0 moved by under one part in a million in this deck at ff
-    # (schematic).
-    control = [".options noopiter rshunt=1e9", ".control", "set wr_vecnames", "set wr_singlescale"]
+    # Skip the plain first Newton pass and shunt every node with 100 Mohm.
+    # Without them ngspice finds an inverter's inner node singular (the first
+    # pass at tt, gmin stepping at ff) and warns, though the point converges.
+    # The shunt moved the noise at ph0 and ph180 by 2e-5 of itself in this
+    # deck at tt (schematic).
+    control = [".options noopiter rshunt=1e8", ".control", "set wr_vecnames", "set wr_singlescale"]
     for index, point in enumerate(points):
         for port, node in FROZEN.items():
             control.append(f"alter v{port} dc = {point[node]:.6f}")
@@ -532,22 +532,22 @@ def reset_width(corner, code):
 
 @dataclass
 class Measured:
-    band:        int
-    f_hz:        float
-    kvco:        float       # Hz/V at VCTRL
-    ring:        phase_noise.RingNoise
-    isf_rms:     float       # normalised to q_max = C vdd
-    isf_dc:      float
-    q_max:       float
+    band:         int
+    f_hz:         float
+    kvco:         float      # Hz/V at VCTRL
+    ring:         phase_noise.RingNoise
+    isf_rms:      float      # normalised to q_max = C vdd
+    isf_dc:       float
+    q_max:        float
     fit_residual: float
-    pump_code:   int
-    icp:         float       # loop current of the nominal loop
-    pump_white:  float
+    pump_code:    int
+    icp:          float      # loop current of the nominal loop
+    pump_white:   float
     pump_flicker: float
-    reset_s:     float
-    resistor:    float
-    search:      dict
-    cpu_s:       float
+    reset_s:      float
+    resistor:     float
+    search:       dict
+    cpu_s:        float
 
     def sources(self):
         return phase_noise.Sources(

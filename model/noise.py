@@ -139,13 +139,13 @@ def isf_rms_dc(isf, q_max):
 
 @dataclass
 class Sources:
-    ring:        RingNoise
-    pump_white:  float       # pump output noise while conducting, A^2/Hz
+    ring:         RingNoise
+    pump_white:   float      # pump output noise while conducting, A^2/Hz
     pump_flicker: float      # its 1/f coefficient, A^2
-    pump_duty:   float       # conducting fraction of the reference period
-    resistor:    float       # filter resistor voltage noise, V^2/Hz
-    ref_dbc:     float = REF_DBC
-    pfd_dbc:     float = PFD_DBC
+    pump_duty:    float      # conducting fraction of the reference period
+    resistor:     float      # filter resistor voltage noise, V^2/Hz
+    ref_dbc:      float = REF_DBC
+    pfd_dbc:      float = PFD_DBC
 
     def check(self):
         values = (self.ring.white, self.ring.flicker, self.pump_white, self.pump_flicker,
@@ -230,11 +230,11 @@ def jitter_s(variance_rad2, f_out=F_OUT):
 
 @dataclass
 class Jitter:
-    rj_ps:   float
+    rj_ps:     float
     by_source: dict          # rms jitter of each source alone, ps
     share_pct: dict          # each source's part of the total variance
-    f:       np.ndarray
-    s_phi:   dict            # output density of each source, rad^2/Hz
+    f:         np.ndarray
+    s_phi:     dict          # output density of each source, rad^2/Hz
 
 
 def random_jitter(loop, sources, gain=None, f_out=F_OUT, band=BAND):
