@@ -48,6 +48,8 @@ N_DIVIDE           = 19
 PFD_CYCLES         = 3
 
 ESTIMATE = "estimate from simulated sensitivities and device noise (schematic)"
+ASSUMED  = (f"reference {phase_noise.REF_DBC:g} dBc/Hz at 250 MHz and divider with PFD "
+            f"{phase_noise.PFD_DBC:g} dBc/Hz at the PFD input, both flat and assumed, not simulated")
 
 
 class NoiseError(sim.SimError):
@@ -624,19 +626,22 @@ def jitter(corner, loop=None, measured=None, gain=None):
 
 def figures(result, measured, loop):
     """Figures under the names the bench prints, all of them estimates."""
+    ring = measured.ring
     values = {
-        "rj_ps":               result.rj_ps,
-        "ring_l1mhz_dbc":      float(phase_noise.s_phi_to_dbc(measured.ring.s_phi(1e6))),
-        "ring_flicker_corner_mhz": measured.ring.corner_hz() / 1e6,
-        "isf_rms":             measured.isf_rms,
-        "isf_dc":              measured.isf_dc,
-        "kvco_ghz_per_v":      measured.kvco / 1e9,
-        "band":                measured.band,
-        "f_ghz":               measured.f_hz / 1e9,
-        "pump_code":           measured.pump_code,
-        "icp_ua":              loop.icp * 1e6,
-        "reset_ps":            measured.reset_s * 1e12,
-        "crossover_mhz":       phase_noise.crossover_hz(loop) / 1e6,
+        "rj_ps":                   result.rj_ps,
+        "ring_l1mhz_dbc":          float(phase_noise.s_phi_to_dbc(ring.s_phi(1e6))),
+        "ring_white_l1mhz_dbc":    float(phase_noise.s_phi_to_dbc(ring.white / 1e6**2)),
+        "ring_flicker_l1mhz_dbc":  float(phase_noise.s_phi_to_dbc(ring.flicker / 1e6**3)),
+        "ring_flicker_corner_mhz": ring.corner_hz() / 1e6,
+        "isf_rms":                 measured.isf_rms,
+        "isf_dc":                  measured.isf_dc,
+        "kvco_ghz_per_v":          measured.kvco / 1e9,
+        "band":                    measured.band,
+        "f_ghz":                   measured.f_hz / 1e9,
+        "pump_code":               measured.pump_code,
+        "icp_ua":                  loop.icp * 1e6,
+        "reset_ps":                measured.reset_s * 1e12,
+        "crossover_mhz":           phase_noise.crossover_hz(loop) / 1e6,
     }
     for name in phase_noise.SOURCES:
         values[f"rj_{name}_ps"] = result.by_source[name]
@@ -649,23 +654,28 @@ def plot(corner, result, measured):
     phase_noise.plot(corner.workdir / "phase_noise.png", result, measured.ring, title)
 
 
+def nominal_outcome(outcomes):
+    """The model's outcome at N = 19 with no detector error."""
+    chosen = [o for o in outcomes if o.case.n == N_DIVIDE and o.case.error == 0.0]
+    if len(chosen) != 1:
+        raise NoiseError(f"{len(chosen)} outcomes at N = {N_DIVIDE} with no detector error, one expected")
+    return chosen[0]
+
+
 def rj_ps(corner, blocks, outcomes):
     """Random-jitter estimate (ps rms) for the model bench: N = 19, no detector error.
 
     The loop is the model's at the lock point; the ring runs at the model's
     band and VCTRL, the pump at the trimmed code.
     """
-    chosen = [o for o in outcomes if o.case.n == N_DIVIDE and o.case.error == 0.0]
-    if len(chosen) != 1:
-        raise NoiseError(f"{len(chosen)} outcomes at N = {N_DIVIDE} with no detector error, one expected")
-    outcome = chosen[0]
+    outcome = nominal_outcome(outcomes)
     r, c1, c2 = blocks_measure.filter_values(corner)
     c2 += blocks_measure.vctrl_load(corner)
     loop = phase_noise.Loop(icp=outcome.icp_a, r=r, c1=c1, c2=c2, n=N_DIVIDE, kvco=outcome.kvco_hz_per_v)
     measured = measure(corner, outcome.case.band, outcome.case.code, blocks.frequency(outcome.case.band, VCTRL))
     result, measured, loop = jitter(corner, loop, measured)
     plot(corner, result, measured)
-    print(f"noise: {ESTIMATE}", file=sys.stderr)
+    print(f"noise: {ESTIMATE}; {ASSUMED}", file=sys.stderr)
     for name, value in figures(result, measured, loop).items():
         print(f"noise: {name} = {value:.6g}", file=sys.stderr)
     return result.rj_ps
@@ -676,6 +686,7 @@ def bench(corner):
     result, measured, loop = jitter(corner)
     plot(corner, result, measured)
     print(f"random jitter and phase noise below are an {ESTIMATE}")
+    print(ASSUMED)
     sim.report(dict(figures(result, measured, loop), python_cpu_s=time.process_time() - started))
 
 

@@ -2,6 +2,7 @@
 # test_noise.py: sensitivity fit, device noise, shaping and jitter
 # ---------------------------------------------------------------------------
 import pathlib
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -305,3 +306,20 @@ def test_bank_estimate_scales_from_the_nearest_band():
 def test_bank_that_cannot_reach_fails():
     with pytest.raises(noise.NoiseError, match="does not reach"):
         noise.next_code({0: 4.0e9}, 4.75e9)
+
+
+# ---------------------------------------------------------------- model outcome
+
+def outcome(n, error):
+    return SimpleNamespace(case=SimpleNamespace(n=n, error=error), label=(n, error))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nominal_outcome_in_both_orders(order):
+    outcomes = [outcome(19, -0.01), outcome(19, 0.0), outcome(19, 0.01), outcome(12, 0.0)][::order]
+    assert noise.nominal_outcome(outcomes).label == (19, 0.0)
+
+
+def test_missing_nominal_outcome_fails():
+    with pytest.raises(noise.NoiseError, match="0 outcomes"):
+        noise.nominal_outcome([outcome(19, 0.01), outcome(18, 0.0)])
