@@ -14,7 +14,7 @@ from model import loop as loop_model, noise as phase_noise
 
 TARGET_HZ          = 4.75e9
 VCTRL              = 0.5        # control voltage, fraction of vdd
-GAIN_STEP          = 0.05       # either side of VCTRL for Kvco
+GAIN_STEP          = 0.05       # either side of the control voltage, for Kvco
 STEPS_PER_CYCLE    = 100
 SETTLE_S           = 1e-9       # before the kicks
 FREQUENCY_SETTLE_S = 0.4e-9
@@ -287,7 +287,7 @@ FROZEN = {"in_p": "ph315", "in_n": "ph135", "out_p": "ph0", "out_n": "ph180",
           "next_p": "ph45", "next_n": "ph225"}
 
 
-def frozen_deck(corner, code, points):
+def frozen_deck(corner, code, points, fraction=VCTRL):
     """Stage 0 with its own loads, every port held at each bias point in turn.
 
     points is a list of {node: volts}. Each point gives a noise run into ph0
@@ -295,7 +295,7 @@ def frozen_deck(corner, code, points):
     """
     vdd = corner.vdd
     first = points[0]
-    lines = [f"vsupply vdd 0 {vdd}", "vground vss 0 0", f"vvctrl vctrl 0 {VCTRL * vdd:.5g}",
+    lines = [f"vsupply vdd 0 {vdd}", "vground vss 0 0", f"vvctrl vctrl 0 {fraction * vdd:.5g}",
              "vstart start 0 0"]
     lines += [f"vb{i} b{i} 0 {vdd * ((code >> i) & 1):.4g}" for i in range(5)]
     for port, node in FROZEN.items():
@@ -340,8 +340,8 @@ def frozen_deck(corner, code, points):
     return sim.deck(corner, "noise: ring stage frozen at its bias points", body)
 
 
-def pump_deck(corner, code, up, down, analysis):
-    """Pump and its bias at a code, switches held, vctrl held at VCTRL; one analysis."""
+def pump_deck(corner, code, up, down, analysis, fraction=VCTRL):
+    """Pump and its bias at a code, switches held, vctrl held; one analysis."""
     def held(name, level):
         volts = "{vdd}" if level else "0"
         return f"V{name} {name}_src 0 {volts}\nxd{name} {name}_src {name} vdd 0 bench_driver\n"
@@ -353,7 +353,7 @@ Vdd vdd 0 {{vdd}}
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vpump vdd 0 cp
 xbias ibias vdd 0 cp_bias
 Vmeter vpump vctrl 0
-Vctrl vctrl 0 {{{VCTRL}*vdd}} ac 1
+Vctrl vctrl 0 {{{fraction:.4f}*vdd}} ac 1
 Hsense sense 0 Vmeter 1
 {pfdcp.wires(("up", "upb", "dn", "dnb", "ibias", "vctrl"))}
 .control
@@ -365,7 +365,7 @@ set wr_singlescale
     return sim.deck(corner, f"noise: pump at code {code}", body)
 
 
-def reset_deck(corner, code):
+def reset_deck(corner, code, fraction=VCTRL):
     """PFD on the pump with ref and fb edges together, for the reset pulse width."""
     edges = [1e-9 + k * pfdcp.T_REF for k in range(PFD_CYCLES)]
     stop = edges[-1] + 1e-9
@@ -379,7 +379,7 @@ xdfb fb_src fb vdd 0 bench_driver
 xpfd ref fb en up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vctrl vdd 0 cp
 xbias ibias vdd 0 cp_bias
-Vctrl vctrl 0 {{{VCTRL}*vdd}}
+Vctrl vctrl 0 {{{fraction:.4f}*vdd}}
 {pfdcp.wires(("ref", "fb", "up", "upb", "dn", "dnb", "ibias", "vctrl"))}
 .options method=trap reltol=1e-4 vntol=1e-5
 .control
@@ -447,10 +447,10 @@ class RingSensitivity:
     bias:     list           # node voltages at BIAS_POINTS phases
 
 
-def ring_sensitivity(corner, code, period):
+def ring_sensitivity(corner, code, period, fraction=VCTRL):
     kicks = kick_plan(period)
     stop = SETTLE_S + (REFERENCE_CYCLES + KICKS * KICK_SPACING + 2) * period
-    table = run_ring(corner, "isf", code, VCTRL, stop, period, kicks)
+    table = run_ring(corner, "isf", code, fraction, stop, period, kicks)
     t = table["time"]
     nodes = [table[f"v({name})"] for name in osc.PHASES]
     start = SETTLE_S + 0.5 * period
@@ -471,8 +471,8 @@ def ring_sensitivity(corner, code, period):
     return RingSensitivity(phases, isf, fitted, residual, bias)
 
 
-def ring_device_noise(corner, code, bias):
-    result = sim.run(corner, "frozen", frozen_deck(corner, code, bias),
+def ring_device_noise(corner, code, bias, fraction=VCTRL):
+    result = sim.run(corner, "frozen", frozen_deck(corner, code, bias, fraction),
                      expect=[f"cap_{i:02d}" for i in range(len(bias))])
     nodes = {}
     for port in ("out_p", "out_n"):
@@ -502,18 +502,18 @@ def pump_code(corner):
     return code, target, unit
 
 
-def pump_noise(corner, code):
+def pump_noise(corner, code, fraction=VCTRL):
     """The pump's output noise at a code with up and down both on."""
     analysis = (f"noise v(sense) vctrl lin 2 {F_FLICKER:g} {F_PUMP_WHITE:g} 1\n"
                 "setplot noise1\nwrdata pump.dat all")
-    result = sim.run(corner, "pump_noise", pump_deck(corner, code, True, True, analysis))
+    result = sim.run(corner, "pump_noise", pump_deck(corner, code, True, True, analysis, fraction))
     white, flicker = device_noise(result.table("pump.dat"), F_FLICKER, F_PUMP_WHITE)
     return white, sum(flicker.values())
 
 
-def reset_width(corner, code):
+def reset_width(corner, code, fraction=VCTRL):
     """Mean width of the up and down pulses with ref and fb aligned, after the first cycle."""
-    text, edges = reset_deck(corner, code)
+    text, edges = reset_deck(corner, code, fraction)
     table = sim.run(corner, "reset", text).table("reset.dat")
     widths = []
     for name in ("v(up)", "v(dn)"):
@@ -536,7 +536,7 @@ def reset_width(corner, code):
 class Measured:
     band:         int
     f_hz:         float
-    kvco:         float      # Hz/V at VCTRL
+    kvco:         float      # Hz/V at the control voltage run
     ring:         phase_noise.RingNoise
     isf_rms:      float      # normalised to q_max = C vdd
     isf_dc:       float
@@ -557,18 +557,19 @@ class Measured:
             pump_duty=self.reset_s * phase_noise.F_REF, resistor=self.resistor)
 
 
-def measure(corner, band=None, code=None, f_hz=None):
+def measure(corner, band=None, code=None, f_hz=None, fraction=VCTRL):
     """Every simulation the estimate needs at this corner.
 
-    With band None the band is searched for, and with code None the pump
-    runs at the code nearest PUMP_UNITS units. f_hz, the band's frequency at
-    VCTRL, saves a run when known.
+    With band None the band is searched for at VCTRL, and with code None the
+    pump runs at the code nearest PUMP_UNITS units. fraction is the control
+    voltage of every run, and f_hz, the band's frequency there, saves a run
+    when known.
     """
     before = sim.children_cpu_s()
     if band is None:
         band, f_hz, search = find_band(corner)
     elif f_hz is None:
-        f_hz = frequency(corner, band, VCTRL, 1 / TARGET_HZ)
+        f_hz = frequency(corner, band, fraction, 1 / TARGET_HZ)
         search = {band: f_hz}
     else:
         search = {}
@@ -580,18 +581,18 @@ def measure(corner, band=None, code=None, f_hz=None):
 
     # Independent runs, each one ngspice at a time
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        kicked = pool.submit(ring_sensitivity, corner, band, period)
-        low = pool.submit(frequency, corner, band, VCTRL - GAIN_STEP, period)
-        high = pool.submit(frequency, corner, band, VCTRL + GAIN_STEP, period)
-        pump = pool.submit(pump_noise, corner, code)
-        reset = pool.submit(reset_width, corner, code)
+        kicked = pool.submit(ring_sensitivity, corner, band, period, fraction)
+        low = pool.submit(frequency, corner, band, fraction - GAIN_STEP, period)
+        high = pool.submit(frequency, corner, band, fraction + GAIN_STEP, period)
+        pump = pool.submit(pump_noise, corner, code, fraction)
+        reset = pool.submit(reset_width, corner, code, fraction)
         kicked, low, high, reset = kicked.result(), low.result(), high.result(), reset.result()
         pump_white, pump_flicker = pump.result()
     kvco = (high - low) / (2 * GAIN_STEP * corner.vdd)
     if not kvco > 0:
         raise NoiseError("ring frequency does not rise with the control voltage")
 
-    nodes, capacitance = ring_device_noise(corner, band, kicked.bias)
+    nodes, capacitance = ring_device_noise(corner, band, kicked.bias, fraction)
     phase = np.arange(BIAS_POINTS) / BIAS_POINTS
     stage = [(0.0, phase, *nodes["out_p"]), (0.5, phase, *nodes["out_n"])]
     ring = phase_noise.ring_noise(kicked.phase, kicked.isf, stage, stages=STAGES)
@@ -665,14 +666,16 @@ def nominal_outcome(outcomes):
 def rj_ps(corner, blocks, outcomes):
     """Random-jitter estimate (ps rms) for the model bench: N = 19, no detector error.
 
-    The loop is the model's at the lock point; the ring runs at the model's
-    band and VCTRL, the pump at the trimmed code.
+    The loop is the model's at the lock point, and every run is made at the
+    model's band, trimmed code and lock-point control voltage, where the band
+    runs at 4.75 GHz.
     """
     outcome = nominal_outcome(outcomes)
     r, c1, c2 = blocks_measure.filter_values(corner)
     c2 += blocks_measure.vctrl_load(corner)
     loop = phase_noise.Loop(icp=outcome.icp_a, r=r, c1=c1, c2=c2, n=N_DIVIDE, kvco=outcome.kvco_hz_per_v)
-    measured = measure(corner, outcome.case.band, outcome.case.code, blocks.frequency(outcome.case.band, VCTRL))
+    measured = measure(corner, outcome.case.band, outcome.case.code, N_DIVIDE * phase_noise.F_REF,
+                       outcome.lock_fraction)
     result, measured, loop = jitter(corner, loop, measured)
     plot(corner, result, measured)
     print(f"noise: {ESTIMATE}; {ASSUMED}", file=sys.stderr)
