@@ -14,7 +14,7 @@ from model import loop as loop_model, noise as phase_noise
 
 TARGET_HZ          = 4.75e9
 VCTRL              = 0.5        # control voltage, fraction of vdd
-GAIN_STEP          = 0.05       # either side of VCTRL for Kvco
+GAIN_STEP          = 0.05       # either side of the control voltage, for Kvco
 STEPS_PER_CYCLE    = 100
 SETTLE_S           = 1e-9       # before the kicks
 FREQUENCY_SETTLE_S = 0.4e-9
@@ -48,6 +48,8 @@ N_DIVIDE           = 19
 PFD_CYCLES         = 3
 
 ESTIMATE = "estimate from simulated sensitivities and device noise (schematic)"
+ASSUMED  = (f"reference {phase_noise.REF_DBC:g} dBc/Hz at 250 MHz and divider with PFD "
+            f"{phase_noise.PFD_DBC:g} dBc/Hz at the PFD input, both flat and assumed, not simulated")
 
 
 class NoiseError(sim.SimError):
@@ -285,7 +287,7 @@ FROZEN = {"in_p": "ph315", "in_n": "ph135", "out_p": "ph0", "out_n": "ph180",
           "next_p": "ph45", "next_n": "ph225"}
 
 
-def frozen_deck(corner, code, points):
+def frozen_deck(corner, code, points, fraction=VCTRL):
     """Stage 0 with its own loads, every port held at each bias point in turn.
 
     points is a list of {node: volts}. Each point gives a noise run into ph0
@@ -293,7 +295,7 @@ def frozen_deck(corner, code, points):
     """
     vdd = corner.vdd
     first = points[0]
-    lines = [f"vsupply vdd 0 {vdd}", "vground vss 0 0", f"vvctrl vctrl 0 {VCTRL * vdd:.5g}",
+    lines = [f"vsupply vdd 0 {vdd}", "vground vss 0 0", f"vvctrl vctrl 0 {fraction * vdd:.5g}",
              "vstart start 0 0"]
     lines += [f"vb{i} b{i} 0 {vdd * ((code >> i) & 1):.4g}" for i in range(5)]
     for port, node in FROZEN.items():
@@ -318,12 +320,12 @@ def frozen_deck(corner, code, points):
     for node in ("ph0", "ph180"):
         lines += [f"xband_{node}_{i} {node} b{i} vss band_cell w={1 << i}" for i in range(5)]
 
-    # Skip the plain first Newton pass and shunt every node with 1 Gohm. Without
-    # them ngspice finds a buffer's inner node singular (first pass at tt, gmin
-    # stepping at ff) and warns, though the point converges. With them the
-    # noise at ph0 moved by under one part in a million in this deck at ff
-    # (schematic).
-    control = [".options noopiter rshunt=1e9", ".control", "set wr_vecnames", "set wr_singlescale"]
+    # Skip the plain first Newton pass and shunt every node with 100 Mohm.
+    # Without them ngspice finds an inverter's inner node singular (the first
+    # pass at tt, gmin stepping at ff) and warns, though the point converges.
+    # The shunt moved the noise at ph0 and ph180 by 2e-5 of itself in this
+    # deck at tt (schematic).
+    control = [".options noopiter rshunt=1e8", ".control", "set wr_vecnames", "set wr_singlescale"]
     for index, point in enumerate(points):
         for port, node in FROZEN.items():
             control.append(f"alter v{port} dc = {point[node]:.6f}")
@@ -338,8 +340,8 @@ def frozen_deck(corner, code, points):
     return sim.deck(corner, "noise: ring stage frozen at its bias points", body)
 
 
-def pump_deck(corner, code, up, down, analysis):
-    """Pump and its bias at a code, switches held, vctrl held at VCTRL; one analysis."""
+def pump_deck(corner, code, up, down, analysis, fraction=VCTRL):
+    """Pump and its bias at a code, switches held, vctrl held; one analysis."""
     def held(name, level):
         volts = "{vdd}" if level else "0"
         return f"V{name} {name}_src 0 {volts}\nxd{name} {name}_src {name} vdd 0 bench_driver\n"
@@ -351,7 +353,7 @@ Vdd vdd 0 {{vdd}}
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vpump vdd 0 cp
 xbias ibias vdd 0 cp_bias
 Vmeter vpump vctrl 0
-Vctrl vctrl 0 {{{VCTRL}*vdd}} ac 1
+Vctrl vctrl 0 {{{fraction:.4f}*vdd}} ac 1
 Hsense sense 0 Vmeter 1
 {pfdcp.wires(("up", "upb", "dn", "dnb", "ibias", "vctrl"))}
 .control
@@ -363,7 +365,7 @@ set wr_singlescale
     return sim.deck(corner, f"noise: pump at code {code}", body)
 
 
-def reset_deck(corner, code):
+def reset_deck(corner, code, fraction=VCTRL):
     """PFD on the pump with ref and fb edges together, for the reset pulse width."""
     edges = [1e-9 + k * pfdcp.T_REF for k in range(PFD_CYCLES)]
     stop = edges[-1] + 1e-9
@@ -377,7 +379,7 @@ xdfb fb_src fb vdd 0 bench_driver
 xpfd ref fb en up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vctrl vdd 0 cp
 xbias ibias vdd 0 cp_bias
-Vctrl vctrl 0 {{{VCTRL}*vdd}}
+Vctrl vctrl 0 {{{fraction:.4f}*vdd}}
 {pfdcp.wires(("ref", "fb", "up", "upb", "dn", "dnb", "ibias", "vctrl"))}
 .options method=trap reltol=1e-4 vntol=1e-5
 .control
@@ -445,10 +447,10 @@ class RingSensitivity:
     bias:     list           # node voltages at BIAS_POINTS phases
 
 
-def ring_sensitivity(corner, code, period):
+def ring_sensitivity(corner, code, period, fraction=VCTRL):
     kicks = kick_plan(period)
     stop = SETTLE_S + (REFERENCE_CYCLES + KICKS * KICK_SPACING + 2) * period
-    table = run_ring(corner, "isf", code, VCTRL, stop, period, kicks)
+    table = run_ring(corner, "isf", code, fraction, stop, period, kicks)
     t = table["time"]
     nodes = [table[f"v({name})"] for name in osc.PHASES]
     start = SETTLE_S + 0.5 * period
@@ -469,8 +471,8 @@ def ring_sensitivity(corner, code, period):
     return RingSensitivity(phases, isf, fitted, residual, bias)
 
 
-def ring_device_noise(corner, code, bias):
-    result = sim.run(corner, "frozen", frozen_deck(corner, code, bias),
+def ring_device_noise(corner, code, bias, fraction=VCTRL):
+    result = sim.run(corner, "frozen", frozen_deck(corner, code, bias, fraction),
                      expect=[f"cap_{i:02d}" for i in range(len(bias))])
     nodes = {}
     for port in ("out_p", "out_n"):
@@ -500,18 +502,18 @@ def pump_code(corner):
     return code, target, unit
 
 
-def pump_noise(corner, code):
+def pump_noise(corner, code, fraction=VCTRL):
     """The pump's output noise at a code with up and down both on."""
     analysis = (f"noise v(sense) vctrl lin 2 {F_FLICKER:g} {F_PUMP_WHITE:g} 1\n"
                 "setplot noise1\nwrdata pump.dat all")
-    result = sim.run(corner, "pump_noise", pump_deck(corner, code, True, True, analysis))
+    result = sim.run(corner, "pump_noise", pump_deck(corner, code, True, True, analysis, fraction))
     white, flicker = device_noise(result.table("pump.dat"), F_FLICKER, F_PUMP_WHITE)
     return white, sum(flicker.values())
 
 
-def reset_width(corner, code):
+def reset_width(corner, code, fraction=VCTRL):
     """Mean width of the up and down pulses with ref and fb aligned, after the first cycle."""
-    text, edges = reset_deck(corner, code)
+    text, edges = reset_deck(corner, code, fraction)
     table = sim.run(corner, "reset", text).table("reset.dat")
     widths = []
     for name in ("v(up)", "v(dn)"):
@@ -532,22 +534,22 @@ def reset_width(corner, code):
 
 @dataclass
 class Measured:
-    band:        int
-    f_hz:        float
-    kvco:        float       # Hz/V at VCTRL
-    ring:        phase_noise.RingNoise
-    isf_rms:     float       # normalised to q_max = C vdd
-    isf_dc:      float
-    q_max:       float
+    band:         int
+    f_hz:         float
+    kvco:         float      # Hz/V at the control voltage run
+    ring:         phase_noise.RingNoise
+    isf_rms:      float      # normalised to q_max = C vdd
+    isf_dc:       float
+    q_max:        float
     fit_residual: float
-    pump_code:   int
-    icp:         float       # loop current of the nominal loop
-    pump_white:  float
+    pump_code:    int
+    icp:          float      # loop current of the nominal loop
+    pump_white:   float
     pump_flicker: float
-    reset_s:     float
-    resistor:    float
-    search:      dict
-    cpu_s:       float
+    reset_s:      float
+    resistor:     float
+    search:       dict
+    cpu_s:        float
 
     def sources(self):
         return phase_noise.Sources(
@@ -555,18 +557,19 @@ class Measured:
             pump_duty=self.reset_s * phase_noise.F_REF, resistor=self.resistor)
 
 
-def measure(corner, band=None, code=None, f_hz=None):
+def measure(corner, band=None, code=None, f_hz=None, fraction=VCTRL):
     """Every simulation the estimate needs at this corner.
 
-    With band None the band is searched for, and with code None the pump
-    runs at the code nearest PUMP_UNITS units. f_hz, the band's frequency at
-    VCTRL, saves a run when known.
+    With band None the band is searched for at VCTRL, and with code None the
+    pump runs at the code nearest PUMP_UNITS units. fraction is the control
+    voltage of every run, and f_hz, the band's frequency there, saves a run
+    when known.
     """
     before = sim.children_cpu_s()
     if band is None:
         band, f_hz, search = find_band(corner)
     elif f_hz is None:
-        f_hz = frequency(corner, band, VCTRL, 1 / TARGET_HZ)
+        f_hz = frequency(corner, band, fraction, 1 / TARGET_HZ)
         search = {band: f_hz}
     else:
         search = {}
@@ -578,18 +581,18 @@ def measure(corner, band=None, code=None, f_hz=None):
 
     # Independent runs, each one ngspice at a time
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        kicked = pool.submit(ring_sensitivity, corner, band, period)
-        low = pool.submit(frequency, corner, band, VCTRL - GAIN_STEP, period)
-        high = pool.submit(frequency, corner, band, VCTRL + GAIN_STEP, period)
-        pump = pool.submit(pump_noise, corner, code)
-        reset = pool.submit(reset_width, corner, code)
+        kicked = pool.submit(ring_sensitivity, corner, band, period, fraction)
+        low = pool.submit(frequency, corner, band, fraction - GAIN_STEP, period)
+        high = pool.submit(frequency, corner, band, fraction + GAIN_STEP, period)
+        pump = pool.submit(pump_noise, corner, code, fraction)
+        reset = pool.submit(reset_width, corner, code, fraction)
         kicked, low, high, reset = kicked.result(), low.result(), high.result(), reset.result()
         pump_white, pump_flicker = pump.result()
     kvco = (high - low) / (2 * GAIN_STEP * corner.vdd)
     if not kvco > 0:
         raise NoiseError("ring frequency does not rise with the control voltage")
 
-    nodes, capacitance = ring_device_noise(corner, band, kicked.bias)
+    nodes, capacitance = ring_device_noise(corner, band, kicked.bias, fraction)
     phase = np.arange(BIAS_POINTS) / BIAS_POINTS
     stage = [(0.0, phase, *nodes["out_p"]), (0.5, phase, *nodes["out_n"])]
     ring = phase_noise.ring_noise(kicked.phase, kicked.isf, stage, stages=STAGES)
@@ -624,19 +627,22 @@ def jitter(corner, loop=None, measured=None, gain=None):
 
 def figures(result, measured, loop):
     """Figures under the names the bench prints, all of them estimates."""
+    ring = measured.ring
     values = {
-        "rj_ps":               result.rj_ps,
-        "ring_l1mhz_dbc":      float(phase_noise.s_phi_to_dbc(measured.ring.s_phi(1e6))),
-        "ring_flicker_corner_mhz": measured.ring.corner_hz() / 1e6,
-        "isf_rms":             measured.isf_rms,
-        "isf_dc":              measured.isf_dc,
-        "kvco_ghz_per_v":      measured.kvco / 1e9,
-        "band":                measured.band,
-        "f_ghz":               measured.f_hz / 1e9,
-        "pump_code":           measured.pump_code,
-        "icp_ua":              loop.icp * 1e6,
-        "reset_ps":            measured.reset_s * 1e12,
-        "crossover_mhz":       phase_noise.crossover_hz(loop) / 1e6,
+        "rj_ps":                   result.rj_ps,
+        "ring_l1mhz_dbc":          float(phase_noise.s_phi_to_dbc(ring.s_phi(1e6))),
+        "ring_white_l1mhz_dbc":    float(phase_noise.s_phi_to_dbc(ring.white / 1e6**2)),
+        "ring_flicker_l1mhz_dbc":  float(phase_noise.s_phi_to_dbc(ring.flicker / 1e6**3)),
+        "ring_flicker_corner_mhz": ring.corner_hz() / 1e6,
+        "isf_rms":                 measured.isf_rms,
+        "isf_dc":                  measured.isf_dc,
+        "kvco_ghz_per_v":          measured.kvco / 1e9,
+        "band":                    measured.band,
+        "f_ghz":                   measured.f_hz / 1e9,
+        "pump_code":               measured.pump_code,
+        "icp_ua":                  loop.icp * 1e6,
+        "reset_ps":                measured.reset_s * 1e12,
+        "crossover_mhz":           phase_noise.crossover_hz(loop) / 1e6,
     }
     for name in phase_noise.SOURCES:
         values[f"rj_{name}_ps"] = result.by_source[name]
@@ -649,23 +655,30 @@ def plot(corner, result, measured):
     phase_noise.plot(corner.workdir / "phase_noise.png", result, measured.ring, title)
 
 
-def rj_ps(corner, blocks, outcomes):
-    """Random-jitter estimate (ps rms) for the model bench: N = 19, no detector error.
-
-    The loop is the model's at the lock point; the ring runs at the model's
-    band and VCTRL, the pump at the trimmed code.
-    """
+def nominal_outcome(outcomes):
+    """The model's outcome at N = 19 with no detector error."""
     chosen = [o for o in outcomes if o.case.n == N_DIVIDE and o.case.error == 0.0]
     if len(chosen) != 1:
         raise NoiseError(f"{len(chosen)} outcomes at N = {N_DIVIDE} with no detector error, one expected")
-    outcome = chosen[0]
+    return chosen[0]
+
+
+def rj_ps(corner, blocks, outcomes):
+    """Random-jitter estimate (ps rms) for the model bench: N = 19, no detector error.
+
+    The loop is the model's at the lock point, and every run is made at the
+    model's band, trimmed code and lock-point control voltage, where the band
+    runs at 4.75 GHz.
+    """
+    outcome = nominal_outcome(outcomes)
     r, c1, c2 = blocks_measure.filter_values(corner)
     c2 += blocks_measure.vctrl_load(corner)
     loop = phase_noise.Loop(icp=outcome.icp_a, r=r, c1=c1, c2=c2, n=N_DIVIDE, kvco=outcome.kvco_hz_per_v)
-    measured = measure(corner, outcome.case.band, outcome.case.code, blocks.frequency(outcome.case.band, VCTRL))
+    measured = measure(corner, outcome.case.band, outcome.case.code, N_DIVIDE * phase_noise.F_REF,
+                       outcome.lock_fraction)
     result, measured, loop = jitter(corner, loop, measured)
     plot(corner, result, measured)
-    print(f"noise: {ESTIMATE}", file=sys.stderr)
+    print(f"noise: {ESTIMATE}; {ASSUMED}", file=sys.stderr)
     for name, value in figures(result, measured, loop).items():
         print(f"noise: {name} = {value:.6g}", file=sys.stderr)
     return result.rj_ps
@@ -676,6 +689,7 @@ def bench(corner):
     result, measured, loop = jitter(corner)
     plot(corner, result, measured)
     print(f"random jitter and phase noise below are an {ESTIMATE}")
+    print(ASSUMED)
     sim.report(dict(figures(result, measured, loop), python_cpu_s=time.process_time() - started))
 
 
