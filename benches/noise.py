@@ -643,6 +643,7 @@ def figures(result, measured, loop):
         "icp_ua":                  loop.icp * 1e6,
         "reset_ps":                measured.reset_s * 1e12,
         "crossover_mhz":           phase_noise.crossover_hz(loop) / 1e6,
+        "noise_runs_cpu_s":        measured.cpu_s,
     }
     for name in phase_noise.SOURCES:
         values[f"rj_{name}_ps"] = result.by_source[name]
