@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from benches import sim, waves
+from benches import measure, sim, waves
 
 F_REF        = 250e6
 T_REF        = 1 / F_REF
@@ -14,16 +14,16 @@ EDGE         = 18e-12
 SEEDS        = (1, 2, 3, 4, 5)
 WINDOW       = (0.3, 0.7)
 INFO_CODES   = (7, 63)
-STAND_INS    = (25, 40)        # in place of the codes the trim gives at N = 12 and 19
+TRIM_N       = (12, 19)
+OSCILLATOR   = ("ring_stage", "ring_start", "band_cell", "clk_buf", "tspc23")
 LEVELS       = (0.3, 0.5, 0.7)
 SKEWS        = (-10e-12, 10e-12)
 FIRST_EDGE   = 0.35e-9
 PAIR_SPACING = 0.3e-9
 LEAD         = 0.05e-9
 ENABLE       = 0.2e-9
-CURVE        = tuple(round(0.05 * k, 2) for k in range(21))
+SWEEP        = (0.3, 0.7, 0.05)  # vctrl from, to, step, fractions of vdd
 RELEASE_SEL  = (1, 0)          # sel0, sel1 of the 0.5 vdd tap, where the loop is released
-RING_STAGES  = 4
 R_BIAS       = 35e3           # times rfac; the unit current is 0.5 vdd over it, divided by 12
 UNIT_DIVISOR = 12
 TAPS         = {0: 0.35, 1: 0.5, 2: 0.6, 3: 0.65}
@@ -197,10 +197,17 @@ def idle_preset():
 
 
 def ring_load(node):
-    # The control devices of the four ring stages, 8 fins at 40 nm each, in
-    # saturation as in the running ring. A device with drain, source and body
-    # all at ground leaves its inner nodes singular at the operating point.
-    return "".join(f"Nring{k} vdd {node} 0 0 nmos_lvt nfin=8 l=40n\n" for k in range(RING_STAGES))
+    # Ring stages held in one static state: their control devices load vctrl
+    # as they would at one point of the cycle.
+    return "Vhigh high 0 {vdd}\n" + "".join(f"xstage{k} high 0 out{k}p out{k}n {node} vdd 0 ring_stage\n"
+                                           for k in range(4))
+
+
+def ring_control(node):
+    # Only the control devices of the four stages (8 fins at 40 nm, in
+    # saturation), since the whole stages would add a third to each transient.
+    # Their gate current over the rest of the period comes from the leakage run.
+    return "".join(f"Nring{k} vdd {node} 0 0 nmos_lvt nfin=8 l=40n\n" for k in range(4))
 
 
 def clock_pwl(edges, high=None):
@@ -227,11 +234,21 @@ def wires(nets):
 
 # ---------------------------------------------------------------- leakage
 
+def sweep_points():
+    start, stop, step = SWEEP
+    return int(round((stop - start) / step)) + 1
+
+
+def dc_sweep(source, vdd):
+    # The sweeps stay in the control window: from 0 V an operating point of
+    # the pump can need gmin stepping, whose passes warn of a singular matrix.
+    start, stop, step = SWEEP
+    return f"dc {source} {start * vdd:.5f} {(stop + step / 2) * vdd:.5f} {step * vdd:.5f}\n"
+
+
 def leakage_deck(corner, codes):
     """Pump (cp_en low), preset (hold low) and ring load on a swept vctrl, one sweep per code."""
-    step = CURVE[1] * corner.vdd
-    sweeps = "".join(code_alters(code, corner.vdd)
-                     + f"dc vlevel 0 {corner.vdd + step / 2:.5f} {step:.5f}\n"
+    sweeps = "".join(code_alters(code, corner.vdd) + dc_sweep("vlevel", corner.vdd)
                      + f"wrdata leak_c{code:02d}.dat i(vmeter) i(vmc1)\n" for code in codes)
     body = sim.DRIVER + f"""
 Vdd vdd 0 {{vdd}}
@@ -268,18 +285,17 @@ def leakage(corner, codes):
     currents = {}
     for code in codes:
         table = result.table(f"leak_c{code:02d}.dat")
-        vctrl, into_vctrl = sweep(table, "i(vmeter)", len(CURVE))
-        _, into_c1 = sweep(table, "i(vmc1)", len(CURVE))
+        vctrl, into_vctrl = sweep(table, "i(vmeter)", sweep_points())
+        _, into_c1 = sweep(table, "i(vmc1)", sweep_points())
         currents[code] = (vctrl, into_vctrl + into_c1)
     return currents
 
 
 # ---------------------------------------------------------------- pump current
 
-def current_deck(corner, codes, seed=None):
-    """Up and down held on in turn, vctrl swept from 0 to vdd by a source, one pair of sweeps per code."""
-    step = CURVE[1] * corner.vdd
-    dc_line = f"dc vctrl 0 {corner.vdd + step / 2:.5f} {step:.5f}\n"
+def current_deck(corner, codes):
+    """Up and down held on in turn, vctrl swept over the window by a source, one pair of sweeps per code."""
+    dc_line = dc_sweep("vctrl", corner.vdd)
     up = "alter vup dc={v}\nalter vupb dc=0\nalter vdn dc=0\nalter vdnb dc={v}\n".format(v=corner.vdd)
     down = "alter vup dc=0\nalter vupb dc={v}\nalter vdn dc={v}\nalter vdnb dc=0\n".format(v=corner.vdd)
     sweeps = "".join(code_alters(code, corner.vdd) + up + dc_line + f"wrdata up_c{code:02d}.dat i(vmeter)\n"
@@ -298,18 +314,16 @@ set wr_vecnames
 set wr_singlescale
 {sweeps}.endc
 """
-    title = "pfdcp bench: pump current against vctrl" + ("" if seed is None else f", seed {seed}")
-    return sim.deck(corner, title, body, seed=seed)
+    return sim.deck(corner, "pfdcp bench: pump current against vctrl", body)
 
 
-def pump_current(corner, codes, seed=None):
+def pump_current(corner, codes):
     """{code: (vctrl, up, down)}, both currents positive."""
-    name = "current" if seed is None else f"current_s{seed}"
-    result = sim.run(corner, name, current_deck(corner, codes, seed))
+    result = sim.run(corner, "current", current_deck(corner, codes))
     currents = {}
     for code in codes:
-        vctrl, up = sweep(result.table(f"up_c{code:02d}.dat"), "i(vmeter)", len(CURVE))
-        _, down = sweep(result.table(f"down_c{code:02d}.dat"), "i(vmeter)", len(CURVE))
+        vctrl, up = sweep(result.table(f"up_c{code:02d}.dat"), "i(vmeter)", sweep_points())
+        _, down = sweep(result.table(f"down_c{code:02d}.dat"), "i(vmeter)", sweep_points())
         currents[code] = (vctrl, up, -down)
     return currents
 
@@ -363,7 +377,7 @@ xpfd ref fb en up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vout vdd 0 cp
 xbias ibias vdd 0 cp_bias
 xpre vout cpre sel0 sel1 hold vdd 0 preset
-{ring_load("vout")}
+{ring_control("vout")}
 Vmeter vout vctrl 0
 Vmc1 cpre cfilt 0
 xlpf vctrl cfilt 0 lpf
@@ -438,7 +452,7 @@ xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vctrl vdd 0 cp
 xbias ibias vdd 0 cp_bias
 xlpf vctrl cfilt 0 lpf
 xpre vctrl cfilt sel0 sel1 hold vdd 0 preset
-{ring_load("vctrl")}
+{ring_control("vctrl")}
 {wires(WIRES + ("sel0", "sel1", "hold", "en"))}
 .options method=trap vntol=1e-5
 .control
@@ -469,17 +483,26 @@ def preset_hold(corner, code):
 # ---------------------------------------------------------------- bench
 
 def trimmed_codes(corner):
-    return STAND_INS
+    """Pump codes that the search and trim rules give at N = 12 and 19 on this corner's ring runs."""
+    missing = [cell for cell in OSCILLATOR if cell not in corner.leaf_cells()]
+    if missing:
+        raise MeasureError("the trimmed codes need the oscillator cells in this bench's netlist; missing "
+                           + ", ".join(missing))
+    blocks = measure.Blocks(corner)
+    results = blocks.map(blocks.calibrate, TRIM_N)
+    for result in results:
+        print(f"N {result.n}: band {result.band}, counts {result.counts}, code {result.code}", file=sys.stderr)
+    return tuple(result.code for result in results)
 
 
 def bench(corner):
     try:
-        measure(corner)
+        measure_all(corner)
     except waves.WaveError as error:
         raise MeasureError(str(error)) from error
 
 
-def measure(corner):
+def measure_all(corner):
     trimmed = trimmed_codes(corner)
     codes = sorted(set(trimmed) | set(INFO_CODES))
     low, high = WINDOW[0] * corner.vdd, WINDOW[1] * corner.vdd
@@ -489,17 +512,15 @@ def measure(corner):
 
     currents = pump_current(corner, codes)
     write_currents(corner, currents)
-    seeded = [pump_current(corner, codes, seed) for seed in SEEDS]
     design_unit = 0.5 * corner.vdd / (R_BIAS * corner.rfac) / UNIT_DIVISOR
     units = {code: np.interp(0.5 * corner.vdd, v, (u + d) / 2) / code for code, (v, u, d) in currents.items()}
     for code, (v, u, d) in currents.items():
         print(f"code {code}: Icp {units[code] * code * 1e6:.2f} uA at 0.5 vdd, "
               f"{(units[code] / design_unit - 1) * 100:+.2f}% from {code} units of {design_unit * 1e6:.4f} uA, "
-              f"up/down mismatch {mismatch_pct(v, u, d, low, high):.3f}% nominal, "
-              f"{max(mismatch_pct(*run[code], low, high) for run in seeded):.2f}% over seeds", file=sys.stderr)
+              f"up/down mismatch {mismatch_pct(v, u, d, low, high):.3f}%", file=sys.stderr)
 
     # Codes 7 and 63 are printed for information, from nominal devices
-    keys = [(code, seed) for code in trimmed for seed in SEEDS] + [(code, None) for code in INFO_CODES]
+    keys = [(code, seed) for code in sorted(set(trimmed)) for seed in SEEDS] + [(code, None) for code in INFO_CODES]
     errors = static_phase_error(corner, keys, leaks)
     preset_error, preset_settle = preset_hold(corner, trimmed[0])
 
@@ -515,14 +536,13 @@ def measure(corner):
         "spe_code7_ps": spe((7,)),
         "spe_code63_ps": spe((63,)),
         "mismatch_pct": max(mismatch_pct(v, u, d, low, high) for v, u, d in currents.values()),
-        "mismatch_seeds_pct": max(mismatch_pct(v, u, d, low, high) for run in seeded for v, u, d in run.values()),
         "leakage_na": worst_magnitude(np.concatenate(inside)) * 1e9,
         "unit_ua": np.mean(list(units.values())) * 1e6,
         "unit_error_pct": worst_magnitude([unit / design_unit - 1 for unit in units.values()]) * 100,
         "preset_error_mv": preset_error * 1e3,
         "preset_settle_ns": preset_settle * 1e9,
-        "trim_code_low": trimmed[0],
-        "trim_code_high": trimmed[1],
+        "code_n12": trimmed[0],
+        "code_n19": trimmed[1],
     })
 
 

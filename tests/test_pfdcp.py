@@ -239,7 +239,7 @@ def test_sweep_reads_one_current_column():
 def test_sweep_of_the_wrong_length_fails():
     result = sim.Result("leakage", "", {}, CASES)
     with pytest.raises(pfdcp.MeasureError):
-        pfdcp.sweep(result.table("leak_sweep.dat"), "i(vmeter)", len(pfdcp.CURVE))
+        pfdcp.sweep(result.table("leak_sweep.dat"), "i(vmeter)", pfdcp.sweep_points())
     with pytest.raises(pfdcp.MeasureError):
         pfdcp.sweep(result.table("leak_sweep.dat"), "i(vmc1)", 3)
 
