@@ -363,7 +363,9 @@ def phase_deck(corner, code, seed):
     # The step is capped at 2 ps: at 4 ps ngspice stops at some clock edges
     # with a time step too small. noopiter starts each operating point with
     # gmin stepping, because a plain Newton pass at ff leaves the PFD's reset
-    # pull-up singular before gmin stepping recovers it.
+    # pull-up singular before gmin stepping recovers it. rshunt of 10 Gohm
+    # (100 pA at 1 V, a few zC in a charge window) lets gmin stepping finish
+    # at ff for every seed.
     body = sim.DRIVER + f"""
 Vdd vdd 0 {{vdd}}
 Vref ref_src 0 {clock_pwl(ref, PAIR_SPACING / 2)}
@@ -383,7 +385,7 @@ Vmc1 cpre cfilt 0
 xlpf vctrl cfilt 0 lpf
 Vlevel cfilt 0 {LEVELS[0] * corner.vdd:.5f}
 {wires(WIRES + ("vout", "cpre"))}
-.options method=trap reltol=1e-4 vntol=1e-5 rshunt=1e12 noopiter
+.options method=trap reltol=1e-4 vntol=1e-5 rshunt=1e10 noopiter
 .control
 set wr_vecnames
 set wr_singlescale
