@@ -22,10 +22,10 @@ FIRST_EDGE   = 0.35e-9
 PAIR_SPACING = 0.3e-9
 LEAD         = 0.05e-9
 ENABLE       = 0.2e-9
-SWEEP        = (0.3, 0.7, 0.05)  # vctrl from, to, step, fractions of vdd
-RELEASE_SEL  = (1, 0)          # sel0, sel1 of the 0.5 vdd tap, where the loop is released
-R_BIAS       = 35e3           # times rfac; the unit current is 0.5 vdd over it, divided by 12
-UNIT_DIVISOR = 12
+SWEEP        = (0.3, 0.7, 0.05)    # vctrl from, to, step, fractions of vdd
+RELEASE_SEL  = (1, 0)              # sel0, sel1 of the 0.5 vdd tap, where the loop is released
+R_BIAS       = 35e3                # times rfac
+UNIT_DIVISOR = 12                  # unit current: 0.5 vdd over R_BIAS, divided by 12
 TAPS         = {0: 0.35, 1: 0.5, 2: 0.6, 3: 0.65}
 TAP_ORDER    = (0, 3, 2, 1)
 PRESET_SEG   = 50e-9
@@ -250,7 +250,7 @@ def leakage_deck(corner, codes):
     """Pump (cp_en low), preset (hold low) and ring load on a swept vctrl, one sweep per code."""
     sweeps = "".join(code_alters(code, corner.vdd) + dc_sweep("vlevel", corner.vdd)
                      + f"wrdata leak_c{code:02d}.dat i(vmeter) i(vmc1)\n" for code in codes)
-    body = sim.DRIVER + f"""
+    body = f"""
 Vdd vdd 0 {{vdd}}
 {static_level("ref", "ref", 0)}{static_level("fb", "fb", 0)}{static_level("en", "en", 0)}{static_inputs(codes[0])}{idle_preset()}
 xpfd ref fb en up upb dn dnb vdd 0 pfd
@@ -300,7 +300,7 @@ def current_deck(corner, codes):
     down = "alter vup dc=0\nalter vupb dc={v}\nalter vdn dc={v}\nalter vdnb dc=0\n".format(v=corner.vdd)
     sweeps = "".join(code_alters(code, corner.vdd) + up + dc_line + f"wrdata up_c{code:02d}.dat i(vmeter)\n"
                      + down + dc_line + f"wrdata down_c{code:02d}.dat i(vmeter)\n" for code in codes)
-    body = sim.DRIVER + f"""
+    body = f"""
 Vdd vdd 0 {{vdd}}
 {static_level("up", "up", 0)}{static_level("upb", "upb", 1)}{static_level("dn", "dn", 0)}{static_level("dnb", "dnb", 1)}{static_inputs(codes[0])}
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vpump vdd 0 cp
