@@ -20,7 +20,7 @@ C {lab_pin.sym} 420 30 0 0 {name=l4 lab=vss}
 C {cap.sym} 840 0 0 0 {name=C2 value=200f*cfac}
 C {lab_pin.sym} 840 -30 0 0 {name=l5 lab=vctrl}
 C {lab_pin.sym} 840 30 0 0 {name=l6 lab=vss}
-T {C2: 220 fF less about 20 fF on vctrl from AC at 0.5 vdd (pump 2, preset 12, ring 4, wires 2)} 900 40 0 0 0.15 0.15 {}
+T {C2: 220 fF less the 23 fF that the pump, preset, ring and wires add on vctrl (AC at 100 MHz and 0.5 vdd, tt, schematic)} 900 40 0 0 0.15 0.15 {}
 C {cap.sym} 1260 0 0 0 {name=Cw_vctrl value=0.15f*wire_scale}
 C {lab_pin.sym} 1260 -30 0 0 {name=l7 lab=vctrl}
 C {lab_pin.sym} 1260 30 0 0 {name=l8 lab=vss}
