@@ -284,3 +284,12 @@ def test_phase_points_add_the_idle_current_of_the_period(tmp_path):
         # idle current into the filter calls for less up time, so the zero moves early
         expected = 2.0e-12 - idle * rest / ICP
         assert pfdcp.charge_zero(skews, charges) == pytest.approx(expected, abs=0.1e-12)
+
+
+# ---------------------------------------------------------------- trimmed codes
+
+def test_trimmed_codes_without_the_oscillator_cells_fail(tmp_path):
+    netlist = CASES / "cells_without_oscillator.spice"
+    corner = sim.Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 1, netlist, netlist, tmp_path)
+    with pytest.raises(pfdcp.MeasureError, match="ring_start, band_cell, clk_buf, tspc23"):
+        pfdcp.trimmed_codes(corner)

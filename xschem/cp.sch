@@ -153,7 +153,7 @@ C {lab_pin.sym} 1280 1000 2 0 {name=l96 lab=vss}
 C {cap.sym} 0 1200 0 0 {name=Cc value=100f*cfac}
 C {lab_pin.sym} 0 1170 0 0 {name=l97 lab=ngate}
 C {lab_pin.sym} 0 1230 0 0 {name=l98 lab=ccz}
-T {Miller capacitor across the replica down source: unity gain at 60 to 220 MHz} 60 1240 0 0 0.15 0.15 {}
+T {Miller capacitor across the replica down source: unity gain at 40 to 270 MHz, margin 63 degrees or more} 60 1240 0 0 0.15 0.15 {}
 C {res.sym} 420 1200 0 0 {name=Rz value=15k*rfac}
 C {lab_pin.sym} 420 1170 0 0 {name=l99 lab=ccz}
 C {lab_pin.sym} 420 1230 0 0 {name=l100 lab=rep}
