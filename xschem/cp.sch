@@ -95,7 +95,7 @@ C {lab_pin.sym} 440 570 0 0 {name=l53 lab=pgate}
 C {lab_pin.sym} 400 600 0 0 {name=l54 lab=pgate}
 C {lab_pin.sym} 440 630 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 440 600 2 0 {name=l56 lab=vdd}
-T {320 nm mirrors: Icp within 4% of the code times Iref/12 at 0.5 vdd} 480 640 0 0 0.15 0.15 {}
+T {320 nm mirrors: Icp within 6% of the code times Iref/12 at 0.5 vdd (pfdcp bench, codes 7 to 63, tt and ss, schematic)} 480 640 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 840 600 0 0 {name=Npu model=pmos_lvt nfin=128 l=320n}
 C {lab_pin.sym} 860 570 0 0 {name=l57 lab=psrc}
 C {lab_pin.sym} 820 600 0 0 {name=l58 lab=pgate}
@@ -153,11 +153,11 @@ C {lab_pin.sym} 1280 1000 2 0 {name=l96 lab=vss}
 C {cap.sym} 0 1200 0 0 {name=Cc value=100f*cfac}
 C {lab_pin.sym} 0 1170 0 0 {name=l97 lab=ngate}
 C {lab_pin.sym} 0 1230 0 0 {name=l98 lab=ccz}
-T {Miller capacitor across the replica down source: unity gain at 40 to 270 MHz, margin 63 degrees or more} 60 1240 0 0 0.15 0.15 {}
+T {Miller capacitor across the replica down source: loop unity gain 40 to 270 MHz, margin 63 degrees or more (AC, codes 7 and 63, tt ss ff, schematic)} 60 1240 0 0 0.15 0.15 {}
 C {res.sym} 420 1200 0 0 {name=Rz value=15k*rfac}
 C {lab_pin.sym} 420 1170 0 0 {name=l99 lab=ccz}
 C {lab_pin.sym} 420 1230 0 0 {name=l100 lab=rep}
-T {moves the Miller zero into the left half-plane at code 7} 480 1240 0 0 0.15 0.15 {}
+T {series resistor for phase margin at code 7} 480 1240 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 840 1200 0 0 {name=Nab1 model=nmos_lvt nfin=2 l=320n}
 C {lab_pin.sym} 860 1170 0 0 {name=l101 lab=apb}
 C {lab_pin.sym} 820 1200 0 0 {name=l102 lab=ibias}
