@@ -356,16 +356,16 @@ def phase_deck(corner, code, seed):
     runs = "".join(f"alter vlevel dc={level * corner.vdd:.5f}\ntran 1p {stop:.4e} 0 2p\n"
                    f"wrdata phase_{k}.dat i(vmeter) i(vmc1) v(ref) v(fb)\n" for k, level in enumerate(LEVELS))
 
-    # Each level starts from its operating point with cp_en low and the PFD
-    # in reset, the state it holds between edges in lock, so the replica bias
-    # and the filter start settled. A step within one transient would need
-    # some 25 ns for the replica to settle at code 7.
+    # Each level starts from its own operating point with cp_en low and the
+    # PFD in reset, the state it holds between edges in lock, so the replica
+    # bias and the filter start settled. After a step within one transient the
+    # replica took up to 27 ns to settle at code 7 (schematic, tt and ss).
+    #
     # The step is capped at 2 ps: at 4 ps ngspice stops at some clock edges
-    # with a time step too small. noopiter starts each operating point with
-    # gmin stepping, because a plain Newton pass at ff leaves the PFD's reset
-    # pull-up singular before gmin stepping recovers it. rshunt of 10 Gohm
-    # (100 pA at 1 V, a few zC in a charge window) lets gmin stepping finish
-    # at ff for every seed.
+    # with a time step too small. noopiter and 10 Gohm shunts (100 pA at 1 V)
+    # let every operating point finish: at ff a plain Newton pass leaves the
+    # PFD's reset pull-up singular, and without the shunts gmin stepping fails
+    # at some seeds.
     body = sim.DRIVER + f"""
 Vdd vdd 0 {{vdd}}
 Vref ref_src 0 {clock_pwl(ref, PAIR_SPACING / 2)}
