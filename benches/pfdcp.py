@@ -203,13 +203,6 @@ def ring_load(node):
                                            for k in range(4))
 
 
-def ring_control(node):
-    # Only the control devices of the four stages (8 fins at 40 nm, in
-    # saturation), since the whole stages would add a third to each transient.
-    # Their gate current over the rest of the period comes from the leakage run.
-    return "".join(f"Nring{k} vdd {node} 0 0 nmos_lvt nfin=8 l=40n\n" for k in range(4))
-
-
 def clock_pwl(edges, high=None):
     """Square wave with rising edges at the times given, high for half a reference period."""
     high = T_REF / 2 if high is None else high
@@ -379,7 +372,7 @@ xpfd ref fb en up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vout vdd 0 cp
 xbias ibias vdd 0 cp_bias
 xpre vout cpre sel0 sel1 hold vdd 0 preset
-{ring_control("vout")}
+{ring_load("vout")}
 Vmeter vout vctrl 0
 Vmc1 cpre cfilt 0
 xlpf vctrl cfilt 0 lpf
@@ -454,7 +447,6 @@ xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vctrl vdd 0 cp
 xbias ibias vdd 0 cp_bias
 xlpf vctrl cfilt 0 lpf
 xpre vctrl cfilt sel0 sel1 hold vdd 0 preset
-{ring_control("vctrl")}
 {wires(WIRES + ("sel0", "sel1", "hold", "en"))}
 .options method=trap vntol=1e-5
 .control
