@@ -1,13 +1,13 @@
 # ---------------------------------------------------------------------------
 # bandsel.py: band detector flip point, pump mismatch and slow bands
 # ---------------------------------------------------------------------------
-import concurrent.futures
 import dataclasses
+import math
 import re
 
 import numpy as np
 
-from benches import sim
+from benches import sim, waves
 
 # ---------------------------------------------------------------- stimulus
 
@@ -16,24 +16,44 @@ REF_DELAY    = 0.5e-9      # first ref rising edge
 RUN_DELAY    = 0.1e-9      # run and trim follow a ref edge, as from the logic's flops
 FB_DELAY     = 1.3e-9
 EDGE         = 15e-12
-STEP_MAX     = "5p"        # 10p and up stall the step control on this kit
 SEEDS        = (1, 2, 3, 4, 5)
-WORKERS      = 2
+
+# The default charge tolerance (10 fC) lies far above this kit's node
+# charges, so the step was left to the maximum step alone, and a step grown
+# past 10 ps across a comparator edge stalled ngspice. At 0.01 fC the
+# truncation error sets the step.
+CHARGE_TOL   = "1e-17"
+STEP_MAX     = "100p"
 
 # ---------------------------------------------------------------- search
 
+PROBE_PCT    = 1.0         # period differences of the two interpolation runs
+RESOLUTION   = 0.05        # half width of the final bracket, percent
 SPAN_PCT     = 3.0         # flip point searched in -SPAN_PCT..+SPAN_PCT
-STEPS        = 6
 TRIM_CYCLES  = 32
 SLOW_RATIOS  = (1.8, 0.6)
 PUMP_SCALE   = 1.05        # pump A against pump B in the mismatch copy
 PUMP_DEVICE  = "N3"        # pump A in bs_pump
 
-PROBES = ["v(dec)", "v(x1.fdone)", "v(x1.va)", "v(x1.vb)", "v(x1.xcomp.vtp)", "v(x1.xcomp.vtn)", "v(x1.xcomp.ts)"]
+# ---------------------------------------------------------------- run ends
+
+FB_GUARD     = 0.5e-9      # fb edge this close after the ref window may be missed
+STOP_MARGIN  = 1.0e-9      # comparator and latch after the fb window
+
+PROBES = ["v(dec)", "v(x1.fdone)", "v(x1.xcomp.clk)", "v(x1.va)", "v(x1.vb)",
+          "v(x1.xcomp.vtp)", "v(x1.xcomp.vtn)", "v(x1.xcomp.ts)"]
 
 
 class DecisionError(sim.SimError):
     pass
+
+
+@dataclasses.dataclass
+class Sample:
+    """One decision run: period difference (percent), input difference (V), decision."""
+    difference_pct: float
+    input_v: float
+    fast: bool
 
 
 # ---------------------------------------------------------------- measurement
@@ -57,30 +77,106 @@ def read_decision(table, vdd, fired=True):
     return dec > 0.5 * vdd
 
 
-def flip_points(decide, keys, low, high, steps):
-    """Bisection for the period difference (percent) at which each key's decision turns slow.
+def input_difference(table, vdd, start):
+    """va minus vb as the comparator's clock rises after start, before its kickback reaches the inputs."""
+    for name in ("time", "v(x1.xcomp.clk)", "v(x1.va)", "v(x1.vb)"):
+        if name not in table or len(table[name]) == 0:
+            raise DecisionError(f"no {name} in the run's table")
+    t = table["time"]
+    difference = table["v(x1.va)"] - table["v(x1.vb)"]
+    if not np.all(np.isfinite(difference)):
+        raise DecisionError("input difference holds a non-finite sample")
+    try:
+        edges = waves.crossings(t, table["v(x1.xcomp.clk)"], vdd / 2, "rise")
+    except waves.WaveError as error:
+        raise DecisionError(str(error)) from None
+    edges = edges[edges > start]
+    if edges.size != 1:
+        raise DecisionError(f"comparator clock rose {edges.size} times after {start:g} s, not once")
+    return float(np.interp(edges[0], t, difference))
 
-    Every key is searched side by side: decide maps {key: difference} to
-    {key: True for fast}. A detector that reads fast below its flip point and
-    slow above it gives that point to within (high - low) / 2**(steps + 1).
+
+def difference_line(samples):
+    """Slope and intercept of the input difference over the period difference.
+
+    A longer fb period leaves more charge on vb, so the slope must be negative.
     """
-    if not low < high or steps < 1:
-        raise ValueError("need low < high and one step or more")
-    bounds = {key: [low, high] for key in keys}
-    for _ in range(steps):
-        middles = {key: 0.5 * sum(bound) for key, bound in bounds.items()}
-        fast = decide(middles)
-        for key, middle in middles.items():
-            if key not in fast:
-                raise DecisionError(f"no decision for {key}")
-            bounds[key][0 if fast[key] else 1] = middle
-    return {key: 0.5 * sum(bound) for key, bound in bounds.items()}
+    points = [(s.difference_pct, s.input_v) for s in samples]
+    if len(points) < 2 or not np.all(np.isfinite(points)):
+        raise DecisionError("need two finite input differences to interpolate")
+    x, y = np.array(points).T
+    if np.ptp(x) <= 0:
+        raise DecisionError("input differences taken at one period difference only")
+    slope, intercept = np.polyfit(x, y, 1)
+    if not slope < 0:
+        raise DecisionError(f"input difference rises with the fb period ({slope * 1e3:+.3f} mV/%): inputs swapped")
+    return slope, intercept
 
 
-def at_span_end(point, low, high, steps):
-    """True when a flip point sits in the last step at either end of the span."""
-    step = (high - low) / 2 ** steps
-    return point < low + step or point > high - step
+def bracket(samples):
+    """Highest period difference read fast and lowest read slow (None where there is none)."""
+    fast = [s.difference_pct for s in samples if s.fast]
+    slow = [s.difference_pct for s in samples if not s.fast]
+    low = max(fast) if fast else None
+    high = min(slow) if slow else None
+    if low is not None and high is not None and low >= high:
+        raise DecisionError(f"decision reads fast at {low:+.3f}% but slow at {high:+.3f}%")
+    return low, high
+
+
+def flip_point(decide, start=None, probe=PROBE_PCT, resolution=RESOLUTION, span=SPAN_PCT):
+    """Period difference (percent) at which the decision turns slow, and the input difference there.
+
+    decide maps a period difference to a Sample. Without a start, two runs at
+    -probe and +probe give the input difference as a line, and the trimmed
+    detector should flip where it crosses zero; with a start (a related
+    detector's flip point) that point is taken instead. One decision on each
+    side of it, a resolution away, confirms it; the upper one is skipped when
+    the lower one already reads slow. Without confirmation the search strides
+    away from it, doubling each stride, and then halves the bracket. The point returned is the middle of a bracket no wider than
+    twice the resolution, set by decisions alone.
+    """
+    if not 0 < resolution < probe <= span:
+        raise ValueError("need 0 < resolution < probe <= span")
+    samples = []
+
+    def add(difference_pct):
+        if all(abs(s.difference_pct - difference_pct) > 1e-9 for s in samples):
+            samples.append(decide(difference_pct))
+
+    if start is None:
+        add(-probe)
+        add(probe)
+        slope, intercept = difference_line(samples)
+        start = -intercept / slope
+    guess = float(np.clip(start, -span + resolution, span - resolution))
+    add(guess - resolution)
+    if samples[-1].fast:
+        add(guess + resolution)
+
+    stride = 4 * resolution
+    while True:
+        low, high = bracket(samples)
+        if low is not None and high is not None and high - low <= 2 * resolution * (1 + 1e-9):
+            break
+        tried = [s.difference_pct for s in samples]
+        if low is None and min(tried) <= -span:
+            raise DecisionError(f"reads slow down to -{span}%: flip point outside the span")
+        if high is None and max(tried) >= span:
+            raise DecisionError(f"reads fast up to +{span}%: flip point outside the span")
+        lower = -span if low is None else low
+        upper = span if high is None else high
+        step = low + stride if low is not None and low > guess else high - stride
+        stride *= 2
+        if step <= lower + resolution:
+            step = -span if low is None else 0.5 * (lower + upper)
+        elif step >= upper - resolution:
+            step = span if high is None else 0.5 * (lower + upper)
+        add(step)
+
+    point = 0.5 * (low + high)
+    slope, intercept = difference_line(samples)
+    return point, float(intercept + slope * point), samples
 
 
 def order_thresholds(point):
@@ -139,6 +235,7 @@ def body(fb_period, run_window, trim_window, stop, trim_state):
     return f"""
 * a path to ground for the dynamic nodes, which float between clock edges
 .option rshunt=1e12
+.option chgtol={CHARGE_TOL}
 {DRIVER}
 Vdd  vdd 0 {{vdd}}
 Vref rsrc 0 PULSE(0 {{vdd}} {REF_DELAY - EDGE / 2:.6g} {EDGE} {EDGE} {REF_PERIOD / 2 - EDGE:.6g} {REF_PERIOD:.6g})
@@ -162,8 +259,10 @@ wrdata bandsel.dat {" ".join(PROBES)}
 
 
 def decision_stop(fb_period):
-    """End of a decision run: ref window, a wait of up to 1.5 fb periods, the fb window, margin."""
-    return REF_DELAY + 2 * REF_PERIOD + 2.5 * fb_period + 1.5e-9
+    """End of a decision run: the fb window spans the second and third fb edges after the ref window."""
+    ref_window_end = REF_DELAY + 2 * REF_PERIOD
+    first = FB_DELAY + math.ceil((ref_window_end + FB_GUARD - FB_DELAY) / fb_period) * fb_period
+    return first + 2 * fb_period + STOP_MARGIN
 
 
 def trim_stop():
@@ -188,94 +287,77 @@ def mismatched(corner):
 
 # ---------------------------------------------------------------- runs
 
-def run_jobs(jobs):
-    """jobs: (corner, name, text), run side by side. Returns the tables in order."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(sim.run, job_corner, name, text) for job_corner, name, text in jobs]
-        return [future.result().table("bandsel.dat") for future in futures]
-
-
 def check_cells(corner):
     missing = {"div2", "phase_sel", "bs_pump", "bs_comp"} - corner.leaf_cells()
     if missing:
         raise sim.SimError("leaf cells missing from the corner's netlist: " + ", ".join(sorted(missing)))
 
 
+def run_table(corner, name, text):
+    return sim.run(corner, name, text).table("bandsel.dat")
+
+
+def trim(corner, seed):
+    """Trim store (vtp, vtn, ts) after a whole offset trim at equal periods."""
+    window = TRIM_CYCLES * REF_PERIOD
+    text = bandsel_deck(corner, f"bandsel trim seed {seed}",
+                        body(REF_PERIOD, window + REF_PERIOD, window, trim_stop(), None), seed)
+    table = run_table(corner, f"trim_s{seed}", text)
+    return tuple(float(table[f"v(x1.xcomp.{node})"][-1]) for node in ("vtp", "vtn", "ts"))
+
+
 def bench(corner):
     check_cells(corner)
     variants = {"nominal": corner, "pump5": mismatched(corner)}
+    points = {variant: [] for variant in variants}
+    offsets, swings, runs = [], [], 0
+    errors = 0
 
-    # trim at equal periods
-    jobs = []
-    for variant, deck_corner in variants.items():
-        for seed in SEEDS:
-            text = bandsel_deck(deck_corner, f"bandsel trim {variant} seed {seed}",
-                               body(REF_PERIOD, TRIM_CYCLES * REF_PERIOD + REF_PERIOD, TRIM_CYCLES * REF_PERIOD,
-                                    trim_stop(), None), seed)
-            jobs.append((deck_corner, f"trim_{variant}_s{seed}", text))
-    trims = {}
-    for (_, name, _), table in zip(jobs, run_jobs(jobs)):
-        _, variant, seed = name.split("_")
-        trims[(variant, int(seed[1:]))] = tuple(float(table[f"v(x1.xcomp.{node})"][-1])
-                                                for node in ("vtp", "vtn", "ts"))
-
-    def decision_job(variant, seed, difference_pct, tag):
-        fb_period = REF_PERIOD * (1 + difference_pct / 100)
-        text = bandsel_deck(variants[variant], f"bandsel decision {variant} seed {seed} at {difference_pct:+.4f}%",
-                           body(fb_period, None, None, decision_stop(fb_period), trims[(variant, seed)]), seed)
-        return variants[variant], f"dec_{variant}_s{seed}_{tag}", text
-
-    # flip point by bisection, every seed and variant side by side
-    swings = []
-
-    def decide(differences):
-        keys = list(differences)
-        jobs = [decision_job(v, s, differences[(v, s)], f"{differences[(v, s)]:+.4f}") for v, s in keys]
-        fast = {}
-        for key, table in zip(keys, run_jobs(jobs)):
-            swings.append(float(table["v(x1.va)"][-1]))
-            fast[key] = read_decision(table, corner.vdd)
-        return fast
-
-    points = flip_points(decide, list(trims), -SPAN_PCT, SPAN_PCT, STEPS)
-
-    # a flip point at either end of the span is confirmed at that end
-    ends = [key for key, p in points.items() if at_span_end(p, -SPAN_PCT, SPAN_PCT, STEPS)]
-    if ends:
-        fast = decide({key: np.sign(points[key]) * SPAN_PCT for key in ends})
-        for key in ends:
-            if fast[key] == (points[key] < 0):
-                raise DecisionError(f"{key}: flip point lies outside +-{SPAN_PCT}%")
-
-    # slow and fast bands, and a run cut before the fb window ends
-    jobs, expected = [], []
     for seed in SEEDS:
+        # one trim a seed, shared by both pump variants
+        trim_state = trim(corner, seed)
+
+        # flip point of each variant; the mismatch copy starts where the nominal one flipped
+        start = None
+        for variant, deck_corner in variants.items():
+            def decide(difference_pct):
+                fb_period = REF_PERIOD * (1 + difference_pct / 100)
+                text = bandsel_deck(deck_corner, f"bandsel decision {variant} seed {seed} at {difference_pct:+.4f}%",
+                                    body(fb_period, None, None, decision_stop(fb_period), trim_state), seed)
+                table = run_table(deck_corner, f"dec_{variant}_s{seed}_{difference_pct:+.4f}", text)
+                swings.append(float(table["v(x1.va)"][-1]))
+                return Sample(difference_pct, input_difference(table, corner.vdd, REF_DELAY + 2 * REF_PERIOD),
+                              read_decision(table, corner.vdd))
+
+            point, flip_v, samples = flip_point(decide, start)
+            points[variant].append(point)
+            offsets.append(flip_v)
+            runs += len(samples)
+            start = point
+
+        # slow and fast bands, and a run cut before the fb window ends
         for ratio in SLOW_RATIOS:
             fb_period = REF_PERIOD * ratio
             text = bandsel_deck(corner, f"bandsel ratio {ratio} seed {seed}",
-                               body(fb_period, None, None, decision_stop(fb_period), trims[("nominal", seed)]), seed)
-            jobs.append((corner, f"band_s{seed}_r{ratio}", text))
-            expected.append((ratio < 1, True))
+                                body(fb_period, None, None, decision_stop(fb_period), trim_state), seed)
+            table = run_table(corner, f"band_s{seed}_r{ratio}", text)
+            errors += read_decision(table, corner.vdd) != (ratio < 1)
+
         # run ends one ref period after the ref window, while the long fb window is still open
         fb_period = REF_PERIOD * SLOW_RATIOS[0]
         window = 3 * REF_PERIOD
         text = bandsel_deck(corner, f"bandsel cut run seed {seed}",
-                           body(fb_period, window, None, REF_DELAY + RUN_DELAY + window + 2e-9,
-                                trims[("nominal", seed)]), seed)
-        jobs.append((corner, f"band_s{seed}_cut", text))
-        expected.append((False, False))
-    errors = 0
-    for (fast_expected, fired), table in zip(expected, run_jobs(jobs)):
-        if read_decision(table, corner.vdd, fired=fired) != fast_expected:
-            errors += 1
+                            body(fb_period, window, None, REF_DELAY + RUN_DELAY + window + 2e-9, trim_state), seed)
+        table = run_table(corner, f"band_s{seed}_cut", text)
+        errors += read_decision(table, corner.vdd, fired=False)
 
-    nominal = [p for (v, _), p in points.items() if v == "nominal"]
-    pump5 = [p for (v, _), p in points.items() if v == "pump5"]
     sim.report({
-        "threshold_pct": worst_threshold(nominal),
-        "threshold_mismatch_pct": worst_threshold(pump5),
+        "threshold_pct": worst_threshold(points["nominal"]),
+        "threshold_mismatch_pct": worst_threshold(points["pump5"]),
         "slow_band_errors": errors,
         "swing_v": float(np.mean(swings)),
+        "flip_input_mv": 1e3 * max(offsets, key=abs),
+        "decisions": runs,
     })
 
 

@@ -6,22 +6,25 @@ import csv
 import numpy as np
 
 from benches import sim, waves
+from benches.loop import static_level
 from benches.osc import PHASES, RUNNING
 
 # ratios and the oscillator's fastest operating point
 SETTINGS       = (8, 12, 13, 14, 15, 16, 17, 18, 19)
 BAND_CODE      = 0
 VCTRL_FRACTION = 0.7
-WORKERS        = 2
+WORKERS        = 1
 
-# run length and counting window
-STEPS_PER_CYCLE = 50
+# Counting needs whole edges, not the exact frequency, so the runs take 25
+# steps a cycle instead of 50; the ring then runs about 0.9% slow.
+STEPS_PER_CYCLE = 25
 START_S         = 0.5e-9
-SETTLE_PERIODS  = 2
+SETTLE_PERIODS  = 0
 COUNT_PERIODS   = 4
-TIMING_RUN_S    = 3e-9
+TAIL_CYCLES     = 2
+TIMING_RUN_S    = 1.5e-9
 TIMING_STEP_S   = 2e-12
-LENGTH_MARGIN   = 1.1
+LENGTH_MARGIN   = 1.03
 
 # pfd fb input, div2 input and logic clock, beside the 1 fF wire
 FB_GATES_F = 2e-15
@@ -93,18 +96,23 @@ def summary(rows):
 
 def bench_body(corner, n, tstop, step):
     vdd = corner.vdd
-    bands = "\n".join(f"vb{i} b{i} 0 {vdd * ((BAND_CODE >> i) & 1):.4g}" for i in range(5))
-    ratio = "\n".join(f"vn{i} n{i} 0 {vdd * ((n >> i) & 1):.4g}" for i in range(5))
+    vctrl = VCTRL_FRACTION * vdd
+    bands = "".join(static_level(f"b{i}", f"b{i}", (BAND_CODE >> i) & 1) for i in range(5))
+    ratio = "".join(static_level(f"n{i}", f"n{i}", (n >> i) & 1) for i in range(5))
     levels = " ".join(f"v({name})={vdd * RUNNING[name]:.4g}" for name in PHASES)
+    held = " ".join(f"v({node})={vdd * bit:.4g}" for node, bit in
+                    [(f"b{i}", (BAND_CODE >> i) & 1) for i in range(5)] + [(f"n{i}", (n >> i) & 1) for i in range(5)])
     return f"""
-* supplies and controls
+* supplies
 vsupply vdd 0 {vdd}
 vdivider vdd_div 0 {vdd}
 vground vss 0 0
-vvctrl vctrl 0 {VCTRL_FRACTION * vdd:.5g}
-vstart start 0 0
-{bands}
-{ratio}
+
+* register-held controls through 1 kohm, vctrl as on the filter's node
+{bands}{ratio}{static_level("start", "start", 0)}
+vvctrl vctrl_src 0 {vctrl:.5g}
+rvctrl vctrl_src vctrl 1k
+cvctrl vctrl vss 1p
 
 * oscillator, its buffers and the PHY load
 xvco vctrl b0 b1 b2 b3 b4 start {" ".join(PHASES)} vdd vss vco
@@ -123,6 +131,7 @@ cgates_fb fb vss {FB_GATES_F:g}
 * The operating point of the ring and the divider's dynamic nodes does not
 * converge, so the run starts from the initial conditions alone (uic).
 .ic {levels}
+.ic {held} v(start)=0 v(vctrl)={vctrl:.5g}
 .options method=trap
 .control
 set wr_vecnames
@@ -168,11 +177,16 @@ def time_input(corner):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def run_length(n, period):
+    """Start, the first fb edge within one fb period, the counted periods and a short tail."""
+    return START_S + LENGTH_MARGIN * ((SETTLE_PERIODS + COUNT_PERIODS + 1) * n + TAIL_CYCLES) * period
+
+
 def count_runs(corner, fin_hz):
     period = 1 / fin_hz
     jobs = []
     for n in SETTINGS:
-        tstop = START_S + LENGTH_MARGIN * (SETTLE_PERIODS + COUNT_PERIODS + 1) * n * period
+        tstop = run_length(n, period)
         jobs.append((f"n{n:02d}", deck(corner, f"n{n:02d}", n, tstop, period / STEPS_PER_CYCLE), ()))
     rows, records = [], []
     for n, result in zip(SETTINGS, sim.run_many(corner, jobs, workers=WORKERS)):

@@ -14,42 +14,137 @@ def table(name):
     return sim.Result("run", "", {}, CASES).table(name)
 
 
-def detector(flips):
-    """A detector per key that reads fast below its flip point."""
-    def decide(differences):
-        return {key: d < flips[key] for key, d in differences.items()}
+SLOPE = -4.1e-3     # V per percent, as the pump gives at tt
+START = 8.5e-9
+
+
+def detector(zero_pct, flip_v=0.0, slope=SLOPE, calls=None):
+    """A detector whose input difference is slope * (p - zero_pct), reading fast above flip_v."""
+    def decide(difference_pct):
+        if calls is not None:
+            calls.append(difference_pct)
+        input_v = slope * (difference_pct - zero_pct)
+        return bandsel.Sample(difference_pct, input_v, input_v > flip_v)
     return decide
 
 
-# ---------------------------------------------------------------- flip point search
+# ---------------------------------------------------------------- flip point
 
-def test_search_finds_known_flip_points_in_both_orders():
-    flips = {"longer": 0.43, "shorter": -0.71}
-    found = bandsel.flip_points(detector(flips), list(flips), -3.0, 3.0, 8)
-    for key, flip in flips.items():
-        assert found[key] == pytest.approx(flip, abs=6.0 / 2 ** 9)
-
-
-def test_search_tells_half_and_double_apart():
-    found = bandsel.flip_points(detector({"a": 0.4, "b": 0.8}), ["a", "b"], -3.0, 3.0, 6)
-    assert found["a"] == pytest.approx(0.4, abs=0.05)
-    assert found["b"] == pytest.approx(0.8, abs=0.05)
+def test_trimmed_detector_is_confirmed_in_four_runs():
+    calls = []
+    point, flip_v, _ = bandsel.flip_point(detector(0.43, calls=calls))
+    assert point == pytest.approx(0.43, abs=bandsel.RESOLUTION)
+    assert flip_v == pytest.approx(0.0, abs=0.3e-3)
+    assert len(calls) == 4
 
 
-def test_search_missing_decision_fails():
-    with pytest.raises(sim.SimError):
-        bandsel.flip_points(lambda differences: {}, ["a"], -3.0, 3.0, 4)
+@pytest.mark.parametrize("zero, flip_v, expected", [
+    (0.2, 2.05e-3, -0.3),      # fb longer order met early by the offset
+    (-0.1, -3.28e-3, 0.7),     # offset the other way
+    (1.9, 0.0, 1.9),           # beyond the probe
+    (-2.6, 0.0, -2.6),
+])
+def test_flip_point_known_answers(zero, flip_v, expected):
+    point, found_v, _ = bandsel.flip_point(detector(zero, flip_v))
+    assert point == pytest.approx(expected, abs=bandsel.RESOLUTION)
+    assert found_v == pytest.approx(flip_v, abs=0.25e-3)
 
 
-def test_search_rejects_empty_span():
+def test_flip_point_tells_half_and_double_apart():
+    half, _, _ = bandsel.flip_point(detector(0.4))
+    double, _, _ = bandsel.flip_point(detector(0.8))
+    assert half == pytest.approx(0.4, abs=bandsel.RESOLUTION)
+    assert double == pytest.approx(0.8, abs=bandsel.RESOLUTION)
+
+
+def test_start_from_a_related_detector_is_confirmed_in_two_runs():
+    calls = []
+    point, flip_v, _ = bandsel.flip_point(detector(0.2, 2.05e-3, calls=calls), start=-0.31)
+    assert point == pytest.approx(-0.3, abs=bandsel.RESOLUTION)
+    assert flip_v == pytest.approx(2.05e-3, abs=0.25e-3)
+    assert len(calls) == 2
+
+
+@pytest.mark.parametrize("start, most", [(-0.5, 5), (-0.1, 5), (0.6, 8), (-2.9, 10)])
+def test_start_off_the_flip_point_still_finds_it(start, most):
+    calls = []
+    point, _, _ = bandsel.flip_point(detector(0.2, 2.05e-3, calls=calls), start=start)
+    assert point == pytest.approx(-0.3, abs=bandsel.RESOLUTION)
+    assert len(calls) <= most
+
+
+def test_flip_point_outside_span_fails():
+    with pytest.raises(bandsel.DecisionError):
+        bandsel.flip_point(detector(3.5))
+    with pytest.raises(bandsel.DecisionError):
+        bandsel.flip_point(detector(-3.5))
+
+
+def test_swapped_inputs_are_caught():
+    with pytest.raises(bandsel.DecisionError):
+        bandsel.flip_point(detector(0.4, slope=-SLOPE))
+    with pytest.raises(bandsel.DecisionError):
+        bandsel.flip_point(detector(0.4, slope=-SLOPE), start=0.4)
+
+
+def test_decision_of_the_wrong_sense_is_caught():
+    def decide(difference_pct):
+        input_v = SLOPE * (difference_pct - 0.4)
+        return bandsel.Sample(difference_pct, input_v, input_v < 0)
+    with pytest.raises(bandsel.DecisionError):
+        bandsel.flip_point(decide)
+
+
+@pytest.mark.parametrize("input_v", [float("nan"), 1e-3])
+def test_garbled_input_difference_fails(input_v):
+    def decide(difference_pct):
+        return bandsel.Sample(difference_pct, input_v, difference_pct < 0)
+    with pytest.raises(bandsel.DecisionError):
+        bandsel.flip_point(decide)
+
+
+def test_bracket_of_decisions():
+    samples = [bandsel.Sample(p, 0.0, fast) for p, fast in [(-1, True), (0.3, True), (0.5, False), (1, False)]]
+    assert bandsel.bracket(samples) == (0.3, 0.5)
+    assert bandsel.bracket(samples[:2]) == (0.3, None)
+    with pytest.raises(bandsel.DecisionError):
+        bandsel.bracket(samples + [bandsel.Sample(0.8, 0.0, True)])
+
+
+def test_flip_point_rejects_bad_settings():
     with pytest.raises(ValueError):
-        bandsel.flip_points(detector({"a": 0.0}), ["a"], 1.0, 1.0, 4)
+        bandsel.flip_point(detector(0.0), resolution=0.0)
+    with pytest.raises(ValueError):
+        bandsel.flip_point(detector(0.0), probe=4.0, span=3.0)
 
 
-def test_detector_stuck_slow_lands_at_the_low_end():
-    found = bandsel.flip_points(lambda ds: {k: False for k in ds}, ["a"], -3.0, 3.0, 6)
-    assert bandsel.at_span_end(found["a"], -3.0, 3.0, 6)
-    assert not bandsel.at_span_end(0.2, -3.0, 3.0, 6)
+# ---------------------------------------------------------------- input difference
+
+def test_input_difference_taken_as_the_clock_rises():
+    # 2.0 mV before the clock; the kickback after it leaves 0.1 mV in the last row
+    assert bandsel.input_difference(table("kickback.dat"), 0.7, START) == pytest.approx(2.0e-3, abs=1e-9)
+
+
+def test_input_difference_ignores_the_power_up_glitch_only():
+    with pytest.raises(sim.SimError):
+        bandsel.input_difference(table("kickback.dat"), 0.7, 0.0)
+
+
+def test_input_difference_needs_one_clock_edge():
+    with pytest.raises(sim.SimError):
+        bandsel.input_difference(table("clock_twice.dat"), 0.7, START)
+    with pytest.raises(sim.SimError):
+        bandsel.input_difference(table("kickback.dat"), 0.7, 17.5e-9)
+
+
+def test_input_difference_needs_its_columns():
+    with pytest.raises(sim.SimError):
+        bandsel.input_difference(table("fast.dat"), 0.7, START)
+    broken = dict(table("kickback.dat"))
+    broken["v(x1.vb)"] = broken["v(x1.vb)"].copy()
+    broken["v(x1.vb)"][4] = float("nan")
+    with pytest.raises(sim.SimError):
+        bandsel.input_difference(broken, 0.7, START)
 
 
 # ---------------------------------------------------------------- worst threshold

@@ -204,3 +204,39 @@ def test_summary_of_nothing_fails():
         divider.summary([])
     with pytest.raises(divider.DividerError):
         divider.summary([(0, np.nan, 1e-6)])
+
+
+# ---------------------------------------------------------------- run length and deck
+
+@pytest.mark.parametrize("n", [8, 19])
+def test_run_holds_the_counted_periods_with_a_late_first_edge(n):
+    # the first fb edge comes a whole fb period after the start, the latest it can
+    stop = divider.run_length(n, PERIOD) - divider.START_S
+    t, fin = ring_wave(stop)
+    fb = fb_wave(t, np.arange(1, 12) * n)
+    errors, counts = divider.count_errors(t, fin, fb, VDD, n, start=0.0)
+    assert errors == 0
+    assert list(counts) == [n] * divider.COUNT_PERIODS
+
+
+def test_run_too_short_by_a_period_counts_an_error():
+    n = 12
+    stop = divider.run_length(n, PERIOD) - divider.START_S - n * PERIOD
+    t, fin = ring_wave(stop)
+    fb = fb_wave(t, np.arange(1, 12) * n)
+    assert divider.count_errors(t, fin, fb, VDD, n, start=0.0)[0] == 1
+
+
+@pytest.mark.parametrize("n", [8, 13, 19])
+def test_controls_are_held_through_a_resistor(n):
+    corner = sim.Corner("tt", "tt", VDD, 25, 1, 1, 1, CASES, CASES, CASES)
+    lines = divider.bench_body(corner, n, 5e-9, 5e-12).splitlines()
+    for node in [f"b{i}" for i in range(5)] + [f"n{i}" for i in range(5)] + ["start", "vctrl"]:
+        touching = [line.split() for line in lines if node in line.split()[1:3]]
+        kinds = sorted(fields[0][0].lower() for fields in touching)
+        assert "v" not in kinds, f"{node} is driven by an ideal source"
+        assert "r" in kinds, f"{node} has no source resistor"
+    held = {f"n{i}": (n >> i) & 1 for i in range(5)}
+    for node, bit in held.items():
+        source = next(line.split() for line in lines if line.split()[:2] == [f"V{node}", f"{node}_src"])
+        assert source[3] == ("{vdd}" if bit else "0")
