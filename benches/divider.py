@@ -15,15 +15,16 @@ BAND_CODE      = 0
 VCTRL_FRACTION = 0.7
 WORKERS        = 1
 
-# Counting needs whole edges, not the exact frequency, so the runs take 25
-# steps a cycle instead of 50; the ring then runs about 0.9% slow.
-STEPS_PER_CYCLE = 25
-START_S         = 0.5e-9
+# Counting needs whole edges, not the exact frequency, so the runs take 20
+# steps a cycle instead of 50; the ring then runs about 1.5% slow (N = 8 at
+# tt, schematic).
+STEPS_PER_CYCLE = 20
+START_S         = 0.3e-9
 SETTLE_PERIODS  = 0
 COUNT_PERIODS   = 4
 TAIL_CYCLES     = 2
-TIMING_RUN_S    = 1.5e-9
-TIMING_STEP_S   = 2e-12
+TIMING_RUN_S    = 1.2e-9
+TIMING_STEP_S   = 4e-12
 LENGTH_MARGIN   = 1.03
 
 # pfd fb input, div2 input and logic clock, beside the 1 fF wire
@@ -48,8 +49,20 @@ def ring_edges(t, v, vdd, start):
         raise DividerError(str(error)) from error
 
 
+def clearance(ring, fb):
+    """Smallest distance from any fb edge to the nearest ring edge."""
+    ring = np.asarray(ring, dtype=float)
+    fb = np.asarray(fb, dtype=float)
+    if ring.size == 0 or fb.size == 0:
+        return 0.0
+    index = np.searchsorted(ring, fb)
+    before = ring[np.clip(index - 1, 0, ring.size - 1)]
+    after = ring[np.clip(index, 0, ring.size - 1)]
+    return float(np.minimum(np.abs(fb - before), np.abs(fb - after)).min())
+
+
 def cycle_counts(ring, fb):
-    """Ring rising edges in each interval (fb[k], fb[k+1]] between successive fb rising edges."""
+    """Ring edges in each interval (fb[k], fb[k+1]] between successive fb rising edges."""
     ring = np.asarray(ring, dtype=float)
     fb = np.asarray(fb, dtype=float)
     if fb.size < 2:
@@ -75,6 +88,14 @@ def count_errors(t, fin, fb, vdd, n, start=START_S, settle=SETTLE_PERIODS, perio
     except waves.WaveError as error:
         raise DividerError(str(error)) from error
     fb_edges = fb_edges[fb_edges >= start][settle:settle + periods + 1]
+
+    # fb follows a ring edge by the divider's delay, which can land within a
+    # picosecond of the next ring edge; the edges of the other sense are then
+    # half a cycle away, so whichever set stands clearer of fb is counted.
+    falling = waves.crossings(t, fin, vdd / 2, "fall")
+    falling = falling[falling >= start]
+    if clearance(falling, fb_edges) > clearance(ring, fb_edges):
+        ring = falling
     counts = cycle_counts(ring, fb_edges)
     errors = int(np.count_nonzero(counts != n)) + (periods - counts.size)
     return errors, counts

@@ -240,3 +240,33 @@ def test_controls_are_held_through_a_resistor(n):
     for node, bit in held.items():
         source = next(line.split() for line in lines if line.split()[:2] == [f"V{node}", f"{node}_src"])
         assert source[3] == ("{vdd}" if bit else "0")
+
+
+# ---------------------------------------------------------------- fb next to a ring edge
+
+def test_fb_a_picosecond_either_side_of_a_ring_edge_counts_right():
+    # rising-edge intervals would read n + 1 and n - 1 in turn
+    n = 12
+    index = np.arange(1, 11) * n
+    delay = np.where(np.arange(10) % 2 == 0, -1e-12, 1.5e-12)
+    t, fin = ring_wave(12 * n * PERIOD)
+    errors, counts = divider.count_errors(t, fin, fb_wave(t, index, delay=delay), VDD, n, start=0.0)
+    assert errors == 0
+    assert list(counts) == [n] * divider.COUNT_PERIODS
+
+
+def test_fb_next_to_a_falling_edge_counts_rising_edges():
+    n = 13
+    index = np.arange(1, 11) * n
+    delay = np.where(np.arange(10) % 2 == 0, PERIOD / 2 - 1e-12, PERIOD / 2 + 1.5e-12)
+    t, fin = ring_wave(12 * n * PERIOD)
+    errors, counts = divider.count_errors(t, fin, fb_wave(t, index, delay=delay), VDD, n, start=0.0)
+    assert errors == 0
+    assert list(counts) == [n] * divider.COUNT_PERIODS
+
+
+def test_clearance_known_answer():
+    ring = np.array([0.0, 1.0, 2.0, 3.0])
+    assert divider.clearance(ring, [0.3, 1.9, 2.6]) == pytest.approx(0.1)
+    assert divider.clearance(ring, [-0.5, 3.2]) == pytest.approx(0.2)
+    assert divider.clearance([], [1.0]) == 0.0
