@@ -42,6 +42,7 @@ STOP_MARGIN  = 1.0e-9      # comparator and latch after the fb window
 
 PROBES = ["v(dec)", "v(x1.fdone)", "v(x1.xcomp.clk)", "v(x1.va)", "v(x1.vb)",
           "v(x1.xcomp.vtp)", "v(x1.xcomp.vtn)", "v(x1.xcomp.ts)"]
+SOURCES = {"rsrc", "fsrc", "nsrc", "tsrc", "vdd"}
 
 
 class DecisionError(sim.SimError):
@@ -222,15 +223,43 @@ def level(start, stop, rise=EDGE):
     return pwl(points)
 
 
-def body(fb_period, run_window, trim_window, stop, trim_state):
+def read_state(path):
+    """Node voltages in the last row of a 'wrdata all' file, without source nodes and internal device nodes."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise DecisionError(f"no saved state: {error}") from None
+    if not rows or len(rows[-1]) != len(names):
+        raise DecisionError(f"saved state in {path} is empty or garbled")
+    try:
+        values = [float(value) for value in rows[-1]]
+    except ValueError:
+        raise DecisionError(f"saved state in {path} is garbled") from None
+    state = {name: value for name, value in zip(names, values)
+             if name != "time" and "#" not in name and name not in SOURCES}
+    if not state or not np.all(np.isfinite(list(state.values()))):
+        raise DecisionError(f"saved state in {path} holds no finite node voltage")
+    return state
+
+
+def state_ic(state):
+    names = sorted(state)
+    return "\n".join(".ic " + " ".join(f"v({name})={state[name]:.9g}" for name in names[i:i + 8])
+                     for i in range(0, len(names), 8))
+
+
+def body(fb_period, run_window, trim_window, stop, state):
+    """Deck body; with a saved state every node starts there, else every node starts at 0 V (uic)."""
     run_start = REF_DELAY + RUN_DELAY
-    ic = ""
-    if trim_state is not None:
-        vtp, vtn, ts = trim_state
-        # uic starts every node at 0 V; the trim store and the nodes that could
-        # bleed it at power-up start where an idle block leaves them.
-        ic = (f".ic v(x1.xcomp.vtp)={vtp:.6f} v(x1.xcomp.vtn)={vtn:.6f} v(x1.xcomp.trimb)={{vdd}} "
-              f"v(x1.rstb)={{vdd}} v(x1.xcomp.outp)={{vdd}} v(x1.xcomp.outn)={{vdd}} v(x1.xcomp.ts)={ts:.6f}")
+
+    # Every node is pinned at its saved level while ngspice solves the
+    # operating point, so the device charges match the state. Under uic they
+    # start at zero, and the first step took 1 mV off the trim store.
+    ic = "" if state is None else state_ic(state)
+    start = " uic" if state is None else ""
+    save = "" if trim_window is None else "\nwrdata state.dat all"
     trim_source = "0" if trim_window is None else level(run_start, run_start + trim_window)
     return f"""
 * a path to ground for the dynamic nodes, which float between clock edges
@@ -250,10 +279,10 @@ X1   ref fb run trim dec vdd 0 bandsel
 Xld  dec decl vdd 0 bench_drive
 {ic}
 .control
-tran 2p {stop:.6g} 0 {STEP_MAX} uic
+tran 2p {stop:.6g} 0 {STEP_MAX}{start}
 set wr_vecnames
 set wr_singlescale
-wrdata bandsel.dat {" ".join(PROBES)}
+wrdata bandsel.dat {" ".join(PROBES)}{save}
 .endc
 """
 
@@ -266,7 +295,8 @@ def decision_stop(fb_period):
 
 
 def trim_stop():
-    return REF_DELAY + RUN_DELAY + (TRIM_CYCLES + 1) * REF_PERIOD + 1e-9
+    """End of the trim run, at the phase of ref and fb at which a decision run starts."""
+    return (TRIM_CYCLES + 2) * REF_PERIOD
 
 
 def mismatched(corner):
@@ -298,12 +328,12 @@ def run_table(corner, name, text):
 
 
 def trim(corner, seed):
-    """Trim store (vtp, vtn, ts) after a whole offset trim at equal periods."""
+    """Every node's voltage after a whole offset trim at equal periods, run low again."""
     window = TRIM_CYCLES * REF_PERIOD
     text = bandsel_deck(corner, f"bandsel trim seed {seed}",
                         body(REF_PERIOD, window + REF_PERIOD, window, trim_stop(), None), seed)
-    table = run_table(corner, f"trim_s{seed}", text)
-    return tuple(float(table[f"v(x1.xcomp.{node})"][-1]) for node in ("vtp", "vtn", "ts"))
+    result = sim.run(corner, f"trim_s{seed}", text)
+    return read_state(result.workdir / "state.dat")
 
 
 def bench(corner):
@@ -315,7 +345,7 @@ def bench(corner):
 
     for seed in SEEDS:
         # one trim a seed, shared by both pump variants
-        trim_state = trim(corner, seed)
+        state = trim(corner, seed)
 
         # flip point of each variant; the mismatch copy starts where the nominal one flipped
         start = None
@@ -323,7 +353,7 @@ def bench(corner):
             def decide(difference_pct):
                 fb_period = REF_PERIOD * (1 + difference_pct / 100)
                 text = bandsel_deck(deck_corner, f"bandsel decision {variant} seed {seed} at {difference_pct:+.4f}%",
-                                    body(fb_period, None, None, decision_stop(fb_period), trim_state), seed)
+                                    body(fb_period, None, None, decision_stop(fb_period), state), seed)
                 table = run_table(deck_corner, f"dec_{variant}_s{seed}_{difference_pct:+.4f}", text)
                 swings.append(float(table["v(x1.va)"][-1]))
                 return Sample(difference_pct, input_difference(table, corner.vdd, REF_DELAY + 2 * REF_PERIOD),
@@ -339,7 +369,7 @@ def bench(corner):
         for ratio in SLOW_RATIOS:
             fb_period = REF_PERIOD * ratio
             text = bandsel_deck(corner, f"bandsel ratio {ratio} seed {seed}",
-                                body(fb_period, None, None, decision_stop(fb_period), trim_state), seed)
+                                body(fb_period, None, None, decision_stop(fb_period), state), seed)
             table = run_table(corner, f"band_s{seed}_r{ratio}", text)
             errors += read_decision(table, corner.vdd) != (ratio < 1)
 
@@ -347,7 +377,7 @@ def bench(corner):
         fb_period = REF_PERIOD * SLOW_RATIOS[0]
         window = 3 * REF_PERIOD
         text = bandsel_deck(corner, f"bandsel cut run seed {seed}",
-                            body(fb_period, window, None, REF_DELAY + RUN_DELAY + window + 2e-9, trim_state), seed)
+                            body(fb_period, window, None, REF_DELAY + RUN_DELAY + window + 2e-9, state), seed)
         table = run_table(corner, f"band_s{seed}_cut", text)
         errors += read_decision(table, corner.vdd, fired=False)
 

@@ -218,3 +218,28 @@ def test_mismatch_without_pump_fails(tmp_path):
     netlist.write_text(".subckt div2 in out\nN3 a b c d pmos_lvt nfin={ 1 }\n.ends\n")
     with pytest.raises(sim.SimError):
         bandsel.mismatched(corner_for(netlist, tmp_path))
+
+
+# ---------------------------------------------------------------- saved state
+
+def test_saved_state_keeps_node_voltages_of_the_last_row():
+    state = bandsel.read_state(CASES / "state.dat")
+    assert state == {"dec": 0.0, "x1.xcomp.vtp": 0.4915, "x1.va": 0.412}
+
+
+def test_saved_state_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(sim.SimError):
+        bandsel.read_state(CASES / "absent.dat")
+    with pytest.raises(sim.SimError):
+        bandsel.read_state(CASES / "state_garbled.dat")
+    (tmp_path / "nan.dat").write_text(" time x1.va\n 1e-9 nan\n")
+    with pytest.raises(sim.SimError):
+        bandsel.read_state(tmp_path / "nan.dat")
+
+
+def test_state_sets_every_node_once():
+    state = {f"x1.n{i}": 0.01 * i for i in range(19)}
+    lines = bandsel.state_ic(state).splitlines()
+    assert all(line.startswith(".ic ") for line in lines)
+    settings = [item for line in lines for item in line.split()[1:]]
+    assert sorted(settings) == sorted(f"v(x1.n{i})={0.01 * i:.9g}" for i in range(19))
