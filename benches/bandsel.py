@@ -25,6 +25,10 @@ SEEDS        = (1, 2, 3, 4, 5)
 CHARGE_TOL   = "1e-17"
 STEP_MAX     = "100p"
 
+# About one decision in 50 still stalls as the comparator resolves. It is
+# run again at a tenth of the charge tolerance, which costs half as much again.
+RETRY_TOL    = "1e-18"
+
 # ---------------------------------------------------------------- search
 
 PROBE_PCT    = 1.0         # period differences of the two interpolation runs
@@ -256,7 +260,8 @@ def body(fb_period, run_window, trim_window, stop, state):
 
     # Every node is pinned at its saved level while ngspice solves the
     # operating point, so the device charges match the state. Under uic they
-    # start at zero, and the first step took 1 mV off the trim store.
+    # start at zero, and the first step took 1 mV off the trim store (seed 1
+    # at tt, schematic).
     ic = "" if state is None else state_ic(state)
     start = " uic" if state is None else ""
     save = "" if trim_window is None else "\nwrdata state.dat all"
@@ -323,16 +328,28 @@ def check_cells(corner):
         raise sim.SimError("leaf cells missing from the corner's netlist: " + ", ".join(sorted(missing)))
 
 
-def run_table(corner, name, text):
-    return sim.run(corner, name, text).table("bandsel.dat")
+def stalled(corner, name):
+    log = corner.workdir / name / f"{name}.log"
+    return log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
 
 
-def trim(corner, seed):
+def run_deck(corner, name, text, retried):
+    """Run a deck, once more at the tighter charge tolerance if its time step stalls."""
+    try:
+        return sim.run(corner, name, text)
+    except sim.SimError:
+        if not stalled(corner, name):
+            raise
+    retried.append(name)
+    return sim.run(corner, name, text.replace(f".option chgtol={CHARGE_TOL}", f".option chgtol={RETRY_TOL}"))
+
+
+def trim(corner, seed, retried):
     """Every node's voltage after a whole offset trim at equal periods, run low again."""
     window = TRIM_CYCLES * REF_PERIOD
     text = bandsel_deck(corner, f"bandsel trim seed {seed}",
                         body(REF_PERIOD, window + REF_PERIOD, window, trim_stop(), None), seed)
-    result = sim.run(corner, f"trim_s{seed}", text)
+    result = run_deck(corner, f"trim_s{seed}", text, retried)
     return read_state(result.workdir / "state.dat")
 
 
@@ -340,12 +357,15 @@ def bench(corner):
     check_cells(corner)
     variants = {"nominal": corner, "pump5": mismatched(corner)}
     points = {variant: [] for variant in variants}
-    offsets, swings, runs = [], [], 0
+    offsets, swings, retried, runs = [], [], [], 0
     errors = 0
+
+    def run_table(deck_corner, name, text):
+        return run_deck(deck_corner, name, text, retried).table("bandsel.dat")
 
     for seed in SEEDS:
         # one trim a seed, shared by both pump variants
-        state = trim(corner, seed)
+        state = trim(corner, seed, retried)
 
         # flip point of each variant; the mismatch copy starts where the nominal one flipped
         start = None
@@ -388,6 +408,7 @@ def bench(corner):
         "swing_v": float(np.mean(swings)),
         "flip_input_mv": 1e3 * max(offsets, key=abs),
         "decisions": runs,
+        "retried_runs": len(retried),
     })
 
 

@@ -243,3 +243,35 @@ def test_state_sets_every_node_once():
     assert all(line.startswith(".ic ") for line in lines)
     settings = [item for line in lines for item in line.split()[1:]]
     assert sorted(settings) == sorted(f"v(x1.n{i})={0.01 * i:.9g}" for i in range(19))
+
+
+# ---------------------------------------------------------------- stalled runs
+
+def fake_runs(monkeypatch, tmp_path, log_line):
+    texts = []
+
+    def run(corner, name, text, expect=()):
+        texts.append(text)
+        if len(texts) == 1:
+            (tmp_path / name).mkdir(exist_ok=True)
+            (tmp_path / name / f"{name}.log").write_text(log_line + "\n")
+            raise sim.SimError(f"{name}: ngspice exited 1")
+        return sim.Result(name, "", {}, tmp_path / name)
+
+    monkeypatch.setattr(sim, "run", run)
+    return texts
+
+
+def test_stalled_run_is_retried_at_the_tighter_tolerance(monkeypatch, tmp_path):
+    texts = fake_runs(monkeypatch, tmp_path, 'doAnalyses: TRAN:  Timestep too small; time = 1.7e-08')
+    retried = []
+    bandsel.run_deck(corner_for(CASES / "cells.spice", tmp_path), "dec", f".option chgtol={bandsel.CHARGE_TOL}\n", retried)
+    assert retried == ["dec"]
+    assert f"chgtol={bandsel.RETRY_TOL}" in texts[1] and f"chgtol={bandsel.CHARGE_TOL}" not in texts[1]
+
+
+def test_other_failures_are_not_retried(monkeypatch, tmp_path):
+    texts = fake_runs(monkeypatch, tmp_path, "Error: unknown subckt bs_comp")
+    with pytest.raises(sim.SimError):
+        bandsel.run_deck(corner_for(CASES / "cells.spice", tmp_path), "dec", ".option chgtol=1e-17\n", [])
+    assert len(texts) == 1
