@@ -25,9 +25,10 @@ SEEDS        = (1, 2, 3, 4, 5)
 CHARGE_TOL   = "1e-17"
 STEP_MAX     = "100p"
 
-# About one decision in 50 still stalls as the comparator resolves. It is
-# run again at a tenth of the charge tolerance, which costs half as much again.
-RETRY_TOL    = "1e-18"
+# About one run in 50 still stalls. It is run again at a tenth of the
+# charge tolerance, and then as the step was set before, which has never
+# stalled and costs three times as much.
+RETRIES      = (("1e-18", STEP_MAX), (None, "5p"))
 
 # ---------------------------------------------------------------- search
 
@@ -333,15 +334,25 @@ def stalled(corner, name):
     return log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
 
 
+def step_settings(text, charge_tol, step_max):
+    """The deck with another charge tolerance (None: ngspice's default) and maximum step."""
+    option = f".option chgtol={CHARGE_TOL}\n"
+    step = f" 0 {STEP_MAX}"
+    if text.count(option) != 1 or text.count(step) != 1:
+        raise sim.SimError("deck has no single charge tolerance and maximum step to change")
+    return text.replace(option, "" if charge_tol is None else f".option chgtol={charge_tol}\n").replace(step, f" 0 {step_max}")
+
+
 def run_deck(corner, name, text, retried):
-    """Run a deck, once more at the tighter charge tolerance if its time step stalls."""
-    try:
-        return sim.run(corner, name, text)
-    except sim.SimError:
-        if not stalled(corner, name):
-            raise
-    retried.append(name)
-    return sim.run(corner, name, text.replace(f".option chgtol={CHARGE_TOL}", f".option chgtol={RETRY_TOL}"))
+    """Run a deck, again at the RETRIES settings in turn while its time step stalls."""
+    for charge_tol, step_max in ((CHARGE_TOL, STEP_MAX),) + RETRIES:
+        try:
+            return sim.run(corner, name, step_settings(text, charge_tol, step_max))
+        except sim.SimError:
+            if not stalled(corner, name):
+                raise
+        retried.append(name)
+    raise sim.SimError(f"{name}: time step stalled at every setting")
 
 
 def trim(corner, seed, retried):

@@ -247,12 +247,15 @@ def test_state_sets_every_node_once():
 
 # ---------------------------------------------------------------- stalled runs
 
-def fake_runs(monkeypatch, tmp_path, log_line):
+DECK = f".option chgtol={bandsel.CHARGE_TOL}\n.control\ntran 2p 1.8e-08 0 {bandsel.STEP_MAX}\n.endc\n"
+
+
+def fake_runs(monkeypatch, tmp_path, log_line, failures):
     texts = []
 
     def run(corner, name, text, expect=()):
         texts.append(text)
-        if len(texts) == 1:
+        if len(texts) <= failures:
             (tmp_path / name).mkdir(exist_ok=True)
             (tmp_path / name / f"{name}.log").write_text(log_line + "\n")
             raise sim.SimError(f"{name}: ngspice exited 1")
@@ -262,16 +265,39 @@ def fake_runs(monkeypatch, tmp_path, log_line):
     return texts
 
 
+STALL = "doAnalyses: TRAN:  Timestep too small; time = 1.7e-08"
+
+
 def test_stalled_run_is_retried_at_the_tighter_tolerance(monkeypatch, tmp_path):
-    texts = fake_runs(monkeypatch, tmp_path, 'doAnalyses: TRAN:  Timestep too small; time = 1.7e-08')
+    texts = fake_runs(monkeypatch, tmp_path, STALL, 1)
     retried = []
-    bandsel.run_deck(corner_for(CASES / "cells.spice", tmp_path), "dec", f".option chgtol={bandsel.CHARGE_TOL}\n", retried)
+    bandsel.run_deck(corner_for(CASES / "cells.spice", tmp_path), "dec", DECK, retried)
     assert retried == ["dec"]
-    assert f"chgtol={bandsel.RETRY_TOL}" in texts[1] and f"chgtol={bandsel.CHARGE_TOL}" not in texts[1]
+    assert texts[0] == DECK
+    assert ".option chgtol=1e-18" in texts[1] and f" 0 {bandsel.STEP_MAX}\n" in texts[1]
+
+
+def test_run_stalled_twice_falls_back_to_the_small_step(monkeypatch, tmp_path):
+    texts = fake_runs(monkeypatch, tmp_path, STALL, 2)
+    retried = []
+    bandsel.run_deck(corner_for(CASES / "cells.spice", tmp_path), "dec", DECK, retried)
+    assert retried == ["dec", "dec"]
+    assert "chgtol" not in texts[2] and " 0 5p\n" in texts[2]
+
+
+def test_run_stalled_at_every_setting_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, STALL, 3)
+    with pytest.raises(sim.SimError):
+        bandsel.run_deck(corner_for(CASES / "cells.spice", tmp_path), "dec", DECK, [])
 
 
 def test_other_failures_are_not_retried(monkeypatch, tmp_path):
-    texts = fake_runs(monkeypatch, tmp_path, "Error: unknown subckt bs_comp")
+    texts = fake_runs(monkeypatch, tmp_path, "Error: unknown subckt bs_comp", 1)
     with pytest.raises(sim.SimError):
-        bandsel.run_deck(corner_for(CASES / "cells.spice", tmp_path), "dec", ".option chgtol=1e-17\n", [])
+        bandsel.run_deck(corner_for(CASES / "cells.spice", tmp_path), "dec", DECK, [])
     assert len(texts) == 1
+
+
+def test_deck_without_step_settings_fails():
+    with pytest.raises(sim.SimError):
+        bandsel.step_settings(".control\ntran 2p 1e-8\n.endc\n", None, "5p")
