@@ -25,10 +25,11 @@ SEEDS        = (1, 2, 3, 4, 5)
 CHARGE_TOL   = "1e-17"
 STEP_MAX     = "100p"
 
-# About one run in 50 still stalls. It is run again at a tenth of the
-# charge tolerance, and then as the step was set before, which has never
-# stalled and costs three times as much.
-RETRIES      = (("1e-18", STEP_MAX), (None, "5p"))
+# Some runs still stall (1 in 67 at tt, 8 in 76 at ss, schematic), mostly
+# where the decision latch switches slowly in a trim. They are run again at a
+# tenth of the charge tolerance, then at a 20 ps maximum step, and last as the
+# step was set before, which has never stalled and costs three times as much.
+RETRIES      = (("1e-18", STEP_MAX), (CHARGE_TOL, "20p"), (None, "5p"))
 
 # ---------------------------------------------------------------- search
 

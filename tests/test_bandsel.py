@@ -277,16 +277,17 @@ def test_stalled_run_is_retried_at_the_tighter_tolerance(monkeypatch, tmp_path):
     assert ".option chgtol=1e-18" in texts[1] and f" 0 {bandsel.STEP_MAX}\n" in texts[1]
 
 
-def test_run_stalled_twice_falls_back_to_the_small_step(monkeypatch, tmp_path):
-    texts = fake_runs(monkeypatch, tmp_path, STALL, 2)
+def test_run_stalled_again_takes_smaller_steps(monkeypatch, tmp_path):
+    texts = fake_runs(monkeypatch, tmp_path, STALL, 3)
     retried = []
     bandsel.run_deck(corner_for(CASES / "cells.spice", tmp_path), "dec", DECK, retried)
-    assert retried == ["dec", "dec"]
-    assert "chgtol" not in texts[2] and " 0 5p\n" in texts[2]
+    assert retried == ["dec"] * 3
+    assert f".option chgtol={bandsel.CHARGE_TOL}" in texts[2] and " 0 20p\n" in texts[2]
+    assert "chgtol" not in texts[3] and " 0 5p\n" in texts[3]
 
 
 def test_run_stalled_at_every_setting_fails(monkeypatch, tmp_path):
-    fake_runs(monkeypatch, tmp_path, STALL, 3)
+    fake_runs(monkeypatch, tmp_path, STALL, 4)
     with pytest.raises(sim.SimError):
         bandsel.run_deck(corner_for(CASES / "cells.spice", tmp_path), "dec", DECK, [])
 
