@@ -87,13 +87,17 @@ def count_errors(t, fin, fb, vdd, n, start=START_S, settle=SETTLE_PERIODS, perio
         fb_edges = waves.crossings(t, fb, vdd / 2, "rise")
     except waves.WaveError as error:
         raise DividerError(str(error)) from error
+    falling = waves.crossings(t, fin, vdd / 2, "fall")
+    falling = falling[falling >= start]
+
+    # an fb edge before the ring has shown both edges after start is left from start-up
+    if ring.size and falling.size:
+        fb_edges = fb_edges[fb_edges > max(ring[0], falling[0])]
     fb_edges = fb_edges[fb_edges >= start][settle:settle + periods + 1]
 
     # fb follows a ring edge by the divider's delay, which can land within a
     # picosecond of the next ring edge; the edges of the other sense are then
     # half a cycle away, so whichever set stands clearer of fb is counted.
-    falling = waves.crossings(t, fin, vdd / 2, "fall")
-    falling = falling[falling >= start]
     if clearance(falling, fb_edges) > clearance(ring, fb_edges):
         ring = falling
     counts = cycle_counts(ring, fb_edges)

@@ -270,3 +270,13 @@ def test_clearance_known_answer():
     assert divider.clearance(ring, [0.3, 1.9, 2.6]) == pytest.approx(0.1)
     assert divider.clearance(ring, [-0.5, 3.2]) == pytest.approx(0.2)
     assert divider.clearance([], [1.0]) == 0.0
+
+
+def test_fb_edge_ahead_of_the_first_ring_edge_is_skipped():
+    # start falls just before an fb edge that no ring edge after start precedes
+    n = 8
+    t, fin, fb = divided(n)
+    start = n * PERIOD + 20e-12
+    errors, counts = divider.count_errors(t, fin, fb, VDD, n, start=start)
+    assert errors == 0
+    assert list(counts) == [n] * divider.COUNT_PERIODS
