@@ -204,3 +204,79 @@ def test_summary_of_nothing_fails():
         divider.summary([])
     with pytest.raises(divider.DividerError):
         divider.summary([(0, np.nan, 1e-6)])
+
+
+# ---------------------------------------------------------------- run length and deck
+
+@pytest.mark.parametrize("n", [8, 19])
+def test_run_holds_the_counted_periods_with_a_late_first_edge(n):
+    # the first fb edge comes a whole fb period after the start, the latest it can
+    stop = divider.run_length(n, PERIOD) - divider.START_S
+    t, fin = ring_wave(stop)
+    fb = fb_wave(t, np.arange(1, 12) * n)
+    errors, counts = divider.count_errors(t, fin, fb, VDD, n, start=0.0)
+    assert errors == 0
+    assert list(counts) == [n] * divider.COUNT_PERIODS
+
+
+def test_run_too_short_by_a_period_counts_an_error():
+    n = 12
+    stop = divider.run_length(n, PERIOD) - divider.START_S - n * PERIOD
+    t, fin = ring_wave(stop)
+    fb = fb_wave(t, np.arange(1, 12) * n)
+    assert divider.count_errors(t, fin, fb, VDD, n, start=0.0)[0] == 1
+
+
+@pytest.mark.parametrize("n", [8, 13, 19])
+def test_controls_are_held_through_a_resistor(n):
+    corner = sim.Corner("tt", "tt", VDD, 25, 1, 1, 1, CASES, CASES, CASES)
+    lines = divider.bench_body(corner, n, 5e-9, 5e-12).splitlines()
+    for node in [f"b{i}" for i in range(5)] + [f"n{i}" for i in range(5)] + ["start", "vctrl"]:
+        touching = [line.split() for line in lines if node in line.split()[1:3]]
+        kinds = sorted(fields[0][0].lower() for fields in touching)
+        assert "v" not in kinds, f"{node} is driven by an ideal source"
+        assert "r" in kinds, f"{node} has no source resistor"
+    held = {f"n{i}": (n >> i) & 1 for i in range(5)}
+    for node, bit in held.items():
+        source = next(line.split() for line in lines if line.split()[:2] == [f"V{node}", f"{node}_src"])
+        assert source[3] == ("{vdd}" if bit else "0")
+
+
+# ---------------------------------------------------------------- fb next to a ring edge
+
+def test_fb_a_picosecond_either_side_of_a_ring_edge_counts_right():
+    # rising-edge intervals would read n + 1 and n - 1 in turn
+    n = 12
+    index = np.arange(1, 11) * n
+    delay = np.where(np.arange(10) % 2 == 0, -1e-12, 1.5e-12)
+    t, fin = ring_wave(12 * n * PERIOD)
+    errors, counts = divider.count_errors(t, fin, fb_wave(t, index, delay=delay), VDD, n, start=0.0)
+    assert errors == 0
+    assert list(counts) == [n] * divider.COUNT_PERIODS
+
+
+def test_fb_next_to_a_falling_edge_counts_rising_edges():
+    n = 13
+    index = np.arange(1, 11) * n
+    delay = np.where(np.arange(10) % 2 == 0, PERIOD / 2 - 1e-12, PERIOD / 2 + 1.5e-12)
+    t, fin = ring_wave(12 * n * PERIOD)
+    errors, counts = divider.count_errors(t, fin, fb_wave(t, index, delay=delay), VDD, n, start=0.0)
+    assert errors == 0
+    assert list(counts) == [n] * divider.COUNT_PERIODS
+
+
+def test_clearance_known_answer():
+    ring = np.array([0.0, 1.0, 2.0, 3.0])
+    assert divider.clearance(ring, [0.3, 1.9, 2.6]) == pytest.approx(0.1)
+    assert divider.clearance(ring, [-0.5, 3.2]) == pytest.approx(0.2)
+    assert divider.clearance([], [1.0]) == 0.0
+
+
+def test_fb_edge_ahead_of_the_first_ring_edge_is_skipped():
+    # start falls just before an fb edge that no ring edge after start precedes
+    n = 8
+    t, fin, fb = divided(n)
+    start = n * PERIOD + 20e-12
+    errors, counts = divider.count_errors(t, fin, fb, VDD, n, start=start)
+    assert errors == 0
+    assert list(counts) == [n] * divider.COUNT_PERIODS
