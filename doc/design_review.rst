@@ -31,8 +31,10 @@ its severity, the fix, and the test or run that covers it now.
      - high
      - Crossover 9.6 MHz with Icp 48 uA (code 38, unit 1.25 uA), C1 8.8 pF,
        C2 220 fF including the vctrl parasitics.
-     - Not yet covered. The model, which prints the closed-loop -3 dB point
-       and phase margin at N = 12 to 19, is not built.
+     - model bench at every corner: closed-loop -3 dB point and phase
+       margin at N = 12 to 19 at the lock point the search leaves
+       (bandwidth_low, bandwidth_high, phase_margin); tests/test_model_loop.py
+       checks a loop whose -3 dB point is known.
    * - R2
      - A sign-only band search ends up to a band step from the target, so at
        ss with N = 19 lock needed vctrl near 0.28 vdd. The search also began
@@ -41,8 +43,11 @@ its severity, the fix, and the test or run that covers it now.
      - Search at a 0.6 vdd tap keeping the last band still faster than the
        target, so lock falls at 0.4 to 0.6 vdd; the preset drives vctrl and
        the C1 node together.
-     - Partly. The preset holds both nodes (pfdcp bench, preset_error_mv).
-       The model and logic cases on measured band tables are not built.
+     - model bench: search and trim on each corner's measured bands with a
+       detector error of +1.0% and -1.0%, lock point at every N (own rows
+       lock_point_low and lock_point_high); logic bench at N = 12, 16 and 19
+       on the tt, ss and ff band tables and at targets 0.2% either side of
+       band edges; preset holds both nodes (pfdcp, preset_hold).
    * - R3
      - 1% of a 0.4 V ramp is 4 mV, the comparator's whole resolution, and
        chopping by two one-bit decisions does not cancel offset.
@@ -58,9 +63,14 @@ its severity, the fix, and the test or run that covers it now.
        64-cycle windows took about 7.7 us and cal_fail fired on a locked
        loop.
      - high
-     - 32-cycle windows bounded on ref's falling edge, lock after four
-       windows within one count, loss of lock at an accumulated error of 4.
-     - Not yet covered. The logic and its bench are not built.
+     - 32-cycle windows bounded on ref's falling edge, lock when the count
+       difference accumulated over four windows is zero (changed by E5),
+       loss of lock at an accumulated error of 4; detection time in the
+       calibration budget.
+     - logic bench: fb at ref plus or minus 30 ps with a fixed seed holds
+       lock for 40 windows and the model's lock rule agrees; a loop 1% off
+       is never declared locked. model.cal_time_us runs to the assertion of
+       locked.
    * - R5
      - During trim the PFD pulled vctrl 130 to 155 mV below the preset tap
        through the ladder.
@@ -68,30 +78,37 @@ its severity, the fix, and the test or run that covers it now.
      - cp_en holds the PFD in reset whenever the preset holds vctrl.
      - pfdcp bench at every corner: preset, PFD and pump with cp_en low and
        fb at 2.4 times ref, preset_error_mv within 2 mV of each tap (own row
-       preset_hold). The logic-bench check on cp_en is not built.
+       preset_hold); the logic bench checks every cycle of every case that
+       cp_en is low while vc_hold is high, through every decision and both
+       trim windows.
    * - R6
      - A trim asking for code 80 was clipped to 63 without a flag, and a
        stopped fb hung the count handshake.
      - medium
      - Fail outside codes 7 to 63, on a count difference under 16 or a
        count that never completes; a watchdog on every sequencer state.
-     - Not yet covered. The logic and its bench are not built.
+     - logic bench: fb stopped in the search, at the start of trim and in
+       the lock wait, an oscillator gain of 0.4 times nominal (code 95,
+       refused) and 0.1 times (difference under 16), bands 3 times and 0.3
+       times nominal; each ends in cal_fail with its cause within its
+       watchdog, and the reset test finds no unknown output.
    * - R7
      - Free-running count windows, code rounding and curvature summed past
        the -18% loop-gain budget.
      - medium
      - Windows started on fb edges, unit 1.25 uA for a nominal code of 38,
        lock point between the trim points; worst sum 16.3%.
-     - Not yet covered. The model is not built. The osc bench writes the
-       measured band table and tuning curves it will use.
+     - model bench at every corner: the code from the trim rule on whole
+       counts with code rounding, the loop gain from the local slope at
+       each N's lock point (bandwidth rows).
    * - R8
      - The CPU estimate for the benches did not add up to the time CI has.
      - medium
      - Time a 20 ns loaded ring run first, run N = 12 and 19 side by side,
        50 steps a cycle in the oscillator bench, fall back to two runs past
        30 minutes.
-     - osc bench prints ring20ns_cpu_s; every bench prints cpu_s at every
-       corner, and CI lists them.
+     - every bench prints cpu_s at every corner, and .ci/run lists them in
+       minutes with their sum (see D5 and E4).
    * - R9
      - Icp R was 0.96 V, so a 0.25 ns start error lifted vctrl by a whole
        half-window, outside what the blocks were characterised over.
@@ -100,8 +117,10 @@ its severity, the fix, and the test or run that covers it now.
        0 to vdd and the model clips as the circuit does.
      - osc bench sweeps the bands nearest 3.0 and 4.75 GHz from 0 to vdd;
        pfdcp bench measures the pump current from 0 to vdd; loop bench
-       starts with a 0.15 ns phase error and shows it settled (lock_settled).
-       The model comparison is not built.
+       starts the settling run from the preset with a reference phase
+       error and shows it settled (lock_settled); the model, which clips as
+       the measured curves do, is compared with ten transistor cycles after
+       a 0.1 ns step (model_agreement, correction_agreement).
    * - S1
      - The even-stage ring has two static states that weak keepers leave
        stable, and the oscillator had no start input.
@@ -119,14 +138,133 @@ its severity, the fix, and the test or run that covers it now.
      - The comparator is clocked only after both capacitors have taken both
        charges; a window that never completes reads as slow.
      - bandsel bench, slow_band_errors (own row slow_band) at fb periods of
-       1.8 and 0.6 times ref, and on a run cut short. The logic's slot length
-       and timeout are not built.
+       1.8 and 0.6 times ref, and on a run cut short; logic bench with fb
+       stopped during the search, where every slot times out and reads
+       slow.
 
-2 Changes to the plan
+2 Review of the first transistor loop
+=====================================
+
+The landed first loop was read as a design review (netlists, benches,
+measurement code, plots and the sign-off run's logs), and the plan was
+changed again after a review of the changed plan. The table below gives each
+finding, its severity, the fix and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The tuning curve was flat below about 0.37 vdd, so trim taps at 0.35
+       and 0.65 vdd measured a chord 25% below to 33% above the local slope
+       at the lock point.
+     - high
+     - A second control device, gated by vctrl lifted through a PMOS
+       follower, conducts over the whole region, in parallel with a stacked
+       pair on vctrl; the taps stay at 0.35 and 0.65 vdd on the straight
+       part.
+     - osc bench at every corner, slope_spread_pct (own row
+       tuning_linearity) at each N's band picked by the search rule; the
+       model's bandwidth rows use the local slope at each N's lock point;
+       tests/test_model_loop.py holds a curve with a knee.
+   * - D2
+     - The loop bench picked the band nearest the target and set vctrl by
+       .ic, so it started at the answer.
+     - high
+     - The loop bench takes the band and code from the model's search and
+       trim rules on its own oscillator runs, and the settling run starts
+       from the preset's 0.5 vdd tap with a reference phase error.
+     - loop bench at every corner: band_nN, code_nN, start_freq_error_pct,
+       lock_error_ps and lock_drift_ps from the settling run.
+   * - D3
+     - Code 38 was hard-wired while the trim rule would pick about 22, so
+       the loop and pump figures described a loop the IP never runs.
+     - high
+     - Unit current 0.5 vdd / Rb / 12 (about 0.83 uA at tt) so the trimmed
+       code sits in the 30s; benches use the trimmed code.
+     - pfdcp and loop benches print the trimmed codes at N = 12 and 19;
+       spe_ps is judged at them, codes 7 and 63 printed for information.
+   * - D4
+     - With hold low the preset ladder floated and only off switches met
+       vctrl; the leakage into the filter at 110 C was never measured.
+     - medium
+     - T-switches on the preset outputs whose middle nodes sit at vdd/2
+       from a 2 x 100 kohm divider while idle.
+     - pfdcp bench at every corner: leakage_na (own row pump_leakage, under
+       30 nA), and spe_ps with the idle preset and the ring stages on vctrl.
+   * - D5
+     - A whole CI run took 305 CPU-minutes, about 150 minutes on a 2-core
+       machine.
+     - high
+     - Each bench cut to its share of 160 CPU-minutes; the loop in two runs
+       (behavioural settling run and ten transistor cycles); no agree bench.
+     - .ci/run prints each bench's CPU at each corner and the sum.
+   * - D6
+     - The pump's "replica" was a follower on the dump node, with 7.5 to
+       9.6% up/down mismatch and up to 27.7 ps of static phase error.
+     - high
+     - A quarter-size replica of the up and down sources, its middle node
+       forced to vctrl by a two-pair amplifier that sets the down sources'
+       gate (100 fF and 15 kohm compensation).
+     - pfdcp bench at every corner: mismatch_pct (own row pump_mismatch,
+       at most 2%) over 0.3 to 0.7 vdd at codes 7, trimmed and 63, and
+       spe_ps; the loop's spur at every corner.
+   * - E1
+     - The local slope over the region where lock can fall varied 1.58
+       times, more than the whole loop-gain spread the bandwidth rows allow.
+     - high
+     - As D1: the slope stays within 12% of its mean over 0.35 to 0.65 vdd
+       at every corner, with the knee below 0.35 vdd at ss and -40 C.
+     - osc bench, tuning_linearity at every corner.
+   * - E2
+     - A model with 0.69 or 1.40 times the loop gain passed the 20%
+       agreement row, and a 0.14% start error alone failed a correct model.
+     - high
+     - The ten transistor cycles start from a pump-off run; the residual
+       frequency error is printed and given to the model; the first two
+       cycle corrections are compared on their own.
+     - loop bench at every corner: step_error_pct (model_agreement) and
+       correction_error_pct (own row correction_agreement), with the
+       residual error printed.
+   * - E3
+     - Judging the static phase error at code 7 failed the row by
+       construction, and cp_bias still gave a 1.25 uA unit.
+     - medium
+     - spe_ps at the codes the trim gives at N = 12 and 19; the bias
+       follows the 0.83 uA unit.
+     - pfdcp bench at every corner, spe_ps, spe_code7_ps, spe_code63_ps and
+       unit_ua.
+   * - E4
+     - The CPU budget held only if each bench's cut was named and timed.
+     - high
+     - bandsel trims once per seed and starts each decision from the saved
+       trimmed state; the divider runs once per N; pfdcp runs one sweep per
+       code; the osc bench steps vctrl within one run per band.
+     - .ci/run's CPU table and sum.
+   * - E5
+     - At ss the fast-end band step is near 10%, so lock could fall on the
+       knee or below the floor, and a detector that allowed one count
+       declared lock on a wrong frequency.
+     - high
+     - A check decision at 0.5 vdd takes the next slower band when the
+       chosen one is still faster there; lock needs a zero count difference
+       over four windows; a loss of lock soon after calibration raises
+       cal_fail.
+     - model bench, lock_point_low and lock_point_high at every corner with
+       a 1.0% detector error of either sign; logic bench cases of a loop
+       stuck 1% off, a loss within the guard time, and a recalibration that
+       fails the same way; the fault tests/faults/lock_within_one_count.patch.
+
+3 Changes to the plan
 =====================
 
-Two changes to the plan were made while the blocks were designed. Each was
-worked through against the failing cases above before it was kept.
+The changes below were made while the blocks were designed. Each was worked
+through against the failing cases above before it was kept.
 
 .. list-table::
    :header-rows: 1
@@ -143,11 +281,15 @@ worked through against the failing cases above before it was kept.
        without a swap, and a swap clocked on ref could not be timed against
        the asynchronous feedback windows. The offset trim needs 32
        reference cycles, not 16.
-     - bandsel bench, threshold_mismatch_pct and slow_band_errors. The
-       logic's timing of run and trim is not built.
-   * - The oscillator's fine range is 16 to 18% a band, not about 12%, and
-       Kvco is higher than 0.43 f per volt (3.4 GHz/V at 4.75 GHz, tt, schematic, loop bench of the sign-off run).
-     - At 12% the overlap at the fast end of the bank fell to 15% at ss.
-       The gain trim then asks for a lower pump code than 38.
-     - osc bench (band_overlap); the loop bench measures Kvco at its
-       preset. The model and trim are not built.
+     - bandsel bench, threshold_mismatch_pct and slow_band_errors; the
+       logic's run and trim timing in the logic bench.
+   * - The ring's tail has four parts (a fixed footer, a stacked pair on
+       vctrl, and a device gated by vctrl lifted through a follower), the
+       band unit is 1.65 fF with 1.5 fF fixed on each node, and the
+       oscillator gain runs from about 2.0 to 4.4 GHz/V over N and corner.
+     - The search taps, not the window ends, set the bank's range: band 0
+       must exceed 4.75 GHz at 0.6 vdd at ss and band 31 must stay under
+       3.0 GHz there at ff. The fast-end step at ss stays near 9.5%, so the
+       check at 0.5 vdd is kept.
+     - osc bench (coverage, band_overlap, tuning_linearity); model bench
+       (lock-point rows).

@@ -44,6 +44,32 @@ and 5.5 also quote the sign-off run that the README's results come from.
    confirms that both nodes of stage 0 sit on the state set before start
    rises, then that the ring runs after it falls.
 
+1.6 Flat tuning below 0.37 vdd
+   Cause: the only control device was gated by vctrl and is off below its
+   threshold (0.26 to 0.3 V), while the lock region starts at 0.23 to
+   0.26 V. Fix: a PMOS follower lifts vctrl onto a second control device
+   that conducts over the whole region, in parallel with a stacked pair on
+   vctrl.
+
+1.7 Neither control path straight alone
+   Cause: in single-band ring runs the lifted device alone fell off at the
+   top at tt and cold, and the direct device alone was convex. Fix: the
+   stacked pair's knee in mid-range fills the top, and the shares are
+   balanced between ss and tt, which gives a slope spread of 8.4 to 9.3%.
+
+1.8 Bank trimmed to the window ends
+   Cause: a bank sized from the window-end rows left band 31 at about
+   3.15 GHz at the 0.6 vdd search tap at ff, so the search for N = 12 ended
+   at band 31 still fast. Fix: a 1.65 fF unit with 1.5 fF fixed on each node,
+   so band 0 at ss exceeds 4.75 GHz and band 31 at ff stays under 3.0 GHz at
+   the search tap.
+
+1.9 Oscillator bench over its CPU share
+   Cause: a run a point took 601 CPU-seconds at tt with the new ring. Fix:
+   vctrl stepped within one run a band, the frequency from the edges of all
+   eight nodes over 1.5 cycles a level, and two short pilot runs to size the
+   others.
+
 2 Divider
 =========
 
@@ -62,6 +88,15 @@ and 5.5 also quote the sign-off run that the README's results come from.
 2.3 Operating point of the divider deck
    Cause: floating dynamic nodes. Fix: the divider runs start from the ring's
    running levels with uic.
+
+2.4 fb next to a ring edge
+   Cause: at tt the divider's delay is about one ring period, so fb lands 1
+   to 2 ps after a rising ring edge and a short run ended between them. Fix:
+   the count uses whichever ring edge sense lies farther from the fb edges.
+
+2.5 Start-up fb edge at ss
+   Cause: an fb edge 30 ps after start came before the first counted ring
+   edges. Fix: such an edge is skipped.
 
 3 PFD, pump and preset
 ======================
@@ -91,14 +126,39 @@ and 5.5 also quote the sign-off run that the README's results come from.
    (580 uA while hold is high), larger header, footer and pass switches; it
    now settles in 31 ns.
 
-3.6 Static phase error at ss, open
-   Cause: the replica follower carries the up and down current difference,
-   so the dump node sits up to about 30 mV off vctrl. With mirror mismatch
-   that gives about 6 ps a sample on top of a systematic slope of 9 ps (tt)
-   to 15 ps (ss) over the control window, 27.7 ps in all at ss. An
-   integrating servo that trimmed the down current never settled and was
-   taken out; longer mirrors (160 nm) did not reduce the slope. Not fixed;
-   the row is on the pending list.
+3.6 Static phase error at ss
+   Cause: the first pump's follower held only the dump node, so up and
+   down differed by 7.5 to 9.6%, and with mirror mismatch the error reached
+   27.7 ps at ss. An integrating servo never settled and 160 nm mirrors did
+   not help. Fix: a quarter-size replica of both sources, forced to vctrl by
+   an amplifier that sets the down sources' gate (3.7, 3.8); 320 nm mirrors.
+
+3.7 Replica amplifier swing
+   Cause: a five-transistor amplifier driving the down gate directly could
+   not reach its 0.21 V at code 7 with vctrl high, because its output floor
+   follows the pair's tail. Fix: an n pair and a p pair whose currents are
+   mirrored onto the gate.
+
+3.8 Replica loop stability
+   Cause: with a plain 100 fF Miller capacitor the replica loop rang at ss,
+   code 7. Fix: 15 kohm in series with it.
+
+3.9 Preset leakage into the filter
+   Cause: with the ladder floating the idle preset put 240 nA into vctrl and
+   C1 at ss. Fix: T-switches whose middle nodes are held at vdd/2 while idle
+   (under 3 nA).
+
+3.10 Unit current against code
+   Cause: the DAC and diode drain voltages move with code, so the unit was
+   6.7% high at code 7 with 160 nm mirrors. Fix: 320 nm mirrors; the spread
+   narrowed to about +6% and -4% at ss and is printed as unit_error_pct.
+
+3.11 Operating points of the pfdcp decks
+   Cause: at ff a plain Newton pass left the PFD's reset pull-up singular,
+   DC sweeps from 0 V warned of a singular matrix, and ring-load devices
+   with all terminals grounded were singular. Fix: noopiter with 10 Gohm
+   shunts in the phase runs, sweeps inside the control window, and whole
+   ring stages as the vctrl load.
 
 4 Band selection
 ================
@@ -106,7 +166,8 @@ and 5.5 also quote the sign-off run that the README's results come from.
 4.1 Operating point and step control
    Cause: bistable latches and dynamic nodes, and the step control stalled
    at maximum steps of 10 ps or more. Fix: uic with the trim store set, and
-   a 5 ps maximum step, which matched a 1 ps run within 0.1 mV.
+   a 5 ps maximum step, which matched a 1 ps run within 0.1 mV. Both were
+   later replaced (4.8, 4.9).
 
 4.2 Pump current spread
    Cause: a PMOS source with its gate at vss gave 1.7 uA at ss and 5.8 uA at
@@ -138,6 +199,26 @@ and 5.5 also quote the sign-off run that the README's results come from.
    trim-mode and run-mode evaluation plus about 3 mV of trim dither. The
    flip point is 1.92% against 1.0%. Not fixed; the row is on the pending
    list.
+
+4.8 Step control on the kit's charges
+   Cause: the default charge tolerance (10 fC) is far above these nodes'
+   charges, so steps grew to the maximum and stalled at 10 ps and more.
+   Fix: a charge tolerance of 0.01 fC with a 100 ps maximum step, about three
+   times faster; a run that still stalls is repeated at 0.001 fC, then
+   20 ps, then 5 ps.
+
+4.9 Trim store at a uic start
+   Cause: under uic the device charges start at zero and the comparator
+   clock fired once at power-up, which took 2.4 mV off the trim (seed 1, tt)
+   and turned a decision at -1.2% from fast to slow. Fix: the trim run saves
+   every node at the phase where a decision starts, and decisions set all
+   nodes by .ic and solve the operating point.
+
+4.10 Offset trim limit cycle, open
+   Cause: the trim steps about 9 mV a cycle on the trim store, about five
+   cycles each way, so the trimmed level depends on where cycle 32 falls
+   (16.3 or 35.6 mV for seed 1 at tt), about 4 mV at the comparator input.
+   Not fixed; band_detector is on the pending list.
 
 5 Closed loop
 =============
@@ -175,3 +256,45 @@ and 5.5 also quote the sign-off run that the README's results come from.
    is 90 cycles, and the drift across the judged window is a row of its own
    (lock_settled, at most 2 ps). The settled figure at ss, 26.0 ps, misses
    the lock row and is on the pending list.
+
+6 Noise estimate
+================
+
+6.1 Singular matrix in the frozen-bias noise runs
+   Cause: an inverter's inner node has no DC path when its stage is frozen
+   by sources, and ngspice warned on the first Newton pass although the
+   point converged. Fix: noopiter and a 100 Mohm shunt in that deck only;
+   the noise moved by 2e-5.
+
+6.2 Too few cycles in the first search run at ss
+   Cause: the first run was sized for a ring at the target frequency and
+   saw only six cycles. Fix: the search starts at band 5 and sizes its first
+   run for a ring at 0.7 times the target.
+
+6.3 Ring flicker a third low
+   Cause: the footer's noise moves both nodes of a stage the same way, and
+   adding it node by node after squaring lost the correlation. Fix: a
+   device's parts at both nodes are added before squaring.
+
+6.4 Pump flicker scaled by the duty
+   Cause: flicker, being slow, is gated by the pump's on time and sees the
+   duty squared. Fix: in the model; the pump's share moved by under 1%.
+
+6.5 A buffer device's noise at one bias point
+   Cause: one model-bench run at ss printed 329 ps, from 26 uA/sqrt(Hz) of
+   one buffer device at one frozen bias point. Fix: only the stage's own
+   devices count at its node (they carry all but 2e-4 of the white noise
+   elsewhere), and white noise above 1e-18 A^2/Hz now fails the bench.
+
+7 Logic
+=======
+
+7.1 Restarted offset trim
+   Cause: a calibration request during the preset kept bs_run high across
+   the restart, so the detector's offset trim never restarted. Fix: a
+   request spends one cycle in the preset with run low.
+
+7.2 Register writes right after reset
+   Cause: writes in the first two ref edges after rst_n rises are lost,
+   because the register block leaves reset through the synchroniser. Kept
+   as designed; the bench waits two edges.
