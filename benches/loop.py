@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# loop.py: closed loop on transistors, lock, spur and power
+# loop.py: closed loop from calibration, settling and transistor cycles
 # ---------------------------------------------------------------------------
 import concurrent.futures
 import math
@@ -7,141 +7,44 @@ import sys
 
 import numpy as np
 
-from benches import sim, waves
+from benches import loop_decks as decks
+from benches import measure, sim, waves
+from model import calibration
 
-F_REF = 250e6
-T_REF = 1 / F_REF
-SETTINGS = (19, 12)
-ICP_CODE = 38
-CYCLES_RUN = 90
-CYCLES_JUDGED = 16
-PHY_LOAD = "100f"
-START_ERROR = 0.15e-9
+F_REF         = calibration.F_REF
+T_REF         = 1 / F_REF
+SETTINGS      = (19, 12)
+WORKERS       = 2
+RETRIES       = 2
 
+# ---------------------------------------------------------------- settling run
+HOLD_S          = 24e-9     # preset holding the 0.5 tap before release
+RELEASE_ERROR_S = 0.25e-9   # fb behind ref at the first edge after release
+ERROR_MIN_S     = 0.1e-9
+SETTLE_CYCLES   = 100       # reference cycles after release
+CYCLES_JUDGED   = 16
+SETTLE_STEP_S   = 10e-12
 
-# ---------------------------------------------------------------- bench parts
-
-def bits(value, width):
-    return [(value >> i) & 1 for i in range(width)]
-
-
-
-
-def static_level(name, node, level):
-    """A control held at a rail through 1 kohm, as a register output would be."""
-    volts = "{vdd}" if level else "0"
-    return f"V{name} {node}_src 0 {volts}\nR{name} {node}_src {node} 1k\n"
-
-
-def oscillator_deck(corner, n, code, vctrl, stop):
-    body = [sim.DRIVER, "Vdd vdd 0 pwl(0 0 0.5n {vdd})", "Vbench vbench 0 {vdd}"]
-    for i, bit in enumerate(bits(code, 5)):
-        body.append(static_level(f"b{i}", f"b{i}", bit))
-    for i, bit in enumerate(bits(n, 5)):
-        body.append(static_level(f"n{i}", f"n{i}", bit))
-    body.append(f"Vctrl vctrl_src 0 {vctrl:.6f}\nRctrl vctrl_src vctrl 1k\nCctrl vctrl 0 1p")
-    body.append("Vstart start_src 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)\nxstart start_src start vbench 0 bench_driver")
-    body.append("xvco vctrl b0 b1 b2 b3 b4 start ph0 ph45 ph90 ph135 ph180 ph225 ph270 ph315 vdd 0 vco")
-    body.append("xload ph0 ph45 ph90 ph135 ph180 ph225 ph270 ph315 clk0 clk90 clk180 clk270 fin vdd 0 vco_load")
-    body.append("xdiv fin n0 n1 n2 n3 n4 fb vdd 0 divider\nCfb fb 0 3f")
-    for phase in ("clk0", "clk90", "clk180", "clk270"):
-        body.append(f"Cphy_{phase} {phase} 0 {PHY_LOAD}")
-    body.append(f".ic v(vctrl)={vctrl:.6f}")
-    body.append(f"""
-.options method=trap
-.save v(clk0)
-.control
-tran 1p {stop:.4g} 0 4p uic
-set wr_vecnames
-set wr_singlescale
-wrdata osc.dat v(clk0)
-.endc
-""")
-    return sim.deck(corner, f"loop bench: oscillator at band {code}", "\n".join(body),
-                    blocks=["vco", "vco_load", "divider"])
+# ---------------------------------------------------------------- ten transistor cycles
+CYCLES        = 10
+STEPS_PER_CYCLE = 50
+STEP_S        = 0.1e-9      # reference delayed from edge STEP_EDGE on
+STEP_EDGE     = 2
+PUMP_OFF_S    = 7e-9
+RESIDUAL_FROM = 3e-9        # ring and divider running, vctrl settled on C1
+FIRST_EDGE_S  = 4.5e-9
+ENABLE_LEAD_S = 0.3e-9      # cp_en ahead of the first compared edge
+SIGN_FLOOR    = 0.25        # skews under this part of the step are not judged
+TREND_DEGREE  = 3
 
 
-def oscillator_frequency(corner, n, code, vctrl):
-    stop = 5e-9
-    result = sim.run(corner, f"osc_n{n}_b{code}_v{int(round(vctrl * 1000))}",
-                     oscillator_deck(corner, n, code, vctrl, stop))
-    data = result.table("osc.dat")
-    return waves.frequency(data["time"], data["v(clk0)"], corner.vdd / 2, start=2.5e-9)
+class LoopError(sim.SimError):
+    pass
 
 
-def band_and_preset(corner, n):
-    """Band whose curve passes nearest the target at mid-window, and the vctrl that hits it."""
-    target = n * F_REF
-    mid = corner.vdd / 2
-    low, high = 0, 31
-    measured = {}
-
-    def f_at(code):
-        if code not in measured:
-            measured[code] = oscillator_frequency(corner, n, code, mid)
-        return measured[code]
-
-    # frequency falls as the code rises
-    while high - low > 1:
-        middle = (low + high) // 2
-        if f_at(middle) >= target:
-            low = middle
-        else:
-            high = middle
-    code = min((low, high), key=lambda c: abs(f_at(c) - target))
-
-    span = 0.1 * corner.vdd
-    f_low = oscillator_frequency(corner, n, code, mid - span)
-    f_high = oscillator_frequency(corner, n, code, mid + span)
-    gain = (f_high - f_low) / (2 * span)
-    if gain <= 0:
-        raise sim.SimError(f"N={n}: band {code} tunes the wrong way ({gain:.3g} Hz/V)")
-    vctrl = mid + (target - f_at(code)) / gain
-    vctrl = min(max(vctrl, 0.3 * corner.vdd), 0.7 * corner.vdd)
-    return code, vctrl, gain
-
-
-def core_deck(corner, n, code, vctrl, ref_delay, cp_en_at, stop, step_max):
-    # The core powers up from zero with the filter preset, since an operating
-    # point of the whole core, with its latching ring and dynamic divider, does
-    # not converge.
-    body = [sim.DRIVER, "Vdd vdd 0 pwl(0 0 0.5n {vdd})", "Vbench vbench 0 {vdd}"]
-    half = T_REF / 2
-    body.append(f"Vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6g} 20p 20p {half - 20e-12:.6g} {T_REF:.6g})")
-    body.append("xref ref_src ref vbench 0 bench_driver")
-    body.append(f"Ven cp_en_src 0 pwl(0 0 {cp_en_at:.6g} 0 {cp_en_at + 20e-12:.6g} {{vdd}})")
-    body.append("xen cp_en_src cp_en vbench 0 bench_driver")
-    body.append("Vstart start_src 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)")
-    body.append("xstart start_src start vbench 0 bench_driver")
-    for i, bit in enumerate(bits(code, 5)):
-        body.append(static_level(f"b{i}", f"b{i}", bit))
-    for i, bit in enumerate(bits(ICP_CODE, 6)):
-        body.append(static_level(f"c{i}", f"c{i}", bit))
-    for i, bit in enumerate(bits(n, 5)):
-        body.append(static_level(f"n{i}", f"n{i}", bit))
-    for name, level in (("vc_hold", 0), ("vc_sel0", 1), ("vc_sel1", 0),
-                        ("bs_run", 0), ("bs_trim", 0)):
-        body.append(static_level(name, name, level))
-    body.append(
-        "xcore ref clk0 clk90 clk180 clk270 fb vctrl b0 b1 b2 b3 b4 c0 c1 c2 c3 c4 c5 n0 n1 n2 n3 n4\n"
-        "+ cp_en vc_hold vc_sel0 vc_sel1 start bs_run bs_trim bs_dec vdd 0 qpll_core")
-    for phase in ("clk0", "clk90", "clk180", "clk270"):
-        body.append(f"Cphy_{phase} {phase} 0 {PHY_LOAD}")
-    body.append(f".ic v(vctrl)={vctrl:.6f} v(xcore.cfilt)={vctrl:.6f}")
-    body.append(f"""
-.options method=trap
-.save v(ref) v(fb) v(clk0) v(clk90) v(vctrl) i(vdd)
-.control
-tran 1p {stop:.6g} 0 {step_max:.3g} uic
-set wr_vecnames
-set wr_singlescale
-wrdata loop.dat v(ref) v(fb) v(clk0) v(clk90) v(vctrl) i(vdd)
-.endc
-""")
-    return sim.deck(corner, f"loop bench: closed loop at N = {n}", "\n".join(body), blocks=["vco", "vco_load", "divider", "bandsel", "core"])
-
-
-# ---------------------------------------------------------------- measurements
+# ---------------------------------------------------------------------------
+# Measurement
+# ---------------------------------------------------------------------------
 
 def lock_error(ref_edges, fb_edges, cycles):
     """Largest ref-to-fb skew magnitude over the last cycles fb edges."""
@@ -151,27 +54,36 @@ def lock_error(ref_edges, fb_edges, cycles):
     return float(np.max(np.abs(skew))), skew
 
 
-def spur_dbc(edges, f_spur):
+def settling_drift(skew):
+    """Change of the skew across the judged window: last four edges against the first four."""
+    skew = np.asarray(skew, dtype=float)
+    if skew.size < 8 or not np.all(np.isfinite(skew)):
+        raise waves.WaveError("too few or garbled skews to judge settling")
+    return float(abs(np.mean(skew[-4:]) - np.mean(skew[:4])))
+
+
+def spur_dbc(edges, f_spur, degree=1):
     """Sideband level of a phase modulation at f_spur, from one clock's rising edges.
 
-    The edge times are fitted to a straight line; the residual's component at
-    f_spur is the time deviation, and narrowband PM gives each sideband
-    20 log10(phase deviation / 2).
+    A polynomial trend of the given degree over the edge index is fitted
+    together with the sinusoid, so a settling transient does not leak into
+    it. Narrowband PM gives each sideband 20 log10(phase deviation / 2).
     """
     edges = np.asarray(edges, dtype=float)
     if edges.size < 16 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
         raise waves.WaveError("too few or garbled edges for a spur")
-    index = np.arange(edges.size)
-    slope, offset = np.polyfit(index, edges, 1)
-    residual = edges - (offset + slope * index)
     span = edges[-1] - edges[0]
     if span * f_spur < 1:
         raise waves.WaveError("edges span less than one period of the spur")
+    index = np.arange(edges.size)
+    period = span / (edges.size - 1)
     angle = 2 * np.pi * f_spur * edges
-    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(angle)])
-    coefficients, *_ = np.linalg.lstsq(basis, residual, rcond=None)
+    scaled = 2 * index / (edges.size - 1) - 1
+    trend = [scaled ** power for power in range(degree + 1)]
+    basis = np.column_stack([np.cos(angle), np.sin(angle)] + trend)
+    coefficients, *_ = np.linalg.lstsq(basis, edges - edges[0], rcond=None)
     deviation_s = math.hypot(coefficients[0], coefficients[1])
-    deviation_rad = 2 * np.pi * deviation_s / slope
+    deviation_rad = 2 * np.pi * deviation_s / period
     if deviation_rad <= 0:
         return -math.inf
     return 20 * math.log10(deviation_rad / 2)
@@ -190,14 +102,6 @@ def phase_spectrum(edges):
         return frequency, 20 * np.log10(amplitude / 2)
 
 
-def settling_drift(skew):
-    """Change of the skew across the judged window: last four edges against the first four."""
-    skew = np.asarray(skew, dtype=float)
-    if skew.size < 8 or not np.all(np.isfinite(skew)):
-        raise waves.WaveError("too few or garbled skews to judge settling")
-    return float(abs(np.mean(skew[-4:]) - np.mean(skew[:4])))
-
-
 def supply_power_mw(time, current, vdd, start, stop):
     """Mean power drawn from the source over [start, stop]."""
     window = (time >= start) & (time <= stop)
@@ -207,131 +111,285 @@ def supply_power_mw(time, current, vdd, start, stop):
     return 1e3 * energy / (time[window][-1] - time[window][0])
 
 
-# ---------------------------------------------------------------- one setting
+def cycle_counts(out_edges, fb_edges):
+    """Output cycles in each feedback cycle.
 
-def pump_off_run(corner, n, code, vctrl, tag):
-    """The same core with the pump held off: first divider edge after 3 ns, and
-    clk0 frequency from 3 to 8 ns."""
-    text = core_deck(corner, n, code, vctrl, ref_delay=20e-9, cp_en_at=20e-9, stop=8e-9,
-                     step_max=T_REF / n / 50)
-    data = sim.run(corner, f"loop_n{n}_{tag}", text).table("loop.dat")
-    time = data["time"]
-    edges = waves.crossings(time, data["v(fb)"], corner.vdd / 2, "rise")
-    edges = edges[edges > 3e-9]
-    if edges.size == 0:
-        raise sim.SimError(f"N {n}: no divider edge from 3 to 8 ns after start")
-    frequency = waves.frequency(time, data["v(clk0)"], corner.vdd / 2, start=3e-9)
-    return float(edges[0]), frequency
+    The bounds sit half an output period away from the output edge that
+    each fb edge follows, so an fb edge close to an output edge cannot
+    flip a count.
+    """
+    out_edges = np.asarray(out_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    for name, edges, least in (("output", out_edges, 4), ("feedback", fb_edges, 2)):
+        if edges.size < least or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise waves.WaveError(f"too few or garbled {name} edges to count")
+    if fb_edges[0] < out_edges[0] or fb_edges[-1] > out_edges[-1]:
+        raise waves.WaveError("feedback edges outside the output edges")
+    period = float(np.median(np.diff(out_edges)))
+    before = out_edges[np.searchsorted(out_edges, fb_edges, side="right") - 1]
+    angle = 2 * np.pi * (fb_edges - before) / period
+    delay = (np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) * period / (2 * np.pi)
+    bounds = fb_edges - delay + period / 2
+    return np.diff(np.searchsorted(out_edges, bounds))
 
 
-def closed_loop(corner, n):
-    code, vctrl, gain = band_and_preset(corner, n)
+def count_errors(counts, n):
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise waves.WaveError("no cycles counted")
+    return int(np.count_nonzero(counts != n))
 
-    # The oscillator runs above set the band and a first preset. The core
-    # itself then corrects the preset, since its power-up moves vctrl a little.
-    target = n * F_REF
-    _, frequency = pump_off_run(corner, n, code, vctrl, "preset")
-    vctrl += (target - frequency) / gain
-    vctrl = min(max(vctrl, 0.3 * corner.vdd), 0.7 * corner.vdd)
-    fb_edge, frequency = pump_off_run(corner, n, code, vctrl, "start")
-    preset_error_pct = 100 * (frequency - target) / target
 
-    # ref comes START_ERROR after fb, so the loop starts with fb early
-    ref_first = fb_edge + START_ERROR
-    cp_en_at = ref_first - 0.5e-9
-    stop = ref_first + CYCLES_RUN * T_REF + 0.5e-9
-    text = core_deck(corner, n, code, vctrl, ref_delay=ref_first, cp_en_at=cp_en_at, stop=stop,
-                     step_max=T_REF / n / 50)
-    data = sim.run(corner, f"loop_n{n}", text).table("loop.dat")
+def corrections(skews, first):
+    """Movement of fb towards ref in each cycle from edge first on: skew(k+1) - skew(k)."""
+    skews = np.asarray(skews, dtype=float)
+    if skews.ndim != 1 or not np.all(np.isfinite(skews)):
+        raise waves.WaveError("garbled skews")
+    if skews.size < first + 2:
+        raise waves.WaveError(f"{skews.size} skews leave no cycle after edge {first}")
+    return np.diff(skews[first:])
 
-    time = data["time"]
-    half = corner.vdd / 2
-    ref_edges = waves.crossings(time, data["v(ref)"], half, "rise")
-    fb_edges = waves.crossings(time, data["v(fb)"], half, "rise")
-    ref_edges = ref_edges[ref_edges >= ref_first - 0.1e-9]
-    fb_edges = fb_edges[fb_edges >= cp_en_at]
-    error, skew_tail = lock_error(ref_edges, fb_edges, CYCLES_JUDGED)
-    drift = settling_drift(skew_tail)
-    skew_all = waves.skews(ref_edges, fb_edges)
 
-    window_start = fb_edges[-CYCLES_JUDGED - 1]
-    window_stop = fb_edges[-1]
-    out_edges = waves.crossings(time, data["v(clk0)"], half, "rise")
-    out_edges = out_edges[(out_edges >= window_start) & (out_edges <= window_stop)]
-    spur = spur_dbc(out_edges, F_REF)
-    power = supply_power_mw(time, data["i(vdd)"], corner.vdd, window_start, window_stop)
+def sign_errors(skews, first, step, floor=SIGN_FLOOR):
+    """Cycles from edge first on whose correction does not move fb towards ref.
+
+    Only cycles that start with a skew of at least floor times the step are
+    judged: near zero the loop's integral path may carry fb past ref, which
+    is the overshoot and not a wrong correction.
+    """
+    change = corrections(skews, first)
+    start = np.asarray(skews, dtype=float)[first:-1]
+    if not step > 0:
+        raise waves.WaveError("the step must be positive")
+    judged = np.abs(start) >= floor * step
+    if not np.any(judged):
+        raise waves.WaveError("no cycle after the step starts with a skew to correct")
+    return int(np.count_nonzero(judged & (change * start >= 0)))
+
+
+def step_error_pct(model, transistor, step):
+    """Largest difference of the model's skews from the transistors', in percent of the step."""
+    model = np.asarray(model, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if model.shape != transistor.shape or model.ndim != 1 or model.size == 0:
+        raise waves.WaveError("model and transistor skews must be equal 1-D arrays")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))):
+        raise waves.WaveError("garbled skews")
+    if not step > 0:
+        raise waves.WaveError("the step must be positive")
+    return float(100 * np.max(np.abs(model - transistor)) / step)
+
+
+def correction_error_pct(model, transistor, first, cycles=2, least=0.02):
+    """Worst difference of the model's first corrections from the transistors', in percent of each.
+
+    A transistor correction under least times the largest skew is refused,
+    since a percentage of it means nothing.
+    """
+    model_change = corrections(model, first)[:cycles]
+    transistor_change = corrections(transistor, first)[:cycles]
+    if model_change.size != cycles or transistor_change.size != cycles:
+        raise waves.WaveError(f"fewer than {cycles} corrections after edge {first}")
+    if np.any(np.abs(transistor_change) <= least * np.max(np.abs(transistor))):
+        raise waves.WaveError("a transistor correction is too small to compare")
+    return float(100 * np.max(np.abs(model_change - transistor_change) / np.abs(transistor_change)))
+
+
+def compared_skews(ref_edges, fb_edges, first_ref, count):
+    """Skew of the fb edge nearest each of count ref edges from first_ref on."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    ref = ref_edges[ref_edges >= first_ref][:count]
+    if ref.size < count:
+        raise waves.WaveError(f"only {ref.size} reference edges, {count} needed")
+    if fb_edges.size == 0:
+        raise waves.WaveError("no feedback edges")
+    index = np.clip(np.searchsorted(fb_edges, ref), 1, fb_edges.size - 1)
+    left, right = fb_edges[index - 1], fb_edges[index]
+    fb = np.where(np.abs(left - ref) <= np.abs(right - ref), left, right)
+    if np.any(np.abs(fb - ref) > T_REF / 4):
+        raise waves.WaveError("a reference edge has no feedback edge within a quarter period")
+    return ref, fb, fb - ref
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+def run_retrying(corner, name, make_text, step):
+    """Run a deck, again at half the step when it stalls.
+
+    The gate-current model can stall Newton at a large step, and the failure
+    moves or vanishes with the step.
+    """
+    for retry in range(RETRIES + 1):
+        try:
+            return sim.run(corner, name, make_text(step))
+        except sim.SimError:
+            log = corner.workdir / name / f"{name}.log"
+            stalled = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
+            if not stalled or retry == RETRIES:
+                raise
+            step /= 2
+
+
+def rising(data, node, level):
+    return waves.crossings(data["time"], data[f"v({node})"], level, "rise")
+
+
+def calibrate(blocks, n):
+    """Band and code from the search and trim rules on this corner's ring runs."""
+    result = blocks.calibrate(n)
+    band = blocks.band_curve(result.band, n)
+    return result, band
+
+
+def settling_run(corner, n, code, curve):
+    """From the preset's 0.5 tap with a phase error, to lock, on the behavioural ring."""
+    vdd = corner.vdd
+    release_hz = float(curve.frequency(0.5 * vdd))
+    first = HOLD_S + 0.5e-9
+    ref_first = first % T_REF
+    phase_start = (-release_hz / n * (first + RELEASE_ERROR_S)) % 1.0
+    stop = first + SETTLE_CYCLES * T_REF + 0.3e-9
+
+    def make_text(step):
+        return decks.settling_deck(corner, n, code, curve, ref_first, phase_start, HOLD_S, stop, step)
+
+    data = run_retrying(corner, f"settle_n{n}", make_text, SETTLE_STEP_S).table("settle.dat")
+    ref_edges = rising(data, "ref", vdd / 2)
+    fb_edges = rising(data, "fb", vdd / 2)
+    fb_edges = fb_edges[fb_edges > HOLD_S]
+    if fb_edges.size < CYCLES_JUDGED + 2:
+        raise LoopError(f"N {n}: only {fb_edges.size} fb edges after release")
+    _, _, initial = compared_skews(ref_edges, fb_edges, first - 0.1e-9, 1)
+    error, tail = lock_error(ref_edges, fb_edges, CYCLES_JUDGED)
+    skew = waves.skews(ref_edges, fb_edges)
+
+    # delay of the ref driver, to align the core run's reference
+    edges = ref_edges[ref_edges > ref_first]
+    source = ref_first + decks.EDGE_S / 2 + np.round((edges - ref_first) / T_REF) * T_REF
+    driver_delay = float(np.median(edges - source))
     return {
-        "n": n, "code": code, "vctrl_preset": vctrl, "kvco": gain,
-        "preset_error_pct": preset_error_pct, "drift_ps": drift * 1e12,
-        "lock_error_ps": error * 1e12, "initial_error_ps": skew_all[0] * 1e12,
-        "spur_dbc": spur, "power_mw": power,
-        "time": time, "vctrl": data["v(vctrl)"], "fb_edges": fb_edges, "skew": skew_all,
-        "out_edges": out_edges,
+        "release_hz": release_hz, "initial_error_ps": float(initial[0]) * 1e12,
+        "lock_error_ps": error * 1e12, "drift_ps": settling_drift(tail) * 1e12,
+        "settled_skew_s": float(np.mean(tail)), "driver_delay_s": driver_delay,
+        "fb_edges": fb_edges, "skew": skew, "time": data["time"], "vctrl": data["v(vctrl)"],
     }
 
 
-def plot(corner, results):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def pump_off_run(corner, n, band, code, vctrl):
+    """Whole core with the pump off: first fb edge after FIRST_EDGE_S and the ring frequency."""
+    step = T_REF / n / STEPS_PER_CYCLE
+    text = decks.core_deck(corner, n, band, code, vctrl, [], None, PUMP_OFF_S, step)
+    data = sim.run(corner, f"pump_off_n{n}", text).table("core.dat")
+    fb_edges = rising(data, "fb", corner.vdd / 2)
+    fb_edges = fb_edges[fb_edges > FIRST_EDGE_S]
+    if fb_edges.size == 0:
+        raise LoopError(f"N {n}: no divider edge from {FIRST_EDGE_S * 1e9:g} ns to the end of the pump-off run")
+    hz = waves.frequency(data["time"], data["v(clk0)"], corner.vdd / 2, start=RESIDUAL_FROM)
+    return float(fb_edges[0]), float(hz)
 
-    figure, axes = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    for result in results:
-        axes[0].plot(result["time"] * 1e9, result["vctrl"], label=f"N = {result['n']}")
-        axes[1].plot(result["fb_edges"] * 1e9, result["skew"] * 1e12, ".-", label=f"N = {result['n']}")
-    axes[0].set_ylabel("vctrl (V)")
-    axes[1].set_ylabel("fb - ref (ps)")
-    axes[1].set_xlabel("time (ns)")
-    axes[1].axhline(20, color="grey", lw=0.5)
-    axes[1].axhline(-20, color="grey", lw=0.5)
-    axes[0].legend()
-    axes[0].set_title(f"Lock transient, transistor loop, corner {corner.name}")
-    figure.tight_layout()
-    figure.savefig(corner.workdir / "lock.png", dpi=80)
-    plt.close(figure)
 
-    figure, axis = plt.subplots(figsize=(6, 3.2))
-    for result in results:
-        frequency, level = phase_spectrum(result["out_edges"])
-        axis.plot(frequency / 1e6, level, ".-", label=f"N = {result['n']}, spur {result['spur_dbc']:.1f} dBc")
-    axis.axvline(F_REF / 1e6, color="grey", lw=0.5)
-    axis.axhline(-32, color="red", lw=0.5)
-    axis.set_xlim(0, 1000)
-    axis.set_ylim(-120, -20)
-    axis.set_xlabel("offset from carrier (MHz)")
-    axis.set_ylabel("sideband (dBc)")
-    axis.set_title(f"clk0 phase-error spectrum in lock, last {CYCLES_JUDGED} reference cycles, {corner.name}",
-                   fontsize=9)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(corner.workdir / "spectrum.png", dpi=80)
-    plt.close(figure)
+def transistor_cycles(corner, n, band, code, curve, settled):
+    """Ten reference cycles of the whole core, started in lock, with a reference phase step."""
+    vdd = corner.vdd
+    target = n * F_REF
+
+    # filter and first fb edge from a pump-off run, the filter corrected once
+    guess = curve.control_at(target)
+    fb_first, hz = pump_off_run(corner, n, band, code, guess)
+    vctrl = guess + (target - hz) / curve.slope(guess)
+    fb_first = decks.START_S + (fb_first - decks.START_S) * hz / target
+
+    # ref placed at the skew the settling run locked at
+    source_first = fb_first - settled["settled_skew_s"] - settled["driver_delay_s"] - decks.EDGE_S / 2
+    ref_rising = [source_first + k * T_REF + (STEP_S if k >= STEP_EDGE else 0.0) for k in range(CYCLES + 1)]
+    cp_en_at = source_first - ENABLE_LEAD_S
+    stop = ref_rising[-1] + T_REF / 8
+    step = T_REF / n / STEPS_PER_CYCLE
+    text = decks.core_deck(corner, n, band, code, vctrl, ref_rising, cp_en_at, stop, step)
+    data = sim.run(corner, f"cycles_n{n}", text).table("core.dat")
+
+    time = data["time"]
+    out_edges = rising(data, "clk0", vdd / 2)
+    lead = out_edges[(out_edges >= RESIDUAL_FROM) & (out_edges <= cp_en_at)]
+    if lead.size < 4:
+        raise LoopError(f"N {n}: {lead.size} output edges before the pump starts")
+    residual = ((lead.size - 1) / (lead[-1] - lead[0]) - target) / target
+    ref_edges = rising(data, "ref", vdd / 2)
+    fb_edges = rising(data, "fb", vdd / 2)
+    ref, fb, skews = compared_skews(ref_edges, fb_edges, source_first, CYCLES + 1)
+    counts = cycle_counts(out_edges, fb)
+    in_lock = out_edges[(out_edges >= fb[0]) & (out_edges <= fb[STEP_EDGE])]
+    window = (time >= fb[0]) & (time <= fb[-1])
+    return {
+        "vctrl": vctrl, "pump_off_hz": hz, "residual": residual, "ref": ref, "fb": fb, "skews": skews,
+        "counts": counts, "count_errors": count_errors(counts, n),
+        "sign_errors": sign_errors(skews, STEP_EDGE, STEP_S),
+        "spur_dbc": spur_dbc(in_lock, F_REF),
+        "power_mw": supply_power_mw(time[window], data["i(vdd)"][window], vdd, fb[0], fb[-1]),
+    }
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+
+def one_setting(corner, blocks, n):
+    found, band = calibrate(blocks, n)
+    settled = settling_run(corner, n, found.code, band.curve)
+    cycles = transistor_cycles(corner, n, found.band, found.code, band.curve, settled)
+    return {"n": n, "found": found, "band": band, "settled": settled, "cycles": cycles}
+
+
+def describe(corner, result):
+    n, found, settled, cycles = result["n"], result["found"], result["settled"], result["cycles"]
+    decisions = ", ".join(f"{band}@{tap:.2f}:{'fast' if fast else 'slow'}" for band, tap, fast in found.decisions)
+    print(f"N {n}: band {found.band} from the search on ring runs ({decisions}); "
+          f"code {found.code} from counts {found.counts[0]} and {found.counts[1]} at taps "
+          f"{calibration.TRIM_TAPS[0]} and {calibration.TRIM_TAPS[1]} of vdd", file=sys.stderr)
+    print(f"N {n}: settling run from {settled['release_hz'] / 1e9:.4f} GHz at the 0.5 tap, "
+          f"phase error {settled['initial_error_ps']:.0f} ps at release, lock error "
+          f"{settled['lock_error_ps']:.1f} ps, drift {settled['drift_ps']:.2f} ps", file=sys.stderr)
+    skews = " ".join(f"{value * 1e12:.1f}" for value in cycles["skews"])
+    print(f"N {n}: core from vctrl {cycles['vctrl']:.4f} V, residual {cycles['residual'] * 1e6:.0f} ppm, "
+          f"counts {list(cycles['counts'])}, skews (ps) {skews}", file=sys.stderr)
+
+
+def worst(values):
+    return max(values, key=abs)
 
 
 def bench(corner):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(SETTINGS)) as pool:
-        results = list(pool.map(lambda n: closed_loop(corner, n), SETTINGS))
+    blocks = measure.Blocks(corner, workers=WORKERS)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda n: one_setting(corner, blocks, n), SETTINGS))
     for result in results:
-        print(f"N {result['n']}: band {result['code']}, vctrl preset {result['vctrl_preset']:.3f} V, "
-              f"Kvco {result['kvco'] / 1e9:.2f} GHz/V, frequency at preset {result['preset_error_pct']:+.2f}%, "
-              f"start error {result['initial_error_ps']:.0f} ps, drift {result['drift_ps']:.1f} ps, "
-              f"lock error {result['lock_error_ps']:.1f} ps, spur {result['spur_dbc']:.1f} dBc, "
-              f"power {result['power_mw']:.2f} mW", file=sys.stderr)
-    for result in results:
-        if abs(result["initial_error_ps"]) < 100:
-            raise sim.SimError(f"N {result['n']}: start error {result['initial_error_ps']:.0f} ps is under 0.1 ns")
-    plot(corner, results)
+        describe(corner, result)
+        if abs(result["settled"]["initial_error_ps"]) < ERROR_MIN_S * 1e12:
+            raise LoopError(f"N {result['n']}: phase error at release under {ERROR_MIN_S * 1e9:g} ns")
     by_n = {result["n"]: result for result in results}
-    figures = {
-        "lock_error_ps": max(result["lock_error_ps"] for result in results),
-        "spur_dbc": max(result["spur_dbc"] for result in results),
-        "power_mw": by_n[19]["power_mw"],
-    }
-    for result in results:
-        figures[f"lock_error_n{result['n']}_ps"] = result["lock_error_ps"]
-        figures[f"spur_n{result['n']}_dbc"] = result["spur_dbc"]
-    figures["lock_drift_ps"] = max(result["drift_ps"] for result in results)
-    sim.report(figures)
+
+    figures = {}
+    for n, result in sorted(by_n.items(), reverse=True):
+        figures[f"band_n{n}"] = result["found"].band
+        figures[f"code_n{n}"] = result["found"].code
+        figures[f"count_low_n{n}"] = result["found"].counts[0]
+        figures[f"count_high_n{n}"] = result["found"].counts[1]
+        figures[f"start_freq_error_n{n}_pct"] = 100 * (result["settled"]["release_hz"] - n * F_REF) / (n * F_REF)
+        figures[f"lock_error_n{n}_ps"] = result["settled"]["lock_error_ps"]
+    figures["start_freq_error_pct"] = worst(figures[f"start_freq_error_n{n}_pct"] for n in SETTINGS)
+    figures["lock_error_ps"] = max(r["settled"]["lock_error_ps"] for r in results)
+    figures["lock_drift_ps"] = max(r["settled"]["drift_ps"] for r in results)
+    figures["start_freq_residual_ppm"] = worst(1e6 * r["cycles"]["residual"] for r in results)
+    figures["count_errors"] = sum(r["cycles"]["count_errors"] for r in results)
+    figures["sign_errors"] = sum(r["cycles"]["sign_errors"] for r in results)
+    figures["spur_dbc"] = max(r["cycles"]["spur_dbc"] for r in results)
+    figures["power_mw"] = by_n[19]["cycles"]["power_mw"]
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", file=sys.stderr)
+    raise LoopError("no model comparison: the model's time-domain simulation is not on this branch yet")
 
 
 if __name__ == "__main__":

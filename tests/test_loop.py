@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_loop.py: lock error, spur and power measurements
+# test_loop.py: measurements of the loop bench
 # ---------------------------------------------------------------------------
 import math
 
@@ -111,3 +111,190 @@ def test_drift_rejects_garbled_skews():
         loop.settling_drift(np.ones(4))
     with pytest.raises(waves.WaveError):
         loop.settling_drift(np.array([1.0] * 15 + [np.nan]))
+
+
+def test_spur_survives_a_settling_transient():
+    amplitude = 0.5e-12
+    edges = modulated_edges(amplitude, cycles=10 * 19)
+    edges += 40e-12 * np.exp(-(edges - edges[0]) / 16e-9)
+    expected = 20 * math.log10(2 * math.pi * F_OUT * amplitude / 2)
+    assert loop.spur_dbc(edges, 250e6, degree=3) == pytest.approx(expected, abs=0.3)
+
+
+# ---------------------------------------------------------------- cycle count
+
+def divided(n, cycles, delay, extra_at=None):
+    """Output edges at 4.75 GHz and fb edges every n of them, delayed; one cycle longer at extra_at."""
+    out = np.arange(n * (cycles + 2)) / F_OUT
+    picks = np.arange(cycles + 1) * n + 2
+    if extra_at is not None:
+        picks[extra_at:] += 1
+    return out, out[picks] + delay
+
+
+@pytest.mark.parametrize("delay", [0.0, 1e-15, 0.5 / F_OUT, 1 / F_OUT - 1e-15])
+def test_count_is_n_wherever_fb_sits(delay):
+    out, fb = divided(19, 10, delay)
+    counts = loop.cycle_counts(out, fb)
+    assert list(counts) == [19] * 10
+    assert loop.count_errors(counts, 19) == 0
+
+
+def test_count_flags_a_long_cycle_and_the_wrong_n():
+    out, fb = divided(12, 10, 30e-12, extra_at=4)
+    counts = loop.cycle_counts(out, fb)
+    assert list(counts) == [12] * 3 + [13] + [12] * 6
+    assert loop.count_errors(counts, 12) == 1
+    assert loop.count_errors(counts, 13) == 9
+
+
+def test_count_rejects_garbled_edges():
+    out, fb = divided(19, 10, 30e-12)
+    with pytest.raises(waves.WaveError):
+        loop.cycle_counts(out[::-1], fb)
+    with pytest.raises(waves.WaveError):
+        loop.cycle_counts(out, fb[:1])
+    with pytest.raises(waves.WaveError):
+        loop.cycle_counts(out[:30], fb)
+    garbled = out.copy()
+    garbled[7] = np.nan
+    with pytest.raises(waves.WaveError):
+        loop.cycle_counts(garbled, fb)
+    with pytest.raises(waves.WaveError):
+        loop.count_errors([], 19)
+
+
+# ---------------------------------------------------------------- corrections
+
+STEP = 100e-12
+
+
+def step_response(sign=-1, gain=0.24, edge=2, cycles=10):
+    """Skews of a loop that removes gain of the error each cycle after a step at edge."""
+    skews = np.zeros(cycles + 1)
+    skews[edge] = sign * STEP
+    for k in range(edge + 1, cycles + 1):
+        skews[k] = skews[k - 1] * (1 - gain)
+    return skews
+
+
+def test_corrections_of_a_known_response():
+    change = loop.corrections(step_response(), 2)
+    assert change[0] == pytest.approx(0.24 * STEP, rel=1e-9)
+    assert change[1] == pytest.approx(0.24 * 0.76 * STEP, rel=1e-9)
+    assert change.size == 8
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_right_corrections_give_no_sign_error(sign):
+    assert loop.sign_errors(step_response(sign), 2, STEP) == 0
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_swapped_correction_is_counted(sign):
+    skews = step_response(sign, gain=-0.1, cycles=6)
+    assert loop.sign_errors(skews, 2, STEP) == 4
+
+
+def test_stalled_correction_is_a_sign_error():
+    skews = step_response()
+    skews[4] = skews[3]
+    assert loop.sign_errors(skews, 2, STEP) == 1
+
+
+def test_overshoot_near_zero_is_not_judged():
+    skews = np.array([0, 0, -100, -60, -30, -10, 4, 10, 12, 11, 9]) * 1e-12
+    assert loop.sign_errors(skews, 2, STEP) == 0
+    assert loop.sign_errors(skews, 2, STEP, floor=0.05) == 1
+
+
+def test_corrections_reject_garbled_skews():
+    with pytest.raises(waves.WaveError):
+        loop.corrections(np.zeros(3), 2)
+    garbled = step_response()
+    garbled[5] = np.nan
+    with pytest.raises(waves.WaveError):
+        loop.sign_errors(garbled, 2, STEP)
+    with pytest.raises(waves.WaveError):
+        loop.sign_errors(np.zeros(11), 2, STEP)
+    with pytest.raises(waves.WaveError):
+        loop.sign_errors(step_response(), 2, -STEP)
+
+
+# ---------------------------------------------------------------- model against transistors
+
+def test_step_error_of_a_known_offset():
+    transistor = step_response()
+    model = transistor.copy()
+    model[6] += 7e-12
+    assert loop.step_error_pct(model, transistor, STEP) == pytest.approx(7.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("gain", [0.12, 0.48])
+def test_step_error_catches_half_and_double_gain_either_way(gain):
+    transistor = step_response()
+    model = step_response(gain=gain)
+    forward = loop.step_error_pct(model, transistor, STEP)
+    backward = loop.step_error_pct(transistor, model, STEP)
+    assert forward == pytest.approx(backward, rel=1e-12)
+    assert forward > 20
+
+
+def test_step_error_rejects_garbled_input():
+    with pytest.raises(waves.WaveError):
+        loop.step_error_pct(np.zeros(10), np.zeros(11), STEP)
+    garbled = step_response()
+    garbled[3] = np.inf
+    with pytest.raises(waves.WaveError):
+        loop.step_error_pct(garbled, step_response(), STEP)
+    with pytest.raises(waves.WaveError):
+        loop.step_error_pct(step_response(), step_response(), 0.0)
+
+
+def test_correction_error_of_known_gains():
+    transistor = step_response(gain=0.24)
+    assert loop.correction_error_pct(step_response(gain=0.24), transistor, 2) == pytest.approx(0, abs=1e-9)
+    assert loop.correction_error_pct(step_response(gain=0.12), transistor, 2) == pytest.approx(
+        100 * max(0.5, 1 - 0.12 * 0.88 / (0.24 * 0.76)), rel=1e-9)
+    assert loop.correction_error_pct(step_response(gain=0.48), transistor, 2) == pytest.approx(100, rel=1e-9)
+
+
+def test_correction_error_is_in_percent_of_the_transistors():
+    small = step_response(gain=0.2)
+    large = step_response(gain=0.3)
+    assert loop.correction_error_pct(large, small, 2) == pytest.approx(50, rel=1e-9)
+    assert loop.correction_error_pct(small, large, 2) == pytest.approx(100 * 0.1 / 0.3, rel=1e-9)
+
+
+def test_correction_error_catches_a_swapped_sign():
+    transistor = step_response()
+    assert loop.correction_error_pct(step_response(sign=1), transistor, 2) == pytest.approx(200, rel=1e-9)
+
+
+def test_correction_error_rejects_garbled_input():
+    with pytest.raises(waves.WaveError):
+        loop.correction_error_pct(step_response(), np.zeros(11), 2)
+    with pytest.raises(waves.WaveError):
+        loop.correction_error_pct(step_response()[:3], step_response()[:3], 2)
+    garbled = step_response()
+    garbled[2] = np.nan
+    with pytest.raises(waves.WaveError):
+        loop.correction_error_pct(step_response(), garbled, 2)
+
+
+# ---------------------------------------------------------------- compared edges
+
+def test_compared_skews_pair_each_reference_edge():
+    reference = 1e-9 + np.arange(12) * 4e-9
+    feedback = reference[:11] + np.linspace(-30e-12, 20e-12, 11)
+    ref, fb, skew = loop.compared_skews(reference, feedback, 0.5e-9, 11)
+    assert np.allclose(skew, np.linspace(-30e-12, 20e-12, 11))
+    assert ref[0] == reference[0]
+
+
+def test_compared_skews_need_a_feedback_edge_near_each_reference():
+    reference = np.arange(12) * 4e-9
+    with pytest.raises(waves.WaveError):
+        loop.compared_skews(reference, reference[:5] + 1.5e-9, 0, 5)
+    with pytest.raises(waves.WaveError):
+        loop.compared_skews(reference, reference, 0, 20)

@@ -1,0 +1,142 @@
+# ---------------------------------------------------------------------------
+# loop_decks.py: decks of the loop bench's settling and core runs
+# ---------------------------------------------------------------------------
+import numpy as np
+
+from benches import sim
+
+F_REF      = 250e6
+T_REF      = 1 / F_REF
+EDGE_S     = 20e-12
+START_S    = 1e-9        # ring start released
+PHY_LOAD   = "100f"
+CURVE_STEP = 0.025       # fraction of vdd between points of the fitted curve
+PRESET_TAP = {"sel0": 1, "sel1": 0}    # the 0.5 vdd tap
+CLOCKS     = ("clk0", "clk90", "clk180", "clk270")
+
+
+def bits(value, width):
+    return [(value >> i) & 1 for i in range(width)]
+
+
+def static_level(name, node, level):
+    """A register-held control level through 1 kohm."""
+    volts = "{vdd}" if level else "0"
+    return f"V{name} {node}_src 0 {volts}\nR{name} {node}_src {node} 1k"
+
+
+def stepped_level(name, node, start, at):
+    """A register output through 1 kohm that switches once, at time at."""
+    low, high = ("{vdd}", "0") if start else ("0", "{vdd}")
+    return f"V{name} {node}_src 0 pwl(0 {low} {at:.6g} {low} {at + EDGE_S:.6g} {high})\nR{name} {node}_src {node} 1k"
+
+
+def clock_pwl(rising):
+    """Reference source with 20 ps edges and half-period highs, rising at the given times."""
+    points = ["0 0"]
+    for time in rising:
+        points += [f"{time:.6g} 0", f"{time + EDGE_S:.6g} {{vdd}}",
+                   f"{time + T_REF / 2:.6g} {{vdd}}", f"{time + T_REF / 2 + EDGE_S:.6g} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def fitted_curve(curve, vdd):
+    """pwl() arguments of f(vctrl) sampled from the measured curve, held flat past 0 and vdd."""
+    fractions = np.arange(0, 1 + CURVE_STEP / 2, CURVE_STEP)
+    volts = fractions * vdd
+    hz = np.asarray(curve.frequency(volts), dtype=float)
+    if not np.all(np.isfinite(hz)) or np.any(np.diff(hz) < 0):
+        raise sim.SimError("fitted tuning curve is not finite and rising")
+    points = [(-vdd, hz[0])] + list(zip(volts, hz)) + [(2 * vdd, hz[-1])]
+    return ", ".join(f"{v:.5f},{f:.6e}" for v, f in points)
+
+
+# ---------------------------------------------------------------- settling run
+
+def settling_deck(corner, n, code, curve, ref_first, phase_start, hold_s, stop, step):
+    """Transistor PFD, pump, bias, filter and preset around a behavioural ring and divider."""
+    body = [sim.DRIVER, "Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}"]
+    body.append(f"Vref ref_src 0 pulse(0 {{vdd}} {ref_first:.6g} {EDGE_S:g} {EDGE_S:g} "
+                f"{T_REF / 2 - EDGE_S:.6g} {T_REF:.6g})")
+    body.append("xref ref_src ref vbench 0 bench_driver")
+
+    # sequencer outputs
+    body.append(stepped_level("hold", "vc_hold", 1, hold_s))
+    body.append(stepped_level("en", "cp_en", 0, hold_s))
+    body += [static_level(name, f"vc_{name}", level) for name, level in PRESET_TAP.items()]
+    body += [static_level(f"c{i}", f"c{i}", bit) for i, bit in enumerate(bits(code, 6))]
+
+    # Ring and divider as a phase integrator. The phase is counted in fb
+    # cycles on 1 pF, since a 1 F node next to femtofarad nodes leaves the
+    # matrix too ill-conditioned for the solver.
+    body.append(f"Bphase 0 phase i=1e-12*pwl(v(vctrl), {fitted_curve(curve, corner.vdd)})/{n}")
+    body.append("Cphase phase 0 1p")
+    body.append("Bfb fb_ideal 0 v={vdd}*(0.5+0.5*tanh(8*sin(6.283185307*v(phase))))")
+    body.append("xfb fb_ideal fb vbench 0 bench_driver")
+
+    body.append("xpfd ref fb cp_en up upb dn dnb vdd 0 pfd")
+    body.append("xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vctrl vdd 0 cp")
+    body.append("xbias ibias vdd 0 cp_bias")
+    body.append("xlpf vctrl cfilt 0 lpf")
+    body.append("xpre vctrl cfilt vc_sel0 vc_sel1 vc_hold vdd 0 preset")
+    body += [f"cw_{net} {net} 0 {{1f*wire_scale}}"
+             for net in ("fb", "ref", "up", "upb", "dn", "dnb", "ibias", "cfilt", "vctrl")]
+
+    # The filter starts at the tap that the preset holds; the sequencer
+    # has had it there since the trim's last window.
+    start = 0.5 * corner.vdd
+    body.append(f".ic v(vctrl)={start:.5f} v(cfilt)={start:.5f} v(phase)={phase_start:.6f}")
+    body.append(f"""
+.options method=trap
+.save v(ref) v(fb) v(vctrl) v(cfilt)
+.control
+tran 1p {stop:.6g} 0 {step:.3g} uic
+set wr_vecnames
+set wr_singlescale
+wrdata settle.dat v(ref) v(fb) v(vctrl) v(cfilt)
+.endc
+""")
+    return sim.deck(corner, f"loop bench: settling run at N = {n}", "\n".join(body))
+
+
+# ---------------------------------------------------------------- whole core
+
+def core_deck(corner, n, band, code, vctrl, ref_rising, cp_en_at, stop, step):
+    """The whole transistor core at a band and code, the filter started at vctrl.
+
+    With cp_en_at None the pump stays off for the whole run.
+    """
+    # The core powers up from zero with the filter set, since an operating
+    # point of the whole core, with its latching ring and dynamic divider,
+    # does not converge.
+    body = [sim.DRIVER, "Vdd vdd 0 pwl(0 0 0.5n {vdd})", "Vbench vbench 0 {vdd}"]
+    body.append(f"Vref ref_src 0 {clock_pwl(ref_rising)}")
+    body.append("xref ref_src ref vbench 0 bench_driver")
+    if cp_en_at is None:
+        body.append(static_level("en", "cp_en", 0))
+    else:
+        body.append(stepped_level("en", "cp_en", 0, cp_en_at))
+    body.append(f"Vstart start_src 0 pwl(0 {{vdd}} {START_S:g} {{vdd}} {START_S + EDGE_S:g} 0)")
+    body.append("xstart start_src start vbench 0 bench_driver")
+    body += [static_level(f"b{i}", f"b{i}", bit) for i, bit in enumerate(bits(band, 5))]
+    body += [static_level(f"c{i}", f"c{i}", bit) for i, bit in enumerate(bits(code, 6))]
+    body += [static_level(f"n{i}", f"n{i}", bit) for i, bit in enumerate(bits(n, 5))]
+    levels = {"vc_hold": 0, "vc_sel0": 1, "vc_sel1": 0, "bs_run": 0, "bs_trim": 0}
+    body += [static_level(name, name, level) for name, level in levels.items()]
+    body.append(
+        "xcore ref clk0 clk90 clk180 clk270 fb vctrl b0 b1 b2 b3 b4 c0 c1 c2 c3 c4 c5 n0 n1 n2 n3 n4\n"
+        "+ cp_en vc_hold vc_sel0 vc_sel1 start bs_run bs_trim bs_dec vdd 0 qpll_core")
+    body += [f"Cphy_{clock} {clock} 0 {PHY_LOAD}" for clock in CLOCKS]
+    body.append(f".ic v(vctrl)={vctrl:.6f} v(xcore.cfilt)={vctrl:.6f}")
+    body.append(f"""
+.options method=trap
+.save v(ref) v(fb) v(clk0) v(vctrl) v(xcore.cfilt) i(vdd)
+.control
+tran 1p {stop:.6g} 0 {step:.3g} uic
+set wr_vecnames
+set wr_singlescale
+wrdata core.dat v(ref) v(fb) v(clk0) v(vctrl) v(xcore.cfilt) i(vdd)
+.endc
+""")
+    return sim.deck(corner, f"loop bench: core at N = {n}", "\n".join(body),
+                    blocks=["vco", "vco_load", "divider", "bandsel", "core"])
