@@ -24,8 +24,9 @@ test: setup netlists
 signoff: setup netlists
 	signoff run signoff/qpll.toml
 
+# whole transistor acquisition from the preset at tt, N = 12 and 19; hours of CPU
 loop: setup netlists
-	signoff sim signoff/qpll.toml loop --corner tt
+	LOOP_RUN=acquisition signoff sim signoff/qpll.toml loop --corner tt
 
 # plots of the last whole sign-off run, written by benches/osc.py and benches/loop.py
 plots:

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import concurrent.futures
 import math
+import os
 import sys
 
 import numpy as np
@@ -332,6 +333,79 @@ def transistor_cycles(corner, n, band, code, curve, settled):
     }
 
 
+def acquisition(corner, n, band, code):
+    """The whole transistor core from the preset's 0.5 tap to lock, as in the settling run."""
+    vdd = corner.vdd
+    first = HOLD_S + 0.5e-9
+
+    # ref placed so that fb trails it by the release error, from the fb
+    # edges of a pump-off run at the tap
+    fb_first, hz = pump_off_run(corner, n, band, code, 0.5 * vdd)
+    fb_near = fb_first + round((first - fb_first) * hz / n) * n / hz
+    reference = fb_near - RELEASE_ERROR_S
+    ref_rising = [reference - T_REF * k for k in range(int((reference - 2e-9) / T_REF), 0, -1)]
+    ref_rising += [reference + T_REF * k for k in range(SETTLE_CYCLES + 1)]
+    stop = ref_rising[-1] + T_REF / 8
+    step = T_REF / n / STEPS_PER_CYCLE
+    text = decks.core_deck(corner, n, band, code, 0.5 * vdd, ref_rising, HOLD_S, stop, step, hold=True)
+    data = sim.run(corner, f"acquisition_n{n}", text).table("core.dat")
+
+    ref_edges = rising(data, "ref", vdd / 2)
+    fb_edges = rising(data, "fb", vdd / 2)
+    fb_edges = fb_edges[fb_edges > HOLD_S]
+    _, _, initial = compared_skews(ref_edges, fb_edges, reference, 1)
+    error, tail = lock_error(ref_edges, fb_edges, CYCLES_JUDGED)
+    out_edges = rising(data, "clk0", vdd / 2)
+    out_edges = out_edges[(out_edges >= fb_edges[-CYCLES_JUDGED - 1]) & (out_edges <= fb_edges[-1])]
+    time = data["time"]
+    return {
+        "n": n, "initial_error_ps": float(initial[0]) * 1e12, "lock_error_ps": error * 1e12,
+        "drift_ps": settling_drift(tail) * 1e12, "spur_dbc": spur_dbc(out_edges, F_REF),
+        "power_mw": supply_power_mw(time, data["i(vdd)"], vdd, fb_edges[-CYCLES_JUDGED - 1], fb_edges[-1]),
+        "time": time, "vctrl": data["v(vctrl)"], "fb_edges": fb_edges,
+        "skew": waves.skews(ref_edges, fb_edges), "out_edges": out_edges,
+    }
+
+
+def plot(corner, results):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for result in results:
+        axes[0].plot(result["time"] * 1e9, result["vctrl"], label=f"N = {result['n']}")
+        axes[1].plot(result["fb_edges"] * 1e9, result["skew"] * 1e12, ".-", label=f"N = {result['n']}")
+    axes[0].set_ylabel("vctrl (V)")
+    axes[1].set_ylabel("fb - ref (ps)")
+    axes[1].set_xlabel("time (ns)")
+    axes[1].axhline(20, color="grey", lw=0.5)
+    axes[1].axhline(-20, color="grey", lw=0.5)
+    axes[1].set_ylim(-1000, 1000)
+    axes[0].legend()
+    axes[0].set_title(f"Acquisition from the preset, transistor core, corner {corner.name}")
+    figure.tight_layout()
+    figure.savefig(corner.workdir / "lock.png", dpi=80)
+    plt.close(figure)
+
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for result in results:
+        frequency, level = phase_spectrum(result["out_edges"])
+        axis.plot(frequency / 1e6, level, ".-", label=f"N = {result['n']}, spur {result['spur_dbc']:.1f} dBc")
+    axis.axvline(F_REF / 1e6, color="grey", lw=0.5)
+    axis.axhline(-32, color="red", lw=0.5)
+    axis.set_xlim(0, 1000)
+    axis.set_ylim(-120, -20)
+    axis.set_xlabel("offset from carrier (MHz)")
+    axis.set_ylabel("sideband (dBc)")
+    axis.set_title(f"clk0 phase-error spectrum in lock, last {CYCLES_JUDGED} reference cycles, {corner.name}",
+                   fontsize=9)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(corner.workdir / "spectrum.png", dpi=80)
+    plt.close(figure)
+
+
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -392,5 +466,34 @@ def bench(corner):
     raise LoopError("no model comparison: the model's time-domain simulation is not on this branch yet")
 
 
+def acquisition_bench(corner):
+    """The whole transistor acquisition at both N, outside CI."""
+    blocks = measure.Blocks(corner, workers=WORKERS)
+
+    def one(n):
+        found, _ = calibrate(blocks, n)
+        return found, acquisition(corner, n, found.band, found.code)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        pairs = list(pool.map(one, SETTINGS))
+    results = [result for _, result in pairs]
+    plot(corner, results)
+    figures = {}
+    for found, result in pairs:
+        n = result["n"]
+        print(f"N {n}: band {found.band}, code {found.code}, phase error {result['initial_error_ps']:.0f} ps "
+              f"at release", file=sys.stderr)
+        if abs(result["initial_error_ps"]) < ERROR_MIN_S * 1e12:
+            raise LoopError(f"N {n}: phase error at release under {ERROR_MIN_S * 1e9:g} ns")
+        figures[f"band_n{n}"] = found.band
+        figures[f"code_n{n}"] = found.code
+        figures[f"lock_error_n{n}_ps"] = result["lock_error_ps"]
+    figures["lock_error_ps"] = max(r["lock_error_ps"] for r in results)
+    figures["lock_drift_ps"] = max(r["drift_ps"] for r in results)
+    figures["spur_dbc"] = max(r["spur_dbc"] for r in results)
+    figures["power_mw"] = next(r["power_mw"] for r in results if r["n"] == 19)
+    sim.report(figures)
+
+
 if __name__ == "__main__":
-    sim.main(bench)
+    sim.main(acquisition_bench if os.environ.get("LOOP_RUN") == "acquisition" else bench)

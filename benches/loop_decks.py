@@ -101,10 +101,11 @@ wrdata settle.dat v(ref) v(fb) v(vctrl) v(cfilt)
 
 # ---------------------------------------------------------------- whole core
 
-def core_deck(corner, n, band, code, vctrl, ref_rising, cp_en_at, stop, step):
+def core_deck(corner, n, band, code, vctrl, ref_rising, cp_en_at, stop, step, hold=False):
     """The whole transistor core at a band and code, the filter started at vctrl.
 
-    With cp_en_at None the pump stays off for the whole run.
+    With cp_en_at None the pump stays off for the whole run. With hold set
+    the preset holds the 0.5 tap until cp_en rises.
     """
     # The core powers up from zero with the filter set, since an operating
     # point of the whole core, with its latching ring and dynamic divider,
@@ -121,7 +122,11 @@ def core_deck(corner, n, band, code, vctrl, ref_rising, cp_en_at, stop, step):
     body += [static_level(f"b{i}", f"b{i}", bit) for i, bit in enumerate(bits(band, 5))]
     body += [static_level(f"c{i}", f"c{i}", bit) for i, bit in enumerate(bits(code, 6))]
     body += [static_level(f"n{i}", f"n{i}", bit) for i, bit in enumerate(bits(n, 5))]
-    levels = {"vc_hold": 0, "vc_sel0": 1, "vc_sel1": 0, "bs_run": 0, "bs_trim": 0}
+    if hold:
+        body.append(stepped_level("hold", "vc_hold", 1, cp_en_at))
+    else:
+        body.append(static_level("hold", "vc_hold", 0))
+    levels = {"vc_sel0": 1, "vc_sel1": 0, "bs_run": 0, "bs_trim": 0}
     body += [static_level(name, name, level) for name, level in levels.items()]
     body.append(
         "xcore ref clk0 clk90 clk180 clk270 fb vctrl b0 b1 b2 b3 b4 c0 c1 c2 c3 c4 c5 n0 n1 n2 n3 n4\n"
