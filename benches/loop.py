@@ -4,13 +4,14 @@
 import concurrent.futures
 import math
 import os
+import re
 import sys
 
 import numpy as np
 
 from benches import loop_decks as decks
 from benches import measure, sim, waves
-from model import calibration
+from model import calibration, timedomain
 
 F_REF         = calibration.F_REF
 T_REF         = 1 / F_REF
@@ -22,9 +23,11 @@ RETRIES       = 2
 HOLD_S          = 24e-9     # preset holding the 0.5 tap before release
 RELEASE_ERROR_S = 0.25e-9   # fb behind ref at the first edge after release
 ERROR_MIN_S     = 0.1e-9
-SETTLE_CYCLES   = 100       # reference cycles after release
 CYCLES_JUDGED   = 16
 SETTLE_STEP_S   = 10e-12
+MODEL_CYCLES    = 250       # model run that sets the settling run's length
+SETTLE_DRIFT_S  = 0.5e-12   # model drift over the judged cycles taken as settled
+SETTLE_MARGIN   = 8
 
 # ---------------------------------------------------------------- ten transistor cycles
 CYCLES        = 10
@@ -196,6 +199,22 @@ def correction_error_pct(model, transistor, first, cycles=2, least=0.02):
     return float(100 * np.max(np.abs(model_change - transistor_change) / np.abs(transistor_change)))
 
 
+def settled_cycles(skews, window=CYCLES_JUDGED, tolerance=SETTLE_DRIFT_S):
+    """Fewest edges after which the drift over the last window edges stays under tolerance, or None."""
+    skews = np.asarray(skews, dtype=float)
+    if skews.ndim != 1 or not np.all(np.isfinite(skews)):
+        raise waves.WaveError("garbled skews")
+    if skews.size < window:
+        raise waves.WaveError(f"{skews.size} skews, fewer than the window of {window}")
+    drifts = np.array([settling_drift(skews[end - window:end]) for end in range(window, skews.size + 1)])
+    unsettled = np.flatnonzero(drifts >= tolerance)
+    if unsettled.size == 0:
+        return window
+    if unsettled[-1] == drifts.size - 1:
+        return None
+    return int(unsettled[-1] + 1 + window)
+
+
 def compared_skews(ref_edges, fb_edges, first_ref, count):
     """Skew of the fb edge nearest each of count ref edges from first_ref on."""
     ref_edges = np.asarray(ref_edges, dtype=float)
@@ -218,7 +237,7 @@ def compared_skews(ref_edges, fb_edges, first_ref, count):
 # ---------------------------------------------------------------------------
 
 def run_retrying(corner, name, make_text, step):
-    """Run a deck, again at half the step when it stalls.
+    """Run a deck, again at a shorter step when it stalls.
 
     The gate-current model can stall Newton at a large step, and the failure
     moves or vanishes with the step.
@@ -231,11 +250,24 @@ def run_retrying(corner, name, make_text, step):
             stalled = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
             if not stalled or retry == RETRIES:
                 raise
-            step /= 2
+            print(f"{name}: stalled at a {step * 1e12:.1f} ps step, run again", file=sys.stderr)
+            step *= 0.7
 
 
 def rising(data, node, level):
     return waves.crossings(data["time"], data[f"v({node})"], level, "rise")
+
+
+def idle_pump_state(corner, code, vctrl):
+    """Node voltages of the bias and the pump, idle at vctrl, as (name within the deck, volts)."""
+    result = sim.run(corner, f"idle_pump_c{code:02d}_{round(1000 * vctrl / corner.vdd):04d}",
+                     decks.idle_pump_deck(corner, code, vctrl))
+    state = {}
+    for match in re.finditer(r"^\s*((?:xbias|xcp)\.\w+|ibias)\s*=\s*([-+0-9.eE]+)\s*$", result.log, re.MULTILINE):
+        state[match.group(1)] = float(match.group(2))
+    if "ibias" not in state or not any(name.startswith("xbias.") for name in state):
+        raise LoopError(f"idle pump at code {code}: no operating point of the bias in the log")
+    return state
 
 
 def calibrate(blocks, n):
@@ -245,17 +277,31 @@ def calibrate(blocks, n):
     return result, band
 
 
-def settling_run(corner, n, code, curve):
+def settling_length(corner, n, curve, pump, loop_filter):
+    """Reference cycles after release that the model needs to settle, with a margin."""
+    start = calibration.RELEASE_TAP * corner.vdd
+    trace = timedomain.simulate(n, curve, pump, loop_filter, start, start, MODEL_CYCLES,
+                                phase_error=RELEASE_ERROR_S)
+    needed = settled_cycles(trace.skew)
+    if needed is None:
+        print(f"N {n}: the model does not settle within {MODEL_CYCLES} cycles; the run takes them all",
+              file=sys.stderr)
+        return MODEL_CYCLES
+    return min(needed + SETTLE_MARGIN, MODEL_CYCLES)
+
+
+def settling_run(corner, n, code, curve, cycles):
     """From the preset's 0.5 tap with a phase error, to lock, on the behavioural ring."""
     vdd = corner.vdd
-    release_hz = float(curve.frequency(0.5 * vdd))
+    release_hz = float(curve.frequency(calibration.RELEASE_TAP * vdd))
+    state = idle_pump_state(corner, code, calibration.RELEASE_TAP * vdd)
     first = HOLD_S + 0.5e-9
     ref_first = first % T_REF
     phase_start = (-release_hz / n * (first + RELEASE_ERROR_S)) % 1.0
-    stop = first + SETTLE_CYCLES * T_REF + 0.3e-9
+    stop = first + cycles * T_REF + 0.3e-9
 
     def make_text(step):
-        return decks.settling_deck(corner, n, code, curve, ref_first, phase_start, HOLD_S, stop, step)
+        return decks.settling_deck(corner, n, code, curve, state, ref_first, phase_start, HOLD_S, stop, step)
 
     data = run_retrying(corner, f"settle_n{n}", make_text, SETTLE_STEP_S).table("settle.dat")
     ref_edges = rising(data, "ref", vdd / 2)
@@ -272,7 +318,7 @@ def settling_run(corner, n, code, curve):
     source = ref_first + decks.EDGE_S / 2 + np.round((edges - ref_first) / T_REF) * T_REF
     driver_delay = float(np.median(edges - source))
     return {
-        "release_hz": release_hz, "initial_error_ps": float(initial[0]) * 1e12,
+        "cycles": cycles, "release_hz": release_hz, "initial_error_ps": float(initial[0]) * 1e12,
         "lock_error_ps": error * 1e12, "drift_ps": settling_drift(tail) * 1e12,
         "settled_skew_s": float(np.mean(tail)), "driver_delay_s": driver_delay,
         "fb_edges": fb_edges, "skew": skew, "time": data["time"], "vctrl": data["v(vctrl)"],
@@ -282,7 +328,8 @@ def settling_run(corner, n, code, curve):
 def pump_off_run(corner, n, band, code, vctrl):
     """Whole core with the pump off: first fb edge after FIRST_EDGE_S and the ring frequency."""
     step = T_REF / n / STEPS_PER_CYCLE
-    text = decks.core_deck(corner, n, band, code, vctrl, [], None, PUMP_OFF_S, step)
+    state = idle_pump_state(corner, code, vctrl)
+    text = decks.core_deck(corner, n, band, code, vctrl, state, [], None, PUMP_OFF_S, step)
     data = sim.run(corner, f"pump_off_n{n}", text).table("core.dat")
     fb_edges = rising(data, "fb", corner.vdd / 2)
     fb_edges = fb_edges[fb_edges > FIRST_EDGE_S]
@@ -309,7 +356,8 @@ def transistor_cycles(corner, n, band, code, curve, settled):
     cp_en_at = source_first - ENABLE_LEAD_S
     stop = ref_rising[-1] + T_REF / 8
     step = T_REF / n / STEPS_PER_CYCLE
-    text = decks.core_deck(corner, n, band, code, vctrl, ref_rising, cp_en_at, stop, step)
+    state = idle_pump_state(corner, code, vctrl)
+    text = decks.core_deck(corner, n, band, code, vctrl, state, ref_rising, cp_en_at, stop, step)
     data = sim.run(corner, f"cycles_n{n}", text).table("core.dat")
 
     time = data["time"]
@@ -333,7 +381,7 @@ def transistor_cycles(corner, n, band, code, curve, settled):
     }
 
 
-def acquisition(corner, n, band, code):
+def acquisition(corner, n, band, code, cycles):
     """The whole transistor core from the preset's 0.5 tap to lock, as in the settling run."""
     vdd = corner.vdd
     first = HOLD_S + 0.5e-9
@@ -344,10 +392,11 @@ def acquisition(corner, n, band, code):
     fb_near = fb_first + round((first - fb_first) * hz / n) * n / hz
     reference = fb_near - RELEASE_ERROR_S
     ref_rising = [reference - T_REF * k for k in range(int((reference - 2e-9) / T_REF), 0, -1)]
-    ref_rising += [reference + T_REF * k for k in range(SETTLE_CYCLES + 1)]
+    ref_rising += [reference + T_REF * k for k in range(cycles + 1)]
     stop = ref_rising[-1] + T_REF / 8
     step = T_REF / n / STEPS_PER_CYCLE
-    text = decks.core_deck(corner, n, band, code, 0.5 * vdd, ref_rising, HOLD_S, stop, step, hold=True)
+    state = idle_pump_state(corner, code, 0.5 * vdd)
+    text = decks.core_deck(corner, n, band, code, 0.5 * vdd, state, ref_rising, HOLD_S, stop, step, hold=True)
     data = sim.run(corner, f"acquisition_n{n}", text).table("core.dat")
 
     ref_edges = rising(data, "ref", vdd / 2)
@@ -406,15 +455,65 @@ def plot(corner, results):
     plt.close(figure)
 
 
+def plot_cycles(corner, results):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(2, 1, figsize=(6, 5.5))
+    for result in results:
+        settled = result["settled"]
+        line, = axes[0].plot(settled["fb_edges"] * 1e9, settled["skew"] * 1e12, ".-", ms=2,
+                             label=f"N = {result['n']}")
+        edges = np.arange(CYCLES + 1)
+        axes[1].plot(edges, result["cycles"]["skews"] * 1e12, "o-", color=line.get_color(),
+                     label=f"N = {result['n']}, transistors")
+        axes[1].plot(edges, result["model"] * 1e12, "x--", color=line.get_color(), label=f"N = {result['n']}, model")
+    axes[0].set_ylim(-500, 500)
+    axes[0].set_xlabel("time (ns)")
+    axes[0].set_ylabel("fb - ref (ps)")
+    axes[0].set_title(f"Settling run from the preset (behavioural ring and divider), {corner.name}", fontsize=9)
+    axes[1].set_xlabel("reference edge")
+    axes[1].set_ylabel("fb - ref (ps)")
+    axes[1].set_title(f"Ten core cycles, {STEP_S * 1e9:g} ns step at edge {STEP_EDGE}, {corner.name}", fontsize=9)
+    for axis in axes:
+        axis.axhline(0, color="grey", lw=0.5)
+        axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(corner.workdir / "cycles.png", dpi=80)
+    plt.close(figure)
+
+
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
 
-def one_setting(corner, blocks, n):
+def model_skews(n, curve, pump, loop_filter, cycles):
+    """The model's skews over the transistor cycles, from the same start."""
+    start = timedomain.start_vctrl(curve, n, cycles["residual"])
+    trace = timedomain.simulate(n, curve, pump, loop_filter, start, start, CYCLES + 1,
+                                phase_error=float(cycles["skews"][0]), step_cycle=STEP_EDGE, step_s=STEP_S)
+    _, _, skews = compared_skews(trace.ref_edges, trace.fb_edges, trace.ref_edges[0], CYCLES + 1)
+    return skews
+
+
+def one_setting(corner, blocks, loop_filter, n):
+    cpu = [sim.children_cpu_s()]
     found, band = calibrate(blocks, n)
-    settled = settling_run(corner, n, found.code, band.curve)
+    pump = blocks.pump(found.code).curve
+    cpu.append(sim.children_cpu_s())
+    length = settling_length(corner, n, band.curve, pump, loop_filter)
+    settled = settling_run(corner, n, found.code, band.curve, length)
+    cpu.append(sim.children_cpu_s())
     cycles = transistor_cycles(corner, n, found.band, found.code, band.curve, settled)
-    return {"n": n, "found": found, "band": band, "settled": settled, "cycles": cycles}
+    cpu.append(sim.children_cpu_s())
+    model = model_skews(n, band.curve, pump, loop_filter, cycles)
+    return {
+        "n": n, "found": found, "band": band, "settled": settled, "cycles": cycles, "model": model,
+        "step_error_pct": step_error_pct(model, cycles["skews"], STEP_S),
+        "correction_error_pct": correction_error_pct(model, cycles["skews"], STEP_EDGE),
+        "cpu": np.diff(cpu),
+    }
 
 
 def describe(corner, result):
@@ -427,8 +526,11 @@ def describe(corner, result):
           f"phase error {settled['initial_error_ps']:.0f} ps at release, lock error "
           f"{settled['lock_error_ps']:.1f} ps, drift {settled['drift_ps']:.2f} ps", file=sys.stderr)
     skews = " ".join(f"{value * 1e12:.1f}" for value in cycles["skews"])
+    model = " ".join(f"{value * 1e12:.1f}" for value in result["model"])
     print(f"N {n}: core from vctrl {cycles['vctrl']:.4f} V, residual {cycles['residual'] * 1e6:.0f} ppm, "
-          f"counts {list(cycles['counts'])}, skews (ps) {skews}", file=sys.stderr)
+          f"counts {list(cycles['counts'])}, skews (ps) {skews}, model (ps) {model}", file=sys.stderr)
+    print(f"N {n}: CPU (s) calibration {result['cpu'][0]:.0f}, settling run of {settled['cycles']} cycles "
+          f"{result['cpu'][1]:.0f}, core cycles {result['cpu'][2]:.0f}", file=sys.stderr)
 
 
 def worst(values):
@@ -436,9 +538,11 @@ def worst(values):
 
 
 def bench(corner):
+    # The settings run one after the other, so the CPU of each part can be
+    # told apart; each part's runs still share the pool.
     blocks = measure.Blocks(corner, workers=WORKERS)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda n: one_setting(corner, blocks, n), SETTINGS))
+    loop_filter = timedomain.Filter(*measure.filter_values(corner))
+    results = [one_setting(corner, blocks, loop_filter, n) for n in SETTINGS]
     for result in results:
         describe(corner, result)
         if abs(result["settled"]["initial_error_ps"]) < ERROR_MIN_S * 1e12:
@@ -461,18 +565,27 @@ def bench(corner):
     figures["sign_errors"] = sum(r["cycles"]["sign_errors"] for r in results)
     figures["spur_dbc"] = max(r["cycles"]["spur_dbc"] for r in results)
     figures["power_mw"] = by_n[19]["cycles"]["power_mw"]
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", file=sys.stderr)
-    raise LoopError("no model comparison: the model's time-domain simulation is not on this branch yet")
+    figures["step_error_pct"] = max(r["step_error_pct"] for r in results)
+    figures["correction_error_pct"] = max(r["correction_error_pct"] for r in results)
+    for n, result in sorted(by_n.items(), reverse=True):
+        figures[f"step_error_n{n}_pct"] = result["step_error_pct"]
+        figures[f"correction_error_n{n}_pct"] = result["correction_error_pct"]
+    figures["cpu_calibration_s"] = sum(r["cpu"][0] for r in results)
+    figures["cpu_settling_s"] = sum(r["cpu"][1] for r in results)
+    figures["cpu_cycles_s"] = sum(r["cpu"][2] for r in results)
+    plot_cycles(corner, results)
+    sim.report(figures)
 
 
 def acquisition_bench(corner):
     """The whole transistor acquisition at both N, outside CI."""
     blocks = measure.Blocks(corner, workers=WORKERS)
+    loop_filter = timedomain.Filter(*measure.filter_values(corner))
 
     def one(n):
-        found, _ = calibrate(blocks, n)
-        return found, acquisition(corner, n, found.band, found.code)
+        found, band = calibrate(blocks, n)
+        length = settling_length(corner, n, band.curve, blocks.pump(found.code).curve, loop_filter)
+        return found, acquisition(corner, n, found.band, found.code, length)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         pairs = list(pool.map(one, SETTINGS))

@@ -51,9 +51,38 @@ def fitted_curve(curve, vdd):
     return ", ".join(f"{v:.5f},{f:.6e}" for v, f in points)
 
 
+# ---------------------------------------------------------------- idle pump
+
+def idle_pump_deck(corner, code, vctrl):
+    """Operating point of the bias and the pump with up and down off, vctrl held."""
+    body = ["Vdd vdd 0 {vdd}"]
+    for node, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)):
+        body.append(static_level(node, node, level))
+    body += [static_level(f"c{i}", f"c{i}", bit) for i, bit in enumerate(bits(code, 6))]
+    body.append(f"Vctrl vctrl 0 {vctrl:.6f}")
+    body.append("xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vctrl vdd 0 cp")
+    body.append("xbias ibias vdd 0 cp_bias")
+
+    # rshunt adds 1 pA/V on every node, since the operating point of the
+    # off dump switch can be singular before gmin stepping.
+    body.append("""
+.options rshunt=1e12
+.control
+op
+print all
+.endc
+""")
+    return sim.deck(corner, f"loop bench: idle pump at code {code}", "\n".join(body))
+
+
+def initial_levels(state, prefix=""):
+    """.ic terms that start the bias and the pump at their idle operating point."""
+    return " ".join(f"v({prefix}{node})={value:.6f}" for node, value in sorted(state.items()))
+
+
 # ---------------------------------------------------------------- settling run
 
-def settling_deck(corner, n, code, curve, ref_first, phase_start, hold_s, stop, step):
+def settling_deck(corner, n, code, curve, pump_state, ref_first, phase_start, hold_s, stop, step):
     """Transistor PFD, pump, bias, filter and preset around a behavioural ring and divider."""
     body = [sim.DRIVER, "Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}"]
     body.append(f"Vref ref_src 0 pulse(0 {{vdd}} {ref_first:.6g} {EDGE_S:g} {EDGE_S:g} "
@@ -86,6 +115,7 @@ def settling_deck(corner, n, code, curve, ref_first, phase_start, hold_s, stop, 
     # has had it there since the trim's last window.
     start = 0.5 * corner.vdd
     body.append(f".ic v(vctrl)={start:.5f} v(cfilt)={start:.5f} v(phase)={phase_start:.6f}")
+    body.append(f".ic {initial_levels(pump_state)}")
     body.append(f"""
 .options method=trap
 .save v(ref) v(fb) v(vctrl) v(cfilt)
@@ -101,16 +131,17 @@ wrdata settle.dat v(ref) v(fb) v(vctrl) v(cfilt)
 
 # ---------------------------------------------------------------- whole core
 
-def core_deck(corner, n, band, code, vctrl, ref_rising, cp_en_at, stop, step, hold=False):
+def core_deck(corner, n, band, code, vctrl, pump_state, ref_rising, cp_en_at, stop, step, hold=False):
     """The whole transistor core at a band and code, the filter started at vctrl.
 
     With cp_en_at None the pump stays off for the whole run. With hold set
     the preset holds the 0.5 tap until cp_en rises.
     """
-    # The core powers up from zero with the filter set, since an operating
-    # point of the whole core, with its latching ring and dynamic divider,
-    # does not converge.
-    body = [sim.DRIVER, "Vdd vdd 0 pwl(0 0 0.5n {vdd})", "Vbench vbench 0 {vdd}"]
+    # The core starts from zero with the supply up, the filter set and the
+    # bias and pump at their idle operating point. An operating point of the
+    # whole core, with its latching ring and dynamic divider, does not
+    # converge, and the bias alone takes about 100 ns to start.
+    body = [sim.DRIVER, "Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}"]
     body.append(f"Vref ref_src 0 {clock_pwl(ref_rising)}")
     body.append("xref ref_src ref vbench 0 bench_driver")
     if cp_en_at is None:
@@ -133,6 +164,7 @@ def core_deck(corner, n, band, code, vctrl, ref_rising, cp_en_at, stop, step, ho
         "+ cp_en vc_hold vc_sel0 vc_sel1 start bs_run bs_trim bs_dec vdd 0 qpll_core")
     body += [f"Cphy_{clock} {clock} 0 {PHY_LOAD}" for clock in CLOCKS]
     body.append(f".ic v(vctrl)={vctrl:.6f} v(xcore.cfilt)={vctrl:.6f}")
+    body.append(f".ic {initial_levels(pump_state, 'xcore.')}")
     body.append(f"""
 .options method=trap
 .save v(ref) v(fb) v(clk0) v(vctrl) v(xcore.cfilt) i(vdd)

@@ -298,3 +298,35 @@ def test_compared_skews_need_a_feedback_edge_near_each_reference():
         loop.compared_skews(reference, reference[:5] + 1.5e-9, 0, 5)
     with pytest.raises(waves.WaveError):
         loop.compared_skews(reference, reference, 0, 20)
+
+
+# ---------------------------------------------------------------- settling length
+
+def test_settled_cycles_of_a_known_decay():
+    # The drift of a window starting at edge s is 100 ps exp(-s/25) times
+    # 0.9427 (1 - exp(-12/25)), under 0.5 ps from s = 107 on.
+    skews = 100e-12 * np.exp(-np.arange(200) / 25)
+    assert loop.settled_cycles(skews) == 107 + 16
+    assert loop.settled_cycles(skews, tolerance=1e-12) == 90 + 16
+
+
+def test_settled_cycles_for_either_sign_and_late_wobble():
+    skews = -100e-12 * np.exp(-np.arange(200) / 25)
+    assert loop.settled_cycles(skews) == loop.settled_cycles(-skews)
+    wobble = skews.copy()
+    wobble[170] += 5e-12
+    assert loop.settled_cycles(wobble) > 170
+
+
+def test_settled_cycles_of_a_loop_that_never_settles():
+    skews = 100e-12 * np.sin(np.arange(200) / 5)
+    assert loop.settled_cycles(skews) is None
+
+
+def test_settled_cycles_rejects_garbled_skews():
+    with pytest.raises(waves.WaveError):
+        loop.settled_cycles(np.zeros(10))
+    garbled = np.zeros(40)
+    garbled[3] = np.nan
+    with pytest.raises(waves.WaveError):
+        loop.settled_cycles(garbled)
