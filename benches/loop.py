@@ -13,11 +13,11 @@ from benches import loop_decks as decks
 from benches import measure, sim, waves
 from model import calibration, timedomain
 
-F_REF         = calibration.F_REF
-T_REF         = 1 / F_REF
-SETTINGS      = (19, 12)
-WORKERS       = 2
-RETRIES       = 2
+F_REF           = calibration.F_REF
+T_REF           = 1 / F_REF
+SETTINGS        = (19, 12)
+WORKERS         = 2
+RETRIES         = 2
 
 # ---------------------------------------------------------------- settling run
 HOLD_S          = 24e-9     # preset holding the 0.5 tap before release
@@ -26,20 +26,20 @@ ERROR_MIN_S     = 0.1e-9
 CYCLES_JUDGED   = 16
 SETTLE_STEP_S   = 10e-12
 MODEL_CYCLES    = 250       # model run that sets the settling run's length
-SETTLE_DRIFT_S  = 0.5e-12   # model drift over the judged cycles taken as settled
+SETTLE_DRIFT_S  = 1e-12     # model drift over the judged cycles taken as settled
 SETTLE_MARGIN   = 8
 
 # ---------------------------------------------------------------- ten transistor cycles
-CYCLES        = 10
+CYCLES          = 10
 STEPS_PER_CYCLE = 50
-STEP_S        = 0.1e-9      # reference delayed from edge STEP_EDGE on
-STEP_EDGE     = 2
-PUMP_OFF_S    = 7e-9
-RESIDUAL_FROM = 3e-9        # ring and divider running, vctrl settled on C1
-FIRST_EDGE_S  = 4.5e-9
-ENABLE_LEAD_S = 0.3e-9      # cp_en ahead of the first compared edge
-SIGN_FLOOR    = 0.25        # skews under this part of the step are not judged
-TREND_DEGREE  = 3
+STEP_S          = 0.1e-9    # reference delayed from edge STEP_EDGE on
+STEP_EDGE       = 2
+PUMP_OFF_S      = 7e-9
+RESIDUAL_FROM   = 3e-9      # ring and divider running, vctrl settled on C1
+LEAD_S          = 2e-9      # pump off at the start of the core cycles
+SETTLE_FROM_S   = 0.3e-9    # the ring's step from the held state dies out
+ENABLE_LEAD_S   = 0.3e-9    # cp_en ahead of the first compared edge
+SIGN_FLOOR      = 0.25      # skews under this part of the step are not judged
 
 
 class LoopError(sim.SimError):
@@ -66,12 +66,11 @@ def settling_drift(skew):
     return float(abs(np.mean(skew[-4:]) - np.mean(skew[:4])))
 
 
-def spur_dbc(edges, f_spur, degree=1):
+def spur_dbc(edges, f_spur):
     """Sideband level of a phase modulation at f_spur, from one clock's rising edges.
 
-    A polynomial trend of the given degree over the edge index is fitted
-    together with the sinusoid, so a settling transient does not leak into
-    it. Narrowband PM gives each sideband 20 log10(phase deviation / 2).
+    A straight line over the edge index is fitted together with the
+    sinusoid. Narrowband PM gives each sideband 20 log10(phase deviation / 2).
     """
     edges = np.asarray(edges, dtype=float)
     if edges.size < 16 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
@@ -82,9 +81,7 @@ def spur_dbc(edges, f_spur, degree=1):
     index = np.arange(edges.size)
     period = span / (edges.size - 1)
     angle = 2 * np.pi * f_spur * edges
-    scaled = 2 * index / (edges.size - 1) - 1
-    trend = [scaled ** power for power in range(degree + 1)]
-    basis = np.column_stack([np.cos(angle), np.sin(angle)] + trend)
+    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(angle), index])
     coefficients, *_ = np.linalg.lstsq(basis, edges - edges[0], rcond=None)
     deviation_s = math.hypot(coefficients[0], coefficients[1])
     deviation_rad = 2 * np.pi * deviation_s / period
@@ -259,15 +256,22 @@ def rising(data, node, level):
 
 
 def idle_pump_state(corner, code, vctrl):
-    """Node voltages of the bias and the pump, idle at vctrl, as (name within the deck, volts)."""
+    """Node voltages of the bias and the pump, idle at vctrl, named as in the core."""
     result = sim.run(corner, f"idle_pump_c{code:02d}_{round(1000 * vctrl / corner.vdd):04d}",
                      decks.idle_pump_deck(corner, code, vctrl))
     state = {}
     for match in re.finditer(r"^\s*((?:xbias|xcp)\.\w+|ibias)\s*=\s*([-+0-9.eE]+)\s*$", result.log, re.MULTILINE):
-        state[match.group(1)] = float(match.group(2))
-    if "ibias" not in state or not any(name.startswith("xbias.") for name in state):
+        state["xcore." + match.group(1)] = float(match.group(2))
+    if "xcore.ibias" not in state or not any(name.startswith("xcore.xbias.") for name in state):
         raise LoopError(f"idle pump at code {code}: no operating point of the bias in the log")
     return state
+
+
+def final_state(data):
+    """Every circuit node's level at the end of a run; sources and inner device nodes left out."""
+    return {name: float(values[-1]) for name, values in data.items()
+            if name != "time" and "#" not in name and name not in ("vdd", "vbench")
+            and not name.endswith("_src")}
 
 
 def calibrate(blocks, n):
@@ -294,14 +298,13 @@ def settling_run(corner, n, code, curve, cycles):
     """From the preset's 0.5 tap with a phase error, to lock, on the behavioural ring."""
     vdd = corner.vdd
     release_hz = float(curve.frequency(calibration.RELEASE_TAP * vdd))
-    state = idle_pump_state(corner, code, calibration.RELEASE_TAP * vdd)
     first = HOLD_S + 0.5e-9
     ref_first = first % T_REF
     phase_start = (-release_hz / n * (first + RELEASE_ERROR_S)) % 1.0
     stop = first + cycles * T_REF + 0.3e-9
 
     def make_text(step):
-        return decks.settling_deck(corner, n, code, curve, state, ref_first, phase_start, HOLD_S, stop, step)
+        return decks.settling_deck(corner, n, code, curve, ref_first, phase_start, HOLD_S, stop, step)
 
     data = run_retrying(corner, f"settle_n{n}", make_text, SETTLE_STEP_S).table("settle.dat")
     ref_edges = rising(data, "ref", vdd / 2)
@@ -326,17 +329,21 @@ def settling_run(corner, n, code, curve, cycles):
 
 
 def pump_off_run(corner, n, band, code, vctrl):
-    """Whole core with the pump off: first fb edge after FIRST_EDGE_S and the ring frequency."""
+    """Whole core powered up with the pump off: fb edges, ring frequency and the final state."""
     step = T_REF / n / STEPS_PER_CYCLE
-    state = idle_pump_state(corner, code, vctrl)
-    text = decks.core_deck(corner, n, band, code, vctrl, state, [], None, PUMP_OFF_S, step)
+    text = decks.core_deck(corner, n, band, code, vctrl, [], None, PUMP_OFF_S, step, keep_from=RESIDUAL_FROM)
     data = sim.run(corner, f"pump_off_n{n}", text).table("core.dat")
-    fb_edges = rising(data, "fb", corner.vdd / 2)
-    fb_edges = fb_edges[fb_edges > FIRST_EDGE_S]
+    fb_edges = waves.crossings(data["time"], data["fb"], corner.vdd / 2, "rise")
     if fb_edges.size == 0:
-        raise LoopError(f"N {n}: no divider edge from {FIRST_EDGE_S * 1e9:g} ns to the end of the pump-off run")
-    hz = waves.frequency(data["time"], data["v(clk0)"], corner.vdd / 2, start=RESIDUAL_FROM)
-    return float(fb_edges[0]), float(hz)
+        raise LoopError(f"N {n}: no divider edge in the pump-off run after {RESIDUAL_FROM * 1e9:g} ns")
+    hz = waves.frequency(data["time"], data["clk0"], corner.vdd / 2, start=RESIDUAL_FROM)
+    return fb_edges, float(hz), final_state(data), float(data["time"][-1])
+
+
+def next_fb_edge(fb_edges, hz, end, n, hz_next):
+    """First fb edge after LEAD_S of a run that starts from the end of another, at hz_next."""
+    remaining = (fb_edges[-1] + n / hz - end) * hz / hz_next
+    return remaining + max(0, math.ceil((LEAD_S - remaining) * hz_next / n)) * n / hz_next
 
 
 def transistor_cycles(corner, n, band, code, curve, settled):
@@ -344,11 +351,14 @@ def transistor_cycles(corner, n, band, code, curve, settled):
     vdd = corner.vdd
     target = n * F_REF
 
-    # filter and first fb edge from a pump-off run, the filter corrected once
+    # The filter comes from a pump-off run at the curve's lock point,
+    # corrected once, and the run starts where that one ends, with the bias
+    # and the pump at their idle operating point.
     guess = curve.control_at(target)
-    fb_first, hz = pump_off_run(corner, n, band, code, guess)
+    fb_edges, hz, state, end = pump_off_run(corner, n, band, code, guess)
     vctrl = guess + (target - hz) / curve.slope(guess)
-    fb_first = decks.START_S + (fb_first - decks.START_S) * hz / target
+    state.update(idle_pump_state(corner, code, vctrl))
+    fb_first = next_fb_edge(fb_edges, hz, end, n, target)
 
     # ref placed at the skew the settling run locked at
     source_first = fb_first - settled["settled_skew_s"] - settled["driver_delay_s"] - decks.EDGE_S / 2
@@ -356,13 +366,12 @@ def transistor_cycles(corner, n, band, code, curve, settled):
     cp_en_at = source_first - ENABLE_LEAD_S
     stop = ref_rising[-1] + T_REF / 8
     step = T_REF / n / STEPS_PER_CYCLE
-    state = idle_pump_state(corner, code, vctrl)
-    text = decks.core_deck(corner, n, band, code, vctrl, state, ref_rising, cp_en_at, stop, step)
+    text = decks.core_deck(corner, n, band, code, vctrl, ref_rising, cp_en_at, stop, step, state=state)
     data = sim.run(corner, f"cycles_n{n}", text).table("core.dat")
 
     time = data["time"]
     out_edges = rising(data, "clk0", vdd / 2)
-    lead = out_edges[(out_edges >= RESIDUAL_FROM) & (out_edges <= cp_en_at)]
+    lead = out_edges[(out_edges >= SETTLE_FROM_S) & (out_edges <= cp_en_at)]
     if lead.size < 4:
         raise LoopError(f"N {n}: {lead.size} output edges before the pump starts")
     residual = ((lead.size - 1) / (lead[-1] - lead[0]) - target) / target
@@ -384,19 +393,21 @@ def transistor_cycles(corner, n, band, code, curve, settled):
 def acquisition(corner, n, band, code, cycles):
     """The whole transistor core from the preset's 0.5 tap to lock, as in the settling run."""
     vdd = corner.vdd
-    first = HOLD_S + 0.5e-9
+    start = calibration.RELEASE_TAP * vdd
+    fb_edges, hz, state, end = pump_off_run(corner, n, band, code, start)
+    state.update(idle_pump_state(corner, code, start))
+    fb_first = next_fb_edge(fb_edges, hz, end, n, hz)
 
-    # ref placed so that fb trails it by the release error, from the fb
-    # edges of a pump-off run at the tap
-    fb_first, hz = pump_off_run(corner, n, band, code, 0.5 * vdd)
-    fb_near = fb_first + round((first - fb_first) * hz / n) * n / hz
+    # ref placed so that fb trails it by the release error at the first
+    # edge after release, the preset holding vctrl at the tap until then
+    period = n / hz
+    fb_near = fb_first + math.ceil((HOLD_S + 0.5e-9 - fb_first) / period) * period
     reference = fb_near - RELEASE_ERROR_S
-    ref_rising = [reference - T_REF * k for k in range(int((reference - 2e-9) / T_REF), 0, -1)]
+    ref_rising = [reference - T_REF * k for k in range(int((reference - LEAD_S) / T_REF), 0, -1)]
     ref_rising += [reference + T_REF * k for k in range(cycles + 1)]
     stop = ref_rising[-1] + T_REF / 8
     step = T_REF / n / STEPS_PER_CYCLE
-    state = idle_pump_state(corner, code, 0.5 * vdd)
-    text = decks.core_deck(corner, n, band, code, 0.5 * vdd, state, ref_rising, HOLD_S, stop, step, hold=True)
+    text = decks.core_deck(corner, n, band, code, start, ref_rising, HOLD_S, stop, step, state=state, hold=True)
     data = sim.run(corner, f"acquisition_n{n}", text).table("core.dat")
 
     ref_edges = rising(data, "ref", vdd / 2)

@@ -75,14 +75,9 @@ print all
     return sim.deck(corner, f"loop bench: idle pump at code {code}", "\n".join(body))
 
 
-def initial_levels(state, prefix=""):
-    """.ic terms that start the bias and the pump at their idle operating point."""
-    return " ".join(f"v({prefix}{node})={value:.6f}" for node, value in sorted(state.items()))
-
-
 # ---------------------------------------------------------------- settling run
 
-def settling_deck(corner, n, code, curve, pump_state, ref_first, phase_start, hold_s, stop, step):
+def settling_deck(corner, n, code, curve, ref_first, phase_start, hold_s, stop, step):
     """Transistor PFD, pump, bias, filter and preset around a behavioural ring and divider."""
     body = [sim.DRIVER, "Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}"]
     body.append(f"Vref ref_src 0 pulse(0 {{vdd}} {ref_first:.6g} {EDGE_S:g} {EDGE_S:g} "
@@ -111,16 +106,16 @@ def settling_deck(corner, n, code, curve, pump_state, ref_first, phase_start, ho
     body += [f"cw_{net} {net} 0 {{1f*wire_scale}}"
              for net in ("fb", "ref", "up", "upb", "dn", "dnb", "ibias", "cfilt", "vctrl")]
 
-    # The filter starts at the tap that the preset holds; the sequencer
-    # has had it there since the trim's last window.
+    # The run starts from an operating point with the filter at the tap
+    # that the preset holds, so the bias, which takes about 100 ns to start
+    # from zero, is settled.
     start = 0.5 * corner.vdd
     body.append(f".ic v(vctrl)={start:.5f} v(cfilt)={start:.5f} v(phase)={phase_start:.6f}")
-    body.append(f".ic {initial_levels(pump_state)}")
     body.append(f"""
 .options method=trap
 .save v(ref) v(fb) v(vctrl) v(cfilt)
 .control
-tran 1p {stop:.6g} 0 {step:.3g} uic
+tran 1p {stop:.6g} 0 {step:.3g}
 set wr_vecnames
 set wr_singlescale
 wrdata settle.dat v(ref) v(fb) v(vctrl) v(cfilt)
@@ -131,16 +126,15 @@ wrdata settle.dat v(ref) v(fb) v(vctrl) v(cfilt)
 
 # ---------------------------------------------------------------- whole core
 
-def core_deck(corner, n, band, code, vctrl, pump_state, ref_rising, cp_en_at, stop, step, hold=False):
-    """The whole transistor core at a band and code, the filter started at vctrl.
+def core_deck(corner, n, band, code, vctrl, ref_rising, cp_en_at, stop, step,
+              state=None, hold=False, keep_from=None):
+    """The whole transistor core at a band and code, the filter at vctrl.
 
-    With cp_en_at None the pump stays off for the whole run. With hold set
-    the preset holds the 0.5 tap until cp_en rises.
+    Without a state the core powers up from zero. With one, every node
+    starts at its level there and the ring runs on from it. With cp_en_at
+    None the pump stays off; with hold set the preset holds the 0.5 tap until
+    cp_en rises. keep_from writes every node from that time on.
     """
-    # The core starts from zero with the supply up, the filter set and the
-    # bias and pump at their idle operating point. An operating point of the
-    # whole core, with its latching ring and dynamic divider, does not
-    # converge, and the bias alone takes about 100 ns to start.
     body = [sim.DRIVER, "Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}"]
     body.append(f"Vref ref_src 0 {clock_pwl(ref_rising)}")
     body.append("xref ref_src ref vbench 0 bench_driver")
@@ -148,7 +142,10 @@ def core_deck(corner, n, band, code, vctrl, pump_state, ref_rising, cp_en_at, st
         body.append(static_level("en", "cp_en", 0))
     else:
         body.append(stepped_level("en", "cp_en", 0, cp_en_at))
-    body.append(f"Vstart start_src 0 pwl(0 {{vdd}} {START_S:g} {{vdd}} {START_S + EDGE_S:g} 0)")
+    if state is None:
+        body.append(f"Vstart start_src 0 pwl(0 {{vdd}} {START_S:g} {{vdd}} {START_S + EDGE_S:g} 0)")
+    else:
+        body.append("Vstart start_src 0 0")
     body.append("xstart start_src start vbench 0 bench_driver")
     body += [static_level(f"b{i}", f"b{i}", bit) for i, bit in enumerate(bits(band, 5))]
     body += [static_level(f"c{i}", f"c{i}", bit) for i, bit in enumerate(bits(code, 6))]
@@ -163,17 +160,29 @@ def core_deck(corner, n, band, code, vctrl, pump_state, ref_rising, cp_en_at, st
         "xcore ref clk0 clk90 clk180 clk270 fb vctrl b0 b1 b2 b3 b4 c0 c1 c2 c3 c4 c5 n0 n1 n2 n3 n4\n"
         "+ cp_en vc_hold vc_sel0 vc_sel1 start bs_run bs_trim bs_dec vdd 0 qpll_core")
     body += [f"Cphy_{clock} {clock} 0 {PHY_LOAD}" for clock in CLOCKS]
-    body.append(f".ic v(vctrl)={vctrl:.6f} v(xcore.cfilt)={vctrl:.6f}")
-    body.append(f".ic {initial_levels(pump_state, 'xcore.')}")
+
+    # Powering up skips the operating point, which does not converge for
+    # the latching ring and dynamic divider. A run from a state solves it
+    # with every node held, so the devices' inner nodes agree with it.
+    levels = dict(state or {})
+    levels.update({"vctrl": vctrl, "xcore.cfilt": vctrl})
+    body += [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in chunk)
+             for chunk in chunks(sorted(levels.items()), 8)]
+    saved = "all" if keep_from is not None else "v(ref) v(fb) v(clk0) v(vctrl) v(xcore.cfilt) i(vdd)"
+    begin = 0 if keep_from is None else keep_from
     body.append(f"""
 .options method=trap
-.save v(ref) v(fb) v(clk0) v(vctrl) v(xcore.cfilt) i(vdd)
+.save {saved}
 .control
-tran 1p {stop:.6g} 0 {step:.3g} uic
+tran 1p {stop:.6g} {begin:.6g} {step:.3g}{" uic" if state is None else ""}
 set wr_vecnames
 set wr_singlescale
-wrdata core.dat v(ref) v(fb) v(clk0) v(vctrl) v(xcore.cfilt) i(vdd)
+wrdata core.dat {saved}
 .endc
 """)
     return sim.deck(corner, f"loop bench: core at N = {n}", "\n".join(body),
                     blocks=["vco", "vco_load", "divider", "bandsel", "core"])
+
+
+def chunks(items, size):
+    return [items[i:i + size] for i in range(0, len(items), size)]

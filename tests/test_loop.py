@@ -113,14 +113,6 @@ def test_drift_rejects_garbled_skews():
         loop.settling_drift(np.array([1.0] * 15 + [np.nan]))
 
 
-def test_spur_survives_a_settling_transient():
-    amplitude = 0.5e-12
-    edges = modulated_edges(amplitude, cycles=10 * 19)
-    edges += 40e-12 * np.exp(-(edges - edges[0]) / 16e-9)
-    expected = 20 * math.log10(2 * math.pi * F_OUT * amplitude / 2)
-    assert loop.spur_dbc(edges, 250e6, degree=3) == pytest.approx(expected, abs=0.3)
-
-
 # ---------------------------------------------------------------- cycle count
 
 def divided(n, cycles, delay, extra_at=None):
@@ -304,10 +296,11 @@ def test_compared_skews_need_a_feedback_edge_near_each_reference():
 
 def test_settled_cycles_of_a_known_decay():
     # The drift of a window starting at edge s is 100 ps exp(-s/25) times
-    # 0.9427 (1 - exp(-12/25)), under 0.5 ps from s = 107 on.
+    # 0.9427 (1 - exp(-12/25)), under 1 ps from s = 90 on and under 0.5 ps
+    # from s = 107 on.
     skews = 100e-12 * np.exp(-np.arange(200) / 25)
-    assert loop.settled_cycles(skews) == 107 + 16
-    assert loop.settled_cycles(skews, tolerance=1e-12) == 90 + 16
+    assert loop.settled_cycles(skews) == 90 + 16
+    assert loop.settled_cycles(skews, tolerance=0.5e-12) == 107 + 16
 
 
 def test_settled_cycles_for_either_sign_and_late_wobble():
