@@ -24,7 +24,7 @@ test: setup netlists
 signoff: setup netlists
 	signoff run signoff/qpll.toml
 
-# whole transistor acquisition from the preset at tt, N = 12 and 19; hours of CPU
+# whole transistor acquisition from the preset at tt, N = 12 and 19, about two CPU-hours
 loop: setup netlists
 	LOOP_RUN=acquisition signoff sim signoff/qpll.toml loop --corner tt
 

@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # loop.py: closed loop from calibration, settling and transistor cycles
 # ---------------------------------------------------------------------------
-import concurrent.futures
 import math
 import os
 import re
@@ -34,7 +33,7 @@ CYCLES          = 10
 STEPS_PER_CYCLE = 50
 STEP_S          = 0.1e-9    # reference delayed from edge STEP_EDGE on
 STEP_EDGE       = 2
-PUMP_OFF_S      = 7e-9
+PUMP_OFF_S      = 6e-9
 RESIDUAL_FROM   = 3e-9      # ring and divider running, vctrl settled on C1
 LEAD_S          = 2e-9      # pump off at the start of the core cycles
 SETTLE_FROM_S   = 0.3e-9    # the ring's step from the held state dies out
@@ -598,8 +597,7 @@ def acquisition_bench(corner):
         length = settling_length(corner, n, band.curve, blocks.pump(found.code).curve, loop_filter)
         return found, acquisition(corner, n, found.band, found.code, length)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        pairs = list(pool.map(one, SETTINGS))
+    pairs = [one(n) for n in SETTINGS]
     results = [result for _, result in pairs]
     plot(corner, results)
     figures = {}

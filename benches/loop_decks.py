@@ -109,10 +109,13 @@ def settling_deck(corner, n, code, curve, ref_first, phase_start, hold_s, stop, 
     # The run starts from an operating point with the filter at the tap
     # that the preset holds, so the bias, which takes about 100 ns to start
     # from zero, is settled.
+    # A truncation tolerance of 2 makes the step control follow the PFD's
+    # reset. At the default of 7 the steps run through it at full length
+    # and Newton stalls there.
     start = 0.5 * corner.vdd
     body.append(f".ic v(vctrl)={start:.5f} v(cfilt)={start:.5f} v(phase)={phase_start:.6f}")
     body.append(f"""
-.options method=trap
+.options method=trap trtol=2
 .save v(ref) v(fb) v(vctrl) v(cfilt)
 .control
 tran 1p {stop:.6g} 0 {step:.3g}
