@@ -538,7 +538,7 @@ def describe(corner, result):
     skews = " ".join(f"{value * 1e12:.1f}" for value in cycles["skews"])
     model = " ".join(f"{value * 1e12:.1f}" for value in result["model"])
     print(f"N {n}: core from vctrl {cycles['vctrl']:.4f} V, residual {cycles['residual'] * 1e6:.0f} ppm, "
-          f"counts {list(cycles['counts'])}, skews (ps) {skews}, model (ps) {model}", file=sys.stderr)
+          f"counts {[int(count) for count in cycles['counts']]}, skews (ps) {skews}, model (ps) {model}", file=sys.stderr)
     print(f"N {n}: CPU (s) calibration {result['cpu'][0]:.0f}, settling run of {settled['cycles']} cycles "
           f"{result['cpu'][1]:.0f}, core cycles {result['cpu'][2]:.0f}", file=sys.stderr)
 
