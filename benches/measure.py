@@ -19,7 +19,7 @@ PHY_LOAD        = "100f"
 # Stepped control voltage: each level held for whole ring cycles, the
 # first cycle after a step left out
 SETTLE_CYCLES   = 1
-MEASURED_CYCLES = 3
+MEASURED_CYCLES = 2
 STEPS_PER_CYCLE = 50
 RAMP            = 0.1e-9
 RETRIES         = 2
