@@ -437,10 +437,14 @@ class Blocks:
             decisions.append((band, tap, decision))
             return decision
 
-        band = calibration.search_band(faster)
-        measured = self.frequencies(band, calibration.TRIM_TAPS)
-        counts = tuple(calibration.trim_count(hz) for hz, _ in measured)
-        code = calibration.trim_code(counts[0], counts[1], n, k)
+        try:
+            band = calibration.search_band(faster)
+            measured = self.frequencies(band, calibration.TRIM_TAPS)
+            counts = tuple(calibration.trim_count(hz) for hz, _ in measured)
+            code = calibration.trim_code(counts[0], counts[1], n, k)
+        except calibration.CalibrationError as failure:
+            visited = ", ".join(f"band {b} {'fast' if d else 'slow'} at {t:.2f} vdd" for b, t, d in decisions)
+            raise calibration.CalibrationError(f"N {n}, detector error {error:+.1%}: {failure} ({visited})") from None
         result = Calibration(n, error, band, code, counts, decisions)
         points = [(visited, tap) for visited, tap, _ in decisions]
         points += [(band, tap) for tap in calibration.TRIM_TAPS]

@@ -5,7 +5,7 @@ import itertools
 import sys
 
 from benches import measure, noise, sim
-from model import corner as model_corner, loop
+from model import calibration, corner as model_corner, loop
 
 
 def bench(corner):
@@ -13,7 +13,18 @@ def bench(corner):
 
     # search and trim on this corner's ring runs
     cases = list(itertools.product(model_corner.N_RANGE, model_corner.DETECTOR_ERRORS))
-    calibrations = blocks.map(lambda case: blocks.calibrate(*case), cases)
+
+    def calibrate(case):
+        try:
+            return blocks.calibrate(*case)
+        except calibration.CalibrationError as failure:
+            return failure
+
+    # A calibration that ends in cal_fail fails the bench, after the others
+    # are printed for the record.
+    calibrations = blocks.map(calibrate, cases)
+    failures = [str(result) for result in calibrations if isinstance(result, calibration.CalibrationError)]
+    calibrations = [result for result in calibrations if not isinstance(result, calibration.CalibrationError)]
 
     # each chosen band from 0 to vdd, the pump at each trimmed code
     pairs = sorted({(result.band, result.n) for result in calibrations})
@@ -23,19 +34,28 @@ def bench(corner):
     r, c1, c2 = measure.filter_values(corner)
     c2 += measure.vctrl_load(corner)
 
-    outcomes = []
+    outcomes, locked = [], []
     for result in calibrations:
         case = model_corner.Case(result.n, result.error, result.band, result.code,
                                  curves[(result.band, result.n)].curve, pumps[result.code].curve)
-        outcomes.append(model_corner.evaluate(case, r, c1, c2, corner.vdd))
+        try:
+            outcomes.append(model_corner.evaluate(case, r, c1, c2, corner.vdd))
+            locked.append(result)
+        except calibration.CalibrationError as failure:
+            failures.append(str(failure))
 
-    for outcome, result in zip(outcomes, calibrations):
+    for outcome, result in zip(outcomes, locked):
         case = outcome.case
         print(f"N {case.n} detector {case.error:+.1%}: band {case.band}, code {case.code}, "
               f"counts {result.counts}, lock at {outcome.lock_fraction:.3f} vdd, "
               f"Kvco {outcome.kvco_hz_per_v / 1e9:.2f} GHz/V, Icp {outcome.icp_a * 1e6:.1f} uA, "
               f"bandwidth {outcome.bandwidth_hz / 1e6:.2f} MHz, margin {outcome.margin_deg:.1f} deg, "
               f"locked {outcome.lock_cycles:.0f} cycles after closing", file=sys.stderr)
+    for failure in failures:
+        print(f"cal_fail: {failure}", file=sys.stderr)
+    if failures:
+        raise calibration.CalibrationError(f"{len(failures)} of {len(cases)} calibrations end in cal_fail; "
+                                           f"the first: {failures[0]}")
     print(f"filter R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e15:.1f} fF with the vctrl load; "
           f"K {loop.TRIM_CONSTANT}", file=sys.stderr)
 
