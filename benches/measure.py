@@ -30,12 +30,12 @@ F_BAND0         = 7.0e9
 BANK_SLOPE      = 0.097
 SHAPE           = ((0.0, 0.5, 1.0), (0.94, 1.0, 1.24))
 MARGIN_COLD     = 0.5   # before the corner's first run
-MARGIN          = 0.15  # scaled from the corner's other bands
+MARGIN          = 0.12  # scaled from the nearest band measured
 MARGIN_OWN      = 0.08  # scaled from the band's own nearest point
 
-# Each N's band from 0 to vdd, and two points either side of its lock point
-CURVE           = (0.0, 0.2, 0.35, 0.5, 0.65, 1.0)
-LOCK_SPAN       = 0.03
+# Each N's band from 0 to vdd, and its lock point unless a point lies within LOCK_SPAN
+CURVE           = (0.0, 0.35, 0.5, 0.65, 1.0)
+LOCK_SPAN       = 0.01
 PUMP_POINTS     = 41
 LOAD_HZ         = 100e6
 
@@ -144,6 +144,23 @@ def static_level(name, node, level):
 def estimate_hz(band, fraction, scale=1.0):
     shape = np.interp(fraction, *SHAPE)
     return scale * F_BAND0 * shape / (1 + BANK_SLOPE * band)
+
+
+def corner_shape(done):
+    """Frequency against the fraction of vdd over the frequency at mid-rail.
+
+    Taken from the corner's bands measured from 0 to vdd once there is one,
+    else the first ring's law, and whether it was learned.
+    """
+    ratios = {}
+    for (band, fraction), hz in done.items():
+        middle = done.get((band, 0.5))
+        if middle:
+            ratios.setdefault(fraction, []).append(hz / middle)
+    if 0.0 in ratios and 1.0 in ratios and len(ratios) >= 3:
+        fractions = sorted(ratios)
+        return (fractions, [float(np.median(ratios[f])) for f in fractions]), True
+    return SHAPE, False
 
 
 def schedule(estimates, margin):
@@ -311,21 +328,26 @@ class Blocks:
                     if future.done() and future.exception() is None}
         own = {fraction: hz for (other, fraction), hz in done.items() if other == band}
         if own:
-            shape = lambda fraction: np.interp(fraction, *SHAPE)
+            table, learned = corner_shape(done)
+            shape = lambda fraction: np.interp(fraction, *table)
             nearest = [min(own, key=lambda known: abs(known - f)) for f in fractions]
-            return [own[k] * shape(f) / shape(k) for k, f in zip(nearest, fractions)], MARGIN_OWN
+            return [own[k] * shape(f) / shape(k) for k, f in zip(nearest, fractions)], \
+                MARGIN_OWN if learned else MARGIN
         if done:
-            scale = float(np.median([hz / estimate_hz(other, f) for (other, f), hz in done.items()]))
+            nearest = min({other for other, _ in done}, key=lambda other: abs(other - band))
+            scale = float(np.median([hz / estimate_hz(other, f) for (other, f), hz in done.items()
+                                     if other == nearest]))
             return [estimate_hz(band, f, scale) for f in fractions], MARGIN
         return [estimate_hz(band, f) for f in fractions], MARGIN_COLD
 
     def band_step(self, band):
-        """One time step for every run of a band, 50 steps to a cycle at vdd as estimated.
+        """One time step for every run of a band, 50 steps to a cycle at the upper trim tap.
 
-        Trap at 50 steps a cycle reads the ring about 0.2% slow, so points of
-        one band taken at different steps would bend its local slope.
+        Trap at 50 steps a cycle read band 10 about 0.2% slower than at 200
+        steps in a tt run of this deck (schematic), so points of one band
+        taken at different steps would bend its local slope.
         """
-        estimate, _ = self.estimates(band, [1.0])
+        estimate, _ = self.estimates(band, [calibration.TRIM_TAPS[1]])
         with self.lock:
             return self.steps.setdefault(band, 1 / (STEPS_PER_CYCLE * estimate[0]))
 
@@ -394,7 +416,7 @@ class Blocks:
         return curve, tuple(sorted({name for _, _, name in points}))
 
     def band_curve(self, band, n):
-        """The band from 0 to vdd, with two points either side of N's lock point."""
+        """The band from 0 to vdd, with a point at N's lock point."""
         self.frequencies(band, CURVE)
         curve, _ = self.measured_curve(band)
         target = n * calibration.F_REF
@@ -402,8 +424,9 @@ class Blocks:
             lock = curve.control_at(target) / self.corner.vdd
         except tuning.CurveError as error:
             raise MeasureError(f"N {n}, band {band}: {error}") from None
-        near = [float(np.clip(lock + offset, 0.0, 1.0)) for offset in (-LOCK_SPAN, LOCK_SPAN)]
-        self.frequencies(band, [round(f, 4) for f in near])
+        # The lock point's own run is left out when a point lies close enough
+        if np.min(np.abs(curve.vctrl / self.corner.vdd - lock)) > LOCK_SPAN:
+            self.frequencies(band, [round(lock, 4)])
         curve, sources = self.measured_curve(band)
         return BandCurve(band, n, curve, curve.control_at(target), sources)
 
