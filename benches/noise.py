@@ -41,6 +41,8 @@ F_FLICKER          = 1e4
 F_WHITE            = 1e9        # white noise that folds down from the ring's harmonics
 F_PUMP_WHITE       = 1e7        # inside the loop bandwidth
 STAGES             = 4
+WHITE_MAX          = 1e-18      # A^2/Hz, thousands of times a ring node's
+OWN_DEVICES        = ("n.xstage0.", "n.xstart0.", "n.xband_")
 
 # Pump and loop when the bench runs on its own
 PUMP_UNITS         = 35
@@ -191,11 +193,13 @@ def sensitivity(steps, charges, period):
     return -2 * np.pi * steps / period / charges
 
 
-def device_noise(table, f_flicker=F_FLICKER, f_white=F_WHITE):
+def device_noise(table, f_flicker=F_FLICKER, f_white=F_WHITE, devices=None):
     """White density (A^2/Hz) and each device's flicker coefficient (A^2) from one noise run.
 
     table holds the summary of a noise run at two frequencies, with every
     device's total and its 1/f part in A/sqrt(Hz) (the sense gain is 1 V/A).
+    devices, a tuple of name prefixes, keeps only those devices; without it
+    the whole output counts.
     """
     if "frequency" not in table or "onoise_spectrum" not in table:
         raise NoiseError("noise table lacks frequency or onoise_spectrum")
@@ -206,19 +210,27 @@ def device_noise(table, f_flicker=F_FLICKER, f_white=F_WHITE):
         raise NoiseError(f"noise table lacks {f_flicker:g} or {f_white:g} Hz")
     low, high = low[0], high[0]
     flicker = {}
+    total = 0.0
     flicker_at_white = 0.0
     for name in table:
         match = re.fullmatch(r"onoise_(.+)_1overf", name)
         if match is None:
             continue
         device = match.group(1)
+        if devices is not None and not device.startswith(devices):
+            continue
+        if f"onoise_{device}" not in table:
+            raise NoiseError(f"noise table lacks the total of {device}")
         flicker[device] = float(table[name][low] ** 2 * f_flicker)
         flicker_at_white += float(table[name][high] ** 2)
+        total += float(table[f"onoise_{device}"][high] ** 2)
     if not flicker:
         raise NoiseError("noise table names no device's 1/f part")
-    white = float(table["onoise_spectrum"][high] ** 2) - flicker_at_white
-    if not white > 0:
-        raise NoiseError("white noise density is not positive")
+    if devices is None:
+        total = float(table["onoise_spectrum"][high] ** 2)
+    white = total - flicker_at_white
+    if not 0 < white < WHITE_MAX:
+        raise NoiseError(f"white noise density {white:.3g} A^2/Hz is not plausible")
     return white, flicker
 
 
@@ -291,7 +303,12 @@ def frozen_deck(corner, code, points, fraction=VCTRL):
     """Stage 0 with its own loads, every port held at each bias point in turn.
 
     points is a list of {node: volts}. Each point gives a noise run into ph0
-    and one into ph180, and an AC run for the capacitance of ph0.
+    and one into ph180, and an AC run for the capacitance of ph0. The next
+    stage and the buffers load the nodes but their noise is not counted: it
+    reaches the nodes only through gate capacitance, and at ss one buffer's
+    came out at 26 uA/sqrt(Hz) at one bias point in this deck (schematic),
+    a fault of the device model's noise at that bias. At the other points of
+    that run they carried under 2e-4 of the white noise.
     """
     vdd = corner.vdd
     first = points[0]
@@ -478,7 +495,7 @@ def ring_device_noise(corner, code, bias, fraction=VCTRL):
     for port in ("out_p", "out_n"):
         white, flicker = [], {}
         for index in range(len(bias)):
-            density, devices = device_noise(result.table(f"{port}_{index:02d}.dat"))
+            density, devices = device_noise(result.table(f"{port}_{index:02d}.dat"), devices=OWN_DEVICES)
             white.append(density)
             for device, coefficient in devices.items():
                 flicker.setdefault(device, []).append(coefficient)

@@ -255,6 +255,19 @@ def test_device_noise_of_a_known_table():
     assert flicker["n.xcp.nnd"] == pytest.approx(1.6e-19, rel=1e-6)
 
 
+def test_device_noise_of_chosen_devices():
+    white, flicker = noise.device_noise(case_table("pump_noise.dat"), 1e4, 1e8, devices=("n.xcp.npu",))
+    assert white == pytest.approx(1.6e-23, rel=1e-4)
+    assert list(flicker) == ["n.xcp.npu"]
+
+
+def test_implausible_white_noise_fails():
+    table = dict(case_table("pump_noise.dat"))
+    table["onoise_spectrum"] = table["onoise_spectrum"] * 1e6
+    with pytest.raises(noise.NoiseError, match="plausible"):
+        noise.device_noise(table, 1e4, 1e8)
+
+
 def test_table_without_flicker_parts_fails():
     with pytest.raises(noise.NoiseError, match="1/f"):
         noise.device_noise(case_table("no_flicker.dat"), 1e4, 1e8)
