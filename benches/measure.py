@@ -114,7 +114,7 @@ def load_deck(corner, code):
     body.append("Cw_vctrl vctrl 0 {1f*wire_scale}")
     body.append("Vctrl vctrl 0 dc {0.5*vdd} ac 1")
     body.append(f"""
-.options rshunt=1e12 noopiter
+.options rshunt=1e9 noopiter
 .control
 ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}
 let load = -imag(i(vctrl)) / (2 * pi * {LOAD_HZ:g})
@@ -245,11 +245,12 @@ def pump_deck(corner, code, direction):
     body += [f"Cw_{net} {net} 0 {{1f*wire_scale}}" for net in ("up", "upb", "dn", "dnb", "ibias", "vctrl")]
     step = corner.vdd / (PUMP_POINTS - 1)
 
-    # rshunt adds 1 pA/V on every node, and noopiter starts the operating
-    # point with gmin stepping. Without them a plain Newton pass finds the off
-    # dump switch singular at some codes and corners before it recovers.
+    # rshunt adds 1 nA/V on every node (under 1 nA against tens of uA at the
+    # meter), and noopiter starts the operating point with gmin stepping.
+    # Without them ngspice warns of a singular matrix in the off dump switch
+    # or a code driver at some codes and corners before it recovers.
     body.append(f"""
-.options vntol=1e-5 rshunt=1e12 noopiter
+.options vntol=1e-5 rshunt=1e9 noopiter
 .control
 dc vctrl 0 {corner.vdd + step / 2:.5f} {step:.6f}
 set wr_vecnames
