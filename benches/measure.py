@@ -231,12 +231,16 @@ def level_frequencies(t, v, vdd, starts):
 
 # ---------------------------------------------------------------- pump
 
-def pump_deck(corner, code, direction):
-    """The pump at a code with up or down held on, vctrl swept by a source."""
-    on = {"up": {"up": 1, "upb": 0, "dn": 0, "dnb": 1}, "down": {"up": 0, "upb": 1, "dn": 1, "dnb": 0}}[direction]
+def pump_deck(corner, code):
+    """The pump at a code, up and then down held on, vctrl swept by a source each time.
+
+    The switch levels are register-held levels through 1 kohm. The first
+    operating point has both switches off, and each sweep starts from the
+    last solution, which converges where an operating point with a switch
+    already on can find a singular matrix.
+    """
     body = [sim.DRIVER, "Vdd vdd 0 {vdd}"]
-    for node, level in on.items():
-        body.append(f"V{node} {node}_src 0 {'{vdd}' if level else '0'}\nxd{node} {node}_src {node} vdd 0 bench_driver")
+    body += [static_level(node, node, level) for node, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1))]
     for i in range(6):
         body.append(f"Vc{i} c{i}_src 0 {'{vdd}' if (code >> i) & 1 else '0'}\nxdc{i} c{i}_src c{i} vdd 0 bench_driver")
     body.append("xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vpump vdd 0 cp")
@@ -244,21 +248,27 @@ def pump_deck(corner, code, direction):
     body.append("Vmeter vpump vctrl 0\nVctrl vctrl 0 0")
     body += [f"Cw_{net} {net} 0 {{1f*wire_scale}}" for net in ("up", "upb", "dn", "dnb", "ibias", "vctrl")]
     step = corner.vdd / (PUMP_POINTS - 1)
-
-    # rshunt adds 1 nA/V on every node (under 1 nA against tens of uA at the
-    # meter), and noopiter starts the operating point with gmin stepping.
-    # Without them ngspice warns of a singular matrix in the off dump switch
-    # or a code driver at some codes and corners before it recovers.
+    sweep = f"dc vctrl 0 {corner.vdd + step / 2:.5f} {step:.6f}"
+    vdd = f"{corner.vdd:.4f}"
     body.append(f"""
-.options vntol=1e-5 rshunt=1e9 noopiter
+.options vntol=1e-5 rshunt=1e12
 .control
-dc vctrl 0 {corner.vdd + step / 2:.5f} {step:.6f}
 set wr_vecnames
 set wr_singlescale
-wrdata pump.dat i(vmeter)
+op
+alter vup dc={vdd}
+alter vupb dc=0
+{sweep}
+wrdata up.dat i(vmeter)
+alter vup dc=0
+alter vupb dc={vdd}
+alter vdn dc={vdd}
+alter vdnb dc=0
+{sweep}
+wrdata down.dat i(vmeter)
 .endc
 """)
-    return sim.deck(corner, f"measure: pump {direction} current at code {code}", "\n".join(body))
+    return sim.deck(corner, f"measure: pump currents at code {code}", "\n".join(body))
 
 
 # ---------------------------------------------------------------- results
@@ -435,18 +445,18 @@ class Blocks:
 
     def pump(self, code):
         def work():
-            jobs = [(f"pump_c{code:02d}_{direction}", pump_deck(self.corner, code, direction))
-                    for direction in ("up", "down")]
-            tables = [sim.run(self.corner, name, text).table("pump.dat") for name, text in jobs]
-            sweep = [name for name in tables[0] if name.startswith("v")]
+            name = f"pump_c{code:02d}"
+            result = sim.run(self.corner, name, pump_deck(self.corner, code))
+            tables = [result.table(f"{direction}.dat") for direction in ("up", "down")]
+            sweep = [column for column in tables[0] if column.startswith("v")]
             if len(sweep) != 1:
-                raise MeasureError(f"pump sweep at code {code}: no single sweep column")
+                raise MeasureError(f"{name}: no single sweep column")
             vctrl = tables[0][sweep[0]]
             up = tables[0]["i(vmeter)"]
             down = -tables[1]["i(vmeter)"]
             if vctrl.size != PUMP_POINTS or down.size != PUMP_POINTS:
-                raise MeasureError(f"pump sweep at code {code}: {vctrl.size} points, {PUMP_POINTS} expected")
-            return Pump(code, tuning.PumpCurve(vctrl, up, down), tuple(name for name, _ in jobs))
+                raise MeasureError(f"{name}: {vctrl.size} points, {PUMP_POINTS} expected")
+            return Pump(code, tuning.PumpCurve(vctrl, up, down), (name,))
         return self.shared(self.pumps, code, work)
 
     # ------------------------------------------------------------ calibration
