@@ -327,10 +327,11 @@ def settling_run(corner, n, code, curve, cycles):
     }
 
 
-def pump_off_run(corner, n, band, code, vctrl):
+def pump_off_run(corner, n, band, code, vctrl, hold=False):
     """Whole core powered up with the pump off: fb edges, ring frequency and the final state."""
     step = T_REF / n / STEPS_PER_CYCLE
-    text = decks.core_deck(corner, n, band, code, vctrl, [], None, PUMP_OFF_S, step, keep_from=RESIDUAL_FROM)
+    text = decks.core_deck(corner, n, band, code, vctrl, [], None, PUMP_OFF_S, step,
+                           hold=hold, keep_from=RESIDUAL_FROM)
     data = sim.run(corner, f"pump_off_n{n}", text).table("core.dat")
     fb_edges = waves.crossings(data["time"], data["fb"], corner.vdd / 2, "rise")
     if fb_edges.size == 0:
@@ -393,7 +394,9 @@ def acquisition(corner, n, band, code, cycles):
     """The whole transistor core from the preset's 0.5 tap to lock, as in the settling run."""
     vdd = corner.vdd
     start = calibration.RELEASE_TAP * vdd
-    fb_edges, hz, state, end = pump_off_run(corner, n, band, code, start)
+    # The pump-off run holds the tap too. Placed from a run on the filter
+    # alone, fb came 190 ps early at release at tt (N = 19, schematic).
+    fb_edges, hz, state, end = pump_off_run(corner, n, band, code, start, hold=True)
     state.update(idle_pump_state(corner, code, start))
     fb_first = next_fb_edge(fb_edges, hz, end, n, hz)
 

@@ -136,7 +136,7 @@ def core_deck(corner, n, band, code, vctrl, ref_rising, cp_en_at, stop, step,
     Without a state the core powers up from zero. With one, every node
     starts at its level there and the ring runs on from it. With cp_en_at
     None the pump stays off; with hold set the preset holds the 0.5 tap until
-    cp_en rises. keep_from writes every node from that time on.
+    cp_en rises, or throughout. keep_from writes every node from that time on.
     """
     body = [sim.DRIVER, "Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}"]
     body.append(f"Vref ref_src 0 {clock_pwl(ref_rising)}")
@@ -153,10 +153,10 @@ def core_deck(corner, n, band, code, vctrl, ref_rising, cp_en_at, stop, step,
     body += [static_level(f"b{i}", f"b{i}", bit) for i, bit in enumerate(bits(band, 5))]
     body += [static_level(f"c{i}", f"c{i}", bit) for i, bit in enumerate(bits(code, 6))]
     body += [static_level(f"n{i}", f"n{i}", bit) for i, bit in enumerate(bits(n, 5))]
-    if hold:
+    if hold and cp_en_at is not None:
         body.append(stepped_level("hold", "vc_hold", 1, cp_en_at))
     else:
-        body.append(static_level("hold", "vc_hold", 0))
+        body.append(static_level("hold", "vc_hold", int(hold)))
     levels = {"vc_sel0": 1, "vc_sel1": 0, "bs_run": 0, "bs_trim": 0}
     body += [static_level(name, name, level) for name, level in levels.items()]
     body.append(
