@@ -529,7 +529,7 @@ def one_setting(corner, blocks, loop_filter, n):
     }
 
 
-def describe(corner, result):
+def describe(result):
     n, found, settled, cycles = result["n"], result["found"], result["settled"], result["cycles"]
     decisions = ", ".join(f"{band}@{tap:.2f}:{'fast' if fast else 'slow'}" for band, tap, fast in found.decisions)
     print(f"N {n}: band {found.band} from the search on ring runs ({decisions}); "
@@ -552,12 +552,12 @@ def worst(values):
 
 def bench(corner):
     # The settings run one after the other, so the CPU of each part can be
-    # told apart; each part's runs still share the pool.
+    # told apart.
     blocks = measure.Blocks(corner, workers=WORKERS)
     loop_filter = timedomain.Filter(*measure.filter_values(corner))
     results = [one_setting(corner, blocks, loop_filter, n) for n in SETTINGS]
     for result in results:
-        describe(corner, result)
+        describe(result)
         if abs(result["settled"]["initial_error_ps"]) < ERROR_MIN_S * 1e12:
             raise LoopError(f"N {result['n']}: phase error at release under {ERROR_MIN_S * 1e9:g} ns")
     by_n = {result["n"]: result for result in results}
