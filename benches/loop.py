@@ -243,10 +243,12 @@ def run_retrying(corner, name, make_text, step):
             return sim.run(corner, name, make_text(step))
         except sim.SimError:
             log = corner.workdir / name / f"{name}.log"
-            stalled = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
+            text = log.read_text(errors="replace") if log.is_file() else ""
+            stalled = re.search(r"timestep too small; time = ([-+0-9.eE]+)", text, re.IGNORECASE)
             if not stalled or retry == RETRIES:
                 raise
-            print(f"{name}: stalled at a {step * 1e12:.1f} ps step, run again", file=sys.stderr)
+            print(f"{name}: stalled at {float(stalled.group(1)) * 1e9:.1f} ns with a {step * 1e12:.1f} ps step, "
+                  "run again", file=sys.stderr)
             step *= 0.7
 
 
