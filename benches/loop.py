@@ -397,7 +397,8 @@ def acquisition(corner, n, band, code, cycles):
     vdd = corner.vdd
     start = calibration.RELEASE_TAP * vdd
     # The pump-off run holds the tap too. Placed from a run on the filter
-    # alone, fb came 190 ps early at release at tt (N = 19, schematic).
+    # alone, fb trailed ref by 161 ps at release instead of 250 ps at tt
+    # (N = 19, schematic).
     fb_edges, hz, state, end = pump_off_run(corner, n, band, code, start, hold=True)
     state.update(idle_pump_state(corner, code, start))
     fb_first = next_fb_edge(fb_edges, hz, end, n, hz)
