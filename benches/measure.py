@@ -19,7 +19,7 @@ PHY_LOAD        = "100f"
 # Stepped control voltage: each level held for whole ring cycles, the
 # first cycle after a step left out
 SETTLE_CYCLES   = 1
-MEASURED_CYCLES = 3
+MEASURED_CYCLES = 2
 STEPS_PER_CYCLE = 50
 RAMP            = 0.1e-9
 RETRIES         = 2
@@ -30,12 +30,12 @@ F_BAND0         = 7.0e9
 BANK_SLOPE      = 0.097
 SHAPE           = ((0.0, 0.5, 1.0), (0.94, 1.0, 1.24))
 MARGIN_COLD     = 0.5   # before the corner's first run
-MARGIN          = 0.15  # scaled from the corner's other bands
+MARGIN          = 0.12  # scaled from the nearest band measured
 MARGIN_OWN      = 0.08  # scaled from the band's own nearest point
 
-# Each N's band from 0 to vdd, and two points either side of its lock point
-CURVE           = (0.0, 0.2, 0.35, 0.5, 0.65, 1.0)
-LOCK_SPAN       = 0.03
+# Each N's band from 0 to vdd, and its lock point unless a point lies within LOCK_SPAN
+CURVE           = (0.0, 0.35, 0.5, 0.65, 1.0)
+LOCK_SPAN       = 0.01
 PUMP_POINTS     = 41
 LOAD_HZ         = 100e6
 
@@ -114,7 +114,7 @@ def load_deck(corner, code):
     body.append("Cw_vctrl vctrl 0 {1f*wire_scale}")
     body.append("Vctrl vctrl 0 dc {0.5*vdd} ac 1")
     body.append(f"""
-.options rshunt=1e12
+.options rshunt=1e9 noopiter
 .control
 ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}
 let load = -imag(i(vctrl)) / (2 * pi * {LOAD_HZ:g})
@@ -144,6 +144,23 @@ def static_level(name, node, level):
 def estimate_hz(band, fraction, scale=1.0):
     shape = np.interp(fraction, *SHAPE)
     return scale * F_BAND0 * shape / (1 + BANK_SLOPE * band)
+
+
+def corner_shape(done):
+    """Frequency against the fraction of vdd over the frequency at mid-rail.
+
+    Taken from the corner's bands measured from 0 to vdd once there is one,
+    else the first ring's law, and whether it was learned.
+    """
+    ratios = {}
+    for (band, fraction), hz in done.items():
+        middle = done.get((band, 0.5))
+        if middle:
+            ratios.setdefault(fraction, []).append(hz / middle)
+    if 0.0 in ratios and 1.0 in ratios and len(ratios) >= 3:
+        fractions = sorted(ratios)
+        return (fractions, [float(np.median(ratios[f])) for f in fractions]), True
+    return SHAPE, False
 
 
 def schedule(estimates, margin):
@@ -214,12 +231,16 @@ def level_frequencies(t, v, vdd, starts):
 
 # ---------------------------------------------------------------- pump
 
-def pump_deck(corner, code, direction):
-    """The pump at a code with up or down held on, vctrl swept by a source."""
-    on = {"up": {"up": 1, "upb": 0, "dn": 0, "dnb": 1}, "down": {"up": 0, "upb": 1, "dn": 1, "dnb": 0}}[direction]
+def pump_deck(corner, code):
+    """The pump at a code, up and then down held on, vctrl swept by a source each time.
+
+    The switch levels are register-held levels through 1 kohm. The first
+    operating point has both switches off, and each sweep starts from the
+    last solution, which converges where an operating point with a switch
+    already on can find a singular matrix.
+    """
     body = [sim.DRIVER, "Vdd vdd 0 {vdd}"]
-    for node, level in on.items():
-        body.append(f"V{node} {node}_src 0 {'{vdd}' if level else '0'}\nxd{node} {node}_src {node} vdd 0 bench_driver")
+    body += [static_level(node, node, level) for node, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1))]
     for i in range(6):
         body.append(f"Vc{i} c{i}_src 0 {'{vdd}' if (code >> i) & 1 else '0'}\nxdc{i} c{i}_src c{i} vdd 0 bench_driver")
     body.append("xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vpump vdd 0 cp")
@@ -227,19 +248,27 @@ def pump_deck(corner, code, direction):
     body.append("Vmeter vpump vctrl 0\nVctrl vctrl 0 0")
     body += [f"Cw_{net} {net} 0 {{1f*wire_scale}}" for net in ("up", "upb", "dn", "dnb", "ibias", "vctrl")]
     step = corner.vdd / (PUMP_POINTS - 1)
-
-    # rshunt adds 1 pA/V on every node. Without it the operating point of
-    # the off dump switch is singular at some codes before gmin stepping.
+    sweep = f"dc vctrl 0 {corner.vdd + step / 2:.5f} {step:.6f}"
+    vdd = f"{corner.vdd:.4f}"
     body.append(f"""
 .options vntol=1e-5 rshunt=1e12
 .control
-dc vctrl 0 {corner.vdd + step / 2:.5f} {step:.6f}
 set wr_vecnames
 set wr_singlescale
-wrdata pump.dat i(vmeter)
+op
+alter vup dc={vdd}
+alter vupb dc=0
+{sweep}
+wrdata up.dat i(vmeter)
+alter vup dc=0
+alter vupb dc={vdd}
+alter vdn dc={vdd}
+alter vdnb dc=0
+{sweep}
+wrdata down.dat i(vmeter)
 .endc
 """)
-    return sim.deck(corner, f"measure: pump {direction} current at code {code}", "\n".join(body))
+    return sim.deck(corner, f"measure: pump currents at code {code}", "\n".join(body))
 
 
 # ---------------------------------------------------------------- results
@@ -310,21 +339,26 @@ class Blocks:
                     if future.done() and future.exception() is None}
         own = {fraction: hz for (other, fraction), hz in done.items() if other == band}
         if own:
-            shape = lambda fraction: np.interp(fraction, *SHAPE)
+            table, learned = corner_shape(done)
+            shape = lambda fraction: np.interp(fraction, *table)
             nearest = [min(own, key=lambda known: abs(known - f)) for f in fractions]
-            return [own[k] * shape(f) / shape(k) for k, f in zip(nearest, fractions)], MARGIN_OWN
+            return [own[k] * shape(f) / shape(k) for k, f in zip(nearest, fractions)], \
+                MARGIN_OWN if learned else MARGIN
         if done:
-            scale = float(np.median([hz / estimate_hz(other, f) for (other, f), hz in done.items()]))
+            nearest = min({other for other, _ in done}, key=lambda other: abs(other - band))
+            scale = float(np.median([hz / estimate_hz(other, f) for (other, f), hz in done.items()
+                                     if other == nearest]))
             return [estimate_hz(band, f, scale) for f in fractions], MARGIN
         return [estimate_hz(band, f) for f in fractions], MARGIN_COLD
 
     def band_step(self, band):
-        """One time step for every run of a band, 50 steps to a cycle at vdd as estimated.
+        """One time step for every run of a band, 50 steps to a cycle at the upper trim tap.
 
-        Trap at 50 steps a cycle reads the ring about 0.2% slow, so points of
-        one band taken at different steps would bend its local slope.
+        Trap at 50 steps a cycle read band 10 about 0.2% slower than at 200
+        steps in a tt run of this deck (schematic), so points of one band
+        taken at different steps would bend its local slope.
         """
-        estimate, _ = self.estimates(band, [1.0])
+        estimate, _ = self.estimates(band, [calibration.TRIM_TAPS[1]])
         with self.lock:
             return self.steps.setdefault(band, 1 / (STEPS_PER_CYCLE * estimate[0]))
 
@@ -393,7 +427,7 @@ class Blocks:
         return curve, tuple(sorted({name for _, _, name in points}))
 
     def band_curve(self, band, n):
-        """The band from 0 to vdd, with two points either side of N's lock point."""
+        """The band from 0 to vdd, with a point at N's lock point."""
         self.frequencies(band, CURVE)
         curve, _ = self.measured_curve(band)
         target = n * calibration.F_REF
@@ -401,8 +435,9 @@ class Blocks:
             lock = curve.control_at(target) / self.corner.vdd
         except tuning.CurveError as error:
             raise MeasureError(f"N {n}, band {band}: {error}") from None
-        near = [float(np.clip(lock + offset, 0.0, 1.0)) for offset in (-LOCK_SPAN, LOCK_SPAN)]
-        self.frequencies(band, [round(f, 4) for f in near])
+        # The lock point's own run is left out when a point lies close enough
+        if np.min(np.abs(curve.vctrl / self.corner.vdd - lock)) > LOCK_SPAN:
+            self.frequencies(band, [round(lock, 4)])
         curve, sources = self.measured_curve(band)
         return BandCurve(band, n, curve, curve.control_at(target), sources)
 
@@ -410,18 +445,18 @@ class Blocks:
 
     def pump(self, code):
         def work():
-            jobs = [(f"pump_c{code:02d}_{direction}", pump_deck(self.corner, code, direction))
-                    for direction in ("up", "down")]
-            tables = [sim.run(self.corner, name, text).table("pump.dat") for name, text in jobs]
-            sweep = [name for name in tables[0] if name.startswith("v")]
+            name = f"pump_c{code:02d}"
+            result = sim.run(self.corner, name, pump_deck(self.corner, code))
+            tables = [result.table(f"{direction}.dat") for direction in ("up", "down")]
+            sweep = [column for column in tables[0] if column.startswith("v")]
             if len(sweep) != 1:
-                raise MeasureError(f"pump sweep at code {code}: no single sweep column")
+                raise MeasureError(f"{name}: no single sweep column")
             vctrl = tables[0][sweep[0]]
             up = tables[0]["i(vmeter)"]
             down = -tables[1]["i(vmeter)"]
             if vctrl.size != PUMP_POINTS or down.size != PUMP_POINTS:
-                raise MeasureError(f"pump sweep at code {code}: {vctrl.size} points, {PUMP_POINTS} expected")
-            return Pump(code, tuning.PumpCurve(vctrl, up, down), tuple(name for name, _ in jobs))
+                raise MeasureError(f"{name}: {vctrl.size} points, {PUMP_POINTS} expected")
+            return Pump(code, tuning.PumpCurve(vctrl, up, down), (name,))
         return self.shared(self.pumps, code, work)
 
     # ------------------------------------------------------------ calibration
@@ -437,10 +472,14 @@ class Blocks:
             decisions.append((band, tap, decision))
             return decision
 
-        band = calibration.search_band(faster)
-        measured = self.frequencies(band, calibration.TRIM_TAPS)
-        counts = tuple(calibration.trim_count(hz) for hz, _ in measured)
-        code = calibration.trim_code(counts[0], counts[1], n, k)
+        try:
+            band = calibration.search_band(faster)
+            measured = self.frequencies(band, calibration.TRIM_TAPS)
+            counts = tuple(calibration.trim_count(hz) for hz, _ in measured)
+            code = calibration.trim_code(counts[0], counts[1], n, k)
+        except calibration.CalibrationError as failure:
+            visited = ", ".join(f"band {b} {'fast' if d else 'slow'} at {t:.2f} vdd" for b, t, d in decisions)
+            raise calibration.CalibrationError(f"N {n}, detector error {error:+.1%}: {failure} ({visited})") from None
         result = Calibration(n, error, band, code, counts, decisions)
         points = [(visited, tap) for visited, tap, _ in decisions]
         points += [(band, tap) for tap in calibration.TRIM_TAPS]
