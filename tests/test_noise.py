@@ -117,7 +117,7 @@ def gamma(x):
 def synthetic_record(kicks, charges, classes=16, cycles=120, missing=None):
     """Crossings of a ring with a slow period drift and the phase steps that gamma gives.
 
-    Each kick's phase is taken after the lead left by the kicks before it,
+    Each kick's phase is taken after the shift left by the kicks before it,
     as the ring would see it. Returns the crossings, the steps and the phases.
     """
     def drift(t):
