@@ -4,8 +4,19 @@
 import itertools
 import sys
 
-from benches import measure, noise, sim
+from benches import measure, sim
 from model import calibration, corner as model_corner, loop
+
+
+def jitter(corner, blocks, outcomes):
+    """Random-jitter estimate (ps rms) from the noise bench, on the loop the calibration leaves."""
+    # The noise bench is imported here so that a failure to load it fails
+    # rj_ps alone, after the other figures are printed.
+    try:
+        from benches import noise
+    except Exception as error:
+        raise sim.SimError(f"rj_ps: benches/noise.py does not load: {error!r}") from None
+    return noise.rj_ps(corner, blocks, outcomes)
 
 
 def bench(corner):
@@ -69,7 +80,11 @@ def bench(corner):
             figures[f"bw_n{n}_mhz"] = outcome.bandwidth_hz / 1e6
     figures["trim_constant"] = loop.TRIM_CONSTANT
 
-    figures["rj_ps"] = noise.rj_ps(corner, blocks, outcomes)
+    try:
+        figures["rj_ps"] = jitter(corner, blocks, outcomes)
+    except sim.SimError:
+        sim.report(figures)
+        raise
     sim.report(figures)
 
 
