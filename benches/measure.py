@@ -331,8 +331,8 @@ class Blocks:
     def estimates(self, band, fractions):
         """Expected frequency at each level and the margin it needs.
 
-        A band already measured is scaled from its nearest point, another
-        one from the corner's points so far by the bank law.
+        A band already measured is scaled from its own nearest point, another
+        one from the nearest band measured by the bank law.
         """
         with self.lock:
             done = {key: future.result()[0] for key, future in self.ring.items()
