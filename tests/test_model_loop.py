@@ -66,8 +66,8 @@ def test_trim_constant_gives_the_nominal_bandwidth():
     assert bandwidth == pytest.approx(loop.NOMINAL_BANDWIDTH, rel=0.01)
 
 
-def test_trimmed_gain_holds_over_n_and_supply():
-    # icp kvco / N from the trim does not depend on N or vdd
+def test_trimmed_gain_does_not_depend_on_supply():
+    # icp kvco / N after the trim
     values = [loop.trimmed_gain(164, vdd, 1.0) for vdd in (0.665, 0.7, 0.735)]
     assert values == pytest.approx([values[0]] * 3, rel=1e-12)
 
