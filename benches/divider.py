@@ -6,7 +6,7 @@ import csv
 import numpy as np
 
 from benches import sim, waves
-from benches.loop import static_level
+from benches.sim import static_level
 from benches.osc import PHASES, RUNNING
 
 # ratios and the oscillator's fastest operating point

@@ -4,6 +4,7 @@
 import numpy as np
 
 from benches import sim
+from benches.sim import static_level
 
 F_REF      = 250e6
 T_REF      = 1 / F_REF
@@ -17,12 +18,6 @@ CLOCKS     = ("clk0", "clk90", "clk180", "clk270")
 
 def bits(value, width):
     return [(value >> i) & 1 for i in range(width)]
-
-
-def static_level(name, node, level):
-    """A register-held control level through 1 kohm."""
-    volts = "{vdd}" if level else "0"
-    return f"V{name} {node}_src 0 {volts}\nR{name} {node}_src {node} 1k"
 
 
 def stepped_level(name, node, start, at):

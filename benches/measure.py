@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from benches import sim, waves
+from benches.sim import static_level
 from model import calibration, loop, tuning
 
 WORKERS         = 2
@@ -134,12 +135,6 @@ def vctrl_load(corner, code=32):
 
 
 # ---------------------------------------------------------------- oscillator
-
-def static_level(name, node, level):
-    """A register-held control level through 1 kohm."""
-    volts = "{vdd}" if level else "0"
-    return f"V{name} {node}_src 0 {volts}\nR{name} {node}_src {node} 1k\n"
-
 
 def estimate_hz(band, fraction, scale=1.0):
     shape = np.interp(fraction, *SHAPE)

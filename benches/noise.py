@@ -83,13 +83,13 @@ def nearest_band(measured, target):
     return bracket[int(np.argmin(distance))]
 
 
-def bank_estimate(measured, code, slope=osc.BANK_SLOPE):
+def bank_estimate(measured, code, slope=blocks_measure.BANK_SLOPE):
     """Frequency of a band scaled from the nearest measured band by the bank model."""
     nearest = min(measured, key=lambda c: abs(c - code))
     return measured[nearest] * (1 + slope * nearest) / (1 + slope * code)
 
 
-def next_code(measured, target, slope=osc.BANK_SLOPE, top=31):
+def next_code(measured, target, slope=blocks_measure.BANK_SLOPE, top=31):
     """Band to measure next: the bank model's guess from the nearest measured band, or a neighbour."""
     code = min(measured, key=lambda c: abs(np.log(measured[c] / target)))
     guess = int(round(((1 + slope * code) * measured[code] / target - 1) / slope))
@@ -382,6 +382,12 @@ set wr_singlescale
     return sim.deck(corner, f"noise: pump at code {code}", body)
 
 
+def enable_after(delay):
+    """cp_en rising after a delay, through the bench driver."""
+    return (f"Ven en_src 0 pwl(0 0 {delay:.4e} 0 {delay + pfdcp.EDGE:.4e} {{vdd}})\n"
+            "xden en_src en vdd 0 bench_driver\n")
+
+
 def reset_deck(corner, code, fraction=VCTRL):
     """PFD on the pump with ref and fb edges together, for the reset pulse width."""
     edges = [1e-9 + k * pfdcp.T_REF for k in range(PFD_CYCLES)]
@@ -392,7 +398,7 @@ Vref ref_src 0 {pfdcp.clock_pwl(edges)}
 Vfb fb_src 0 {pfdcp.clock_pwl(edges)}
 xdref ref_src ref vdd 0 bench_driver
 xdfb fb_src fb vdd 0 bench_driver
-{pfdcp.enable_after(0.3e-9)}{pfdcp.static_inputs(code)}
+{enable_after(0.3e-9)}{pfdcp.static_inputs(code)}
 xpfd ref fb en up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vctrl vdd 0 cp
 xbias ibias vdd 0 cp_bias

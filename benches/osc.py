@@ -7,6 +7,7 @@ import csv
 import numpy as np
 
 from benches import sim, waves
+from benches.sim import static_level
 from model import calibration
 
 PHASES      = [f"ph{45 * k}" for k in range(8)]
@@ -239,12 +240,6 @@ def staircase(vdd, levels, periods):
         time = start + PLANNED_CYCLES * period
         windows.append((start, time))
     return " ".join(f"{t:.6g} {v:.5g}" for t, v in points), windows, time
-
-
-def static_level(name, node, level):
-    """A control held at a rail through 1 kohm, as a register output would be."""
-    volts = "{vdd}" if level else "0"
-    return f"v{name} {node}_src 0 {volts}\nr{name} {node}_src {node} 1k"
 
 
 # Every run skips the operating point (uic) and starts from the ring levels

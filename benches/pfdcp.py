@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from benches import measure, sim, waves
+from benches.sim import static_level
 
 F_REF        = 250e6
 T_REF        = 1 / F_REF
@@ -173,12 +174,6 @@ def code_bits(code):
     if not 0 <= code < 64:
         raise MeasureError(f"pump code {code} outside 0 to 63")
     return [(code >> i) & 1 for i in range(6)]
-
-
-def static_level(name, node, level):
-    """A register-held control level through 1 kohm."""
-    volts = "{vdd}" if level else "0"
-    return f"V{name} {node}_src 0 {volts}\nR{name} {node}_src {node} 1k\n"
 
 
 def static_inputs(code):

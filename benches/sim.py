@@ -83,6 +83,12 @@ Nn2 out mid vss vss nmos_lvt nfin=4 l=20n
 """
 
 
+def static_level(name, node, level):
+    """A register-held control level through 1 kohm."""
+    volts = "{vdd}" if level else "0"
+    return f"V{name} {node}_src 0 {volts}\nR{name} {node}_src {node} 1k\n"
+
+
 def deck(corner, title, body, blocks=(), seed=None):
     """A whole deck: the corner's header and cells, the SPICE levels named, and the body.
 

@@ -312,8 +312,8 @@ def test_next_band_follows_the_bank_model_and_steps_toward_target():
 
 
 def test_bank_estimate_scales_from_the_nearest_band():
-    assert noise.bank_estimate({4: 5.0e9, 8: 4.0e9}, 5) == pytest.approx(5.0e9 * 1.4 / 1.5)
-    assert noise.bank_estimate({8: 4.0e9, 4: 5.0e9}, 7) == pytest.approx(4.0e9 * 1.8 / 1.7)
+    assert noise.bank_estimate({4: 5.0e9, 8: 4.0e9}, 5, slope=0.1) == pytest.approx(5.0e9 * 1.4 / 1.5)
+    assert noise.bank_estimate({8: 4.0e9, 4: 5.0e9}, 7, slope=0.1) == pytest.approx(4.0e9 * 1.8 / 1.7)
 
 
 def test_bank_that_cannot_reach_fails():
