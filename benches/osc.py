@@ -20,7 +20,7 @@ SEEDS       = range(1, 6)
 WORKERS     = 2
 
 # Control levels of each run, as fractions of vdd, in the order applied
-TABLE_LEVELS = (0.5, WINDOW[0], calibration.SEARCH_TAP, WINDOW[1])
+TABLE_LEVELS = (calibration.CHECK_TAP, WINDOW[0], calibration.SEARCH_TAP, WINDOW[1])
 SLOPE_LEVELS = tuple(np.round(np.linspace(*LOCK_REGION, 7), 3))
 SWEEP_LEVELS = (0.0,) + SLOPE_LEVELS + (1.0,)
 

@@ -251,10 +251,11 @@ finding, its severity, the fix and what covers it now.
        knee or below the floor, and a detector that allowed one count
        declared lock on a wrong frequency.
      - high
-     - A check decision at 0.5 vdd takes the next slower band when the
-       chosen one is still faster there; lock needs a zero count difference
-       over four windows; a loss of lock soon after calibration raises
-       cal_fail.
+     - A check decision at the 0.35 vdd tap takes the next slower band when
+       the chosen one is still faster there (the plan's check at 0.5 vdd
+       moved lock a whole band step up, see section 3); lock needs a zero
+       count difference over four windows; a loss of lock soon after
+       calibration raises cal_fail.
      - model bench, lock_point_low and lock_point_high at every corner with
        a 1.0% detector error of either sign; logic bench cases of a loop
        stuck 1% off, a loss within the guard time, and a recalibration that
@@ -289,7 +290,17 @@ through against the failing cases above before it was kept.
        oscillator gain runs from about 2.0 to 4.4 GHz/V over N and corner.
      - The search taps, not the window ends, set the bank's range: band 0
        must exceed 4.75 GHz at 0.6 vdd at ss and band 31 must stay under
-       3.0 GHz there at ff. The fast-end step at ss stays near 9.5%, so the
-       check at 0.5 vdd is kept.
+       3.0 GHz there at ff. The fast-end step at ss stays near 9.5%, so a
+       check decision is kept.
      - osc bench (coverage, band_overlap, tuning_linearity); model bench
        (lock-point rows).
+   * - The check decision after the search is made at the 0.35 vdd tap, not
+       at 0.5 vdd, and lock detection starts 100 reference cycles after the
+       loop closes, with one opening window.
+     - At ss the check at 0.5 vdd took band 1 for N = 19 with a +1.0%
+       detector error, so lock sat at 0.659 vdd and the bandwidth fell to
+       10.9 MHz (model bench at ss, design run). At 0.35 vdd the check fires
+       only where lock would leave the straight region, and in single-corner
+       model runs lock fell at 0.476 to 0.575 vdd at ss.
+     - model bench (lock_point_low, lock_point_high, bandwidth rows); logic
+       bench band-edge cases at both taps.

@@ -5,7 +5,7 @@ import numpy as np
 
 F_REF          = 250e6
 SEARCH_TAP     = 0.60     # vctrl during the search, fraction of vdd
-CHECK_TAP      = 0.50     # second decision on the chosen band
+CHECK_TAP      = 0.35     # second decision on the chosen band
 RELEASE_TAP    = 0.50
 TRIM_TAPS      = (0.35, 0.65)
 TRIM_N         = 8
@@ -17,14 +17,14 @@ LOCK_WINDOW    = 32
 LOCK_WINDOWS   = 4
 UNLOCK_COUNT   = 4
 LOCK_WATCHDOG  = 500      # reference cycles from closing, 2 us
+LOCK_WAIT      = 100      # reference cycles from closing to the opening window
 
 # Sequencer steps before the loop closes, in reference cycles
 SEQUENCE = (
-    ("preset and offset trim",  32),
-    ("band search and check",   66),
-    ("trim at the low tap",    272),
-    ("trim at the high tap",   272),
-    ("code, release and close", 16),
+    ("preset and offset trim",  34),
+    ("band search and check",   82),
+    ("trim at both taps",      570),
+    ("release and close",       16),
 )
 
 

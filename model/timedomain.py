@@ -179,16 +179,16 @@ def skews(ref_edges, fb_edges):
 # ---------------------------------------------------------------- acquisition
 
 def lock_cycles(trace, window=calibration.LOCK_WINDOW, windows=calibration.LOCK_WINDOWS,
-                f_ref=calibration.F_REF):
+                f_ref=calibration.F_REF, first=0):
     """Reference cycles from the loop's closing (t = 0) to the declaration of lock, or None.
 
-    The detector's windows run from the first reference edge, each bounded
-    half a reference period after a reference edge.
+    The detector's windows run from reference edge first, each bounded half
+    a reference period after a reference edge.
     """
-    usable = (trace.ref_edges.size - 1) // window
+    usable = (trace.ref_edges.size - 1 - first) // window
     if usable < windows:
         raise TimeDomainError(f"trace of {trace.ref_edges.size} cycles holds fewer than {windows} windows")
-    edges = trace.ref_edges[: usable * window + 1]
+    edges = trace.ref_edges[first: first + usable * window + 1]
     differences = calibration.window_counts(edges, trace.fb_edges, window)
     declared = calibration.lock_declared(differences, windows)
     if declared is None:
@@ -202,4 +202,4 @@ def acquire(n, curve, pump, loop_filter, vdd, phase_error, cycles=calibration.LO
     """Lock from the release tap: cycles to lock declared (None if never) and the trace."""
     start = calibration.RELEASE_TAP * vdd
     trace = simulate(n, curve, pump, loop_filter, start, start, cycles, phase_error=phase_error, f_ref=f_ref)
-    return lock_cycles(trace, f_ref=f_ref), trace
+    return lock_cycles(trace, f_ref=f_ref, first=calibration.LOCK_WAIT + calibration.LOCK_WINDOW), trace

@@ -101,7 +101,7 @@ module qpll_band_search
                 end
               end
               default: begin
-                // still fast at 0.5 vdd: lock would fall below the straight part
+                // still fast at 0.35 vdd: lock would fall below the straight part
                 if (decision) band <= band + 5'd1;
                 phase <= FINISHED;
                 done  <= 1'b1;
@@ -110,7 +110,7 @@ module qpll_band_search
           end
         end
 
-        // vctrl moves from the 0.6 to the 0.5 vdd tap
+        // vctrl moves from the 0.6 to the 0.35 vdd tap
         SETTLE: begin
           cycle <= cycle + 4'd1;
           if (cycle == CHECK_SETTLE - 1) begin

@@ -8,7 +8,7 @@ package qpll_pkg;
   localparam int PRESET_CYCLES      = 34;    // offset trim, run tail, one idle cycle
   localparam int SLOT_CYCLES        = 10;
   localparam int SLOT_RUN_CYCLES    = 9;
-  localparam int CHECK_SETTLE       = 6;
+  localparam int CHECK_SETTLE       = 10;
   localparam int TRIM_SETTLE        = 16;
   localparam int TRIM_WINDOW        = 256;
   localparam int COUNT_WAIT         = 32;

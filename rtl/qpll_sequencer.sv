@@ -218,7 +218,7 @@ module qpll_sequencer
         bs_run  = timer >= 1 && timer <= OFFSET_TRIM_CYCLES + 1;
       end
       SEARCH: begin
-        vc_sel = search_check_tap ? TAP_050 : TAP_060;
+        vc_sel = search_check_tap ? TAP_035 : TAP_060;
         bs_run = search_run;
       end
       TRIM:    vc_sel = trim_high_tap ? TAP_065 : TAP_035;

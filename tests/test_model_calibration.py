@@ -23,13 +23,13 @@ def test_search_keeps_the_slowest_band_still_fast():
 
 
 def test_check_takes_the_next_band():
-    # band 10 still runs 4.000 GHz at 0.5 vdd, above the target
-    faster = calibration.table_decision(table, 3.99e9)
+    # band 10 still runs 3.970 GHz at 0.35 vdd, above the target
+    faster = calibration.table_decision(table, 3.96e9)
     assert calibration.search_band(faster) == 11
 
 
-def test_check_keeps_a_band_that_is_slow_at_mid_rail():
-    # band 11: 3.92 GHz at 0.6 vdd is above 3.91; 3.90 GHz at 0.5 vdd is not
+def test_check_keeps_a_band_that_is_slow_at_the_low_tap():
+    # band 11: 3.92 GHz at 0.6 vdd is above 3.91; 3.87 GHz at 0.35 vdd is not
     faster = calibration.table_decision(table, 3.91e9)
     assert calibration.search_band(faster) == 11
 
@@ -86,8 +86,8 @@ def test_codes_at_the_range_ends_pass(low, high, n, code):
 
 def test_calibration_time_adds_the_sequence():
     before = sum(cycles for _, cycles in calibration.SEQUENCE)
-    assert before == 658
-    assert calibration.calibration_time(130) == pytest.approx(788 / F_REF)
+    assert before == 702
+    assert calibration.calibration_time(130) == pytest.approx(832 / F_REF)
 
 
 @pytest.mark.parametrize("cycles", [None, float("nan"), -1, calibration.LOCK_WATCHDOG + 1])
@@ -152,8 +152,6 @@ def test_lock_stays_inside_the_window_with_a_short_band_step():
     assert points.min() >= 0.35 and points.max() <= 0.65
 
 
-@pytest.mark.xfail(strict=True, reason="the check at 0.5 vdd moves a lock point below 0.5 vdd up by a whole "
-                   "band step; with 10% a band and 50% over vdd (0.2 vdd a step) lock reaches 0.70 vdd")
 def test_lock_stays_inside_the_window_with_a_long_band_step():
     points = lock_points(0.10, 0.5)
     assert points.min() >= 0.35 and points.max() <= 0.65

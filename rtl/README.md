@@ -6,7 +6,7 @@ The logic runs on the reference clock (4 ns) and on the divider output fb (1.25 
 |--------------------|------------------------------------------------------------------------|
 | `qpll_logic`       | top: reset synchroniser, output flops, connections                     |
 | `qpll_sequencer`   | calibration steps, watchdogs, status                                   |
-| `qpll_band_search` | 5-bit successive approximation and the check at 0.5 vdd                |
+| `qpll_band_search` | 5-bit successive approximation and the check at 0.35 vdd               |
 | `qpll_gain_trim`   | two count windows at N = 8 and the pump code                           |
 | `qpll_lock_detect` | lock windows, lock and loss of lock                                    |
 | `qpll_fb_count`    | fb edges between window bounds, handed to the ref domain               |
@@ -49,12 +49,12 @@ The steps and their lengths in reference cycles are listed below, with the times
 | step    | cycles        | action                                                                                |
 |---------|---------------|---------------------------------------------------------------------------------------|
 | preset  | 34            | vctrl at 0.6 vdd, pump off; `bs_trim` high 32 cycles, `bs_run` one cycle longer        |
-| search  | 68 to 78      | 10 a bit from 10000; a slot for band 0 when the search ends there; 6 settle and 10 for the check at 0.5 vdd |
+| search  | 72 to 82      | 10 a bit from 10000; a slot for band 0 when the search ends there; 10 settle and 10 for the check at 0.35 vdd |
 | trim    | about 570     | N = 8; at 0.35 and then 0.65 vdd, settle 16 and count 256; code from the counts        |
 | close   | 16            | N restored, vctrl at 0.5 vdd                                                          |
 | lock    | 100 and 160   | loop closed; windows start 100 cycles later, one opening window and four counted ones |
 
-A search slot is 10 cycles. The band changes as `bs_run` rises and `bs_run` stays high for 9 cycles. `bs_dec` is sampled 28 ns after `bs_run` rose and taken through a two-flop synchroniser as the slot ends. The detector holds its decision at slow until the comparator fires, so a decision that has not come by then reads slow. A fast band, whose fb period is under the reference period, decides within about 23 ns (two reference periods, up to 3.5 fb periods and the comparator), so only a slow band can run out of time. The search keeps the slowest band still fast at 0.6 vdd. When that band is still fast at 0.5 vdd the next slower band is taken, so lock falls on the straight part of the tuning curve.
+A search slot is 10 cycles. The band changes as `bs_run` rises and `bs_run` stays high for 9 cycles. `bs_dec` is sampled 28 ns after `bs_run` rose and taken through a two-flop synchroniser as the slot ends. The detector holds its decision at slow until the comparator fires, so a decision that has not come by then reads slow. A fast band, whose fb period is under the reference period, decides within about 23 ns (two reference periods, up to 3.5 fb periods and the comparator), so only a slow band can run out of time. The search keeps the slowest band still fast at 0.6 vdd. When that band is still fast at 0.35 vdd the next slower band is taken, so lock falls on the straight part of the tuning curve.
 
 Each trim window is bounded on ref's falling edge and counts fb edges, so a count is the model's whole count or one more. The code is round(K N / d) with d the count at 0.65 vdd less the count at 0.35 vdd, computed as floor((2 K N + d) / (2 d)) by nine restoring steps. It is never clipped.
 
