@@ -249,7 +249,7 @@ def run_retrying(corner, name, make_text, step):
                 raise
             print(f"{name}: stalled at {float(stalled.group(1)) * 1e9:.1f} ns with a {step * 1e12:.1f} ps step, "
                   "run again", file=sys.stderr)
-            step *= 0.7
+            step *= 0.6
 
 
 def rising(data, node, level):
