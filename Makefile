@@ -32,11 +32,13 @@ loop: setup netlists
 logic: setup
 	$(PYTHON) -m tb.run
 
-# plots of the last whole sign-off run, written by benches/osc.py and benches/loop.py
+# plots of the last whole sign-off run (osc, model and loop benches at tt) and of make loop
 plots:
 	cp build/signoff/qpll/spec/osc/tt/tuning.png doc/plots/tuning_tt.png
-	cp build/signoff/qpll/spec/loop/tt/lock.png doc/plots/lock_tt.png
-	cp build/signoff/qpll/spec/loop/tt/spectrum.png doc/plots/spectrum_tt.png
+	cp build/signoff/qpll/spec/model/tt/phase_noise.png doc/plots/phase_noise_tt.png
+	cp build/signoff/qpll/spec/loop/tt/cycles.png doc/plots/cycles_tt.png
+	cp build/signoff/qpll.sim.loop/spec/loop/tt/lock.png doc/plots/lock_tt.png
+	cp build/signoff/qpll.sim.loop/spec/loop/tt/spectrum.png doc/plots/spectrum_tt.png
 
 clean:
 	rm -rf build
