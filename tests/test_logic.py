@@ -2,13 +2,17 @@
 # test_logic.py: band tables, expectations and figures of the logic bench
 # ---------------------------------------------------------------------------
 import json
+import pathlib
+import re
 
 import numpy as np
 import pytest
 
-from model import calibration
+from model import calibration, loop
 from tb import harness, run
 from tb.tables import BandTable, TableError, corner_table
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 TAPS = (0.30, 0.35, 0.50, 0.60, 0.65, 0.70)
 
@@ -162,3 +166,10 @@ def test_committed_tables_say_what_made_them():
         table = corner_table(corner)
         assert table.source.startswith("made by python3 -m tb.make_tables")
         assert np.all(np.diff(table.hz[:, 2]) < 0), "band 0 must be the fastest"
+
+
+def test_reset_trim_constant_is_the_model_constant():
+    source = (ROOT / "rtl" / "qpll_regs.sv").read_text()
+    match = re.search(r"GAIN_RESET\s*=\s*8'd(\d+)", source)
+    assert match, "no GAIN_RESET in qpll_regs.sv"
+    assert int(match.group(1)) == loop.TRIM_CONSTANT == harness.GAIN_RESET
