@@ -75,10 +75,10 @@ async def band_edge(dut, tap, side):
 
     # On the measured tables the fine range from 0.35 to 0.6 vdd exceeds the
     # band step, so a band picked at 0.6 vdd is never still fast at the check
-    # tap. The ss table, whose fast-end step is largest, with its gain cut to
-    # 0.6 times about 0.6 vdd, brings the check's edge in reach.
+    # tap. The ss table, whose fast-end step is largest, with its gain halved
+    # about 0.6 vdd, brings the check's edge in reach.
     if tap == calibration.CHECK_TAP:
-        table = corner_table("ss").with_gain(0.6, centre=calibration.SEARCH_TAP)
+        table = corner_table("ss").with_gain(0.5, centre=calibration.SEARCH_TAP)
     table = table.scaled(edge_scale(table, 16, tap, side))
     where = "above" if side > 0 else "below"
     bench = await calibrated(dut, f"edge_{where}_{tap:.2f}vdd", table)
