@@ -8,9 +8,9 @@ Design failures
 
 Each failure met while designing is listed with its cause and its fix. They
 are grouped by block in the order the blocks were built. The figures in these
-notes are from the schematic, in the block's own bench run at the corner
-named while it was designed, not from the sign-off run. Sections 3.6, 4.7
-and 5.5 also quote the sign-off run that the README's results come from.
+notes are from the schematic (or the model, where section 8 says so), in the
+block's own bench run at the corner named while it was designed, unless a
+note names the sign-off run that the README's results come from.
 
 1 Oscillator
 ============
@@ -254,8 +254,32 @@ and 5.5 also quote the sign-off run that the README's results come from.
    100 ns). Fix: the core itself corrects the preset with the pump held off
    (frequency within 0.03% of target), the start error is 0.15 ns, the run
    is 90 cycles, and the drift across the judged window is a row of its own
-   (lock_settled, at most 2 ps). The settled figure at ss, 26.0 ps, misses
-   the lock row and is on the pending list.
+   (lock_settled, at most 2 ps). The settled figure at ss was then 26.0 ps,
+   from the pump's static phase error; with the replica bias (3.6) it is
+   3.9 ps (loop bench, sign-off run of commit 53dc2f0).
+
+5.6 Pump bias collapsing in the core cycles
+   Cause: cp_bias takes about 100 ns to start from zero, and the first
+   ten-cycle runs set the bias nodes by .ic with uic, so the first step threw
+   the bias gate to 1.1 V and all ten cycles ran on a collapsing bias (2.6 ps
+   of correction a cycle after a 92 ps step at N = 19, tt). The sign check
+   passed; the model comparison did not (step error 91%). Fix: the settling
+   run starts from an operating point, and the core cycles start from the
+   final state of a pump-off run with every node held.
+
+5.7 Settling run stalls
+   Cause: with trap and 10 ps steps the step control ran through the PFD's
+   reset pulse and Newton stalled ("timestep too small"); steps of 15 ps and
+   more stalled within 100 ns. Fix: a truncation tolerance of 2, and a run
+   that stalls is repeated at 0.6 times its step. At ff both N stalled at
+   10 ps, and in the sign-off run N = 19 at tt stalled at 348.6 ns, which
+   put the loop bench at 15.2 CPU-minutes at tt. Not fixed; on the pending
+   list.
+
+5.8 Phase integrator on 1 F
+   Cause: a 1 F phase node beside femtofarad nodes left the matrix too
+   ill-conditioned, and ngspice stalled at the first fb edge. Fix: the phase
+   is counted on 1 pF.
 
 6 Noise estimate
 ================
@@ -298,3 +322,31 @@ and 5.5 also quote the sign-off run that the README's results come from.
    Cause: writes in the first two ref edges after rst_n rises are lost,
    because the register block leaves reset through the synchroniser. Kept
    as designed; the bench waits two edges.
+
+8 Model
+=======
+
+8.1 Check at 0.5 vdd moved lock a band step
+   Cause: the plan's check took the next slower band whenever the chosen
+   one was still fast at 0.5 vdd, so at ss with N = 19 and a +1.0% detector
+   error lock sat at 0.659 vdd on a 3.2 GHz/V slope and the bandwidth fell
+   to 10.9 MHz (model bench at ss, design run). Fix: the check is made at the
+   0.35 vdd tap, in the model and in the sequencer; lock then falls at 0.475
+   to 0.618 vdd over every corner (sign-off run).
+
+8.2 Time step bias of the ring runs
+   Cause: trap at 50 steps a cycle read a band about 0.2% slow against 200
+   steps, and points of one band taken at different steps bent its local
+   slope (3.24 against 3.49 GHz/V for N = 15 at tt). Fix: every run of a band
+   uses one time step.
+
+8.3 Pump sweeps singular
+   Cause: the DC sweeps of the pump warned of a singular matrix at ff code
+   36 and tt codes 30 and 31. Fix: both sweeps in one deck from an operating
+   point with the switches off, switch levels through 1 kohm.
+
+8.4 Lock time shorter than the sequencer's
+   Cause: the model counted lock windows from the loop's closing, while the
+   sequencer opens them 100 cycles later with one opening window, and its
+   search and trim steps are longer than the plan's table. Fix: the model's
+   step table and lock windows follow the sequencer (3.85 us in all).

@@ -47,7 +47,80 @@ The table below gives each row of the specification at the three corners.
 Rows marked open are on the pending list, signoff/pending, with the reason and
 the attempts made.
 
-@@RESULTS@@
+The figures come from one whole run, `signoff run signoff/qpll.toml`, made by
+`.ci/run` on a clean clone of commit 53dc2f0 (build/signoff/qpll/spec/BENCH/CORNER
+holds each bench's log). Transistor figures are from the schematic: ngspice
+with estimated wire loads, no layout. Model figures come from the
+phase-domain model on blocks measured in the same run at that corner. The
+loop rows come from two runs, as the specification allows: a settling run
+from the preset with the ring and divider behavioural, fitted to the bench's
+own ring runs at that corner, with the PFD, pump, bias, filter and preset on
+transistors; and ten reference cycles of the whole transistor core started in
+lock, with a 0.1 ns reference step. Random jitter is an estimate from
+simulated sensitivities and device noise.
+
+| row | limit | tt | ss | ff | bench, source | status |
+|---|---|---|---|---|---|---|
+| coverage_low | at most 3.0 GHz | 1.51 | 0.94 | 2.44 | osc, schematic | met |
+| coverage_high | at least 4.75 GHz | 7.52 | 5.28 | 10.49 | osc, schematic | met |
+| band_overlap | at least 15% | 64.9 | 63.8 | 65.3 | osc, schematic | met |
+| divider_range | 0 wrong counts | 0 | 0 | 0 | divider, schematic | met |
+| band_detector | at most 1.0% | 1.75 | 2.44 | 2.59 | bandsel, schematic | open |
+| static_phase_error | at most 20 ps | 11.5 | 15.0 | 10.0 | pfdcp, schematic | met |
+| quadrature | at most 3 deg | | | | quad, not built | open |
+| lock_typical | at most 20 ps, tt | 5.6 | | | loop settling run, schematic | met |
+| lock | at most 20 ps | 5.6 | 3.9 | 4.2 | loop settling run, schematic | met |
+| ref_spur | at most -32 dBc | -54.0 | -51.9 | -55.9 | loop core cycles, schematic | met |
+| ref_spur_stretch | at most -35 dBc, stretch | -54.0 | -51.9 | -55.9 | loop core cycles, schematic | met |
+| power | at most 16 mW at 4.75 GHz, tt | 2.79 | | | loop core cycles, schematic | met |
+| calibration_time | at most 5 us | 3.85 | 3.85 | 3.85 | model | met |
+| bandwidth_low | at least 12 MHz | 13.6 | 15.3 | 13.5 | model | met |
+| bandwidth_high | at most 20 MHz | 15.9 | 16.7 | 16.0 | model | met |
+| phase_margin | at least 55 deg | 65.0 | 64.4 | 64.3 | model | met |
+| jitter | at most 5 ps rms, estimate | 1.45 | 2.03 | 0.92 | model | met |
+| model_agreement | at most 20% | 8.1 | 6.3 | 8.3 | loop, model against schematic | met |
+| logic_bench | 0 failures | 0 | | | logic, RTL | met |
+| logic_cases | at least 10 | 28 | | | logic, RTL | met |
+| logic_reset | 0 unknown outputs | 0 | | | logic, RTL | met |
+| flow_setup_slack, flow_hold_slack, flow_route | | | | | flow, not built | open |
+
+The project adds rows of its own for cases of the design review.
+
+| row | limit | tt | ss | ff | bench, source | status |
+|---|---|---|---|---|---|---|
+| ring_start | 0 failed starts | 0 | 0 | 0 | osc, schematic | met |
+| tuning_linearity | at most 12% | 9.1 | 9.3 | 8.4 | osc, schematic | met |
+| preset_hold | at most 2 mV | 0.08 | 1.23 | 0.46 | pfdcp, schematic | met |
+| pump_mismatch | at most 2% | 0.14 | 0.31 | 0.09 | pfdcp, schematic | met |
+| pump_leakage | at most 30 nA | 0.50 | 2.76 | 0.78 | pfdcp, schematic | met |
+| band_detector_pump_mismatch | at most 1.0% | 1.75 | 2.44 | 2.39 | bandsel, schematic | open |
+| slow_band | 0 wrong decisions | 0 | 0 | 0 | bandsel, schematic | met |
+| lock_point_low | at least 0.35 vdd | 0.517 | 0.475 | 0.511 | model | met |
+| lock_point_high | at most 0.65 vdd | 0.616 | 0.575 | 0.618 | model | met |
+| lock_settled | at most 2 ps | 0.66 | 0.84 | 0.22 | loop settling run, schematic | met |
+| cycle_count | 0 wrong counts | 0 | 0 | 0 | loop core cycles, schematic | met |
+| correction_sign | 0 wrong signs | 0 | 0 | 0 | loop core cycles, schematic | met |
+| correction_agreement | at most 20% | 10.9 | 12.0 | 8.4 | loop, model against schematic | met |
+
+The loop bench starts each N from the band that the search rule picks and the
+code that the trim rule gives on its own ring runs at that corner, with the
+trim constant K = 164 that the logic holds at reset. The table below gives
+them with the frequency error at release from the 0.5 vdd tap (loop bench,
+same run, schematic).
+
+| corner | N = 19 band, code | N = 12 band, code | worst start error | pump unit |
+|---|---|---|---|---|
+| tt | 5, 30 | 14, 30 | -2.42% | 0.84 uA |
+| ss | 0, 28 | 6, 28 | -3.29% | 0.69 uA |
+| ff | 14, 35 | 28, 35 | -4.50% | 1.04 uA |
+
+Both planted faults were caught in the same run: a lock detector that
+accepts one count of difference (logic_bench) and a pump reference diode left
+at its first-cut size (bandwidth_high).
+
+Not run yet: the shortest bench of each block at the crossings of the
+specification's ranges, every row with the wire loads doubled, the
+quadrature bench and the logic's flow. They are on the pending list.
 
 ## CPU
 
@@ -55,7 +128,25 @@ Each bench prints the CPU time of its simulations, and .ci/run lists them.
 The whole sign-off run must stay within 160 CPU-minutes so that CI finishes
 on a 2-core machine, and one bench at one corner within 15.
 
-@@CPU@@
+The table below gives each bench's CPU at each corner in the same run, in
+CPU-minutes, against its planned share.
+
+| bench | share | tt | ss | ff |
+|---|---|---|---|---|
+| osc | 6 | 4.1 | 4.3 | 4.3 |
+| divider | 3 | 3.0 | 2.8 | 3.2 |
+| bandsel | 8 | 6.9 | 9.9 | 7.6 |
+| pfdcp | 5 | 2.4 | 2.3 | 2.7 |
+| model | 8 | 4.6 | 3.7 | 4.7 |
+| loop | 15 | 15.2 | 12.5 | 14.6 |
+| logic | 2 | 0.3 | | |
+| sum | 160 | | | 109.1 |
+
+The loop at tt, the bandsel bench at ss and the divider at ff ran over their
+shares; the loop's settling run stalled once at a 10 ps step and was run
+again at 6 ps. They are on the pending list. The two planted faults rerun
+their rows after the benches (logic once, model at three corners), which took
+about 4 more minutes of wall time on 8 cores.
 
 ## Plots
 
