@@ -116,6 +116,13 @@ same run, schematic).
 | ss | 0, 28 | 6, 28 | -3.29% | 0.69 uA |
 | ff | 14, 35 | 28, 35 | -4.50% | 1.04 uA |
 
+The whole transistor acquisition from the preset at tt (`make loop`, run on
+commit b4fe928, whose band and code at tt are the ones above) released with
+167 and 168 ps of phase error and locked to 6.2 ps at N = 19 and 7.4 ps at
+N = 12, with 0.75 ps of drift over the judged cycles, a reference spur of
+-62.3 dBc and 2.79 mW at N = 19 (schematic, 75 CPU-minutes). Its plots are
+lock_tt.png and spectrum_tt.png below.
+
 Both planted faults were caught in the same run: a lock detector that
 accepts one count of difference (logic_bench) and a pump reference diode left
 at its first-cut size (bandwidth_high).
