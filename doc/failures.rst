@@ -273,8 +273,9 @@ note names the sign-off run that the README's results come from.
    more stalled within 100 ns. Fix: a truncation tolerance of 2, and a run
    that stalls is repeated at 0.6 times its step. At ff both N stalled at
    10 ps, and in the sign-off run N = 19 at tt stalled at 348.6 ns, which
-   put the loop bench at 15.2 CPU-minutes at tt. Not fixed; on the pending
-   list.
+   put the loop bench at 15.2 CPU-minutes at tt. A first step of 6 ps was
+   tried and gave no gain (1275 to 1351 CPU-seconds a corner on a loaded
+   machine). Not fixed; on the pending list.
 
 5.8 Phase integrator on 1 F
    Cause: a 1 F phase node beside femtofarad nodes left the matrix too
