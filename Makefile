@@ -43,5 +43,14 @@ plots:
 	cp build/signoff/qpll.sim.loop/spec/loop/tt/lock.png doc/plots/lock_tt.png
 	cp build/signoff/qpll.sim.loop/spec/loop/tt/spectrum.png doc/plots/spectrum_tt.png
 
+# benches at the range crossings and with every wire load doubled, outside CI
+# BENCHES="osc divider" runs some benches; their entries in doc/data replace the old ones
+.PHONY: crossings wire_loads
+crossings: setup netlists
+	$(PYTHON) -m benches.sweeps run crossings $(if $(BENCHES),--benches $(BENCHES))
+
+wire_loads: setup netlists
+	$(PYTHON) -m benches.sweeps run wire_loads $(if $(BENCHES),--benches $(BENCHES))
+
 clean:
 	rm -rf build
