@@ -270,7 +270,7 @@ def run_pool(jobs, commit, rows, slots=SLOT_LIMIT):
             merge(job["data_file"], {key_of(job): entry})
             state["used"] -= SLOTS.get(job["bench"], 1)
             lock.notify_all()
-        print(f"{key_of(job)}: {entry['status']}" + f" ({entry['failure']})" * ("failure" in entry), flush=True)
+        print(f"{key_of(job)}: {entry['status']} {entry.get('failure', '')}".rstrip(), flush=True)
 
     with lock:
         while waiting:
@@ -370,6 +370,15 @@ def number(value, digits=4):
     return "--" if value is None else f"{value:.{digits}g}"
 
 
+def source_of(row):
+    return "model" if row["figure_name"].startswith("model.") else "/".join(row["netlist"]) or "--"
+
+
+def verdict_word(verdict):
+    """signoff's verdict without the netlist, which the tables give in a column of their own."""
+    return verdict.removesuffix(" on the schematic")
+
+
 def simple_table(header, lines):
     """An RST simple table."""
     lines = [[str(cell) for cell in line] for line in lines]
@@ -390,15 +399,15 @@ def crossing_tables(data):
                 continue
             cpu = number(entry.get("cpu_s"), 3)
             if entry["status"] == "failed":
-                lines.append([case, bench, "(run failed)", "--", entry["failure"][:40], cpu, entry["commit"]])
+                lines.append([case, bench, "(run failed)", "--", "--", entry["failure"][:40], cpu, entry["commit"]])
             for row in entry["rows"]:
                 lines.append([case, bench, row["row"], f"{number(row['figure'])} {row['unit']}".strip(),
-                              row["verdict"], cpu, entry["commit"]])
-    header = ["Case", "Bench", "Row", "Figure", "Verdict", "CPU s", "Commit"]
+                              source_of(row), verdict_word(row["verdict"]), cpu, entry["commit"]])
+    header = ["Case", "Bench", "Row", "Figure", "Source", "Verdict", "CPU s", "Commit"]
     return simple_table(header, lines)
 
 
-def wire_tables(data):
+def wire_lines(data):
     entries = data.get("entries", {})
     lines = []
     for corner in WIRE_CORNERS:
@@ -413,17 +422,21 @@ def wire_tables(data):
                 shown = one or two
                 moved = (two["margin"] - one["margin"]) if one and two and "margin" in one and "margin" in two else None
                 lines.append([corner, name, shown["limit"],
-                              number(one and one["figure"]) + f" {one['verdict']}" * bool(one),
-                              number(two and two["figure"]) + f" {two['verdict']}" * bool(two),
+                              number(one and one["figure"]) + f" {verdict_word(one['verdict'])}" * bool(one),
+                              number(two and two["figure"]) + f" {verdict_word(two['verdict'])}" * bool(two),
                               "--" if moved is None else f"{moved:+.3g}", shown["unit"],
-                              "model" if shown["figure_name"].startswith("model.") else "schematic",
+                              source_of(shown),
                               f"{plain['commit'] if plain else '--'}/{doubled['commit'] if doubled else '--'}"])
             for label, entry in (("1x", plain), ("2x", doubled)):
                 if entry and entry["status"] == "failed":
                     lines.append([corner, f"{bench} {label} run failed", "--", "--", "--", "--", "--", "--",
                                   entry["commit"]])
+    return lines
+
+
+def wire_tables(data):
     header = ["Corner", "Row", "Limit", "At 1x", "At 2x", "Margin moved", "Unit", "Source", "Commits 1x/2x"]
-    return simple_table(header, lines)
+    return simple_table(header, wire_lines(data))
 
 
 def splice(path, table, words):

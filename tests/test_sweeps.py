@@ -1,0 +1,145 @@
+# ---------------------------------------------------------------------------
+# test_sweeps.py: collection and merging of the sweep runs
+# ---------------------------------------------------------------------------
+import json
+import pathlib
+
+import pytest
+
+from benches import sweeps
+
+CASES = pathlib.Path(__file__).parent / "cases" / "sweeps"
+ROWS = sweeps.config_rows()
+
+
+def finished(name):
+    entry = {"case": "slow_cold", "bench": "osc", "commit": "abc1234", "exit_status": 1}
+    return sweeps.finish(entry, CASES / name, ROWS)
+
+
+def run_entry(bench, corner, figures, commit="abc1234"):
+    """A data entry of one run with the given row -> (figure, verdict)."""
+    rows = []
+    for name, (figure, verdict) in figures.items():
+        row = next(row for row in ROWS if row["name"] == name)
+        rows.append({"row": name, "figure_name": row["figure"], "limit": "", "unit": row.get("unit", ""),
+                     "verdict": verdict, "netlist": ["schematic"], "figure": figure,
+                     "margin": sweeps.margin(row, figure)})
+    return {"bench": bench, "corner": corner, "commit": commit, "status": "ran", "rows": rows, "cpu_s": 1.0}
+
+
+# ---------------------------------------------------------------- collection
+
+def test_known_run_gives_signoff_figures_and_verdicts():
+    entry = finished("osc_crossing")
+    assert entry["status"] == "ran"
+    rows = {row["row"]: row for row in entry["rows"]}
+    assert list(rows) == ["coverage_low", "coverage_high", "band_overlap", "ring_start", "tuning_linearity"]
+    assert rows["coverage_low"]["figure"] == pytest.approx(3.21457)
+    assert rows["coverage_low"]["verdict"] == "missed on the schematic"
+    assert rows["coverage_high"]["figure"] == pytest.approx(5.0213)
+    assert rows["coverage_high"]["verdict"] == "met on the schematic"
+    assert rows["ring_start"]["figure"] == 1.0
+    assert rows["ring_start"]["verdict"] == "missed on the schematic"
+    assert rows["band_overlap"]["where"] == "ss temp=-40.0"
+    assert entry["cpu_s"] == pytest.approx(251.25)
+    assert entry["figures"]["spec/osc/ss/command.log"]["band_n12"] == 14
+
+
+def test_margins_of_known_run():
+    rows = {row["row"]: row for row in finished("osc_crossing")["rows"]}
+    assert rows["coverage_low"]["margin"] == pytest.approx(3 - 3.21457)
+    assert rows["coverage_high"]["margin"] == pytest.approx(5.0213 - 4.75)
+
+
+@pytest.mark.parametrize("name", ["osc_no_values", "osc_garbled", "osc_truncated", "osc_absent"])
+def test_missing_or_garbled_output_fails(name):
+    entry = finished(name)
+    assert entry["status"] == "failed"
+    assert entry["failure"]
+    assert all(row["figure"] is None for row in entry["rows"]) or entry["rows"] == []
+
+
+def test_run_without_figures_fails(tmp_path):
+    spec = tmp_path / "spec"
+    (spec / "osc" / "ss").mkdir(parents=True)
+    for name in ("values.csv", "table.md"):
+        (spec / name).write_text((CASES / "osc_crossing" / "spec" / name).read_text())
+    (spec / "osc" / "ss" / "command.log").write_text("bench failed: no ring edges\n")
+    entry = sweeps.finish({"bench": "osc"}, tmp_path, ROWS)
+    assert entry["status"] == "failed"
+
+
+def test_table_line_of_unknown_row_fails(tmp_path):
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    (spec / "values.csv").write_text((CASES / "osc_crossing" / "spec" / "values.csv").read_text())
+    (spec / "table.md").write_text((CASES / "osc_crossing" / "spec" / "table.md").read_text()
+                                   .replace("lowest frequency reached", "lowest frequency seen"))
+    with pytest.raises(ValueError):
+        sweeps.collect(tmp_path, "osc", ROWS)
+
+
+# ---------------------------------------------------------------- margins
+
+@pytest.mark.parametrize("figure, expected", [(2.5, 0.5), (3.5, -0.5)])
+def test_margin_of_max_row(figure, expected):
+    assert sweeps.margin({"max": 3.0}, figure) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("figure, expected", [(5.0, 0.25), (4.5, -0.25)])
+def test_margin_of_min_row(figure, expected):
+    assert sweeps.margin({"min": 4.75}, figure) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("row, one, two, moved", [
+    ("coverage_low", 2.0, 2.5, -0.5),
+    ("coverage_low", 2.5, 2.0, +0.5),
+    ("coverage_high", 5.0, 4.9, -0.1),
+    ("coverage_high", 4.9, 5.0, +0.1),
+])
+def test_margin_moved_by_doubled_loads(row, one, two, moved):
+    data = {"entries": {
+        "wire1_tt/osc": run_entry("osc", "tt", {row: (one, "met on the schematic")}, "1111111"),
+        "wire2_tt/osc": run_entry("osc", "tt", {row: (two, "met on the schematic")}, "2222222"),
+    }}
+    [line] = sweeps.wire_lines(data)
+    assert line[1] == row
+    assert float(line[5]) == pytest.approx(moved)
+    assert line[-1] == "1111111/2222222"
+
+
+# ---------------------------------------------------------------- merging
+
+def test_merge_replaces_only_entries_run(tmp_path):
+    path = tmp_path / "crossings.json"
+    old_osc = run_entry("osc", "ss", {"coverage_low": (2.0, "met on the schematic")}, "1111111")
+    old_divider = run_entry("divider", "ss", {"divider_range": (0.0, "met on the schematic")}, "1111111")
+    sweeps.merge(path, {"slow_cold/osc": old_osc, "slow_cold/divider": old_divider})
+    new_osc = run_entry("osc", "ss", {"coverage_low": (3.5, "missed on the schematic")}, "2222222")
+    sweeps.merge(path, {"slow_cold/osc": new_osc})
+    data = json.loads(path.read_text())
+    assert data["generator"] == sweeps.GENERATOR
+    assert data["entries"]["slow_cold/osc"]["commit"] == "2222222"
+    assert data["entries"]["slow_cold/osc"]["rows"][0]["figure"] == 3.5
+    assert data["entries"]["slow_cold/divider"] == old_divider
+
+
+def test_report_splices_between_markers(tmp_path):
+    (tmp_path / "data").mkdir()
+    entry = dict(run_entry("osc", "ss", {"coverage_low": (3.2, "missed on the schematic")}), case="slow_cold")
+    sweeps.merge(tmp_path / "data" / "crossings.json", {"slow_cold/osc": entry})
+    doc = tmp_path / "corners.rst"
+    doc.write_text(f"1 Runs\n======\n\nkept\n\n{sweeps.BEGIN}\nstale table\n{sweeps.END}\n\nafter\n")
+    sweeps.report(tmp_path / "data", tmp_path)
+    text = doc.read_text()
+    assert "stale table" not in text and "kept" in text and "after" in text
+    assert "generated by" in text and "coverage_low" in text and "missed" in text
+
+
+def test_report_without_markers_fails(tmp_path):
+    (tmp_path / "data").mkdir()
+    sweeps.merge(tmp_path / "data" / "crossings.json", {})
+    (tmp_path / "corners.rst").write_text("no markers\n")
+    with pytest.raises(SystemExit):
+        sweeps.report(tmp_path / "data", tmp_path)
