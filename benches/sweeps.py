@@ -407,6 +407,13 @@ def crossing_tables(data):
     return simple_table(header, lines)
 
 
+def shown(row):
+    """A figure with signoff's verdict, or -- where the run gave none."""
+    if row is None:
+        return "--"
+    return f"{number(row['figure'])} {verdict_word(row['verdict'])}"
+
+
 def wire_lines(data):
     entries = data.get("entries", {})
     lines = []
@@ -415,20 +422,17 @@ def wire_lines(data):
             plain, doubled = entries.get(f"wire1_{corner}/{bench}"), entries.get(f"wire2_{corner}/{bench}")
             if plain is None and doubled is None:
                 continue
-            names = list(dict.fromkeys(row["row"] for entry in (plain, doubled) if entry for row in entry["rows"]))
+            sides = [plain or {"rows": []}, doubled or {"rows": []}]
+            names = list(dict.fromkeys(row["row"] for side in sides for row in side["rows"]))
             for name in names:
-                one = next((row for row in plain["rows"] if row["row"] == name), None) if plain else None
-                two = next((row for row in doubled["rows"] if row["row"] == name), None) if doubled else None
-                shown = one or two
-                moved = (two["margin"] - one["margin"]) if one and two and "margin" in one and "margin" in two else None
-                lines.append([corner, name, shown["limit"],
-                              number(one and one["figure"]) + f" {verdict_word(one['verdict'])}" * bool(one),
-                              number(two and two["figure"]) + f" {verdict_word(two['verdict'])}" * bool(two),
-                              "--" if moved is None else f"{moved:+.3g}", shown["unit"],
-                              source_of(shown),
-                              f"{plain['commit'] if plain else '--'}/{doubled['commit'] if doubled else '--'}"])
+                one, two = (next((row for row in side["rows"] if row["row"] == name), None) for side in sides)
+                either = one or two
+                moved = two["margin"] - one["margin"] if one and two and "margin" in one and "margin" in two else None
+                commits = "/".join(entry["commit"] if entry else "--" for entry in (plain, doubled))
+                lines.append([corner, name, either["limit"], shown(one), shown(two),
+                              "--" if moved is None else f"{moved:+.3g}", either["unit"], source_of(either), commits])
             for label, entry in (("1x", plain), ("2x", doubled)):
-                if entry and entry["status"] == "failed":
+                if entry and entry["status"] == "failed" and not entry["rows"]:
                     lines.append([corner, f"{bench} {label} run failed", "--", "--", "--", "--", "--", "--",
                                   entry["commit"]])
     return lines
@@ -437,6 +441,19 @@ def wire_lines(data):
 def wire_tables(data):
     header = ["Corner", "Row", "Limit", "At 1x", "At 2x", "Margin moved", "Unit", "Source", "Commits 1x/2x"]
     return simple_table(header, wire_lines(data))
+
+
+def failed_runs(data):
+    """A list of the failed runs with signoff's first line on each."""
+    failed = [(key, entry) for key, entry in data.get("entries", {}).items() if entry["status"] == "failed"]
+    if not failed:
+        return "No run failed."
+    lines = ["These runs failed, each with the first line that signoff printed on it:", ""]
+    for key, entry in failed:
+        said = (entry.get("signoff_says") or [entry.get("failure", "")])[0].split("; see ")[0]
+        said = said if len(said) <= 200 else said[:197] + "..."
+        lines.append(f"- ``{key}`` at commit {entry['commit']}: {said}")
+    return "\n".join(lines)
 
 
 def splice(path, table, words):
@@ -455,7 +472,8 @@ def report(data_dir=DATA, doc_dir=ROOT / "doc"):
                                         ("wire_loads.json", "wire_loads.rst", wire_tables)):
         data_path, doc_path = pathlib.Path(data_dir) / data_name, pathlib.Path(doc_dir) / doc_name
         if data_path.exists() and doc_path.exists():
-            splice(doc_path, tables(json.loads(data_path.read_text())), note.format(data_name))
+            data = json.loads(data_path.read_text())
+            splice(doc_path, tables(data) + "\n\n" + failed_runs(data), note.format(data_name))
 
 
 # ---------------------------------------------------------------- command line

@@ -24,7 +24,7 @@ def run_entry(bench, corner, figures, commit="abc1234"):
         row = next(row for row in ROWS if row["name"] == name)
         rows.append({"row": name, "figure_name": row["figure"], "limit": "", "unit": row.get("unit", ""),
                      "verdict": verdict, "netlist": ["schematic"], "figure": figure,
-                     "margin": sweeps.margin(row, figure)})
+                     "margin": None if figure is None else sweeps.margin(row, figure)})
     return {"bench": bench, "corner": corner, "commit": commit, "status": "ran", "rows": rows, "cpu_s": 1.0}
 
 
@@ -143,3 +143,15 @@ def test_report_without_markers_fails(tmp_path):
     (tmp_path / "corners.rst").write_text("no markers\n")
     with pytest.raises(SystemExit):
         sweeps.report(tmp_path / "data", tmp_path)
+
+
+def test_failed_side_of_a_wire_pair_shows_no_margin():
+    failed = run_entry("osc", "ss", {"coverage_high": (None, "not measured")}, "2222222")
+    failed["rows"][0].pop("margin")
+    failed["status"] = "failed"
+    data = {"entries": {
+        "wire1_ss/osc": run_entry("osc", "ss", {"coverage_high": (5.28, "met on the schematic")}, "1111111"),
+        "wire2_ss/osc": failed,
+    }}
+    [line] = sweeps.wire_lines(data)
+    assert line[3].startswith("5.28") and line[4] == "-- not measured" and line[5] == "--"
