@@ -70,6 +70,18 @@ note names the sign-off run that the README's results come from.
    eight nodes over 1.5 cycles a level, and two short pilot runs to size the
    others.
 
+1.10 Band range with doubled wire loads, open
+   Cause: at ss with every wire load doubled, band 0 runs under 4.25 GHz at
+   the 0.6 vdd search tap and at 4.36 GHz at the top of the window, so the
+   search for N = 17 to 19 ends at band 0 still slow and the oscillator,
+   pump and model benches stop. About 2.3 fF of each ring node's load is
+   estimated wire, and the bank's range was set with it at 1x at both ends
+   (band 31 at ff is 5% under 3.0 GHz at the search tap). Removing the
+   1.5 fF fixed node capacitors (trial commit 9a95355, reverted) reached
+   N = 18 but not 19. Not fixed. The bank needs more range, with more ring
+   drive against the wire loads, and every ring-based bench rerun.
+   The runs are in Doubled wire loads, section 3.1.
+
 2 Divider
 =========
 
