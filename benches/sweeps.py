@@ -10,10 +10,10 @@ import os
 import pathlib
 import re
 import shlex
+import signal
 import subprocess
 import sys
 import threading
-import time
 import tomllib
 
 ROOT   = pathlib.Path(__file__).resolve().parents[1]
@@ -209,22 +209,26 @@ def execute(job, commit, rows):
     out = RUNS / job["case"] / job["bench"]
     command = command_of(job["bench"], job["corner"], job["at"], out)
     env = dict(os.environ, **job["env"])
+    settings = [f"{key}={value}" for key, value in job["env"].items()]
     entry = {
         "kind": job["kind"], "case": job["case"], "bench": job["bench"], "corner": job["corner"], "at": job["at"],
-        "env": job["env"], "commit": commit, "folder": str(out),
-        "command": " ".join(f"{key}={value}" for key, value in job["env"].items()).strip() + " " * bool(job["env"])
-                   + " ".join(shlex.quote(word) for word in command),
+        "env": job["env"], "commit": commit, "folder": str(out), "command": shlex.join(settings + command),
         "started": now(), "load_start": load_average(),
     }
     log = RUNS / job["case"] / f"{job['bench']}.out"
     log.parent.mkdir(parents=True, exist_ok=True)
-    try:
-        with open(log, "w") as stream:
-            done = subprocess.run(command, cwd=ROOT, env=env, stdout=stream, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-        entry["exit_status"] = done.returncode
-    except subprocess.TimeoutExpired:
-        entry["exit_status"] = None
-        entry["failure"] = f"timed out after {TIMEOUT_S} s"
+
+    # A run that overstays is stopped with its whole process group, ngspice included.
+    with open(log, "w") as stream:
+        process = subprocess.Popen(command, cwd=ROOT, env=env, stdout=stream, stderr=subprocess.STDOUT,
+                                   start_new_session=True)
+        try:
+            entry["exit_status"] = process.wait(timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGTERM)
+            process.wait()
+            entry["exit_status"] = None
+            entry["failure"] = f"timed out after {TIMEOUT_S} s"
     entry["finished"], entry["load_end"] = now(), load_average()
     entry["stdout"] = str(log)
     entry["signoff_says"] = [line for line in log.read_text(errors="replace").splitlines()
@@ -253,6 +257,10 @@ def now():
     return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
 
 
+def weight(job, slots):
+    return min(SLOTS.get(job["bench"], 1), slots)
+
+
 def run_pool(jobs, commit, rows, slots=SLOT_LIMIT):
     """Run the jobs with at most `slots` ngspice processes, merging each result as it lands."""
     lock = threading.Condition()
@@ -268,18 +276,18 @@ def run_pool(jobs, commit, rows, slots=SLOT_LIMIT):
             entry.pop("data_file")
         with lock:
             merge(job["data_file"], {key_of(job): entry})
-            state["used"] -= SLOTS.get(job["bench"], 1)
+            state["used"] -= weight(job, slots)
             lock.notify_all()
         print(f"{key_of(job)}: {entry['status']} {entry.get('failure', '')}".rstrip(), flush=True)
 
     with lock:
         while waiting:
-            job = next((job for job in waiting if state["used"] + min(SLOTS.get(job["bench"], 1), slots) <= slots), None)
+            job = next((job for job in waiting if state["used"] + weight(job, slots) <= slots), None)
             if job is None:
                 lock.wait()
                 continue
             waiting.remove(job)
-            state["used"] += min(SLOTS.get(job["bench"], 1), slots)
+            state["used"] += weight(job, slots)
             print(f"{key_of(job)}: started", flush=True)
             thread = threading.Thread(target=work, args=(job,))
             thread.start()
@@ -306,8 +314,11 @@ def merge(path, entries):
     return data
 
 
+# ---------------------------------------------------------------- jobs
+
 def crossing_jobs(benches):
-    return [{"kind": "crossings", "data_file": str(DATA / "crossings.json"), "case": case, "bench": bench, "corner": corner, "at": at, "env": BENCH_ENV.get(bench, {})}
+    common = {"kind": "crossings", "data_file": str(DATA / "crossings.json")}
+    return [{**common, "case": case, "bench": bench, "corner": corner, "at": at, "env": BENCH_ENV.get(bench, {})}
             for case, (corner, at) in CROSSINGS.items() for bench in benches]
 
 
@@ -315,11 +326,11 @@ def wire_jobs(benches, corners, plain=True):
     jobs = []
     for corner in corners:
         for bench in benches:
-            env = BENCH_ENV.get(bench, {})
-            common = {"kind": "wire_loads", "data_file": str(DATA / "wire_loads.json")}
-            jobs.append({**common, "case": f"wire2_{corner}", "bench": bench, "corner": corner, "at": ["wire_scale=2"], "env": env})
+            common = {"kind": "wire_loads", "data_file": str(DATA / "wire_loads.json"),
+                      "bench": bench, "corner": corner, "env": BENCH_ENV.get(bench, {})}
+            jobs.append({**common, "case": f"wire2_{corner}", "at": ["wire_scale=2"]})
             if plain:
-                jobs.append({**common, "case": f"wire1_{corner}", "bench": bench, "corner": corner, "at": [], "env": env})
+                jobs.append({**common, "case": f"wire1_{corner}", "at": []})
     return jobs
 
 

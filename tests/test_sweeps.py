@@ -2,6 +2,7 @@
 # test_sweeps.py: collection and merging of the sweep runs
 # ---------------------------------------------------------------------------
 import json
+import os
 import pathlib
 
 import pytest
@@ -155,3 +156,51 @@ def test_failed_side_of_a_wire_pair_shows_no_margin():
     }}
     [line] = sweeps.wire_lines(data)
     assert line[3].startswith("5.28") and line[4] == "-- not measured" and line[5] == "--"
+
+
+# ---------------------------------------------------------------- runs
+
+FAKE_SIGNOFF = """#!/usr/bin/env python3
+import pathlib, shutil, sys, time
+out = pathlib.Path(sys.argv[sys.argv.index("--out") + 1])
+mode = "{mode}"
+if mode == "hang":
+    time.sleep(30)
+if mode == "copy":
+    shutil.copytree("{case}", out / "spec")
+    print("osc ss temp=-40.0: fmin_ghz=3.2146")
+sys.exit(1 if mode != "copy" else 0)
+"""
+
+
+def fake_run(tmp_path, monkeypatch, mode):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "signoff"
+    script.write_text(FAKE_SIGNOFF.format(mode=mode, case=CASES / "osc_crossing" / "spec"))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setattr(sweeps, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(sweeps, "TIMEOUT_S", 2)
+    data = tmp_path / "crossings.json"
+    jobs = [dict(job, data_file=str(data)) for job in sweeps.crossing_jobs(["osc"]) if job["case"] == "slow_cold"]
+    sweeps.run_pool(jobs, "abc1234", ROWS)
+    return json.loads(data.read_text())["entries"]["slow_cold/osc"]
+
+
+def test_run_collects_the_folder_it_named(tmp_path, monkeypatch):
+    entry = fake_run(tmp_path, monkeypatch, "copy")
+    assert entry["status"] == "ran" and entry["exit_status"] == 0
+    assert entry["command"].startswith("signoff sim signoff/qpll.toml osc --corner ss --at temp=-40 --out ")
+    assert entry["rows"][0]["figure"] == pytest.approx(3.21457)
+    assert entry["commit"] == "abc1234"
+
+
+def test_run_without_output_fails(tmp_path, monkeypatch):
+    entry = fake_run(tmp_path, monkeypatch, "crash")
+    assert entry["status"] == "failed" and entry["exit_status"] == 1
+
+
+def test_run_that_hangs_fails(tmp_path, monkeypatch):
+    entry = fake_run(tmp_path, monkeypatch, "hang")
+    assert entry["status"] == "failed" and "timed out" in entry["failure"]
