@@ -145,13 +145,13 @@ C {lab_pin.sym} 660 830 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 660 800 0 0 {name=l92 lab=vdd}
 C {pmos_lvt.sym} 960 800 0 0 {name=N22 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 980 770 0 0 {name=l93 lab=ts}
-C {lab_pin.sym} 940 800 0 0 {name=l94 lab=outp}
+C {lab_pin.sym} 940 800 0 0 {name=l94 lab=opq}
 C {lab_pin.sym} 980 830 0 0 {name=l95 lab=vtp}
 C {lab_pin.sym} 980 800 0 0 {name=l96 lab=vdd}
 T {p won: bleed the p side} 1005 745 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 1280 800 0 0 {name=N23 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1300 770 0 0 {name=l97 lab=ts}
-C {lab_pin.sym} 1260 800 0 0 {name=l98 lab=outn}
+C {lab_pin.sym} 1260 800 0 0 {name=l98 lab=onq}
 C {lab_pin.sym} 1300 830 0 0 {name=l99 lab=vtn}
 C {lab_pin.sym} 1300 800 0 0 {name=l100 lab=vdd}
 T {n won: bleed the n side} 1325 745 0 0 0.18 0.18 {}
@@ -169,13 +169,13 @@ C {lab_pin.sym} 340 1000 0 0 {name=l108 lab=vdd}
 T {long: matches N24} 365 945 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 640 1000 0 0 {name=N26 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 660 970 0 0 {name=l109 lab=vtn}
-C {lab_pin.sym} 620 1000 0 0 {name=l110 lab=outp}
+C {lab_pin.sym} 620 1000 0 0 {name=l110 lab=opq}
 C {lab_pin.sym} 660 1030 0 0 {name=l111 lab=tu}
 C {lab_pin.sym} 660 1000 0 0 {name=l112 lab=vdd}
 T {p won: lift the n side} 685 945 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 960 1000 0 0 {name=N27 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 980 970 0 0 {name=l113 lab=vtp}
-C {lab_pin.sym} 940 1000 0 0 {name=l114 lab=outn}
+C {lab_pin.sym} 940 1000 0 0 {name=l114 lab=onq}
 C {lab_pin.sym} 980 1030 0 0 {name=l115 lab=tu}
 C {lab_pin.sym} 980 1000 0 0 {name=l116 lab=vdd}
 T {n won: lift the p side} 1005 945 0 0 0.18 0.18 {}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 960 1370 0 0 {name=l151 lab=vtn}
 C {lab_pin.sym} 960 1430 0 0 {name=l152 lab=vss}
 C {pmos_lvt.sym} 1280 1400 0 0 {name=N36 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1300 1370 0 0 {name=l153 lab=dec}
-C {lab_pin.sym} 1260 1400 0 0 {name=l154 lab=outp}
+C {lab_pin.sym} 1260 1400 0 0 {name=l154 lab=opq}
 C {lab_pin.sym} 1300 1430 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 1300 1400 0 0 {name=l156 lab=vdd}
 T {decision latch} 1325 1345 0 0 0.18 0.18 {}
@@ -243,7 +243,7 @@ C {lab_pin.sym} 20 1630 0 0 {name=l159 lab=vdd}
 C {lab_pin.sym} 20 1600 0 0 {name=l160 lab=vdd}
 C {nmos_lvt.sym} 320 1600 0 0 {name=N38 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 340 1570 0 0 {name=l161 lab=dec}
-C {lab_pin.sym} 300 1600 0 0 {name=l162 lab=outp}
+C {lab_pin.sym} 300 1600 0 0 {name=l162 lab=opq}
 C {lab_pin.sym} 340 1630 0 0 {name=l163 lab=l1}
 C {lab_pin.sym} 340 1600 0 0 {name=l164 lab=vss}
 C {nmos_lvt.sym} 640 1600 0 0 {name=N39 model=nmos_lvt nfin=1 l=20n}
@@ -253,7 +253,7 @@ C {lab_pin.sym} 660 1630 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 660 1600 0 0 {name=l168 lab=vss}
 C {pmos_lvt.sym} 960 1600 0 0 {name=N40 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 980 1570 0 0 {name=l169 lab=qb}
-C {lab_pin.sym} 940 1600 0 0 {name=l170 lab=outn}
+C {lab_pin.sym} 940 1600 0 0 {name=l170 lab=onq}
 C {lab_pin.sym} 980 1630 0 0 {name=l171 lab=vdd}
 C {lab_pin.sym} 980 1600 0 0 {name=l172 lab=vdd}
 C {pmos_lvt.sym} 1280 1600 0 0 {name=N41 model=pmos_lvt nfin=1 l=20n}
@@ -269,7 +269,7 @@ C {lab_pin.sym} 20 1800 0 0 {name=l180 lab=vdd}
 T {rstb low: dec = slow} 45 1745 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 320 1800 0 0 {name=N43 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 340 1770 0 0 {name=l181 lab=qb}
-C {lab_pin.sym} 300 1800 0 0 {name=l182 lab=outn}
+C {lab_pin.sym} 300 1800 0 0 {name=l182 lab=onq}
 C {lab_pin.sym} 340 1830 0 0 {name=l183 lab=l2}
 C {lab_pin.sym} 340 1800 0 0 {name=l184 lab=vss}
 C {nmos_lvt.sym} 640 1800 0 0 {name=N44 model=nmos_lvt nfin=1 l=20n}
@@ -370,3 +370,56 @@ C {lab_pin.sym} 840 2370 0 0 {name=l248 lab=vss}
 C {cap.sym} 960 2340 0 0 {name=Cw29 value=0.15f*wire_scale}
 C {lab_pin.sym} 960 2310 0 0 {name=l249 lab=l3}
 C {lab_pin.sym} 960 2370 0 0 {name=l250 lab=vss}
+T {output buffers: every load that holds a state sits behind them} 1600 -55 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 1600 0 0 0 {name=N46 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1620 -30 0 0 {name=lN46d lab=opb}
+C {lab_pin.sym} 1580 0 0 0 {name=lN46g lab=outp}
+C {lab_pin.sym} 1620 30 0 0 {name=lN46s lab=vdd}
+C {lab_pin.sym} 1620 0 0 0 {name=lN46b lab=vdd}
+C {nmos_lvt.sym} 1920 0 0 0 {name=N47 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1940 -30 0 0 {name=lN47d lab=opb}
+C {lab_pin.sym} 1900 0 0 0 {name=lN47g lab=outp}
+C {lab_pin.sym} 1940 30 0 0 {name=lN47s lab=vss}
+C {lab_pin.sym} 1940 0 0 0 {name=lN47b lab=vss}
+C {pmos_lvt.sym} 1600 200 0 0 {name=N48 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1620 170 0 0 {name=lN48d lab=opq}
+C {lab_pin.sym} 1580 200 0 0 {name=lN48g lab=opb}
+C {lab_pin.sym} 1620 230 0 0 {name=lN48s lab=vdd}
+C {lab_pin.sym} 1620 200 0 0 {name=lN48b lab=vdd}
+C {nmos_lvt.sym} 1920 200 0 0 {name=N49 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1940 170 0 0 {name=lN49d lab=opq}
+C {lab_pin.sym} 1900 200 0 0 {name=lN49g lab=opb}
+C {lab_pin.sym} 1940 230 0 0 {name=lN49s lab=vss}
+C {lab_pin.sym} 1940 200 0 0 {name=lN49b lab=vss}
+C {pmos_lvt.sym} 1600 400 0 0 {name=N50 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1620 370 0 0 {name=lN50d lab=onb}
+C {lab_pin.sym} 1580 400 0 0 {name=lN50g lab=outn}
+C {lab_pin.sym} 1620 430 0 0 {name=lN50s lab=vdd}
+C {lab_pin.sym} 1620 400 0 0 {name=lN50b lab=vdd}
+C {nmos_lvt.sym} 1920 400 0 0 {name=N51 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1940 370 0 0 {name=lN51d lab=onb}
+C {lab_pin.sym} 1900 400 0 0 {name=lN51g lab=outn}
+C {lab_pin.sym} 1940 430 0 0 {name=lN51s lab=vss}
+C {lab_pin.sym} 1940 400 0 0 {name=lN51b lab=vss}
+C {pmos_lvt.sym} 1600 600 0 0 {name=N52 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1620 570 0 0 {name=lN52d lab=onq}
+C {lab_pin.sym} 1580 600 0 0 {name=lN52g lab=onb}
+C {lab_pin.sym} 1620 630 0 0 {name=lN52s lab=vdd}
+C {lab_pin.sym} 1620 600 0 0 {name=lN52b lab=vdd}
+C {nmos_lvt.sym} 1920 600 0 0 {name=N53 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1940 570 0 0 {name=lN53d lab=onq}
+C {lab_pin.sym} 1900 600 0 0 {name=lN53g lab=onb}
+C {lab_pin.sym} 1940 630 0 0 {name=lN53s lab=vss}
+C {lab_pin.sym} 1940 600 0 0 {name=lN53b lab=vss}
+C {cap.sym} 1200 2340 0 0 {name=Cw30 value=0.15f*wire_scale}
+C {lab_pin.sym} 1200 2310 0 0 {name=lw30a lab=opb}
+C {lab_pin.sym} 1200 2370 0 0 {name=lw30b lab=vss}
+C {cap.sym} 1320 2340 0 0 {name=Cw31 value=0.15f*wire_scale}
+C {lab_pin.sym} 1320 2310 0 0 {name=lw31a lab=opq}
+C {lab_pin.sym} 1320 2370 0 0 {name=lw31b lab=vss}
+C {cap.sym} 1440 2340 0 0 {name=Cw32 value=0.15f*wire_scale}
+C {lab_pin.sym} 1440 2310 0 0 {name=lw32a lab=onb}
+C {lab_pin.sym} 1440 2370 0 0 {name=lw32b lab=vss}
+C {cap.sym} 1560 2340 0 0 {name=Cw33 value=0.15f*wire_scale}
+C {lab_pin.sym} 1560 2310 0 0 {name=lw33a lab=onq}
+C {lab_pin.sym} 1560 2370 0 0 {name=lw33b lab=vss}

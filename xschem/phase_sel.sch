@@ -256,3 +256,15 @@ C {lab_pin.sym} 0 1770 0 0 {name=l166 lab=vss}
 C {cap.sym} 120 1740 0 0 {name=Cw22 value=0.15f*wire_scale}
 C {lab_pin.sym} 120 1710 0 0 {name=l167 lab=fdone}
 C {lab_pin.sym} 120 1770 0 0 {name=l168 lab=vss}
+T {keeper: an armed node leaks up within 40 ns at 110 C} 1645 -55 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 1600 0 0 0 {name=N32 model=nmos_lvt nfin=1 l=100n}
+C {lab_pin.sym} 1620 -30 0 0 {name=lN32d lab=rarm}
+C {lab_pin.sym} 1580 0 0 0 {name=lN32g lab=rarmb}
+C {lab_pin.sym} 1620 30 0 0 {name=lN32s lab=vss}
+C {lab_pin.sym} 1620 0 0 0 {name=lN32b lab=vss}
+T {keeper} 1645 745 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 1600 800 0 0 {name=N33 model=nmos_lvt nfin=1 l=100n}
+C {lab_pin.sym} 1620 770 0 0 {name=lN33d lab=farm}
+C {lab_pin.sym} 1580 800 0 0 {name=lN33g lab=farmb}
+C {lab_pin.sym} 1620 830 0 0 {name=lN33s lab=vss}
+C {lab_pin.sym} 1620 800 0 0 {name=lN33b lab=vss}
