@@ -37,6 +37,7 @@ PROBE_PCT    = 1.0         # period differences of the two interpolation runs
 RESOLUTION   = 0.05        # half width of the final bracket, percent
 SPAN_PCT     = 3.0         # flip point searched in -SPAN_PCT..+SPAN_PCT
 TRIM_CYCLES  = 32
+TRIM_FB_RATIO = 1.3        # fb period during the trim; the detector trims on ref alone
 SLOW_RATIOS  = (1.8, 0.6)
 PUMP_SCALE   = 1.05        # pump A against pump B in the mismatch copy
 PUMP_DEVICE  = "N3"        # pump A in bs_pump
@@ -356,11 +357,23 @@ def run_deck(corner, name, text, retried):
     raise sim.SimError(f"{name}: time step stalled at every setting")
 
 
+def trim_fb_period(ratio=TRIM_FB_RATIO):
+    """fb period near ratio times the reference period that fits the trim run a whole number of times.
+
+    The fb source then stands where a decision run starts it, so the saved
+    state holds no half-finished fb edge.
+    """
+    if not ratio > 0:
+        raise ValueError("fb period ratio must be positive")
+    periods = max(1, round(trim_stop() / (ratio * REF_PERIOD)))
+    return trim_stop() / periods
+
+
 def trim(corner, seed, retried):
-    """Every node's voltage after a whole offset trim at equal periods, run low again."""
+    """Every node's voltage after a whole offset trim, fb away from ref, run low again."""
     window = TRIM_CYCLES * REF_PERIOD
     text = bandsel_deck(corner, f"bandsel trim seed {seed}",
-                        body(REF_PERIOD, window + REF_PERIOD, window, trim_stop(), None), seed)
+                        body(trim_fb_period(), window + REF_PERIOD, window, trim_stop(), None), seed)
     result = run_deck(corner, f"trim_s{seed}", text, retried)
     return read_state(result.workdir / "state.dat")
 

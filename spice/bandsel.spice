@@ -9,14 +9,15 @@
 .subckt bandsel ref fb run trim dec vdd vss
 
 * dividers
-Xref2   ref   runb  rdone ref2 ref2b vdd vss div2
-Xfb2    fb    fhold fdone fb2  fb2b  vdd vss div2
+Xref2   refm  runb  rdone ref2 ref2b vdd vss div2
+Xfb2    fbm   fhold fdone fb2  fb2b  vdd vss div2
 
-* window order and done flags
-Xsel    run ref2 ref2b fb fb2 fb2b runb rdone fhold fdone rstb vdd vss phase_sel
+* window order, done flags, divider clocks (ref in place of fb for the offset trim)
+Xsel    run ref trim ref2 ref2b fb fb2 fb2b runb rdone fhold fdone rstb refm fbm short rarm farm vdd vss
++       phase_sel
 
 * pumps and capacitors
-Xpump   ref2b fb2b run runb trim va vb vdd vss bs_pump
+Xpump   ref2b fb2b run rarm farm short va vb vdd vss bs_pump
 
 * comparator and decision latch
 Xcomp   va vb fdone ref trim rstb dec vdd vss bs_comp
@@ -33,5 +34,10 @@ Cw8     fdone vss {1f*wire_scale}
 Cw9     rstb  vss {1f*wire_scale}
 Cw10    va    vss {1f*wire_scale}
 Cw11    vb    vss {1f*wire_scale}
+Cw12    fbm   vss {1f*wire_scale}
+Cw16    refm  vss {1f*wire_scale}
+Cw13    short vss {1f*wire_scale}
+Cw14    rarm  vss {1f*wire_scale}
+Cw15    farm  vss {1f*wire_scale}
 
 .ends bandsel

@@ -220,6 +220,24 @@ def test_mismatch_without_pump_fails(tmp_path):
         bandsel.mismatched(corner_for(netlist, tmp_path))
 
 
+# ---------------------------------------------------------------- trim run
+
+def test_trim_fb_period_fits_the_trim_run():
+    period = bandsel.trim_fb_period(1.3)
+    assert period == pytest.approx(bandsel.trim_stop() / 26)
+    assert period / bandsel.REF_PERIOD == pytest.approx(1.3077, abs=1e-4)
+
+
+def test_trim_fb_period_at_equal_periods_is_the_reference():
+    assert bandsel.trim_fb_period(1.0) == pytest.approx(bandsel.REF_PERIOD)
+
+
+@pytest.mark.parametrize("ratio", [0.0, -1.3, float("nan")])
+def test_trim_fb_period_needs_a_positive_ratio(ratio):
+    with pytest.raises(ValueError):
+        bandsel.trim_fb_period(ratio)
+
+
 # ---------------------------------------------------------------- saved state
 
 def test_saved_state_keeps_node_voltages_of_the_last_row():

@@ -19,12 +19,15 @@ T {win_b} -55 14 0 0 0.15 0.15 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=run dir=in}
 L 4 -80 40 -60 40 {}
 T {run} -55 34 0 0 0.15 0.15 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=runb dir=in}
+B 5 -82.5 57.5 -77.5 62.5 {name=clr_a dir=in}
 L 4 -80 60 -60 60 {}
-T {runb} -55 54 0 0 0.15 0.15 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=trim dir=in}
+T {clr_a} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=clr_b dir=in}
 L 4 -80 80 -60 80 {}
-T {trim} -55 74 0 0 0.15 0.15 {}
+T {clr_b} -55 74 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=short dir=in}
+L 4 -80 100 -60 100 {}
+T {short} -55 94 0 0 0.15 0.15 {}
 B 5 77.5 -2.5 82.5 2.5 {name=va dir=out}
 L 4 60 0 80 0 {}
 T {va} 55 -6 0 1 0.15 0.15 {}

@@ -9,6 +9,8 @@ phase_sel.sch: window order, fb start and done flags
 ---------------------------------------------------------------------------} -40 -420 0 0 0.3 0.3 {}
 T {fhold releases the fb divider only while fb is high, so the fb window always starts} -40 -330 0 0 0.25 0.25 {}
 T {on a whole fb edge at least half an fb period after the ref window has ended.} -40 -305 0 0 0.25 0.25 {}
+T {In trim mode ref stands in for fb, so both windows are ref periods.} -40 -255 0 0 0.25 0.25 {}
+T {ref passes an equal path, so both dividers see the same clock edges.} -40 -230 0 0 0.25 0.25 {}
 T {The arm devices are long so that arming lags the falling window-low line.} -40 -280 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -220 0 0 {name=p1 lab=run}
 C {ipin.sym} 120 -220 0 0 {name=p2 lab=ref2}
@@ -117,7 +119,7 @@ C {lab_pin.sym} 340 600 0 0 {name=l68 lab=vss}
 T {release only while fb is high} 365 545 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 640 600 0 0 {name=N18 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 660 570 0 0 {name=l69 lab=f1}
-C {lab_pin.sym} 620 600 0 0 {name=l70 lab=fb}
+C {lab_pin.sym} 620 600 0 0 {name=l70 lab=fbm}
 C {lab_pin.sym} 660 630 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 660 600 0 0 {name=l72 lab=vss}
 C {pmos_lvt.sym} 960 600 0 0 {name=N19 model=pmos_lvt nfin=1 l=20n}
@@ -268,3 +270,228 @@ C {lab_pin.sym} 1620 770 0 0 {name=lN33d lab=farm}
 C {lab_pin.sym} 1580 800 0 0 {name=lN33g lab=farmb}
 C {lab_pin.sym} 1620 830 0 0 {name=lN33s lab=vss}
 C {lab_pin.sym} 1620 800 0 0 {name=lN33b lab=vss}
+C {ipin.sym} 1560 -220 0 0 {name=p14 lab=ref}
+C {ipin.sym} 1680 -220 0 0 {name=p15 lab=trim}
+C {opin.sym} 1800 -220 0 0 {name=p16 lab=fbm}
+C {opin.sym} 1920 -220 0 0 {name=p17 lab=short}
+C {opin.sym} 2040 -220 0 0 {name=p18 lab=rarm}
+C {opin.sym} 2160 -220 0 0 {name=p19 lab=farm}
+T {fb mux: fbm = trim ? ref : fb} 1965 -55 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 1920 0 0 0 {name=N34 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1940 -30 0 0 {name=lN34d lab=trimb}
+C {lab_pin.sym} 1900 0 0 0 {name=lN34g lab=trim}
+C {lab_pin.sym} 1940 30 0 0 {name=lN34s lab=vdd}
+C {lab_pin.sym} 1940 0 0 0 {name=lN34b lab=vdd}
+C {nmos_lvt.sym} 2240 0 0 0 {name=N35 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2260 -30 0 0 {name=lN35d lab=trimb}
+C {lab_pin.sym} 2220 0 0 0 {name=lN35g lab=trim}
+C {lab_pin.sym} 2260 30 0 0 {name=lN35s lab=vss}
+C {lab_pin.sym} 2260 0 0 0 {name=lN35b lab=vss}
+C {pmos_lvt.sym} 1920 200 0 0 {name=N36 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1940 170 0 0 {name=lN36d lab=m1}
+C {lab_pin.sym} 1900 200 0 0 {name=lN36g lab=ref}
+C {lab_pin.sym} 1940 230 0 0 {name=lN36s lab=vdd}
+C {lab_pin.sym} 1940 200 0 0 {name=lN36b lab=vdd}
+C {pmos_lvt.sym} 2240 200 0 0 {name=N37 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2260 170 0 0 {name=lN37d lab=m1}
+C {lab_pin.sym} 2220 200 0 0 {name=lN37g lab=trim}
+C {lab_pin.sym} 2260 230 0 0 {name=lN37s lab=vdd}
+C {lab_pin.sym} 2260 200 0 0 {name=lN37b lab=vdd}
+C {nmos_lvt.sym} 2560 200 0 0 {name=N38 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2580 170 0 0 {name=lN38d lab=m1}
+C {lab_pin.sym} 2540 200 0 0 {name=lN38g lab=ref}
+C {lab_pin.sym} 2580 230 0 0 {name=lN38s lab=mx1}
+C {lab_pin.sym} 2580 200 0 0 {name=lN38b lab=vss}
+C {nmos_lvt.sym} 2880 200 0 0 {name=N39 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2900 170 0 0 {name=lN39d lab=mx1}
+C {lab_pin.sym} 2860 200 0 0 {name=lN39g lab=trim}
+C {lab_pin.sym} 2900 230 0 0 {name=lN39s lab=vss}
+C {lab_pin.sym} 2900 200 0 0 {name=lN39b lab=vss}
+C {pmos_lvt.sym} 1920 400 0 0 {name=N40 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1940 370 0 0 {name=lN40d lab=m2}
+C {lab_pin.sym} 1900 400 0 0 {name=lN40g lab=fb}
+C {lab_pin.sym} 1940 430 0 0 {name=lN40s lab=vdd}
+C {lab_pin.sym} 1940 400 0 0 {name=lN40b lab=vdd}
+C {pmos_lvt.sym} 2240 400 0 0 {name=N41 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2260 370 0 0 {name=lN41d lab=m2}
+C {lab_pin.sym} 2220 400 0 0 {name=lN41g lab=trimb}
+C {lab_pin.sym} 2260 430 0 0 {name=lN41s lab=vdd}
+C {lab_pin.sym} 2260 400 0 0 {name=lN41b lab=vdd}
+C {nmos_lvt.sym} 2560 400 0 0 {name=N42 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2580 370 0 0 {name=lN42d lab=m2}
+C {lab_pin.sym} 2540 400 0 0 {name=lN42g lab=fb}
+C {lab_pin.sym} 2580 430 0 0 {name=lN42s lab=mx2}
+C {lab_pin.sym} 2580 400 0 0 {name=lN42b lab=vss}
+C {nmos_lvt.sym} 2880 400 0 0 {name=N43 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2900 370 0 0 {name=lN43d lab=mx2}
+C {lab_pin.sym} 2860 400 0 0 {name=lN43g lab=trimb}
+C {lab_pin.sym} 2900 430 0 0 {name=lN43s lab=vss}
+C {lab_pin.sym} 2900 400 0 0 {name=lN43b lab=vss}
+T {2 fins: clocks the fb divider} 1965 545 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 1920 600 0 0 {name=N44 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1940 570 0 0 {name=lN44d lab=fbm}
+C {lab_pin.sym} 1900 600 0 0 {name=lN44g lab=m1}
+C {lab_pin.sym} 1940 630 0 0 {name=lN44s lab=vdd}
+C {lab_pin.sym} 1940 600 0 0 {name=lN44b lab=vdd}
+C {pmos_lvt.sym} 2240 600 0 0 {name=N45 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 2260 570 0 0 {name=lN45d lab=fbm}
+C {lab_pin.sym} 2220 600 0 0 {name=lN45g lab=m2}
+C {lab_pin.sym} 2260 630 0 0 {name=lN45s lab=vdd}
+C {lab_pin.sym} 2260 600 0 0 {name=lN45b lab=vdd}
+C {nmos_lvt.sym} 2560 600 0 0 {name=N46 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 2580 570 0 0 {name=lN46d lab=fbm}
+C {lab_pin.sym} 2540 600 0 0 {name=lN46g lab=m1}
+C {lab_pin.sym} 2580 630 0 0 {name=lN46s lab=mx3}
+C {lab_pin.sym} 2580 600 0 0 {name=lN46b lab=vss}
+C {nmos_lvt.sym} 2880 600 0 0 {name=N47 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 2900 570 0 0 {name=lN47d lab=mx3}
+C {lab_pin.sym} 2860 600 0 0 {name=lN47g lab=m2}
+C {lab_pin.sym} 2900 630 0 0 {name=lN47s lab=vss}
+C {lab_pin.sym} 2900 600 0 0 {name=lN47b lab=vss}
+T {input short in trim mode once both windows are done} 1965 745 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 1920 800 0 0 {name=N48 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1940 770 0 0 {name=lN48d lab=sb}
+C {lab_pin.sym} 1900 800 0 0 {name=lN48g lab=trim}
+C {lab_pin.sym} 1940 830 0 0 {name=lN48s lab=vdd}
+C {lab_pin.sym} 1940 800 0 0 {name=lN48b lab=vdd}
+C {pmos_lvt.sym} 2240 800 0 0 {name=N49 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2260 770 0 0 {name=lN49d lab=sb}
+C {lab_pin.sym} 2220 800 0 0 {name=lN49g lab=fdone}
+C {lab_pin.sym} 2260 830 0 0 {name=lN49s lab=vdd}
+C {lab_pin.sym} 2260 800 0 0 {name=lN49b lab=vdd}
+C {nmos_lvt.sym} 2560 800 0 0 {name=N50 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2580 770 0 0 {name=lN50d lab=sb}
+C {lab_pin.sym} 2540 800 0 0 {name=lN50g lab=trim}
+C {lab_pin.sym} 2580 830 0 0 {name=lN50s lab=mx4}
+C {lab_pin.sym} 2580 800 0 0 {name=lN50b lab=vss}
+C {nmos_lvt.sym} 2880 800 0 0 {name=N51 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2900 770 0 0 {name=lN51d lab=mx4}
+C {lab_pin.sym} 2860 800 0 0 {name=lN51g lab=fdone}
+C {lab_pin.sym} 2900 830 0 0 {name=lN51s lab=vss}
+C {lab_pin.sym} 2900 800 0 0 {name=lN51b lab=vss}
+C {pmos_lvt.sym} 1920 1000 0 0 {name=N52 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1940 970 0 0 {name=lN52d lab=short}
+C {lab_pin.sym} 1900 1000 0 0 {name=lN52g lab=sb}
+C {lab_pin.sym} 1940 1030 0 0 {name=lN52s lab=vdd}
+C {lab_pin.sym} 1940 1000 0 0 {name=lN52b lab=vdd}
+C {nmos_lvt.sym} 2240 1000 0 0 {name=N53 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2260 970 0 0 {name=lN53d lab=short}
+C {lab_pin.sym} 2220 1000 0 0 {name=lN53g lab=sb}
+C {lab_pin.sym} 2260 1030 0 0 {name=lN53s lab=vss}
+C {lab_pin.sym} 2260 1000 0 0 {name=lN53b lab=vss}
+C {cap.sym} 1920 1740 0 0 {name=Cw30 value=0.15f*wire_scale}
+C {lab_pin.sym} 1920 1710 0 0 {name=lCw30a lab=trimb}
+C {lab_pin.sym} 1920 1770 0 0 {name=lCw30b lab=vss}
+C {cap.sym} 2040 1740 0 0 {name=Cw31 value=0.15f*wire_scale}
+C {lab_pin.sym} 2040 1710 0 0 {name=lCw31a lab=m1}
+C {lab_pin.sym} 2040 1770 0 0 {name=lCw31b lab=vss}
+C {cap.sym} 2160 1740 0 0 {name=Cw32 value=0.15f*wire_scale}
+C {lab_pin.sym} 2160 1710 0 0 {name=lCw32a lab=m2}
+C {lab_pin.sym} 2160 1770 0 0 {name=lCw32b lab=vss}
+C {cap.sym} 2280 1740 0 0 {name=Cw33 value=0.15f*wire_scale}
+C {lab_pin.sym} 2280 1710 0 0 {name=lCw33a lab=mx1}
+C {lab_pin.sym} 2280 1770 0 0 {name=lCw33b lab=vss}
+C {cap.sym} 2400 1740 0 0 {name=Cw34 value=0.15f*wire_scale}
+C {lab_pin.sym} 2400 1710 0 0 {name=lCw34a lab=mx2}
+C {lab_pin.sym} 2400 1770 0 0 {name=lCw34b lab=vss}
+C {cap.sym} 2520 1740 0 0 {name=Cw35 value=0.15f*wire_scale}
+C {lab_pin.sym} 2520 1710 0 0 {name=lCw35a lab=mx3}
+C {lab_pin.sym} 2520 1770 0 0 {name=lCw35b lab=vss}
+C {cap.sym} 2640 1740 0 0 {name=Cw36 value=0.15f*wire_scale}
+C {lab_pin.sym} 2640 1710 0 0 {name=lCw36a lab=fbm}
+C {lab_pin.sym} 2640 1770 0 0 {name=lCw36b lab=vss}
+C {cap.sym} 2760 1740 0 0 {name=Cw37 value=0.15f*wire_scale}
+C {lab_pin.sym} 2760 1710 0 0 {name=lCw37a lab=mx4}
+C {lab_pin.sym} 2760 1770 0 0 {name=lCw37b lab=vss}
+C {cap.sym} 2880 1740 0 0 {name=Cw38 value=0.15f*wire_scale}
+C {lab_pin.sym} 2880 1710 0 0 {name=lCw38a lab=sb}
+C {lab_pin.sym} 2880 1770 0 0 {name=lCw38b lab=vss}
+C {cap.sym} 3000 1740 0 0 {name=Cw39 value=0.15f*wire_scale}
+C {lab_pin.sym} 3000 1710 0 0 {name=lCw39a lab=short}
+C {lab_pin.sym} 3000 1770 0 0 {name=lCw39b lab=vss}
+C {opin.sym} 2280 -220 0 0 {name=p20 lab=refm}
+T {ref through a copy of the fb path: refm = ref} 1965 1145 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 1920 1200 0 0 {name=N54 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1940 1170 0 0 {name=lN54d lab=k1}
+C {lab_pin.sym} 1900 1200 0 0 {name=lN54g lab=vss}
+C {lab_pin.sym} 1940 1230 0 0 {name=lN54s lab=vdd}
+C {lab_pin.sym} 1940 1200 0 0 {name=lN54b lab=vdd}
+C {pmos_lvt.sym} 2240 1200 0 0 {name=N55 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2260 1170 0 0 {name=lN55d lab=k1}
+C {lab_pin.sym} 2220 1200 0 0 {name=lN55g lab=vss}
+C {lab_pin.sym} 2260 1230 0 0 {name=lN55s lab=vdd}
+C {lab_pin.sym} 2260 1200 0 0 {name=lN55b lab=vdd}
+C {nmos_lvt.sym} 2560 1200 0 0 {name=N56 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2580 1170 0 0 {name=lN56d lab=k1}
+C {lab_pin.sym} 2540 1200 0 0 {name=lN56g lab=vss}
+C {lab_pin.sym} 2580 1230 0 0 {name=lN56s lab=kx1}
+C {lab_pin.sym} 2580 1200 0 0 {name=lN56b lab=vss}
+C {nmos_lvt.sym} 2880 1200 0 0 {name=N57 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2900 1170 0 0 {name=lN57d lab=kx1}
+C {lab_pin.sym} 2860 1200 0 0 {name=lN57g lab=vss}
+C {lab_pin.sym} 2900 1230 0 0 {name=lN57s lab=vss}
+C {lab_pin.sym} 2900 1200 0 0 {name=lN57b lab=vss}
+C {pmos_lvt.sym} 1920 1400 0 0 {name=N58 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1940 1370 0 0 {name=lN58d lab=k2}
+C {lab_pin.sym} 1900 1400 0 0 {name=lN58g lab=ref}
+C {lab_pin.sym} 1940 1430 0 0 {name=lN58s lab=vdd}
+C {lab_pin.sym} 1940 1400 0 0 {name=lN58b lab=vdd}
+C {pmos_lvt.sym} 2240 1400 0 0 {name=N59 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2260 1370 0 0 {name=lN59d lab=k2}
+C {lab_pin.sym} 2220 1400 0 0 {name=lN59g lab=vdd}
+C {lab_pin.sym} 2260 1430 0 0 {name=lN59s lab=vdd}
+C {lab_pin.sym} 2260 1400 0 0 {name=lN59b lab=vdd}
+C {nmos_lvt.sym} 2560 1400 0 0 {name=N60 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2580 1370 0 0 {name=lN60d lab=k2}
+C {lab_pin.sym} 2540 1400 0 0 {name=lN60g lab=ref}
+C {lab_pin.sym} 2580 1430 0 0 {name=lN60s lab=kx2}
+C {lab_pin.sym} 2580 1400 0 0 {name=lN60b lab=vss}
+C {nmos_lvt.sym} 2880 1400 0 0 {name=N61 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2900 1370 0 0 {name=lN61d lab=kx2}
+C {lab_pin.sym} 2860 1400 0 0 {name=lN61g lab=vdd}
+C {lab_pin.sym} 2900 1430 0 0 {name=lN61s lab=vss}
+C {lab_pin.sym} 2900 1400 0 0 {name=lN61b lab=vss}
+C {pmos_lvt.sym} 1920 1600 0 0 {name=N62 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1940 1570 0 0 {name=lN62d lab=refm}
+C {lab_pin.sym} 1900 1600 0 0 {name=lN62g lab=k1}
+C {lab_pin.sym} 1940 1630 0 0 {name=lN62s lab=vdd}
+C {lab_pin.sym} 1940 1600 0 0 {name=lN62b lab=vdd}
+C {pmos_lvt.sym} 2240 1600 0 0 {name=N63 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 2260 1570 0 0 {name=lN63d lab=refm}
+C {lab_pin.sym} 2220 1600 0 0 {name=lN63g lab=k2}
+C {lab_pin.sym} 2260 1630 0 0 {name=lN63s lab=vdd}
+C {lab_pin.sym} 2260 1600 0 0 {name=lN63b lab=vdd}
+C {nmos_lvt.sym} 2560 1600 0 0 {name=N64 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 2580 1570 0 0 {name=lN64d lab=refm}
+C {lab_pin.sym} 2540 1600 0 0 {name=lN64g lab=k1}
+C {lab_pin.sym} 2580 1630 0 0 {name=lN64s lab=kx3}
+C {lab_pin.sym} 2580 1600 0 0 {name=lN64b lab=vss}
+C {nmos_lvt.sym} 2880 1600 0 0 {name=N65 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 2900 1570 0 0 {name=lN65d lab=kx3}
+C {lab_pin.sym} 2860 1600 0 0 {name=lN65g lab=k2}
+C {lab_pin.sym} 2900 1630 0 0 {name=lN65s lab=vss}
+C {lab_pin.sym} 2900 1600 0 0 {name=lN65b lab=vss}
+T {load equal to the fb release device} 1965 1745 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 1920 1800 0 0 {name=N66 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1940 1770 0 0 {name=lN66d lab=vss}
+C {lab_pin.sym} 1900 1800 0 0 {name=lN66g lab=refm}
+C {lab_pin.sym} 1940 1830 0 0 {name=lN66s lab=vss}
+C {lab_pin.sym} 1940 1800 0 0 {name=lN66b lab=vss}
+C {cap.sym} 1920 1860 0 0 {name=Cw40 value=0.15f*wire_scale}
+C {lab_pin.sym} 1920 1830 0 0 {name=lCw40a lab=k1}
+C {lab_pin.sym} 1920 1890 0 0 {name=lCw40b lab=vss}
+C {cap.sym} 2040 1860 0 0 {name=Cw41 value=0.15f*wire_scale}
+C {lab_pin.sym} 2040 1830 0 0 {name=lCw41a lab=k2}
+C {lab_pin.sym} 2040 1890 0 0 {name=lCw41b lab=vss}
+C {cap.sym} 2160 1860 0 0 {name=Cw42 value=0.15f*wire_scale}
+C {lab_pin.sym} 2160 1830 0 0 {name=lCw42a lab=kx1}
+C {lab_pin.sym} 2160 1890 0 0 {name=lCw42b lab=vss}
+C {cap.sym} 2280 1860 0 0 {name=Cw43 value=0.15f*wire_scale}
+C {lab_pin.sym} 2280 1830 0 0 {name=lCw43a lab=kx2}
+C {lab_pin.sym} 2280 1890 0 0 {name=lCw43b lab=vss}
+C {cap.sym} 2400 1860 0 0 {name=Cw44 value=0.15f*wire_scale}
+C {lab_pin.sym} 2400 1830 0 0 {name=lCw44a lab=kx3}
+C {lab_pin.sym} 2400 1890 0 0 {name=lCw44b lab=vss}
+C {cap.sym} 2520 1860 0 0 {name=Cw45 value=0.15f*wire_scale}
+C {lab_pin.sym} 2520 1830 0 0 {name=lCw45a lab=refm}
+C {lab_pin.sym} 2520 1890 0 0 {name=lCw45b lab=vss}
