@@ -33,7 +33,7 @@ RETRIES      = (("1e-18", STEP_MAX), (CHARGE_TOL, "20p"), (None, "5p"))
 
 # ---------------------------------------------------------------- search
 
-PROBE_PCT    = 1.0         # period differences of the two interpolation runs
+PROBE_PCT    = 0.25        # period differences of the two interpolation runs
 RESOLUTION   = 0.05        # half width of the final bracket, percent
 SPAN_PCT     = 3.0         # flip point searched in -SPAN_PCT..+SPAN_PCT
 TRIM_CYCLES  = 32

@@ -193,12 +193,13 @@ note names the sign-off run that the README's results come from.
    triode, so switch mismatch moved the charge (5.9 mV at equal periods).
    Fix: 4-fin 20 nm switches (1.7 mV).
 
-4.7 Detector threshold at tt, open
+4.7 Detector threshold at tt
    Cause: the decision flips with vb - va between -0.3 and -6.7 mV over the
    seeds, all on one side, which points to a 2 to 3 mV difference between
    trim-mode and run-mode evaluation plus about 3 mV of trim dither. The
-   flip point is 1.92% against 1.0%. Not fixed; the row is on the pending
-   list.
+   flip point was 1.92% against 1.0%, and later 1.75%, 2.44% and 2.59% at
+   tt, ss and ff (sign-off run of commit 53dc2f0). Fix: the causes found in
+   4.10 to 4.14.
 
 4.8 Step control on the kit's charges
    Cause: the default charge tolerance (10 fC) is far above these nodes'
@@ -214,11 +215,55 @@ note names the sign-off run that the README's results come from.
    every node at the phase where a decision starts, and decisions set all
    nodes by .ic and solve the operating point.
 
-4.10 Offset trim limit cycle, open
+4.10 Offset trim limit cycle
    Cause: the trim steps about 9 mV a cycle on the trim store, about five
    cycles each way, so the trimmed level depends on where cycle 32 falls
    (16.3 or 35.6 mV for seed 1 at tt), about 4 mV at the comparator input.
-   Not fixed; band_detector is on the pending list.
+   The five cycles are a hysteresis of about 45 mV on the store: the
+   decision latch and the trim switches hung on the comparator outputs, and
+   their gate charge depends on the last decision. A run starts with the
+   latch reset to slow, so run-mode decisions saw one edge of the hysteresis,
+   which is the one-sided 2 to 3 mV of 4.7. Fix: two inverters on each
+   output drive the latch and the trim switches, which the precharge leaves
+   in one state before every decision. The trim then alternates every cycle
+   (one step, about 2 mV at the input at tt), and the flip points at tt fell
+   to -0.22 to +0.21% (seeds 1 to 5, schematic, model-free runs of the
+   bench's own decks on commit 4e86538). At ss they stayed at up to 1.65%
+   and at ff one seed read fast beyond +3% (4.11 to 4.14).
+
+4.11 Armed nodes leaking at 110 C
+   Cause: the armed nodes of the window logic are dynamic once their window
+   opens, and at ss they leaked up within about 40 ns, so the decision reset
+   fired during the trim and lifted the trim store by up to 55 mV at once.
+   Fix: a weak keeper on each armed node (same runs as 4.10).
+
+4.12 Trim at another common mode than a decision
+   Cause: during the trim both capacitors were shorted while they charged,
+   from one ref window and one fb window, so the comparator was trimmed at a
+   common mode that depends on fb during the preset and on the pump's
+   compliance: 0.535 V against 0.607 V for a decision at ff. With the large
+   store difference that ff needs, the trim was off by more than 13 mV in
+   run mode. Fix: during the trim ref stands in for fb, each capacitor
+   integrates its own window as in a decision, and the short closes only
+   once both windows are done. The ff flip points fell to -0.36 to +0.21%.
+
+4.13 Leakage into the held capacitors at ss
+   Cause: between windows the pump node rose to vdd, so the off switches
+   leaked into the capacitors: vb gathered 2.5 to 3.3 mV before its window
+   against 1.0 to 1.2 mV on va (ss, 110 C), and during the 28 trim decisions
+   the shorted capacitors rose 17 mV above the decision's common mode, which
+   with the store difference moved the ss threshold by 2.6 mV per 100 mV of
+   store. Fix: each capacitor is held at vss until its own window opens,
+   released by the window signal itself, and between windows the pump
+   current flows into a diode near 0.3 V. The ss residual at the input fell
+   from -2.64 to -0.60 mV (seed 1).
+
+4.14 Divider clocks of unequal edges
+   Cause: the fb divider was clocked through the trim multiplexer and the
+   ref divider straight from ref, so the window widths differed through the
+   dividers' edge response: va ended 1.1 mV (0.36%) above vb at equal
+   periods at ss. Fix: ref passes a copy of the multiplexer's path with the
+   same load. The ss charge-path offset of seed 1 fell to -0.015%.
 
 5 Closed loop
 =============
