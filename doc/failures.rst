@@ -222,14 +222,15 @@ note names the sign-off run that the README's results come from.
    The five cycles are a hysteresis of about 45 mV on the store: the
    decision latch and the trim switches hung on the comparator outputs, and
    their gate charge depends on the last decision. A run starts with the
-   latch reset to slow, so run-mode decisions saw one edge of the hysteresis,
-   which is the one-sided 2 to 3 mV of 4.7. Fix: two inverters on each
-   output drive the latch and the trim switches, which the precharge leaves
-   in one state before every decision. The trim then alternates every cycle
-   (one step, about 2 mV at the input at tt), and the flip points at tt fell
-   to -0.22 to +0.21% (seeds 1 to 5, schematic, model-free runs of the
-   bench's own decks on commit 4e86538). At ss they stayed at up to 1.65%
-   and at ff one seed read fast beyond +3% (4.11 to 4.14).
+   latch reset to slow, so run-mode decisions saw one edge of the
+   hysteresis, which is the one-sided 2 to 3 mV of 4.7. Fix: two inverters
+   on each output drive the latch and the trim switches, and the precharge
+   leaves them in one state before every decision. The trim then alternates
+   every cycle, one step or about 2 mV at the input at tt, and the flip
+   points at tt fell to -0.22 to +0.21% (commit 4e86538, design runs of the
+   bench's trim and decision decks outside signoff, seeds 1 to 5,
+   schematic). At ss they stayed at up to 1.65% and at ff seed 1 read fast
+   beyond +3% (4.11 to 4.14).
 
 4.11 Armed nodes leaking at 110 C
    Cause: the armed nodes of the window logic are dynamic once their window
@@ -238,32 +239,36 @@ note names the sign-off run that the README's results come from.
    Fix: a weak keeper on each armed node (same runs as 4.10).
 
 4.12 Trim at another common mode than a decision
-   Cause: during the trim both capacitors were shorted while they charged,
+   Cause: during the trim both capacitors were shorted while they charged
    from one ref window and one fb window, so the comparator was trimmed at a
    common mode that depends on fb during the preset and on the pump's
-   compliance: 0.535 V against 0.607 V for a decision at ff. With the large
+   compliance, 0.535 V against 0.607 V in a decision at ff. With the large
    store difference that ff needs, the trim was off by more than 13 mV in
    run mode. Fix: during the trim ref stands in for fb, each capacitor
    integrates its own window as in a decision, and the short closes only
-   once both windows are done. The ff flip points fell to -0.36 to +0.21%.
+   once both windows are done. The ff flip points fell to -0.36 to +0.21%,
+   while ss rose to +1.55% for seed 1 (design runs as in 4.10).
 
 4.13 Leakage into the held capacitors at ss
-   Cause: between windows the pump node rose to vdd, so the off switches
-   leaked into the capacitors: vb gathered 2.5 to 3.3 mV before its window
-   against 1.0 to 1.2 mV on va (ss, 110 C), and during the 28 trim decisions
-   the shorted capacitors rose 17 mV above the decision's common mode, which
-   with the store difference moved the ss threshold by 2.6 mV per 100 mV of
-   store. Fix: each capacitor is held at vss until its own window opens,
-   released by the window signal itself, and between windows the pump
-   current flows into a diode near 0.3 V. The ss residual at the input fell
-   from -2.64 to -0.60 mV (seed 1).
+   Cause: between windows the pump node rose to vdd and the off switches
+   leaked into the capacitors. Before its window vb gathered 2.5 to 3.3 mV
+   against 1.0 to 1.2 mV on va (ss, 110 C), and over the 28 trim decisions
+   the shorted capacitors rose 17 mV above a decision's common mode, which
+   moved the ss threshold by about 2.6 mV per 100 mV of store difference.
+   Fix: each capacitor is held at vss until its own window opens, released
+   by the window signal itself, and between windows the pump current flows
+   into a diode near 0.3 V. The input residual of seed 1 at ss fell from
+   -2.64 to -0.60 mV, and its flip point to +0.56% (design runs as in 4.10).
 
 4.14 Divider clocks of unequal edges
    Cause: the fb divider was clocked through the trim multiplexer and the
-   ref divider straight from ref, so the window widths differed through the
-   dividers' edge response: va ended 1.1 mV (0.36%) above vb at equal
-   periods at ss. Fix: ref passes a copy of the multiplexer's path with the
-   same load. The ss charge-path offset of seed 1 fell to -0.015%.
+   ref divider straight from ref, so their edge responses differed and va
+   ended 1.1 mV (0.36%) above vb at equal periods at ss. Fix: ref passes a
+   copy of the multiplexer's path with the same load. The ss charge-path
+   offset of seed 1 fell to -0.015%, and the bandsel bench then read
+   0.140, 0.155 and 0.311% (threshold) and 0.063, 0.139 and 0.310%
+   (pump mismatch) at tt, ss and ff with no slow-band error (signoff sim
+   bandsel at each corner, commit d8503f2, schematic).
 
 5 Closed loop
 =============
