@@ -351,9 +351,15 @@ def step_settings(text, charge_tol, step_max):
     return text.replace(option, "" if charge_tol is None else f".option chgtol={charge_tol}\n").replace(step, f" 0 {step_max}")
 
 
-def run_deck(corner, name, text, retried):
-    """Run a deck, again at the RETRIES settings in turn while its time step stalls."""
-    for charge_tol, step_max in ((CHARGE_TOL, STEP_MAX),) + RETRIES:
+def run_deck(corner, name, text, retried, first=0):
+    """Run a deck, again at the RETRIES settings in turn while its time step stalls.
+
+    first skips that many settings, as for a run of a kind that has stalled before.
+    """
+    settings = ((CHARGE_TOL, STEP_MAX),) + RETRIES
+    if not 0 <= first < len(settings):
+        raise ValueError(f"no step setting {first}")
+    for charge_tol, step_max in settings[first:]:
         try:
             return sim.run(corner, name, step_settings(text, charge_tol, step_max))
         except sim.SimError:
@@ -375,12 +381,12 @@ def trim_fb_period(ratio=TRIM_FB_RATIO):
     return trim_stop() / periods
 
 
-def trim(corner, seed, retried):
+def trim(corner, seed, retried, first=0):
     """Every node's voltage after a whole offset trim, fb away from ref, run low again."""
     window = TRIM_CYCLES * REF_PERIOD
     text = bandsel_deck(corner, f"bandsel trim seed {seed}",
                         body(trim_fb_period(), window + REF_PERIOD, window, trim_stop(), None), seed)
-    result = run_deck(corner, f"trim_s{seed}", text, retried)
+    result = run_deck(corner, f"trim_s{seed}", text, retried, first)
     return read_state(result.workdir / "state.dat")
 
 
@@ -394,9 +400,15 @@ def bench(corner):
     def run_table(deck_corner, name, text):
         return run_deck(deck_corner, name, text, retried).table("bandsel.dat")
 
+    # At ss every trim stalled at the first setting near a ref edge and was run
+    # again at the tighter tolerance (commit b7542de), so once a trim has
+    # stalled the later ones start there.
+    trim_first = 0
     for seed in SEEDS:
         # one trim a seed, shared by both pump variants
-        state = trim(corner, seed, retried)
+        state = trim(corner, seed, retried, trim_first)
+        if f"trim_s{seed}" in retried:
+            trim_first = 1
 
         # flip point of each variant; the mismatch copy starts where the nominal one flipped
         start = None

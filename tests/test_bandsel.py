@@ -304,6 +304,21 @@ def test_run_stalled_again_takes_smaller_steps(monkeypatch, tmp_path):
     assert "chgtol" not in texts[3] and " 0 5p\n" in texts[3]
 
 
+def test_run_of_a_stalled_kind_starts_at_the_tighter_tolerance(monkeypatch, tmp_path):
+    texts = fake_runs(monkeypatch, tmp_path, STALL, 1)
+    retried = []
+    bandsel.run_deck(corner_for(CASES / "cells.spice", tmp_path), "trim", DECK, retried, first=1)
+    assert retried == ["trim"]
+    assert ".option chgtol=1e-18" in texts[0]
+    assert f".option chgtol={bandsel.CHARGE_TOL}" in texts[1] and " 0 20p\n" in texts[1]
+
+
+@pytest.mark.parametrize("first", [-1, 4])
+def test_run_from_no_such_setting_fails(first):
+    with pytest.raises(ValueError):
+        bandsel.run_deck(None, "trim", DECK, [], first=first)
+
+
 def test_run_stalled_at_every_setting_fails(monkeypatch, tmp_path):
     fake_runs(monkeypatch, tmp_path, STALL, 4)
     with pytest.raises(sim.SimError):
