@@ -25,11 +25,6 @@ SEEDS        = (1, 2, 3, 4, 5)
 CHARGE_TOL   = "1e-17"
 STEP_MAX     = "100p"
 
-# Twice the default truncation tolerance takes a decision run from 976 to
-# 750 steps and from 8.4 to 3.5 CPU-seconds; its input difference moved by
-# 0.07 mV and a trimmed store by 0.8 mV (seed 4 at tt, doubled wires).
-TRUNC_TOL    = 14
-
 # Some runs still stall (1 in 67 at tt, 8 in 76 at ss, schematic), mostly
 # where the decision latch switches slowly in a trim. They are run again at a
 # tenth of the charge tolerance, then at a 20 ps maximum step, and last as the
@@ -277,7 +272,6 @@ def body(fb_period, run_window, trim_window, stop, state):
     return f"""
 * a path to ground for the dynamic nodes, which float between clock edges
 .option rshunt=1e12
-.option trtol={TRUNC_TOL}
 .option chgtol={CHARGE_TOL}
 {DRIVER}
 Vdd  vdd 0 {{vdd}}

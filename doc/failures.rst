@@ -270,6 +270,31 @@ note names the sign-off run that the README's results come from.
    (pump mismatch) at tt, ss and ff with no slow-band error (signoff sim
    bandsel at each corner, commit d8503f2, schematic).
 
+4.15 Bench CPU, open
+   Cause: the devices added in 4.10 to 4.14 took a decision run from about
+   33 to 43 steps a nanosecond, idle stretches included, and every trim at
+   ss stalled near a ref edge at the first step setting ("trouble with node
+   xdr.m", the bench's ref driver) and ran again at 1e-18. The bench took
+   615, 755 and 662 CPU-seconds at tt, ss and ff (commits d8503f2 and
+   09f02d2, load about 5 on 8 cores). Tried: a truncation tolerance of 14,
+   which took one decision run from 8.4 to 3.5 CPU-seconds with its input
+   difference within 0.07 mV, gave 501, 606 and 659 CPU-seconds at tt, ss
+   and ff (commits b7542de and 7e3e74e) but moved the flip points from 0.14
+   to 0.30% at tt and from 0.31 to 0.70% at ff, so it was taken out again.
+   Kept: interpolation runs at +-0.25% instead of +-1%, and once a trim has
+   stalled the later trims start at 1e-18. The stall itself was not found.
+   Not fixed; ss stays over its 8 CPU-minutes.
+
+4.16 Margin at ff with a low swing, open
+   Cause: not found. At ff, 110 C and 0.665 V the bench read 0.77% and,
+   with the 5% pump mismatch, 0.97% against 1.0% (commit b7542de), and at ff
+   with rfac 1.15 and cfac 1.10 it read 0.60 and 0.70% (commit 7e3e74e),
+   both schematic. Both leave about 3 mV at the comparator input at the flip
+   point, against 1.4 mV at ff itself; their swing is 0.52 and 0.45 V
+   against 0.63 V. The common mode of the trim drifted only 3.5 mV over the
+   trim at 110 C. Every other crossing and doubled wire load read at most
+   0.66%. Not fixed.
+
 5 Closed loop
 =============
 
