@@ -292,8 +292,11 @@ note names the sign-off run that the README's results come from.
    both schematic. Both leave about 3 mV at the comparator input at the flip
    point, against 1.4 mV at ff itself; their swing is 0.52 and 0.45 V
    against 0.63 V. The common mode of the trim drifted only 3.5 mV over the
-   trim at 110 C. Every other crossing and doubled wire load read at most
-   0.66%. Not fixed.
+   trim at 110 C. Both runs used the truncation tolerance of 14 (4.15),
+   which read ff itself at 0.70% against 0.31%, so part of the margin lost
+   may be the simulator's. Every other crossing and doubled wire load read
+   at most 0.66%. Not fixed; both should be run again at the default
+   tolerance.
 
 5 Closed loop
 =============
