@@ -282,8 +282,10 @@ note names the sign-off run that the README's results come from.
    and ff (commits b7542de and 7e3e74e) but moved the flip points from 0.14
    to 0.30% at tt and from 0.31 to 0.70% at ff, so it was taken out again.
    Kept: interpolation runs at +-0.25% instead of +-1%, and once a trim has
-   stalled the later trims start at 1e-18. The stall itself was not found.
-   Not fixed; ss stays over its 8 CPU-minutes.
+   stalled the later trims start at 1e-18; with the looser tolerance that
+   rule gave no gain at ss (763 CPU-seconds, commit 7e3e74e, load about 4).
+   The stall itself was not found. Not fixed; the bench stays over its 8
+   CPU-minutes at every corner on this loaded machine.
 
 4.16 Margin at ff with a low swing, open
    Cause: not found. At ff, 110 C and 0.665 V the bench read 0.77% and,
