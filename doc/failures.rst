@@ -205,12 +205,13 @@ note names the sign-off run that the README's results come from.
    triode, so switch mismatch moved the charge (5.9 mV at equal periods).
    Fix: 4-fin 20 nm switches (1.7 mV).
 
-4.7 Detector threshold at tt, open
+4.7 Detector threshold at tt
    Cause: the decision flips with vb - va between -0.3 and -6.7 mV over the
    seeds, all on one side, which points to a 2 to 3 mV difference between
    trim-mode and run-mode evaluation plus about 3 mV of trim dither. The
-   flip point is 1.92% against 1.0%. Not fixed; the row is on the pending
-   list.
+   flip point was 1.92% against 1.0%, and later 1.75%, 2.44% and 2.59% at
+   tt, ss and ff (sign-off run of commit 53dc2f0). Fix: the causes found in
+   4.10 to 4.14.
 
 4.8 Step control on the kit's charges
    Cause: the default charge tolerance (10 fC) is far above these nodes'
@@ -226,11 +227,90 @@ note names the sign-off run that the README's results come from.
    every node at the phase where a decision starts, and decisions set all
    nodes by .ic and solve the operating point.
 
-4.10 Offset trim limit cycle, open
+4.10 Offset trim limit cycle
    Cause: the trim steps about 9 mV a cycle on the trim store, about five
    cycles each way, so the trimmed level depends on where cycle 32 falls
    (16.3 or 35.6 mV for seed 1 at tt), about 4 mV at the comparator input.
-   Not fixed; band_detector is on the pending list.
+   The five cycles are a hysteresis of about 45 mV on the store: the
+   decision latch and the trim switches hung on the comparator outputs, and
+   their gate charge depends on the last decision. A run starts with the
+   latch reset to slow, so run-mode decisions saw one edge of the
+   hysteresis, which is the one-sided 2 to 3 mV of 4.7. Fix: two inverters
+   on each output drive the latch and the trim switches, and the precharge
+   leaves them in one state before every decision. The trim then alternates
+   every cycle, one step or about 2 mV at the input at tt, and the flip
+   points at tt fell to -0.22 to +0.21% (commit 4e86538, design runs of the
+   bench's trim and decision decks outside signoff, seeds 1 to 5,
+   schematic). At ss they stayed at up to 1.65% and at ff seed 1 read fast
+   beyond +3% (4.11 to 4.14).
+
+4.11 Armed nodes leaking at 110 C
+   Cause: the armed nodes of the window logic are dynamic once their window
+   opens, and at ss they leaked up within about 40 ns, so the decision reset
+   fired during the trim and lifted the trim store by up to 55 mV at once.
+   Fix: a weak keeper on each armed node (same runs as 4.10).
+
+4.12 Trim at another common mode than a decision
+   Cause: during the trim both capacitors were shorted while they charged
+   from one ref window and one fb window, so the comparator was trimmed at a
+   common mode that depends on fb during the preset and on the pump's
+   compliance, 0.535 V against 0.607 V in a decision at ff. With the large
+   store difference that ff needs, the trim was off by more than 13 mV in
+   run mode. Fix: during the trim ref stands in for fb, each capacitor
+   integrates its own window as in a decision, and the short closes only
+   once both windows are done. The ff flip points fell to -0.36 to +0.21%,
+   while ss rose to +1.55% for seed 1 (design runs as in 4.10).
+
+4.13 Leakage into the held capacitors at ss
+   Cause: between windows the pump node rose to vdd and the off switches
+   leaked into the capacitors. Before its window vb gathered 2.5 to 3.3 mV
+   against 1.0 to 1.2 mV on va (ss, 110 C), and over the 28 trim decisions
+   the shorted capacitors rose 17 mV above a decision's common mode, which
+   moved the ss threshold by about 2.6 mV per 100 mV of store difference.
+   Fix: each capacitor is held at vss until its own window opens, released
+   by the window signal itself, and between windows the pump current flows
+   into a diode near 0.3 V. The input residual of seed 1 at ss fell from
+   -2.64 to -0.60 mV, and its flip point to +0.56% (design runs as in 4.10).
+
+4.14 Divider clocks of unequal edges
+   Cause: the fb divider was clocked through the trim multiplexer and the
+   ref divider straight from ref, so their edge responses differed and va
+   ended 1.1 mV (0.36%) above vb at equal periods at ss. Fix: ref passes a
+   copy of the multiplexer's path with the same load. The ss charge-path
+   offset of seed 1 fell to -0.015%, and the bandsel bench then read
+   0.140, 0.155 and 0.311% (threshold) and 0.063, 0.139 and 0.310%
+   (pump mismatch) at tt, ss and ff with no slow-band error (signoff sim
+   bandsel at each corner, commit d8503f2, schematic).
+
+4.15 Bench CPU, open
+   Cause: the devices added in 4.10 to 4.14 took a decision run from about
+   33 to 43 steps a nanosecond, idle stretches included, and every trim at
+   ss stalled near a ref edge at the first step setting ("trouble with node
+   xdr.m", the bench's ref driver) and ran again at 1e-18. The bench took
+   615, 755 and 662 CPU-seconds at tt, ss and ff (commits d8503f2 and
+   09f02d2, load about 5 on 8 cores). Tried: a truncation tolerance of 14,
+   which took one decision run from 8.4 to 3.5 CPU-seconds with its input
+   difference within 0.07 mV, gave 501, 606 and 659 CPU-seconds at tt, ss
+   and ff (commits b7542de and 7e3e74e) but moved the flip points from 0.14
+   to 0.30% at tt and from 0.31 to 0.70% at ff, so it was taken out again.
+   Kept: interpolation runs at +-0.25% instead of +-1%, and once a trim has
+   stalled the later trims start at 1e-18; with the looser tolerance that
+   rule gave no gain at ss (763 CPU-seconds, commit 7e3e74e, load about 4).
+   The stall itself was not found. Not fixed; the bench stays over its 8
+   CPU-minutes at every corner on this loaded machine.
+
+4.16 Margin at ff with a low swing, open
+   Cause: not found. At ff, 110 C and 0.665 V the bench read 0.77% and,
+   with the 5% pump mismatch, 0.97% against 1.0% (commit b7542de), and at ff
+   with rfac 1.15 and cfac 1.10 it read 0.60 and 0.70% (commit 7e3e74e),
+   both schematic. Both leave about 3 mV at the comparator input at the flip
+   point, against 1.4 mV at ff itself; their swing is 0.52 and 0.45 V
+   against 0.63 V. The common mode of the trim drifted only 3.5 mV over the
+   trim at 110 C. Both runs used the truncation tolerance of 14 (4.15),
+   which read ff itself at 0.70% against 0.31%, so part of the margin lost
+   may be the simulator's. Every other crossing and doubled wire load read
+   at most 0.66%. Not fixed; both should be run again at the default
+   tolerance.
 
 5 Closed loop
 =============

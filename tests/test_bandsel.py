@@ -220,6 +220,24 @@ def test_mismatch_without_pump_fails(tmp_path):
         bandsel.mismatched(corner_for(netlist, tmp_path))
 
 
+# ---------------------------------------------------------------- trim run
+
+def test_trim_fb_period_fits_the_trim_run():
+    period = bandsel.trim_fb_period(1.3)
+    assert period == pytest.approx(bandsel.trim_stop() / 26)
+    assert period / bandsel.REF_PERIOD == pytest.approx(1.3077, abs=1e-4)
+
+
+def test_trim_fb_period_at_equal_periods_is_the_reference():
+    assert bandsel.trim_fb_period(1.0) == pytest.approx(bandsel.REF_PERIOD)
+
+
+@pytest.mark.parametrize("ratio", [0.0, -1.3, float("nan")])
+def test_trim_fb_period_needs_a_positive_ratio(ratio):
+    with pytest.raises(ValueError):
+        bandsel.trim_fb_period(ratio)
+
+
 # ---------------------------------------------------------------- saved state
 
 def test_saved_state_keeps_node_voltages_of_the_last_row():
@@ -284,6 +302,21 @@ def test_run_stalled_again_takes_smaller_steps(monkeypatch, tmp_path):
     assert retried == ["dec"] * 3
     assert f".option chgtol={bandsel.CHARGE_TOL}" in texts[2] and " 0 20p\n" in texts[2]
     assert "chgtol" not in texts[3] and " 0 5p\n" in texts[3]
+
+
+def test_run_of_a_stalled_kind_starts_at_the_tighter_tolerance(monkeypatch, tmp_path):
+    texts = fake_runs(monkeypatch, tmp_path, STALL, 1)
+    retried = []
+    bandsel.run_deck(corner_for(CASES / "cells.spice", tmp_path), "trim", DECK, retried, first=1)
+    assert retried == ["trim"]
+    assert ".option chgtol=1e-18" in texts[0]
+    assert f".option chgtol={bandsel.CHARGE_TOL}" in texts[1] and " 0 20p\n" in texts[1]
+
+
+@pytest.mark.parametrize("first", [-1, 4])
+def test_run_from_no_such_setting_fails(first):
+    with pytest.raises(ValueError):
+        bandsel.run_deck(None, "trim", DECK, [], first=first)
 
 
 def test_run_stalled_at_every_setting_fails(monkeypatch, tmp_path):
