@@ -39,6 +39,7 @@ LEAD_S          = 2e-9      # pump off at the start of the core cycles
 SETTLE_FROM_S   = 0.3e-9    # the ring's step from the held state dies out
 ENABLE_LEAD_S   = 0.3e-9    # cp_en ahead of the first compared edge
 SIGN_FLOOR      = 0.25      # skews under this part of the step are not judged
+DRIVER_EDGE_S   = 3.5e-9    # reference edge of the pump-off run in the cycles mode
 
 
 class LoopError(sim.SimError):
@@ -329,17 +330,29 @@ def settling_run(corner, n, code, curve, cycles):
     }
 
 
-def pump_off_run(corner, n, band, code, vctrl, hold=False):
+def pump_off_run(corner, n, band, code, vctrl, hold=False, ref_rising=()):
     """Whole core powered up with the pump off: fb edges, ring frequency and the final state."""
     step = T_REF / n / STEPS_PER_CYCLE
-    text = decks.core_deck(corner, n, band, code, vctrl, [], None, PUMP_OFF_S, step,
+    text = decks.core_deck(corner, n, band, code, vctrl, list(ref_rising), None, PUMP_OFF_S, step,
                            hold=hold, keep_from=RESIDUAL_FROM)
     data = sim.run(corner, f"pump_off_n{n}", text).table("core.dat")
     fb_edges = waves.crossings(data["time"], data["fb"], corner.vdd / 2, "rise")
     if fb_edges.size == 0:
         raise LoopError(f"N {n}: no divider edge in the pump-off run after {RESIDUAL_FROM * 1e9:g} ns")
     hz = waves.frequency(data["time"], data["clk0"], corner.vdd / 2, start=RESIDUAL_FROM)
-    return fb_edges, float(hz), final_state(data), float(data["time"][-1])
+    return fb_edges, float(hz), final_state(data), float(data["time"][-1]), data
+
+
+def driver_delay(data, source_rising, vdd):
+    """Delay of the ref driver from the middle of the source's edge to ref crossing half vdd."""
+    edges = waves.crossings(data["time"], data["ref"], vdd / 2, "rise")
+    edges = edges[edges > source_rising]
+    if edges.size == 0:
+        raise waves.WaveError("no ref edge after the source's edge")
+    delay = float(edges[0] - source_rising - decks.EDGE_S / 2)
+    if not 0 < delay < T_REF / 8:
+        raise waves.WaveError(f"ref driver delay of {delay * 1e12:.1f} ps is not credible")
+    return delay
 
 
 def next_fb_edge(fb_edges, hz, end, n, hz_next):
@@ -348,8 +361,12 @@ def next_fb_edge(fb_edges, hz, end, n, hz_next):
     return remaining + max(0, math.ceil((LEAD_S - remaining) * hz_next / n)) * n / hz_next
 
 
-def transistor_cycles(corner, n, band, code, curve, settled):
-    """Ten reference cycles of the whole core, started in lock, with a reference phase step."""
+def transistor_cycles(corner, n, band, code, curve, settled=None):
+    """Ten reference cycles of the whole core, started in lock, with a reference phase step.
+
+    Without a settling run the reference is placed at zero skew, with the
+    driver's delay taken from a reference edge in the pump-off run.
+    """
     vdd = corner.vdd
     target = n * F_REF
 
@@ -357,7 +374,11 @@ def transistor_cycles(corner, n, band, code, curve, settled):
     # corrected once, and the run starts where that one ends, with the bias
     # and the pump at their idle operating point.
     guess = curve.control_at(target)
-    fb_edges, hz, state, end = pump_off_run(corner, n, band, code, guess)
+    if settled is None:
+        fb_edges, hz, state, end, data = pump_off_run(corner, n, band, code, guess, ref_rising=[DRIVER_EDGE_S])
+        settled = {"settled_skew_s": 0.0, "driver_delay_s": driver_delay(data, DRIVER_EDGE_S, vdd)}
+    else:
+        fb_edges, hz, state, end, _ = pump_off_run(corner, n, band, code, guess)
     vctrl = guess + (target - hz) / curve.slope(guess)
     state.update(idle_pump_state(corner, code, vctrl))
     fb_first = next_fb_edge(fb_edges, hz, end, n, target)
@@ -399,7 +420,7 @@ def acquisition(corner, n, band, code, cycles):
     # The pump-off run holds the tap too. Placed from a run on the filter
     # alone, fb trailed ref by 161 ps at release instead of 250 ps at tt
     # (N = 19, schematic).
-    fb_edges, hz, state, end = pump_off_run(corner, n, band, code, start, hold=True)
+    fb_edges, hz, state, end, _ = pump_off_run(corner, n, band, code, start, hold=True)
     state.update(idle_pump_state(corner, code, start))
     fb_first = next_fb_edge(fb_edges, hz, end, n, hz)
 
@@ -513,13 +534,16 @@ def model_skews(n, curve, pump, loop_filter, cycles):
     return skews
 
 
-def one_setting(corner, blocks, loop_filter, n):
+def one_setting(corner, blocks, loop_filter, n, settling=True):
+    """Calibration, the settling run (unless left out) and the ten core cycles at one N."""
     cpu = [sim.children_cpu_s()]
     found, band = calibrate(blocks, n)
     pump = blocks.pump(found.code).curve
     cpu.append(sim.children_cpu_s())
-    length = settling_length(corner, n, band.curve, pump, loop_filter)
-    settled = settling_run(corner, n, found.code, band.curve, length)
+    settled = None
+    if settling:
+        length = settling_length(corner, n, band.curve, pump, loop_filter)
+        settled = settling_run(corner, n, found.code, band.curve, length)
     cpu.append(sim.children_cpu_s())
     cycles = transistor_cycles(corner, n, found.band, found.code, band.curve, settled)
     cpu.append(sim.children_cpu_s())
@@ -538,15 +562,17 @@ def describe(result):
     print(f"N {n}: band {found.band} from the search on ring runs ({decisions}); "
           f"code {found.code} from counts {found.counts[0]} and {found.counts[1]} at taps "
           f"{calibration.TRIM_TAPS[0]} and {calibration.TRIM_TAPS[1]} of vdd", file=sys.stderr)
-    print(f"N {n}: settling run from {settled['release_hz'] / 1e9:.4f} GHz at the 0.5 tap, "
-          f"phase error {settled['initial_error_ps']:.0f} ps at release, lock error "
-          f"{settled['lock_error_ps']:.1f} ps, drift {settled['drift_ps']:.2f} ps", file=sys.stderr)
+    if settled is not None:
+        print(f"N {n}: settling run from {settled['release_hz'] / 1e9:.4f} GHz at the 0.5 tap, "
+              f"phase error {settled['initial_error_ps']:.0f} ps at release, lock error "
+              f"{settled['lock_error_ps']:.1f} ps, drift {settled['drift_ps']:.2f} ps", file=sys.stderr)
     skews = " ".join(f"{value * 1e12:.1f}" for value in cycles["skews"])
     model = " ".join(f"{value * 1e12:.1f}" for value in result["model"])
     print(f"N {n}: core from vctrl {cycles['vctrl']:.4f} V, residual {cycles['residual'] * 1e6:.0f} ppm, "
           f"counts {[int(count) for count in cycles['counts']]}, skews (ps) {skews}, model (ps) {model}", file=sys.stderr)
-    print(f"N {n}: CPU (s) calibration {result['cpu'][0]:.0f}, settling run of {settled['cycles']} cycles "
-          f"{result['cpu'][1]:.0f}, core cycles {result['cpu'][2]:.0f}", file=sys.stderr)
+    settling = f"settling run of {settled['cycles']} cycles {result['cpu'][1]:.0f}, " if settled else ""
+    print(f"N {n}: CPU (s) calibration {result['cpu'][0]:.0f}, {settling}core cycles {result['cpu'][2]:.0f}",
+          file=sys.stderr)
 
 
 def worst(values):
@@ -576,20 +602,43 @@ def bench(corner):
     figures["start_freq_error_pct"] = worst(figures[f"start_freq_error_n{n}_pct"] for n in SETTINGS)
     figures["lock_error_ps"] = max(r["settled"]["lock_error_ps"] for r in results)
     figures["lock_drift_ps"] = max(r["settled"]["drift_ps"] for r in results)
-    figures["start_freq_residual_ppm"] = worst(1e6 * r["cycles"]["residual"] for r in results)
-    figures["count_errors"] = sum(r["cycles"]["count_errors"] for r in results)
-    figures["sign_errors"] = sum(r["cycles"]["sign_errors"] for r in results)
-    figures["spur_dbc"] = max(r["cycles"]["spur_dbc"] for r in results)
-    figures["power_mw"] = by_n[19]["cycles"]["power_mw"]
-    figures["step_error_pct"] = max(r["step_error_pct"] for r in results)
-    figures["correction_error_pct"] = max(r["correction_error_pct"] for r in results)
+    figures.update(cycle_figures(results))
+    figures["cpu_settling_s"] = sum(r["cpu"][1] for r in results)
+    plot_cycles(corner, results)
+    sim.report(figures)
+
+
+def cycle_figures(results):
+    """Figures of the ten core cycles and their comparison with the model."""
+    by_n = {result["n"]: result for result in results}
+    figures = {
+        "start_freq_residual_ppm": worst(1e6 * r["cycles"]["residual"] for r in results),
+        "count_errors": sum(r["cycles"]["count_errors"] for r in results),
+        "sign_errors": sum(r["cycles"]["sign_errors"] for r in results),
+        "spur_dbc": max(r["cycles"]["spur_dbc"] for r in results),
+        "power_mw": by_n[19]["cycles"]["power_mw"],
+        "step_error_pct": max(r["step_error_pct"] for r in results),
+        "correction_error_pct": max(r["correction_error_pct"] for r in results),
+    }
     for n, result in sorted(by_n.items(), reverse=True):
         figures[f"step_error_n{n}_pct"] = result["step_error_pct"]
         figures[f"correction_error_n{n}_pct"] = result["correction_error_pct"]
     figures["cpu_calibration_s"] = sum(r["cpu"][0] for r in results)
-    figures["cpu_settling_s"] = sum(r["cpu"][1] for r in results)
     figures["cpu_cycles_s"] = sum(r["cpu"][2] for r in results)
-    plot_cycles(corner, results)
+    return figures
+
+
+def cycles_bench(corner):
+    """Calibration and the ten core cycles at both N, without the settling run, outside CI."""
+    blocks = measure.Blocks(corner, workers=WORKERS)
+    loop_filter = timedomain.Filter(*measure.filter_values(corner))
+    results = [one_setting(corner, blocks, loop_filter, n, settling=False) for n in SETTINGS]
+    figures = {}
+    for result in results:
+        describe(result)
+        figures[f"band_n{result['n']}"] = result["found"].band
+        figures[f"code_n{result['n']}"] = result["found"].code
+    figures.update(cycle_figures(results))
     sim.report(figures)
 
 
@@ -623,5 +672,11 @@ def acquisition_bench(corner):
     sim.report(figures)
 
 
+MODES = {"acquisition": acquisition_bench, "cycles": cycles_bench}
+
 if __name__ == "__main__":
-    sim.main(acquisition_bench if os.environ.get("LOOP_RUN") == "acquisition" else bench)
+    mode = os.environ.get("LOOP_RUN")
+    if mode and mode not in MODES:
+        print(f"bench failed: LOOP_RUN={mode} is not one of {', '.join(MODES)}", file=sys.stderr)
+        sys.exit(1)
+    sim.main(MODES[mode] if mode else bench)
