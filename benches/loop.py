@@ -23,10 +23,31 @@ HOLD_S          = 24e-9     # preset holding the 0.5 tap before release
 RELEASE_ERROR_S = 0.25e-9   # fb behind ref at the first edge after release
 ERROR_MIN_S     = 0.1e-9
 CYCLES_JUDGED   = 16
-SETTLE_STEP_S   = 10e-12
 MODEL_CYCLES    = 250       # model run that sets the settling run's length
 SETTLE_DRIFT_S  = 1e-12     # model drift over the judged cycles taken as settled
 SETTLE_MARGIN   = 8
+
+# The run takes short steps only in windows around the edges, which a
+# comb of breakpoints sets, and long ones between them. A window opens
+# before each reference edge and each fb edge that the model expects, and
+# stays open after a rising edge through the PFD's reset and the pump
+# pulse, after a falling one while the drivers switch.
+WINDOW_BEFORE_S = 50e-12
+WINDOW_AFTER_S  = {"rise": 200e-12, "fall": 80e-12}
+FB_MARGIN_S     = 60e-12    # model's fb edge against the run's
+FB_MARGIN_PART  = 0.3       # and this part of the model's skew
+EDGE_GUARD_S    = {"rise": (25e-12, 120e-12), "fall": (25e-12, 40e-12)}    # an edge this far inside its window
+# Newton stalled on long steps across the fb driver's edge and the PFD's
+# reset, so the steps there are shorter still, in windows from each
+# reference edge and from the model's fb edge (moved by the driver's
+# delay) through the reset.
+FB_DRIVER_S     = 20e-12
+FB_FINE_S       = 30e-12
+RESET_S         = {"rise": 150e-12, "fall": 0.0}
+FINE_GUARD_S    = {"rise": (10e-12, 120e-12), "fall": (10e-12, 10e-12)}
+SETTLE_STEPS    = (         # (pacer periods near the edges and at fb, longest step); None: one fixed step
+    ((200e-12, 70e-12), 200e-12), ((100e-12, 50e-12), 100e-12), (None, 6e-12),
+)
 
 # ---------------------------------------------------------------- ten transistor cycles
 CYCLES          = 10
@@ -233,24 +254,30 @@ def compared_skews(ref_edges, fb_edges, first_ref, count):
 # Runs
 # ---------------------------------------------------------------------------
 
-def run_retrying(corner, name, make_text, step):
-    """Run a deck, again at a shorter step when it stalls.
+def stalled_at(corner, name):
+    """Time at which the deck's run stopped on too small a time step, or None."""
+    log = corner.workdir / name / f"{name}.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    stalled = re.search(r"timestep too small; time = ([-+0-9.eE]+)", text, re.IGNORECASE)
+    return float(stalled.group(1)) if stalled else None
 
-    The gate-current model can stall Newton at a large step, and the failure
-    moves or vanishes with the step.
+
+def run_retrying(corner, name, make_text, steps):
+    """Run a deck at each of the step settings in turn while it stalls.
+
+    The gate-current model can stall Newton after a long step across an
+    edge, and the failure moves or vanishes with the steps.
     """
-    for retry in range(RETRIES + 1):
+    for attempt, step in enumerate(steps):
         try:
-            return sim.run(corner, name, make_text(step))
+            return sim.run(corner, name, make_text(step)), step
         except sim.SimError:
-            log = corner.workdir / name / f"{name}.log"
-            text = log.read_text(errors="replace") if log.is_file() else ""
-            stalled = re.search(r"timestep too small; time = ([-+0-9.eE]+)", text, re.IGNORECASE)
-            if not stalled or retry == RETRIES:
+            at = stalled_at(corner, name)
+            if at is None or attempt == len(steps) - 1:
                 raise
-            print(f"{name}: stalled at {float(stalled.group(1)) * 1e9:.1f} ns with a {step * 1e12:.1f} ps step, "
-                  "run again", file=sys.stderr)
-            step *= 0.6
+            log = corner.workdir / name / f"{name}.log"
+            log.replace(log.with_suffix(f".stalled{attempt}.log"))
+            print(f"{name}: stalled at {at * 1e9:.1f} ns with steps {step}, run again", file=sys.stderr)
 
 
 def rising(data, node, level):
@@ -283,8 +310,8 @@ def calibrate(blocks, n):
     return result, band
 
 
-def settling_length(corner, n, curve, pump, loop_filter):
-    """Reference cycles after release that the model needs to settle, with a margin."""
+def settling_model(corner, n, curve, pump, loop_filter):
+    """The model's run from release, and the reference cycles it needs to settle with a margin."""
     start = calibration.RELEASE_TAP * corner.vdd
     trace = timedomain.simulate(n, curve, pump, loop_filter, start, start, MODEL_CYCLES,
                                 phase_error=RELEASE_ERROR_S)
@@ -292,11 +319,88 @@ def settling_length(corner, n, curve, pump, loop_filter):
     if needed is None:
         print(f"N {n}: the model does not settle within {MODEL_CYCLES} cycles; the run takes them all",
               file=sys.stderr)
-        return MODEL_CYCLES
-    return min(needed + SETTLE_MARGIN, MODEL_CYCLES)
+        return trace, MODEL_CYCLES
+    return trace, min(needed + SETTLE_MARGIN, MODEL_CYCLES)
 
 
-def settling_run(corner, n, code, curve, cycles):
+def settling_length(corner, n, curve, pump, loop_filter):
+    return settling_model(corner, n, curve, pump, loop_filter)[1]
+
+
+def merged(windows, gap=0.0):
+    """(start, stop) windows joined where they overlap or lie within gap, in time order."""
+    joined = []
+    for start, stop in sorted(windows):
+        if stop <= start:
+            raise waves.WaveError("a window must end after it starts")
+        if joined and start <= joined[-1][1] + gap:
+            joined[-1] = (joined[-1][0], max(joined[-1][1], stop))
+        else:
+            joined.append((start, stop))
+    return joined
+
+
+def edge_windows(edges, margins, after):
+    """Windows of short steps from the margin before each edge to the margin and after past it."""
+    edges = np.asarray(edges, dtype=float)
+    margins = np.broadcast_to(np.asarray(margins, dtype=float), edges.shape)
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(margins)) and np.all(margins >= 0)):
+        raise waves.WaveError("garbled edges or margins")
+    return [(edge - margin, edge + margin + after) for edge, margin in zip(edges, margins)]
+
+
+def outside_windows(edges, windows, guard):
+    """Edges not at least guard (before, after) inside one of the merged windows."""
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite(edges)):
+        raise waves.WaveError("garbled edges")
+    starts = np.array([start for start, _ in windows])
+    stops = np.array([stop for _, stop in windows])
+    index = np.searchsorted(starts, edges - guard[0], side="right") - 1
+    inside = (index >= 0) & (stops[np.maximum(index, 0)] >= edges + guard[1])
+    return edges[~inside]
+
+
+def expected_fb_edges(trace, release_hz, n, phase_start, first, stop):
+    """fb rising and falling edges, each with its skew, that the settling run should show.
+
+    The preset holds the tap until release, so fb runs at the release
+    frequency from its start phase; from release on the model's edges are
+    taken, its first reference edge put on the run's first edge after
+    release. A falling edge lies halfway between two rising ones.
+    """
+    period = n / release_hz
+    held = (np.arange(1, math.ceil(first / period) + 2) - phase_start) * period
+    held = held[(held > 0) & (held < first - T_REF / 2)]
+    model = trace.fb_edges - trace.ref_edges[0] + first
+    count = np.count_nonzero(model < stop)
+    rising_edges = np.concatenate([held, model[:count + 1]])
+    skews = np.concatenate([np.zeros(held.size), trace.skew[:count + 1]])
+    falling_edges = np.concatenate([[rising_edges[0] - period / 2], (rising_edges[1:] + rising_edges[:-1]) / 2])
+    return {"rise": (rising_edges, skews), "fall": (falling_edges, skews)}
+
+
+def pacer_windows(windows):
+    """Windows merged across the pacer's ramps and clear of time zero."""
+    windows = merged(windows, gap=4 * decks.PACE_RAMP_S)
+    return [(max(start, 2 * decks.PACE_RAMP_S), stop) for start, stop in windows if stop > 2 * decks.PACE_RAMP_S]
+
+
+def settling_windows(ref_first, stop, fb_edges):
+    """Windows of short steps around every edge, and of shorter ones around the fb edges."""
+    ref = ref_first + T_REF * np.arange(int((stop - ref_first) / T_REF) + 1)
+    edges, fine = [], []
+    for edge, shift in (("rise", 0.0), ("fall", T_REF / 2)):
+        edges += edge_windows(ref + shift, WINDOW_BEFORE_S, WINDOW_AFTER_S[edge])
+        times, skews = fb_edges[edge]
+        edges += edge_windows(times, FB_MARGIN_S + FB_MARGIN_PART * np.abs(skews), WINDOW_AFTER_S[edge])
+        margins = FB_FINE_S + FB_MARGIN_PART * np.abs(skews)
+        fine += edge_windows(times + FB_DRIVER_S, margins, RESET_S[edge])
+    fine += edge_windows(ref, FB_DRIVER_S, RESET_S["rise"])
+    return pacer_windows(edges), pacer_windows(fine)
+
+
+def settling_run(corner, n, code, curve, cycles, trace):
     """From the preset's 0.5 tap with a phase error, to lock, on the behavioural ring."""
     vdd = corner.vdd
     release_hz = float(curve.frequency(calibration.RELEASE_TAP * vdd))
@@ -304,11 +408,33 @@ def settling_run(corner, n, code, curve, cycles):
     ref_first = first % T_REF
     phase_start = (-release_hz / n * (first + RELEASE_ERROR_S)) % 1.0
     stop = first + cycles * T_REF + 0.3e-9
+    windows = settling_windows(ref_first, stop, expected_fb_edges(trace, release_hz, n, phase_start, first, stop))
 
-    def make_text(step):
-        return decks.settling_deck(corner, n, code, curve, ref_first, phase_start, HOLD_S, stop, step)
+    def make_text(steps):
+        periods, longest = steps
+        pacers = list(zip(windows, periods)) if periods else []
+        return decks.settling_deck(corner, n, code, curve, ref_first, phase_start, HOLD_S, stop, longest, pacers)
 
-    data = run_retrying(corner, f"settle_n{n}", make_text, SETTLE_STEP_S).table("settle.dat")
+    name = f"settle_n{n}"
+    result, steps = run_retrying(corner, name, make_text, SETTLE_STEPS)
+    data = result.table("settle.dat")
+    if steps[0]:
+        missed = []
+        for edge in ("rise", "fall"):
+            for node in ("ref", "fb"):
+                edges = waves.crossings(data["time"], data[f"v({node})"], vdd / 2, edge)
+                missed.append(outside_windows(edges[edges < stop - WINDOW_AFTER_S[edge]], windows[0],
+                                              EDGE_GUARD_S[edge]))
+            edges = waves.crossings(data["time"], data["v(fb)"], vdd / 2, edge)
+            missed.append(outside_windows(edges[edges < stop - WINDOW_AFTER_S[edge]], windows[1], FINE_GUARD_S[edge]))
+        missed = np.sort(np.concatenate(missed))
+        if missed.size:
+            # The model's edges strayed from the run's, so the run is repeated
+            # at the short fixed step throughout.
+            print(f"{name}: {missed.size} edges outside the short-step windows, first at "
+                  f"{missed[0] * 1e9:.2f} ns, run again", file=sys.stderr)
+            result, steps = run_retrying(corner, name, make_text, [step for step in SETTLE_STEPS if not step[0]])
+            data = result.table("settle.dat")
     ref_edges = rising(data, "ref", vdd / 2)
     fb_edges = rising(data, "fb", vdd / 2)
     fb_edges = fb_edges[fb_edges > HOLD_S]
@@ -327,6 +453,7 @@ def settling_run(corner, n, code, curve, cycles):
         "lock_error_ps": error * 1e12, "drift_ps": settling_drift(tail) * 1e12,
         "settled_skew_s": float(np.mean(tail)), "driver_delay_s": driver_delay,
         "fb_edges": fb_edges, "skew": skew, "time": data["time"], "vctrl": data["v(vctrl)"],
+        "steps": steps,
     }
 
 
@@ -542,8 +669,8 @@ def one_setting(corner, blocks, loop_filter, n, settling=True):
     cpu.append(sim.children_cpu_s())
     settled = None
     if settling:
-        length = settling_length(corner, n, band.curve, pump, loop_filter)
-        settled = settling_run(corner, n, found.code, band.curve, length)
+        trace, length = settling_model(corner, n, band.curve, pump, loop_filter)
+        settled = settling_run(corner, n, found.code, band.curve, length, trace)
     cpu.append(sim.children_cpu_s())
     cycles = transistor_cycles(corner, n, found.band, found.code, band.curve, settled)
     cpu.append(sim.children_cpu_s())

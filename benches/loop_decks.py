@@ -13,6 +13,7 @@ START_S    = 1e-9        # ring start released
 PHY_LOAD   = "100f"
 CURVE_STEP = 0.025       # fraction of vdd between points of the fitted curve
 PRESET_TAP = {"sel0": 1, "sel1": 0}    # the 0.5 vdd tap
+PACE_RAMP_S = 20e-12
 CLOCKS     = ("clk0", "clk90", "clk180", "clk270")
 
 
@@ -72,8 +73,36 @@ print all
 
 # ---------------------------------------------------------------- settling run
 
-def settling_deck(corner, n, code, curve, ref_first, phase_start, hold_s, stop, step):
-    """Transistor PFD, pump, bias, filter and preset around a behavioural ring and divider."""
+def step_pacer(windows, period, name="pace", ramp=PACE_RAMP_S):
+    """Elements that hold the time step near a tenth of period inside each (start, stop) window.
+
+    They connect to nothing else. The truncation error of a capacitor
+    whose voltage swings at period inside the windows, and stands still
+    outside them, bounds the step. A quadrature pair keeps the bound
+    where either one turns; the offset keeps the charge clear of zero.
+    """
+    if not windows:
+        raise sim.SimError("no window for the step pacer")
+    points = ["0 0"]
+    for start, stop in windows:
+        if start - ramp <= float(points[-1].split()[0]):
+            raise sim.SimError("step pacer windows overlap or start before time zero")
+        points += [f"{start - ramp:.7g} 0", f"{start:.7g} 1", f"{stop:.7g} 1", f"{stop + ramp:.7g} 0"]
+    lines = [" ".join(points[i:i + 64]) for i in range(0, len(points), 64)]
+    omega = 2 * np.pi / period
+    body = [f"V{name} {name} 0 pwl(" + "\n+ ".join(lines) + ")"]
+    for wave in ("sin", "cos"):
+        body.append(f"B{name}_{wave} {name}_{wave} 0 v=2+v({name})*{wave}({omega:.7g}*time)")
+        body.append(f"C{name}_{wave} {name}_{wave} 0 1p")
+    return "\n".join(body)
+
+
+def settling_deck(corner, n, code, curve, ref_first, phase_start, hold_s, stop, step, pacers=()):
+    """Transistor PFD, pump, bias, filter and preset around a behavioural ring and divider.
+
+    step is the longest step. Each of pacers, (windows, period), keeps the
+    steps short inside its windows.
+    """
     body = [sim.DRIVER, "Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}"]
     body.append(f"Vref ref_src 0 pulse(0 {{vdd}} {ref_first:.6g} {EDGE_S:g} {EDGE_S:g} "
                 f"{T_REF / 2 - EDGE_S:.6g} {T_REF:.6g})")
@@ -100,6 +129,7 @@ def settling_deck(corner, n, code, curve, ref_first, phase_start, hold_s, stop, 
     body.append("xpre vctrl cfilt vc_sel0 vc_sel1 vc_hold vdd 0 preset")
     body += [f"cw_{net} {net} 0 {{1f*wire_scale}}"
              for net in ("fb", "ref", "up", "upb", "dn", "dnb", "ibias", "cfilt", "vctrl")]
+    body += [step_pacer(windows, period, f"pace{i}") for i, (windows, period) in enumerate(pacers)]
 
     # The run starts from an operating point with the filter at the tap
     # that the preset holds, so the bias, which takes about 100 ns to start
@@ -110,7 +140,7 @@ def settling_deck(corner, n, code, curve, ref_first, phase_start, hold_s, stop, 
     start = 0.5 * corner.vdd
     body.append(f".ic v(vctrl)={start:.5f} v(cfilt)={start:.5f} v(phase)={phase_start:.6f}")
     body.append(f"""
-.options method=trap trtol=2
+.options method=gear trtol=2
 .save v(ref) v(fb) v(vctrl) v(cfilt)
 .control
 tran 1p {stop:.6g} 0 {step:.3g}
