@@ -136,7 +136,9 @@ def settling_deck(corner, n, code, curve, ref_first, phase_start, hold_s, stop, 
     # from zero, is settled.
     # A truncation tolerance of 2 makes the step control follow the PFD's
     # reset. At the default of 7 the steps run through it at full length
-    # and Newton stalls there.
+    # and Newton stalls there. Gear, since trap leaves the devices' inner
+    # nodes ringing from step to step, and under the pacers' changing steps
+    # trap stalled within 61 ns where gear ran through (N = 19, tt).
     start = 0.5 * corner.vdd
     body.append(f".ic v(vctrl)={start:.5f} v(cfilt)={start:.5f} v(phase)={phase_start:.6f}")
     body.append(f"""

@@ -275,7 +275,7 @@ note names the sign-off run that the README's results come from.
    10 ps, and in the sign-off run N = 19 at tt stalled at 348.6 ns, which
    put the loop bench at 15.2 CPU-minutes at tt. A first step of 6 ps was
    tried and gave no gain (1275 to 1351 CPU-seconds a corner on a loaded
-   machine). Not fixed; on the pending list.
+   machine). Superseded by 5.9.
 
 5.8 Phase integrator on 1 F
    Cause: a 1 F phase node beside femtofarad nodes left the matrix too

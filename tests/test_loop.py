@@ -323,3 +323,96 @@ def test_settled_cycles_rejects_garbled_skews():
     garbled[3] = np.nan
     with pytest.raises(waves.WaveError):
         loop.settled_cycles(garbled)
+
+
+# ---------------------------------------------------------------- ref driver delay
+
+def driver_wave(delay, source=3.5e-9):
+    time = np.linspace(0, 6e-9, 6001)
+    middle = source + loop.decks.EDGE_S / 2 + delay
+    return {"time": time, "ref": 0.7 * np.clip((time - middle) / 20e-12 + 0.5, 0, 1)}
+
+
+def test_driver_delay_of_a_known_edge():
+    assert loop.driver_delay(driver_wave(11e-12), 3.5e-9, 0.7) == pytest.approx(11e-12, abs=0.1e-12)
+
+
+def test_driver_delay_rejects_missing_or_garbled_edges():
+    with pytest.raises(waves.WaveError):
+        loop.driver_delay(driver_wave(11e-12), 5.9e-9, 0.7)
+    with pytest.raises(waves.WaveError):
+        loop.driver_delay(driver_wave(-30e-12), 3.5e-9, 0.7)
+    with pytest.raises(waves.WaveError):
+        loop.driver_delay(driver_wave(1e-9), 3.5e-9, 0.7)
+
+
+# ---------------------------------------------------------------- short-step windows
+
+def test_merged_windows_in_either_order():
+    windows = [(5.0, 6.0), (1.0, 3.0), (2.5, 4.0)]
+    assert loop.merged(windows) == [(1.0, 4.0), (5.0, 6.0)]
+    assert loop.merged(windows[::-1]) == [(1.0, 4.0), (5.0, 6.0)]
+    assert loop.merged(windows, gap=1.5) == [(1.0, 6.0)]
+
+
+def test_merged_windows_reject_a_reversed_window():
+    with pytest.raises(waves.WaveError):
+        loop.merged([(1.0, 3.0), (4.0, 4.0)])
+
+
+def test_edge_windows_of_known_margins():
+    windows = loop.edge_windows([10e-9, 20e-9], [50e-12, 100e-12], 200e-12)
+    assert windows[0] == pytest.approx((9.95e-9, 10.25e-9))
+    assert windows[1] == pytest.approx((19.9e-9, 20.3e-9))
+    with pytest.raises(waves.WaveError):
+        loop.edge_windows([10e-9, np.nan], 50e-12, 200e-12)
+    with pytest.raises(waves.WaveError):
+        loop.edge_windows([10e-9], -50e-12, 200e-12)
+
+
+def test_edges_outside_their_windows():
+    windows = [(1.0, 2.0), (3.0, 4.0)]
+    edges = [1.05, 1.5, 1.95, 2.5, 3.5]
+    assert list(loop.outside_windows(edges, windows, (0.1, 0.1))) == [1.05, 1.95, 2.5]
+    assert list(loop.outside_windows(edges[::-1], windows, (0.1, 0.1))) == [2.5, 1.95, 1.05]
+    assert loop.outside_windows([0.5], windows, (0.1, 0.1)).size == 1
+    with pytest.raises(waves.WaveError):
+        loop.outside_windows([1.5, np.inf], windows, (0.1, 0.1))
+
+
+def test_expected_fb_edges_from_the_held_phase_and_the_model():
+    n, hz = 19, 19 * 250e6 * 1.01
+    period = n / hz
+    first = 24.5e-9
+    model = loop.timedomain.Trace(
+        ref_edges=4e-9 * np.arange(1, 31), fb_edges=4e-9 * np.arange(1, 31) + 50e-12,
+        vctrl=np.zeros(30), skew=np.full(30, 50e-12))
+    edges = loop.expected_fb_edges(model, hz, n, 0.25, first, first + 20e-9)
+    rising, skews = edges["rise"]
+    held = rising[rising < first]
+    assert held[0] == pytest.approx(0.75 * period)
+    assert np.allclose(np.diff(held), period)
+    assert rising[held.size] == pytest.approx(first + 50e-12)
+    assert np.all(skews[:held.size] == 0) and np.all(skews[held.size:] == 50e-12)
+    falling, _ = edges["fall"]
+    assert falling[0] == pytest.approx(0.25 * period)
+    assert falling[-1] == pytest.approx((rising[-1] + rising[-2]) / 2)
+
+
+def test_step_pacer_needs_ordered_windows():
+    text = loop.decks.step_pacer([(1e-9, 2e-9), (3e-9, 4e-9)], 100e-12, "pace0")
+    assert "Vpace0 pace0 0 pwl(" in text and "Cpace0_cos" in text
+    with pytest.raises(loop.sim.SimError):
+        loop.decks.step_pacer([(3e-9, 4e-9), (1e-9, 2e-9)], 100e-12)
+    with pytest.raises(loop.sim.SimError):
+        loop.decks.step_pacer([], 100e-12)
+
+
+def test_an_unknown_loop_run_fails():
+    import os
+    import subprocess
+    import sys
+    result = subprocess.run([sys.executable, "-m", "benches.loop"], cwd=loop.sim.ROOT,
+                            env=dict(os.environ, LOOP_RUN="nokit"), capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "LOOP_RUN=nokit" in result.stderr
