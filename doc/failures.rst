@@ -282,6 +282,66 @@ note names the sign-off run that the README's results come from.
    ill-conditioned, and ngspice stalled at the first fb edge. Fix: the phase
    is counted on 1 pF.
 
+5.9 Settling run's steps
+   Cause: the settling run held a 10 ps step through the whole run, although
+   its circuit only switches around the reference and fb edges, and the
+   stalls of 5.7 sat at an fb edge or at the PFD reset after it. There the
+   step shrank to 1e-22 s without recovering, the log naming the ref
+   driver's inner node or ref. At tt the sign-off method took 405
+   CPU-seconds at N = 19 (the 10 ps run stalled at 348.6 ns and the 6 ps run
+   finished) and 198 at N = 12. Fix: gear with steps of about 14 ps in
+   windows around every edge, about 5 ps from each reference edge and from
+   the model's fb edge through the reset, and up to 200 ps between them.
+   Capacitors on a sine inside the windows hold the steps there, and the
+   windows follow the model's fb edges with a margin of 30 ps and 30% of
+   the skew. A run whose edges fall outside their windows is repeated at a
+   fixed 6 ps; a run that stalls is repeated with steps of about 7 and 3.5 ps,
+   then at a fixed 6 ps.
+
+   The attempts below were run on the settling deck of N = 19 at tt alone
+   (commit 16666dd and the loop branch), on a machine with a load of 4 to 6.
+   Each figure is CPU-seconds for the whole run unless it stalled first.
+
+   ===============================================  ===============================================
+   Setting                                          Result
+   ===============================================  ===============================================
+   trap, trtol 2, 10 ps                             stalled at 348.6 ns, 30.7 s per 80 ns
+   trap, chgtol 1e-17, 100 ps                       stalled at 10.6 ns (xref.mid)
+   trap, chgtol 1e-17, 20 ps                        stalled at 22.8 ns
+   trap, chgtol 1e-17, trtol 2, 100 ps              stalled at 274 ns, 87 s; 6.4 iterations a point
+   gear, chgtol 1e-17, 50 ps                        stalled at 12.6 ns
+   gear, chgtol 1e-17, 20 ps                        no gain over trap at 10 ps
+   100 ps with vntol 1e-5, rshunt 1e12, xmu 0.45,   each stalled within 25 ns
+   itl4 40, 0.15 fF on the driver's inner node,
+   or ref through 1 kohm
+   XSPICE d_osc for fb                              fb 33 ps early after release against the
+                                                    integrated phase; dropped
+   breakpoint comb in the windows, 25 ps pitch      132 s, no stall; steps near 6 ps in the windows
+   breakpoint comb, 40 ps pitch                     stalled at 48.7 ns
+   trap, sine pacer of 100 ps, 100 ps between       stalled at 60.6 ns
+   gear, sine pacer of 100 ps, 100 ps between       106 s, no stall
+   gear, sine pacer of 140 ps, 200 ps between       stalled at 44.7 ns
+   gear, 200 ps pacer, 50 ps pacer at fb only       stalled at 104.7 ns, about 100 ps after fb
+   gear, 200 ps pacer, 70 ps pacer at fb and reset  118 s, no stall (kept)
+   the same with the pacer set by pwl(time)         stalled at 218 ns, 286 ns, then 185 ns at 10 ps
+   ===============================================  ===============================================
+
+   In the loop bench at tt (commit 88c5654) the settling runs took 106 and
+   140 CPU-seconds at N = 19 and 12 with no stall, and the bench 649.7 in
+   all (load about 5), against 1061 at 16666dd. Lock error read 4.8 ps
+   against 5.6 ps, the drift 0.71 ps against 0.66 ps.
+
+5.10 Pump sweep at ff with resistors 15% high, open
+   Cause: in the cycles mode at ff with rfac 1.15 and cfac 1.10 (-40 C,
+   0.735 V) the calibration's pump run at code 35 warned of a singular
+   matrix at the start of the down-current sweep from vctrl = 0, at an inner
+   node of the pump device Nrp1. Gmin stepping failed and source stepping
+   finished the 41 points, but the warning voids the run, so the bench
+   stopped after 24 CPU-seconds. The pump run belongs to the shared block
+   measurements, which sweep from 0 V as the pfdcp decks did before 3.11.
+   Not fixed here; the sweep inside the control window, as in 3.11, is the
+   likely cure.
+
 6 Noise estimate
 ================
 
