@@ -35,7 +35,8 @@ SETTLE_MARGIN   = 8
 WINDOW_BEFORE_S = 50e-12
 WINDOW_AFTER_S  = {"rise": 200e-12, "fall": 80e-12}
 FB_MARGIN_S     = 60e-12    # model's fb edge against the run's
-FB_MARGIN_PART  = 0.3       # and this part of the model's skew
+FB_MARGIN_PART  = 0.3       # and this part of the model's largest skew
+FB_MEMORY       = 10        # over this many edges up to the present one
 EDGE_GUARD_S    = {"rise": (25e-12, 120e-12), "fall": (25e-12, 40e-12)}    # an edge this far inside its window
 # Newton stalled on long steps across the fb driver's edge and the PFD's
 # reset, so the steps there are shorter still, in windows from each
@@ -386,16 +387,29 @@ def pacer_windows(windows):
     return [(max(start, 2 * decks.PACE_RAMP_S), stop) for start, stop in windows if stop > 2 * decks.PACE_RAMP_S]
 
 
+def recent_peak(values, memory=FB_MEMORY):
+    """Largest magnitude over the last memory values up to each one."""
+    values = np.abs(np.asarray(values, dtype=float))
+    if values.ndim != 1 or not np.all(np.isfinite(values)) or memory < 1:
+        raise waves.WaveError("garbled values or memory")
+    return np.array([values[max(0, i - memory + 1):i + 1].max() for i in range(values.size)])
+
+
 def settling_windows(ref_first, stop, fb_edges):
-    """Windows of short steps around every edge, and of shorter ones around the fb edges."""
+    """Windows of short steps around every edge, and of shorter ones around the fb edges.
+
+    The run's fb edges strayed from the model's by up to a quarter of the
+    skew at release for several cycles after it (tt, doubled wire loads),
+    so an fb window's margin follows the largest recent skew.
+    """
     ref = ref_first + T_REF * np.arange(int((stop - ref_first) / T_REF) + 1)
     edges, fine = [], []
     for edge, shift in (("rise", 0.0), ("fall", T_REF / 2)):
         edges += edge_windows(ref + shift, WINDOW_BEFORE_S, WINDOW_AFTER_S[edge])
         times, skews = fb_edges[edge]
-        edges += edge_windows(times, FB_MARGIN_S + FB_MARGIN_PART * np.abs(skews), WINDOW_AFTER_S[edge])
-        margins = FB_FINE_S + FB_MARGIN_PART * np.abs(skews)
-        fine += edge_windows(times + FB_DRIVER_S, margins, RESET_S[edge])
+        peak = recent_peak(skews)
+        edges += edge_windows(times, FB_MARGIN_S + FB_MARGIN_PART * peak, WINDOW_AFTER_S[edge])
+        fine += edge_windows(times + FB_DRIVER_S, FB_FINE_S + FB_MARGIN_PART * peak, RESET_S[edge])
     fine += edge_windows(ref, FB_DRIVER_S, RESET_S["rise"])
     return pacer_windows(edges), pacer_windows(fine)
 

@@ -416,3 +416,18 @@ def test_an_unknown_loop_run_fails():
                             env=dict(os.environ, LOOP_RUN="nokit"), capture_output=True, text=True)
     assert result.returncode == 1
     assert "LOOP_RUN=nokit" in result.stderr
+
+
+@pytest.mark.parametrize("values, peaks", [
+    ([1.0, -3.0, 2.0, 0.5, 0.2], [1.0, 3.0, 3.0, 3.0, 2.0]),
+    ([0.2, 0.5, 2.0, -3.0, 1.0], [0.2, 0.5, 2.0, 3.0, 3.0]),
+])
+def test_recent_peak_in_either_order(values, peaks):
+    assert list(loop.recent_peak(values, memory=3)) == peaks
+
+
+def test_recent_peak_rejects_garbled_values():
+    with pytest.raises(waves.WaveError):
+        loop.recent_peak([1.0, np.nan])
+    with pytest.raises(waves.WaveError):
+        loop.recent_peak([1.0], memory=0)
