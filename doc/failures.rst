@@ -294,9 +294,13 @@ note names the sign-off run that the README's results come from.
    the model's fb edge through the reset, and up to 200 ps between them.
    Capacitors on a sine inside the windows hold the steps there, and the
    windows follow the model's fb edges with a margin of 30 ps and 30% of
-   the skew. A run whose edges fall outside their windows is repeated at a
-   fixed 6 ps; a run that stalls is repeated with steps of about 7 and 3.5 ps,
-   then at a fixed 6 ps.
+   the largest skew over the last ten edges. A run whose edges fall outside
+   their windows is repeated at a fixed 6 ps; a run that stalls is repeated
+   with steps of about 7 and 3.5 ps, then at a fixed 6 ps. With 30% of the
+   present skew alone, eight edges at N = 19 fell outside at tt with doubled
+   wire loads, where the run's fb led the model's by 60 ps two cycles after
+   release and still by 25 ps eight cycles later, as the skew neared zero;
+   the repeat at 6 ps put that settling run at 218 CPU-seconds.
 
    The attempts below were run on the settling deck of N = 19 at tt alone
    (commit 16666dd and the loop branch), on a machine with a load of 4 to 6.
@@ -341,6 +345,15 @@ note names the sign-off run that the README's results come from.
    measurements, which sweep from 0 V as the pfdcp decks did before 3.11.
    Not fixed here; the sweep inside the control window, as in 3.11, is the
    likely cure.
+
+5.11 No band for N = 19 at ss with doubled wire loads, open
+   Cause: at ss (110 C, 0.665 V) with wire_scale 2 the band search ended at
+   band 0 still slow at 0.60 vdd. The ring runs of that search gave 4.20 GHz
+   for band 0, 3.92 for band 1 and 3.62 for band 2 at 0.60 vdd, against the
+   4.75 GHz that N = 19 needs, so the loop bench stopped in calibration
+   16 seconds after it started. This is the oscillator's range, not the
+   loop's.
+   Not fixed; the oscillator's owner has it.
 
 6 Noise estimate
 ================
