@@ -300,7 +300,12 @@ note names the sign-off run that the README's results come from.
    present skew alone, eight edges at N = 19 fell outside at tt with doubled
    wire loads, where the run's fb led the model's by 60 ps two cycles after
    release and still by 25 ps eight cycles later, as the skew neared zero;
-   the repeat at 6 ps put that settling run at 218 CPU-seconds.
+   the repeat at 6 ps put that settling run at 218 CPU-seconds. At ss
+   (commit f5826b4) one fb falling edge at N = 19, at 30.63 ns, still fell
+   outside its window, which is put halfway between two rising edges; the
+   repeat at 6 ps took that settling run to 380 CPU-seconds and the bench
+   to 1064. Not fixed; the falling edge taken from the model's phase is the
+   next step.
 
    The attempts below were run on the settling deck of N = 19 at tt alone
    (commit 16666dd and the loop branch), on a machine with a load of 4 to 6.
