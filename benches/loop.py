@@ -23,10 +23,32 @@ HOLD_S          = 24e-9     # preset holding the 0.5 tap before release
 RELEASE_ERROR_S = 0.25e-9   # fb behind ref at the first edge after release
 ERROR_MIN_S     = 0.1e-9
 CYCLES_JUDGED   = 16
-SETTLE_STEP_S   = 10e-12
 MODEL_CYCLES    = 250       # model run that sets the settling run's length
 SETTLE_DRIFT_S  = 1e-12     # model drift over the judged cycles taken as settled
 SETTLE_MARGIN   = 8
+
+# The run takes short steps only in windows around the edges, which a
+# comb of breakpoints sets, and long ones between them. A window opens
+# before each reference edge and each fb edge that the model expects, and
+# stays open after a rising edge through the PFD's reset and the pump
+# pulse, after a falling one while the drivers switch.
+WINDOW_BEFORE_S = 50e-12
+WINDOW_AFTER_S  = {"rise": 200e-12, "fall": 80e-12}
+FB_MARGIN_S     = 60e-12    # model's fb edge against the run's
+FB_MARGIN_PART  = 0.3       # and this part of the model's largest skew
+FB_MEMORY       = 10        # over this many edges up to the present one
+EDGE_GUARD_S    = {"rise": (25e-12, 120e-12), "fall": (25e-12, 40e-12)}    # an edge this far inside its window
+# Newton stalled on long steps across the fb driver's edge and the PFD's
+# reset, so the steps there are shorter still, in windows from each
+# reference edge and from the model's fb edge (moved by the driver's
+# delay) through the reset.
+FB_DRIVER_S     = 20e-12
+FB_FINE_S       = 30e-12
+RESET_S         = {"rise": 150e-12, "fall": 0.0}
+FINE_GUARD_S    = {"rise": (10e-12, 120e-12), "fall": (10e-12, 10e-12)}
+SETTLE_STEPS    = (         # (pacer periods near the edges and at fb, longest step); None: one fixed step
+    ((200e-12, 70e-12), 200e-12), ((100e-12, 50e-12), 100e-12), (None, 6e-12),
+)
 
 # ---------------------------------------------------------------- ten transistor cycles
 CYCLES          = 10
@@ -39,6 +61,7 @@ LEAD_S          = 2e-9      # pump off at the start of the core cycles
 SETTLE_FROM_S   = 0.3e-9    # the ring's step from the held state dies out
 ENABLE_LEAD_S   = 0.3e-9    # cp_en ahead of the first compared edge
 SIGN_FLOOR      = 0.25      # skews under this part of the step are not judged
+DRIVER_EDGE_S   = 3.5e-9    # reference edge of the pump-off run in the cycles mode
 
 
 class LoopError(sim.SimError):
@@ -232,24 +255,30 @@ def compared_skews(ref_edges, fb_edges, first_ref, count):
 # Runs
 # ---------------------------------------------------------------------------
 
-def run_retrying(corner, name, make_text, step):
-    """Run a deck, again at a shorter step when it stalls.
+def stalled_at(corner, name):
+    """Time at which the deck's run stopped on too small a time step, or None."""
+    log = corner.workdir / name / f"{name}.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    stalled = re.search(r"timestep too small; time = ([-+0-9.eE]+)", text, re.IGNORECASE)
+    return float(stalled.group(1)) if stalled else None
 
-    The gate-current model can stall Newton at a large step, and the failure
-    moves or vanishes with the step.
+
+def run_retrying(corner, name, make_text, steps):
+    """Run a deck at each of the step settings in turn while it stalls.
+
+    The gate-current model can stall Newton after a long step across an
+    edge, and the failure moves or vanishes with the steps.
     """
-    for retry in range(RETRIES + 1):
+    for attempt, step in enumerate(steps):
         try:
-            return sim.run(corner, name, make_text(step))
+            return sim.run(corner, name, make_text(step)), step
         except sim.SimError:
-            log = corner.workdir / name / f"{name}.log"
-            text = log.read_text(errors="replace") if log.is_file() else ""
-            stalled = re.search(r"timestep too small; time = ([-+0-9.eE]+)", text, re.IGNORECASE)
-            if not stalled or retry == RETRIES:
+            at = stalled_at(corner, name)
+            if at is None or attempt == len(steps) - 1:
                 raise
-            print(f"{name}: stalled at {float(stalled.group(1)) * 1e9:.1f} ns with a {step * 1e12:.1f} ps step, "
-                  "run again", file=sys.stderr)
-            step *= 0.6
+            log = corner.workdir / name / f"{name}.log"
+            log.replace(log.with_suffix(f".stalled{attempt}.log"))
+            print(f"{name}: stalled at {at * 1e9:.1f} ns with steps {step}, run again", file=sys.stderr)
 
 
 def rising(data, node, level):
@@ -282,8 +311,8 @@ def calibrate(blocks, n):
     return result, band
 
 
-def settling_length(corner, n, curve, pump, loop_filter):
-    """Reference cycles after release that the model needs to settle, with a margin."""
+def settling_model(corner, n, curve, pump, loop_filter):
+    """The model's run from release, and the reference cycles it needs to settle with a margin."""
     start = calibration.RELEASE_TAP * corner.vdd
     trace = timedomain.simulate(n, curve, pump, loop_filter, start, start, MODEL_CYCLES,
                                 phase_error=RELEASE_ERROR_S)
@@ -291,11 +320,101 @@ def settling_length(corner, n, curve, pump, loop_filter):
     if needed is None:
         print(f"N {n}: the model does not settle within {MODEL_CYCLES} cycles; the run takes them all",
               file=sys.stderr)
-        return MODEL_CYCLES
-    return min(needed + SETTLE_MARGIN, MODEL_CYCLES)
+        return trace, MODEL_CYCLES
+    return trace, min(needed + SETTLE_MARGIN, MODEL_CYCLES)
 
 
-def settling_run(corner, n, code, curve, cycles):
+def settling_length(corner, n, curve, pump, loop_filter):
+    return settling_model(corner, n, curve, pump, loop_filter)[1]
+
+
+def merged(windows, gap=0.0):
+    """(start, stop) windows joined where they overlap or lie within gap, in time order."""
+    joined = []
+    for start, stop in sorted(windows):
+        if stop <= start:
+            raise waves.WaveError("a window must end after it starts")
+        if joined and start <= joined[-1][1] + gap:
+            joined[-1] = (joined[-1][0], max(joined[-1][1], stop))
+        else:
+            joined.append((start, stop))
+    return joined
+
+
+def edge_windows(edges, margins, after):
+    """Windows of short steps from the margin before each edge to the margin and after past it."""
+    edges = np.asarray(edges, dtype=float)
+    margins = np.broadcast_to(np.asarray(margins, dtype=float), edges.shape)
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(margins)) and np.all(margins >= 0)):
+        raise waves.WaveError("garbled edges or margins")
+    return [(edge - margin, edge + margin + after) for edge, margin in zip(edges, margins)]
+
+
+def outside_windows(edges, windows, guard):
+    """Edges not at least guard (before, after) inside one of the merged windows."""
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite(edges)):
+        raise waves.WaveError("garbled edges")
+    starts = np.array([start for start, _ in windows])
+    stops = np.array([stop for _, stop in windows])
+    index = np.searchsorted(starts, edges - guard[0], side="right") - 1
+    inside = (index >= 0) & (stops[np.maximum(index, 0)] >= edges + guard[1])
+    return edges[~inside]
+
+
+def expected_fb_edges(trace, release_hz, n, phase_start, first, stop):
+    """fb rising and falling edges, each with its skew, that the settling run should show.
+
+    The preset holds the tap until release, so fb runs at the release
+    frequency from its start phase; from release on the model's edges are
+    taken, its first reference edge put on the run's first edge after
+    release. A falling edge lies halfway between two rising ones.
+    """
+    period = n / release_hz
+    held = (np.arange(1, math.ceil(first / period) + 2) - phase_start) * period
+    held = held[(held > 0) & (held < first - T_REF / 2)]
+    model = trace.fb_edges - trace.ref_edges[0] + first
+    count = np.count_nonzero(model < stop)
+    rising_edges = np.concatenate([held, model[:count + 1]])
+    skews = np.concatenate([np.zeros(held.size), trace.skew[:count + 1]])
+    falling_edges = np.concatenate([[rising_edges[0] - period / 2], (rising_edges[1:] + rising_edges[:-1]) / 2])
+    return {"rise": (rising_edges, skews), "fall": (falling_edges, skews)}
+
+
+def pacer_windows(windows):
+    """Windows merged across the pacer's ramps and clear of time zero."""
+    windows = merged(windows, gap=4 * decks.PACE_RAMP_S)
+    return [(max(start, 2 * decks.PACE_RAMP_S), stop) for start, stop in windows if stop > 2 * decks.PACE_RAMP_S]
+
+
+def recent_peak(values, memory=FB_MEMORY):
+    """Largest magnitude over the last memory values up to each one."""
+    values = np.abs(np.asarray(values, dtype=float))
+    if values.ndim != 1 or not np.all(np.isfinite(values)) or memory < 1:
+        raise waves.WaveError("garbled values or memory")
+    return np.array([values[max(0, i - memory + 1):i + 1].max() for i in range(values.size)])
+
+
+def settling_windows(ref_first, stop, fb_edges):
+    """Windows of short steps around every edge, and of shorter ones around the fb edges.
+
+    The run's fb edges strayed from the model's by up to a quarter of the
+    skew at release for several cycles after it (tt, doubled wire loads),
+    so an fb window's margin follows the largest recent skew.
+    """
+    ref = ref_first + T_REF * np.arange(int((stop - ref_first) / T_REF) + 1)
+    edges, fine = [], []
+    for edge, shift in (("rise", 0.0), ("fall", T_REF / 2)):
+        edges += edge_windows(ref + shift, WINDOW_BEFORE_S, WINDOW_AFTER_S[edge])
+        times, skews = fb_edges[edge]
+        peak = recent_peak(skews)
+        edges += edge_windows(times, FB_MARGIN_S + FB_MARGIN_PART * peak, WINDOW_AFTER_S[edge])
+        fine += edge_windows(times + FB_DRIVER_S, FB_FINE_S + FB_MARGIN_PART * peak, RESET_S[edge])
+    fine += edge_windows(ref, FB_DRIVER_S, RESET_S["rise"])
+    return pacer_windows(edges), pacer_windows(fine)
+
+
+def settling_run(corner, n, code, curve, cycles, trace):
     """From the preset's 0.5 tap with a phase error, to lock, on the behavioural ring."""
     vdd = corner.vdd
     release_hz = float(curve.frequency(calibration.RELEASE_TAP * vdd))
@@ -303,11 +422,33 @@ def settling_run(corner, n, code, curve, cycles):
     ref_first = first % T_REF
     phase_start = (-release_hz / n * (first + RELEASE_ERROR_S)) % 1.0
     stop = first + cycles * T_REF + 0.3e-9
+    windows = settling_windows(ref_first, stop, expected_fb_edges(trace, release_hz, n, phase_start, first, stop))
 
-    def make_text(step):
-        return decks.settling_deck(corner, n, code, curve, ref_first, phase_start, HOLD_S, stop, step)
+    def make_text(steps):
+        periods, longest = steps
+        pacers = list(zip(windows, periods)) if periods else []
+        return decks.settling_deck(corner, n, code, curve, ref_first, phase_start, HOLD_S, stop, longest, pacers)
 
-    data = run_retrying(corner, f"settle_n{n}", make_text, SETTLE_STEP_S).table("settle.dat")
+    name = f"settle_n{n}"
+    result, steps = run_retrying(corner, name, make_text, SETTLE_STEPS)
+    data = result.table("settle.dat")
+    if steps[0]:
+        missed = []
+        for edge in ("rise", "fall"):
+            for node in ("ref", "fb"):
+                edges = waves.crossings(data["time"], data[f"v({node})"], vdd / 2, edge)
+                missed.append(outside_windows(edges[edges < stop - WINDOW_AFTER_S[edge]], windows[0],
+                                              EDGE_GUARD_S[edge]))
+            edges = waves.crossings(data["time"], data["v(fb)"], vdd / 2, edge)
+            missed.append(outside_windows(edges[edges < stop - WINDOW_AFTER_S[edge]], windows[1], FINE_GUARD_S[edge]))
+        missed = np.sort(np.concatenate(missed))
+        if missed.size:
+            # The model's edges strayed from the run's, so the run is repeated
+            # at the short fixed step throughout.
+            print(f"{name}: {missed.size} edges outside the short-step windows, first at "
+                  f"{missed[0] * 1e9:.2f} ns, run again", file=sys.stderr)
+            result, steps = run_retrying(corner, name, make_text, [step for step in SETTLE_STEPS if not step[0]])
+            data = result.table("settle.dat")
     ref_edges = rising(data, "ref", vdd / 2)
     fb_edges = rising(data, "fb", vdd / 2)
     fb_edges = fb_edges[fb_edges > HOLD_S]
@@ -326,20 +467,33 @@ def settling_run(corner, n, code, curve, cycles):
         "lock_error_ps": error * 1e12, "drift_ps": settling_drift(tail) * 1e12,
         "settled_skew_s": float(np.mean(tail)), "driver_delay_s": driver_delay,
         "fb_edges": fb_edges, "skew": skew, "time": data["time"], "vctrl": data["v(vctrl)"],
+        "steps": steps,
     }
 
 
-def pump_off_run(corner, n, band, code, vctrl, hold=False):
+def pump_off_run(corner, n, band, code, vctrl, hold=False, ref_rising=()):
     """Whole core powered up with the pump off: fb edges, ring frequency and the final state."""
     step = T_REF / n / STEPS_PER_CYCLE
-    text = decks.core_deck(corner, n, band, code, vctrl, [], None, PUMP_OFF_S, step,
+    text = decks.core_deck(corner, n, band, code, vctrl, list(ref_rising), None, PUMP_OFF_S, step,
                            hold=hold, keep_from=RESIDUAL_FROM)
     data = sim.run(corner, f"pump_off_n{n}", text).table("core.dat")
     fb_edges = waves.crossings(data["time"], data["fb"], corner.vdd / 2, "rise")
     if fb_edges.size == 0:
         raise LoopError(f"N {n}: no divider edge in the pump-off run after {RESIDUAL_FROM * 1e9:g} ns")
     hz = waves.frequency(data["time"], data["clk0"], corner.vdd / 2, start=RESIDUAL_FROM)
-    return fb_edges, float(hz), final_state(data), float(data["time"][-1])
+    return fb_edges, float(hz), final_state(data), float(data["time"][-1]), data
+
+
+def driver_delay(data, source_rising, vdd):
+    """Delay of the ref driver from the middle of the source's edge to ref crossing half vdd."""
+    edges = waves.crossings(data["time"], data["ref"], vdd / 2, "rise")
+    edges = edges[edges > source_rising]
+    if edges.size == 0:
+        raise waves.WaveError("no ref edge after the source's edge")
+    delay = float(edges[0] - source_rising - decks.EDGE_S / 2)
+    if not 0 < delay < T_REF / 8:
+        raise waves.WaveError(f"ref driver delay of {delay * 1e12:.1f} ps is not credible")
+    return delay
 
 
 def next_fb_edge(fb_edges, hz, end, n, hz_next):
@@ -348,8 +502,12 @@ def next_fb_edge(fb_edges, hz, end, n, hz_next):
     return remaining + max(0, math.ceil((LEAD_S - remaining) * hz_next / n)) * n / hz_next
 
 
-def transistor_cycles(corner, n, band, code, curve, settled):
-    """Ten reference cycles of the whole core, started in lock, with a reference phase step."""
+def transistor_cycles(corner, n, band, code, curve, settled=None):
+    """Ten reference cycles of the whole core, started in lock, with a reference phase step.
+
+    Without a settling run the reference is placed at zero skew, with the
+    driver's delay taken from a reference edge in the pump-off run.
+    """
     vdd = corner.vdd
     target = n * F_REF
 
@@ -357,7 +515,11 @@ def transistor_cycles(corner, n, band, code, curve, settled):
     # corrected once, and the run starts where that one ends, with the bias
     # and the pump at their idle operating point.
     guess = curve.control_at(target)
-    fb_edges, hz, state, end = pump_off_run(corner, n, band, code, guess)
+    if settled is None:
+        fb_edges, hz, state, end, data = pump_off_run(corner, n, band, code, guess, ref_rising=[DRIVER_EDGE_S])
+        settled = {"settled_skew_s": 0.0, "driver_delay_s": driver_delay(data, DRIVER_EDGE_S, vdd)}
+    else:
+        fb_edges, hz, state, end, _ = pump_off_run(corner, n, band, code, guess)
     vctrl = guess + (target - hz) / curve.slope(guess)
     state.update(idle_pump_state(corner, code, vctrl))
     fb_first = next_fb_edge(fb_edges, hz, end, n, target)
@@ -399,7 +561,7 @@ def acquisition(corner, n, band, code, cycles):
     # The pump-off run holds the tap too. Placed from a run on the filter
     # alone, fb trailed ref by 161 ps at release instead of 250 ps at tt
     # (N = 19, schematic).
-    fb_edges, hz, state, end = pump_off_run(corner, n, band, code, start, hold=True)
+    fb_edges, hz, state, end, _ = pump_off_run(corner, n, band, code, start, hold=True)
     state.update(idle_pump_state(corner, code, start))
     fb_first = next_fb_edge(fb_edges, hz, end, n, hz)
 
@@ -513,13 +675,16 @@ def model_skews(n, curve, pump, loop_filter, cycles):
     return skews
 
 
-def one_setting(corner, blocks, loop_filter, n):
+def one_setting(corner, blocks, loop_filter, n, settling=True):
+    """Calibration, the settling run (unless left out) and the ten core cycles at one N."""
     cpu = [sim.children_cpu_s()]
     found, band = calibrate(blocks, n)
     pump = blocks.pump(found.code).curve
     cpu.append(sim.children_cpu_s())
-    length = settling_length(corner, n, band.curve, pump, loop_filter)
-    settled = settling_run(corner, n, found.code, band.curve, length)
+    settled = None
+    if settling:
+        trace, length = settling_model(corner, n, band.curve, pump, loop_filter)
+        settled = settling_run(corner, n, found.code, band.curve, length, trace)
     cpu.append(sim.children_cpu_s())
     cycles = transistor_cycles(corner, n, found.band, found.code, band.curve, settled)
     cpu.append(sim.children_cpu_s())
@@ -538,15 +703,17 @@ def describe(result):
     print(f"N {n}: band {found.band} from the search on ring runs ({decisions}); "
           f"code {found.code} from counts {found.counts[0]} and {found.counts[1]} at taps "
           f"{calibration.TRIM_TAPS[0]} and {calibration.TRIM_TAPS[1]} of vdd", file=sys.stderr)
-    print(f"N {n}: settling run from {settled['release_hz'] / 1e9:.4f} GHz at the 0.5 tap, "
-          f"phase error {settled['initial_error_ps']:.0f} ps at release, lock error "
-          f"{settled['lock_error_ps']:.1f} ps, drift {settled['drift_ps']:.2f} ps", file=sys.stderr)
+    if settled is not None:
+        print(f"N {n}: settling run from {settled['release_hz'] / 1e9:.4f} GHz at the 0.5 tap, "
+              f"phase error {settled['initial_error_ps']:.0f} ps at release, lock error "
+              f"{settled['lock_error_ps']:.1f} ps, drift {settled['drift_ps']:.2f} ps", file=sys.stderr)
     skews = " ".join(f"{value * 1e12:.1f}" for value in cycles["skews"])
     model = " ".join(f"{value * 1e12:.1f}" for value in result["model"])
     print(f"N {n}: core from vctrl {cycles['vctrl']:.4f} V, residual {cycles['residual'] * 1e6:.0f} ppm, "
           f"counts {[int(count) for count in cycles['counts']]}, skews (ps) {skews}, model (ps) {model}", file=sys.stderr)
-    print(f"N {n}: CPU (s) calibration {result['cpu'][0]:.0f}, settling run of {settled['cycles']} cycles "
-          f"{result['cpu'][1]:.0f}, core cycles {result['cpu'][2]:.0f}", file=sys.stderr)
+    settling = f"settling run of {settled['cycles']} cycles {result['cpu'][1]:.0f}, " if settled else ""
+    print(f"N {n}: CPU (s) calibration {result['cpu'][0]:.0f}, {settling}core cycles {result['cpu'][2]:.0f}",
+          file=sys.stderr)
 
 
 def worst(values):
@@ -576,20 +743,43 @@ def bench(corner):
     figures["start_freq_error_pct"] = worst(figures[f"start_freq_error_n{n}_pct"] for n in SETTINGS)
     figures["lock_error_ps"] = max(r["settled"]["lock_error_ps"] for r in results)
     figures["lock_drift_ps"] = max(r["settled"]["drift_ps"] for r in results)
-    figures["start_freq_residual_ppm"] = worst(1e6 * r["cycles"]["residual"] for r in results)
-    figures["count_errors"] = sum(r["cycles"]["count_errors"] for r in results)
-    figures["sign_errors"] = sum(r["cycles"]["sign_errors"] for r in results)
-    figures["spur_dbc"] = max(r["cycles"]["spur_dbc"] for r in results)
-    figures["power_mw"] = by_n[19]["cycles"]["power_mw"]
-    figures["step_error_pct"] = max(r["step_error_pct"] for r in results)
-    figures["correction_error_pct"] = max(r["correction_error_pct"] for r in results)
+    figures.update(cycle_figures(results))
+    figures["cpu_settling_s"] = sum(r["cpu"][1] for r in results)
+    plot_cycles(corner, results)
+    sim.report(figures)
+
+
+def cycle_figures(results):
+    """Figures of the ten core cycles and their comparison with the model."""
+    by_n = {result["n"]: result for result in results}
+    figures = {
+        "start_freq_residual_ppm": worst(1e6 * r["cycles"]["residual"] for r in results),
+        "count_errors": sum(r["cycles"]["count_errors"] for r in results),
+        "sign_errors": sum(r["cycles"]["sign_errors"] for r in results),
+        "spur_dbc": max(r["cycles"]["spur_dbc"] for r in results),
+        "power_mw": by_n[19]["cycles"]["power_mw"],
+        "step_error_pct": max(r["step_error_pct"] for r in results),
+        "correction_error_pct": max(r["correction_error_pct"] for r in results),
+    }
     for n, result in sorted(by_n.items(), reverse=True):
         figures[f"step_error_n{n}_pct"] = result["step_error_pct"]
         figures[f"correction_error_n{n}_pct"] = result["correction_error_pct"]
     figures["cpu_calibration_s"] = sum(r["cpu"][0] for r in results)
-    figures["cpu_settling_s"] = sum(r["cpu"][1] for r in results)
     figures["cpu_cycles_s"] = sum(r["cpu"][2] for r in results)
-    plot_cycles(corner, results)
+    return figures
+
+
+def cycles_bench(corner):
+    """Calibration and the ten core cycles at both N, without the settling run, outside CI."""
+    blocks = measure.Blocks(corner, workers=WORKERS)
+    loop_filter = timedomain.Filter(*measure.filter_values(corner))
+    results = [one_setting(corner, blocks, loop_filter, n, settling=False) for n in SETTINGS]
+    figures = {}
+    for result in results:
+        describe(result)
+        figures[f"band_n{result['n']}"] = result["found"].band
+        figures[f"code_n{result['n']}"] = result["found"].code
+    figures.update(cycle_figures(results))
     sim.report(figures)
 
 
@@ -623,5 +813,11 @@ def acquisition_bench(corner):
     sim.report(figures)
 
 
+MODES = {"acquisition": acquisition_bench, "cycles": cycles_bench}
+
 if __name__ == "__main__":
-    sim.main(acquisition_bench if os.environ.get("LOOP_RUN") == "acquisition" else bench)
+    mode = os.environ.get("LOOP_RUN")
+    if mode and mode not in MODES:
+        print(f"bench failed: LOOP_RUN={mode} is not one of {', '.join(MODES)}", file=sys.stderr)
+        sys.exit(1)
+    sim.main(MODES[mode] if mode else bench)
