@@ -56,8 +56,9 @@ its severity, the fix, and the test or run that covers it now.
        offset trim with shorted inputs, 1.5 mV resolution at ss.
      - bandsel bench at every corner, seeds 1 to 5, both orders
        (threshold_pct), and with a 5% pump mismatch added in the bench
-       (threshold_mismatch_pct, own row band_detector_pump_mismatch). Both
-       miss at tt so far and are on the pending list.
+       (threshold_mismatch_pct, own row band_detector_pump_mismatch); the
+       same bench at the four range crossings and with doubled wire loads
+       (make crossings, make wire_loads).
    * - R4
      - The lock detector sampled on the edges it counted, so four exact
        64-cycle windows took about 7.7 us and cal_fail fired on a locked
@@ -282,6 +283,19 @@ through against the failing cases above before it was kept.
        without a swap, and a swap clocked on ref could not be timed against
        the asynchronous feedback windows. The offset trim needs 32
        reference cycles, not 16.
+   * - The offset trim runs through the whole charge path: during the trim
+       ref stands in for fb, each capacitor integrates its own window as in
+       a decision, and the comparator's inputs are shorted only after both
+       windows. Each capacitor is held at vss until its own window, the
+       pump current flows into a diode between windows, and ref reaches its
+       divider through a copy of the fb multiplexer's path.
+     - A trim with shorted inputs ran at another common mode than a
+       decision and missed the pump path's own offset, so the flip point
+       stood at 1.75 to 2.59% against 1.0% (failures 4.10 to 4.14). With
+       the trim through the charge path it read 0.14, 0.16 and 0.31% at tt,
+       ss and ff (bandsel bench, commit d8503f2, schematic).
+     - bandsel bench at every corner (threshold_pct,
+       threshold_mismatch_pct, slow_band_errors) and at the crossings.
      - bandsel bench, threshold_mismatch_pct and slow_band_errors; the
        logic's run and trim timing in the logic bench.
    * - The ring's tail has four parts (a fixed footer, a stacked pair on
