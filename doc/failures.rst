@@ -78,8 +78,19 @@ note names the sign-off run that the README's results come from.
    estimated wire, and the bank's range was set with it at 1x at both ends
    (band 31 at ff is 5% under 3.0 GHz at the search tap). Removing the
    1.5 fF fixed node capacitors (trial commit 9a95355, reverted) reached
-   N = 18 but not 19. Not fixed. The bank needs more range, with more ring
-   drive against the wire loads, and every ring-based bench rerun.
+   N = 18 but not 19. A second trial widened every ring-stage device by
+   4/3, the start devices from 12 to 16 fins, and the band unit to 2.5 fF
+   without the fixed capacitors. It met every osc row at tt, ss and ff at
+   1x and 2x (band 0 at 5.41 GHz at the ss search tap with doubled loads,
+   band 31 at 2.69 GHz at ff), and the model rows at all six points
+   (signoff sim osc and model, design runs, schematic). It was not kept,
+   because the pfdcp bench at tt then stopped on a singular matrix at the
+   ring's lifted node in one phase run's operating point, and at ss with
+   doubled loads the static phase error read 26.1 ps against 20 ps (4.7 ps
+   of it from the doubled wires between the PFD and the pump, Doubled wire
+   loads section 3.2).
+   Not fixed. The bank needs more range, with more ring drive against the
+   wire loads, and every ring-based bench rerun.
    The runs are in Doubled wire loads, section 3.1.
 
 2 Divider
