@@ -35,7 +35,7 @@ SETTLE_MARGIN   = 8
 WINDOW_BEFORE_S = 50e-12
 WINDOW_AFTER_S  = {"rise": 200e-12, "fall": 80e-12}
 FB_MARGIN_S     = 60e-12    # model's fb edge against the run's
-FB_MARGIN_PART  = 0.3       # and this part of the model's largest skew
+FB_MARGIN_PART  = 0.45      # and this part of the model's largest skew
 FB_MEMORY       = 10        # over this many edges up to the present one
 EDGE_GUARD_S    = {"rise": (25e-12, 120e-12), "fall": (25e-12, 40e-12)}    # an edge this far inside its window
 # Newton stalled on long steps across the fb driver's edge and the PFD's
@@ -398,9 +398,10 @@ def recent_peak(values, memory=FB_MEMORY):
 def settling_windows(ref_first, stop, fb_edges):
     """Windows of short steps around every edge, and of shorter ones around the fb edges.
 
-    The run's fb edges strayed from the model's by up to a quarter of the
-    skew at release for several cycles after it (tt, doubled wire loads),
-    so an fb window's margin follows the largest recent skew.
+    The run's fb edges led the model's by up to 28% of the skew at release
+    for several cycles after it, since the release of the preset and the
+    pump kicked vctrl up by 34 mV (ss), which the model does not see. An
+    fb window's margin therefore follows the largest recent skew.
     """
     ref = ref_first + T_REF * np.arange(int((stop - ref_first) / T_REF) + 1)
     edges, fine = [], []

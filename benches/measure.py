@@ -37,7 +37,8 @@ MARGIN_OWN      = 0.08  # scaled from the band's own nearest point
 # Each N's band from 0 to vdd, and its lock point unless a point lies within LOCK_SPAN
 CURVE           = (0.0, 0.35, 0.5, 0.65, 1.0)
 LOCK_SPAN       = 0.01
-PUMP_POINTS     = 41
+PUMP_SWEEP      = (0.2, 0.8)   # vctrl swept, fractions of vdd
+PUMP_POINTS     = 25
 LOAD_HZ         = 100e6
 
 
@@ -234,16 +235,21 @@ def pump_deck(corner, code):
     last solution, which converges where an operating point with a switch
     already on can find a singular matrix.
     """
+    low, high = (fraction * corner.vdd for fraction in PUMP_SWEEP)
+    step = (high - low) / (PUMP_POINTS - 1)
     body = [sim.DRIVER, "Vdd vdd 0 {vdd}"]
     body += [static_level(node, node, level) for node, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1))]
     for i in range(6):
         body.append(f"Vc{i} c{i}_src 0 {'{vdd}' if (code >> i) & 1 else '0'}\nxdc{i} c{i}_src c{i} vdd 0 bench_driver")
     body.append("xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vpump vdd 0 cp")
     body.append("xbias ibias vdd 0 cp_bias")
-    body.append("Vmeter vpump vctrl 0\nVctrl vctrl 0 0")
+    body.append(f"Vmeter vpump vctrl 0\nVctrl vctrl 0 {low:.5f}")
     body += [f"Cw_{net} {net} 0 {{1f*wire_scale}}" for net in ("up", "upb", "dn", "dnb", "ibias", "vctrl")]
-    step = corner.vdd / (PUMP_POINTS - 1)
-    sweep = f"dc vctrl 0 {corner.vdd + step / 2:.5f} {step:.6f}"
+
+    # The sweeps keep a margin around the control window but stay clear of
+    # 0 V, where the down device's inner node left the first point singular
+    # at ff with resistors 15% high.
+    sweep = f"dc vctrl {low:.5f} {high + step / 2:.5f} {step:.6f}"
     vdd = f"{corner.vdd:.4f}"
     body.append(f"""
 .options vntol=1e-5 rshunt=1e12
