@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
-# test_measure.py: filter values, stepped ring levels and run schedules
+# test_measure.py: filter values, ring levels, schedules and pump sweep
 # ---------------------------------------------------------------------------
 import pathlib
+import re
 from types import SimpleNamespace
 
 import numpy as np
@@ -96,3 +97,16 @@ def test_schedule_holds_enough_cycles_at_the_slow_edge_of_the_margin(band):
     for k, hz in enumerate(estimates):
         cycles = (starts[k + 1] - starts[k] - measure.RAMP) * hz * (1 - measure.MARGIN)
         assert cycles >= measure.SETTLE_CYCLES + measure.MEASURED_CYCLES
+
+
+# ---------------------------------------------------------------- pump sweep
+
+def test_pump_sweep_stays_off_zero_and_covers_the_window():
+    text = measure.pump_deck(SimpleNamespace(vdd=VDD, header="header.spice", netlist="cells.spice"), 35)
+    sweeps = re.findall(r"^dc vctrl (\S+) (\S+) (\S+)$", text, re.MULTILINE)
+    assert len(sweeps) == 2 and sweeps[0] == sweeps[1]
+    start, stop, step = (float(value) for value in sweeps[0])
+    assert start == pytest.approx(0.2 * VDD, abs=1e-5)
+    assert int((stop - start) / step) + 1 == measure.PUMP_POINTS
+    assert start + (measure.PUMP_POINTS - 1) * step == pytest.approx(0.8 * VDD, abs=1e-5)
+    assert re.search(rf"^Vctrl vctrl 0 {start:.5f}$", text, re.MULTILINE)
