@@ -170,7 +170,8 @@ note names the sign-off run that the README's results come from.
    DC sweeps from 0 V warned of a singular matrix, and ring-load devices
    with all terminals grounded were singular. Fix: noopiter with 10 Gohm
    shunts in the phase runs, sweeps inside the control window, and whole
-   ring stages as the vctrl load.
+   ring stages as the vctrl load. The loop bench's pump run met the same
+   sweep fault later (5.13).
 
 4 Band selection
 ================
@@ -396,8 +397,7 @@ note names the sign-off run that the README's results come from.
    (commit f5826b4) one fb falling edge at N = 19, at 30.63 ns, still fell
    outside its window, which is put halfway between two rising edges; the
    repeat at 6 ps took that settling run to 380 CPU-seconds and the bench
-   to 1064. Not fixed; the falling edge taken from the model's phase is the
-   next step.
+   to 1064. Fixed in 5.12.
 
    The attempts below were run on the settling deck of N = 19 at tt alone
    (commit 16666dd and the loop branch), on a machine with a load of 4 to 6.
@@ -440,8 +440,7 @@ note names the sign-off run that the README's results come from.
    finished the 41 points, but the warning voids the run, so the bench
    stopped after 24 CPU-seconds. The pump run belongs to the shared block
    measurements, which sweep from 0 V as the pfdcp decks did before 3.11.
-   Not fixed here; the sweep inside the control window, as in 3.11, is the
-   likely cure.
+   Fixed in 5.13.
 
 5.11 No band for N = 19 at ss with doubled wire loads, open
    Cause: at ss (110 C, 0.665 V) with wire_scale 2 the band search ended at
@@ -451,6 +450,31 @@ note names the sign-off run that the README's results come from.
    16 seconds after it started. This is the oscillator's range, not the
    loop's.
    Not fixed; the oscillator's owner has it.
+
+5.12 fb edges ahead of their windows after release
+   Cause: releasing the preset and enabling the pump kicked vctrl from
+   0.332 to 0.367 V within 0.2 ns at ss (N = 19), before the first compared
+   edge, and the model starts from the tap without that kick. The run's fb
+   therefore led the model's by 53, 63 and 55 ps at the second to fourth
+   edges after release, and its falling edges by up to 70 ps, which is 28%
+   of the 250 ps at release. The falling edges themselves lay within 19 ps
+   of halfway between their rising edges, so their placement was not the
+   cause. With the margin at 30% of the largest recent skew the falling
+   edge at 30.63 ns lay within 5 ps of its window's start, and outside it
+   in the run of 5.9, which was then repeated at a fixed 6 ps. Fix: the
+   margin is 45% of the largest recent skew, which leaves 41 ps at that
+   edge. The ss run then needed no repeat: 108 and 213 CPU-seconds for
+   the settling runs at N = 19 and 12, 816 for the bench (load about 5),
+   against 380, 201 and 1064 before.
+
+5.13 Pump sweep from 0 V
+   Cause: the pump run of the block measurements swept vctrl from 0 V to
+   vdd, and at ff with rfac 1.15 and cfac 1.10 its first point was singular
+   (5.10). Fix: as in 3.11, the operating point and both sweeps stay clear of
+   0 V, from 0.2 to 0.8 of vdd in 25 steps of 2.5% of vdd. That covers the
+   control window with a margin, and the model holds the end values past
+   it. At ss the new run read the same current as the old one at 0.3325 V
+   (19.343 uA up at code 28).
 
 6 Noise estimate
 ================
