@@ -474,7 +474,13 @@ note names the sign-off run that the README's results come from.
    0 V, from 0.2 to 0.8 of vdd in 25 steps of 2.5% of vdd. That covers the
    control window with a margin, and the model holds the end values past
    it. At ss the new run read the same current as the old one at 0.3325 V
-   (19.343 uA up at code 28).
+   (19.343 uA up at code 28). In the cycles mode at ff with rfac 1.15 and
+   cfac 1.10 (commit 858432a, schematic) the pump run at code 35 then ran
+   without a warning. That run read a step error of 7.0% (N = 19), a
+   correction error of 14.0% (N = 12), no count or sign error, a spur of
+   -54.2 dBc, 3.52 mW and a residual of -859 ppm. It took 46.5 CPU-seconds
+   for calibration and 510.7 for the core cycles, 557.4 in all (load
+   about 4.5).
 
 6 Noise estimate
 ================
