@@ -30,6 +30,9 @@ TIMEOUT_S  = 150 * 60
 # Environment a bench needs in these sweeps
 BENCH_ENV = {"loop": {"LOOP_RUN": "cycles"}}
 
+# Rows that a bench's sweep mode does not make (the cycles mode has no settling run)
+MODE_ABSENT = {"loop": {"lock_typical", "lock", "lock_settled"}}
+
 # Sets of runs: case -> (corner, --at settings)
 CROSSINGS = {
     "slow_cold":     ("ss", ["temp=-40"]),
@@ -132,8 +135,11 @@ def read_figures(folder, bench):
     return found
 
 
-def collect(folder, bench, rows):
-    """Figures and signoff's verdicts of one run folder. Raises ValueError where output is missing."""
+def collect(folder, bench, rows, absent=()):
+    """Figures and signoff's verdicts of one run folder. Raises ValueError where output is missing.
+
+    Rows named in absent may lack a figure; they are kept with verdict 'not made in this mode'.
+    """
     folder = pathlib.Path(folder)
     spec = folder / "spec"
     if not (spec / "values.csv").is_file() or not (spec / "table.md").is_file():
@@ -169,7 +175,10 @@ def collect(folder, bench, rows):
         out.append(entry)
     if not out:
         raise ValueError(f"{spec / 'table.md'}: no rows")
-    if missing := [row["row"] for row in out if row["figure"] is None]:
+    for row in out:
+        if row["figure"] is None and row["row"] in absent:
+            row["verdict"] = "not made in this mode"
+    if missing := [row["row"] for row in out if row["figure"] is None and row["row"] not in absent]:
         raise ValueError(f"no figure for {', '.join(missing)}", out)
     return out
 
@@ -242,8 +251,10 @@ def finish(entry, out, rows):
     """Add the figures and verdicts of a finished run folder to its entry."""
     entry["figures"] = read_figures(ROOT / out, entry["bench"])
     entry["cpu_s"] = cpu_of(entry["figures"])
+    moded = entry.get("env") and entry["env"] == BENCH_ENV.get(entry["bench"])
+    absent = MODE_ABSENT.get(entry["bench"], set()) if moded else set()
     try:
-        entry["rows"] = collect(ROOT / out, entry["bench"], rows)
+        entry["rows"] = collect(ROOT / out, entry["bench"], rows, absent)
     except ValueError as error:
         entry["rows"] = error.args[1] if len(error.args) > 1 else []
         entry.setdefault("failure", error.args[0])

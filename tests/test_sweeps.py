@@ -204,3 +204,26 @@ def test_run_without_output_fails(tmp_path, monkeypatch):
 def test_run_that_hangs_fails(tmp_path, monkeypatch):
     entry = fake_run(tmp_path, monkeypatch, "hang")
     assert entry["status"] == "failed" and "timed out" in entry["failure"]
+
+
+# ---------------------------------------------------------------- sweep modes
+
+def loop_entry(env):
+    entry = {"case": "slow_cold", "bench": "loop", "commit": "abc1234", "exit_status": 1, "env": env}
+    return sweeps.finish(entry, CASES / "loop_cycles", ROWS)
+
+
+def test_cycles_mode_keeps_the_rows_it_makes():
+    entry = loop_entry({"LOOP_RUN": "cycles"})
+    assert entry["status"] == "ran"
+    rows = {row["row"]: row for row in entry["rows"]}
+    assert rows["ref_spur"]["figure"] == pytest.approx(-51.3119)
+    assert rows["power"]["figure"] == pytest.approx(2.41706)
+    assert rows["lock"]["figure"] is None
+    assert rows["lock"]["verdict"] == "not made in this mode"
+
+
+def test_missing_settling_rows_fail_outside_the_cycles_mode():
+    entry = loop_entry({})
+    assert entry["status"] == "failed"
+    assert "lock" in entry["failure"]
