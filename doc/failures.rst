@@ -465,7 +465,7 @@ note names the sign-off run that the README's results come from.
    margin is 45% of the largest recent skew, which leaves 41 ps at that
    edge. The ss run then needed no repeat: 108 and 213 CPU-seconds for
    the settling runs at N = 19 and 12, 816 for the bench (load about 5),
-   against 380, 201 and 1064 before. At ff (commit 0eb2d0f, load 4 falling
+   against 380, 201 and 1064 before. At ff (commit 63a27b5, load 4 falling
    to 1) every row was met, but the settling runs took 170 CPU-seconds at
    each N against 104 and 131 before, and the bench 976 (16.3 CPU-minutes,
    over the limit of 15) against 743. The core cycles, whose decks did not
