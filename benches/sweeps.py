@@ -27,7 +27,7 @@ SLOTS      = {"osc": 2, "divider": 1, "bandsel": 1, "pfdcp": 2, "model": 2, "loo
 SLOT_LIMIT = 3
 TIMEOUT_S  = 150 * 60
 
-# Environment a bench needs in these sweeps
+# Environment a bench needs at the crossings (the wire-load runs take the whole bench)
 BENCH_ENV = {"loop": {"LOOP_RUN": "cycles"}}
 
 # Rows that a bench's sweep mode does not make (the cycles mode has no settling run)
@@ -338,7 +338,7 @@ def wire_jobs(benches, corners, plain=True):
     for corner in corners:
         for bench in benches:
             common = {"kind": "wire_loads", "data_file": str(DATA / "wire_loads.json"),
-                      "bench": bench, "corner": corner, "env": BENCH_ENV.get(bench, {})}
+                      "bench": bench, "corner": corner, "env": {}}
             jobs.append({**common, "case": f"wire2_{corner}", "at": ["wire_scale=2"]})
             if plain:
                 jobs.append({**common, "case": f"wire1_{corner}", "at": []})

@@ -227,3 +227,9 @@ def test_missing_settling_rows_fail_outside_the_cycles_mode():
     entry = loop_entry({})
     assert entry["status"] == "failed"
     assert "lock" in entry["failure"]
+
+
+def test_wire_load_runs_take_the_whole_bench():
+    jobs = sweeps.wire_jobs(["loop"], ["tt"])
+    assert [job["env"] for job in jobs] == [{}, {}]
+    assert all(job["env"] == {"LOOP_RUN": "cycles"} for job in sweeps.crossing_jobs(["loop"]))
