@@ -243,12 +243,14 @@ def pump_deck(corner, code):
         body.append(f"Vc{i} c{i}_src 0 {'{vdd}' if (code >> i) & 1 else '0'}\nxdc{i} c{i}_src c{i} vdd 0 bench_driver")
     body.append("xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vpump vdd 0 cp")
     body.append("xbias ibias vdd 0 cp_bias")
-    body.append(f"Vmeter vpump vctrl 0\nVctrl vctrl 0 {low:.5f}")
+    body.append(f"Vmeter vpump vctrl 0\nVctrl vctrl 0 {(low + high) / 2:.5f}")
     body += [f"Cw_{net} {net} 0 {{1f*wire_scale}}" for net in ("up", "upb", "dn", "dnb", "ibias", "vctrl")]
 
     # The sweeps keep a margin around the control window but stay clear of
     # 0 V, where the down device's inner node left the first point singular
-    # at ff with resistors 15% high.
+    # at ff with resistors 15% high. The first operating point is solved at
+    # the window's middle, because at 0.2 vdd the up switch's inner node was
+    # singular at ff, code 34.
     sweep = f"dc vctrl {low:.5f} {high + step / 2:.5f} {step:.6f}"
     vdd = f"{corner.vdd:.4f}"
     body.append(f"""

@@ -498,6 +498,16 @@ note names the sign-off run that the README's results come from.
    for calibration and 510.7 for the core cycles, 557.4 in all (load
    about 4.5).
 
+5.14 Pump operating point at the sweep's start
+   Cause: with the first operating point at 0.2 vdd, the model bench's pump
+   run at ff, code 34, warned of a singular matrix at the up switch's
+   inner node, which voids the run, so the model rows at ff had no figure
+   in the sign-off run of commit 51ce12c. Fix: the operating point is
+   solved at the window's middle and both sweeps still run from 0.2 to 0.8
+   of vdd. Rerun by hand on that run's decks, codes 30 to 32 at tt, 27 to
+   29 at ss and 34 to 36 at ff gave no warning, and the code-34 currents
+   equalled the first run's at every point.
+
 6 Noise estimate
 ================
 

@@ -109,4 +109,4 @@ def test_pump_sweep_stays_off_zero_and_covers_the_window():
     assert start == pytest.approx(0.2 * VDD, abs=1e-5)
     assert int((stop - start) / step) + 1 == measure.PUMP_POINTS
     assert start + (measure.PUMP_POINTS - 1) * step == pytest.approx(0.8 * VDD, abs=1e-5)
-    assert re.search(rf"^Vctrl vctrl 0 {start:.5f}$", text, re.MULTILINE)
+    assert re.search(rf"^Vctrl vctrl 0 {0.5 * VDD:.5f}$", text, re.MULTILINE)

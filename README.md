@@ -123,13 +123,36 @@ N = 12, with 0.75 ps of drift over the judged cycles, a reference spur of
 -62.3 dBc and 2.79 mW at N = 19 (schematic, 75 CPU-minutes). Its plots are
 lock_tt.png and spectrum_tt.png below.
 
-Both planted faults were caught in the same run: a lock detector that
-accepts one count of difference (logic_bench) and a pump reference diode left
-at its first-cut size (bandwidth_high).
+Three planted faults are in the configuration: a lock detector that
+accepts one count of difference (logic_bench), a pump reference diode left
+at its first-cut size (bandwidth_high), and the pump's replica up source
+drawn at the down source's quarter, 24 fins instead of 32, which puts the
+down current about a quarter low (static_phase_error, 38.1 ps at tt in a
+design run of the pfdcp bench on the patched copy, schematic).
 
-Not run yet: the shortest bench of each block at the crossings of the
-specification's ranges, every row with the wire loads doubled, the
-quadrature bench and the logic's flow. They are on the pending list.
+## Crossings and doubled wire loads
+
+Each block's shortest bench was also run outside CI at four crossings of the
+specification's ranges: ss at -40 C, ff at 110 C and 0.665 V, and ss and ff
+with the resistors and capacitors at the opposite extreme (`make
+crossings`). The loop runs there in its short mode, calibration and the ten
+transistor cycles. Every row that these runs make was met; the closest are
+the band detector at 0.70% (ff, passives high) and the preset's hold error
+at 1.69 mV (ss, passives low). doc/corners.rst holds the table, with the
+commit of each run (schematic).
+
+Every bench was run at every corner with each wire load doubled, which
+stands in for layout since nothing analog is drawn on ASAP7 (`make
+wire_loads`). Every row holds at tt and ff, where the static phase error
+grows by 4 to 5 ps and the fastest band slows by 16%. At ss the fastest
+band then runs at 4.36 GHz at the top of the window, so coverage_high and
+the band search for N = 17 to 19 fail and the ring-based benches stop. That
+case is on the pending list (wire_loads_ss) with the trials made.
+doc/wire_loads.rst holds the margin table, with the commit of each run
+(schematic, and model for the model rows).
+
+Not run yet: the quadrature bench and the logic's flow. They are on the
+pending list.
 
 ## CPU
 
@@ -203,7 +226,10 @@ make test
 ```
 
 `make logic` runs the logic's bench, `make signoff` the whole sign-off, and
-`.ci/run` is what CI runs on every landing. `make plots` copies the plots of
+`.ci/run` is what CI runs on every landing. `make crossings` and `make
+wire_loads` (each with an optional `BENCHES="osc divider"`) run the benches
+at the range crossings and with doubled wire loads, record each run in
+doc/data and regenerate the tables of doc/corners.rst and doc/wire_loads.rst. `make plots` copies the plots of
 the last runs into doc/plots. `python3 -m tb.make_tables tt ss ff` remakes
 the logic bench's band tables from the ring.
 
@@ -219,4 +245,4 @@ the logic bench's band tables from the ring.
 | benches | one bench a row group (osc, divider, bandsel, pfdcp, model, loop), block measurements, the ngspice runner |
 | tests | tests of the measurement code and the model, inputs in tests/cases, planted faults in tests/faults |
 | signoff | configuration, the copied limits, and the pending list |
-| doc | design review, design failures, plots |
+| doc | design review, design failures, crossings, doubled wire loads, their run records (doc/data), plots |
