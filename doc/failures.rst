@@ -481,7 +481,9 @@ note names the sign-off run that the README's results come from.
    each N against 104 and 131 before, and the bench 976 (16.3 CPU-minutes,
    over the limit of 15) against 743. The core cycles, whose decks did not
    change, also rose from 471 to 584, so part of the rise is the machine's.
-   The share of the wider windows is open.
+   The share of the wider windows is open. In the sign-off runs of commits
+   51ce12c and 9b4c8b9 the bench took 12.8 to 13.2 and 8.4 to 8.6
+   CPU-minutes a corner, within the limit at every corner.
 
 5.13 Pump sweep from 0 V
    Cause: the pump run of the block measurements swept vctrl from 0 V to

@@ -48,10 +48,8 @@ Rows marked open are on the pending list, signoff/pending, with the reason and
 the attempts made.
 
 The figures come from the whole run, `signoff run signoff/qpll.toml`, made by
-`.ci/run` on a clean clone of commit 53dc2f0 (build/signoff/qpll/spec/BENCH/CORNER
-holds each bench's log). A second such run on commit f44cadd, after the trim
-constant at reset, the band tables and the logic bench's check-tap cases were
-changed, gave the same figures and the same verdict. Transistor figures are from the schematic: ngspice
+`.ci/run` on a clean clone of commit 9b4c8b9 (build/signoff/qpll/spec/BENCH/CORNER
+holds each bench's log). Transistor figures are from the schematic: ngspice
 with estimated wire loads, no layout. Model figures come from the
 phase-domain model on blocks measured in the same run at that corner. The
 loop rows come from two runs, as the specification allows: a settling run
@@ -67,20 +65,20 @@ simulated sensitivities and device noise.
 | coverage_high | at least 4.75 GHz | 7.52 | 5.28 | 10.49 | osc, schematic | met |
 | band_overlap | at least 15% | 64.9 | 63.8 | 65.3 | osc, schematic | met |
 | divider_range | 0 wrong counts | 0 | 0 | 0 | divider, schematic | met |
-| band_detector | at most 1.0% | 1.75 | 2.44 | 2.59 | bandsel, schematic | open |
+| band_detector | at most 1.0% | 0.13 | 0.14 | 0.30 | bandsel, schematic | met |
 | static_phase_error | at most 20 ps | 11.5 | 15.0 | 10.0 | pfdcp, schematic | met |
 | quadrature | at most 3 deg | | | | quad, not built | open |
-| lock_typical | at most 20 ps, tt | 5.6 | | | loop settling run, schematic | met |
-| lock | at most 20 ps | 5.6 | 3.9 | 4.2 | loop settling run, schematic | met |
-| ref_spur | at most -32 dBc | -54.0 | -51.9 | -55.9 | loop core cycles, schematic | met |
-| ref_spur_stretch | at most -35 dBc, stretch | -54.0 | -51.9 | -55.9 | loop core cycles, schematic | met |
+| lock_typical | at most 20 ps, tt | 4.7 | | | loop settling run, schematic | met |
+| lock | at most 20 ps | 4.7 | 4.0 | 5.0 | loop settling run, schematic | met |
+| ref_spur | at most -32 dBc | -54.5 | -52.8 | -57.8 | loop core cycles, schematic | met |
+| ref_spur_stretch | at most -35 dBc, stretch | -54.5 | -52.8 | -57.8 | loop core cycles, schematic | met |
 | power | at most 16 mW at 4.75 GHz, tt | 2.79 | | | loop core cycles, schematic | met |
 | calibration_time | at most 5 us | 3.85 | 3.85 | 3.85 | model | met |
 | bandwidth_low | at least 12 MHz | 13.6 | 15.3 | 13.5 | model | met |
 | bandwidth_high | at most 20 MHz | 15.9 | 16.7 | 16.0 | model | met |
 | phase_margin | at least 55 deg | 65.0 | 64.4 | 64.3 | model | met |
 | jitter | at most 5 ps rms, estimate | 1.45 | 2.03 | 0.92 | model | met |
-| model_agreement | at most 20% | 8.1 | 6.3 | 8.3 | loop, model against schematic | met |
+| model_agreement | at most 20% | 8.1 | 6.8 | 8.6 | loop, model against schematic | met |
 | logic_bench | 0 failures | 0 | | | logic, RTL | met |
 | logic_cases | at least 10 | 28 | | | logic, RTL | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic, RTL | met |
@@ -95,14 +93,14 @@ The project adds rows of its own for cases of the design review.
 | preset_hold | at most 2 mV | 0.08 | 1.23 | 0.46 | pfdcp, schematic | met |
 | pump_mismatch | at most 2% | 0.14 | 0.31 | 0.09 | pfdcp, schematic | met |
 | pump_leakage | at most 30 nA | 0.50 | 2.76 | 0.78 | pfdcp, schematic | met |
-| band_detector_pump_mismatch | at most 1.0% | 1.75 | 2.44 | 2.39 | bandsel, schematic | open |
+| band_detector_pump_mismatch | at most 1.0% | 0.04 | 0.25 | 0.32 | bandsel, schematic | met |
 | slow_band | 0 wrong decisions | 0 | 0 | 0 | bandsel, schematic | met |
 | lock_point_low | at least 0.35 vdd | 0.517 | 0.475 | 0.511 | model | met |
 | lock_point_high | at most 0.65 vdd | 0.616 | 0.575 | 0.618 | model | met |
-| lock_settled | at most 2 ps | 0.66 | 0.84 | 0.22 | loop settling run, schematic | met |
+| lock_settled | at most 2 ps | 0.65 | 0.74 | 0.71 | loop settling run, schematic | met |
 | cycle_count | 0 wrong counts | 0 | 0 | 0 | loop core cycles, schematic | met |
 | correction_sign | 0 wrong signs | 0 | 0 | 0 | loop core cycles, schematic | met |
-| correction_agreement | at most 20% | 10.9 | 12.0 | 8.4 | loop, model against schematic | met |
+| correction_agreement | at most 20% | 12.8 | 11.1 | 7.6 | loop, model against schematic | met |
 
 The loop bench starts each N from the band that the search rule picks and the
 code that the trim rule gives on its own ring runs at that corner, with the
@@ -128,7 +126,8 @@ accepts one count of difference (logic_bench), a pump reference diode left
 at its first-cut size (bandwidth_high), and the pump's replica up source
 drawn at the down source's quarter, 24 fins instead of 32, which puts the
 down current about a quarter low (static_phase_error, 38.1 ps at tt in a
-design run of the pfdcp bench on the patched copy, schematic).
+design run of the pfdcp bench on the patched copy, schematic). All three
+were caught in the sign-off run of commit 9b4c8b9.
 
 ## Crossings and doubled wire loads
 
@@ -160,28 +159,29 @@ Each bench prints the CPU time of its simulations, and .ci/run lists them.
 The whole sign-off run must stay within 160 CPU-minutes so that CI finishes
 on a 2-core machine, and one bench at one corner within 15.
 
-The table below gives each bench's CPU at each corner in the two runs, in
-CPU-minutes (53dc2f0, then f44cadd), against its planned share. CPU time
-grows with the machine's load: the second run shared the machine with a
-whole transistor acquisition and three loop runs.
+The table below gives each bench's CPU at each corner in the sign-off run
+of commit 9b4c8b9, in CPU-minutes, against its planned share. The planted
+faults rerun their rows after the benches and are in the sum. The run took
+17.6 minutes on 8 cores and ended SIGNOFF OPEN.
 
 | bench | share | tt | ss | ff |
 |---|---|---|---|---|
-| osc | 6 | 4.1, 3.8 | 4.3, 3.8 | 4.3, 3.9 |
-| divider | 3 | 3.0, 2.8 | 2.8, 2.7 | 3.2, 3.0 |
-| bandsel | 8 | 6.9, 6.6 | 9.9, 10.7 | 7.6, 8.8 |
-| pfdcp | 5 | 2.4, 2.6 | 2.3, 2.4 | 2.7, 2.7 |
-| model | 8 | 4.6, 5.0 | 3.7, 3.9 | 4.7, 6.5 |
-| loop | 15 | 15.2, 19.1 | 12.5, 15.8 | 14.6, 19.3 |
-| logic | 2 | 0.3, 0.4 | | |
-| sum | 160 | | | 109.1, 123.9 |
+| osc | 6 | 3.5 | 3.6 | 3.6 |
+| divider | 3 | 2.5 | 2.4 | 2.6 |
+| bandsel | 8 | 6.9 | 8.8 | 7.1 |
+| pfdcp | 5 | 1.7 | 1.7 | 1.7 |
+| model | 8 | 2.8 | 2.2 | 4.1 |
+| loop | 15 | 8.4 | 8.6 | 8.6 |
+| logic | 2 | 0.2 | | |
+| faults (logic; model and pfdcp at each corner) | | 4.4 | 3.5 | 5.0 |
+| sum | 160 | | | 93.9 |
 
-The loop bench runs over its 15 CPU-minutes, mostly because its settling run
-stalls at a 10 ps step (at 348.6 ns for N = 19 at tt, early for both N at ff)
-and is run again at 6 ps. The bandsel bench at ss runs over its planned
-share. Both are on the pending list. The two planted faults rerun their rows
-after the benches (logic once, model at three corners), 4 to 6 more minutes
-of wall time on 8 cores.
+CPU time grows with the machine's load. In the run before it (commit
+51ce12c), which started while a sweep of the loop bench still ran, the loop
+took 12.8 to 13.2 and bandsel 11.0 to 13.1 CPU-minutes a corner, 132 in all
+without the model at ff, whose pump run was voided by a singular matrix
+(Design failures, note 5.14). Every bench stayed within its 15 CPU-minutes
+at each corner in both runs. bandsel at ss is over its planned share of 8.
 
 ## Plots
 
