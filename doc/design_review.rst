@@ -318,3 +318,17 @@ through against the failing cases above before it was kept.
        model runs lock fell at 0.476 to 0.575 vdd at ss.
      - model bench (lock_point_low, lock_point_high, bandwidth rows); logic
        bench band-edge cases at both taps.
+
+4 Crossings and doubled wire loads
+==================================
+
+The benches that cover the findings above were also run outside CI at four
+crossings of the specification's ranges and with every wire load doubled,
+by ``make crossings`` and ``make wire_loads``. Every row that these runs
+make was met at the crossings (Benches at range crossings, section 3). With
+doubled loads every row holds at tt and ff, while at ss band 0 runs at
+4.36 GHz at the top of the control window, so coverage_high and the search
+for N = 17 to 19 fail (Doubled wire loads, section 3.1). That case is open
+on the pending list, with a trial ring of 4/3 drive that mended the
+oscillator rows but moved the pump's static phase error past its limit at
+ss.
