@@ -28,7 +28,7 @@ SETTLE_DRIFT_S  = 1e-12     # model drift over the judged cycles taken as settle
 SETTLE_MARGIN   = 8
 
 # The run takes short steps only in windows around the edges, which a
-# comb of breakpoints sets, and long ones between them. A window opens
+# step pacer sets, and long ones between them. A window opens
 # before each reference edge and each fb edge that the model expects, and
 # stays open after a rising edge through the PFD's reset and the pump
 # pulse, after a falling one while the drivers switch.
@@ -438,10 +438,10 @@ def settling_run(corner, n, code, curve, cycles, trace):
         for edge in ("rise", "fall"):
             for node in ("ref", "fb"):
                 edges = waves.crossings(data["time"], data[f"v({node})"], vdd / 2, edge)
-                missed.append(outside_windows(edges[edges < stop - WINDOW_AFTER_S[edge]], windows[0],
-                                              EDGE_GUARD_S[edge]))
-            edges = waves.crossings(data["time"], data["v(fb)"], vdd / 2, edge)
-            missed.append(outside_windows(edges[edges < stop - WINDOW_AFTER_S[edge]], windows[1], FINE_GUARD_S[edge]))
+                edges = edges[edges < stop - WINDOW_AFTER_S[edge]]
+                missed.append(outside_windows(edges, windows[0], EDGE_GUARD_S[edge]))
+                if node == "fb":
+                    missed.append(outside_windows(edges, windows[1], FINE_GUARD_S[edge]))
         missed = np.sort(np.concatenate(missed))
         if missed.size:
             # The model's edges strayed from the run's, so the run is repeated
