@@ -52,5 +52,14 @@ crossings: setup netlists
 wire_loads: setup netlists
 	$(PYTHON) -m benches.sweeps run wire_loads $(if $(BENCHES),--benches $(BENCHES))
 
+# tables of doc/datasheet.rst and README.md from the last whole run of .ci/run
+# RUN and RECORD name another run's folder and record, such as a clean clone's
+RUN    ?= build/signoff/qpll
+RECORD ?= build/ci/run.json
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m benches.datasheet collect $(RUN) --record $(RECORD)
+	$(PYTHON) -m benches.datasheet report
+
 clean:
 	rm -rf build

@@ -283,6 +283,8 @@ through against the failing cases above before it was kept.
        without a swap, and a swap clocked on ref could not be timed against
        the asynchronous feedback windows. The offset trim needs 32
        reference cycles, not 16.
+     - bandsel bench, threshold_mismatch_pct and slow_band_errors; the
+       logic's run and trim timing in the logic bench.
    * - The offset trim runs through the whole charge path: during the trim
        ref stands in for fb, each capacitor integrates its own window as in
        a decision, and the comparator's inputs are shorted only after both
@@ -296,8 +298,6 @@ through against the failing cases above before it was kept.
        ss and ff (bandsel bench, commit d8503f2, schematic).
      - bandsel bench at every corner (threshold_pct,
        threshold_mismatch_pct, slow_band_errors) and at the crossings.
-     - bandsel bench, threshold_mismatch_pct and slow_band_errors; the
-       logic's run and trim timing in the logic bench.
    * - The ring's tail has four parts (a fixed footer, a stacked pair on
        vctrl, and a device gated by vctrl lifted through a follower), the
        band unit is 1.65 fF with 1.5 fF fixed on each node, and the

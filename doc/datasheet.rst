@@ -1,0 +1,353 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst: cue-band quadrature clock PLL datasheet
+.. ---------------------------------------------------------------------------
+
+==================================
+cue-band quadrature clock PLL
+==================================
+
+1 Design
+========
+
+cue-band is a quadrature clock PLL for the PHY of a wide stacked-memory
+interface. It multiplies a 250 MHz reference by an integer N = 12 to 19 and
+delivers four phases, 0, 90, 180 and 270 degrees, at 3.0 to 4.75 GHz, each
+into a 100 fF PHY load. It is pre-layout IP on the ASAP7 predictive FinFET
+kit, low-threshold devices at 0.7 V.
+
+The blocks are shown below.
+
+::
+
+   ref --+--> PFD --up/dn--> pump ==> vctrl --+--> ring + 32-band bank ==> buffers ==> clk0/90/180/270
+         |     ^              ^   filter      |         |                             (PHY load)
+         |     |              |   preset ---->+         v  buffered tap
+         |     +---- fb <-----|------------ divider: 4 TSPC 2/3 cells + extension
+         |                  bias (0.5 vdd over Rb)
+         +--> /2 --> window order --> pumps --> two capacitors --> clocked comparator --> decision
+                     fb /2 ----^
+         logic (ref and fb clocks): sequencer, band search, gain trim, lock detector, registers
+
+The oscillator is a four-stage pseudo-differential ring. Its fine tuning
+starves each stage lightly through a tail of four parts: a fixed footer, a
+stacked pair on vctrl, and a device gated by vctrl lifted through a
+follower. A 5-bit binary-weighted bank of MOM capacitors, 1.65 fF a unit,
+sets the band. Every ring node carries the same load: the four output
+buffers, the divider's tap and three dummy buffers sit on all eight nodes.
+
+The divider of four TSPC 2/3 cells with range extension gives N = 12 to 19
+in lock and N = 8 for the gain trim. A tristate PFD, held in reset while
+cp_en is low, drives a current-steering pump with a 6-bit unit DAC. A
+replica branch forced to vctrl trims the pump's down source, so up and down
+currents match over the control window. The unit current is 0.5 vdd across
+a resistor of the filter's type, so the product of pump current and filter
+resistance does not follow the resistor spread. The filter is a 12 kohm
+resistor in series with 8.8 pF, with 200 fF in shunt. A resistor ladder with
+switches, the preset, holds vctrl and the filter's capacitor node at 0.35,
+0.5, 0.6 or 0.65 vdd during calibration.
+
+The band detector divides the reference and the feedback by two. Both of its
+pumps run together, first into one capacitor for a reference period and
+then into the other for a feedback period, and a StrongARM comparator
+decides which capacitor holds more charge. The comparator's offset is
+trimmed at the start of each calibration through the whole charge path,
+with the reference standing in for the feedback.
+
+The logic is synthesisable SystemVerilog on the reference clock and the
+divider output. A phase-domain model in Python covers the loop, both
+calibrations and noise, and takes its parameters from block simulations at
+each corner.
+
+2 Ports
+=======
+
+The IP's ports are listed below. Supplies are vdd and vss.
+
+=============================  =========  ==============================================================
+Port                           Direction  Function
+=============================  =========  ==============================================================
+vdd, vss                       supply     0.7 V, 5% either way
+ref                            input      250 MHz reference, CMOS levels
+clk0, clk90, clk180, clk270    output     the four phases, each into the PHY load of 100 fF
+rst_n                          input      asynchronous reset, released synchronously to ref
+reg_addr[3:0]                  input      register address
+reg_wdata[7:0]                 input      write data, taken on ref while reg_we is high
+reg_we                         input      write enable
+reg_rdata[7:0]                 output     read data of reg_addr, 0 in reset
+locked                         output     lock declared and held
+cal_done                       output     last calibration ended in lock
+cal_fail                       output     last calibration failed, cause in STATUS
+=============================  =========  ==============================================================
+
+3 Registers
+===========
+
+The registers are written on the rising edge of ref while reg_we is high.
+A write of a value outside a register's range is refused whole, leaves the
+register unchanged and sets STATUS bit 3. The register map is given below.
+
+=======  ==========  ====  ======  =====  ================================================
+Address  Name        Bits  Access  Reset  Function
+=======  ==========  ====  ======  =====  ================================================
+0x0      CONTROL     0     W       0      1 starts a calibration, reads 0
+\        \           1     RW      0      recalibrate on loss of lock
+\        \           2     RW      0      band override enable
+\        \           3     RW      0      code override enable
+0x1      N           4:0   RW      16     divider ratio in lock, 12 to 19
+0x2      BAND        4:0   RW      16     band override, 0 to 31
+0x3      CODE        5:0   RW      32     pump code override, 7 to 63
+0x4      K           7:0   RW      164    trim constant
+0x5      STATUS      0     R       0      locked
+\        \           1     R       0      cal_done
+\        \           2     R       0      cal_fail
+\        \           3     R, W    0      a write was refused; any write to STATUS clears it
+\        \           7:4   R       0      failure cause (section 4.2)
+0x6      BAND_FOUND  4:0   R       16     band in use, 0 the fastest
+0x7      CODE_FOUND  5:0   R       32     pump code in use
+0x8      COUNT_LOW   7:0   R       0      count at 0.35 vdd, bits 7:0 (0x9 holds bits 10:8)
+0xA      COUNT_HIGH  7:0   R       0      count at 0.65 vdd, bits 7:0 (0xB holds bits 10:8)
+=======  ==========  ====  ======  =====  ================================================
+
+With the band override the search is skipped and BAND is used. With the
+code override the trim is skipped and CODE is used. K = 164 gives a
+closed-loop bandwidth of 15 MHz at nominal values.
+
+4 Calibration
+=============
+
+4.1 Sequence
+------------
+
+A calibration starts after reset, on a write of 1 to CONTROL bit 0, and on a
+loss of lock when CONTROL bit 1 is set. It latches N, K and the override
+enables as it starts. The steps and their lengths in reference cycles are
+listed below.
+
+=======  ============  ==========================================================================
+Step     Cycles        Action
+=======  ============  ==========================================================================
+preset   34            vctrl held at 0.6 vdd with the pump off; comparator offset trim for 32 cycles
+search   72 to 82      5-bit search, 10 cycles a bit; a check at 0.35 vdd
+trim     about 570     N = 8; fb counted over 256 cycles at 0.35 and then at 0.65 vdd
+close    16            N restored, vctrl released from 0.5 vdd
+lock     100 and 160   loop closed; lock judged over four windows of 32 cycles
+=======  ============  ==========================================================================
+
+The search keeps the slowest band that is still faster than N times the
+reference at 0.6 vdd. Where that band is still fast at 0.35 vdd, the next
+slower band is taken, so lock falls on the straight part of the tuning
+curve. The pump code is round(K N / d), with d the count at 0.65 vdd less the
+count at 0.35 vdd. It is never clipped. Lock is declared when the feedback
+count less 32, summed over the last four windows, is zero. Once locked, lock
+is lost when the sum reaches 4 either way or a window's count does not
+return.
+
+4.2 Failure codes
+-----------------
+
+Every path that cannot end in lock ends in cal_fail, with the pump off,
+vctrl held at 0.5 vdd and the cause in STATUS bits 7:4. A calibration is
+never retried by itself. The causes are listed below.
+
+=====  ====================================================================
+Cause  Condition
+=====  ====================================================================
+1      the search ends at band 0 and band 0 is still slow
+2      the search ends at band 31 still fast
+3      count difference under 16
+4      a count window never opened or its count never returned
+5      pump code outside 7 to 63
+6      lock not declared within 500 cycles (2 us) of closing
+7      lock lost within 1024 cycles of being declared after a calibration
+8      search over 128 cycles or trim over 1024 cycles
+=====  ====================================================================
+
+5 Operating conditions
+======================
+
+The IP is judged at the three corners below. Resistors and capacitors are
+ideal elements scaled by rfac and cfac, since the kit has none of its own.
+Every local net carries an estimated 0.15 fF of wire and every net between
+blocks 1 fF.
+
+======  =======  =======  ===========  ====  ====  ===================================
+Corner  Process  Supply   Temperature  rfac  cfac  Use
+======  =======  =======  ===========  ====  ====  ===================================
+tt      tt       0.70 V   25 C         1.00  1.00  typical
+ss      ss       0.665 V  110 C        1.15  1.10  slow transistors, hot, low supply
+ff      ff       0.735 V  -40 C        0.85  0.90  fast transistors, cold, high supply
+======  =======  =======  ===========  ====  ====  ===================================
+
+The reference is 250 MHz with CMOS levels. Each output drives 100 fF, the
+PHY's load taken as a design assumption. Mismatch is a threshold offset of
+10 mV over the square root of the fin count, drawn from fixed seeds 1 to 5
+where a row names seeds.
+
+6 Results
+=========
+
+6.1 Specification rows
+----------------------
+
+The table below gives each row of the specification at the three corners,
+with the worst figure over the row's cases at each corner. The bench and
+source column says whether a figure comes from the schematic (ngspice with
+estimated wire loads, no layout), the model, or the routed logic. Model
+figures come from the phase-domain model on blocks measured in the same run
+at that corner. The loop rows come from two runs, as the specification
+allows: a settling run from the preset with the ring and divider
+behavioural, fitted to the bench's own ring runs at that corner, with the
+PFD, pump, bias, filter and preset on transistors, and ten reference cycles
+of the whole transistor core started in lock, with a 0.1 ns reference step.
+Random jitter is an estimate from simulated sensitivities and device noise.
+
+.. generated results begin
+
+.. generated results end
+
+6.2 Rows of the design review
+-----------------------------
+
+The project adds rows of its own for cases of the design review. They are
+listed below, from the same run.
+
+.. generated own rows begin
+
+.. generated own rows end
+
+6.3 Calibration codes in the loop bench
+---------------------------------------
+
+The loop bench starts each N from the band that the search rule picks and
+the code that the trim rule gives on the bench's own ring runs at that
+corner, with the trim constant K = 164 that the logic holds at reset. The
+table below gives them with the frequency error at release from the
+0.5 vdd tap (schematic).
+
+.. generated start codes begin
+
+.. generated start codes end
+
+7 Quadrature and duty cycle
+===========================
+
+8 Power
+=======
+
+9 Logic implementation
+======================
+
+10 Crossings and doubled wire loads
+===================================
+
+Each block's shortest bench was also run outside CI at four crossings of the
+specification's ranges: ss at -40 C, ff at 110 C and 0.665 V, and ss and ff
+with the resistors and capacitors at the opposite extreme (``make
+crossings``). The loop runs there in its short mode, calibration and the ten
+transistor cycles. Every row that these runs make was met. The closest are
+the band detector at 0.70% (ff, passives high) and the preset's hold error
+at 1.69 mV (ss, passives low). Benches at range crossings, section 3, holds
+the table, with the commit of each run (schematic).
+
+Every bench was also run at every corner with each wire load doubled, which
+stands in for layout since nothing analog is drawn on ASAP7 (``make
+wire_loads``). Every row holds at tt and ff, where the static phase error
+grows by 4 to 5 ps and the fastest band slows by 16%. At ss the fastest band
+then runs at 4.36 GHz at the top of the control window, so coverage_high and
+the band search for N = 17 to 19 fail and the ring-based benches stop. Doubled
+wire loads, section 3, holds the margin table with the commit of each run
+(schematic, and model for the model rows).
+
+11 Plots
+========
+
+12 Sign-off run
+===============
+
+12.1 CPU
+--------
+
+Each bench prints the CPU time of its simulations. The whole sign-off run
+must stay within 160 CPU-minutes, so that CI finishes on a 2-core machine,
+and one bench at one corner within 15. The table below gives each bench's
+CPU-minutes at each corner. The planted faults rerun their rows after the
+benches and are summed by corner.
+
+.. generated cpu begin
+
+.. generated cpu end
+
+12.2 Planted faults
+-------------------
+
+Each planted fault is a patch that signoff applies to a copy of the project,
+and each must make its row fail. The faults and signoff's verdict on each
+are listed below.
+
+.. generated faults begin
+
+.. generated faults end
+
+13 Not signed off
+=================
+
+14 Departures from the specification
+====================================
+
+The circuit departs from the specification's description of the IP in the
+places below. Each was made to meet a row, and no row was eased for it.
+
+14.1 Band detector pumps steered in turn
+----------------------------------------
+
+The specification describes two matched pumps, each charging a capacitor for
+one period of its signal. In this design both pumps run together, first
+into one capacitor for a reference period and then into the other for a
+feedback period. Both capacitors then integrate the same current, so pump
+mismatch cancels without a swap, and no swap clocked on the reference has to
+be timed against the asynchronous feedback windows. The bandsel bench adds a
+5% mismatch between the pumps in its own row, band_detector_pump_mismatch,
+which is met at every corner (section 6.2).
+
+14.2 Windows in turn rather than edges held 45 to 90 degrees apart
+-------------------------------------------------------------------
+
+The specification's phase selector keeps the two divided edges 45 to 90
+degrees apart, so that two pumps running side by side never sit in their dead
+zone. With the pumps steered in turn (section 14.1) the two windows never
+overlap. The window logic lets the reference window run first and starts
+the feedback window on a whole feedback edge at least half a feedback period
+after the reference window has ended, so neither window is cut and no
+dead zone arises. The slow_band row (fb periods of 1.8 and 0.6 times the
+reference, and a run cut short) covers the order at every corner.
+
+14.3 Offset trim through the charge path
+----------------------------------------
+
+The plan trimmed the comparator's offset with its inputs shorted. That trim
+ran at another common mode than a decision and missed the pump path's own
+offset, so the flip point stood at 1.75 to 2.59% against 1.0%. The trim now
+runs through the whole charge path, with the reference standing in for the
+feedback and the inputs shorted only after both windows (Design failures,
+notes 4.10 to 4.14). The band_detector row is met at every corner
+(section 6.1).
+
+14.4 Search check at 0.35 vdd
+-----------------------------
+
+The plan made the check decision after the search at 0.5 vdd. At ss that
+took the next slower band for N = 19 with a +1.0% detector error, so lock sat
+at 0.659 vdd and the bandwidth fell to 10.9 MHz (model bench at ss, design
+run, Design failures, note 8.1). The check is made at 0.35 vdd, where it
+fires only when lock would leave the straight part of the tuning curve. The
+rows lock_point_low and lock_point_high cover it at every corner.
+
+14.5 Loop on transistors in two runs
+------------------------------------
+
+The specification asks for the closed loop on transistors at each corner,
+from the preset until it has settled, and allows two runs in its place where
+one would take over 30 minutes a corner. The whole transistor acquisition
+takes about 75 CPU-minutes at tt, so the loop bench makes the two runs at
+every corner, and the whole acquisition at tt is a make target outside CI
+(``make loop``). Section 6.1 names the run behind each loop row.

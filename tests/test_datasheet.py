@@ -1,0 +1,180 @@
+# ---------------------------------------------------------------------------
+# test_datasheet.py: tables of the last whole sign-off run
+# ---------------------------------------------------------------------------
+import json
+import pathlib
+import shutil
+
+import pytest
+
+from benches import datasheet
+
+CASES = pathlib.Path(__file__).parent / "cases" / "datasheet"
+
+
+def collect(folder=CASES / "run", record=CASES / "run.json"):
+    return datasheet.collect(folder, record, CASES / "limits.toml", CASES / "config.toml")
+
+
+def row(data, name):
+    return next(entry for entry in data["rows"] if entry["row"] == name)
+
+
+@pytest.fixture
+def run_copy(tmp_path):
+    shutil.copytree(CASES / "run", tmp_path / "run")
+    shutil.copy(CASES / "run.json", tmp_path / "run.json")
+    return tmp_path
+
+
+# ---------------------------------------------------------------- worst at each corner
+
+def test_worst_of_a_min_row_is_the_lowest_in_either_order():
+    data = collect()
+    assert row(data, "coverage_high")["by_corner"] == {"tt": 5.1, "ss": 4.9, "ff": None}
+
+
+def test_worst_of_a_max_row_is_the_highest_in_either_order():
+    data = collect()
+    assert row(data, "spur")["by_corner"]["tt"] == -40
+    assert row(data, "spur")["by_corner"]["ss"] == -30
+
+
+def test_row_at_one_corner_has_that_corner_only():
+    assert row(collect(), "power")["by_corner"] == {"tt": 2.5}
+
+
+def test_worst_of_a_row_with_both_limits_is_nearest_its_edge():
+    both = {"name": "window", "max": 0.65, "min": 0.35}
+    assert datasheet.worst(both, [0.40, 0.62]) == 0.62
+    assert datasheet.worst(both, [0.62, 0.37]) == 0.37
+
+
+def test_own_rows_are_told_apart_from_locked_rows():
+    data = collect()
+    assert not row(data, "ring_start")["locked"] and row(data, "spur")["locked"]
+    assert [entry["row"] for entry in data["rows"]] == ["coverage_high", "spur", "power", "spur_stretch", "ring_start"]
+
+
+def test_rows_sharing_words_take_their_own_table_lines():
+    data = collect()
+    assert row(data, "spur")["status"] == "missed on the schematic"
+    assert row(data, "spur_stretch")["status"] == "missed on the schematic (stretch)"
+
+
+def test_source_comes_from_the_row_description():
+    data = collect()
+    assert row(data, "power")["source"] == "model"
+    assert row(data, "spur")["source"] == "schematic"
+    with pytest.raises(ValueError):
+        datasheet.source_of({"name": "x", "figure": "osc.x", "about": "no source named"})
+
+
+# ---------------------------------------------------------------- CPU and faults
+
+def test_cpu_minutes_take_each_log_last_figure():
+    lines = datasheet.cpu_lines(collect())
+    assert lines[0] == ["loop", "0.1", "0.1", "0.1"]
+    assert lines[1] == ["osc", "2.0", "1.0", ""]
+    assert lines[2] == ["faults", "1.5", "", ""]
+    assert lines[3] == ["sum", "", "", "4.8"]
+
+
+def test_start_codes_keep_each_n_apart():
+    lines = datasheet.start_lines(collect())
+    assert lines[1] == ["ss", "0, 28", "6, 28", "-3.29%"]
+    assert lines[2] == ["ff", "14, 35", "28, 35", "+4.50%"]
+
+
+def test_start_code_not_printed_fails(run_copy):
+    log = run_copy / "run" / "spec" / "loop" / "ff" / "command.log"
+    log.write_text(log.read_text().replace("code_n12 = 35\n", ""))
+    with pytest.raises(ValueError, match="code_n12"):
+        datasheet.start_lines(collect(run_copy / "run", run_copy / "run.json"))
+
+
+def test_a_log_without_cpu_fails(run_copy):
+    (run_copy / "run" / "spec" / "osc" / "ss" / "command.log").write_text("osc ss: fmax_ghz=4.9\n")
+    data = collect(run_copy / "run", run_copy / "run.json")
+    with pytest.raises(ValueError, match="no cpu_s"):
+        datasheet.cpu_lines(data)
+
+
+def test_faults_are_listed():
+    assert datasheet.fault_lines(collect()) == [["slow_ring", "pass", "spec:coverage_high fails with it"]]
+
+
+# ---------------------------------------------------------------- missing or garbled input
+
+@pytest.mark.parametrize("name", ["report.json", "spec/values.csv", "spec/table.md"])
+def test_missing_run_file_fails(run_copy, name):
+    (run_copy / "run" / name).unlink()
+    with pytest.raises(ValueError, match="missing"):
+        collect(run_copy / "run", run_copy / "run.json")
+
+
+def test_missing_run_record_fails(run_copy):
+    (run_copy / "run.json").unlink()
+    with pytest.raises(ValueError, match="missing"):
+        collect(run_copy / "run", run_copy / "run.json")
+
+
+def test_garbled_values_line_fails(run_copy):
+    with open(run_copy / "run" / "spec" / "values.csv", "a") as stream:
+        stream.write("spur,tt,-41\n")
+    with pytest.raises(ValueError):
+        collect(run_copy / "run", run_copy / "run.json")
+
+
+def test_partial_run_is_refused(run_copy):
+    report = run_copy / "run" / "report.json"
+    report.write_text(report.read_text().replace('"FAIL"', '"PARTIAL"'))
+    with pytest.raises(ValueError, match="whole run"):
+        collect(run_copy / "run", run_copy / "run.json")
+
+
+def test_report_without_faults_fails(run_copy):
+    (run_copy / "run" / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {}}))
+    with pytest.raises(ValueError, match="faults"):
+        collect(run_copy / "run", run_copy / "run.json")
+
+
+def test_row_missing_from_table_fails(run_copy):
+    table = run_copy / "run" / "spec" / "table.md"
+    table.write_text("\n".join(line for line in table.read_text().splitlines() if "reference spur" not in line))
+    with pytest.raises(ValueError, match="spur"):
+        collect(run_copy / "run", run_copy / "run.json")
+
+
+# ---------------------------------------------------------------- documents
+
+def test_report_fills_both_documents(tmp_path):
+    data_file = tmp_path / "run.json"
+    data_file.write_text(json.dumps(collect()))
+    sheet, readme = tmp_path / "sheet.rst", tmp_path / "README.md"
+    sheet.write_text("".join(f".. generated {name} begin\nold\n.. generated {name} end\n"
+                             for name in ("results", "own rows", "start codes", "cpu", "faults", "pending")))
+    readme.write_text("".join(f"<!-- generated {name} begin -->\nold\n<!-- generated {name} end -->\n"
+                              for name in ("results", "own rows", "start codes", "cpu")))
+    datasheet.report(data_file, sheet, readme, CASES / "pending")
+
+    text = sheet.read_text()
+    assert "old" not in text and "commit abc1234" in text and "SIGNOFF FAIL" in text
+    assert "missed, pending" in text
+    assert "- ``ring_bench``: not built yet" in text
+    spur = next(line for line in readme.read_text().splitlines() if line.startswith("| spur "))
+    assert spur == "| spur | at most -32 dBc | -40 | -30 |  | osc, schematic | missed, pending |"
+    stretch = next(line for line in readme.read_text().splitlines() if line.startswith("| spur_stretch "))
+    assert stretch == "| spur_stretch | at most -35 dBc, stretch | -40 | -30 |  | osc, schematic | missed (stretch) |"
+    start = next(line for line in readme.read_text().splitlines() if line.startswith("| ring_start "))
+    assert start == "| ring_start | at most 0 | 0 | 1 |  | osc, schematic | missed |"
+
+
+def test_report_without_markers_fails(tmp_path):
+    data_file = tmp_path / "run.json"
+    data_file.write_text(json.dumps(collect()))
+    sheet, readme = tmp_path / "sheet.rst", tmp_path / "README.md"
+    sheet.write_text("no markers\n")
+    readme.write_text("no markers\n")
+    with pytest.raises(ValueError, match="markers"):
+        datasheet.report(data_file, sheet, readme, CASES / "pending")
