@@ -217,8 +217,11 @@ def secant_level(frequency, target, levels=SECANT_LEVELS, tolerance=TOLERANCE, r
 def operating_point(blocks, n):
     """Band that the search rule picks for N on the bench's nominal ring runs, and the level on it."""
     target = n * calibration.F_REF
-    band = calibration.search_band(calibration.table_decision(blocks.frequency, target))
-    level, hz = secant_level(lambda level: blocks.frequency(band, level), target)
+    try:
+        band = calibration.search_band(calibration.table_decision(blocks.frequency, target))
+        level, hz = secant_level(lambda level: blocks.frequency(band, level), target)
+    except (calibration.CalibrationError, QuadError) as error:
+        raise QuadError(f"N {n}: {error}") from None
     return {"n": n, "band": band, "level": level, "hz": hz}
 
 
