@@ -228,6 +228,18 @@ table below gives them with the frequency error at release from the
 
 .. generated start codes end
 
+6.4 Whole acquisition on transistors
+------------------------------------
+
+The whole transistor acquisition from the preset at tt, N = 12 and 19, runs
+outside CI (``make loop``, about 75 CPU-minutes). It was run on commit
+b4fe928, whose band and code at tt are those of section 6.3. It released
+with 167 and 168 ps of phase error and locked to 6.2 ps at N = 19 and 7.4 ps
+at N = 12, with 0.75 ps of drift over the judged cycles, a reference spur of
+-62.3 dBc and 2.79 mW at N = 19 (schematic). Since that commit only the band
+detector has changed (commits 4e86538 and d8503f2). The ring, divider, PFD,
+pump, bias, filter and preset have not.
+
 7 Quadrature and duty cycle
 ===========================
 
@@ -260,6 +272,22 @@ wire loads, section 3, holds the margin table with the commit of each run
 
 11 Plots
 ========
+
+The plots below are written by the benches at the typical corner and copied
+into doc/plots by ``make plots``.
+
+=============================  ==============================================================  ================================================
+Plot                           Content                                                         Run
+=============================  ==============================================================  ================================================
+plots/tuning_tt.png            all 32 bands over the control window, and each N's band         osc bench, sign-off run (schematic)
+plots/lock_tt.png              control voltage and reference-to-feedback skew of the whole     ``make loop`` (schematic)
+                               transistor acquisition from the preset
+plots/spectrum_tt.png          clk0 phase-error sidebands of that acquisition in lock          ``make loop`` (schematic)
+plots/cycles_tt.png            skew of the ten transistor cycles after a 0.1 ns reference      loop bench, sign-off run (schematic and model)
+                               step, transistors and model
+plots/phase_noise_tt.png       output phase noise at 4.75 GHz by source, an estimate from      model bench, sign-off run (model on schematic
+                               sensitivities and device noise                                  measurements)
+=============================  ==============================================================  ================================================
 
 12 Sign-off run
 ===============

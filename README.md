@@ -59,48 +59,15 @@ transistors; and ten reference cycles of the whole transistor core started in
 lock, with a 0.1 ns reference step. Random jitter is an estimate from
 simulated sensitivities and device noise.
 
-| row | limit | tt | ss | ff | bench, source | status |
-|---|---|---|---|---|---|---|
-| coverage_low | at most 3.0 GHz | 1.51 | 0.94 | 2.44 | osc, schematic | met |
-| coverage_high | at least 4.75 GHz | 7.52 | 5.28 | 10.49 | osc, schematic | met |
-| band_overlap | at least 15% | 64.9 | 63.8 | 65.3 | osc, schematic | met |
-| divider_range | 0 wrong counts | 0 | 0 | 0 | divider, schematic | met |
-| band_detector | at most 1.0% | 0.13 | 0.14 | 0.30 | bandsel, schematic | met |
-| static_phase_error | at most 20 ps | 11.5 | 15.0 | 10.0 | pfdcp, schematic | met |
-| quadrature | at most 3 deg | | | | quad, not built | open |
-| lock_typical | at most 20 ps, tt | 4.7 | | | loop settling run, schematic | met |
-| lock | at most 20 ps | 4.7 | 4.0 | 5.0 | loop settling run, schematic | met |
-| ref_spur | at most -32 dBc | -54.5 | -52.8 | -57.8 | loop core cycles, schematic | met |
-| ref_spur_stretch | at most -35 dBc, stretch | -54.5 | -52.8 | -57.8 | loop core cycles, schematic | met |
-| power | at most 16 mW at 4.75 GHz, tt | 2.79 | | | loop core cycles, schematic | met |
-| calibration_time | at most 5 us | 3.85 | 3.85 | 3.85 | model | met |
-| bandwidth_low | at least 12 MHz | 13.6 | 15.3 | 13.5 | model | met |
-| bandwidth_high | at most 20 MHz | 15.9 | 16.7 | 16.0 | model | met |
-| phase_margin | at least 55 deg | 65.0 | 64.4 | 64.3 | model | met |
-| jitter | at most 5 ps rms, estimate | 1.45 | 2.03 | 0.92 | model | met |
-| model_agreement | at most 20% | 8.1 | 6.8 | 8.6 | loop, model against schematic | met |
-| logic_bench | 0 failures | 0 | | | logic, RTL | met |
-| logic_cases | at least 10 | 28 | | | logic, RTL | met |
-| logic_reset | 0 unknown outputs | 0 | | | logic, RTL | met |
-| flow_setup_slack, flow_hold_slack, flow_route | | | | | flow, not built | open |
+<!-- generated results begin -->
+
+<!-- generated results end -->
 
 The project adds rows of its own for cases of the design review.
 
-| row | limit | tt | ss | ff | bench, source | status |
-|---|---|---|---|---|---|---|
-| ring_start | 0 failed starts | 0 | 0 | 0 | osc, schematic | met |
-| tuning_linearity | at most 12% | 9.1 | 9.3 | 8.4 | osc, schematic | met |
-| preset_hold | at most 2 mV | 0.08 | 1.23 | 0.46 | pfdcp, schematic | met |
-| pump_mismatch | at most 2% | 0.14 | 0.31 | 0.09 | pfdcp, schematic | met |
-| pump_leakage | at most 30 nA | 0.50 | 2.76 | 0.78 | pfdcp, schematic | met |
-| band_detector_pump_mismatch | at most 1.0% | 0.04 | 0.25 | 0.32 | bandsel, schematic | met |
-| slow_band | 0 wrong decisions | 0 | 0 | 0 | bandsel, schematic | met |
-| lock_point_low | at least 0.35 vdd | 0.517 | 0.475 | 0.511 | model | met |
-| lock_point_high | at most 0.65 vdd | 0.616 | 0.575 | 0.618 | model | met |
-| lock_settled | at most 2 ps | 0.65 | 0.74 | 0.71 | loop settling run, schematic | met |
-| cycle_count | 0 wrong counts | 0 | 0 | 0 | loop core cycles, schematic | met |
-| correction_sign | 0 wrong signs | 0 | 0 | 0 | loop core cycles, schematic | met |
-| correction_agreement | at most 20% | 12.8 | 11.1 | 7.6 | loop, model against schematic | met |
+<!-- generated own rows begin -->
+
+<!-- generated own rows end -->
 
 The loop bench starts each N from the band that the search rule picks and the
 code that the trim rule gives on its own ring runs at that corner, with the
@@ -108,11 +75,9 @@ trim constant K = 164 that the logic holds at reset. The table below gives
 them with the frequency error at release from the 0.5 vdd tap (loop bench,
 same run, schematic).
 
-| corner | N = 19 band, code | N = 12 band, code | worst start error | pump unit |
-|---|---|---|---|---|
-| tt | 5, 30 | 14, 30 | -2.42% | 0.84 uA |
-| ss | 0, 28 | 6, 28 | -3.29% | 0.69 uA |
-| ff | 14, 35 | 28, 35 | -4.50% | 1.04 uA |
+<!-- generated start codes begin -->
+
+<!-- generated start codes end -->
 
 The whole transistor acquisition from the preset at tt (`make loop`, run on
 commit b4fe928, whose band and code at tt are the ones above) released with
@@ -164,17 +129,9 @@ of commit 9b4c8b9, in CPU-minutes, against its planned share. The planted
 faults rerun their rows after the benches and are in the sum. The run took
 17.6 minutes on 8 cores and ended SIGNOFF OPEN.
 
-| bench | share | tt | ss | ff |
-|---|---|---|---|---|
-| osc | 6 | 3.5 | 3.6 | 3.6 |
-| divider | 3 | 2.5 | 2.4 | 2.6 |
-| bandsel | 8 | 6.9 | 8.8 | 7.1 |
-| pfdcp | 5 | 1.7 | 1.7 | 1.7 |
-| model | 8 | 2.8 | 2.2 | 4.1 |
-| loop | 15 | 8.4 | 8.6 | 8.6 |
-| logic | 2 | 0.2 | | |
-| faults (logic; model and pfdcp at each corner) | | 4.4 | 3.5 | 5.0 |
-| sum | 160 | | | 93.9 |
+<!-- generated cpu begin -->
+
+<!-- generated cpu end -->
 
 CPU time grows with the machine's load. In the run before it (commit
 51ce12c), which started while a sweep of the loop bench still ran, the loop
