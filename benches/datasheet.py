@@ -200,6 +200,21 @@ def start_lines(data):
     return lines
 
 
+def quad_lines(data):
+    """Spacing error and duty cycle of each output at the PHY load, worst over the seeds, at each corner."""
+    names = ["spacing_error_deg", "systematic_error_deg"] + [f"duty_{output}_pct" for output in QUAD_OUTPUTS]
+    lines = []
+    for corner in CORNERS:
+        figures = data["printed"].get(f"spec/quad/{corner}")
+        if figures is None:
+            raise ValueError(f"no quad run at {corner}")
+        if missing := [name for name in names if name not in figures]:
+            raise ValueError(f"quad run at {corner}: {', '.join(missing)} not printed")
+        lines.append([corner] + [f"{figures[name]:.2f}" for name in names[:2]]
+                     + [f"{figures[name]:.1f}" for name in names[2:]])
+    return lines
+
+
 def fault_lines(data):
     return [[item["name"], item["status"], item["text"]] for item in data["faults"]]
 
@@ -222,6 +237,8 @@ def run_sentence(data):
 RESULT_HEADER = ["row", "limit", "tt", "ss", "ff", "bench, source", "status"]
 CPU_HEADER    = ["bench", "tt", "ss", "ff"]
 FAULT_HEADER  = ["fault", "check", "signoff says"]
+QUAD_OUTPUTS  = ("clk0", "clk90", "clk180", "clk270")
+QUAD_HEADER   = ["corner", "spacing error, deg", "systematic, deg"] + [f"duty {name}, %" for name in QUAD_OUTPUTS]
 START_HEADER  = ["corner", "N = 19 band, code", "N = 12 band, code", "worst start error"]
 
 
@@ -230,6 +247,7 @@ def sections(data, pending):
         "results": (RESULT_HEADER, result_lines(data, True, pending)),
         "own rows": (RESULT_HEADER, result_lines(data, False, pending)),
         "start codes": (START_HEADER, start_lines(data)),
+        "quadrature": (QUAD_HEADER, quad_lines(data)),
         "cpu": (CPU_HEADER, cpu_lines(data)),
         "faults": (FAULT_HEADER, fault_lines(data)),
     }
@@ -261,7 +279,7 @@ def report(data_file=DATA_FILE, datasheet=ROOT / "doc" / "datasheet.rst", readme
     pathlib.Path(datasheet).write_text(text)
 
     text = pathlib.Path(readme).read_text()
-    for name in ("results", "own rows", "start codes", "cpu"):
+    for name in ("results", "own rows", "start codes", "quadrature", "cpu"):
         header, lines = tables[name]
         body = f"This table is {sentence.replace('``', '`')}.\n\n{markdown_table(header, lines)}"
         text = splice(text, name, body, lambda words: f"<!-- {words} -->")

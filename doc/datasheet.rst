@@ -243,6 +243,38 @@ pump, bias, filter and preset have not.
 7 Quadrature and duty cycle
 ===========================
 
+The quad bench measures the four outputs on the transistor ring, with its
+band bank and start cell and all eight output buffers. Each of clk0, clk90,
+clk180 and clk270 drives 100 fF and its wire load, and dummies of the same
+load sit on the unused phases and on the divider's tap. The band for N = 12
+(3.0 GHz) and N = 19 (4.75 GHz) is the one that the search rule picks on
+the bench's own nominal ring runs at each corner, and vctrl is then set by
+secant runs until the nominal ring is within 0.3% of its target. Every
+device takes a threshold offset of 10 mV over the square root of its fin
+count, at fixed seeds 1 to 5.
+
+After three cycles of start-up, the rising mid-rail crossings of the four
+outputs are taken over 12 cycles. Each spacing, clk0 to clk90, clk90 to
+clk180, clk180 to clk270 and clk270 back to clk0, is averaged in degrees of
+the period. The row's figure is the worst distance from 90 degrees over the
+seeds and both frequencies. The systematic part is that of the nominal
+ring, without mismatch. The duty cycle is the mean high time over the
+period at mid-rail, for each output, the worst over the seeds and both
+frequencies. The duty cycle is a figure, not a row, and a duty-cycle
+corrector after the ring is later work.
+
+.. generated quadrature begin
+
+.. generated quadrature end
+
+The outputs run high for about 55% of the period. In a nominal tt run at
+4.75 GHz the ring node already sits at 52.8%, the buffer's first inverter
+adds about 0.9 points and its output inverter about 1.3 (quad bench, design
+run, schematic). In design runs at ss with the same random draws, ring
+mismatch alone gave 1.16 degrees, buffer mismatch alone 1.26 degrees and the
+nominal ring 0.17 degrees, against budget shares of 1.5, 1.0 and 0.5
+degrees. The buffers overrun their share, while the sum meets the row.
+
 8 Power
 =======
 

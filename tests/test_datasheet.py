@@ -76,8 +76,9 @@ def test_cpu_minutes_take_each_log_last_figure():
     lines = datasheet.cpu_lines(collect())
     assert lines[0] == ["loop", "0.1", "0.1", "0.1"]
     assert lines[1] == ["osc", "2.0", "1.0", ""]
-    assert lines[2] == ["faults", "1.5", "", ""]
-    assert lines[3] == ["sum", "", "", "4.8"]
+    assert lines[2] == ["quad", "1.0", "1.0", "1.0"]
+    assert lines[3] == ["faults", "1.5", "", ""]
+    assert lines[4] == ["sum", "", "", "7.8"]
 
 
 def test_start_codes_keep_each_n_apart():
@@ -98,6 +99,18 @@ def test_a_log_without_cpu_fails(run_copy):
     data = collect(run_copy / "run", run_copy / "run.json")
     with pytest.raises(ValueError, match="no cpu_s"):
         datasheet.cpu_lines(data)
+
+
+def test_quadrature_keeps_each_output_in_its_column():
+    lines = datasheet.quad_lines(collect())
+    assert lines[1] == ["ss", "1.38", "0.17", "55.9", "56.0", "44.1", "55.9"]
+
+
+def test_quadrature_output_not_printed_fails(run_copy):
+    log = run_copy / "run" / "spec" / "quad" / "ff" / "command.log"
+    log.write_text(log.read_text().replace("duty_clk270_pct = 54.78\n", ""))
+    with pytest.raises(ValueError, match="duty_clk270_pct"):
+        datasheet.quad_lines(collect(run_copy / "run", run_copy / "run.json"))
 
 
 def test_faults_are_listed():
@@ -153,9 +166,10 @@ def test_report_fills_both_documents(tmp_path):
     data_file.write_text(json.dumps(collect()))
     sheet, readme = tmp_path / "sheet.rst", tmp_path / "README.md"
     sheet.write_text("".join(f".. generated {name} begin\nold\n.. generated {name} end\n"
-                             for name in ("results", "own rows", "start codes", "cpu", "faults", "pending")))
+                             for name in ("results", "own rows", "start codes", "quadrature", "cpu", "faults",
+                                          "pending")))
     readme.write_text("".join(f"<!-- generated {name} begin -->\nold\n<!-- generated {name} end -->\n"
-                              for name in ("results", "own rows", "start codes", "cpu")))
+                              for name in ("results", "own rows", "start codes", "quadrature", "cpu")))
     datasheet.report(data_file, sheet, readme, CASES / "pending")
 
     text = sheet.read_text()
