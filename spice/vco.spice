@@ -71,19 +71,6 @@ xband_ph315_2 ph315 b2 vss band_cell w=4
 xband_ph315_3 ph315 b3 vss band_cell w=8
 xband_ph315_4 ph315 b4 vss band_cell w=16
 
-* ---------------------------------------------------------------- fixed load
-* The fixed capacitor slows the fastest band towards what ss needs. It
-* shrinks the relative band step at the fast end, where lock can fall up to
-* one step below the search tap.
-cfix_ph0   ph0   vss {1.5f*cfac}
-cfix_ph45  ph45  vss {1.5f*cfac}
-cfix_ph90  ph90  vss {1.5f*cfac}
-cfix_ph135 ph135 vss {1.5f*cfac}
-cfix_ph180 ph180 vss {1.5f*cfac}
-cfix_ph225 ph225 vss {1.5f*cfac}
-cfix_ph270 ph270 vss {1.5f*cfac}
-cfix_ph315 ph315 vss {1.5f*cfac}
-
 * ---------------------------------------------------------------- wire loads
 cwire_ph0    ph0    vss {1f*wire_scale}
 cwire_ph45   ph45   vss {1f*wire_scale}

@@ -10,16 +10,16 @@ T {------------------------------------------------------------} 0 -270 0 0 0.3 
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=node}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=sel}
 C {iopin.sym} -400 -120 0 0 {name=p3 lab=vss}
-C {nmos_lvt.sym} 0 0 0 0 {name=N1 model=nmos_lvt nfin=3*w l=20n}
+C {nmos_lvt.sym} 0 0 0 0 {name=N1 model=nmos_lvt nfin=2*w l=20n}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=bottom}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sel}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {3 fins a unit: small on-state RC and off-state junction} -20 50 0 0 0.15 0.15 {}
-C {cap.sym} 0 300 0 0 {name=C1 value=1.65f*w*cfac}
+T {2 fins a unit: the off junction sets band 0, the on RC the step} -20 50 0 0 0.15 0.15 {}
+C {cap.sym} 0 300 0 0 {name=C1 value=1.72f*w*cfac}
 C {lab_pin.sym} 0 270 0 0 {name=l5 lab=node}
 C {lab_pin.sym} 0 330 0 0 {name=l6 lab=bottom}
-T {w units of MOM capacitor} 20 340 0 0 0.15 0.15 {}
+T {w units of MOM capacitor, 1.72 fF keeps band 31 at ff under 3.0 GHz} 20 340 0 0 0.15 0.15 {}
 C {cap.sym} 240 300 0 0 {name=Cw_node value=0.15f*wire_scale}
 C {lab_pin.sym} 240 270 0 0 {name=l7 lab=node}
 C {lab_pin.sym} 240 330 0 0 {name=l8 lab=vss}
