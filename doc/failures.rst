@@ -62,7 +62,7 @@ note names the sign-off run that the README's results come from.
    3.15 GHz at the 0.6 vdd search tap at ff, so the search for N = 12 ended
    at band 31 still fast. Fix: a 1.65 fF unit with 1.5 fF fixed on each node,
    so band 0 at ss exceeds 4.75 GHz and band 31 at ff stays under 3.0 GHz at
-   the search tap.
+   the search tap. The fixed capacitors were removed in 1.10.
 
 1.9 Oscillator bench over its CPU share
    Cause: a run a point took 601 CPU-seconds at tt with the new ring. Fix:
@@ -89,9 +89,123 @@ note names the sign-off run that the README's results come from.
    doubled loads the static phase error read 26.1 ps against 20 ps (4.7 ps
    of it from the doubled wires between the PFD and the pump, Doubled wire
    loads section 3.2).
-   Not fixed. The bank needs more range, with more ring drive against the
-   wire loads, and every ring-based bench rerun.
-   The runs are in Doubled wire loads, section 3.1.
+   A third trial (commit 1439ab0) left the ring stage and the start cell as
+   they were and took capacitance off band 0 alone. The loads on one ring
+   node were first estimated by .ac at 1 GHz at ss with doubled loads, band
+   0, with the node stepped across the supply and the nodes that move
+   against it driven in antiphase, as the mean over the swing (a deck
+   outside the benches, schematic). The table below gives the estimate in
+   fF, for the ring as built and for the trial.
+
+   ====================================================  ========  =====
+   Load on one ring node                                 As built  Trial
+   ====================================================  ========  =====
+   Driving stage's drains and keepers, 0.3 fF wire       5.20      5.20
+   Next stage's gates, 0.3 fF wire                       2.78      2.78
+   Output buffer, 0.3 fF wire                            1.28      1.28
+   Start cell on half of the nodes (mean), 0.3 fF wire   0.38      0.38
+   Five band cells off, 3.0 fF wire                      6.18      5.19
+   Fixed capacitor                                       1.65      0
+   Wire between blocks                                   2.00      2.00
+   Sum                                                   19.5      16.8
+   ====================================================  ========  =====
+
+   About 6 fF of the 19.5 fF is wire at 2x. The bottom-plate wire of each
+   idle band cell counts in full, since it sits in series with a MOM
+   capacitor many times larger. The off switches add about 1.0 fF for each
+   fin a unit, 3.1 fF at 3 fins, in proportion to each bit's fins, so the
+   8- and 16-unit bits carry 24 of the 31 units of it and fewer fins on the
+   small bits alone would remove under a quarter. N = 19 needs band 0 above
+   4.75 GHz at the 0.6 vdd search tap, and 4.80 GHz with the model's 1%
+   detector error. Band 0 ran at 4.21 GHz there, so it had to become at
+   least 14% faster, while band 31 at ff (2.85 GHz at that tap) had to stay
+   under 2.97 GHz. Short staircase runs on the oscillator bench's decks
+   gave the frequencies in the next table, band 0 at ss with doubled loads
+   and band 31 at ff with single loads, both at the search tap, in GHz
+   (schematic).
+
+   ==============  =============  =========  ======  =======
+   Fixed cap (fF)  Fins a unit    Unit (fF)  Band 0  Band 31
+   ==============  =============  =========  ======  =======
+   1.5             3              1.65       4.21    2.85
+   0               3              1.65       4.64    2.92
+   1.5             2              1.65       4.45    2.89
+   0               2              1.65       4.94    2.96
+   0               2              1.72       4.93    2.86
+   1.5             1              1.65       4.73    3.01
+   0.75            1              1.65       5.00    3.06
+   0               1              1.65       5.29    3.10
+   0               1              1.80       5.29    2.90
+   ==============  =============  =========  ======  =======
+
+   The unit moves band 31 alone, so the ratio of the two columns decides.
+   The trial takes 2 fins a unit on every bit, a 1.72 fF unit and no fixed
+   capacitor, the smallest change found that clears both ends. One fin a
+   unit with a 1.80 fF unit has more margin at ss but three times the
+   on-resistance, and it was not run through the benches. The ring's
+   devices are unchanged, so the pump and the loop see the same stage and
+   only the band that each N picks moves.
+
+   With doubled loads at ss the trial met every row of the osc, divider
+   and model benches (signoff sim signoff/qpll.toml BENCH --corner ss --at
+   wire_scale=2, commit 1439ab0, schematic). Band 0 ran at 4.93 GHz at the
+   search tap and 5.19 GHz at the top of the window (coverage_high), every
+   N from 12 to 19 found a band (band 0 for N = 19), the overlap was 63.7%,
+   the slope spread 9.38%, the divider counted without error at 5.12 GHz,
+   and the model's lock points lay between 0.442 and 0.585 of vdd. At tt and
+   ff with doubled loads the osc and divider rows, and the model's at tt,
+   were met as well, with band 31 at ff at 2.75 GHz at the search tap. The
+   next table compares every row of the osc, divider, pfdcp and model
+   benches, and of the loop bench in its cycles mode (LOOP_RUN=cycles), at
+   single loads with the README's results from the sign-off run of commit
+   9b4c8b9 (loop figures there from the whole run). Every row was met, and
+   no run at single loads stopped on a singular matrix (commit 1439ab0,
+   schematic, model for the model rows).
+
+   ======================  ==================  ======================
+   Row                     9b4c8b9 tt/ss/ff    Trial tt/ss/ff
+   ======================  ==================  ======================
+   coverage_low            1.51/0.94/2.44      1.51/0.94/2.45 GHz
+   coverage_high           7.52/5.28/10.49     8.99/6.43/12.30 GHz
+   band_overlap            64.9/63.8/65.3      59.9/58.3/60.6 %
+   tuning_linearity        9.1/9.3/8.4         9.06/9.39/8.44 %
+   ring_start              0/0/0               0/0/0
+   divider_range           0/0/0               0/0/0
+   static_phase_error      11.5/15.0/10.0      11.46/15.21/10.08 ps
+   preset_hold             0.08/1.23/0.46      0.08/1.23/0.46 mV
+   pump_mismatch           0.14/0.31/0.09      0.14/0.31/0.09 %
+   pump_leakage            0.50/2.76/0.78      0.50/2.76/0.78 nA
+   bandwidth_low           13.6/15.3/13.5      14.3/14.3/14.4 MHz
+   bandwidth_high          15.9/16.7/16.0      16.1/16.4/16.2 MHz
+   phase_margin            65.0/64.4/64.3      64.9/64.5/64.2 deg
+   jitter                  1.45/2.03/0.92      1.47/2.12/0.98 ps
+   lock_point_low          0.517/0.475/0.511   0.454/0.479/0.522
+   lock_point_high         0.616/0.575/0.618   0.589/0.612/0.598
+   ref_spur                -54.5/-52.8/-57.8   -51.3/-51.7/-50.3 dBc
+   model_agreement         8.1/6.8/8.6         9.9/7.8/7.5 %
+   correction_agreement    12.8/11.1/7.6       14.0/15.4/9.1 %
+   ======================  ==================  ======================
+
+   Three runs with doubled loads still fail, none of them in the ring. The
+   pfdcp bench at ss read a static phase error of 26.06 ps against 20 ps,
+   worst at code 27, seed 2, at 0.7 vdd (+26.1 ps, +3.3 ps with single
+   loads), and -25.0 ps at seed 4 at 0.3 vdd. The second trial's ring read
+   the same 26.1 ps, and the ring enters that bench only through the
+   trimmed codes and the control devices on vctrl, so the figure belongs to
+   the pump and PFD at ss with doubled loads. At tt and ff with doubled
+   loads the same bench read 16.1 and 14.3 ps. The loop bench's cycles mode
+   at ss read a correction agreement of 20.6% at N = 12 against 20%, the
+   transistor skew trailing the model's by 8 to 10 ps in every cycle after
+   the step, which fits that offset. The model bench at ff stopped on a
+   singular matrix at xcp.anl in its pump run at code 33, a code the trim
+   rule gives at ff with doubled loads on this ring. That deck holds the
+   pump alone, and run again with single loads it warned the same, so the
+   pump sweep at code 33 needs the treatment of 5.14.
+   The trial is kept on its branch, since every row at single loads was met
+   and the band search finds N = 19 at ss with doubled loads. Open: the
+   pump's static phase error and the loop's correction agreement at ss with
+   doubled loads, and the pump sweep at code 33.
+   The runs of the ring as built are in Doubled wire loads, section 3.1.
 
 2 Divider
 =========

@@ -15,7 +15,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=bottom}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sel}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {2 fins a unit: the off junction sets band 0, the on RC the step} -20 50 0 0 0.15 0.15 {}
+T {2 fins a unit: less off-state junction on band 0, on-state RC still short} -20 50 0 0 0.15 0.15 {}
 C {cap.sym} 0 300 0 0 {name=C1 value=1.72f*w*cfac}
 C {lab_pin.sym} 0 270 0 0 {name=l5 lab=node}
 C {lab_pin.sym} 0 330 0 0 {name=l6 lab=bottom}
