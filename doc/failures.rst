@@ -193,7 +193,17 @@ note names the sign-off run that the README's results come from.
    the same 26.1 ps, and the ring enters that bench only through the
    trimmed codes and the control devices on vctrl, so the figure belongs to
    the pump and PFD at ss with doubled loads. At tt and ff with doubled
-   loads the same bench read 16.1 and 14.3 ps. The loop bench's cycles mode
+   loads the same bench read 16.1 and 14.3 ps. That phase deck (code 27,
+   seed 2) was run again with the loads doubled in parts (schematic,
+   outside the benches). At 0.7 vdd the net charge rose by 13.9 aC for
+   each ps of skew with single loads, by 5.4 with every load doubled and
+   by 1.7 with only up, upb, dn and dnb doubled, against 18.7 uA of pump
+   current. The line through the bench's two skews of 10 ps either side
+   then crosses zero far out, at +26.1 and +84.6 ps. Doubling only the
+   leaf cells' own wires gave +10.7 ps, and doubling only ref and fb or
+   the control and filter nets left the figure at +3.3 to +3.5 ps. The
+   pump's gain near zero skew at the top of the window therefore falls
+   with slower edges on the four nets between the PFD and the pump. The loop bench's cycles mode
    at ss read a correction agreement of 20.6% at N = 12 against 20%, the
    transistor skew trailing the model's by 8 to 10 ps in every cycle after
    the step, which fits that offset. The model bench at ff stopped on a
