@@ -31,8 +31,8 @@ The blocks are shown below.
 The oscillator is a four-stage pseudo-differential ring. Its fine tuning
 starves each stage lightly through a tail of four parts: a fixed footer, a
 stacked pair on vctrl, and a device gated by vctrl lifted through a
-follower. A 5-bit binary-weighted bank of MOM capacitors, 1.65 fF a unit,
-sets the band. Every ring node carries the same load: the four output
+follower. A 5-bit binary-weighted bank of MOM capacitors, 1.72 fF a unit
+switched by 2 fins a unit, sets the band. Every ring node carries the same load: the four output
 buffers, the divider's tap and three dummy buffers sit on all eight nodes.
 
 The divider of four TSPC 2/3 cells with range extension gives N = 12 to 19
@@ -277,6 +277,13 @@ degrees. The buffers overrun their share, while the sum meets the row.
 
 8 Power
 =======
+
+The power row is the mean supply power of the whole transistor core over
+the judged cycles at N = 19 (4.75 GHz) at tt, with the four outputs into
+their PHY loads and the band detector idle. It comes from the loop bench's
+ten core cycles in the sign-off run (schematic), and section 6.1 gives it
+against the limit of 16 mW. The logic is not in that figure. Its power
+comes from the flow at the stock corner and is given in section 9.
 
 9 Logic implementation
 ======================

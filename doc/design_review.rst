@@ -300,12 +300,15 @@ through against the failing cases above before it was kept.
        threshold_mismatch_pct, slow_band_errors) and at the crossings.
    * - The ring's tail has four parts (a fixed footer, a stacked pair on
        vctrl, and a device gated by vctrl lifted through a follower), the
-       band unit is 1.65 fF with 1.5 fF fixed on each node, and the
-       oscillator gain runs from about 2.0 to 4.4 GHz/V over N and corner.
+       band unit is 1.72 fF switched by 2 fins a unit, no capacitor is
+       fixed on the ring nodes, and the oscillator gain runs from about
+       2.0 to 4.4 GHz/V over N and corner.
      - The search taps, not the window ends, set the bank's range: band 0
        must exceed 4.75 GHz at 0.6 vdd at ss and band 31 must stay under
        3.0 GHz there at ff. The fast-end step at ss stays near 9.5%, so a
-       check decision is kept.
+       check decision is kept. With every wire load doubled, band 0 at ss
+       lost that margin until the switches' junctions and the fixed
+       capacitors were cut (failures 1.8 and 1.10).
      - osc bench (coverage, band_overlap, tuning_linearity); model bench
        (lock-point rows).
    * - The check decision after the search is made at the 0.35 vdd tap, not
