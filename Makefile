@@ -35,6 +35,15 @@ loop: setup netlists
 logic: setup
 	$(PYTHON) -m tb.run
 
+# stock OpenROAD flow on the logic into build/flow, then its slack and routing
+# flow_picture draws doc/plots/flow_routed.png from that run's GDS
+.PHONY: flow flow_picture
+flow: setup
+	$(PYTHON) -m benches.flow
+
+flow_picture:
+	$${PYTHON_EXE:-python3} flow/picture.py
+
 # plots of the last whole sign-off run (osc, model and loop benches at tt) and of make loop
 plots:
 	cp build/signoff/qpll/spec/osc/tt/tuning.png doc/plots/tuning_tt.png

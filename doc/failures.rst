@@ -579,3 +579,27 @@ note names the sign-off run that the README's results come from.
    sequencer opens them 100 cycles later with one opening window, and its
    search and trim steps are longer than the plan's table. Fix: the model's
    step table and lock windows follow the sequencer (3.85 us in all).
+
+9 Logic flow
+============
+
+9.1 Hold buffers from the clock uncertainty
+   Cause: the first constraints put 50 ps of uncertainty on both clocks for
+   hold as well as setup, so the tree step inserted 446 hold buffers at the
+   fast corner (881 repair buffers and 3481 cells in all), and detailed
+   routing took 15 CPU-minutes. Fix: the uncertainty applies to setup only,
+   since jitter moves one edge against the next and not an edge against
+   itself; the 5% derate and the flow's 20 ps hold margin stay. The flow
+   then inserted 93 repair buffers (2694 cells) and the fast corner's hold
+   slack was 29 ps.
+
+9.2 Flow over its CPU budget
+   Cause: the first run of the stock flow took 21.8 CPU-minutes on 2
+   threads, 15.3 of them in the detailed router. Fix: the hold fix above,
+   30% core utilisation at a placement density of 0.5, and one free site on
+   each side of every cell, which cut the router's pin access from 78 to 24
+   CPU-seconds; the run then took 14.6 CPU-minutes. Routing capped at M5
+   and area-mapped synthesis were tried and made the run slower (20.4
+   CPU-minutes), so they were dropped. Open: the detailed router's first two
+   iterations each reroute every net, about 4.5 CPU-minutes apiece, so the
+   plan's 10 minutes was not reached.

@@ -1,0 +1,188 @@
+# ---------------------------------------------------------------------------
+# flow.py: stock flow on the logic, slack and routing of the result
+# ---------------------------------------------------------------------------
+import math
+import os
+import pathlib
+import re
+import resource
+import shutil
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+FLOW = ROOT / "flow"
+WORK = ROOT / "build" / "flow"
+STAGE = pathlib.Path("asap7") / "qpll_logic" / "base"
+CORNERS = ("slow", "fast")
+TIMING_RESULTS = ("setup_slack_ps", "hold_slack_ps", "cells", "area_um2", "core_um2")
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- readers
+
+def read_results(text, source):
+    """Values of the "result NAME VALUE" lines that timing.tcl prints."""
+    values = {}
+    for line in text.splitlines():
+        if not line.startswith("result "):
+            continue
+        fields = line.split()
+        if len(fields) != 3:
+            raise FlowError(f"{source}: garbled line {line!r}")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise FlowError(f"{source}: garbled line {line!r}") from None
+        if not math.isfinite(value) or abs(value) > 1e30:
+            raise FlowError(f"{source}: {fields[1]} is {fields[2]}, no path was timed")
+        values[fields[1]] = value
+    missing = [name for name in TIMING_RESULTS if name not in values]
+    if missing:
+        raise FlowError(f"{source}: no {', '.join(missing)}")
+    return values
+
+
+def route_violations(log_text, report_text):
+    """Violations left by the detailed router's last iteration.
+
+    The count in the router's log must agree with the entries of its DRC
+    report, which the router rewrites at every run.
+    """
+    if "Complete detail routing" not in log_text:
+        raise FlowError("the detailed router did not finish")
+    counts = re.findall(r"Number of violations\s*=\s*(\S+?)\.?\s*$", log_text, re.MULTILINE)
+    if not counts:
+        raise FlowError("the detailed router's log has no count of violations")
+    if not counts[-1].isdigit():
+        raise FlowError(f"garbled count of violations {counts[-1]!r}")
+    count = int(counts[-1])
+    entries = len(re.findall(r"^\s*violation type:", report_text, re.MULTILINE))
+    if entries != count:
+        raise FlowError(f"the router's log gives {count} violations, its report {entries}")
+    return count
+
+
+def corner_power_w(report_text):
+    """Total power of each corner in the power section of the flow's final report, in W."""
+    section = re.search(r"^finish report_power\s*$(.*?)(?=^=====|\Z)", report_text, re.MULTILINE | re.DOTALL)
+    if not section:
+        raise FlowError("the final report has no power section")
+    power = {}
+    for corner, block in re.findall(r"^Corner:\s*(\S+)\s*$(.*?)(?=^Corner:|\Z)", section.group(1),
+                                    re.MULTILINE | re.DOTALL):
+        match = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100\.0%", block, re.MULTILINE)
+        if not match:
+            raise FlowError(f"no total power for corner {corner}")
+        try:
+            power[corner] = float(match.group(1))
+        except ValueError:
+            raise FlowError(f"garbled total power {match.group(1)!r} for corner {corner}") from None
+    missing = [corner for corner in CORNERS if corner not in power]
+    if missing:
+        raise FlowError(f"the final report has no power for {', '.join(missing)}")
+    return power
+
+
+def slack_figures(results):
+    """Worst setup and hold slack over the corners and at each, in ns."""
+    figures = {
+        "setup_slack_ns": 1e-3 * min(values["setup_slack_ps"] for values in results.values()),
+        "hold_slack_ns": 1e-3 * min(values["hold_slack_ps"] for values in results.values()),
+    }
+    for corner, values in results.items():
+        figures[f"setup_slack_{corner}_ns"] = 1e-3 * values["setup_slack_ps"]
+        figures[f"hold_slack_{corner}_ns"] = 1e-3 * values["hold_slack_ps"]
+    return figures
+
+
+def read_file(path):
+    if not path.is_file():
+        raise FlowError(f"missing {path}")
+    return path.read_text(errors="replace")
+
+
+# ---------------------------------------------------------------- runs
+
+def run(command, log, env=None):
+    with open(log, "w") as output:
+        done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=ROOT,
+                              env=dict(os.environ, **(env or {})))
+    if done.returncode != 0:
+        raise FlowError(f"{command[0]} exited {done.returncode}, see {log}")
+    return read_file(log)
+
+
+def corner_libraries(folder):
+    """Liberty files of each corner, as the flow's settings give them."""
+    text = run([str(FLOW / "run.sh")] + [f"print-{corner.upper()}_LIB_FILES" for corner in CORNERS],
+               folder / "libraries.log", {"FLOW_WORK_HOME": str(WORK)})
+    libraries = {}
+    for corner in CORNERS:
+        match = re.search(rf"^{corner.upper()}_LIB_FILES:(.*)$", text, re.MULTILINE)
+        if not match or not match.group(1).split():
+            raise FlowError(f"the flow gives no Liberty files for corner {corner}")
+        libraries[corner] = match.group(1).split()
+    return libraries
+
+
+def time_corner(folder, corner, libraries):
+    results = WORK / "results" / STAGE
+    log = folder / f"timing_{corner}.log"
+    text = run(["openroad", "-no_init", "-exit", "-threads", "1", str(FLOW / "timing.tcl")], log, {
+        "FLOW_LIBS": " ".join(libraries),
+        "FLOW_ODB": str(results / "6_final.odb"),
+        "FLOW_SPEF": str(results / "6_final.spef"),
+        "FLOW_SDC": str(FLOW / "constraint.sdc"),
+    })
+    return read_results(text, log.name)
+
+
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def bench(folder):
+    # Every run starts from an empty work folder, so make never reuses a stage.
+    shutil.rmtree(WORK, ignore_errors=True)
+    WORK.mkdir(parents=True)
+    run([str(FLOW / "run.sh")], folder / "flow.log", {"FLOW_WORK_HOME": str(WORK)})
+
+    libraries = corner_libraries(folder)
+    for path in (WORK / "results" / STAGE / "6_final.odb", WORK / "results" / STAGE / "6_final.spef"):
+        if not path.is_file():
+            raise FlowError(f"the flow left no {path.name}")
+    results = {corner: time_corner(folder, corner, libraries[corner]) for corner in CORNERS}
+
+    violations = route_violations(read_file(WORK / "logs" / STAGE / "5_2_route.log"),
+                                  read_file(WORK / "reports" / STAGE / "5_route_drc.rpt"))
+    power = corner_power_w(read_file(WORK / "reports" / STAGE / "6_finish.rpt"))
+
+    figures = dict(slack_figures(results), route_violations=violations)
+    figures["cells"] = int(results["slow"]["cells"])
+    figures["area_um2"] = results["slow"]["area_um2"]
+    figures["core_area_um2"] = results["slow"]["core_um2"]
+    for corner in CORNERS:
+        figures[f"power_{corner}_mw"] = 1e3 * power[corner]
+    figures["cpu_s"] = children_cpu_s()
+    return figures
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or WORK.parent / "flow_bench").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        figures = bench(folder)
+    except (FlowError, OSError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}", flush=True)
+
+
+if __name__ == "__main__":
+    main()

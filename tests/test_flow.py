@@ -1,0 +1,129 @@
+# ---------------------------------------------------------------------------
+# test_flow.py: slack, routing and power readers of the flow bench
+# ---------------------------------------------------------------------------
+import pathlib
+
+import pytest
+
+from benches import flow
+
+CASES = pathlib.Path(__file__).parent / "cases" / "flow"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def corner(setup_ps, hold_ps):
+    return {"setup_slack_ps": setup_ps, "hold_slack_ps": hold_ps,
+            "cells": 3481, "area_um2": 397.4, "core_um2": 780.9}
+
+
+# ---------------------------------------------------------------- timing results
+
+def test_results_are_read_from_the_timing_log():
+    values = flow.read_results(case("timing_slow.log"), "timing_slow.log")
+    assert values["setup_slack_ps"] == pytest.approx(501.352, abs=1e-3)
+    assert values["hold_slack_ps"] == pytest.approx(88.963, abs=1e-3)
+    assert values["cells"] == 3481
+    assert values["core_um2"] == pytest.approx(780.9048)
+
+
+def test_untimed_design_fails():
+    # worst_slack_cmd gives INF, 1e30 s, when no path is timed
+    text = case("timing_slow.log").replace("501.3524040364814", "1e+42")
+    with pytest.raises(flow.FlowError, match="no path"):
+        flow.read_results(text, "timing_slow.log")
+
+
+def test_missing_result_fails():
+    text = case("timing_slow.log").replace("result hold_slack_ps", "hold_slack_ps")
+    with pytest.raises(flow.FlowError, match="hold_slack_ps"):
+        flow.read_results(text, "timing_slow.log")
+
+
+def test_garbled_result_fails():
+    text = case("timing_slow.log").replace("result cells 3481", "result cells 3481x")
+    with pytest.raises(flow.FlowError, match="garbled"):
+        flow.read_results(text, "timing_slow.log")
+
+
+def test_empty_timing_log_fails():
+    with pytest.raises(flow.FlowError):
+        flow.read_results("", "timing_fast.log")
+
+
+# ---------------------------------------------------------------- worst over corners
+
+def test_slack_is_given_in_ns():
+    figures = flow.slack_figures({"slow": corner(501.4, 89.0), "fast": corner(861.1, 15.3)})
+    assert figures["setup_slack_ns"] == pytest.approx(0.5014)
+    assert figures["hold_slack_ns"] == pytest.approx(0.0153)
+    assert figures["hold_slack_slow_ns"] == pytest.approx(0.089)
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_worst_corner_is_taken_in_either_order(order):
+    values = {"slow": corner(120.0, -4.0), "fast": corner(-30.0, 60.0)}
+    figures = flow.slack_figures({name: values[name] for name in order})
+    assert figures["setup_slack_ns"] == pytest.approx(-0.030)
+    assert figures["hold_slack_ns"] == pytest.approx(-0.004)
+
+
+# ---------------------------------------------------------------- routing
+
+def test_clean_route_counts_the_last_iteration():
+    assert flow.route_violations(case("route_clean.log"), "") == 0
+
+
+def test_violations_left_agree_with_the_report():
+    assert flow.route_violations(case("route_left.log"), case("route_left_drc.rpt")) == 3
+
+
+def test_log_and_report_disagreeing_fails():
+    with pytest.raises(flow.FlowError, match="report"):
+        flow.route_violations(case("route_left.log"), "")
+    with pytest.raises(flow.FlowError, match="report"):
+        flow.route_violations(case("route_clean.log"), case("route_left_drc.rpt"))
+
+
+def test_unfinished_route_fails():
+    with pytest.raises(flow.FlowError, match="did not finish"):
+        flow.route_violations(case("route_cut.log"), "")
+
+
+def test_route_log_without_a_count_fails():
+    text = "\n".join(line for line in case("route_clean.log").splitlines() if "Number of" not in line)
+    with pytest.raises(flow.FlowError, match="no count"):
+        flow.route_violations(text, "")
+
+
+def test_garbled_count_fails():
+    text = case("route_clean.log").replace("Number of violations = 0.", "Number of violations = O.")
+    with pytest.raises(flow.FlowError, match="garbled"):
+        flow.route_violations(text, "")
+
+
+# ---------------------------------------------------------------- power
+
+def test_power_of_each_corner_from_its_section():
+    power = flow.corner_power_w(case("finish.rpt"))
+    assert power == pytest.approx({"slow": 4.57e-4, "fast": 7.46e-4})
+
+
+def test_power_without_a_corner_fails():
+    text = case("finish.rpt").replace("Corner: fast\nGroup", "Group")
+    with pytest.raises(flow.FlowError):
+        flow.corner_power_w(text)
+
+
+def test_report_without_power_fails():
+    text = case("finish.rpt").replace("finish report_power", "finish report_energy")
+    with pytest.raises(flow.FlowError, match="no power section"):
+        flow.corner_power_w(text)
+
+
+def test_garbled_power_fails():
+    text = case("finish.rpt").replace("4.57e-04 100.0%", "4.5x-04 100.0%")
+    with pytest.raises(flow.FlowError, match="garbled"):
+        flow.corner_power_w(text)
