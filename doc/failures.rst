@@ -600,6 +600,8 @@ note names the sign-off run that the README's results come from.
    each side of every cell, which cut the router's pin access from 78 to 24
    CPU-seconds; the run then took 14.6 CPU-minutes. Routing capped at M5
    and area-mapped synthesis were tried and made the run slower (20.4
-   CPU-minutes), so they were dropped. Open: the detailed router's first two
-   iterations each reroute every net, about 4.5 CPU-minutes apiece, so the
-   plan's 10 minutes was not reached.
+   CPU-minutes), and on one thread the router's first iteration took 5.5
+   CPU-minutes against 4.3 to 5.0 on two, so all three were dropped. Open: the bench took 16.4 CPU-minutes in its sign-off run
+   (load about 4 on 8 cores), 11.6 of them in the detailed router, whose
+   first two iterations each reroute every net in about 4.5 CPU-minutes.
+   That is over the plan's 10 minutes and over the 15-minute ceiling.

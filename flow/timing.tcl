@@ -8,9 +8,8 @@ foreach library $::env(FLOW_LIBS) {
   read_liberty $library
 }
 read_db $::env(FLOW_ODB)
+# the SDC carries the 5% derate
 read_sdc $::env(FLOW_SDC)
-set_timing_derate -early 0.95
-set_timing_derate -late  1.05
 set_propagated_clock [all_clocks]
 read_spef $::env(FLOW_SPEF)
 
