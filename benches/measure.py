@@ -39,6 +39,7 @@ CURVE           = (0.0, 0.35, 0.5, 0.65, 1.0)
 LOCK_SPAN       = 0.01
 PUMP_SWEEP      = (0.2, 0.8)   # vctrl swept, fractions of vdd
 PUMP_POINTS     = 25
+PUMP_PATH       = (60, 12, 20)  # path points: supply ramp, entry to the up sweep, change to down
 LOAD_HZ         = 100e6
 
 
@@ -227,51 +228,82 @@ def level_frequencies(t, v, vdd, starts):
 
 # ---------------------------------------------------------------- pump
 
-def pump_deck(corner, code):
-    """The pump at a code, up and then down held on, vctrl swept by a source each time.
+def pump_path(vdd):
+    """Breakpoints (point, supply, vctrl, (up, upb, dn, dnb)) of the pump sweep's one DC path, in volts.
 
-    The switch levels are register-held levels through 1 kohm. The first
-    operating point has both switches off, and each sweep starts from the
-    last solution, which converges where an operating point with a switch
-    already on can find a singular matrix.
+    The supply ramps from 0 V with the switches off and vctrl at half the
+    supply, vctrl moves to the sweep's start as up turns on, the up sweep
+    runs, vctrl returns as the switches change over to down, and the down
+    sweep runs. The sweeps lie on the points from up_first and down_first.
     """
-    low, high = (fraction * corner.vdd for fraction in PUMP_SWEEP)
-    step = (high - low) / (PUMP_POINTS - 1)
-    body = [sim.DRIVER, "Vdd vdd 0 {vdd}"]
-    body += [static_level(node, node, level) for node, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1))]
+    ramp, entry, change = PUMP_PATH
+    low, high = (fraction * vdd for fraction in PUMP_SWEEP)
+    up_first = ramp + entry
+    down_first = up_first + PUMP_POINTS - 1 + change
+    off, up_on, down_on = (0, vdd, 0, vdd), (vdd, 0, 0, vdd), (0, vdd, vdd, 0)
+    points = [(0, 0, 0, (0, 0, 0, 0)), (ramp, vdd, (low + high) / 2, off),
+              (up_first, vdd, low, up_on), (up_first + PUMP_POINTS - 1, vdd, high, up_on),
+              (down_first, vdd, low, down_on), (down_first + PUMP_POINTS - 1, vdd, high, down_on)]
+    return points, up_first, down_first
+
+
+def path_pwl(points, column):
+    return "pwl(v(path), " + ", ".join(f"{point}, {volts:.6g}" for point, volts in zip(points, column)) + ")"
+
+
+def pump_deck(corner, code):
+    """The pump at a code, up and then down held on, vctrl swept, all on one DC path.
+
+    Every dc or op command starts from a cold operating point, and its gmin
+    or source stepping met a singular matrix at some codes and corners,
+    whichever control voltage it started at. The one sweep below starts
+    with the supply at 0 V, where the operating point is trivial, and each
+    point starts from the last, so no stepping is needed. The switch levels
+    come through 1 kohm.
+    """
+    points, _, down_first = pump_path(corner.vdd)
+    index = [point for point, _, _, _ in points]
+    body = [sim.DRIVER, "Vpath path 0 0",
+            f"Bdd vdd 0 V = {path_pwl(index, [supply for _, supply, _, _ in points])}",
+            f"Bctrl vctrl 0 V = {path_pwl(index, [vctrl for _, _, vctrl, _ in points])}"]
+    for k, node in enumerate(("up", "upb", "dn", "dnb")):
+        body.append(f"B{node} {node}_src 0 V = {path_pwl(index, [levels[k] for _, _, _, levels in points])}\n"
+                    f"R{node} {node}_src {node} 1k")
     for i in range(6):
-        body.append(f"Vc{i} c{i}_src 0 {'{vdd}' if (code >> i) & 1 else '0'}\nxdc{i} c{i}_src c{i} vdd 0 bench_driver")
+        body.append(f"Bc{i} c{i}_src 0 V = {'v(vdd)' if (code >> i) & 1 else '0'}\n"
+                    f"xdc{i} c{i}_src c{i} vdd 0 bench_driver")
     body.append("xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vpump vdd 0 cp")
     body.append("xbias ibias vdd 0 cp_bias")
-    body.append(f"Vmeter vpump vctrl 0\nVctrl vctrl 0 {(low + high) / 2:.5f}")
+    body.append("Vmeter vpump vctrl 0")
     body += [f"Cw_{net} {net} 0 {{1f*wire_scale}}" for net in ("up", "upb", "dn", "dnb", "ibias", "vctrl")]
-
-    # The sweeps keep a margin around the control window but stay clear of
-    # 0 V, where the down device's inner node left the first point singular
-    # at ff with resistors 15% high. The first operating point is solved at
-    # the window's middle, because at 0.2 vdd the up switch's inner node was
-    # singular at ff, code 34.
-    sweep = f"dc vctrl {low:.5f} {high + step / 2:.5f} {step:.6f}"
-    vdd = f"{corner.vdd:.4f}"
     body.append(f"""
 .options vntol=1e-5 rshunt=1e12
 .control
 set wr_vecnames
 set wr_singlescale
-op
-alter vup dc={vdd}
-alter vupb dc=0
-{sweep}
-wrdata up.dat i(vmeter)
-alter vup dc=0
-alter vupb dc={vdd}
-alter vdn dc={vdd}
-alter vdnb dc=0
-{sweep}
-wrdata down.dat i(vmeter)
+dc vpath 0 {down_first + PUMP_POINTS - 1} 1
+wrdata pump.dat v(vctrl) i(vmeter)
 .endc
 """)
     return sim.deck(corner, f"measure: pump currents at code {code}", "\n".join(body))
+
+
+def pump_curve(table, vdd):
+    """Up and down currents on the sweep's points of the path, both positive."""
+    _, up_first, down_first = pump_path(vdd)
+    rows = down_first + PUMP_POINTS
+    path = [name for name in table if name not in ("v(vctrl)", "i(vmeter)")]
+    if len(path) != 1 or "v(vctrl)" not in table or "i(vmeter)" not in table:
+        raise MeasureError("pump sweep: columns " + ", ".join(table) + " instead of the path, v(vctrl) and i(vmeter)")
+    if table[path[0]].size != rows or not np.allclose(table[path[0]], np.arange(rows), atol=1e-6):
+        raise MeasureError(f"pump sweep: {table[path[0]].size} path points, 0 to {rows - 1} expected")
+    up_rows = slice(up_first, up_first + PUMP_POINTS)
+    down_rows = slice(down_first, down_first + PUMP_POINTS)
+    vctrl = table["v(vctrl)"][up_rows]
+    expected = np.linspace(PUMP_SWEEP[0] * vdd, PUMP_SWEEP[1] * vdd, PUMP_POINTS)
+    if not (np.allclose(vctrl, expected, atol=1e-6) and np.allclose(table["v(vctrl)"][down_rows], expected, atol=1e-6)):
+        raise MeasureError("pump sweep: vctrl off the sweep's points")
+    return tuning.PumpCurve(expected, table["i(vmeter)"][up_rows], -table["i(vmeter)"][down_rows])
 
 
 # ---------------------------------------------------------------- results
@@ -450,16 +482,11 @@ class Blocks:
         def work():
             name = f"pump_c{code:02d}"
             result = sim.run(self.corner, name, pump_deck(self.corner, code))
-            tables = [result.table(f"{direction}.dat") for direction in ("up", "down")]
-            sweep = [column for column in tables[0] if column.startswith("v")]
-            if len(sweep) != 1:
-                raise MeasureError(f"{name}: no single sweep column")
-            vctrl = tables[0][sweep[0]]
-            up = tables[0]["i(vmeter)"]
-            down = -tables[1]["i(vmeter)"]
-            if vctrl.size != PUMP_POINTS or down.size != PUMP_POINTS:
-                raise MeasureError(f"{name}: {vctrl.size} points, {PUMP_POINTS} expected")
-            return Pump(code, tuning.PumpCurve(vctrl, up, down), (name,))
+            try:
+                curve = pump_curve(result.table("pump.dat"), self.corner.vdd)
+            except MeasureError as error:
+                raise MeasureError(f"{name}: {error}") from None
+            return Pump(code, curve, (name,))
         return self.shared(self.pumps, code, work)
 
     # ------------------------------------------------------------ calibration

@@ -101,12 +101,70 @@ def test_schedule_holds_enough_cycles_at_the_slow_edge_of_the_margin(band):
 
 # ---------------------------------------------------------------- pump sweep
 
-def test_pump_sweep_stays_off_zero_and_covers_the_window():
+def path_levels(point):
+    """Supply, vctrl and switch levels of the pump path at one point."""
+    points, _, _ = measure.pump_path(VDD)
+    index = [p for p, _, _, _ in points]
+    columns = [[supply for _, supply, _, _ in points], [vctrl for _, _, vctrl, _ in points]]
+    columns += [[levels[k] for _, _, _, levels in points] for k in range(4)]
+    return [float(np.interp(point, index, column)) for column in columns]
+
+
+def test_pump_path_starts_at_zero_and_sweeps_the_window_with_one_switch_on():
+    _, up_first, down_first = measure.pump_path(VDD)
+    assert path_levels(0) == [0] * 6
+    grid = np.linspace(0.2 * VDD, 0.8 * VDD, measure.PUMP_POINTS)
+    for first, on in ((up_first, [VDD, 0, 0, VDD]), (down_first, [0, VDD, VDD, 0])):
+        for k, vctrl in enumerate(grid):
+            supply, level, *switches = path_levels(first + k)
+            assert supply == pytest.approx(VDD)
+            assert level == pytest.approx(vctrl, abs=1e-6)
+            assert switches == pytest.approx(on)
+    assert down_first > up_first + measure.PUMP_POINTS - 1
+
+
+def test_pump_deck_is_one_sweep_over_the_whole_path():
     text = measure.pump_deck(SimpleNamespace(vdd=VDD, header="header.spice", netlist="cells.spice"), 35)
-    sweeps = re.findall(r"^dc vctrl (\S+) (\S+) (\S+)$", text, re.MULTILINE)
-    assert len(sweeps) == 2 and sweeps[0] == sweeps[1]
-    start, stop, step = (float(value) for value in sweeps[0])
-    assert start == pytest.approx(0.2 * VDD, abs=1e-5)
-    assert int((stop - start) / step) + 1 == measure.PUMP_POINTS
-    assert start + (measure.PUMP_POINTS - 1) * step == pytest.approx(0.8 * VDD, abs=1e-5)
-    assert re.search(rf"^Vctrl vctrl 0 {0.5 * VDD:.5f}$", text, re.MULTILINE)
+    _, _, down_first = measure.pump_path(VDD)
+    assert re.findall(r"^(?:dc|op)\b.*$", text, re.MULTILINE) == [f"dc vpath 0 {down_first + measure.PUMP_POINTS - 1} 1"]
+    for i, bit in enumerate((1, 1, 0, 0, 0, 1)):
+        level = "v(vdd)" if bit else "0"
+        assert f"\nBc{i} c{i}_src 0 V = {level}\n" in text
+
+
+def path_table(up_amps, down_amps):
+    """A pump.dat as ngspice writes it along the path, with the given currents on the sweeps."""
+    points, up_first, down_first = measure.pump_path(VDD)
+    rows = np.arange(down_first + measure.PUMP_POINTS, dtype=float)
+    index = [p for p, _, _, _ in points]
+    vctrl = np.interp(rows, index, [v for _, _, v, _ in points])
+    current = np.full(rows.size, 1e-9)
+    current[up_first:up_first + measure.PUMP_POINTS] = up_amps
+    current[down_first:down_first + measure.PUMP_POINTS] = -np.asarray(down_amps)
+    return {"v-sweep": rows, "v(vctrl)": vctrl, "i(vmeter)": current}
+
+
+def test_pump_curve_takes_each_sweep_from_its_own_rows():
+    up = np.linspace(30e-6, 20e-6, measure.PUMP_POINTS)
+    down = np.linspace(18e-6, 32e-6, measure.PUMP_POINTS)
+    curve = measure.pump_curve(path_table(up, down), VDD)
+    assert curve.vctrl == pytest.approx(np.linspace(0.2 * VDD, 0.8 * VDD, measure.PUMP_POINTS))
+    assert curve.up_amps == pytest.approx(up)
+    assert curve.down_amps == pytest.approx(down)
+    swapped = measure.pump_curve(path_table(down, up), VDD)
+    assert swapped.up_amps == pytest.approx(down) and swapped.down_amps == pytest.approx(up)
+
+
+@pytest.mark.parametrize("garble", ["short", "no current", "vctrl off", "extra column"])
+def test_garbled_pump_sweep_fails(garble):
+    table = path_table(np.full(measure.PUMP_POINTS, 25e-6), np.full(measure.PUMP_POINTS, 25e-6))
+    if garble == "short":
+        table = {name: column[:-3] for name, column in table.items()}
+    elif garble == "no current":
+        del table["i(vmeter)"]
+    elif garble == "vctrl off":
+        table["v(vctrl)"] = table["v(vctrl)"] + 0.01
+    else:
+        table["v(vpump)"] = table["v(vctrl)"]
+    with pytest.raises(measure.MeasureError):
+        measure.pump_curve(table, VDD)
