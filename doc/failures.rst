@@ -214,7 +214,8 @@ note names the sign-off run that the README's results come from.
    The trial is kept on its branch, since every row at single loads was met
    and the band search finds N = 19 at ss with doubled loads. Open: the
    pump's static phase error and the loop's correction agreement at ss with
-   doubled loads, and the pump sweep at code 33.
+   doubled loads, and the pump sweep at code 33. Note 3.12 gives a PFD trial
+   for the first two and note 8.5 the fix of the third.
    The runs of the ring as built are in Doubled wire loads, section 3.1.
 
 2 Divider
@@ -307,6 +308,105 @@ note names the sign-off run that the README's results come from.
    shunts in the phase runs, sweeps inside the control window, and whole
    ring stages as the vctrl load. The loop bench's pump run met the same
    sweep fault later (5.13).
+
+3.12 Pump gain near zero skew with doubled wire loads, open
+   Cause: dnb is the down flop's set node itself (3.1). It was pulled up by
+   2 fins and down through two stacked devices of 2 fins, and it drives the
+   16-fin down dump switch, the dn inverter and the wire to the pump. In the
+   pfdcp bench's phase deck at ss with doubled loads (code 27, seed 2, 0.7
+   vdd, schematic) its leading edge took 48.5 ps from 20 to 80% of the
+   supply, 30.0 ps with single loads, against 24 to 33 ps on up, upb and
+   dn. The net charge then rose by 5.4 aC for each ps of skew instead of
+   13.9, and the static phase error read 26.06 ps against 20 ps (1.10).
+   Trial (commit 26b392c, reverted in 586e65a): 4 fins for each device of
+   the dnb stack (Nd4, Nd5 and Nd6), and 6 and 3 fins for the up inverter
+   (Nu7 and Nu8), which drives the 24-fin up dump switch, the upb
+   inverter, the reset gate and the wire.
+
+   The trials were run on the bench's own phase decks, outside the bench,
+   at ss with doubled loads over the bench's keys (codes 27 and 29, seeds 1
+   to 5, 0.3, 0.5 and 0.7 vdd, schematic). The next table gives the worst
+   zero-charge skew and the range of the charge's slope for each sizing.
+
+   ==========================================  ==========  =============
+   Sizing                                      Worst (ps)  Slope (aC/ps)
+   ==========================================  ==========  =============
+   As built                                    26.06       4.2 to 14.1
+   dnb stack of 3 fins                         19.43       11.0 to 18.3
+   dnb stack of 4 fins                         17.32       13.1 to 19.9
+   dnb stack of 6 fins                         15.33       14.1 to 20.6
+   dnb and uset stacks of 4 fins               18.48       12.6 to 19.4
+   dnb stack of 4, up inverter 6/3 (trial)     12.92       12.4 to 19.6
+   Same with the upb inverter 6/3              15.86       12.4 to 17.7
+   dnb stack of 4, up inverter 8/4             10.83       12.2 to 19.6
+   Four output inverters 8/4, dnb stack of 2   no zero     falling
+   ==========================================  ==========  =============
+
+   Larger output inverters with the dnb stack left at 2 fins made the fault
+   worse, and at code 27, seed 2 the net charge no longer rose with skew at
+   0.7 vdd, which points to the slow dnb edge. The 8/4 up inverter read
+   less there, but code 7 (printed for information) read 28.0 ps at
+   0.7 vdd against 24.0 with the 6/3 inverter, and it was not run at the
+   other corners. With the trial's sizes the reset pulse at tt, code 30,
+   nominal devices and 0.5 vdd is 43.8 ps wide against 47.4 ps before, and
+   77.2 ps against 85.3 ps at ss with doubled loads. At half the supply dn
+   now rises 22.0 ps after fb and upb falls 30.6 ps after ref at tt (31.6
+   and 32.5 ps before), while the zero-charge skew with nominal devices
+   moved from -4.9 to -2.2 ps. The crossings at half the supply therefore
+   do not show where the p and n switches conduct, and the charge balance
+   that the bench measures is the match that counts.
+
+   The next table compares the pfdcp rows of the sign-off tool's design
+   runs as built (commit 1439ab0, note 1.10) and with the trial (commit
+   26b392c, signoff sim signoff/qpll.toml pfdcp --corner C with and
+   without --at wire_scale=2, schematic). Every row was met at every point.
+
+   ==================  =================  =================  ==================
+   Row (tt/ss/ff)      1x as built        1x trial           2x trial
+   ==================  =================  =================  ==================
+   static_phase_error  11.46/15.21/10.08  6.77/9.53/6.26     9.34/12.92/9.24 ps
+   preset_hold         0.08/1.23/0.46     0.08/1.23/0.46     0.08/1.24/0.46 mV
+   pump_mismatch       0.14/0.31/0.09     0.14/0.31/0.09     0.14/0.31/0.09 %
+   pump_leakage        0.50/2.76/0.78     0.50/2.76/0.78     0.50/2.76/0.78 nA
+   ==================  =================  =================  ==================
+
+   With doubled loads the static phase error had read 16.14, 26.06 and
+   14.35 ps at tt, ss and ff as built. In the loop bench's cycles mode at
+   ss with doubled loads the trial read a correction agreement of 13.6%
+   against 20.6% as built, with a step error of 6.0%, a spur of -48.9 dBc
+   and 2.35 mW. The whole loop bench at tt met every row (lock 2.41 ps,
+   lock_settled 0.35 ps, spur -54.2 dBc, 2.81 mW, step error 8.4%,
+   correction error 12.5%), and so did the cycles mode at ff. At ss with
+   single loads the cycles mode failed correction_sign, with 3 cycles
+   against 0.
+
+   That failure comes from the loop bench's start, not from the loop. The
+   pump-off run starts the core with every node at 0 V, and while the PFD
+   and the pump come up their outputs pass through states with a switch
+   on. With the faster dnb edge the down part of that start is shorter, so
+   at ss, N = 19, vctrl rose 6.6 mV in the first 0.3 ns against 2.8 mV as
+   built, and it was still 0.3484 V at 3 ns against 0.3467 V. The run's
+   frequency, counted from 3 to 6 ns while vctrl relaxes towards C1, is
+   taken as the frequency at the lock-point guess, so the corrected vctrl
+   came out 1.1 mV low. The start residual doubled (-2149 and -2778 ppm at
+   N = 19 and 12, against -1042 and -1421 ppm as built), fb drifted by 5
+   to 7 ps a cycle, the loop carried fb up to 36 ps past ref after the
+   step, and three cycles that began more than 25 ps past ref moved it
+   further out. The model's skews, started from the same residual, did the
+   same (correction agreement 11.4%). The residual grew at the other
+   points too (N = 19 and 12: -1666 and -1959 ppm at tt against -856 and
+   -1178, -1036 and -825 at ff against -574 and -341, and -2110 and -1994
+   at ss with doubled loads against -649 and -334), but there no judged
+   cycle began past the sign rule's floor of 25 ps. A copy of commit 3fad3b3
+   whose loop bench bases that correction on the pump-off run's mean vctrl
+   from 3 to 6 ns instead of the guess (not committed) met every row of
+   the cycles mode at ss: residual -86 and -163 ppm, no sign error, a
+   correction agreement of 15.7%, a step error of 5.6%, a spur of -56.7 dBc
+   and 2.34 mW, in 340.5 CPU-seconds (load about 4).
+
+   Open: the PFD change waits for a loop bench whose pump-off correction
+   uses the vctrl that the run held. The loop bench lies outside this
+   note's block, so it was not changed here.
 
 4 Band selection
 ================
@@ -703,3 +803,35 @@ note names the sign-off run that the README's results come from.
    sequencer opens them 100 cycles later with one opening window, and its
    search and trim steps are longer than the plan's table. Fix: the model's
    step table and lock windows follow the sequencer (3.85 us in all).
+
+8.5 Pump sweep's cold operating points
+   Cause: the model bench at ff with doubled loads stopped on a singular
+   matrix at xcp.anl in its pump run at code 33 (1.10). In ngspice every op
+   or dc command starts from a cold operating point, so each of the deck's
+   three analyses (an op with the switches off and the up and down sweeps)
+   needed gmin stepping, and 5.13, 5.14 and 8.3 had only moved the points
+   where it started. The deck was run outside the bench at codes 1 to 63,
+   at tt, ss and ff with single and doubled loads (the model bench's
+   headers and cells of commit 1439ab0, schematic). As it was, it warned in
+   12 of the 156 runs at codes 20 to 45, in any of the three analyses.
+   Source stepping in place of gmin stepping warned in 4 of 378 runs (ss,
+   codes 10 and 13), 10 Gohm shunts in 8 of 156, and with 1000 Newton
+   iterations the cold points still needed stepping. Fix: both sweeps lie
+   on one DC sweep along a path. The supply ramps from 0 V in 60 points with
+   the switches off and vctrl at half the supply, vctrl moves to 0.2 vdd in
+   12 points as up turns on, the up sweep's 25 points follow, then 20
+   points change over to down with vctrl back at 0.2 vdd, and the down
+   sweep's 25 points. Each point starts from the last. In the same 378 runs
+   none warned, only code 16 at ff needed gmin stepping at one point, and at
+   codes 30 (tt), 26 and 27 (ss) and 34 and 35 (ff) the currents equalled
+   the old deck's within 1e-7. At ff with resistors 15% and capacitors 10%
+   high (5.10), codes 20 to 45 ran without stepping. A singular matrix
+   still voids the run. The pump run takes about 0.5 CPU-seconds against
+   1.2 before. The model bench then met every row at ff with doubled loads
+   (code 33 at N = 17) and at tt, ss and ff with single loads, and no pump
+   run of these or of the loop bench's cycles mode at ss and ff needed any
+   stepping (signoff sim signoff/qpll.toml model, commit 3fad3b3, which
+   still held the trial PFD of 3.12, schematic and model). The bandwidths,
+   phase margins, lock points and calibration time equalled those of
+   commit 1439ab0 in note 1.10 at 1x, and the jitter moved by at most 0.03
+   ps with that PFD.
