@@ -382,27 +382,27 @@ note names the sign-off run that the README's results come from.
 
    That failure comes from the loop bench's start, not from the loop. The
    pump-off run starts the core with every node at 0 V, and while the PFD
-   and the pump come up their outputs pass through states with a switch
-   on. With the faster dnb edge the down part of that start is shorter, so
-   at ss, N = 19, vctrl rose 6.6 mV in the first 0.3 ns against 2.8 mV as
+   and the pump come up their outputs pass through states with a switch on.
+   With the faster dnb edge the down part of that start is shorter, so at
+   ss, N = 19, vctrl rose 6.6 mV in the first 0.3 ns against 2.8 mV as
    built, and it was still 0.3484 V at 3 ns against 0.3467 V. The run's
    frequency, counted from 3 to 6 ns while vctrl relaxes towards C1, is
    taken as the frequency at the lock-point guess, so the corrected vctrl
-   came out 1.1 mV low. The start residual doubled (-2149 and -2778 ppm at
-   N = 19 and 12, against -1042 and -1421 ppm as built), fb drifted by 5
-   to 7 ps a cycle, the loop carried fb up to 36 ps past ref after the
-   step, and three cycles that began more than 25 ps past ref moved it
-   further out. The model's skews, started from the same residual, did the
-   same (correction agreement 11.4%). The residual grew at the other
-   points too (N = 19 and 12: -1666 and -1959 ppm at tt against -856 and
-   -1178, -1036 and -825 at ff against -574 and -341, and -2110 and -1994
-   at ss with doubled loads against -649 and -334), but there no judged
-   cycle began past the sign rule's floor of 25 ps. A copy of commit 3fad3b3
-   whose loop bench bases that correction on the pump-off run's mean vctrl
-   from 3 to 6 ns instead of the guess (not committed) met every row of
-   the cycles mode at ss: residual -86 and -163 ppm, no sign error, a
-   correction agreement of 15.7%, a step error of 5.6%, a spur of -56.7 dBc
-   and 2.34 mW, in 340.5 CPU-seconds (load about 4).
+   came out 1.1 mV lower than as built. The start residual doubled (-2149
+   and -2778 ppm at N = 19 and 12, against -1042 and -1421 ppm as built),
+   fb drifted by 7 to 9 ps a cycle, the loop carried fb up to 36 ps past
+   ref after the step, and three cycles that began more than 25 ps past ref
+   moved it further out. The model's skews, started from the same residual,
+   did the same (correction agreement 11.4%). The residual grew at the
+   other points too (N = 19 and 12: -1666 and -1959 ppm at tt against -856
+   and -1178, -1036 and -825 at ff against -574 and -341, and -2110 and
+   -1994 at ss with doubled loads against -649 and -334), but there no
+   judged cycle began past the sign rule's floor of 25 ps. A copy of commit
+   3fad3b3 whose loop bench bases that correction on the pump-off run's
+   mean vctrl from 3 to 6 ns instead of the guess (not committed) met every
+   row of the cycles mode at ss: residual -86 and -163 ppm, no sign error,
+   a correction agreement of 15.7%, a step error of 5.6%, a spur of -56.7
+   dBc and 2.34 mW, in 340.5 CPU-seconds (load 5 falling to 2.4).
 
    Open: the PFD change waits for a loop bench whose pump-off correction
    uses the vctrl that the run held. The loop bench lies outside this
@@ -817,21 +817,23 @@ note names the sign-off run that the README's results come from.
    Source stepping in place of gmin stepping warned in 4 of 378 runs (ss,
    codes 10 and 13), 10 Gohm shunts in 8 of 156, and with 1000 Newton
    iterations the cold points still needed stepping. Fix: both sweeps lie
-   on one DC sweep along a path. The supply ramps from 0 V in 60 points with
-   the switches off and vctrl at half the supply, vctrl moves to 0.2 vdd in
-   12 points as up turns on, the up sweep's 25 points follow, then 20
-   points change over to down with vctrl back at 0.2 vdd, and the down
+   on one DC sweep along a path. The supply ramps from 0 V in 60 points
+   with the switches off and vctrl at half the supply, vctrl moves to 0.2
+   vdd in 12 points as up turns on, the up sweep's 25 points follow, then
+   20 points change over to down with vctrl back at 0.2 vdd, and the down
    sweep's 25 points. Each point starts from the last. In the same 378 runs
-   none warned, only code 16 at ff needed gmin stepping at one point, and at
-   codes 30 (tt), 26 and 27 (ss) and 34 and 35 (ff) the currents equalled
-   the old deck's within 1e-7. At ff with resistors 15% and capacitors 10%
-   high (5.10), codes 20 to 45 ran without stepping. A singular matrix
-   still voids the run. The pump run takes about 0.5 CPU-seconds against
-   1.2 before. The model bench then met every row at ff with doubled loads
-   (code 33 at N = 17) and at tt, ss and ff with single loads, and no pump
-   run of these or of the loop bench's cycles mode at ss and ff needed any
-   stepping (signoff sim signoff/qpll.toml model, commit 3fad3b3, which
-   still held the trial PFD of 3.12, schematic and model). The bandwidths,
-   phase margins, lock points and calibration time equalled those of
-   commit 1439ab0 in note 1.10 at 1x, and the jitter moved by at most 0.03
-   ps with that PFD.
+   none warned, only code 16 at ff (both loads) needed gmin stepping at one
+   point, and at codes 30 (tt), 26 and 27 (ss) and 34 and 35 (ff) the
+   currents equalled the old deck's within 1e-7. At ff with resistors 15%
+   and capacitors 10% high (5.10), codes 20 to 45 ran without stepping. A
+   singular matrix still voids the run. The pump run takes about 0.5
+   CPU-seconds against 1.2 before. The model bench then met every row at ff
+   with doubled loads (code 33 at N = 17) and at tt, ss and ff with single
+   loads, and no pump run of these or of the loop bench's cycles mode at ss
+   and ff needed any stepping (signoff sim signoff/qpll.toml model, commit
+   3fad3b3, which still held the trial PFD of 3.12, schematic and model).
+   The bandwidths, phase margins, lock points and calibration time equalled
+   those of commit 1439ab0 in note 1.10 at 1x, and the jitter fell by 0.02
+   to 0.03 ps with that PFD. With the PFD as built again (commit e58ae21)
+   the model bench at ff with doubled loads met every row, with a jitter of
+   1.03 ps, in 212 CPU-seconds.
