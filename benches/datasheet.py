@@ -215,6 +215,26 @@ def quad_lines(data):
     return lines
 
 
+def flow_lines(data):
+    """Slack, routing, size and power of the routed logic, from the flow bench's one run."""
+    figures = data["printed"].get("spec/flow/tt")
+    if figures is None:
+        raise ValueError("no flow run")
+    names = ["setup_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_slow_ns", "hold_slack_fast_ns",
+             "power_slow_mw", "power_fast_mw", "route_violations", "cells", "area_um2", "core_area_um2"]
+    if missing := [name for name in names if name not in figures]:
+        raise ValueError(f"flow run: {', '.join(missing)} not printed")
+    return [
+        ["setup slack, ns", f"{figures['setup_slack_slow_ns']:.3f}", f"{figures['setup_slack_fast_ns']:.3f}"],
+        ["hold slack, ns", f"{figures['hold_slack_slow_ns']:.3f}", f"{figures['hold_slack_fast_ns']:.3f}"],
+        ["power, mW", f"{figures['power_slow_mw']:.3f}", f"{figures['power_fast_mw']:.3f}"],
+        ["routing violations", f"{figures['route_violations']:.0f}", ""],
+        ["cells", f"{figures['cells']:.0f}", ""],
+        ["cell area, um2", f"{figures['area_um2']:.1f}", ""],
+        ["core area, um2", f"{figures['core_area_um2']:.0f}", ""],
+    ]
+
+
 def fault_lines(data):
     return [[item["name"], item["status"], item["text"]] for item in data["faults"]]
 
@@ -239,6 +259,7 @@ CPU_HEADER    = ["bench", "tt", "ss", "ff"]
 FAULT_HEADER  = ["fault", "check", "signoff says"]
 QUAD_OUTPUTS  = ("clk0", "clk90", "clk180", "clk270")
 QUAD_HEADER   = ["corner", "spacing error, deg", "systematic, deg"] + [f"duty {name}, %" for name in QUAD_OUTPUTS]
+FLOW_HEADER   = ["routed logic", "slow", "fast"]
 START_HEADER  = ["corner", "N = 19 band, code", "N = 12 band, code", "worst start error"]
 
 
@@ -248,6 +269,7 @@ def sections(data, pending):
         "own rows": (RESULT_HEADER, result_lines(data, False, pending)),
         "start codes": (START_HEADER, start_lines(data)),
         "quadrature": (QUAD_HEADER, quad_lines(data)),
+        "flow": (FLOW_HEADER, flow_lines(data)),
         "cpu": (CPU_HEADER, cpu_lines(data)),
         "faults": (FAULT_HEADER, fault_lines(data)),
     }
@@ -279,7 +301,7 @@ def report(data_file=DATA_FILE, datasheet=ROOT / "doc" / "datasheet.rst", readme
     pathlib.Path(datasheet).write_text(text)
 
     text = pathlib.Path(readme).read_text()
-    for name in ("results", "own rows", "start codes", "quadrature", "cpu"):
+    for name in ("results", "own rows", "start codes", "quadrature", "flow", "cpu"):
         header, lines = tables[name]
         body = f"This table is {sentence.replace('``', '`')}.\n\n{markdown_table(header, lines)}"
         text = splice(text, name, body, lambda words: f"<!-- {words} -->")

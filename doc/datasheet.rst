@@ -288,6 +288,44 @@ comes from the flow at the stock corner and is given in section 9.
 9 Logic implementation
 ======================
 
+The logic goes through the kit's stock OpenROAD flow on the asap7 platform,
+with flow/config.mk and flow/constraint.sdc, by flow/run.sh. Synthesis maps
+on the slow library, and placement, clock-tree and routing repair see the
+slow and the fast corner. The flow bench then loads the routed database
+with each corner's Liberty files, the SDC and the flow's extracted
+parasitics, and reports the worst setup and hold slack at each. It counts
+the detailed router's violations from its log and its report, which must
+agree.
+
+The constraints are listed below.
+
+- ref_clk has a period of 4 ns and fb of 1.25 ns, the divider output at the
+  fastest band with N = 8 and margin. Both carry 50 ps of uncertainty on
+  setup and none on hold, and every path a derate of 5% early and late.
+- The register inputs and every output have 1 ns, a quarter of the
+  reference period, of delay against ref_clk, with 20 ps edges and 2 fF
+  loads.
+- rst_n and bs_dec are asynchronous inputs into two-flop synchronisers and
+  are not timed.
+- From ref_clk to fb only the window mark, into its synchroniser, and the
+  fb counter's reset release cross. The first window after a release is
+  discarded, so neither is timed.
+- From fb to ref_clk cross the ready flag, into its synchroniser, and the
+  held count, which stands until the flag has passed the synchroniser. They
+  are held to one reference period, with no hold check.
+
+The routed logic's figures from the sign-off run are given below. Power is
+the flow's own final report, with its extracted parasitics and the default
+activity, both clocks at their constrained rates. fb runs near 250 MHz in
+lock, so the figure is high.
+
+.. generated flow begin
+
+.. generated flow end
+
+The routed logic is shown in plots/flow_routed.png, drawn from the flow's
+GDS by flow/picture.py (``make flow_picture``).
+
 10 Crossings and doubled wire loads
 ===================================
 

@@ -863,3 +863,15 @@ note names the sign-off run that the README's results come from.
    (load about 4 on 8 cores), 11.6 of them in the detailed router, whose
    first two iterations each reroute every net in about 4.5 CPU-minutes.
    That is over the plan's 10 minutes and over the 15-minute ceiling.
+   Three floorplans were then run through the whole flow on 2 threads:
+   30% utilisation at a density of 0.50, 50% at 0.65 and 60% at 0.80. They
+   took 983, 946 and 974 CPU-seconds, and the router's first iteration
+   started from 590, 498 and 540 violations, and in each case its first two
+   iterations took 4.3 to 5.3 CPU-minutes apiece (flow runs outside the
+   bench, commit 5ca96cd with the two settings changed on the command
+   line). The iteration's cost follows the nets and pins, not the core
+   area, and one thread took the same CPU for the first iteration (281
+   against 276 CPU-seconds on two, the router alone on the same global
+   routes).
+   50% at 0.65 is kept as the cheapest. The flow still needs about
+   16 CPU-minutes, and it stays open on the pending list.

@@ -23,10 +23,12 @@ export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 20
 
 # ---------------------------------------------------------------- floorplan
-export CORE_UTILIZATION   = 30
+# At 30% and 0.50 the router took as long and started from 590 violations
+# against 498 here.
+export CORE_UTILIZATION   = 50
 export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
-export PLACE_DENSITY      = 0.50
+export PLACE_DENSITY      = 0.65
 
 # A free site beside each cell keeps neighbouring pins apart on M1 and M2,
 # so the detailed router starts with fewer violations.

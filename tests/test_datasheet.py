@@ -74,11 +74,12 @@ def test_source_comes_from_the_row_description():
 
 def test_cpu_minutes_take_each_log_last_figure():
     lines = datasheet.cpu_lines(collect())
-    assert lines[0] == ["loop", "0.1", "0.1", "0.1"]
-    assert lines[1] == ["osc", "2.0", "1.0", ""]
-    assert lines[2] == ["quad", "1.0", "1.0", "1.0"]
-    assert lines[3] == ["faults", "1.5", "", ""]
-    assert lines[4] == ["sum", "", "", "7.8"]
+    assert lines[1] == ["loop", "0.1", "0.1", "0.1"]
+    assert lines[2] == ["osc", "2.0", "1.0", ""]
+    assert lines[0] == ["flow", "10.0", "", ""]
+    assert lines[3] == ["quad", "1.0", "1.0", "1.0"]
+    assert lines[4] == ["faults", "1.5", "", ""]
+    assert lines[5] == ["sum", "", "", "17.8"]
 
 
 def test_start_codes_keep_each_n_apart():
@@ -111,6 +112,19 @@ def test_quadrature_output_not_printed_fails(run_copy):
     log.write_text(log.read_text().replace("duty_clk270_pct = 54.78\n", ""))
     with pytest.raises(ValueError, match="duty_clk270_pct"):
         datasheet.quad_lines(collect(run_copy / "run", run_copy / "run.json"))
+
+
+def test_flow_keeps_slow_and_fast_apart():
+    lines = datasheet.flow_lines(collect())
+    assert lines[0] == ["setup slack, ns", "0.571", "0.895"]
+    assert lines[1] == ["hold slack, ns", "0.062", "0.028"]
+
+
+def test_flow_figure_not_printed_fails(run_copy):
+    log = run_copy / "run" / "spec" / "flow" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("route_violations = 0\n", ""))
+    with pytest.raises(ValueError, match="route_violations"):
+        datasheet.flow_lines(collect(run_copy / "run", run_copy / "run.json"))
 
 
 def test_faults_are_listed():
@@ -165,15 +179,15 @@ def test_report_fills_both_documents(tmp_path):
     data_file = tmp_path / "run.json"
     data_file.write_text(json.dumps(collect()))
     sheet, readme = tmp_path / "sheet.rst", tmp_path / "README.md"
-    sheet.write_text("".join(f".. generated {name} begin\nold\n.. generated {name} end\n"
-                             for name in ("results", "own rows", "start codes", "quadrature", "cpu", "faults",
-                                          "pending")))
-    readme.write_text("".join(f"<!-- generated {name} begin -->\nold\n<!-- generated {name} end -->\n"
-                              for name in ("results", "own rows", "start codes", "quadrature", "cpu")))
+    sheet.write_text("".join(f".. generated {name} begin\nstale text\n.. generated {name} end\n"
+                             for name in ("results", "own rows", "start codes", "quadrature", "flow", "cpu",
+                                          "faults", "pending")))
+    readme.write_text("".join(f"<!-- generated {name} begin -->\nstale text\n<!-- generated {name} end -->\n"
+                              for name in ("results", "own rows", "start codes", "quadrature", "flow", "cpu")))
     datasheet.report(data_file, sheet, readme, CASES / "pending")
 
     text = sheet.read_text()
-    assert "old" not in text and "commit abc1234" in text and "SIGNOFF FAIL" in text
+    assert "stale text" not in text and "commit abc1234" in text and "SIGNOFF FAIL" in text
     assert "missed, pending" in text
     assert "- ``ring_bench``: not built yet" in text
     spur = next(line for line in readme.read_text().splitlines() if line.startswith("| spur "))
