@@ -50,13 +50,14 @@ C {lab_pin.sym} 440 170 0 0 {name=l21 lab=ustk}
 C {lab_pin.sym} 400 200 0 0 {name=l22 lab=uarm}
 C {lab_pin.sym} 440 230 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 440 200 2 0 {name=l24 lab=vss}
-C {pmos_lvt.sym} 840 200 0 0 {name=Nu7 model=pmos_lvt nfin=4 l=20n}
+C {pmos_lvt.sym} 840 200 0 0 {name=Nu7 model=pmos_lvt nfin=6 l=20n}
 C {lab_pin.sym} 860 170 0 0 {name=l25 lab=up}
 C {lab_pin.sym} 820 200 0 0 {name=l26 lab=uset}
 C {lab_pin.sym} 860 230 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 860 200 2 0 {name=l28 lab=vdd}
 T {up drives the up dump switch, the upb inverter and the reset gate} 900 240 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1260 200 0 0 {name=Nu8 model=nmos_lvt nfin=2 l=20n}
+T {6 and 3 fins for the 24-fin dump switch and 2 fF of wire at doubled loads} 900 260 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1260 200 0 0 {name=Nu8 model=nmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 1280 170 0 0 {name=l29 lab=up}
 C {lab_pin.sym} 1240 200 0 0 {name=l30 lab=uset}
 C {lab_pin.sym} 1280 230 0 0 {name=l31 lab=vss}
@@ -89,19 +90,20 @@ C {lab_pin.sym} -20 600 0 0 {name=l50 lab=rst}
 C {lab_pin.sym} 20 630 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 20 600 2 0 {name=l52 lab=vss}
 T {reset discharges the arm node} 60 640 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 420 600 0 0 {name=Nd4 model=pmos_lvt nfin=2 l=20n}
+C {pmos_lvt.sym} 420 600 0 0 {name=Nd4 model=pmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 440 570 0 0 {name=l53 lab=dnb}
 C {lab_pin.sym} 400 600 0 0 {name=l54 lab=darm}
 C {lab_pin.sym} 440 630 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 440 600 2 0 {name=l56 lab=vdd}
 T {dnb is the set node itself: the down dump switch opens a stage before dn closes the down switch, the order of the up side} 480 640 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 840 600 0 0 {name=Nd5 model=nmos_lvt nfin=2 l=20n}
+T {set stack of 4 fins for the 16-fin dump switch and the wire on dnb; at 2 fins the pump's gain near zero skew collapsed at ss with doubled wires} 480 660 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 840 600 0 0 {name=Nd5 model=nmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 860 570 0 0 {name=l57 lab=dnb}
 C {lab_pin.sym} 820 600 0 0 {name=l58 lab=fb}
 C {lab_pin.sym} 860 630 0 0 {name=l59 lab=dstk}
 C {lab_pin.sym} 860 600 2 0 {name=l60 lab=vss}
 T {clock device next to the set node, so the fb edge sees a discharged stack} 900 640 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1260 600 0 0 {name=Nd6 model=nmos_lvt nfin=2 l=20n}
+C {nmos_lvt.sym} 1260 600 0 0 {name=Nd6 model=nmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 1280 570 0 0 {name=l61 lab=dstk}
 C {lab_pin.sym} 1240 600 0 0 {name=l62 lab=darm}
 C {lab_pin.sym} 1280 630 0 0 {name=l63 lab=vss}
