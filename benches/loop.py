@@ -514,14 +514,17 @@ def transistor_cycles(corner, n, band, code, curve, settled=None):
 
     # The filter comes from a pump-off run at the curve's lock point,
     # corrected once, and the run starts where that one ends, with the bias
-    # and the pump at their idle operating point.
+    # and the pump at their idle operating point. The power-up kicks vctrl
+    # off the guess, so the correction starts from the vctrl at which the
+    # frequency was counted.
     guess = curve.control_at(target)
     if settled is None:
         fb_edges, hz, state, end, data = pump_off_run(corner, n, band, code, guess, ref_rising=[DRIVER_EDGE_S])
         settled = {"settled_skew_s": 0.0, "driver_delay_s": driver_delay(data, DRIVER_EDGE_S, vdd)}
     else:
-        fb_edges, hz, state, end, _ = pump_off_run(corner, n, band, code, guess)
-    vctrl = guess + (target - hz) / curve.slope(guess)
+        fb_edges, hz, state, end, data = pump_off_run(corner, n, band, code, guess)
+    counted = float(np.trapezoid(data["vctrl"], data["time"]) / (data["time"][-1] - data["time"][0]))
+    vctrl = counted + (target - hz) / curve.slope(counted)
     state.update(idle_pump_state(corner, code, vctrl))
     fb_first = next_fb_edge(fb_edges, hz, end, n, target)
 

@@ -309,7 +309,7 @@ note names the sign-off run that the README's results come from.
    ring stages as the vctrl load. The loop bench's pump run met the same
    sweep fault later (5.13).
 
-3.12 Pump gain near zero skew with doubled wire loads, open
+3.12 Pump gain near zero skew with doubled wire loads
    Cause: dnb is the down flop's set node itself (3.1). It was pulled up by
    2 fins and down through two stacked devices of 2 fins, and it drives the
    16-fin down dump switch, the dn inverter and the wire to the pump. In the
@@ -318,7 +318,7 @@ note names the sign-off run that the README's results come from.
    supply, 30.0 ps with single loads, against 24 to 33 ps on up, upb and
    dn. The net charge then rose by 5.4 aC for each ps of skew instead of
    13.9, and the static phase error read 26.06 ps against 20 ps (1.10).
-   Trial (commit 26b392c, reverted in 586e65a): 4 fins for each device of
+   Trial (commit 26b392c, reverted in 586e65a and kept again later): 4 fins for each device of
    the dnb stack (Nd4, Nd5 and Nd6), and 6 and 3 fins for the up inverter
    (Nu7 and Nu8), which drives the 24-fin up dump switch, the upb
    inverter, the reset gate and the wire.
@@ -404,9 +404,10 @@ note names the sign-off run that the README's results come from.
    a correction agreement of 15.7%, a step error of 5.6%, a spur of -56.7
    dBc and 2.34 mW, in 340.5 CPU-seconds (load 5 falling to 2.4).
 
-   Open: the PFD change waits for a loop bench whose pump-off correction
-   uses the vctrl that the run held. The loop bench lies outside this
-   note's block, so it was not changed here.
+   Fix: the trial's sizes are kept, and the loop bench's pump-off
+   correction starts from the run's mean vctrl over the counted window
+   (note 5.15). The rows of the trial were then judged again in the sweeps
+   and the sign-off run that the datasheet names.
 
 4 Band selection
 ================
@@ -733,6 +734,17 @@ note names the sign-off run that the README's results come from.
    of vdd. Rerun by hand on that run's decks, codes 30 to 32 at tt, 27 to
    29 at ss and 34 to 36 at ff gave no warning, and the code-34 currents
    equalled the first run's at every point.
+
+5.15 Core cycles started from the guessed vctrl
+   Cause: the ten core cycles take vctrl from a pump-off run at the tuning
+   curve's lock point, corrected once by the frequency that run counted
+   from 3 to 6 ns. The correction started from the guess, while the
+   power-up had kicked vctrl off it, so the start residual followed the
+   size of that kick. With the PFD of note 3.12 it doubled, and at ss three
+   cycles began more than 25 ps past ref and failed correction_sign. Fix:
+   the correction starts from the run's mean vctrl over the counted window.
+   In a copy of commit 3fad3b3 with this change the cycles mode at ss met
+   every row with residuals of -86 and -163 ppm (note 3.12).
 
 6 Noise estimate
 ================
