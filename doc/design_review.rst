@@ -246,7 +246,9 @@ finding, its severity, the fix and what covers it now.
      - bandsel trims once per seed and starts each decision from the saved
        trimmed state; the divider runs once per N; pfdcp runs one sweep per
        code; the osc bench steps vctrl within one run per band.
-     - .ci/run's CPU table and sum.
+     - .ci/run's CPU table and sum. The logic's flow bench takes about
+       16 CPU-minutes against its share of 10 and is open on the pending
+       list (failures 9.2).
    * - E5
      - At ss the fast-end band step is near 10%, so lock could fall on the
        knee or below the floor, and a detector that allowed one count
@@ -321,6 +323,17 @@ through against the failing cases above before it was kept.
        model runs lock fell at 0.476 to 0.575 vdd at ss.
      - model bench (lock_point_low, lock_point_high, bandwidth rows); logic
        bench band-edge cases at both taps.
+
+   * - The PFD's dnb set stack has 4 fins a device and its up inverter 6
+       and 3 fins, and the loop bench corrects the core cycles' vctrl from
+       the pump-off run's own vctrl.
+     - With every wire load doubled the slow dnb edge cut the pump's
+       charge slope near zero skew, and the static phase error at ss read
+       26.1 ps against 20 ps. The faster dnb edge then kicked vctrl further
+       at the core's power-up, which the bench's correction from the
+       guessed vctrl did not follow (failures 3.12 and 5.15).
+     - pfdcp bench at every corner and with doubled loads; loop bench
+       (correction_sign, correction_agreement); the sweeps of section 4.
 
 4 Crossings and doubled wire loads
 ==================================

@@ -9,7 +9,8 @@ capacitor bank keeps the oscillator gain low. A time-based band selection
 compares the periods of the reference and the feedback, each divided by two,
 as charge on two capacitors, so the band is found in about 0.3 us. A gain
 trim then counts the divider at two control voltages and sets the pump
-current, so the loop bandwidth holds over N and corner.
+current, so the loop bandwidth holds over N and corner. The datasheet is
+doc/datasheet.rst.
 
 ## Block diagram
 
@@ -48,8 +49,9 @@ Rows marked open are on the pending list, signoff/pending, with the reason and
 the attempts made.
 
 The figures come from the whole run, `signoff run signoff/qpll.toml`, made by
-`.ci/run` on a clean clone of commit 9b4c8b9 (build/signoff/qpll/spec/BENCH/CORNER
-holds each bench's log). Transistor figures are from the schematic: ngspice
+`.ci/run` on a clean clone of the commit that each table names
+(build/signoff/qpll/spec/BENCH/CORNER holds each bench's log), and `make
+datasheet` writes the tables from that run's record. Transistor figures are from the schematic: ngspice
 with estimated wire loads, no layout. Model figures come from the
 phase-domain model on blocks measured in the same run at that corner. The
 loop rows come from two runs, as the specification allows: a settling run
@@ -86,13 +88,34 @@ N = 12, with 0.75 ps of drift over the judged cycles, a reference spur of
 -62.3 dBc and 2.79 mW at N = 19 (schematic, 75 CPU-minutes). Its plots are
 lock_tt.png and spectrum_tt.png below.
 
-Three planted faults are in the configuration: a lock detector that
-accepts one count of difference (logic_bench), a pump reference diode left
-at its first-cut size (bandwidth_high), and the pump's replica up source
-drawn at the down source's quarter, 24 fins instead of 32, which puts the
-down current about a quarter low (static_phase_error, 38.1 ps at tt in a
-design run of the pfdcp bench on the patched copy, schematic). All three
-were caught in the sign-off run of commit 9b4c8b9.
+Four planted faults are in the configuration, each a patch that signoff
+applies to a copy of the project: a lock detector that accepts one count of
+difference (logic_bench), a pump reference diode left at its first-cut size
+(bandwidth_high), the pump's replica up source drawn at 24 fins instead of
+32, which puts the down current about a quarter low (static_phase_error),
+and the logic's detailed router left at one iteration from a trial run,
+which leaves routing violations (flow_route). The datasheet, section 12.2,
+gives signoff's verdict on each in the sign-off run.
+
+## Logic implementation
+
+The logic goes through the kit's stock OpenROAD flow on the asap7 platform,
+with flow/config.mk and flow/constraint.sdc, by flow/run.sh (`make flow`).
+The reference clock is constrained at 4 ns and the divider output at
+1.25 ns, with the crossings declared as the synchronisers make them and a
+5% derate at the slow and fast corners. The flow bench reads the routed
+database at both corners. The routed logic is shown below, drawn from the
+flow's GDS by flow/picture.py.
+
+![routed logic](doc/plots/flow_routed.png)
+
+<!-- generated flow begin -->
+
+<!-- generated flow end -->
+
+Power is the flow's own final report with its extracted parasitics and the
+default activity, both clocks at their constrained rates, so it is high for
+a loop in lock, where fb runs near 250 MHz.
 
 ## Crossings and doubled wire loads
 
@@ -115,8 +138,19 @@ case is on the pending list (wire_loads_ss) with the trials made.
 doc/wire_loads.rst holds the margin table, with the commit of each run
 (schematic, and model for the model rows).
 
-Not run yet: the quadrature bench and the logic's flow. They are on the
-pending list.
+## Quadrature and duty cycle
+
+The quad bench drives each of the four outputs into its 100 fF PHY load from
+the transistor ring at 3.0 and 4.75 GHz, with the band that the search rule
+picks and vctrl set by the bench's own runs, and every device offset from
+fixed seeds 1 to 5. The table below gives the worst spacing error from
+90 degrees, the systematic part of the nominal ring, and the duty cycle of
+each output, the worst over the seeds and both frequencies (schematic). The
+duty cycle is printed as a figure. A duty-cycle corrector is later work.
+
+<!-- generated quadrature begin -->
+
+<!-- generated quadrature end -->
 
 ## CPU
 
@@ -124,21 +158,18 @@ Each bench prints the CPU time of its simulations, and .ci/run lists them.
 The whole sign-off run must stay within 160 CPU-minutes so that CI finishes
 on a 2-core machine, and one bench at one corner within 15.
 
-The table below gives each bench's CPU at each corner in the sign-off run
-of commit 9b4c8b9, in CPU-minutes, against its planned share. The planted
-faults rerun their rows after the benches and are in the sum. The run took
-17.6 minutes on 8 cores and ended SIGNOFF OPEN.
+The table below gives each bench's CPU at each corner in the sign-off run,
+in CPU-minutes. The planned shares are osc 6, divider 3, bandsel 8, pfdcp 5,
+quad 4, model 8, loop 15, logic 2 and flow 10. The planted faults rerun
+their rows after the benches and are in the sum.
 
 <!-- generated cpu begin -->
 
 <!-- generated cpu end -->
 
-CPU time grows with the machine's load. In the run before it (commit
-51ce12c), which started while a sweep of the loop bench still ran, the loop
-took 12.8 to 13.2 and bandsel 11.0 to 13.1 CPU-minutes a corner, 132 in all
-without the model at ff, whose pump run was voided by a singular matrix
-(Design failures, note 5.14). Every bench stayed within its 15 CPU-minutes
-at each corner in both runs. bandsel at ss is over its planned share of 8.
+CPU time grows with the machine's load. The flow takes about 16
+CPU-minutes, over its share and over the 15 a bench, and it is open on the
+pending list (Design failures, note 9.2).
 
 ## Plots
 
@@ -152,6 +183,7 @@ by `make plots`.
 | [doc/plots/cycles_tt.png](doc/plots/cycles_tt.png) | skew of the ten transistor cycles after a 0.1 ns reference step, transistors and model | loop bench, sign-off run (schematic and model) |
 | [doc/plots/lock_tt.png](doc/plots/lock_tt.png) | control voltage and reference-to-feedback skew of the whole transistor acquisition from the preset | `make loop` (schematic) |
 | [doc/plots/spectrum_tt.png](doc/plots/spectrum_tt.png) | clk0 phase-error sidebands of that acquisition in lock | `make loop` (schematic) |
+| [doc/plots/flow_routed.png](doc/plots/flow_routed.png) | the routed logic | `make flow_picture` on the flow bench's run |
 
 ## Tools
 
@@ -163,6 +195,8 @@ The project needs these tools on the PATH:
 | ngspice 45 | transistor simulation, with the kit's BSIM-CMG model through OSDI |
 | xschem | netlists the leaf schematics |
 | Icarus Verilog 13 | the logic's bench, through cocotb |
+| OpenROAD flow in $FLOW_HOME | the stock flow with its asap7 platform, OpenROAD and Yosys, for the logic |
+| KLayout Python module | flow/picture.py, with $PYTHON_EXE |
 | ASAP7 in $PDK_ROOT | device models (models/ngspice, models/osdi) |
 | Python 3 | benches, the model, measurements and tests, with the packages in requirements.txt |
 
@@ -182,7 +216,9 @@ make loop
 make test
 ```
 
-`make logic` runs the logic's bench, `make signoff` the whole sign-off, and
+`make logic` runs the logic's bench, `make flow` the logic's flow and its
+bench, `make datasheet` the tables of doc/datasheet.rst and this file from
+the last whole run, `make signoff` the whole sign-off, and
 `.ci/run` is what CI runs on every landing. `make crossings` and `make
 wire_loads` (each with an optional `BENCHES="osc divider"`) run the benches
 at the range crossings and with doubled wire loads, record each run in
@@ -197,9 +233,10 @@ the logic bench's band tables from the ring.
 | xschem | leaf schematics and symbols, device symbols, netlisting script |
 | spice | hand-written SPICE above the leaves (vco, vco_load, divider, bandsel, core) |
 | rtl | the logic in SystemVerilog, with its README |
+| flow | the logic's flow settings, constraints, run script, timing script and picture |
 | tb | the logic's cocotb bench and its band tables |
 | model | phase-domain model: calibration rules, loop, time domain, noise |
-| benches | one bench a row group (osc, divider, bandsel, pfdcp, model, loop), block measurements, the ngspice runner |
+| benches | one bench a row group (osc, divider, bandsel, pfdcp, quad, model, loop, flow), block measurements, the ngspice runner, the sweeps and the datasheet tables |
 | tests | tests of the measurement code and the model, inputs in tests/cases, planted faults in tests/faults |
 | signoff | configuration, the copied limits, and the pending list |
-| doc | design review, design failures, crossings, doubled wire loads, their run records (doc/data), plots |
+| doc | datasheet, design review, design failures, crossings, doubled wire loads, run records (doc/data), plots |
