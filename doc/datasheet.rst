@@ -333,19 +333,21 @@ Each block's shortest bench was also run outside CI at four crossings of the
 specification's ranges: ss at -40 C, ff at 110 C and 0.665 V, and ss and ff
 with the resistors and capacitors at the opposite extreme (``make
 crossings``). The loop runs there in its short mode, calibration and the ten
-transistor cycles. Every row that these runs make was met. The closest are
-the band detector at 0.70% (ff, passives high) and the preset's hold error
-at 1.69 mV (ss, passives low). Benches at range crossings, section 3, holds
-the table, with the commit of each run (schematic).
+transistor cycles. Every row that these runs made was met. The closest are
+the correction agreement at 17.3% (ss at -40 C), the tuning slope's spread at
+10.1% (ff, hot, low supply) and the preset's hold error at 1.69 mV (ss,
+passives low). Two runs stopped on a singular matrix in an operating point
+and made no row: the pfdcp bench at ss and -40 C, and the loop bench at ff,
+110 C and 0.665 V. Both are open (section 13). Benches at range crossings,
+section 3, holds the table with the commit of each run (schematic).
 
 Every bench was also run at every corner with each wire load doubled, which
 stands in for layout since nothing analog is drawn on ASAP7 (``make
-wire_loads``). Every row holds at tt and ff, where the static phase error
-grows by 4 to 5 ps and the fastest band slows by 16%. At ss the fastest band
-then runs at 4.36 GHz at the top of the control window, so coverage_high and
-the band search for N = 17 to 19 fail and the ring-based benches stop. Doubled
-wire loads, section 3, holds the margin table with the commit of each run
-(schematic, and model for the model rows).
+wire_loads``). Every row holds at every corner. The fastest band slows by
+about 19% and still reaches 5.19 GHz at ss, and the static phase error grows
+by 2.6 to 3.4 ps, to 12.9 ps at ss. Doubled wire loads, section 3, holds the
+margin table with the commit of each run (schematic, and model for the model
+rows).
 
 11 Plots
 ========

@@ -340,11 +340,10 @@ through against the failing cases above before it was kept.
 
 The benches that cover the findings above were also run outside CI at four
 crossings of the specification's ranges and with every wire load doubled,
-by ``make crossings`` and ``make wire_loads``. Every row that these runs
-make was met at the crossings (Benches at range crossings, section 3). With
-doubled loads every row holds at tt and ff, while at ss band 0 runs at
-4.36 GHz at the top of the control window, so coverage_high and the search
-for N = 17 to 19 fail (Doubled wire loads, section 3.1). That case is open
-on the pending list, with a trial ring of 4/3 drive that mended the
-oscillator rows but moved the pump's static phase error past its limit at
-ss.
+by ``make crossings`` and ``make wire_loads``. With doubled loads every row
+holds at every corner (Doubled wire loads, section 3), after the band bank
+was resized (failures 1.10) and the PFD's down set node made faster
+(failures 3.12). At the crossings every row that was made was met, and two
+runs stopped on a singular matrix in an operating point, the pfdcp bench
+at slow_cold and the loop bench at fast_hot_low (Benches at range
+crossings, section 3). Both are open on the pending list.
