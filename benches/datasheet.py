@@ -165,10 +165,13 @@ def cpu_lines(data):
     """CPU-minutes of each bench at each corner; the faults' reruns summed by corner."""
     benches, faults = {}, {corner: 0.0 for corner in CORNERS}
     total = 0.0
+    unprinted = []
     for run, figures in data["printed"].items():
         seconds = figures.get("cpu_s")
         if seconds is None:
-            raise ValueError(f"{run}: no cpu_s printed")
+            # a run that stopped before its end prints no CPU
+            unprinted.append(run)
+            continue
         parts = run.split("/")
         if len(parts) < 3 or parts[-3] != "spec" or parts[-1] not in CORNERS:
             raise ValueError(f"{run}: not a bench's run folder")
@@ -181,7 +184,11 @@ def cpu_lines(data):
     lines = [[bench] + [f"{cpu[corner]:.1f}" if corner in cpu else "" for corner in CORNERS]
              for bench, cpu in benches.items()]
     lines.append(["faults"] + [f"{faults[corner]:.1f}" if faults[corner] else "" for corner in CORNERS])
-    lines.append(["sum", "", "", f"{total / 60:.1f}"])
+    if unprinted:
+        lines.append([f"not printed: {', '.join(unprinted)}", "", "", ""])
+        lines.append(["sum of the printed", "", "", f"{total / 60:.1f}"])
+    else:
+        lines.append(["sum", "", "", f"{total / 60:.1f}"])
     return lines
 
 

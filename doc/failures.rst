@@ -409,6 +409,19 @@ note names the sign-off run that the README's results come from.
    (note 5.15). The rows of the trial were then judged again in the sweeps
    and the sign-off run that the datasheet names.
 
+3.13 Singular matrix in a phase run of a planted fault, open
+   Cause: in the sign-off run of commit 23191af the pfdcp bench on the copy
+   with the planted replica fault (tests/faults/replica_up_source_quarter.patch)
+   stopped at ss on a singular matrix at an inner node of a ring stage of
+   the vctrl load, in the phase run at code 63 with nominal devices, so the
+   static phase error could not fail there and the fault was not caught.
+   The same class of warning stopped the bench at ss and -40 C in the
+   crossings (Benches at range crossings, section 3). Both came with the
+   PFD of 3.12. The phase deck already has 10 Gohm shunts and skips the
+   direct operating point. Not mended: the deck's operating point needs a
+   path that does not start cold, as 8.5 gave the pump sweep, and the
+   whole sign-off run must then be made again.
+
 4 Band selection
 ================
 

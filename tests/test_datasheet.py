@@ -95,12 +95,11 @@ def test_start_code_not_printed_fails(run_copy):
         datasheet.start_lines(collect(run_copy / "run", run_copy / "run.json"))
 
 
-def test_a_log_without_cpu_fails(run_copy):
+def test_a_log_without_cpu_is_named_and_left_out_of_the_sum(run_copy):
     (run_copy / "run" / "spec" / "osc" / "ss" / "command.log").write_text("osc ss: fmax_ghz=4.9\n")
-    data = collect(run_copy / "run", run_copy / "run.json")
-    with pytest.raises(ValueError, match="no cpu_s"):
-        datasheet.cpu_lines(data)
-
+    lines = datasheet.cpu_lines(collect(run_copy / "run", run_copy / "run.json"))
+    assert lines[-2][0] == "not printed: spec/osc/ss"
+    assert lines[-1] == ["sum of the printed", "", "", "16.8"]
 
 def test_quadrature_keeps_each_output_in_its_column():
     lines = datasheet.quad_lines(collect())
