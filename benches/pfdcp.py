@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # pfdcp.py: PFD and pump phase error, pump current, preset hold
 # ---------------------------------------------------------------------------
+import concurrent.futures
 import csv
 import sys
 
@@ -399,13 +400,30 @@ def phase_points(result, windows, vdd, leak):
     return points
 
 
+def run_phase(corner, name, text):
+    """A phase run; where gmin stepping meets a singular matrix, once more with a Newton pass first.
+
+    The plain Newton pass leaves the PFD's reset pull-up singular at ff, and
+    gmin stepping met a singular inner node of a ring stage of the vctrl
+    load at some points at ss. The second run must be clean as well.
+    """
+    try:
+        return sim.run(corner, name, text)
+    except sim.SimError as error:
+        if "singular matrix" not in str(error) or " noopiter" not in text:
+            raise
+        print(f"{name}: singular matrix in gmin stepping, run again with a Newton pass first", file=sys.stderr)
+        return sim.run(corner, f"{name}_newton", text.replace(" noopiter", ""))
+
+
 def static_phase_error(corner, keys, leaks):
     """{(code, seed, level): skew of zero net charge over a reference period} for (code, seed) keys."""
     jobs, windows = [], None
     for code, seed in keys:
         text, windows = phase_deck(corner, code, seed)
         jobs.append((f"phase_c{code:02d}_" + ("nominal" if seed is None else f"s{seed}"), text, ()))
-    results = sim.run_many(corner, jobs, workers=2)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda job: run_phase(corner, *job[:2]), jobs))
     errors = {}
     for (code, seed), result in zip(keys, results):
         for level, (skews, charges) in phase_points(result, windows, corner.vdd, leaks[code]).items():

@@ -409,18 +409,23 @@ note names the sign-off run that the README's results come from.
    (note 5.15). The rows of the trial were then judged again in the sweeps
    and the sign-off run that the datasheet names.
 
-3.13 Singular matrix in a phase run of a planted fault, open
+3.13 Singular matrix in a phase run of a planted fault
    Cause: in the sign-off run of commit 23191af the pfdcp bench on the copy
    with the planted replica fault (tests/faults/replica_up_source_quarter.patch)
    stopped at ss on a singular matrix at an inner node of a ring stage of
    the vctrl load, in the phase run at code 63 with nominal devices, so the
    static phase error could not fail there and the fault was not caught.
-   The same class of warning stopped the bench at ss and -40 C in the
-   crossings (Benches at range crossings, section 3). Both came with the
-   PFD of 3.12. The phase deck already has 10 Gohm shunts and skips the
-   direct operating point. Not mended: the deck's operating point needs a
-   path that does not start cold, as 8.5 gave the pump sweep, and the
-   whole sign-off run must then be made again.
+   The same warning stopped the bench at ss and -40 C in the crossings at
+   code 33, seed 5. Both came with the PFD of 3.12. The phase deck has 10
+   Gohm shunts and skips the plain Newton pass, which leaves the PFD's reset
+   pull-up singular at ff. Fix: a phase run whose gmin stepping meets a
+   singular matrix is run once more with the Newton pass first, and that
+   run must be clean too. On the patched copy the pfdcp bench at ss then
+   read 47.1 ps against 20 ps, so the fault fails its row there, and at ss
+   and -40 C the seed-5 run passed on its second run (signoff sim, commit
+   6470807 with this change, schematic). At ss and -40 C the code-63 run
+   then failed its operating point in gmin and source stepping, so that
+   crossing stays open.
 
 4 Band selection
 ================
