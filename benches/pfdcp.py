@@ -421,9 +421,9 @@ def static_phase_error(corner, keys, leaks):
     jobs, windows = [], None
     for code, seed in keys:
         text, windows = phase_deck(corner, code, seed)
-        jobs.append((f"phase_c{code:02d}_" + ("nominal" if seed is None else f"s{seed}"), text, ()))
+        jobs.append((f"phase_c{code:02d}_" + ("nominal" if seed is None else f"s{seed}"), text))
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda job: run_phase(corner, *job[:2]), jobs))
+        results = list(pool.map(lambda job: run_phase(corner, *job), jobs))
     errors = {}
     for (code, seed), result in zip(keys, results):
         for level, (skews, charges) in phase_points(result, windows, corner.vdd, leaks[code]).items():
