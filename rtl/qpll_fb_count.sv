@@ -53,20 +53,20 @@ module qpll_fb_count (
     end
 
   // ---------------------------------------------------------------- back to ref
-  // held changes with mark_seen and then stands until the next bound, so it
-  // is stable by the time the flag has crossed.
+  // held changes with mark_seen and then stands until the next bound, so
+  // the ref side reads it directly while done is high.
   qpll_sync ready_synchroniser (.clock(ref_clock), .reset_n(reset_n), .d(mark_seen), .q(ready_sync));
 
   always_ff @(posedge ref_clock or negedge reset_n)
     if (!reset_n) begin
       ready_seen <= 1'b0;
       done       <= 1'b0;
-      count      <= '0;
     end else begin
       ready_seen <= ready_sync;
       done       <= ready_sync != ready_seen;
-      if (ready_sync != ready_seen) count <= held;
     end
+
+  assign count = held;
 
   assign pending = mark_request != ready_sync;
 

@@ -28,19 +28,23 @@ module qpll_gain_trim
   logic [8:0]   cycle;
   logic         opened;
   logic [3:0]   step;
-  logic [13:0]  remainder;
-  logic [20:0]  divisor;
+  logic [11:0]  partial;
   logic [8:0]   quotient;
 
   // ---------------------------------------------------------------- code arithmetic
   // code = round(K N / d) = floor((2 K N + d) / (2 d)), never clipped
   logic signed [11:0] difference;
   logic        [12:0] gain_n;
-  logic        [20:0] shifted;
+  logic        [13:0] dividend;
+  logic        [12:0] divisor;
+  logic        [12:0] shifted;
 
   assign difference = $signed({1'b0, count_high}) - $signed({1'b0, count_low});
   assign gain_n     = gain_k * n_lock;
-  assign shifted    = divisor >> (step - 4'd1);
+  assign dividend   = {gain_n, 1'b0} + 14'(difference);
+  assign divisor    = {difference, 1'b0};
+  assign shifted    = {partial, quotient[8]};
+  assign code       = quotient[5:0];
 
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
@@ -53,10 +57,8 @@ module qpll_gain_trim
       high_tap   <= 1'b0;
       count_low  <= '0;
       count_high <= '0;
-      remainder  <= '0;
-      divisor    <= '0;
+      partial    <= '0;
       quotient   <= '0;
-      code       <= 6'd32;
       done       <= 1'b0;
       fail       <= 1'b0;
       cause      <= CAUSE_NONE;
@@ -131,7 +133,9 @@ module qpll_gain_trim
           end
         end
 
-        // nine restoring steps; the quotient stays under 512 once d >= 16
+        // Nine restoring steps on the dividend's low bits, shifted in
+        // behind its top five; the quotient stays under 512 once d >= 16,
+        // so the top five bits are under the divisor from the start.
         DIVIDE: begin
           step <= step + 4'd1;
           if (step == 0) begin
@@ -141,13 +145,15 @@ module qpll_gain_trim
               fail  <= 1'b1;
               cause <= CAUSE_DIFFERENCE;
             end
-            remainder <= {gain_n, 1'b0} + 14'(difference);
-            divisor   <= 21'(difference) << 9;
-            quotient  <= '0;
+            partial  <= 12'(dividend[13:9]);
+            quotient <= dividend[8:0];
           end else if (step <= 9) begin
-            if ({7'd0, remainder} >= shifted) begin
-              remainder   <= remainder - 14'(shifted);
-              quotient[9 - step] <= 1'b1;
+            if (shifted >= divisor) begin
+              partial  <= 12'(shifted - divisor);
+              quotient <= {quotient[7:0], 1'b1};
+            end else begin
+              partial  <= shifted[11:0];
+              quotient <= {quotient[7:0], 1'b0};
             end
           end else begin
             phase <= FINISHED;
@@ -155,8 +161,6 @@ module qpll_gain_trim
             if (quotient < CODE_MIN || quotient > CODE_MAX) begin
               fail  <= 1'b1;
               cause <= CAUSE_CODE;
-            end else begin
-              code <= quotient[5:0];
             end
           end
         end

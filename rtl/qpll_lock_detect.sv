@@ -19,17 +19,20 @@ module qpll_lock_detect
   logic               discard;
   logic [4:0]         cycle;
   logic [2:0]         windows;
-  logic signed [11:0] history [LOCK_WINDOWS];
-  logic signed [13:0] accumulated;
+  logic signed [7:0]  history [LOCK_WINDOWS];
+  logic signed [2:0]  accumulated;   // within 3 counts while locked
 
   // ---------------------------------------------------------------- window sums
-  logic signed [11:0] difference;
-  logic signed [13:0] last_four;
-  logic signed [13:0] drift;
+  // A window over 128 counts puts the four-window sum and the drift above
+  // zero whatever the other windows hold, since each adds at least -32, so
+  // its difference is held at 97 and fits in eight bits.
+  logic signed [7:0] difference;
+  logic signed [9:0] last_four;
+  logic signed [9:0] drift;
 
-  assign difference = $signed({1'b0, count}) - 12'sd32;
-  assign last_four  = 14'(difference) + 14'(history[0]) + 14'(history[1]) + 14'(history[2]);
-  assign drift      = accumulated + 14'(difference);
+  assign difference = count > 11'd128 ? 8'sd97 : $signed(count[7:0] - 8'd32);
+  assign last_four  = 10'(difference) + 10'(history[0]) + 10'(history[1]) + 10'(history[2]);
+  assign drift      = 10'(accumulated) + 10'(difference);
 
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
@@ -89,7 +92,7 @@ module qpll_lock_detect
             lost    <= 1'b1;
             windows <= '0;
           end else begin
-            accumulated <= drift;
+            accumulated <= 3'(drift);
           end
         end
       end

@@ -65,7 +65,6 @@ module qpll_sequencer
 
   state_t      state;
   logic [10:0] timer;
-  logic [10:0] guard;
   logic        use_band_override;
   logic        use_code_override;
 
@@ -74,7 +73,6 @@ module qpll_sequencer
     if (!reset_n) begin
       state             <= PRESET;
       timer             <= '0;
-      guard             <= '0;
       n_lock            <= 5'd16;
       gain_k            <= '0;
       use_band_override <= 1'b0;
@@ -98,7 +96,6 @@ module qpll_sequencer
       cause             <= CAUSE_NONE;
     end else begin
       timer <= timer + 11'd1;
-      if (guard != 0) guard <= guard - 11'd1;
 
       case (state)
 
@@ -156,20 +153,22 @@ module qpll_sequencer
         LOCKING:
           if (lock_locked) begin
             state    <= LOCKED;
+            timer    <= '0;
             locked   <= 1'b1;
             cal_done <= 1'b1;
-            guard    <= 11'(LOCK_GUARD);
           end else if (timer == LOCK_TIMEOUT - 1) begin
             state <= FAILED;
             cause <= CAUSE_NO_LOCK;
           end
 
         // A loss of lock soon after calibration would only recalibrate into
-        // the same state, so it fails instead.
-        LOCKED:
+        // the same state, so it fails instead. The timer stops at the end of
+        // the guard.
+        LOCKED: begin
+          if (timer == LOCK_GUARD) timer <= timer;
           if (lock_lost) begin
             locked <= 1'b0;
-            if (guard != 0) begin
+            if (timer < LOCK_GUARD) begin
               state    <= FAILED;
               cal_done <= 1'b0;
               cause    <= CAUSE_LOST;
@@ -180,11 +179,13 @@ module qpll_sequencer
               state <= TRACK;
             end
           end
+        end
 
         // lost without recalibration; the loop stays closed
         TRACK:
           if (lock_locked) begin
             state  <= LOCKED;
+            timer  <= 11'(LOCK_GUARD);
             locked <= 1'b1;
           end
 
