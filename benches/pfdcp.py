@@ -33,6 +33,8 @@ TAP_ORDER    = (0, 3, 2, 1)
 PRESET_SEG   = 50e-9
 PRESET_TOL   = 2e-3
 FB_RATIO     = 2.4
+PATH_RAMP    = 60                  # path points: supply ramp from 0 V at the first level
+PATH_STEP    = 12                  # path points from one level to the next
 
 
 class MeasureError(sim.SimError):
@@ -177,8 +179,15 @@ def code_bits(code):
     return [(code >> i) & 1 for i in range(6)]
 
 
-def static_inputs(code):
-    return "".join(static_level(f"c{i}", f"c{i}", bit) for i, bit in enumerate(code_bits(code)))
+def held(name, node, level, ramped=False):
+    """A register-held level through 1 kohm; on a supply ramp a high level follows vdd."""
+    if ramped and level:
+        return f"B{name} {node}_src 0 V = v(vdd)\nR{name} {node}_src {node} 1k\n"
+    return static_level(name, node, level)
+
+
+def static_inputs(code, ramped=False):
+    return "".join(held(f"c{i}", f"c{i}", bit, ramped) for i, bit in enumerate(code_bits(code)))
 
 
 def code_alters(code, vdd):
@@ -186,17 +195,17 @@ def code_alters(code, vdd):
     return "".join(f"alter vc{i} dc={vdd if bit else 0}\n" for i, bit in enumerate(code_bits(code)))
 
 
-def idle_preset():
+def idle_preset(ramped=False):
     """The preset with hold low and the release tap selected."""
-    return (static_level("hold", "hold", 0) + static_level("sel0", "sel0", RELEASE_SEL[0])
-            + static_level("sel1", "sel1", RELEASE_SEL[1]))
+    return (held("hold", "hold", 0) + held("sel0", "sel0", RELEASE_SEL[0], ramped)
+            + held("sel1", "sel1", RELEASE_SEL[1], ramped))
 
 
-def ring_load(node):
+def ring_load(node, ramped=False):
     # Ring stages held in one static state: their control devices load vctrl
     # as they would at one point of the cycle.
-    return "Vhigh high 0 {vdd}\n" + "".join(f"xstage{k} high 0 out{k}p out{k}n {node} vdd 0 ring_stage\n"
-                                           for k in range(4))
+    high = "Bhigh high 0 V = v(vdd)\n" if ramped else "Vhigh high 0 {vdd}\n"
+    return high + "".join(f"xstage{k} high 0 out{k}p out{k}n {node} vdd 0 ring_stage\n" for k in range(4))
 
 
 def clock_pwl(edges, high=None):
@@ -339,96 +348,197 @@ def pair_plan():
     return ref, fb, windows, windows[-1][1] + LEAD
 
 
-def phase_deck(corner, code, seed):
-    """One transient per level, each from its own operating point, in one run."""
-    ref, fb, windows, stop = pair_plan()
-    runs = "".join(f"alter vlevel dc={level * corner.vdd:.5f}\ntran 1p {stop:.4e} 0 2p\n"
-                   f"wrdata phase_{k}.dat i(vmeter) i(vmc1) v(ref) v(fb)\n" for k, level in enumerate(LEVELS))
+def phase_name(code, seed):
+    return f"phase_c{code:02d}_" + ("nominal" if seed is None else f"s{seed}")
 
-    # Each level starts from its own operating point with cp_en low and the
-    # PFD in reset, the state it holds between edges in lock, so the replica
-    # bias and the filter start settled. After a step within one transient the
-    # replica took up to 27 ns to settle at code 7 (schematic, tt and ss).
-    #
-    # The step is capped at 2 ps: at 4 ps ngspice stops at some clock edges
-    # with a time step too small. noopiter and 10 Gohm shunts (100 pA at 1 V)
-    # let every operating point finish: at ff a plain Newton pass leaves the
-    # PFD's reset pull-up singular, and without the shunts gmin stepping fails
-    # at some seeds.
-    body = sim.DRIVER + f"""
-Vdd vdd 0 {{vdd}}
+
+def phase_path(vdd):
+    """Breakpoints (point, supply, level) of the phase decks' DC path, in volts, and each level's point.
+
+    The supply ramps from 0 V with the level at its first fraction of the
+    supply, and the level then moves from one fraction to the next.
+    """
+    points = [(0, 0.0, 0.0)] + [(PATH_RAMP + k * PATH_STEP, vdd, level * vdd) for k, level in enumerate(LEVELS)]
+    return points, [point for point, _, _ in points[1:]]
+
+
+def phase_circuit(code, ramped):
+    """PFD, pump, bias, preset, ring load and filter of the phase decks, with clocks and controls.
+
+    cp_en is low and ref and fb are low up to the first edges, the state the
+    PFD holds in reset between edges in lock, so the replica bias and the
+    filter start settled. After a step within one transient the replica took
+    up to 27 ns to settle at code 7 (schematic, tt and ss).
+    """
+    ref, fb, _, _ = pair_plan()
+    return f"""
 Vref ref_src 0 {clock_pwl(ref, PAIR_SPACING / 2)}
 Vfb fb_src 0 {clock_pwl(fb, PAIR_SPACING / 2)}
 xdref ref_src ref vdd 0 bench_driver
 xdfb fb_src fb vdd 0 bench_driver
 Ven en_src 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + EDGE:.4e} {{vdd}})
 Ren en_src en 1k
-{static_inputs(code)}{idle_preset()}
+{static_inputs(code, ramped)}{idle_preset(ramped)}
 xpfd ref fb en up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vout vdd 0 cp
 xbias ibias vdd 0 cp_bias
 xpre vout cpre sel0 sel1 hold vdd 0 preset
-{ring_load("vout")}
+{ring_load("vout", ramped)}
 Vmeter vout vctrl 0
 Vmc1 cpre cfilt 0
 xlpf vctrl cfilt 0 lpf
-Vlevel cfilt 0 {LEVELS[0] * corner.vdd:.5f}
-{wires(WIRES + ("vout", "cpre"))}
-.options method=trap reltol=1e-4 vntol=1e-5 rshunt=1e10 noopiter
-.control
+{wires(WIRES + ("vout", "cpre"))}"""
+
+
+# Every operating point of the phase decks is solved from the path or the
+# run fails: no gmin or source stepping and no transient operating point.
+# The 10 Gohm shunts (100 pA at 1 V) of the earlier cold decks are kept, so
+# the operating points are the ones those decks found where they converged.
+# The step is capped at 2 ps, since at 4 ps ngspice stops at some clock
+# edges with a time step too small.
+PHASE_OPTIONS = ".options method=trap reltol=1e-4 vntol=1e-5 rshunt=1e10 gminsteps=0 srcsteps=0\n"
+NEWTON_ONLY   = "optran 1 0 0 0 1n 0\n"
+
+
+def phase_path_deck(corner, code, seed):
+    """The phase circuit at a code on one DC path from a 0 V supply through every level.
+
+    Every op, dc or tran command of ngspice starts from a cold operating
+    point, and the phase deck's gmin and source stepping met singular
+    matrices at ss and -40 C. The path starts with the supply at 0 V, where
+    the operating point is trivial, and each point starts from the last.
+    The code lines, the preset's selects and the ring stages' inputs follow
+    the supply.
+    """
+    points, _ = phase_path(corner.vdd)
+    index = [point for point, _, _ in points]
+    body = sim.DRIVER + f"""
+Vpath path 0 0
+Bdd vdd 0 V = {measure.path_pwl(index, [supply for _, supply, _ in points])}
+{phase_circuit(code, True)}
+Blevel cfilt 0 V = {measure.path_pwl(index, [level for _, _, level in points])}
+{PHASE_OPTIONS}.control
+{NEWTON_ONLY}dc vpath 0 {index[-1]} 1
 set wr_vecnames
 set wr_singlescale
-{runs}.endc
+wrdata phase_path.dat all
+.endc
+"""
+    title = f"pfdcp bench: DC path of the phase decks, code {code}" + ("" if seed is None else f", seed {seed}")
+    return sim.deck(corner, title, body, seed=seed)
+
+
+def path_states(table, vdd):
+    """Node voltages at each level's point of the phase path: [{node: volts}], in the order of LEVELS."""
+    points, marks = phase_path(vdd)
+    if "v-sweep" not in table or "vdd" not in table or "cfilt" not in table:
+        raise MeasureError("phase path: no sweep, vdd or cfilt column")
+    path = table["v-sweep"]
+    if path.size != marks[-1] + 1 or not np.allclose(path, np.arange(marks[-1] + 1), atol=1e-6):
+        raise MeasureError(f"phase path: {path.size} points, 0 to {marks[-1]} expected")
+    nodes = [name for name in table if "#" not in name and name not in ("v-sweep", "path")]
+    states = []
+    for mark, (_, supply, level) in zip(marks, points[1:]):
+        state = {node: float(table[node][mark]) for node in nodes}
+        if not all(np.isfinite(list(state.values()))):
+            raise MeasureError(f"phase path: non-finite node voltage at point {mark}")
+        if abs(state["vdd"] - supply) > 1e-6 or abs(state["cfilt"] - level) > 1e-6:
+            raise MeasureError(f"phase path: vdd {state['vdd']:.6f} V and level {state['cfilt']:.6f} V at point "
+                               f"{mark}, {supply:.6f} and {level:.6f} V expected")
+        states.append(state)
+    return states
+
+
+def phase_deck(corner, code, seed, level, state):
+    """One level's transient, its operating point solved from that level's state on the path (nodesets)."""
+    _, _, _, stop = pair_plan()
+    nodesets = "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in state.items())
+    body = sim.DRIVER + f"""
+Vdd vdd 0 {{vdd}}
+{phase_circuit(code, False)}
+Vlevel cfilt 0 {level * corner.vdd:.5f}
+{PHASE_OPTIONS}{nodesets}.control
+{NEWTON_ONLY}tran 1p {stop:.4e} 0 2p
+set wr_vecnames
+set wr_singlescale
+wrdata phase.dat i(vmeter) i(vmc1) v(ref) v(fb)
+.endc
 """
     title = f"pfdcp bench: net charge against skew, code {code}" + ("" if seed is None else f", seed {seed}")
-    return sim.deck(corner, title, body, seed=seed), windows
+    return sim.deck(corner, title + f", {level} vdd", body, seed=seed)
 
 
-def phase_points(result, windows, vdd, leak):
-    """{level: (skews, charges)} with the leakage of the rest of the reference period added."""
+def phase_point(data, windows, vdd, level, leak):
+    """Skews and net charges of one level's run, with the leakage of the rest of the reference period added."""
+    missing = [column for column in ("time", "i(vmeter)", "i(vmc1)", "v(ref)", "v(fb)") if column not in data]
+    if missing:
+        raise MeasureError("phase run: no column " + ", ".join(missing))
     vctrl, current = leak
     rest = T_REF - (windows[0][1] - windows[0][0])
-    points = {}
-    for k, level in enumerate(LEVELS):
-        data = result.table(f"phase_{k}.dat")
 
-        # positive charge is net into vctrl and C1
-        charges = window_charges(data["time"], data["i(vmeter)"] + data["i(vmc1)"], windows)
-        skews = window_skews(data["time"], data["v(ref)"], data["v(fb)"], vdd / 2, windows)
-        idle = float(np.interp(level * vdd, vctrl, current))
-        points[level] = (skews, [charge + idle * rest for charge in charges])
-    return points
+    # positive charge is net into vctrl and C1
+    charges = window_charges(data["time"], data["i(vmeter)"] + data["i(vmc1)"], windows)
+    skews = window_skews(data["time"], data["v(ref)"], data["v(fb)"], vdd / 2, windows)
+    idle = float(np.interp(level * vdd, vctrl, current))
+    return skews, [charge + idle * rest for charge in charges]
 
 
-def run_phase(corner, name, text):
-    """A phase run; where gmin stepping meets a singular matrix, once more with a Newton pass first.
-
-    The plain Newton pass leaves the PFD's reset pull-up singular at ff, and
-    gmin stepping met a singular inner node of a ring stage of the vctrl
-    load at some points at ss. The second run must be clean as well.
-    """
+def run_phase(corner, code, seed):
+    """The DC path of one code and seed, then each level's transient from its point: {level: table}."""
+    name = phase_name(code, seed)
+    path = sim.run(corner, f"{name}_path", phase_path_deck(corner, code, seed))
     try:
-        return sim.run(corner, name, text)
-    except sim.SimError as error:
-        if "singular matrix" not in str(error) or " noopiter" not in text:
-            raise
-        print(f"{name}: singular matrix in gmin stepping, run again with a Newton pass first", file=sys.stderr)
-        return sim.run(corner, f"{name}_newton", text.replace(" noopiter", ""))
+        states = path_states(path.table("phase_path.dat"), corner.vdd)
+    except MeasureError as error:
+        raise MeasureError(f"{name}_path: {error}") from None
+    tables = {}
+    for level, state in zip(LEVELS, states):
+        run = f"{name}_v{round(level * 100)}"
+        tables[level] = sim.run(corner, run, phase_deck(corner, code, seed, level, state)).table("phase.dat")
+    return tables
 
 
 def static_phase_error(corner, keys, leaks):
-    """{(code, seed, level): skew of zero net charge over a reference period} for (code, seed) keys."""
-    jobs, windows = [], None
-    for code, seed in keys:
-        text, windows = phase_deck(corner, code, seed)
-        jobs.append((f"phase_c{code:02d}_" + ("nominal" if seed is None else f"s{seed}"), text))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda job: run_phase(corner, *job), jobs))
-    errors = {}
-    for (code, seed), result in zip(keys, results):
-        for level, (skews, charges) in phase_points(result, windows, corner.vdd, leaks[code]).items():
-            errors[(code, seed, level)] = charge_zero(skews, charges)
-    return errors
+    """{(code, seed): future of {level: skew of zero net charge over a reference period}}, two runs at a time."""
+    _, _, windows, _ = pair_plan()
+
+    def zeros(key):
+        code, seed = key
+        return {level: charge_zero(*phase_point(data, windows, corner.vdd, level, leaks[code]))
+                for level, data in run_phase(corner, code, seed).items()}
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=measure.WORKERS) as pool:
+        return {key: pool.submit(zeros, key) for key in keys}
+
+
+def worst_ps(zeros):
+    """Worst zero-charge skew in ps over {key: {level: skew}}."""
+    return worst_magnitude([zero for levels in zeros.values() for zero in levels.values()]) * 1e12
+
+
+def print_zeros(key, zeros):
+    code, seed = key
+    levels = ", ".join(f"{zero * 1e12:+.2f} ps at {level} vdd" for level, zero in zeros.items())
+    print(f"code {code}, {'nominal' if seed is None else f'seed {seed}'}: zero net charge at {levels}", file=sys.stderr)
+
+
+def information(corner, leaks):
+    """Worst zero-charge skew in ps at each of INFO_CODES with nominal devices, printed after the rows.
+
+    An information run never decides the bench: whatever stops one is
+    printed as its reason and the figure is left out.
+    """
+    figures = {}
+    for key, future in static_phase_error(corner, [(code, None) for code in INFO_CODES], leaks).items():
+        name = f"spe_code{key[0]}_ps"
+        try:
+            zeros = future.result()
+            figures[name] = worst_ps({key: zeros})
+        except Exception as error:
+            print(f"{name} not measured, its run failed: {error}", flush=True)
+            continue
+        print_zeros(key, zeros)
+    return figures
 
 
 # ---------------------------------------------------------------- preset hold
@@ -526,22 +636,14 @@ def measure_all(corner):
               f"{(units[code] / design_unit - 1) * 100:+.2f}% from {code} units of {design_unit * 1e6:.4f} uA, "
               f"up/down mismatch {mismatch_pct(v, u, d, low, high):.3f}%", file=sys.stderr)
 
-    # Codes 7 and 63 are printed for information, from nominal devices
-    keys = [(code, seed) for code in sorted(set(trimmed)) for seed in SEEDS] + [(code, None) for code in INFO_CODES]
-    errors = static_phase_error(corner, keys, leaks)
+    keys = [(code, seed) for code in sorted(set(trimmed)) for seed in SEEDS]
+    errors = {key: future.result() for key, future in static_phase_error(corner, keys, leaks).items()}
     preset_error, preset_settle = preset_hold(corner, trimmed[0])
+    for key, zeros in errors.items():
+        print_zeros(key, zeros)
 
-    for code, seed in keys:
-        levels = ", ".join(f"{errors[(code, seed, level)] * 1e12:+.2f} ps at {level} vdd" for level in LEVELS)
-        print(f"code {code}, {'nominal' if seed is None else f'seed {seed}'}: zero net charge at {levels}", file=sys.stderr)
-
-    def spe(selected):
-        return worst_magnitude([e for (code, _, _), e in errors.items() if code in selected]) * 1e12
-
-    sim.report({
-        "spe_ps": spe(trimmed),
-        "spe_code7_ps": spe((7,)),
-        "spe_code63_ps": spe((63,)),
+    sim.print_figures({
+        "spe_ps": worst_ps(errors),
         "mismatch_pct": max(mismatch_pct(v, u, d, low, high) for v, u, d in currents.values()),
         "leakage_na": worst_magnitude(np.concatenate(inside)) * 1e9,
         "unit_ua": np.mean(list(units.values())) * 1e6,
@@ -551,6 +653,9 @@ def measure_all(corner):
         "code_n12": trimmed[0],
         "code_n19": trimmed[1],
     })
+
+    # Codes 7 and 63, nominal devices, only after the rows are out
+    sim.report(information(corner, leaks))
 
 
 if __name__ == "__main__":

@@ -185,14 +185,18 @@ def children_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
-def report(figures):
-    """Print the figures for signoff, with the CPU time of every simulation so far."""
-    figures = dict(figures, cpu_s=children_cpu_s())
+def print_figures(figures):
+    """Print figures for signoff, none of them unless every one was measured."""
     for key, value in figures.items():
         if value is None or not np.isfinite(value):
             raise SimError(f"figure {key} was not measured")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}", flush=True)
+
+
+def report(figures):
+    """Print the figures for signoff, with the CPU time of every simulation so far."""
+    print_figures(dict(figures, cpu_s=children_cpu_s()))
 
 
 def main(function):

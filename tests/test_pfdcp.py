@@ -252,9 +252,9 @@ def test_missing_wrdata_file_fails():
 
 # ---------------------------------------------------------------- one phase run
 
-def write_phase_run(folder, offset, vdd=0.7, step=0.5e-12):
-    """Charge and clock tables of one phase run: a pump with the given offset at every level."""
-    ref_edges, fb_edges, windows, stop = pfdcp.pair_plan()
+def phase_table(offset, vdd=0.7, step=0.5e-12):
+    """Charge and clock columns of one level's run: a pump with the given offset."""
+    ref_edges, fb_edges, _, stop = pfdcp.pair_plan()
     t = np.arange(0.0, stop, step)
     current = np.zeros_like(t)
     ref = np.zeros_like(t)
@@ -264,26 +264,198 @@ def write_phase_run(folder, offset, vdd=0.7, step=0.5e-12):
         current -= np.where((t >= r) & (t < r + 60e-12), ICP, 0.0)
         ref += np.clip((t - r) / 18e-12, 0, 1) * (t < r + 0.1e-9) * vdd
         fb += np.clip((t - f) / 18e-12, 0, 1) * (t < f + 0.1e-9) * vdd
-    for k in range(len(pfdcp.LEVELS)):
-        with open(folder / f"phase_{k}.dat", "w") as handle:
-            handle.write("time i(vmeter) i(vmc1) v(ref) v(fb)\n")
-            for row in zip(t, current, np.zeros_like(t), ref, fb):
-                handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
-    return windows
+    return {"time": t, "i(vmeter)": current, "i(vmc1)": np.zeros_like(t), "v(ref)": ref, "v(fb)": fb}
 
 
-def test_phase_points_add_the_idle_current_of_the_period(tmp_path):
-    windows = write_phase_run(tmp_path, offset=2.0e-12)
-    result = sim.Result("phase", "", {}, tmp_path)
+def write_table(path, table):
+    with open(path, "w") as handle:
+        handle.write(" ".join(table) + "\n")
+        for row in zip(*table.values()):
+            handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+def test_phase_point_adds_the_idle_current_of_the_period(tmp_path):
+    write_table(tmp_path / "phase.dat", phase_table(offset=2.0e-12))
+    data = sim.Result("phase", "", {}, tmp_path).table("phase.dat")
+    _, _, windows, _ = pfdcp.pair_plan()
     idle = 20e-9
     leak = (np.array([0.0, 0.7]), np.array([idle, idle]))
-    points = pfdcp.phase_points(result, windows, 0.7, leak)
     rest = pfdcp.T_REF - (windows[0][1] - windows[0][0])
-    assert sorted(points) == sorted(pfdcp.LEVELS)
-    for skews, charges in points.values():
+    for level in pfdcp.LEVELS:
+        skews, charges = pfdcp.phase_point(data, windows, 0.7, level, leak)
         # idle current into the filter calls for less up time, so the zero moves early
         expected = 2.0e-12 - idle * rest / ICP
         assert pfdcp.charge_zero(skews, charges) == pytest.approx(expected, abs=0.1e-12)
+
+
+def test_phase_point_without_a_column_fails():
+    table = phase_table(offset=0.0)
+    del table["i(vmc1)"]
+    _, _, windows, _ = pfdcp.pair_plan()
+    with pytest.raises(pfdcp.MeasureError, match="i\\(vmc1\\)"):
+        pfdcp.phase_point(table, windows, 0.7, 0.5, (np.array([0.0, 0.7]), np.zeros(2)))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_zero_over_keys_and_levels_either_order(order):
+    zeros = {(32, 1): {0.3: -4e-12, 0.5: 2e-12, 0.7: 13.5e-12}, (33, 2): {0.3: -17.25e-12, 0.5: 1e-12, 0.7: 3e-12}}
+    zeros = dict(list(zeros.items())[::order])
+    assert pfdcp.worst_ps(zeros) == pytest.approx(17.25)
+
+
+# ---------------------------------------------------------------- DC path of the phase decks
+
+VDD = 0.7
+
+
+def path_table(vdd=VDD, points=None, supply_end=None):
+    """A phase path's wrdata columns: the path itself, the supply, the level and one node of known value."""
+    marks = pfdcp.phase_path(vdd)[1]
+    count = marks[-1] + 1 if points is None else points
+    path = np.arange(count, dtype=float)
+    index = [0] + marks
+    supply = np.interp(path, index, [0] + [vdd] * len(marks))
+    if supply_end is not None:
+        supply[-1] = supply_end
+    level = np.interp(path, index, [0] + [fraction * vdd for fraction in pfdcp.LEVELS])
+    return {"v-sweep": path, "bdd#branch": -1e-6 * path, "path": path, "vdd": supply, "cfilt": level,
+            "vctrl": level + 1e-3 * path, "n.xcp.npr#di": 0.1 * path}
+
+
+def test_phase_path_ramps_the_supply_then_steps_the_levels():
+    points, marks = pfdcp.phase_path(VDD)
+    assert points[0] == (0, 0.0, 0.0)
+    assert marks == [pfdcp.PATH_RAMP + k * pfdcp.PATH_STEP for k in range(len(pfdcp.LEVELS))]
+    for (point, supply, level), fraction, mark in zip(points[1:], pfdcp.LEVELS, marks):
+        assert point == mark and supply == VDD and level == pytest.approx(fraction * VDD)
+
+
+def test_path_states_take_every_node_at_each_level_point():
+    table = path_table()
+    states = pfdcp.path_states(table, VDD)
+    assert len(states) == len(pfdcp.LEVELS)
+    for state, mark, fraction in zip(states, pfdcp.phase_path(VDD)[1], pfdcp.LEVELS):
+        assert sorted(state) == ["cfilt", "vctrl", "vdd"]
+        assert state["vctrl"] == pytest.approx(fraction * VDD + 1e-3 * mark)
+        assert state["vdd"] == pytest.approx(VDD)
+
+
+def test_path_states_of_a_short_or_garbled_path_fail():
+    with pytest.raises(pfdcp.MeasureError, match="points"):
+        pfdcp.path_states(path_table(points=70), VDD)
+    table = path_table()
+    table["vctrl"][pfdcp.PATH_RAMP] = np.nan
+    with pytest.raises(pfdcp.MeasureError, match="non-finite"):
+        pfdcp.path_states(table, VDD)
+    table = path_table()
+    del table["cfilt"]
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.path_states(table, VDD)
+
+
+def test_path_states_refuse_a_supply_off_its_value():
+    # a PWL of the path extrapolates past its last point, as a supply without an end point did
+    with pytest.raises(pfdcp.MeasureError, match="vdd"):
+        pfdcp.path_states(path_table(supply_end=0.93), VDD)
+
+
+def corner_at(tmp_path, vdd=VDD):
+    return sim.Corner("tt", "tt", vdd, 25, 1.0, 1.0, 1, tmp_path / "h", tmp_path / "n", tmp_path)
+
+
+def instances(text):
+    return [line for line in text.splitlines() if line[:1].lower() == "x" or line[:1] == "N"]
+
+
+def test_path_deck_ramps_every_high_level_with_the_supply(tmp_path):
+    text = pfdcp.phase_path_deck(corner_at(tmp_path), 37, 4)
+    assert "Vdd " not in text and "Bdd vdd 0 V = pwl(v(path), 0, 0, 60, 0.7, 72, 0.7, 84, 0.7)" in text
+    assert "Blevel cfilt 0 V = pwl(v(path), 0, 0, 60, 0.21, 72, 0.35, 84, 0.49)" in text
+
+    # code 37 is 100101, least significant bit first
+    for bit, level in enumerate(pfdcp.code_bits(37)):
+        assert (f"Bc{bit} c{bit}_src 0 V = v(vdd)" if level else f"Vc{bit} c{bit}_src 0 0") in text
+    assert "Bsel0 sel0_src 0 V = v(vdd)" in text and "Bhigh high 0 V = v(vdd)" in text
+    assert "\ndc vpath 0 84 1\n" in text and ".nodeset" not in text and "\ntran " not in text
+    assert ".option seed=4" in text and "noopiter" not in text
+
+
+def test_level_deck_starts_from_its_state_without_stepping(tmp_path):
+    state = {"vdd": 0.7, "vctrl": 0.350123, "xcp.apt": 0.177714}
+    text = pfdcp.phase_deck(corner_at(tmp_path), 37, 4, 0.5, state)
+    assert ".nodeset v(xcp.apt)=0.177714" in text and ".nodeset v(vctrl)=0.350123" in text
+    assert text.count(".nodeset") == len(state)
+    assert "Vlevel cfilt 0 0.35000" in text and "Vdd vdd 0 {vdd}" in text
+    assert "gminsteps=0 srcsteps=0" in text and "optran 1 0 0 0 " in text and "noopiter" not in text
+    assert text.count("\ntran 1p") == 1 and "dc vpath" not in text
+
+
+def test_path_and_level_decks_hold_the_same_devices_in_order(tmp_path):
+    # the seeded threshold offsets are drawn in the order of the devices, so both decks must draw alike
+    corner = corner_at(tmp_path)
+    path = pfdcp.phase_path_deck(corner, 33, 5)
+    level = pfdcp.phase_deck(corner, 33, 5, 0.7, {"vdd": 0.7})
+    assert instances(path) == instances(level) and len(instances(path)) > 10
+
+
+# ---------------------------------------------------------------- information runs
+
+# pump offsets of the synthetic phase runs, whole multiples of their 0.5 ps step
+OFFSETS_PS = {32: 1.0, 33: 2.0, 7: -3.0, 63: 2.0}
+
+
+def fake_phase(failing):
+    """run_phase stand-in: synthetic levels, or a singular matrix at the failing codes."""
+    def run(corner, code, seed):
+        if code in failing:
+            raise sim.SimError(f"{pfdcp.phase_name(code, seed)}_v70: ngspice: Warning: singular matrix: check node x")
+        return {level: phase_table(offset=(OFFSETS_PS[code] + (seed or 0)) * 1e-12) for level in pfdcp.LEVELS}
+    return run
+
+
+def fake_bench(monkeypatch, failing):
+    leak = (np.linspace(0.0, 0.7, 15), np.full(15, 1e-9))
+    vctrl = np.linspace(0.0, 0.7, 15)
+    monkeypatch.setattr(pfdcp, "trimmed_codes", lambda corner: (32, 33))
+    monkeypatch.setattr(pfdcp, "leakage", lambda corner, codes: {code: leak for code in codes})
+    monkeypatch.setattr(pfdcp, "pump_current", lambda corner, codes: {
+        code: (vctrl, np.full(15, code * 0.8e-6), np.full(15, code * 0.8e-6)) for code in codes})
+    monkeypatch.setattr(pfdcp, "write_currents", lambda corner, currents: None)
+    monkeypatch.setattr(pfdcp, "preset_hold", lambda corner, code: (0.1e-3, 30e-9))
+    monkeypatch.setattr(pfdcp, "run_phase", fake_phase(failing))
+
+
+def test_failed_information_run_is_printed_as_failed_after_the_rows(tmp_path, monkeypatch, capsys):
+    fake_bench(monkeypatch, failing={63})
+    pfdcp.measure_all(corner_at(tmp_path))
+    out = capsys.readouterr().out.splitlines()
+    names = [line.split(" = ")[0] for line in out if " = " in line]
+    assert names[:2] == ["spe_ps", "mismatch_pct"] and names[-1] == "cpu_s"
+    assert "spe_code7_ps" in names and not any(line.startswith("spe_code63_ps =") for line in out)
+    failed = [line for line in out if line.startswith("spe_code63_ps not measured")]
+    assert len(failed) == 1 and "singular matrix" in failed[0]
+    assert out.index(failed[0]) > names.index("code_n19")
+
+    # seed 5 of code 33 gives the worst offset, 2 + 5 ps, less 1 nA over the rest of the period
+    spe = float(next(line for line in out if line.startswith("spe_ps = ")).split(" = ")[1])
+    assert spe == pytest.approx(7.0 - 1e-9 * 3.7e-9 / ICP * 1e12, abs=0.02)
+
+
+def test_information_figures_print_when_their_runs_pass(tmp_path, monkeypatch, capsys):
+    fake_bench(monkeypatch, failing=set())
+    pfdcp.measure_all(corner_at(tmp_path))
+    out = capsys.readouterr().out
+    assert "not measured" not in out
+    figure = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+    assert figure["spe_code7_ps"] == pytest.approx(3.0 + 0.077, abs=0.02)
+    assert figure["spe_code63_ps"] == pytest.approx(2.0 - 0.077, abs=0.02)
+
+
+def test_failed_row_run_stops_the_bench(tmp_path, monkeypatch, capsys):
+    fake_bench(monkeypatch, failing={33})
+    with pytest.raises(sim.SimError, match="singular matrix"):
+        pfdcp.measure_all(corner_at(tmp_path))
+    assert " = " not in capsys.readouterr().out
 
 
 # ---------------------------------------------------------------- trimmed codes
