@@ -427,6 +427,87 @@ note names the sign-off run that the README's results come from.
    then failed its operating point in gmin and source stepping, so that
    crossing stays open.
 
+3.14 Cold operating points of the phase decks
+   Cause: with the second run of 3.13 the pfdcp bench still stopped at ss
+   and -40 C. The code-63 run with nominal devices failed its operating
+   point at 0.7 vdd in dynamic and true gmin stepping, source stepping and
+   ngspice's transient operating point (signoff sim signoff/qpll.toml pfdcp
+   --corner ss --at temp=-40, commit f8debd3, schematic), after the seed-5
+   run at code 33 had needed its second run. Each of the deck's three
+   transients started from a cold operating point, as the pump sweep's
+   analyses did before 8.5, and codes 7 and 63, printed for information,
+   ran in the row's pool, so that one run stopped the bench before it
+   printed any row (Design review, F4).
+
+   The trials were run outside the bench on that run's deck at code 63.
+   ngspice's transient operating point alone (20 ps steps for 30 ns from
+   0 V, no Newton pass and no stepping) finished, but it left the pump bias
+   off, with its sense node at 0 V against 0.332 V in the cold operating
+   point at 0.3 vdd, the pump's nodes up to 0.31 V away and 196 uA into
+   vctrl at time zero, in 28.8 CPU-seconds for the three levels. A settling
+   ramp inside each 0.95 ns transient would need far longer. A DC sweep from
+   a 0 V supply followed by the transient in the same run did not help,
+   since the transient's Newton pass, with stepping off, again failed at
+   every level. The same sweep as a run of its own, with its node voltages
+   at each level given to that level's transient deck as node sets, let the
+   Newton pass converge at all three levels without stepping. At 0.3 and
+   0.5 vdd, where the cold operating point had converged, the zero-charge
+   skews before the leakage is added read -3.8735 and -2.8905 ps either
+   way, within 2e-6 ps, and at code 32, seed 1 all three levels agreed
+   within 5e-6 ps. Node sets taken from the path at 0.4 vdd gave the
+   0.5 vdd deck the same answer, so the operating point is the deck's own,
+   not the node sets. At code 33, seed 5 the path's node voltages at
+   0.7 vdd lay within 18 uV of the transient's operating point, so both
+   decks draw the same device offsets.
+
+   Fix: each code and seed first runs the path. The supply ramps from 0 V
+   in 60 points with the level at 0.3 of the supply, and the level then
+   moves to 0.5 and 0.7 vdd in 12 points each, with the code lines, the
+   preset's selects and the ring stages' inputs following the supply. One
+   transient deck per level then starts its operating point from the node
+   voltages at that level's point. Gmin stepping, source stepping and the
+   transient operating point are off in both decks, so a singular matrix or
+   a point that fails voids the run, and the second run of 3.13 is gone. The
+   row's phase runs (the trimmed codes, seeds 1 to 5) and the preset run
+   print their figures first. Codes 7 and 63 run after them, and one that
+   fails is printed as not measured with its reason, leaving the rows made.
+
+   The next table compares the bench on the fix (commit b910d1b, signoff
+   sim signoff/qpll.toml pfdcp --corner C, schematic) with the sign-off run
+   of commit 23191af.
+
+   ==================  ======================  ======================
+   Figure (tt/ss/ff)   Commit b910d1b          Sign-off run, 23191af
+   ==================  ======================  ======================
+   static_phase_error  6.766/9.527/6.260 ps    6.766/9.527/6.260 ps
+   preset_hold         0.077/1.234/0.459 mV    0.077/1.234/0.459 mV
+   pump_mismatch       0.139/0.314/0.086 %     0.139/0.314/0.086 %
+   pump_leakage        0.496/2.756/0.775 nA    0.496/2.756/0.775 nA
+   spe_code7_ps        15.13/20.45/12.74 ps    15.13/20.45/12.74 ps
+   spe_code63_ps       3.755/5.735/2.979 ps    3.755/5.735/2.979 ps
+   cpu_s               118/166/187 s           106/142/168 s
+   ==================  ======================  ======================
+
+   The largest difference is 0.0003 ps in the static phase error at ff
+   (6.26035 against 6.26008 ps), within the operating point's tolerance.
+   The bench took 12 to 24 CPU-seconds more than in the sign-off run, on a
+   machine shared with other runs at a load of about 5 on 8 cores. One code
+   and seed took 9.1 CPU-seconds at tt (code 30, seed 1) and 7.1 at ff (code
+   35, seed 1) against 8.2 and 8.1 for the old deck in single runs on the
+   same machine, since each level's deck is now read on its own. At ss and
+   -40 C every row was met: static phase error 10.59 ps (code 32, seed 4,
+   0.7 vdd), preset hold 0.51 mV, pump mismatch 0.067% and leakage 0.28 nA,
+   with codes 7 and 63 at 5.24 and 3.87 ps, in 173 CPU-seconds, and none of
+   the 48 path and level runs needed stepping. On a copy of commit b910d1b
+   with the replica fault (tests/faults/replica_up_source_quarter.patch) the
+   static phase error read 35.33, 47.05 and 28.91 ps at tt, ss and ff
+   against 20 ps, and code 63 at ss, which had stopped the sign-off run of
+   23191af, read 32.96 ps. In make crossings and make wire_loads with
+   BENCHES=pfdcp on commit b910d1b every row was met at the four crossings
+   and at single and doubled loads, with the figures that commit 43c5537
+   had made wherever it made them (static phase error 12.92 ps at ss with
+   doubled loads), in 120 to 203 CPU-seconds a run.
+
 4 Band selection
 ================
 
