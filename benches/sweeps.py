@@ -190,13 +190,25 @@ def cpu_of(figures):
 
 # ---------------------------------------------------------------- runs
 
-def git(*args):
-    return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+def git(*args, strip=True):
+    output = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    return output.strip() if strip else output
+
+
+def status_paths(porcelain):
+    """Paths of the lines of git status --porcelain, whose first three characters are the status."""
+    paths = []
+    for line in porcelain.splitlines():
+        if len(line) < 4 or line[2] != " ":
+            raise ValueError(f"garbled status line {line!r}")
+        paths.append(line[3:])
+    return paths
 
 
 def design_changes():
-    return [line[3:] for line in git("status", "--porcelain", "--", *DESIGN_PATHS).splitlines()
-            if not line[3:].startswith("benches/sweeps.py")]
+    # The status of the first line may start with a space, so the output is not stripped.
+    return [path for path in status_paths(git("status", "--porcelain", "--", *DESIGN_PATHS, strip=False))
+            if not path.startswith("benches/sweeps.py")]
 
 
 def command_of(bench, corner, at, out):

@@ -233,3 +233,14 @@ def test_wire_load_runs_take_the_whole_bench():
     jobs = sweeps.wire_jobs(["loop"], ["tt"])
     assert [job["env"] for job in jobs] == [{}, {}]
     assert all(job["env"] == {"LOOP_RUN": "cycles"} for job in sweeps.crossing_jobs(["loop"]))
+
+
+def test_status_paths_keep_the_first_character():
+    porcelain = " M signoff/pending\nM  spice/core.spice\n?? xschem/new.sch\n"
+    assert sweeps.status_paths(porcelain) == ["signoff/pending", "spice/core.spice", "xschem/new.sch"]
+
+
+@pytest.mark.parametrize("porcelain", ["M signoff/pending\n", "??\n"])
+def test_garbled_status_line_fails(porcelain):
+    with pytest.raises(ValueError):
+        sweeps.status_paths(porcelain)
