@@ -15,7 +15,7 @@ FLOW = ROOT / "flow"
 WORK = ROOT / "build" / "flow"
 STAGE = pathlib.Path("asap7") / "qpll_logic" / "base"
 CORNERS = ("slow", "fast")
-TIMING_RESULTS = ("setup_slack_ps", "hold_slack_ps", "cells", "area_um2", "core_um2")
+TIMING_RESULTS = ("setup_slack_ps", "hold_slack_ps", "power_w", "cells", "area_um2", "core_um2")
 
 
 class FlowError(RuntimeError):
@@ -66,27 +66,6 @@ def route_violations(log_text, report_text):
     return count
 
 
-def corner_power_w(report_text):
-    """Total power of each corner in the power section of the flow's final report, in W."""
-    section = re.search(r"^finish report_power\s*$(.*?)(?=^=====|\Z)", report_text, re.MULTILINE | re.DOTALL)
-    if not section:
-        raise FlowError("the final report has no power section")
-    power = {}
-    for corner, block in re.findall(r"^Corner:\s*(\S+)\s*$(.*?)(?=^Corner:|\Z)", section.group(1),
-                                    re.MULTILINE | re.DOTALL):
-        match = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100\.0%", block, re.MULTILINE)
-        if not match:
-            raise FlowError(f"no total power for corner {corner}")
-        try:
-            power[corner] = float(match.group(1))
-        except ValueError:
-            raise FlowError(f"garbled total power {match.group(1)!r} for corner {corner}") from None
-    missing = [corner for corner in CORNERS if corner not in power]
-    if missing:
-        raise FlowError(f"the final report has no power for {', '.join(missing)}")
-    return power
-
-
 def slack_figures(results):
     """Worst setup and hold slack over the corners and at each, in ns."""
     figures = {
@@ -97,6 +76,11 @@ def slack_figures(results):
         figures[f"setup_slack_{corner}_ns"] = 1e-3 * values["setup_slack_ps"]
         figures[f"hold_slack_{corner}_ns"] = 1e-3 * values["hold_slack_ps"]
     return figures
+
+
+def power_figures(results):
+    """Power of each corner at the flow's default activities, in mW."""
+    return {f"power_{corner}_mw": 1e3 * values["power_w"] for corner, values in results.items()}
 
 
 def read_file(path):
@@ -160,14 +144,12 @@ def bench(folder):
 
     violations = route_violations(read_file(WORK / "logs" / STAGE / "5_2_route.log"),
                                   read_file(WORK / "reports" / STAGE / "5_route_drc.rpt"))
-    power = corner_power_w(read_file(WORK / "reports" / STAGE / "6_finish.rpt"))
 
     figures = dict(slack_figures(results), route_violations=violations)
     figures["cells"] = int(results["slow"]["cells"])
     figures["area_um2"] = results["slow"]["area_um2"]
     figures["core_area_um2"] = results["slow"]["core_um2"]
-    for corner in CORNERS:
-        figures[f"power_{corner}_mw"] = 1e3 * power[corner]
+    figures.update(power_figures(results))
     figures["cpu_s"] = children_cpu_s()
     return figures
 

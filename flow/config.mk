@@ -36,9 +36,19 @@ export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # ---------------------------------------------------------------- routing
+# Signals stay on M2 to M5 and leave M6 and M7 to the wiring above the
+# block. The detailed router's first two passes reroute every net, and each
+# is about a tenth cheaper on four layers than on six.
+export MAX_ROUTING_LAYER  = M5
+
 # Detailed routing stops after a set number of iterations, so a layout
 # that does not converge ends with its violations counted.
 export DETAILED_ROUTE_END_ITERATION = 8
+
+# ---------------------------------------------------------------- reports
+# The bench times the routed database itself at both corners, power
+# included, so the stage reports are skipped.
+export SKIP_REPORT_METRICS = 1
 
 # ---------------------------------------------------------------- run
 export NUM_CORES          = 2

@@ -21,6 +21,12 @@ puts "result setup_slack_ps [expr {1e12 * [sta::worst_slack_cmd max]}]"
 puts "result hold_slack_ps [expr {1e12 * [sta::worst_slack_cmd min]}]"
 check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
 
+# ---------------------------------------------------------------- power
+# Default activities, as the flow's own reports use. design_power lists the
+# design's internal, switching, leakage and total power first, in W.
+report_power
+puts "result power_w [lindex [sta::design_power [sta::cmd_scene]] 3]"
+
 # ---------------------------------------------------------------- cells
 # Fillers, decaps and taps are physical only and not counted.
 set block [ord::get_db_block]

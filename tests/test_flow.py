@@ -106,24 +106,20 @@ def test_garbled_count_fails():
 
 # ---------------------------------------------------------------- power
 
-def test_power_of_each_corner_from_its_section():
-    power = flow.corner_power_w(case("finish.rpt"))
-    assert power == pytest.approx({"slow": 4.57e-4, "fast": 7.46e-4})
+def test_power_is_read_in_watts_and_given_in_mw():
+    values = flow.read_results(case("timing_slow.log"), "timing_slow.log")
+    assert values["power_w"] == pytest.approx(4.455e-4, rel=1e-3)
+    figures = flow.power_figures({"slow": {"power_w": 4.4e-4}, "fast": {"power_w": 7.1e-4}})
+    assert figures == pytest.approx({"power_slow_mw": 0.44, "power_fast_mw": 0.71})
 
 
-def test_power_without_a_corner_fails():
-    text = case("finish.rpt").replace("Corner: fast\nGroup", "Group")
-    with pytest.raises(flow.FlowError):
-        flow.corner_power_w(text)
-
-
-def test_report_without_power_fails():
-    text = case("finish.rpt").replace("finish report_power", "finish report_energy")
-    with pytest.raises(flow.FlowError, match="no power section"):
-        flow.corner_power_w(text)
+def test_timing_log_without_power_fails():
+    text = case("timing_slow.log").replace("result power_w", "power_w")
+    with pytest.raises(flow.FlowError, match="power_w"):
+        flow.read_results(text, "timing_slow.log")
 
 
 def test_garbled_power_fails():
-    text = case("finish.rpt").replace("4.57e-04 100.0%", "4.5x-04 100.0%")
+    text = case("timing_slow.log").replace("0.00044549411255866283", "0.000445x")
     with pytest.raises(flow.FlowError, match="garbled"):
-        flow.corner_power_w(text)
+        flow.read_results(text, "timing_slow.log")
