@@ -986,3 +986,39 @@ note names the sign-off run that the README's results come from.
    routes).
    50% at 0.65 is kept as the cheapest. The flow still needs about
    16 CPU-minutes, and it stays open on the pending list.
+
+   Further attempts, each a whole flow outside the bench on 2 threads with
+   the named change (CPU of the ORFS steps, the detailed router's in
+   brackets; the same flow took 16.7 [10.6] at commit f8debd3 in a bench
+   run of 1004 CPU-seconds):
+
+   - A smaller logic with the same behaviour (the divider shifts its
+     remainder instead of its divisor, the lock guard runs on the step
+     timer, the lock windows' sums in eight bits, the fb count read from
+     its holding register): 344 flops and 2329 mapped cells became 279 and
+     1935, and the flow took 14.9 and 15.3 [9.1, 9.5] in two runs (the
+     second with the eight-bit sums as well). Kept (commit 844ea21, logic
+     bench 0 failures in 28 cases).
+   - Synchronous reset on the 218 internal flops, the core's controls and
+     the fb side kept asynchronous, so 218 tie cells go: 20.7 [14.7] with
+     signals up to M7 (a late pass on stubborn tiles took 5.6 CPU-minutes
+     alone) and 15.0 [9.0] up to M5. Dropped.
+   - No free site beside each cell: 18.5 [10.1], pin access 95
+     CPU-seconds against about 37. Dropped.
+   - Signals on M2 to M5: 13.9 [8.3]; on M2 to M4 with the clock on M3 and
+     M4: 20.0 [14.0], the router needed eight passes. M5 kept.
+   - Stage reports skipped (SKIP_REPORT_METRICS), the bench timing power
+     itself: the steps up to global routing took 167 against 212
+     CPU-seconds on the same placement. Kept.
+   - The router under the jemalloc allocator, 20% of its profile being in
+     malloc and free: the same CPU (195 against 193 CPU-seconds for the
+     first pass). Dropped.
+
+   The first two passes of the detailed router each reroute every net and
+   took 3.2 to 5.0 CPU-minutes apiece on every variant above, between 1935
+   and 2552 mapped cells, with or without tie cells, on four or six
+   layers, so the router alone needs about 8 CPU-minutes and the other
+   steps about 4.5. The flow bench on commit 3d51114 took 807
+   CPU-seconds (13.5 CPU-minutes, signoff sim at a load of about 3 on 8
+   cores), inside the 15 a bench and over the plan's share of 10, which
+   stays on the pending list as out of reach with this analysis.
