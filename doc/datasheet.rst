@@ -364,11 +364,12 @@ comes from the flow at the stock corner and is given in section 9.
 The logic goes through the kit's stock OpenROAD flow on the asap7 platform,
 with flow/config.mk and flow/constraint.sdc, by flow/run.sh. Synthesis maps
 on the slow library, and placement, clock-tree and routing repair see the
-slow and the fast corner. The flow bench then loads the routed database
-with each corner's Liberty files, the SDC and the flow's extracted
-parasitics, and reports the worst setup and hold slack at each. It counts
-the detailed router's violations from its log and its report, which must
-agree.
+slow and the fast corner. Signals are routed on M2 to M5, which leaves M6
+and M7 to the wiring above the block. The flow bench then loads the routed
+database with each corner's Liberty files, the SDC and the flow's extracted
+parasitics, and reports the worst setup and hold slack and the power at
+each. It counts the detailed router's violations from its log and its
+report, which must agree.
 
 The constraints are listed below.
 
@@ -388,7 +389,7 @@ The constraints are listed below.
   are held to one reference period, with no hold check.
 
 The routed logic's figures from the sign-off run are given below. Power is
-the flow's own final report, with its extracted parasitics and the default
+timed by the flow bench with the extracted parasitics and the default
 activity, both clocks at their constrained rates. fb runs near 250 MHz in
 lock, so the figure is high.
 

@@ -247,8 +247,8 @@ finding, its severity, the fix and what covers it now.
        trimmed state; the divider runs once per N; pfdcp runs one sweep per
        code; the osc bench steps vctrl within one run per band.
      - .ci/run's CPU table and sum. The logic's flow bench takes about
-       16 CPU-minutes against its share of 10 and is open on the pending
-       list (failures 9.2).
+       13.5 CPU-minutes, inside the 15 a bench and over its share of 10,
+       which the pending list names as out of reach (failures 9.2).
    * - E5
      - At ss the fast-end band step is near 10%, so lock could fall on the
        knee or below the floor, and a detector that allowed one count
