@@ -62,6 +62,7 @@ SETTLE_FROM_S   = 0.3e-9    # the ring's step from the held state dies out
 ENABLE_LEAD_S   = 0.3e-9    # cp_en ahead of the first compared edge
 SIGN_FLOOR      = 0.25      # skews under this part of the step are not judged
 DRIVER_EDGE_S   = 3.5e-9    # reference edge of the pump-off run in the cycles mode
+IDLE_NODES      = re.compile(r"(?:xbias|xcp)\.\w+|ibias")    # handed on from the idle pump
 
 
 class LoopError(sim.SimError):
@@ -285,16 +286,31 @@ def rising(data, node, level):
     return waves.crossings(data["time"], data[f"v({node})"], level, "rise")
 
 
+def idle_state(table, vdd, vctrl):
+    """Node voltages of the bias and the pump at the idle path's end, named as in the core."""
+    rows = measure.idle_path(vdd, vctrl)[-1][0] + 1
+    path = table.get("v-sweep")
+    if path is None or path.size != rows or not np.allclose(path, np.arange(rows), atol=1e-6):
+        raise LoopError(f"{0 if path is None else path.size} points on the idle path, 0 to {rows - 1} expected")
+    for node, level in (("vdd", vdd), ("vctrl", vctrl)):
+        if node not in table or not abs(table[node][-1] - level) <= 1e-6:
+            raise LoopError(f"the idle path does not end with {node} at {level:.6f} V")
+    state = {"xcore." + name: float(values[-1]) for name, values in table.items() if IDLE_NODES.fullmatch(name)}
+    if "xcore.ibias" not in state or not any(name.startswith("xcore.xbias.") for name in state):
+        raise LoopError("no node of the bias at the end of the idle path")
+    if not all(np.isfinite(list(state.values()))):
+        raise LoopError("garbled node voltages at the end of the idle path")
+    return state
+
+
 def idle_pump_state(corner, code, vctrl):
     """Node voltages of the bias and the pump, idle at vctrl, named as in the core."""
-    result = sim.run(corner, f"idle_pump_c{code:02d}_{round(1000 * vctrl / corner.vdd):04d}",
-                     decks.idle_pump_deck(corner, code, vctrl))
-    state = {}
-    for match in re.finditer(r"^\s*((?:xbias|xcp)\.\w+|ibias)\s*=\s*([-+0-9.eE]+)\s*$", result.log, re.MULTILINE):
-        state["xcore." + match.group(1)] = float(match.group(2))
-    if "xcore.ibias" not in state or not any(name.startswith("xcore.xbias.") for name in state):
-        raise LoopError(f"idle pump at code {code}: no operating point of the bias in the log")
-    return state
+    name = f"idle_pump_c{code:02d}_{round(1000 * vctrl / corner.vdd):04d}"
+    result = sim.run(corner, name, decks.idle_pump_deck(corner, code, vctrl))
+    try:
+        return idle_state(result.table("idle.dat"), corner.vdd, vctrl)
+    except LoopError as error:
+        raise LoopError(f"{name}: {error}") from None
 
 
 def final_state(data):

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 import numpy as np
 
-from benches import sim
+from benches import measure, sim
 from benches.sim import static_level
 
 F_REF      = 250e6
@@ -50,25 +50,9 @@ def fitted_curve(curve, vdd):
 # ---------------------------------------------------------------- idle pump
 
 def idle_pump_deck(corner, code, vctrl):
-    """Operating point of the bias and the pump with up and down off, vctrl held."""
-    body = ["Vdd vdd 0 {vdd}"]
-    for node, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)):
-        body.append(static_level(node, node, level))
-    body += [static_level(f"c{i}", f"c{i}", bit) for i, bit in enumerate(bits(code, 6))]
-    body.append(f"Vctrl vctrl 0 {vctrl:.6f}")
-    body.append("xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vctrl vdd 0 cp")
-    body.append("xbias ibias vdd 0 cp_bias")
-
-    # rshunt adds 1 pA/V on every node, since the operating point of the
-    # off dump switch can be singular before gmin stepping.
-    body.append("""
-.options rshunt=1e12
-.control
-op
-print all
-.endc
-""")
-    return sim.deck(corner, f"loop bench: idle pump at code {code}", "\n".join(body))
+    """The bias and the pump at a code with up and down off, on a DC path that ends at vctrl."""
+    points = measure.idle_path(corner.vdd, vctrl)
+    return measure.path_deck(corner, f"loop bench: idle pump at code {code}", points, code, "idle.dat", "all")
 
 
 # ---------------------------------------------------------------- settling run

@@ -39,7 +39,7 @@ CURVE           = (0.0, 0.35, 0.5, 0.65, 1.0)
 LOCK_SPAN       = 0.01
 PUMP_SWEEP      = (0.2, 0.8)   # vctrl swept, fractions of vdd
 PUMP_POINTS     = 25
-PUMP_PATH       = (60, 12, 20)  # path points: supply ramp, entry to the up sweep, change to down
+PUMP_PATH       = (60, 12, 20)  # path points: supply ramp, move to the first vctrl, change to down
 LOAD_HZ         = 100e6
 
 
@@ -228,31 +228,50 @@ def level_frequencies(t, v, vdd, starts):
 
 # ---------------------------------------------------------------- pump
 
-def pump_path(vdd):
-    """Breakpoints (point, supply, vctrl, (up, upb, dn, dnb)) of the pump sweep's one DC path, in volts.
+def switch_levels(vdd, up=False, down=False):
+    """Levels of up, upb, dn and dnb with each switch on or off."""
+    return (vdd if up else 0, 0 if up else vdd, vdd if down else 0, 0 if down else vdd)
+
+
+def powered_path(vdd, moves):
+    """Breakpoints (point, supply, vctrl, (up, upb, dn, dnb)) of a DC path of the pump, in volts.
 
     The supply ramps from 0 V with the switches off and vctrl at half the
-    supply, vctrl moves to the sweep's start as up turns on, the up sweep
-    runs, vctrl returns as the switches change over to down, and the down
-    sweep runs. The sweeps lie on the points from up_first and down_first.
+    supply. Each of moves, (points, vctrl, switch levels), then runs on
+    from the breakpoint before it.
     """
-    ramp, entry, change = PUMP_PATH
+    points = [(0, 0, 0, (0, 0, 0, 0)), (PUMP_PATH[0], vdd, vdd / 2, switch_levels(vdd))]
+    for count, vctrl, levels in moves:
+        points.append((points[-1][0] + count, vdd, vctrl, levels))
+    return points
+
+
+def pump_path(vdd):
+    """The pump sweep's path, with the first points of its up and down sweeps.
+
+    vctrl moves to the sweep's start as up turns on, the up sweep runs,
+    vctrl returns as the switches change over to down, and the down sweep
+    runs.
+    """
+    _, entry, change = PUMP_PATH
     low, high = (fraction * vdd for fraction in PUMP_SWEEP)
-    up_first = ramp + entry
-    down_first = up_first + PUMP_POINTS - 1 + change
-    off, up_on, down_on = (0, vdd, 0, vdd), (vdd, 0, 0, vdd), (0, vdd, vdd, 0)
-    points = [(0, 0, 0, (0, 0, 0, 0)), (ramp, vdd, (low + high) / 2, off),
-              (up_first, vdd, low, up_on), (up_first + PUMP_POINTS - 1, vdd, high, up_on),
-              (down_first, vdd, low, down_on), (down_first + PUMP_POINTS - 1, vdd, high, down_on)]
-    return points, up_first, down_first
+    up_on, down_on = switch_levels(vdd, up=True), switch_levels(vdd, down=True)
+    sweep = PUMP_POINTS - 1
+    points = powered_path(vdd, [(entry, low, up_on), (sweep, high, up_on), (change, low, down_on), (sweep, high, down_on)])
+    return points, points[2][0], points[4][0]
+
+
+def idle_path(vdd, vctrl):
+    """The path to the idle pump: both switches off, vctrl moved from half the supply to vctrl."""
+    return powered_path(vdd, [(PUMP_PATH[1], vctrl, switch_levels(vdd))])
 
 
 def path_pwl(points, column):
     return "pwl(v(path), " + ", ".join(f"{point}, {volts:.6g}" for point, volts in zip(points, column)) + ")"
 
 
-def pump_deck(corner, code):
-    """The pump at a code, up and then down held on, vctrl swept, all on one DC path.
+def path_deck(corner, title, points, code, data, saved):
+    """The pump and its bias at a code, along one DC path through points, written to data.
 
     Every dc or op command starts from a cold operating point, and its gmin
     or source stepping met a singular matrix at some codes and corners,
@@ -261,7 +280,6 @@ def pump_deck(corner, code):
     point starts from the last, so no stepping is needed. The switch levels
     come through 1 kohm.
     """
-    points, _, down_first = pump_path(corner.vdd)
     index = [point for point, _, _, _ in points]
     body = [sim.DRIVER, "Vpath path 0 0",
             f"Bdd vdd 0 V = {path_pwl(index, [supply for _, supply, _, _ in points])}",
@@ -281,11 +299,17 @@ def pump_deck(corner, code):
 .control
 set wr_vecnames
 set wr_singlescale
-dc vpath 0 {down_first + PUMP_POINTS - 1} 1
-wrdata pump.dat v(vctrl) i(vmeter)
+dc vpath 0 {index[-1]} 1
+wrdata {data} {saved}
 .endc
 """)
-    return sim.deck(corner, f"measure: pump currents at code {code}", "\n".join(body))
+    return sim.deck(corner, title, "\n".join(body))
+
+
+def pump_deck(corner, code):
+    """The pump at a code, up and then down held on, vctrl swept, all on one DC path."""
+    points, _, _ = pump_path(corner.vdd)
+    return path_deck(corner, f"measure: pump currents at code {code}", points, code, "pump.dat", "v(vctrl) i(vmeter)")
 
 
 def pump_curve(table, vdd):

@@ -2,13 +2,17 @@
 # test_loop.py: measurements of the loop bench
 # ---------------------------------------------------------------------------
 import math
+import pathlib
+import re
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from benches import loop, waves
+from benches import loop, measure, waves
 
 F_OUT = 4.75e9
+CASES = pathlib.Path(__file__).parent / "cases" / "loop"
 
 
 def modulated_edges(amplitude_s, f_mod=250e6, cycles=16 * 19, phase=0.3):
@@ -344,6 +348,82 @@ def test_driver_delay_rejects_missing_or_garbled_edges():
         loop.driver_delay(driver_wave(-30e-12), 3.5e-9, 0.7)
     with pytest.raises(waves.WaveError):
         loop.driver_delay(driver_wave(1e-9), 3.5e-9, 0.7)
+
+
+# ---------------------------------------------------------------- idle pump
+
+IDLE_VDD   = 0.665
+IDLE_VCTRL = 0.372056
+IDLE_END   = {"xcore.ibias": 0.341090282, "xcore.xbias.gate": 0.408670867, "xcore.xbias.half": 0.332499956,
+              "xcore.xcp.dump": 0.369962199, "xcore.xcp.nsrc": 0.346040297, "xcore.xcp.psrc": 0.385940797}
+
+
+def idle_table(name="idle.dat"):
+    return loop.sim.Result("idle", "", {}, CASES).table(name)
+
+
+def test_idle_path_ends_at_vctrl_with_both_switches_off():
+    points = measure.idle_path(0.7, 0.42)
+    off = (0, 0.7, 0, 0.7)
+    assert points[0] == (0, 0, 0, (0, 0, 0, 0))
+    assert points[1] == (measure.PUMP_PATH[0], 0.7, 0.35, off)
+    assert points[-1] == (sum(measure.PUMP_PATH[:2]), 0.7, 0.42, off)
+    assert len(points) == 3
+
+
+def test_idle_pump_deck_is_one_sweep_along_the_path():
+    text = loop.decks.idle_pump_deck(SimpleNamespace(vdd=0.7, header="header.spice", netlist="cells.spice"), 29, 0.42)
+    last = sum(measure.PUMP_PATH[:2])
+    assert re.findall(r"^(?:dc|op)\b.*$", text, re.MULTILINE) == [f"dc vpath 0 {last} 1"]
+    assert f"Bctrl vctrl 0 V = pwl(v(path), 0, 0, {measure.PUMP_PATH[0]}, 0.35, {last}, 0.42)" in text
+    assert "wrdata idle.dat all" in text
+    for i, bit in enumerate((1, 0, 1, 1, 1, 0)):
+        assert f"\nBc{i} c{i}_src 0 V = {'v(vdd)' if bit else '0'}\n" in text
+
+
+def test_idle_state_takes_the_bias_and_pump_nodes_at_the_path_end():
+    assert loop.idle_state(idle_table(), IDLE_VDD, IDLE_VCTRL) == pytest.approx(IDLE_END, abs=1e-12)
+
+
+@pytest.mark.parametrize("garble", ["short", "no sweep", "no bias", "not finite", "other vctrl", "other vdd"])
+def test_garbled_idle_path_fails(garble):
+    table, vdd, vctrl = idle_table(), IDLE_VDD, IDLE_VCTRL
+    if garble == "short":
+        table = {name: column[:-1] for name, column in table.items()}
+    elif garble == "no sweep":
+        del table["v-sweep"]
+    elif garble == "no bias":
+        table = {name: column for name, column in table.items() if "xbias" not in name}
+    elif garble == "not finite":
+        table["xcp.nsrc"][-1] = np.nan
+    elif garble == "other vctrl":
+        vctrl += 0.01
+    else:
+        vdd = 0.7
+    with pytest.raises(loop.LoopError):
+        loop.idle_state(table, vdd, vctrl)
+
+
+def test_garbled_or_missing_idle_file_fails():
+    with pytest.raises(loop.sim.SimError):
+        idle_table("idle_garbled.dat")
+    with pytest.raises(loop.sim.SimError):
+        idle_table("none.dat")
+
+
+def test_idle_pump_state_names_its_run(monkeypatch):
+    decks = []
+
+    def run(corner, name, text):
+        decks.append((name, text))
+        return loop.sim.Result(name, "", {}, CASES)
+
+    monkeypatch.setattr(loop.sim, "run", run)
+    corner = SimpleNamespace(vdd=IDLE_VDD, header="header.spice", netlist="cells.spice")
+    assert loop.idle_pump_state(corner, 29, IDLE_VCTRL) == pytest.approx(IDLE_END, abs=1e-12)
+    assert decks[0][0] == "idle_pump_c29_0559" and "dc vpath" in decks[0][1]
+    with pytest.raises(loop.LoopError, match="idle_pump_c29_0574"):
+        loop.idle_pump_state(corner, 29, 0.382)
 
 
 # ---------------------------------------------------------------- short-step windows
