@@ -343,7 +343,9 @@ crossings of the specification's ranges and with every wire load doubled,
 by ``make crossings`` and ``make wire_loads``. With doubled loads every row
 holds at every corner (Doubled wire loads, section 3), after the band bank
 was resized (failures 1.10) and the PFD's down set node made faster
-(failures 3.12). At the crossings every row that was made was met, and two
-runs stopped on a singular matrix in an operating point, the pfdcp bench
-at slow_cold and the loop bench at fast_hot_low (Benches at range
-crossings, section 3). Both are open on the pending list.
+(failures 3.12). At the crossings every row that was made was met. The
+pfdcp bench at slow_cold stopped on a singular matrix in an operating point
+and is open on the pending list (Benches at range crossings, section 3).
+The loop bench at fast_hot_low, which stopped the same way in the idle
+pump's operating point, met every row of its mode once that point was
+reached on a DC path (failures 5.16).

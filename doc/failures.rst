@@ -764,6 +764,50 @@ note names the sign-off run that the README's results come from.
    In a copy of commit 3fad3b3 with this change the cycles mode at ss met
    every row with residuals of -86 and -163 ppm (note 3.12).
 
+5.16 Idle pump's cold operating point
+   Cause: the core cycles take the bias and pump nodes from an operating
+   point of the idle pump at the core's vctrl, and that op started cold
+   (8.5). At ff, 110 C and 0.665 V (make crossings, commit 43c5537,
+   schematic) it warned of a singular matrix at upb at code 29 and 0.559 vdd.
+   Gmin stepping failed and source stepping finished, but the warning voids
+   the run, so the cycles mode made no row there. The old deck was run
+   outside the bench at codes 24 to 40 and vctrl of 0.40 to 0.60 vdd in steps
+   of 0.05, at tt, ss, ff and that crossing (340 points, corner headers as
+   signoff writes them and the bench's cells, schematic, not recorded). Every
+   point needed gmin stepping, four warned of a singular matrix (tt code 40,
+   ss code 35, ff codes 25 and 29) and two stopped when source stepping
+   failed as well (ff code 34, the crossing's code 40). Fix: the idle pump
+   lies on a DC path in the pump sweep's own deck. The supply ramps from 0 V
+   in 60 points with the switches off and vctrl at half the supply, then
+   vctrl moves to the wanted level in 12 points, each point starting from the
+   last, and the last point's node voltages are handed on. A singular matrix
+   still voids the run, and a path that does not end at the supply and vctrl
+   asked for fails. At the same 340 points none needed stepping, and the
+   nodes handed on differed from the old op's by at most 0.14 mV (xcp.anl at
+   tt, code 30, 0.55 vdd), with medians of 0.1 uV at tt, 0.05 uV at ff and 2
+   to 3 uV at ss and the crossing. At the points of the loop bench's own runs
+   below (the old deck rerun at their codes and vctrl) they differed by at
+   most 0.13 uV at tt, 2.6 uV at ss, 0.11 uV at ff and 3.1 uV at the
+   crossing's N = 12 point, so the doubled wire loads were not run again.
+   Both decks take about 0.2 CPU-seconds.
+
+   In the cycles mode at the crossing (LOOP_RUN=cycles signoff sim
+   signoff/qpll.toml loop --corner ff --at temp=110 --at vdd=0.665, commit
+   b941431, schematic and model) every row of that mode was then met: a spur
+   of -57.7 dBc, 2.59 mW, a step error of 4.70%, a correction error of 11.7%,
+   no count or sign error and residuals of -109 and -77 ppm, in 442
+   CPU-seconds. The loop bench at tt, ss and ff (signoff sim
+   signoff/qpll.toml loop, commit b941431, load 3 to 6) met every row with
+   the figures of the sign-off run of commit 23191af. At tt every printed
+   figure was equal. At ss the spur moved from -60.6518 to -60.6523 dBc and
+   the correction error at N = 19 from 11.34 to 11.33%, and at ff the spur
+   from -64.228 to -64.232 dBc, since the ten core cycles started from node
+   voltages a few microvolts apart. The bench took 683, 646 and 746
+   CPU-seconds at tt, ss and ff against 671, 724 and 703 in that sign-off
+   run. make crossings BENCHES=loop at commit b941431 then made every row of
+   the cycles mode at all four crossings and met them, in 369 to 490
+   CPU-seconds each.
+
 6 Noise estimate
 ================
 
