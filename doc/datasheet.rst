@@ -424,9 +424,10 @@ crossings``). The loop runs there in its short mode, calibration and the ten
 transistor cycles. Every row that these runs made was met. The closest are
 the correction agreement at 17.3% (ss at -40 C), the tuning slope's spread at
 10.1% (ff, hot, low supply) and the preset's hold error at 1.69 mV (ss,
-passives low). Two runs stopped on a singular matrix in an operating point
-and made no row: the pfdcp bench at ss and -40 C, and the loop bench at ff,
-110 C and 0.665 V. Both are open (section 13). Benches at range crossings,
+passives low). The pfdcp bench at ss and -40 C and the loop bench at ff,
+110 C and 0.665 V had stopped on a singular matrix in an operating point.
+Both now reach that point on a DC path from a 0 V supply (Design failures,
+notes 3.14 and 5.16) and met every row there. Benches at range crossings,
 section 3, holds the table with the commit of each run (schematic).
 
 Every bench was also run at every corner with each wire load doubled, which

@@ -199,9 +199,10 @@ with the resistors and capacitors at the opposite extreme (`make
 crossings`). The loop runs there in its short mode, calibration and the ten
 transistor cycles. Every row that these runs made was met; the closest are
 the correction agreement at 17.3% (ss at -40 C) and the preset's hold error
-at 1.69 mV (ss, passives low). Two runs stopped on a singular matrix in an
-operating point and made no row, the pfdcp bench at ss and -40 C and the
-loop bench at ff, 110 C and 0.665 V, and both are on the pending list.
+at 1.69 mV (ss, passives low). The pfdcp bench at ss and -40 C and the
+loop bench at ff, 110 C and 0.665 V had stopped on a singular matrix in an
+operating point. Both now reach that point on a DC path from a 0 V supply
+(Design failures, notes 3.14 and 5.16) and met every row there.
 doc/corners.rst holds the table, with the commit of each run (schematic).
 
 Every bench was run at every corner with each wire load doubled, which
