@@ -1031,10 +1031,11 @@ note names the sign-off run that the README's results come from.
    50% at 0.65 is kept as the cheapest. The flow still needs about
    16 CPU-minutes, and it stays open on the pending list.
 
-   Further attempts, each a whole flow outside the bench on 2 threads with
-   the named change (CPU of the ORFS steps, the detailed router's in
-   brackets; the same flow took 16.7 [10.6] at commit f8debd3 in a bench
-   run of 1004 CPU-seconds):
+   Further attempts, each a whole flow outside the bench on 2 threads, in a
+   copy of the logic of commit 844ea21 with the named change unless said
+   otherwise (CPU of the ORFS steps, the detailed router's in brackets; the
+   runs are not recorded in the repository; the same flow took 16.7 [10.6]
+   at commit f8debd3 in a bench run of 1004 CPU-seconds):
 
    - A smaller logic with the same behaviour (the divider shifts its
      remainder instead of its divisor, the lock guard runs on the step
@@ -1046,7 +1047,11 @@ note names the sign-off run that the README's results come from.
    - Synchronous reset on the 218 internal flops, the core's controls and
      the fb side kept asynchronous, so 218 tie cells go: 20.7 [14.7] with
      signals up to M7 (a late pass on stubborn tiles took 5.6 CPU-minutes
-     alone) and 15.0 [9.0] up to M5. Dropped.
+     alone) and 15.0 [9.0] up to M5. On the logic of commit f8debd3 the
+     same change on every ref-side flop but the synchronisers (2552 mapped
+     cells) took 16.2 [10.5], its first pass 3.6 and its second 5.0
+     CPU-minutes, and the core's controls then reset only on a ref edge,
+     which failed 4 checks of the logic bench. Dropped.
    - No free site beside each cell: 18.5 [10.1], pin access 95
      CPU-seconds against about 37. Dropped.
    - Signals on M2 to M5: 13.9 [8.3]; on M2 to M4 with the clock on M3 and
