@@ -24,12 +24,15 @@ test: setup netlists
 signoff: setup netlists
 	signoff run signoff/qpll.toml
 
-# whole transistor acquisition from the preset at tt, N = 12 and 19, about 75 CPU-minutes
-# signoff sim also judges the rows of the ten core cycles, which this run does not
-# make, so the target passes when the acquisition printed its figures.
-LOOP_LOG := build/signoff/qpll.sim.loop/spec/loop/tt/command.log
+# whole transistor acquisition from the preset, N = 12 and 19 side by side, at CORNER
+# (tt unless set), about 75 CPU-minutes at tt; progress is printed every 30 s.
+# signoff sim also judges the rows of the ten core cycles, which this run does
+# not make, so the target passes when the acquisition printed its figures.
+CORNER   ?= tt
+LOOP_DIR := build/signoff/qpll.sim.loop/spec/loop/$(CORNER)
 loop: setup netlists
-	LOOP_RUN=acquisition signoff sim signoff/qpll.toml loop --corner tt || grep -q '^lock_error_ps = ' $(LOOP_LOG)
+	$(PYTHON) -m benches.loop watch $(LOOP_DIR) -- env LOOP_RUN=acquisition \
+	  signoff sim signoff/qpll.toml loop --corner $(CORNER) || grep -q '^lock_error_ps = ' $(LOOP_DIR)/command.log
 
 .PHONY: logic
 logic: setup

@@ -1,10 +1,14 @@
 # ---------------------------------------------------------------------------
 # loop.py: closed loop from calibration, settling and transistor cycles
 # ---------------------------------------------------------------------------
+import concurrent.futures
 import math
 import os
+import pathlib
 import re
+import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -19,9 +23,9 @@ WORKERS         = 2
 RETRIES         = 2
 
 # ---------------------------------------------------------------- settling run
-HOLD_S          = 24e-9     # preset holding the 0.5 tap before release
-RELEASE_ERROR_S = 0.25e-9   # fb behind ref at the first edge after release
-ERROR_MIN_S     = 0.1e-9
+HOLD_S          = 24e-9     # preset holding the release tap, cp_en low
+CP_EN_DELAY_S   = 50e-12    # cp_en and vc_hold after ref's falling edge, from the logic's flops
+PROGRESS_S      = 20e-9     # acquisition runs report their simulated time this often
 CYCLES_JUDGED   = 16
 MODEL_CYCLES    = 250       # model run that sets the settling run's length
 SETTLE_DRIFT_S  = 1e-12     # model drift over the judged cycles taken as settled
@@ -327,11 +331,28 @@ def calibrate(blocks, n):
     return result, band
 
 
-def settling_model(corner, n, curve, pump, loop_filter):
+def release(found, curve, n, vdd):
+    """The logic's release at this corner: its tap, the tap's frequency and the worst first skew.
+
+    The skew is fb minus ref at the first reference edge the PFD sees, the
+    largest the coincidence rule allows.
+    """
+    tap, fast = calibration.release_tap(*found.counts, n)
+    hz = float(curve.frequency(tap * vdd))
+    error = hz / (n * F_REF) - 1
+    if (error > 0) != fast:
+        raise LoopError(f"N {n}: the counts read the {tap:.2f} tap {'fast' if fast else 'slow'}, "
+                        f"where the band runs {100 * error:+.2f}% from lock, so the release waits for "
+                        f"the wrong flip")
+    _, worst = calibration.release_skews(error)
+    return {"tap": tap, "hz": hz, "error": error, "skew_s": worst, "wait": calibration.align_cycles(error)}
+
+
+def settling_model(corner, n, curve, pump, loop_filter, start):
     """The model's run from release, and the reference cycles it needs to settle with a margin."""
-    start = calibration.RELEASE_TAP * corner.vdd
-    trace = timedomain.simulate(n, curve, pump, loop_filter, start, start, MODEL_CYCLES,
-                                phase_error=RELEASE_ERROR_S)
+    vctrl = start["tap"] * corner.vdd
+    trace = timedomain.simulate(n, curve, pump, loop_filter, vctrl, vctrl, MODEL_CYCLES,
+                                phase_error=start["skew_s"])
     needed = settled_cycles(trace.skew)
     if needed is None:
         print(f"N {n}: the model does not settle within {MODEL_CYCLES} cycles; the run takes them all",
@@ -340,8 +361,8 @@ def settling_model(corner, n, curve, pump, loop_filter):
     return trace, min(needed + SETTLE_MARGIN, MODEL_CYCLES)
 
 
-def settling_length(corner, n, curve, pump, loop_filter):
-    return settling_model(corner, n, curve, pump, loop_filter)[1]
+def settling_length(corner, n, curve, pump, loop_filter, start):
+    return settling_model(corner, n, curve, pump, loop_filter, start)[1]
 
 
 def merged(windows, gap=0.0):
@@ -431,20 +452,25 @@ def settling_windows(ref_first, stop, fb_edges):
     return pacer_windows(edges), pacer_windows(fine)
 
 
-def settling_run(corner, n, code, curve, cycles, trace):
-    """From the preset's 0.5 tap with a phase error, to lock, on the behavioural ring."""
+def settling_run(corner, n, code, curve, cycles, trace, start):
+    """From the release tap, released as the logic does at its worst phase, to lock, on the behavioural ring.
+
+    cp_en and vc_hold leave the logic's falling-edge flops, so the first
+    reference edge the PFD sees comes half a period after them.
+    """
     vdd = corner.vdd
-    release_hz = float(curve.frequency(calibration.RELEASE_TAP * vdd))
-    first = HOLD_S + 0.5e-9
+    release_hz = start["hz"]
+    first = HOLD_S - CP_EN_DELAY_S + T_REF / 2
     ref_first = first % T_REF
-    phase_start = (-release_hz / n * (first + RELEASE_ERROR_S)) % 1.0
+    phase_start = (-release_hz / n * (first + start["skew_s"])) % 1.0
     stop = first + cycles * T_REF + 0.3e-9
     windows = settling_windows(ref_first, stop, expected_fb_edges(trace, release_hz, n, phase_start, first, stop))
 
     def make_text(steps):
         periods, longest = steps
         pacers = list(zip(windows, periods)) if periods else []
-        return decks.settling_deck(corner, n, code, curve, ref_first, phase_start, HOLD_S, stop, longest, pacers)
+        return decks.settling_deck(corner, n, code, curve, start["tap"], ref_first, phase_start, HOLD_S, stop,
+                                   longest, pacers)
 
     name = f"settle_n{n}"
     result, steps = run_retrying(corner, name, make_text, SETTLE_STEPS)
@@ -474,6 +500,7 @@ def settling_run(corner, n, code, curve, cycles, trace):
     _, _, initial = compared_skews(ref_edges, fb_edges, first - 0.1e-9, 1)
     error, tail = lock_error(ref_edges, fb_edges, CYCLES_JUDGED)
     skew = waves.skews(ref_edges, fb_edges)
+    released = data["time"] > HOLD_S
 
     # delay of the ref driver, to align the core run's reference
     edges = ref_edges[ref_edges > ref_first]
@@ -481,6 +508,7 @@ def settling_run(corner, n, code, curve, cycles, trace):
     driver_delay = float(np.median(edges - source))
     return {
         "cycles": cycles, "release_hz": release_hz, "initial_error_ps": float(initial[0]) * 1e12,
+        "vctrl_min_vdd": float(np.min(data["v(vctrl)"][released])) / vdd,
         "lock_error_ps": error * 1e12, "drift_ps": settling_drift(tail) * 1e12,
         "settled_skew_s": float(np.mean(tail)), "driver_delay_s": driver_delay,
         "fb_edges": fb_edges, "skew": skew, "time": data["time"], "vctrl": data["v(vctrl)"],
@@ -488,11 +516,11 @@ def settling_run(corner, n, code, curve, cycles, trace):
     }
 
 
-def pump_off_run(corner, n, band, code, vctrl, hold=False, ref_rising=()):
+def pump_off_run(corner, n, band, code, vctrl, hold=False, ref_rising=(), tap=0.50):
     """Whole core powered up with the pump off: fb edges, ring frequency and the final state."""
     step = T_REF / n / STEPS_PER_CYCLE
     text = decks.core_deck(corner, n, band, code, vctrl, list(ref_rising), None, PUMP_OFF_S, step,
-                           hold=hold, keep_from=RESIDUAL_FROM)
+                           hold=hold, keep_from=RESIDUAL_FROM, tap=tap)
     data = sim.run(corner, f"pump_off_n{n}", text).table("core.dat")
     fb_edges = waves.crossings(data["time"], data["fb"], corner.vdd / 2, "rise")
     if fb_edges.size == 0:
@@ -574,32 +602,34 @@ def transistor_cycles(corner, n, band, code, curve, settled=None):
     }
 
 
-def acquisition(corner, n, band, code, cycles):
-    """The whole transistor core from the preset's 0.5 tap to lock, as in the settling run."""
+def acquisition(corner, n, band, code, cycles, start):
+    """The whole transistor core from the release tap to lock, released as in the settling run."""
     vdd = corner.vdd
-    start = calibration.RELEASE_TAP * vdd
+    vctrl = start["tap"] * vdd
     # The pump-off run holds the tap too. Placed from a run on the filter
     # alone, fb trailed ref by 161 ps at release instead of 250 ps at tt
     # (N = 19, schematic).
-    fb_edges, hz, state, end, _ = pump_off_run(corner, n, band, code, start, hold=True)
-    state.update(idle_pump_state(corner, code, start))
+    fb_edges, hz, state, end, _ = pump_off_run(corner, n, band, code, vctrl, hold=True, tap=start["tap"])
+    state.update(idle_pump_state(corner, code, vctrl))
     fb_first = next_fb_edge(fb_edges, hz, end, n, hz)
 
-    # ref placed so that fb trails it by the release error at the first
-    # edge after release, the preset holding vctrl at the tap until then
+    # ref placed at the worst skew of the release rule at the first edge
+    # the PFD sees, the preset holding vctrl at the tap until then
     period = n / hz
-    fb_near = fb_first + math.ceil((HOLD_S + 0.5e-9 - fb_first) / period) * period
-    reference = fb_near - RELEASE_ERROR_S
+    fb_near = fb_first + math.ceil((HOLD_S + T_REF / 2 + 0.5e-9 - fb_first) / period) * period
+    reference = fb_near - start["skew_s"]
+    cp_en_at = reference - T_REF / 2 + CP_EN_DELAY_S
     ref_rising = [reference - T_REF * k for k in range(int((reference - LEAD_S) / T_REF), 0, -1)]
     ref_rising += [reference + T_REF * k for k in range(cycles + 1)]
     stop = ref_rising[-1] + T_REF / 8
     step = T_REF / n / STEPS_PER_CYCLE
-    text = decks.core_deck(corner, n, band, code, start, ref_rising, HOLD_S, stop, step, state=state, hold=True)
+    text = decks.core_deck(corner, n, band, code, vctrl, ref_rising, cp_en_at, stop, step, state=state, hold=True,
+                           tap=start["tap"], progress=PROGRESS_S)
     data = sim.run(corner, f"acquisition_n{n}", text).table("core.dat")
 
     ref_edges = rising(data, "ref", vdd / 2)
     fb_edges = rising(data, "fb", vdd / 2)
-    fb_edges = fb_edges[fb_edges > HOLD_S]
+    fb_edges = fb_edges[fb_edges > cp_en_at]
     _, _, initial = compared_skews(ref_edges, fb_edges, reference, 1)
     error, tail = lock_error(ref_edges, fb_edges, CYCLES_JUDGED)
     out_edges = rising(data, "clk0", vdd / 2)
@@ -607,6 +637,7 @@ def acquisition(corner, n, band, code, cycles):
     time = data["time"]
     return {
         "n": n, "initial_error_ps": float(initial[0]) * 1e12, "lock_error_ps": error * 1e12,
+        "vctrl_min_vdd": float(np.min(data["v(vctrl)"][data["time"] > cp_en_at])) / vdd,
         "drift_ps": settling_drift(tail) * 1e12, "spur_dbc": spur_dbc(out_edges, F_REF),
         "power_mw": supply_power_mw(time, data["i(vdd)"], vdd, fb_edges[-CYCLES_JUDGED - 1], fb_edges[-1]),
         "time": time, "vctrl": data["v(vctrl)"], "fb_edges": fb_edges,
@@ -703,8 +734,10 @@ def one_setting(corner, blocks, loop_filter, n, settling=True):
     cpu.append(sim.children_cpu_s())
     settled = None
     if settling:
-        trace, length = settling_model(corner, n, band.curve, pump, loop_filter)
-        settled = settling_run(corner, n, found.code, band.curve, length, trace)
+        start = release(found, band.curve, n, corner.vdd)
+        trace, length = settling_model(corner, n, band.curve, pump, loop_filter, start)
+        settled = settling_run(corner, n, found.code, band.curve, length, trace, start)
+        settled["start"] = start
     cpu.append(sim.children_cpu_s())
     cycles = transistor_cycles(corner, n, found.band, found.code, band.curve, settled)
     cpu.append(sim.children_cpu_s())
@@ -724,9 +757,12 @@ def describe(result):
           f"code {found.code} from counts {found.counts[0]} and {found.counts[1]} at taps "
           f"{calibration.TRIM_TAPS[0]} and {calibration.TRIM_TAPS[1]} of vdd", file=sys.stderr)
     if settled is not None:
-        print(f"N {n}: settling run from {settled['release_hz'] / 1e9:.4f} GHz at the 0.5 tap, "
-              f"phase error {settled['initial_error_ps']:.0f} ps at release, lock error "
-              f"{settled['lock_error_ps']:.1f} ps, drift {settled['drift_ps']:.2f} ps", file=sys.stderr)
+        start = settled["start"]
+        print(f"N {n}: settling run from {settled['release_hz'] / 1e9:.4f} GHz at the {start['tap']:.2f} tap "
+              f"({100 * start['error']:+.2f}%, wait up to {start['wait']} cycles), first skew "
+              f"{settled['initial_error_ps']:.0f} ps after release ({start['skew_s'] * 1e12:.0f} ps placed), "
+              f"lowest vctrl {settled['vctrl_min_vdd']:.3f} vdd, lock error {settled['lock_error_ps']:.1f} ps, "
+              f"drift {settled['drift_ps']:.2f} ps", file=sys.stderr)
     skews = " ".join(f"{value * 1e12:.1f}" for value in cycles["skews"])
     model = " ".join(f"{value * 1e12:.1f}" for value in result["model"])
     print(f"N {n}: core from vctrl {cycles['vctrl']:.4f} V, residual {cycles['residual'] * 1e6:.0f} ppm, "
@@ -744,12 +780,10 @@ def bench(corner):
     # The settings run one after the other, so the CPU of each part can be
     # told apart.
     blocks = measure.Blocks(corner, workers=WORKERS)
-    loop_filter = timedomain.Filter(*measure.filter_values(corner))
+    loop_filter = measure.loop_filter(corner)
     results = [one_setting(corner, blocks, loop_filter, n) for n in SETTINGS]
     for result in results:
         describe(result)
-        if abs(result["settled"]["initial_error_ps"]) < ERROR_MIN_S * 1e12:
-            raise LoopError(f"N {result['n']}: phase error at release under {ERROR_MIN_S * 1e9:g} ns")
     by_n = {result["n"]: result for result in results}
 
     figures = {}
@@ -760,6 +794,9 @@ def bench(corner):
         figures[f"count_high_n{n}"] = result["found"].counts[1]
         figures[f"start_freq_error_n{n}_pct"] = 100 * (result["settled"]["release_hz"] - n * F_REF) / (n * F_REF)
         figures[f"lock_error_n{n}_ps"] = result["settled"]["lock_error_ps"]
+        figures[f"release_skew_n{n}_ps"] = result["settled"]["initial_error_ps"]
+        figures[f"release_vctrl_min_n{n}_vdd"] = result["settled"]["vctrl_min_vdd"]
+    figures["release_vctrl_min_vdd"] = min(r["settled"]["vctrl_min_vdd"] for r in results)
     figures["start_freq_error_pct"] = worst(figures[f"start_freq_error_n{n}_pct"] for n in SETTINGS)
     figures["lock_error_ps"] = max(r["settled"]["lock_error_ps"] for r in results)
     figures["lock_drift_ps"] = max(r["settled"]["drift_ps"] for r in results)
@@ -792,7 +829,7 @@ def cycle_figures(results):
 def cycles_bench(corner):
     """Calibration and the ten core cycles at both N, without the settling run, outside CI."""
     blocks = measure.Blocks(corner, workers=WORKERS)
-    loop_filter = timedomain.Filter(*measure.filter_values(corner))
+    loop_filter = measure.loop_filter(corner)
     results = [one_setting(corner, blocks, loop_filter, n, settling=False) for n in SETTINGS]
     figures = {}
     for result in results:
@@ -804,28 +841,34 @@ def cycles_bench(corner):
 
 
 def acquisition_bench(corner):
-    """The whole transistor acquisition at both N, outside CI."""
+    """The whole transistor acquisition at both N side by side, outside CI."""
     blocks = measure.Blocks(corner, workers=WORKERS)
-    loop_filter = timedomain.Filter(*measure.filter_values(corner))
+    loop_filter = measure.loop_filter(corner)
 
-    def one(n):
+    plans = []
+    for n in SETTINGS:
         found, band = calibrate(blocks, n)
-        length = settling_length(corner, n, band.curve, blocks.pump(found.code).curve, loop_filter)
-        return found, acquisition(corner, n, found.band, found.code, length)
-
-    pairs = [one(n) for n in SETTINGS]
-    results = [result for _, result in pairs]
+        start = release(found, band.curve, n, corner.vdd)
+        length = settling_length(corner, n, band.curve, blocks.pump(found.code).curve, loop_filter, start)
+        plans.append((n, found, start, length))
+        print(f"N {n}: band {found.band}, code {found.code}, release at the {start['tap']:.2f} tap "
+              f"({100 * start['error']:+.2f}%), worst first skew {start['skew_s'] * 1e12:.0f} ps, "
+              f"{length} cycles", file=sys.stderr, flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(plans)) as pool:
+        futures = [pool.submit(acquisition, corner, n, found.band, found.code, length, start)
+                   for n, found, start, length in plans]
+        results = [future.result() for future in futures]
     plot(corner, results)
+
     figures = {}
-    for found, result in pairs:
-        n = result["n"]
-        print(f"N {n}: band {found.band}, code {found.code}, phase error {result['initial_error_ps']:.0f} ps "
-              f"at release", file=sys.stderr)
-        if abs(result["initial_error_ps"]) < ERROR_MIN_S * 1e12:
-            raise LoopError(f"N {n}: phase error at release under {ERROR_MIN_S * 1e9:g} ns")
+    for (n, found, start, _), result in zip(plans, results):
+        print(f"N {n}: first skew {result['initial_error_ps']:.0f} ps after release, lowest vctrl "
+              f"{result['vctrl_min_vdd']:.3f} vdd", file=sys.stderr)
         figures[f"band_n{n}"] = found.band
         figures[f"code_n{n}"] = found.code
+        figures[f"release_skew_n{n}_ps"] = result["initial_error_ps"]
         figures[f"lock_error_n{n}_ps"] = result["lock_error_ps"]
+    figures["release_vctrl_min_vdd"] = min(r["vctrl_min_vdd"] for r in results)
     figures["lock_error_ps"] = max(r["lock_error_ps"] for r in results)
     figures["lock_drift_ps"] = max(r["drift_ps"] for r in results)
     figures["spur_dbc"] = max(r["spur_dbc"] for r in results)
@@ -833,9 +876,42 @@ def acquisition_bench(corner):
     sim.report(figures)
 
 
+def progress_line(folder):
+    """Simulated time against the stop of each acquisition run under folder, or None before any."""
+    parts = []
+    for path in sorted(pathlib.Path(folder).glob("acquisition_n*/progress.txt")):
+        lines = path.read_text().split()
+        if len(lines) >= 2:
+            reached, stop = float(lines[-2]), float(lines[-1])
+            parts.append(f"{path.parent.name[len('acquisition_'):].upper()} at {reached * 1e9:.0f} of "
+                         f"{stop * 1e9:.0f} ns")
+    return ", ".join(parts) or None
+
+
+def watch(folder, command, every=30):
+    """Run command, printing the acquisition runs' progress under folder while it runs; its exit code."""
+    for stale in pathlib.Path(folder).glob("acquisition_n*/progress.txt"):
+        stale.unlink()
+    process = subprocess.Popen(command)
+    began = time.monotonic()
+    while True:
+        try:
+            code = process.wait(timeout=every)
+            break
+        except subprocess.TimeoutExpired:
+            line = progress_line(folder)
+            print(f"loop {time.monotonic() - began:5.0f} s: {line or 'calibrating'}", flush=True)
+    return code
+
+
 MODES = {"acquisition": acquisition_bench, "cycles": cycles_bench}
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["watch"]:
+        if len(sys.argv) < 5 or sys.argv[3] != "--":
+            print("usage: python3 -m benches.loop watch FOLDER -- COMMAND", file=sys.stderr)
+            sys.exit(2)
+        sys.exit(watch(sys.argv[2], sys.argv[4:]))
     mode = os.environ.get("LOOP_RUN")
     if mode and mode not in MODES:
         print(f"bench failed: LOOP_RUN={mode} is not one of {', '.join(MODES)}", file=sys.stderr)

@@ -12,13 +12,20 @@ EDGE_S     = 20e-12
 START_S    = 1e-9        # ring start released
 PHY_LOAD   = "100f"
 CURVE_STEP = 0.025       # fraction of vdd between points of the fitted curve
-PRESET_TAP = {"sel0": 1, "sel1": 0}    # the 0.5 vdd tap
+TAP_SELECT = {0.35: (0, 0), 0.50: (1, 0), 0.60: (0, 1), 0.65: (1, 1)}    # vc_sel0, vc_sel1
 PACE_RAMP_S = 20e-12
 CLOCKS     = ("clk0", "clk90", "clk180", "clk270")
 
 
 def bits(value, width):
     return [(value >> i) & 1 for i in range(width)]
+
+
+def tap_levels(tap):
+    """vc_sel0 and vc_sel1 of a preset tap."""
+    if tap not in TAP_SELECT:
+        raise sim.SimError(f"the preset has no {tap} vdd tap")
+    return dict(zip(("vc_sel0", "vc_sel1"), TAP_SELECT[tap]))
 
 
 def stepped_level(name, node, start, at):
@@ -81,7 +88,7 @@ def step_pacer(windows, period, name="pace", ramp=PACE_RAMP_S):
     return "\n".join(body)
 
 
-def settling_deck(corner, n, code, curve, ref_first, phase_start, hold_s, stop, step, pacers=()):
+def settling_deck(corner, n, code, curve, tap, ref_first, phase_start, hold_s, stop, step, pacers=()):
     """Transistor PFD, pump, bias, filter and preset around a behavioural ring and divider.
 
     step is the longest step. Each of pacers, (windows, period), keeps the
@@ -95,7 +102,7 @@ def settling_deck(corner, n, code, curve, ref_first, phase_start, hold_s, stop, 
     # sequencer outputs
     body.append(stepped_level("hold", "vc_hold", 1, hold_s))
     body.append(stepped_level("en", "cp_en", 0, hold_s))
-    body += [static_level(name, f"vc_{name}", level) for name, level in PRESET_TAP.items()]
+    body += [static_level(name[3:], name, level) for name, level in tap_levels(tap).items()]
     body += [static_level(f"c{i}", f"c{i}", bit) for i, bit in enumerate(bits(code, 6))]
 
     # Ring and divider as a phase integrator. The phase is counted in fb
@@ -123,7 +130,7 @@ def settling_deck(corner, n, code, curve, ref_first, phase_start, hold_s, stop, 
     # and Newton stalls there. Gear, since trap leaves the devices' inner
     # nodes ringing from step to step, and under the pacers' changing steps
     # trap stalled within 61 ns where gear ran through (N = 19, tt).
-    start = 0.5 * corner.vdd
+    start = tap * corner.vdd
     body.append(f".ic v(vctrl)={start:.5f} v(cfilt)={start:.5f} v(phase)={phase_start:.6f}")
     body.append(f"""
 .options method=gear trtol=2
@@ -141,13 +148,15 @@ wrdata settle.dat v(ref) v(fb) v(vctrl) v(cfilt)
 # ---------------------------------------------------------------- whole core
 
 def core_deck(corner, n, band, code, vctrl, ref_rising, cp_en_at, stop, step,
-              state=None, hold=False, keep_from=None):
+              state=None, hold=False, keep_from=None, tap=0.50, progress=None):
     """The whole transistor core at a band and code, the filter at vctrl.
 
     Without a state the core powers up from zero. With one, every node
     starts at its level there and the ring runs on from it. With cp_en_at
-    None the pump stays off; with hold set the preset holds the 0.5 tap until
+    None the pump stays off; with hold set the preset holds the tap until
     cp_en rises, or throughout. keep_from writes every node from that time on.
+    With progress (seconds) the run appends its simulated time to
+    progress.txt at each multiple of it.
     """
     body = [sim.DRIVER, "Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}"]
     body.append(f"Vref ref_src 0 {clock_pwl(ref_rising)}")
@@ -168,7 +177,7 @@ def core_deck(corner, n, band, code, vctrl, ref_rising, cp_en_at, stop, step,
         body.append(stepped_level("hold", "vc_hold", 1, cp_en_at))
     else:
         body.append(static_level("hold", "vc_hold", int(hold)))
-    levels = {"vc_sel0": 1, "vc_sel1": 0, "bs_run": 0, "bs_trim": 0}
+    levels = dict(tap_levels(tap), bs_run=0, bs_trim=0)
     body += [static_level(name, name, level) for name, level in levels.items()]
     body.append(
         "xcore ref clk0 clk90 clk180 clk270 fb vctrl b0 b1 b2 b3 b4 c0 c1 c2 c3 c4 c5 n0 n1 n2 n3 n4\n"
@@ -184,11 +193,14 @@ def core_deck(corner, n, band, code, vctrl, ref_rising, cp_en_at, stop, step,
              for chunk in chunks(sorted(levels.items()), 8)]
     saved = "all" if keep_from is not None else "v(ref) v(fb) v(clk0) v(vctrl) v(xcore.cfilt) i(vdd)"
     begin = 0 if keep_from is None else keep_from
+    tran = f"tran 1p {stop:.6g} {begin:.6g} {step:.3g}{' uic' if state is None else ''}"
+    if progress:
+        tran = progress_steps(tran, progress, stop)
     body.append(f"""
 .options method=trap
 .save {saved}
 .control
-tran 1p {stop:.6g} {begin:.6g} {step:.3g}{" uic" if state is None else ""}
+{tran}
 set wr_vecnames
 set wr_singlescale
 wrdata core.dat {saved}
@@ -196,6 +208,20 @@ wrdata core.dat {saved}
 """)
     return sim.deck(corner, f"loop bench: core at N = {n}", "\n".join(body),
                     blocks=["vco", "vco_load", "divider", "bandsel", "core"])
+
+
+def progress_steps(tran, every, stop):
+    """The tran command split at breakpoints, each appending the time reached to progress.txt."""
+    lines = []
+    marks = np.arange(every, stop, every)
+    for i, mark in enumerate(marks):
+        lines.append(f"stop when time > {mark:.6g}")
+        lines.append(tran if i == 0 else "resume")
+        lines.append(f"echo {mark:.6g} {stop:.6g} >> progress.txt")
+        lines.append("delete all")
+    lines.append(tran if marks.size == 0 else "resume")
+    lines.append(f"echo {stop:.6g} {stop:.6g} >> progress.txt")
+    return "\n".join(lines)
 
 
 def chunks(items, size):

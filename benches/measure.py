@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import concurrent.futures
 import re
+import sys
 import threading
 from dataclasses import dataclass, field
 
@@ -10,7 +11,7 @@ import numpy as np
 
 from benches import sim, waves
 from benches.sim import static_level
-from model import calibration, loop, tuning
+from model import calibration, loop, timedomain, tuning
 
 WORKERS         = 2
 PHASES          = ("ph0", "ph45", "ph90", "ph135", "ph180", "ph225", "ph270", "ph315")
@@ -134,6 +135,15 @@ def vctrl_load(corner, code=32):
     if not 0 < load < 1e-12:
         raise MeasureError(f"vctrl load of {load:g} F is not a few fF")
     return load
+
+
+def loop_filter(corner):
+    """The filter of every model run: the lpf cell's R, C1 and C2, with the vctrl load on C2."""
+    r, c1, c2 = filter_values(corner)
+    load = vctrl_load(corner)
+    print(f"filter R {r / 1e3:.3f} kohm, C1 {c1 * 1e12:.4f} pF, C2 {(c2 + load) * 1e15:.2f} fF "
+          f"with {load * 1e15:.2f} fF of vctrl load", file=sys.stderr)
+    return timedomain.Filter(r, c1, c2 + load)
 
 
 # ---------------------------------------------------------------- oscillator

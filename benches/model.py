@@ -42,8 +42,8 @@ def bench(corner):
     curves = dict(zip(pairs, blocks.map(lambda pair: blocks.band_curve(*pair), pairs)))
     codes = sorted({result.code for result in calibrations})
     pumps = dict(zip(codes, blocks.map(blocks.pump, codes)))
-    r, c1, c2 = measure.filter_values(corner)
-    c2 += measure.vctrl_load(corner)
+    loop_filter = measure.loop_filter(corner)
+    r, c1, c2 = loop_filter.r, loop_filter.c1, loop_filter.c2
 
     outcomes, locked = [], []
     for result in calibrations:
@@ -67,8 +67,7 @@ def bench(corner):
     if failures:
         raise calibration.CalibrationError(f"{len(failures)} of {len(cases)} calibrations end in cal_fail; "
                                            f"the first: {failures[0]}")
-    print(f"filter R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e15:.1f} fF with the vctrl load; "
-          f"K {loop.TRIM_CONSTANT}", file=sys.stderr)
+    print(f"K {loop.TRIM_CONSTANT}", file=sys.stderr)
 
     figures = model_corner.rows(outcomes)
     for outcome in outcomes:

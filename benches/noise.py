@@ -695,9 +695,8 @@ def rj_ps(corner, blocks, outcomes):
     runs at 4.75 GHz.
     """
     outcome = nominal_outcome(outcomes)
-    r, c1, c2 = blocks_measure.filter_values(corner)
-    c2 += blocks_measure.vctrl_load(corner)
-    loop = phase_noise.Loop(icp=outcome.icp_a, r=r, c1=c1, c2=c2, n=N_DIVIDE, kvco=outcome.kvco_hz_per_v)
+    loop_filter = blocks_measure.loop_filter(corner)
+    loop = phase_noise.Loop(icp=outcome.icp_a, r=loop_filter.r, c1=loop_filter.c1, c2=loop_filter.c2, n=N_DIVIDE, kvco=outcome.kvco_hz_per_v)
     measured = measure(corner, outcome.case.band, outcome.case.code, N_DIVIDE * phase_noise.F_REF,
                        outcome.lock_fraction)
     result, measured, loop = jitter(corner, loop, measured)

@@ -1,23 +1,61 @@
 # ---------------------------------------------------------------------------
 # calibration.py: band search, gain trim and lock detection rules
 # ---------------------------------------------------------------------------
+import re
+from pathlib import Path
+
 import numpy as np
+
+PACKAGE = Path(__file__).resolve().parents[1] / "rtl" / "qpll_pkg.sv"
+
+
+def package_constants(path=PACKAGE):
+    """Integer localparams of the logic's package, by name."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"logic package {path} does not read: {error}") from None
+    constants = {name: int(value) for name, value in
+                 re.findall(r"^\s*localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text, re.MULTILINE)}
+    if not constants:
+        raise ValueError(f"no integer localparam in {path}")
+    return constants
+
+
+LOGIC = package_constants()
+
+
+def logic(name):
+    if name not in LOGIC:
+        raise ValueError(f"the logic package has no {name}")
+    return LOGIC[name]
+
 
 F_REF          = 250e6
 SEARCH_TAP     = 0.60     # vctrl during the search, fraction of vdd
 CHECK_TAP      = 0.35     # second decision on the chosen band
-RELEASE_TAP    = 0.50
+RELEASE_TAPS   = (0.50, 0.60)
+RELEASE_TAP    = RELEASE_TAPS[0]
 TRIM_TAPS      = (0.35, 0.65)
-TRIM_N         = 8
-TRIM_WINDOW    = 256      # reference cycles a count
-MIN_DIFFERENCE = 16
-CODE_RANGE     = (7, 63)
+TRIM_N         = logic("TRIM_N")
+TRIM_WINDOW    = logic("TRIM_WINDOW")
+MIN_DIFFERENCE = logic("MIN_DIFFERENCE")
+CODE_RANGE     = (logic("CODE_MIN"), logic("CODE_MAX"))
 BAND_BITS      = 5
-LOCK_WINDOW    = 32
-LOCK_WINDOWS   = 4
-UNLOCK_COUNT   = 4
-LOCK_WATCHDOG  = 500      # reference cycles from closing, 2 us
-LOCK_WAIT      = 100      # reference cycles from closing to the opening window
+LOCK_WINDOW    = logic("LOCK_WINDOW")
+LOCK_WINDOWS   = logic("LOCK_WINDOWS")
+UNLOCK_COUNT   = logic("UNLOCK_COUNT")
+LOCK_WATCHDOG  = logic("LOCK_TIMEOUT")    # reference cycles from closing
+LOCK_WAIT      = logic("LOCK_WAIT")       # reference cycles from closing to the opening window
+LOCK_GUARD     = logic("LOCK_GUARD")
+LOCK_HOLD      = logic("LOCK_HOLD")
+ALIGN_LIMIT    = logic("ALIGN_LIMIT")
+
+# fb against ref at the first armed reference edge, in slip steps
+ALIGN_STEPS    = (1, 2)
+# The logic's sample of fb is taken on its own ref clock, which the clock
+# tree and the pin wires place up to this far from the PFD's ref edge.
+SAMPLE_OFFSET_S = 0.1e-9
 
 # Sequencer steps before the loop closes, in reference cycles
 SEQUENCE = (
@@ -85,6 +123,49 @@ def trim_code(count_low, count_high, n, k):
     if not CODE_RANGE[0] <= code <= CODE_RANGE[1]:
         raise CalibrationError(f"code {code} outside {CODE_RANGE[0]} to {CODE_RANGE[1]}")
     return code
+
+
+# ---------------------------------------------------------------- release
+
+def lock_count(n):
+    """Trim count of a 256-cycle window at N = 8 with the ring at N times the reference."""
+    return TRIM_WINDOW * n // TRIM_N
+
+
+def release_tap(count_low, count_high, n):
+    """Tap the preset holds until the phase coincidence, and True when fb runs fast there.
+
+    The counts interpolated to 0.5 vdd put that tap's error against lock at
+    count_low + count_high - 64 N half counts. Within 5 N / 8 of zero (about
+    1%) the phase would slip too slowly to bound the wait, so the 0.6 tap,
+    several percent fast, is held instead.
+    """
+    error = count_low + count_high - 2 * lock_count(n)
+    if 8 * abs(error) >= 5 * n:
+        return RELEASE_TAPS[0], error > 0
+    return RELEASE_TAPS[1], True
+
+
+def release_skews(frequency_error, f_ref=F_REF):
+    """fb minus ref at the first armed reference edge: least and worst, for a relative error at the tap.
+
+    fb slips frequency_error of a period each reference cycle. The release
+    follows the cycle whose sample flipped, so fb has slipped one to two
+    steps past ref, fb early when it runs fast.
+    """
+    if not np.isfinite(frequency_error) or frequency_error == 0:
+        raise CalibrationError("a release needs a tap off the lock frequency")
+    step = abs(frequency_error) / f_ref
+    sign = -1.0 if frequency_error > 0 else 1.0
+    least = max(ALIGN_STEPS[0] * step - SAMPLE_OFFSET_S, 0.0)
+    return sign * least, sign * (ALIGN_STEPS[1] * step + SAMPLE_OFFSET_S)
+
+
+def align_cycles(frequency_error):
+    """Longest wait for the coincidence, in reference cycles: one whole slip, the sample and the release."""
+    if not np.isfinite(frequency_error) or frequency_error == 0:
+        raise CalibrationError("a release needs a tap off the lock frequency")
+    return int(np.ceil(1 / abs(frequency_error))) + ALIGN_STEPS[1]
 
 
 # ---------------------------------------------------------------- timing

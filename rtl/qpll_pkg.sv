@@ -19,6 +19,8 @@ package qpll_pkg;
   localparam int UNLOCK_COUNT       = 4;
   localparam int LOCK_TIMEOUT       = 500;   // 2 us from closing
   localparam int LOCK_GUARD         = 1024;  // a loss of lock this soon after calibration fails it
+  localparam int LOCK_HOLD          = 8192;  // lock held this long forgives an earlier loss
+  localparam int ALIGN_LIMIT        = 256;   // wait for the phase coincidence before release
 
   // ---------------------------------------------------------------- state watchdogs
   localparam int SEARCH_LIMIT       = 128;
@@ -48,5 +50,6 @@ package qpll_pkg;
   localparam logic [3:0] CAUSE_NO_LOCK    = 4'd6;  // no lock within 2 us of closing
   localparam logic [3:0] CAUSE_LOST       = 4'd7;  // lock lost within the guard
   localparam logic [3:0] CAUSE_WATCHDOG   = 4'd8;  // a step overran its watchdog
+  localparam logic [3:0] CAUSE_NO_ALIGN   = 4'd9;  // no phase coincidence within the wait
 
 endpackage
