@@ -197,9 +197,9 @@ def lock_cycles(trace, window=calibration.LOCK_WINDOW, windows=calibration.LOCK_
     return bound * f_ref
 
 
-def acquire(n, curve, pump, loop_filter, vdd, phase_error, cycles=calibration.LOCK_WATCHDOG,
-            f_ref=calibration.F_REF):
-    """Lock from the release tap: cycles to lock declared (None if never) and the trace."""
-    start = calibration.RELEASE_TAP * vdd
+def acquire(n, curve, pump, loop_filter, vdd, phase_error, tap=calibration.RELEASE_TAP,
+            cycles=calibration.LOCK_WATCHDOG, f_ref=calibration.F_REF):
+    """Lock from a release tap: cycles to lock declared (None if never) and the trace."""
+    start = tap * vdd
     trace = simulate(n, curve, pump, loop_filter, start, start, cycles, phase_error=phase_error, f_ref=f_ref)
     return lock_cycles(trace, f_ref=f_ref, first=calibration.LOCK_WAIT + calibration.LOCK_WINDOW), trace
