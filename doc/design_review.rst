@@ -351,4 +351,34 @@ decks start from a DC path (failures 3.14), and the loop bench's cycles
 mode since its idle pump does (failures 5.16); both met every row there.
 
 5 Review of the corners, the flow and the quadrature outputs
-=====================================================
+============================================================
+
+The design as landed was read again with its netlists, benches and sign-off
+logs. The table below gives each finding that has been worked on, its
+severity, the fix and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F4
+     - Codes 7 and 63, printed for information, ran in the static phase
+       error row's job pool, so one failed operating point at code 63
+       stopped the pfdcp bench before it printed a row. The replica fault
+       went uncaught at ss in the sign-off run of commit 23191af because of it.
+     - high
+     - The row's phase runs (trimmed codes, seeds 1 to 5) and the preset
+       run print first. Codes 7 and 63 run after them, and one that fails
+       is printed as not measured with its reason. Every phase run's
+       operating point is solved from one DC path from a 0 V supply, with
+       no stepping and no second run (failures 3.14).
+     - pfdcp bench at every corner and at the four crossings
+       (static_phase_error); the replica fault at every corner;
+       tests/test_pfdcp.py runs the bench on stand-in phase runs, where a
+       failed code-63 run is printed as not measured after the rows and a
+       failed row run stops the bench.
