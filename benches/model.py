@@ -43,25 +43,27 @@ def bench(corner):
     codes = sorted({result.code for result in calibrations})
     pumps = dict(zip(codes, blocks.map(blocks.pump, codes)))
     loop_filter = measure.loop_filter(corner)
-    r, c1, c2 = loop_filter.r, loop_filter.c1, loop_filter.c2
 
-    outcomes, locked = [], []
+    outcomes = []
     for result in calibrations:
         case = model_corner.Case(result.n, result.error, result.band, result.code,
-                                 curves[(result.band, result.n)].curve, pumps[result.code].curve)
+                                 curves[(result.band, result.n)].curve, pumps[result.code].curve, result.counts)
         try:
-            outcomes.append(model_corner.evaluate(case, r, c1, c2, corner.vdd))
-            locked.append(result)
+            outcomes.append(model_corner.evaluate(case, loop_filter, corner.vdd))
         except calibration.CalibrationError as failure:
             failures.append(str(failure))
 
-    for outcome, result in zip(outcomes, locked):
-        case = outcome.case
+    for outcome in outcomes:
+        case, start = outcome.case, outcome.release
         print(f"N {case.n} detector {case.error:+.1%}: band {case.band}, code {case.code}, "
-              f"counts {result.counts}, lock at {outcome.lock_fraction:.3f} vdd, "
+              f"counts {case.counts}, lock at {outcome.lock_fraction:.3f} vdd, "
               f"Kvco {outcome.kvco_hz_per_v / 1e9:.2f} GHz/V, Icp {outcome.icp_a * 1e6:.1f} uA, "
-              f"bandwidth {outcome.bandwidth_hz / 1e6:.2f} MHz, margin {outcome.margin_deg:.1f} deg, "
-              f"locked {outcome.lock_cycles:.0f} cycles after closing", file=sys.stderr)
+              f"bandwidth {outcome.bandwidth_hz / 1e6:.2f} MHz, margin {outcome.margin_deg:.1f} deg", file=sys.stderr)
+        skews = ", ".join(f"{skew * 1e12:+.0f}" for skew in start.skews)
+        cycles = ", ".join(f"{count:.1f}" for count in outcome.phase_cycles)
+        print(f"    release at {start.tap:.2f} vdd, {start.error:+.2%} from lock, wait up to {start.wait} cycles; "
+              f"fb {skews} ps from ref locks after {cycles} cycles; "
+              f"{outcome.cal_time_s * 1e6:.3f} us from preset codes", file=sys.stderr)
     for failure in failures:
         print(f"cal_fail: {failure}", file=sys.stderr)
     if failures:

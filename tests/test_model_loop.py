@@ -110,8 +110,9 @@ def test_lock_on_the_flat_part_has_no_gain():
 # ---------------------------------------------------------------- worst picks
 
 def outcome(n, bandwidth, margin, fraction, seconds):
-    case = corner.Case(n, 0.0, 5, 30, None, None)
-    return corner.Outcome(case, fraction, bandwidth, margin, 3e9, 30e-6, 130, seconds)
+    case = corner.Case(n, 0.0, 5, 30, None, None, (452, 533))
+    start = corner.Release(0.5, -0.0375, 29, (0.05e-9, 0.225e-9, 0.4e-9))
+    return corner.Outcome(case, start, fraction, bandwidth, margin, 3e9, 30e-6, (130, 130, 130), 130, seconds)
 
 
 @pytest.mark.parametrize("order", [1, -1])
