@@ -351,4 +351,57 @@ decks start from a DC path (failures 3.14), and the loop bench's cycles
 mode since its idle pump does (failures 5.16); both met every row there.
 
 5 Review of the corners, the flow and the quadrature outputs
-=====================================================
+============================================================
+The landed design was read again after a clean sign-off run, and a settling
+run was made with the release that the logic makes. The table below gives
+each finding, its severity, the fix and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F7
+     - The loop bench built the model's filter without the vctrl load (C2
+       about 200 fF) and the model bench with it (about 223 fF), so the
+       agreement rows judged another model than the one behind the
+       bandwidth, margin, jitter and calibration rows.
+     - medium
+     - One function, measure.loop_filter, reads R, C1 and C2 from the lpf
+       cell of the corner's netlist, adds the vctrl load from an AC run to
+       C2, prints the three values and gives them to the loop, model and
+       noise benches.
+     - model bench at tt, ss and ff (``signoff sim signoff/qpll.toml model
+       --corner tt``, and ss and ff, commit 92a91ac, schematic), which
+       printed R 12.000, 13.800 and 10.200 kohm, C1 8.8002, 9.6802 and
+       7.9202 pF and C2 224.00, 242.26 and 206.74 fF, with 23.85, 22.11 and
+       26.59 fF of vctrl load. The jitter estimate prints the same values.
+       The loop bench was not run with these.
+   * - F10
+     - The calibration time followed a schedule. The model counted lock
+       windows from cycle 132 after closing, where the logic's first window
+       opens near cycle 101 (3.85 us in the model against 3.73 us in the
+       logic bench), and it released every case from the 0.5 vdd tap at
+       fixed start phases, with no wait for the release.
+     - low
+     - Each case of the model is released as the logic's rule does on its
+       own trim counts. The tap and the side of lock come from the counts,
+       the frequency error at the tap from the band's measured curve, and
+       the start skews are the least, the middle and the worst the rule can
+       leave. The longest wait for the phase coincidence is added to the
+       calibration time, and lock is counted from the release. A case whose
+       counts read the tap on the wrong side of lock, or whose wait passes
+       the logic's 256 cycles, ends in cal_fail.
+     - model bench at tt, ss and ff (same runs as F7, model): cal_time_us
+       4.162, 4.174 and 4.194 us, longest waits (align_cycles_max) of 77, 80
+       and 85 cycles at N = 12, 19 and 17, each at the 0.5 vdd tap 1.35,
+       1.30 and 1.21% slow, and lock declared 261.5 cycles after release at
+       every start skew of every case (lock_cycles_max), inside the watchdog
+       of 500. tests/test_model_corner.py holds the rule's three outcomes on
+       a straight curve, the wrong side and an overlong wait. The lock
+       windows still open at cycle 132, and the comparison with the logic
+       bench was not run, since the logic has no coincidence wait yet.

@@ -82,8 +82,9 @@ def release(case, vdd, f_ref=calibration.F_REF):
         raise calibration.CalibrationError(
             f"{label(case)}: counts {counts} read the {tap:.2f} vdd tap {'fast' if fast else 'slow'}, "
             f"where the band runs {error:+.2%} from lock, so the release waits for the wrong flip")
+    # Adding 0.0 turns a least skew floored to -0.0 on the fast side into 0.0.
     try:
-        least, worst = calibration.release_skews(error, f_ref)
+        least, worst = (skew + 0.0 for skew in calibration.release_skews(error, f_ref))
         wait = calibration.align_cycles(error)
     except calibration.CalibrationError as failure:
         raise calibration.CalibrationError(f"{label(case)}, {tap:.2f} vdd tap: {failure}") from None
