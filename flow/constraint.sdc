@@ -38,8 +38,9 @@ set_false_path -from [get_ports {rst_n bs_dec}]
 set_false_path -from [get_clocks ref_clk] -to [get_clocks fb]
 
 # From fb to ref cross the ready flag, into its synchroniser's first stage,
-# and the held count. The count stands from the fb edge that toggles the
-# flag until the flag is two ref edges through its synchroniser, so it
-# must arrive within one ref period.
+# fb itself, into the sample flop of the release, and the held count. The
+# count stands from the fb edge that toggles the flag until the flag is two
+# ref edges through its synchroniser, so it must arrive within one ref
+# period. The sample is used half a period after it is taken.
 set_max_delay $ref_period -from [get_clocks fb] -to [get_clocks ref_clk]
 set_false_path -hold      -from [get_clocks fb] -to [get_clocks ref_clk]

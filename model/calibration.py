@@ -45,8 +45,8 @@ BAND_BITS      = 5
 LOCK_WINDOW    = logic("LOCK_WINDOW")
 LOCK_WINDOWS   = logic("LOCK_WINDOWS")
 UNLOCK_COUNT   = logic("UNLOCK_COUNT")
-LOCK_WATCHDOG  = logic("LOCK_TIMEOUT")    # reference cycles from closing
-LOCK_WAIT      = logic("LOCK_WAIT")       # reference cycles from closing to the opening window
+LOCK_WATCHDOG  = logic("LOCK_TIMEOUT")    # reference cycles from the release
+LOCK_WAIT      = logic("LOCK_WAIT")       # reference cycles from the release to the detector's start
 LOCK_GUARD     = logic("LOCK_GUARD")
 LOCK_HOLD      = logic("LOCK_HOLD")
 ALIGN_LIMIT    = logic("ALIGN_LIMIT")
@@ -57,13 +57,49 @@ ALIGN_STEPS    = (1, 2)
 # tree and the pin wires place up to this far from the PFD's ref edge.
 SAMPLE_OFFSET_S = 0.1e-9
 
-# Sequencer steps before the loop closes, in reference cycles
-SEQUENCE = (
-    ("preset and offset trim",  34),
-    ("band search and check",   82),
-    ("trim at both taps",      570),
-    ("release and close",       16),
-)
+# ---------------------------------------------------------------- sequencer steps, reference cycles
+# Each step runs from the edge that enters it to the edge that leaves it.
+# The search spends one cycle starting and one on its done flag, the trim
+# one starting, twelve on the division and its done flag, and after each
+# window the count's return through the fb counter's handshake: six or
+# seven cycles with the fb phase, taken as 6.5.
+COUNT_RETURN   = 6.5
+DIVIDE_CYCLES  = 12
+PRESET_STEP    = logic("PRESET_CYCLES")
+SEARCH_STEP    = 2 + BAND_BITS * logic("SLOT_CYCLES") + logic("CHECK_SETTLE") + logic("SLOT_CYCLES")
+ZERO_SLOT      = logic("SLOT_CYCLES")     # a search that ends at band 0 decides it again
+TRIM_STEP      = 1 + 2 * (logic("TRIM_SETTLE") + TRIM_WINDOW + COUNT_RETURN) + DIVIDE_CYCLES
+CLOSE_STEP     = logic("CLOSE_CYCLES")
+
+# ---------------------------------------------------------------- lock detector timing
+# From the release, the first edge the PFD sees: the detector starts after
+# LOCK_WAIT, and its first bound leaves its own flop and the counter's
+# request flop, so the first counted window opens half a period after edge
+# LOCK_WAIT + 2. A window's count comes back after three fb edges (two
+# synchroniser flops and the counter's) and five ref edges (two synchroniser
+# flops, the done flag, the detector and the sequencer) before locked
+# leaves its flop on the sixth.
+WINDOW_ORIGIN  = LOCK_WAIT + 2
+COUNT_FB_EDGES = 3
+LOCK_REPORT    = 5
+
+
+def sequence(search=True, trim=True, zero_slot=False):
+    """Steps from the first cycle of the preset to the phase wait, as (name, reference cycles).
+
+    Without the search the band override is in use, without the trim the
+    code override, which also skips the phase wait.
+    """
+    steps = [("preset and offset trim", PRESET_STEP)]
+    if search:
+        steps.append(("band search and check", SEARCH_STEP + (ZERO_SLOT if zero_slot else 0)))
+    if trim:
+        steps.append(("trim at both taps", TRIM_STEP))
+    steps.append(("close", CLOSE_STEP))
+    return tuple(steps)
+
+
+SEQUENCE = sequence()
 
 
 class CalibrationError(ValueError):
@@ -170,13 +206,22 @@ def align_cycles(frequency_error):
 
 # ---------------------------------------------------------------- timing
 
-def calibration_time(lock_cycles, f_ref=F_REF):
-    """Seconds from preset codes to locked: the sequencer's steps, then lock."""
+def calibration_time(lock_cycles, align_cycles, f_ref=F_REF, steps=SEQUENCE):
+    """Seconds from the first cycle of the preset to locked on the pin.
+
+    align_cycles are the reference cycles spent waiting for the phase
+    coincidence (0 under the code override), lock_cycles those from the
+    release to locked.
+    """
     if lock_cycles is None or not np.isfinite(lock_cycles) or lock_cycles < 0:
         raise CalibrationError("lock was not declared")
-    if lock_cycles > LOCK_WATCHDOG:
+    if lock_cycles > LOCK_WATCHDOG + 1:
         raise CalibrationError(f"lock declared after {lock_cycles:g} cycles, past the watchdog of {LOCK_WATCHDOG}")
-    return (sum(cycles for _, cycles in SEQUENCE) + lock_cycles) / f_ref
+    if align_cycles is None or not np.isfinite(align_cycles) or not 0 <= align_cycles <= ALIGN_LIMIT:
+        raise CalibrationError(f"phase wait of {align_cycles!r} cycles, outside 0 to {ALIGN_LIMIT}")
+    if not steps:
+        raise CalibrationError("no sequencer steps")
+    return (sum(cycles for _, cycles in steps) + align_cycles + lock_cycles) / f_ref
 
 
 # ---------------------------------------------------------------- lock detector
@@ -208,3 +253,31 @@ def lock_declared(differences, windows=LOCK_WINDOWS):
         if differences[end - windows:end].sum() == 0:
             return end - 1
     return None
+
+
+def lock_report(ref_edges, fb_edges, origin=WINDOW_ORIGIN, window=LOCK_WINDOW, windows=LOCK_WINDOWS):
+    """Reference cycles from the release (ref_edges[0]) to locked on the pin, or None.
+
+    None when lock is not declared, or not before the lock timeout, on the
+    edges given. An fb edge that falls on the ref edge sampling it is taken
+    on the next one.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    usable = (ref_edges.size - 1 - origin) // window if origin >= 0 else 0
+    if usable < windows:
+        raise CalibrationError(f"{ref_edges.size} reference edges hold fewer than {windows} windows from {origin}")
+    differences = window_counts(ref_edges[origin:origin + usable * window + 1], fb_edges, window)
+    declared = lock_declared(differences, windows)
+    if declared is None:
+        return None
+
+    period = np.median(np.diff(ref_edges))
+    bound = ref_edges[origin + (declared + 1) * window] + period / 2
+    handed = np.searchsorted(fb_edges, bound, side="right") + COUNT_FB_EDGES - 1
+    if handed >= fb_edges.size:
+        return None
+    seen = int(np.searchsorted(ref_edges, fb_edges[handed], side="right"))
+    if seen >= ref_edges.size or seen + LOCK_REPORT - 1 > LOCK_WATCHDOG:
+        return None
+    return seen + LOCK_REPORT

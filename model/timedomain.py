@@ -179,27 +179,22 @@ def skews(ref_edges, fb_edges):
 # ---------------------------------------------------------------- acquisition
 
 def lock_cycles(trace, window=calibration.LOCK_WINDOW, windows=calibration.LOCK_WINDOWS,
-                f_ref=calibration.F_REF, first=0):
-    """Reference cycles from the loop's closing (t = 0) to the declaration of lock, or None.
+                first=calibration.WINDOW_ORIGIN):
+    """Reference cycles from the release to locked on the logic's pin, or None.
 
-    The detector's windows run from reference edge first, each bounded half
-    a reference period after a reference edge.
+    The release is the first reference edge the PFD sees (the trace's
+    first). The detector's first counted window opens half a period after
+    reference edge first, as the logic's does.
     """
-    usable = (trace.ref_edges.size - 1 - first) // window
-    if usable < windows:
-        raise TimeDomainError(f"trace of {trace.ref_edges.size} cycles holds fewer than {windows} windows")
-    edges = trace.ref_edges[first: first + usable * window + 1]
-    differences = calibration.window_counts(edges, trace.fb_edges, window)
-    declared = calibration.lock_declared(differences, windows)
-    if declared is None:
-        return None
-    bound = edges[(declared + 1) * window] + 0.5 / f_ref
-    return bound * f_ref
+    try:
+        return calibration.lock_report(trace.ref_edges, trace.fb_edges, first, window, windows)
+    except calibration.CalibrationError as error:
+        raise TimeDomainError(str(error)) from None
 
 
 def acquire(n, curve, pump, loop_filter, vdd, phase_error, tap=calibration.RELEASE_TAP,
             cycles=calibration.LOCK_WATCHDOG, f_ref=calibration.F_REF):
-    """Lock from a release tap: cycles to lock declared (None if never) and the trace."""
+    """Lock from a release tap: cycles to locked (None if never) and the trace."""
     start = tap * vdd
     trace = simulate(n, curve, pump, loop_filter, start, start, cycles, phase_error=phase_error, f_ref=f_ref)
-    return lock_cycles(trace, f_ref=f_ref, first=calibration.LOCK_WAIT + calibration.LOCK_WINDOW), trace
+    return lock_cycles(trace), trace

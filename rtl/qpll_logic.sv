@@ -142,7 +142,7 @@ module qpll_logic
   logic       next_bs_trim;
 
   qpll_sequencer sequencer (
-    .clock(ref_clk), .reset_n(reset_n),
+    .clock(ref_clk), .reset_n(reset_n), .fb(fb),
     .cal_request(cal_request), .recal_enable(recal_enable),
     .band_override_enable(band_override_enable), .code_override_enable(code_override_enable),
     .n_register(n_register), .band_override(band_override), .code_override(code_override),
@@ -153,6 +153,7 @@ module qpll_logic
     .trim_enable(trim_enable), .n_lock(n_lock), .gain_k(gain_k), .trim_done(trim_done),
     .trim_fail(trim_fail), .trim_cause(trim_cause), .trim_code(trim_code),
     .trim_active(trim_active), .trim_high_tap(trim_high_tap),
+    .count_low(count_low), .count_high(count_high),
     .lock_enable(lock_enable), .lock_locked(lock_locked), .lock_lost(lock_lost),
     .band(next_band), .code(next_code), .cp_en(next_cp_en), .n(next_n),
     .vc_hold(next_vc_hold), .vc_sel(next_vc_sel), .bs_run(next_bs_run), .bs_trim(next_bs_trim),
@@ -167,9 +168,7 @@ module qpll_logic
     if (!reset_n) begin
       b        <= 5'd16;
       c        <= 6'd32;
-      cp_en    <= 1'b0;
       n        <= 5'd16;
-      vc_hold  <= 1'b1;
       vc_sel   <= TAP_060;
       start    <= 1'b1;
       bs_run   <= 1'b0;
@@ -180,9 +179,7 @@ module qpll_logic
     end else begin
       b        <= next_band;
       c        <= next_code;
-      cp_en    <= next_cp_en & ~next_vc_hold;
       n        <= next_n;
-      vc_hold  <= next_vc_hold;
       vc_sel   <= next_vc_sel;
       start    <= 1'b0;
       bs_run   <= next_bs_run;
@@ -190,6 +187,18 @@ module qpll_logic
       locked   <= status_locked;
       cal_done <= status_done;
       cal_fail <= status_fail;
+    end
+
+  // The pump starts and stops on ref's falling edge, so the PFD's first
+  // reference edge after a release is whole. The fb sample behind an
+  // aligned release has half a period to resolve before these flops take it.
+  always_ff @(negedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      cp_en   <= 1'b0;
+      vc_hold <= 1'b1;
+    end else begin
+      cp_en   <= next_cp_en & ~next_vc_hold;
+      vc_hold <= next_vc_hold;
     end
 
 endmodule

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.types import Logic, LogicArray
 
 from model import calibration
@@ -43,6 +43,22 @@ def edge_scale(table, n, tap, side):
         if picked == wanted:
             return scale
     raise ValueError(f"no band of the table has its edge at N = {n}, tap {tap}")
+
+
+def release_scale(table, n, error):
+    """Scale that puts the band the search picks error (relative) off N times the reference
+    at the 0.5 vdd tap, trying the bands nearest the unscaled table's own first."""
+    target = n * harness.F_REF
+    own = calibration.search_band(calibration.table_decision(table.freq, target))
+    for band in sorted(range(31), key=lambda code: abs(code - own)):
+        scale = target * (1 + error) / table.freq(band, calibration.RELEASE_TAP)
+        try:
+            picked = calibration.search_band(calibration.table_decision(table.scaled(scale).freq, target))
+        except calibration.CalibrationError:
+            continue
+        if picked == band:
+            return scale
+    raise ValueError(f"no band of the table runs {error:+.1%} off at 0.5 vdd for N = {n}")
 
 
 async def calibrated(dut, name, table, n=16, error=0.0, control=0):
@@ -92,7 +108,6 @@ async def band_edge(dut, tap, side):
 async def coincident_edges(dut):
     bench = Bench(dut, "coincident_edges", corner_table("tt"))
     bench.jitter_ps = 30
-    bench.fb_edges = []
     await bench.start()
     await bench.calibrate(16)
     bench.edge_offsets = []
@@ -109,7 +124,6 @@ async def coincident_edges(dut):
 async def stuck_one_percent(dut):
     bench = Bench(dut, "stuck_one_percent", corner_table("tt"))
     bench.stuck = -0.01
-    bench.fb_edges = []
     await bench.start()
     await bench.calibrate(16, expect=CAUSES["no_lock"])
     after_close = (bench.outcome_ps - bench.close_ps) / REF_PS
@@ -231,6 +245,119 @@ async def recalibration_after_drift(dut):
     bench.finish()
 
 
+# ---------------------------------------------------------------- release
+
+@cocotb.test()
+@cocotb.parametrize(error=[0.03, -0.03, 0.002])
+async def release_phase(dut, error):
+    """fb fast and slow at the 0.5 vdd tap, and near lock there, so the 0.6 vdd tap is held.
+
+    calibrate() holds the phase, the edge and the wait of each release against the rule."""
+    table = corner_table("tt")
+    table = table.scaled(release_scale(table, 16, error))
+    bench = await calibrated(dut, f"release_{100 * error:+.1f}pct", table)
+    held = calibration.RELEASE_TAPS[1] if abs(error) < 0.005 else calibration.RELEASE_TAPS[0]
+    bench.check(bench.release is not None and bench.release["tap"] == held,
+                f"released from the {bench.release and bench.release['tap']} vdd tap, not {held}")
+    await bench.hold_lock(4)
+    bench.finish()
+
+
+@cocotb.test()
+async def no_coincidence(dut):
+    """The counts read the 0.5 vdd tap 3% fast while the held fb runs exactly at lock there."""
+    table = corner_table("tt")
+    table = table.scaled(release_scale(table, 16, 0.03))
+    band = calibration.search_band(calibration.table_decision(table.freq, 16 * harness.F_REF))
+    table = table.with_point(band, calibration.RELEASE_TAP, 16 * harness.F_REF)
+    bench = Bench(dut, "no_coincidence", table)
+    await bench.start()
+    await bench.calibrate(16, expect=CAUSES["no_align"])
+
+    # the tap changes on the pins one edge into the close step
+    align_ps = bench.tap_change_ps - REF_PS + calibration.CLOSE_STEP * REF_PS
+    waited = (bench.outcome_ps - align_ps) / REF_PS
+    bench.figures["align_wait_cycles"] = waited
+    limit = calibration.ALIGN_LIMIT
+    bench.check(limit <= waited <= limit + 2, f"cal_fail {waited:g} cycles into the phase wait, limit {limit}")
+    bench.check(bench.releases == 0 and bench.value("vc_hold") == 1 and bench.tap() == calibration.RELEASE_TAP,
+                "the pump ran, or the preset left the 0.5 vdd tap, after the phase wait failed")
+    bench.finish()
+
+
+# ---------------------------------------------------------------- stuck off lock
+
+def stuck_bound(stuck, recalibrate):
+    """Reference cycles from the first release to cal_fail for a loop stuck off lock, and
+    the releases by then.
+
+    Lock comes by the timeout, and is lost once four counts have drifted in,
+    a window and the count's return later. A loss inside the guard fails at
+    once. Otherwise a second lock follows, after a recalibration and its
+    phase wait, or after the detector's windows refill and the loop next
+    holds four windows without a slip, and its loss fails.
+    """
+    lock = calibration.LOCK_WATCHDOG + 1
+    loss = calibration.UNLOCK_COUNT / abs(stuck) + calibration.LOCK_WINDOW + 12
+    if loss < calibration.LOCK_GUARD:
+        return int(lock + loss), 1
+    if recalibrate:
+        again = sum(cycles for _, cycles in calibration.SEQUENCE) + calibration.ALIGN_LIMIT + lock
+    else:
+        again = 1 / abs(stuck) + (calibration.LOCK_WINDOWS + 1) * calibration.LOCK_WINDOW
+    return int(lock + loss + again + loss), 2 if recalibrate else 1
+
+
+@cocotb.test()
+@cocotb.parametrize(stuck=[-0.002, 0.005], recalibrate=[True, False])
+async def stuck_off_lock(dut, stuck, recalibrate):
+    mode = "recalibrating" if recalibrate else "tracking"
+    bench = Bench(dut, f"stuck_{100 * stuck:+.1f}pct_{mode}", corner_table("tt"))
+    bench.stuck = stuck
+    await bench.start()
+    await bench.request(n=16, control=harness.RECAL if recalibrate else 0)
+    await bench.calibrate(16)
+
+    bound, releases = stuck_bound(stuck, recalibrate)
+    first_ps = bench.release["first_ref_ps"]
+    left = bound - (bench.now_ps() - first_ps) // REF_PS
+    await First(RisingEdge(dut.cal_fail), Timer(max(1, left) * REF_PS, unit="ps"))
+    await ReadOnly()
+    failed = (bench.now_ps() - first_ps) / REF_PS
+    locked = bench.locked_cycles
+    await Timer(1, unit="ps")
+    status = await bench.read(STATUS)
+    bench.figures.update({"fail_cycles": failed, "locked_cycles": locked, "releases": bench.releases, "bound": bound})
+    bench.check(bench.value("cal_fail") == 1 and status >> 4 == CAUSES["lost"],
+                f"no cal_fail with cause 7 within {bound} cycles of the release (status {status:#04x})")
+    bench.check(locked <= bound, f"locked for {locked} cycles, bound {bound}")
+    bench.check(bench.releases == releases, f"{bench.releases} releases, not {releases}")
+    mark = bench.locked_cycles
+    await bench.cycles(600)
+    bench.check(bench.locked_cycles == mark and bench.releases == releases and bench.value("vc_hold") == 1,
+                "the loop locked or closed again after cal_fail")
+    bench.finish()
+
+
+# ---------------------------------------------------------------- drift in lock
+
+@cocotb.test()
+async def slow_drift(dut):
+    """The ring slows 1% over 400 windows after calibration, as a temperature ramp would."""
+    table = corner_table("tt")
+    bench = await calibrated(dut, "slow_drift", table, control=harness.RECAL)
+    steps = 400
+    for step in range(1, steps + 1):
+        bench.table = table.scaled(1 - 0.01 * step / steps)
+        await bench.cycles(calibration.LOCK_WINDOW)
+    await bench.cycles(2 * calibration.LOCK_WATCHDOG)
+    bench.figures.update({"releases": bench.releases})
+    bench.check(bench.value("cal_fail") == 0 and bench.value("locked") == 1,
+                "the drifting loop failed or was not locked at the end")
+    bench.check(bench.releases <= 2, f"{bench.releases - 1} recalibrations, at most one")
+    bench.finish()
+
+
 # ---------------------------------------------------------------- reset during calibration
 
 @cocotb.test()
@@ -284,6 +411,8 @@ async def registers(dut):
     bench.check(result == "locked", f"override calibration ended {result}")
     bench.check(bench.decisions == [] and not bench.trim_seen, "a decision or a trim ran under both overrides")
     bench.check(bench.value("b") == 9 and bench.value("c") == 40, "override band or code not on the pins")
+    bench.check(bench.release["tap"] == calibration.RELEASE_TAP, "the code override released from another tap")
+    bench.check_release(16, 9, aligned=False, steps=calibration.sequence(search=False, trim=False))
 
     # band override alone: the trim runs on that band
     await bench.request(control=harness.BAND_OVERRIDE)
@@ -294,6 +423,9 @@ async def registers(dut):
     code, _ = harness.expected_code(low, high, 16, harness.GAIN_RESET)
     bench.check(result == "locked" and bench.decisions == [], f"band override calibration ended {result}")
     bench.check(bench.value("b") == 9 and bench.value("c") == code, f"code {bench.value('c')}, model {code}")
+    tap, _ = calibration.release_tap(low, high, 16)
+    bench.check(bench.release["tap"] == tap, f"released from the {bench.release['tap']} vdd tap, the rule's is {tap}")
+    bench.check_release(16, 9, steps=calibration.sequence(search=False))
     for label, count, tap in (("low", low, 0.35), ("high", high, 0.65)):
         bench.check(count in harness.count_range(table.freq(9, tap)), f"count at the {label} tap {count}")
     bench.finish()

@@ -28,7 +28,7 @@ REQUEST, RECAL, BAND_OVERRIDE, CODE_OVERRIDE = 1, 2, 4, 8
 
 # ---------------------------------------------------------------- failure causes
 CAUSES = {"none": 0, "band_slow": 1, "band_fast": 2, "difference": 3, "count": 4,
-          "code": 5, "no_lock": 6, "lost": 7, "watchdog": 8}
+          "code": 5, "no_lock": 6, "lost": 7, "watchdog": 8, "no_align": 9}
 
 # reset values of the core controls and status
 RESET_OUTPUTS = {"b": 16, "c": 32, "cp_en": 0, "n": 16, "vc_hold": 1, "vc_sel": 2, "start": 1,
@@ -104,11 +104,17 @@ class Bench:
         self.stuck = None
         self.jitter_ps = 0
         self.close_ps = None
+        self.calibration_start_ps = None
+        self.hold_fall_ps = None
+        self.tap_change_ps = None
+        self.release = None
+        self.releases = 0
         self.ever_locked = False
+        self.locked_cycles = 0
         self.trim_seen = False
         self.edge_offsets = None
-        self.fb_edges = None
         self.monitored = False
+        self.ref_origin_ps = 0
         self.figures = {}
 
     # ---------------------------------------------------------------- checks
@@ -146,6 +152,10 @@ class Bench:
     def now_ps(self):
         return int(round(get_sim_time(unit="ps")))
 
+    def next_ref_ps(self, time_ps):
+        """First rising reference edge after time_ps."""
+        return self.ref_origin_ps + ((time_ps - self.ref_origin_ps) // REF_PS + 1) * REF_PS
+
     # ---------------------------------------------------------------- start-up
     async def start(self, reset_cycles=4):
         dut = self.dut
@@ -158,12 +168,14 @@ class Bench:
         Clock(dut.ref_clk, REF_PS, unit="ps").start(start_high=True)
         for _ in range(reset_cycles):
             await RisingEdge(dut.ref_clk)
+        self.ref_origin_ps = self.now_ps()
         await FallingEdge(dut.ref_clk)
         dut.rst_n.value = 1
-        self.calibration_start_ps = self.now_ps()
         cocotb.start_soon(self.oscillator())
         cocotb.start_soon(self.detector())
         cocotb.start_soon(self.monitor())
+        cocotb.start_soon(self.pump_watch())
+        cocotb.start_soon(self.hold_watch())
 
         # the register port leaves reset two edges after rst_n
         await self.cycles(2)
@@ -211,7 +223,8 @@ class Bench:
         self.decisions = []
         self.offset_trims = 0
         self.close_ps = None
-        self.calibration_start_ps = self.now_ps()
+        self.calibration_start_ps = None
+        self.release = None
 
     def decisions_since(self, mark):
         return self.decisions[mark:]
@@ -233,7 +246,10 @@ class Bench:
         return self.table.freq(band, tap)
 
     async def oscillator(self):
-        """fb as f/N: the preset's tap while vc_hold is high, a simple loop once it falls."""
+        """fb as f/N: the preset's tap while the pump is off, a simple loop once it runs.
+
+        Each period is set at its rising edge, from the pins at that moment.
+        """
         dut = self.dut
         time_s = self.now_ps() * 1e-12
         loop = None
@@ -244,27 +260,28 @@ class Bench:
                 time_s = self.now_ps() * 1e-12
                 loop = None
                 continue
-            n, band, hold = self.value("n"), self.value("b"), self.value("vc_hold")
-            if n is None or band is None or hold is None:
+            rise_ps = int(round(time_s * 1e12))
+            jitter = self.random.randint(-self.jitter_ps, self.jitter_ps) if self.jitter_ps and loop else 0
+            await Timer(max(1, rise_ps + jitter - self.now_ps()), unit="ps")
+            dut.fb.value = 1
+
+            n, band, pumping = self.value("n"), self.value("b"), self.value("cp_en")
+            if n is None or band is None or pumping is None:
+                dut.fb.value = 0
                 await Timer(REF_PS, unit="ps")
                 time_s = self.now_ps() * 1e-12
                 continue
-            if hold:
+            if not pumping:
                 loop = None
                 period = n / self.frequency(band, self.tap())
             else:
                 if loop is None:
-                    loop = Loop(self, band, n, time_s)
+                    loop = Loop(self, band, n, self.released())
                 period = loop.period(time_s, band, n)
-            rise_ps = int(round(time_s * 1e12))
-            jitter = self.random.randint(-self.jitter_ps, self.jitter_ps) if self.jitter_ps and loop else 0
-            if loop and self.fb_edges is not None:
-                self.fb_edges.append(rise_ps + jitter)
-            if loop and self.edge_offsets is not None:
-                nearest = round((rise_ps + jitter) / REF_PS) * REF_PS
-                self.edge_offsets.append(rise_ps + jitter - nearest)
-            await Timer(max(1, rise_ps + jitter - self.now_ps()), unit="ps")
-            dut.fb.value = 1
+                loop.release["fb_edges_ps"].append(rise_ps + jitter)
+                if self.edge_offsets is not None:
+                    offset = (rise_ps + jitter - self.ref_origin_ps) % REF_PS
+                    self.edge_offsets.append(offset if offset <= REF_PS // 2 else offset - REF_PS)
             await Timer(max(1, int(round(period * 0.5e12))), unit="ps")
             dut.fb.value = 0
             time_s += period
@@ -278,7 +295,9 @@ class Bench:
             dut.bs_dec.value = 0
             await ReadOnly()
             if self.value("bs_trim"):
+                # the preset's first cycle: bs_run and bs_trim leave their flops two edges later
                 self.offset_trims += 1
+                self.calibration_start_ps = self.now_ps() - 2 * REF_PS
                 continue
             band, tap, n = self.value("b"), self.tap(), self.value("n")
             self.decisions.append((band, tap, n, self.value("vc_hold"), self.value("cp_en")))
@@ -296,7 +315,7 @@ class Bench:
     async def monitor(self):
         dut = self.dut
         self.monitored = True
-        hold_before = 1
+        hold_before, sel_before = 1, RESET_OUTPUTS["vc_sel"]
         while True:
             await RisingEdge(dut.ref_clk)
             await ReadOnly()
@@ -312,12 +331,82 @@ class Bench:
             if levels["bs_run"] and not levels["vc_hold"]:
                 self.violation("band decision with vctrl released")
             self.ever_locked |= bool(levels["locked"])
+            self.locked_cycles += levels["locked"]
             self.trim_seen |= levels["n"] == calibration.TRIM_N
-            if hold_before and not levels["vc_hold"]:
-                self.close_ps = self.now_ps()
-                if levels["vc_sel"] != 1:
-                    self.violation("loop closed from a tap other than 0.5 vdd")
-            hold_before = levels["vc_hold"]
+            if hold_before and not levels["vc_hold"] and TAPS[levels["vc_sel"]] not in calibration.RELEASE_TAPS:
+                self.violation("loop closed from a tap other than 0.5 or 0.6 vdd")
+            if levels["vc_sel"] != sel_before:
+                self.tap_change_ps = self.now_ps()
+            hold_before, sel_before = levels["vc_hold"], levels["vc_sel"]
+
+    # ---------------------------------------------------------------- release
+    def released(self):
+        """Record of the release under way, made at the rise of cp_en or at the first fb edge it sees."""
+        if self.release is None:
+            now = self.now_ps()
+            tap = TAPS.get(self.value("vc_sel"))
+            self.release = {"ps": now, "ref_low": self.value("ref_clk") == 0, "tap": tap,
+                            "first_ref_ps": self.next_ref_ps(now), "fb_edges_ps": [],
+                            "tap_change_ps": self.tap_change_ps}
+            self.close_ps = now
+            self.releases += 1
+        return self.release
+
+    async def pump_watch(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.cp_en)
+            await ReadOnly()
+            self.release = None
+            self.released()
+            await FallingEdge(dut.cp_en)
+
+    async def hold_watch(self):
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.vc_hold)
+            self.hold_fall_ps = self.now_ps()
+
+    def check_release(self, n, band, aligned=True, steps=None):
+        """The release against the rule: phase, edge and wait; then the model's time to locked.
+
+        steps are the model's sequencer steps for a calibration that locked.
+        """
+        release = self.release
+        self.check(release["ref_low"], "cp_en rose while ref was high")
+        self.check(self.hold_fall_ps == release["ps"], "vc_hold did not fall with cp_en")
+        align = 0
+        if aligned:
+            error = self.table.freq(band, release["tap"]) / (n * F_REF) - 1
+            edges = release["fb_edges_ps"]
+            if self.check(bool(edges), "no fb edge after the release"):
+                skew_s = (edges[0] - release["first_ref_ps"]) * 1e-12
+                low, high = sorted(calibration.release_skews(error))
+                self.figures["release_skew_ps"] = skew_s * 1e12
+                self.check(low <= skew_s <= high, f"fb {skew_s * 1e12:+.0f} ps from ref at the first edge after "
+                           f"release, the rule allows {low * 1e12:+.0f} to {high * 1e12:+.0f} ps at {100 * error:+.2f}%")
+            # the tap moves on the pins one edge after the close step begins
+            close_ps = release["tap_change_ps"] - REF_PS
+            align = (release["first_ref_ps"] - close_ps) / REF_PS - calibration.CLOSE_STEP
+            self.figures["align_cycles"] = align
+            longest = calibration.align_cycles(error)
+            self.check(3 <= align <= min(longest, calibration.ALIGN_LIMIT),
+                       f"phase wait of {align:g} cycles, the rule's longest {longest}")
+        if steps is None or self.outcome_ps is None or self.calibration_start_ps is None:
+            return
+
+        logic_cycles = (self.outcome_ps - self.calibration_start_ps) / REF_PS
+        lock = self.model_lock()
+        try:
+            model_cycles = calibration.calibration_time(lock, align, steps=steps) * F_REF
+        except calibration.CalibrationError as error:
+            self.check(False, f"the model gives no calibration time: {error}")
+            return
+        self.figures.update({"model_cal_cycles": model_cycles, "logic_cal_cycles": logic_cycles})
+        self.dut._log.info(f"{self.name}: calibration time {logic_cycles:g} cycles in the logic, "
+                           f"{model_cycles:g} in the model")
+        self.check(abs(model_cycles - logic_cycles) <= 1,
+                   f"calibration time {logic_cycles:g} cycles in the logic, {model_cycles:g} in the model")
 
     # ---------------------------------------------------------------- outcomes
     async def outcome(self, cycles):
@@ -394,6 +483,16 @@ class Bench:
             self.check(self.value("c") == code, f"pump code on the pins {self.value('c')}, model {code}")
             self.figures["code"] = code
 
+            tap, _ = calibration.release_tap(low, high, n)
+            self.figures["release_tap"] = tap
+            if expect == CAUSES["no_align"]:
+                self.check(self.release is None, "the loop was released without a phase coincidence")
+            elif self.check(self.release is not None, "the loop was never released"):
+                self.check(self.release["tap"] == tap, f"released from the {self.release['tap']} vdd tap, "
+                           f"the rule's is {tap}")
+                steps = calibration.sequence(zero_slot=(0, calibration.SEARCH_TAP) in calls)
+                self.check_release(n, band, steps=steps if result == "locked" else None)
+
         if expect == "locked":
             self.check(result == "locked" and self.value("cal_done") == 1 and cause == 0,
                        f"ended {result} with cause {cause}, not locked")
@@ -402,11 +501,10 @@ class Bench:
         return result, cause
 
     def model_lock(self):
-        """Window at which the model's own detector declares lock on the fb edges since closing."""
-        first = (self.close_ps // REF_PS + 1) * REF_PS
-        ref_edges = np.arange(first, self.now_ps(), REF_PS) * 1e-12
-        differences = calibration.window_counts(ref_edges, np.array(self.fb_edges) * 1e-12)
-        return calibration.lock_declared(differences)
+        """Cycles from the release to locked by the model's detector on this release's fb edges, or None."""
+        first = self.release["first_ref_ps"]
+        ref_edges = np.arange(first, self.now_ps() + 1, REF_PS) * 1e-12
+        return calibration.lock_report(ref_edges, np.array(self.release["fb_edges_ps"]) * 1e-12)
 
     async def hold_lock(self, windows):
         """Lock must stand for this many windows."""
@@ -422,19 +520,19 @@ class Bench:
 class Loop:
     """Charge-pump loop reduced to a proportional and an integral path on vctrl.
 
-    Each fb edge is paired with the reference edge of the same index after
-    closing, as an ideal tristate detector would, and vctrl is held inside
-    the pump's rails.
+    It starts at the release tap. Each fb edge from the release on is paired
+    with the reference edge of the same index from the first one after
+    cp_en rose, as the PFD pairs them, and vctrl is held inside the pump's
+    rails.
     """
 
-    def __init__(self, bench, band, n, time_s):
+    def __init__(self, bench, band, n, release):
         self.bench = bench
-        self.table = bench.table
         self.n = n
-        self.vctrl = calibration.RELEASE_TAP
-        self.integral = calibration.RELEASE_TAP
-        close = bench.close_ps if bench.close_ps is not None else bench.now_ps()
-        self.first_ref_s = (close // REF_PS + 1) * REF_PS * 1e-12
+        self.release = release
+        self.vctrl = release["tap"]
+        self.integral = release["tap"]
+        self.first_ref_s = release["first_ref_ps"] * 1e-12
         self.index = 0
         slope = bench.table.slope(band) / bench.table.freq(band, calibration.RELEASE_TAP)
         omega = 2 * np.pi * LOOP_NATURAL_HZ

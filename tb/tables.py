@@ -70,6 +70,15 @@ class BandTable:
         """Every band moved by one factor, as a shift of process or temperature would."""
         return BandTable(self.taps, self.hz * factor, f"{self.source}, times {factor:g}")
 
+    def with_point(self, code, tap, hz):
+        """One band's frequency at one of the table's taps replaced, the rest kept."""
+        column = np.flatnonzero(np.isclose(self.taps, tap))
+        if column.size != 1 or not 0 <= code < CODES:
+            raise TableError(f"no band {code} at a tap {tap} of the table")
+        changed = self.hz.copy()
+        changed[code, column[0]] = hz
+        return BandTable(self.taps, changed, f"{self.source}, band {code} at {hz / 1e9:g} GHz at {tap:g} vdd")
+
     def with_gain(self, factor, centre=0.5):
         """Tuning gain times factor, each band pivoting about its frequency at centre."""
         middle = np.array([[self.freq(code, centre)] for code in range(CODES)])

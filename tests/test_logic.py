@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from model import calibration, loop
-from tb import harness, run
+from tb import cases, harness, run
 from tb.tables import BandTable, TableError, corner_table
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -65,6 +65,16 @@ def test_table_missing_a_band_fails(tmp_path):
         BandTable.read(write_table(tmp_path / "bands.csv", rows=rows))
 
 
+def test_one_point_replaced(tmp_path):
+    table = BandTable.read(write_table(tmp_path / "bands.csv"))
+    bent = table.with_point(4, 0.50, 5.0e9)
+    assert bent.freq(4, 0.50) == pytest.approx(5.0e9)
+    assert bent.freq(4, 0.60) == pytest.approx(table.freq(4, 0.60))
+    assert bent.freq(5, 0.50) == pytest.approx(table.freq(5, 0.50))
+    with pytest.raises(TableError):
+        table.with_point(4, 0.45, 5.0e9)
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(TableError):
         BandTable.read(tmp_path / "none.csv")
@@ -99,6 +109,23 @@ def test_search_expectation_follows_the_model(tmp_path):
     # (32 - code) / 8 * 1.6 GHz passes 4 GHz up to code 11; 21 / 8 * 1.5 GHz is under it at 0.5 vdd
     assert cause is None and band == 11
     assert calls[-1] == (11, calibration.CHECK_TAP)
+
+
+def test_release_scale_puts_the_band_off_lock_at_the_middle_tap(tmp_path):
+    table = BandTable.read(write_table(tmp_path / "bands.csv"))
+    for error in (0.03, -0.03):
+        scaled = table.scaled(cases.release_scale(table, 16, error))
+        band = calibration.search_band(calibration.table_decision(scaled.freq, 16 * harness.F_REF))
+        assert scaled.freq(band, 0.5) == pytest.approx(16 * harness.F_REF * (1 + error))
+
+
+def test_stuck_bounds():
+    # 0.5%: lock by 501, lost within 800 + 32 + 12, inside the guard
+    assert cases.stuck_bound(0.005, True) == (1345, 1)
+    assert cases.stuck_bound(-0.005, False) == (1345, 1)
+    # 0.2%: each loss by 2044 after lock, then a recalibration (692 + 256 + 501) or a relock (500 + 160)
+    assert cases.stuck_bound(-0.002, True) == (6038, 2)
+    assert cases.stuck_bound(0.002, False) == (5249, 1)
 
 
 # ---------------------------------------------------------------- figures

@@ -84,16 +84,81 @@ def test_codes_at_the_range_ends_pass(low, high, n, code):
 
 # ---------------------------------------------------------------- timing
 
-def test_calibration_time_adds_the_sequence():
-    before = sum(cycles for _, cycles in calibration.SEQUENCE)
-    assert before == 702
-    assert calibration.calibration_time(130) == pytest.approx(832 / F_REF)
+def test_sequence_follows_the_logic_package():
+    # preset 34; search 1 + 5 x 10 + 10 + 10 + 1; trim 1 + 2 x (16 + 256 + 6.5) + 12; close 16
+    assert [cycles for _, cycles in calibration.SEQUENCE] == [34, 72, 570, 16]
+    assert sum(cycles for _, cycles in calibration.sequence(search=False)) == 620
+    assert sum(cycles for _, cycles in calibration.sequence(trim=False)) == 122
+    assert sum(cycles for _, cycles in calibration.sequence(search=False, trim=False)) == 50
+    assert sum(cycles for _, cycles in calibration.sequence(zero_slot=True)) == 702
 
 
-@pytest.mark.parametrize("cycles", [None, float("nan"), -1, calibration.LOCK_WATCHDOG + 1])
+def test_calibration_time_adds_steps_wait_and_lock():
+    # 692 cycles of steps, 11 waiting for the coincidence and 239 from the release to locked
+    assert calibration.calibration_time(239, 11) == pytest.approx(942 / F_REF)
+    assert calibration.calibration_time(239, 0, steps=calibration.sequence(trim=False)) == pytest.approx(361 / F_REF)
+
+
+@pytest.mark.parametrize("cycles", [None, float("nan"), -1, calibration.LOCK_WATCHDOG + 2])
 def test_lock_never_declared_fails(cycles):
     with pytest.raises(calibration.CalibrationError):
-        calibration.calibration_time(cycles)
+        calibration.calibration_time(cycles, 11)
+
+
+@pytest.mark.parametrize("wait", [None, float("nan"), -1, calibration.ALIGN_LIMIT + 1, F_REF])
+def test_phase_wait_outside_the_limit_fails(wait):
+    # F_REF in the wait's place is the old call calibration_time(cycles, f_ref)
+    with pytest.raises(calibration.CalibrationError):
+        calibration.calibration_time(239, wait)
+
+
+def test_no_steps_fail():
+    with pytest.raises(calibration.CalibrationError):
+        calibration.calibration_time(239, 11, steps=())
+
+
+# ---------------------------------------------------------------- lock detector timing
+
+def release_edges(cycles=520, offset=20e-12, extra=()):
+    """Reference edges from the release and fb edges offset from them, with extra fb edges
+    at the given times in reference periods."""
+    ref = np.arange(cycles) / F_REF
+    fb = np.sort(np.concatenate([ref + offset, np.asarray(extra, dtype=float) / F_REF]))
+    return ref, fb
+
+
+def test_locked_loop_reports_after_the_fourth_counted_window():
+    # windows from 102.5 periods; lock at the bound at 230.5, the count back at the third
+    # fb edge (233 + 20 ps), seen on edge 234, locked five edges later
+    assert calibration.lock_report(*release_edges()) == 239
+
+
+def test_early_fb_is_seen_an_edge_sooner():
+    # the third fb edge comes 20 ps before edge 233, which takes it
+    assert calibration.lock_report(*release_edges(offset=-20e-12)) == 238
+
+
+@pytest.mark.parametrize("slip, cycles", [(102.2, 239), (102.8, 271)])
+def test_windows_open_half_a_period_after_edge_102(slip, cycles):
+    # an extra fb edge before the first bound is not counted; one after it delays lock a window
+    assert calibration.lock_report(*release_edges(extra=[slip])) == cycles
+
+
+@pytest.mark.parametrize("windows, cycles", [(8, 495), (9, None)])
+def test_lock_after_the_timeout_is_not_reported(windows, cycles):
+    # a slip in each of the first windows: lock at the bound at 486.5 still counts, at 518.5 not
+    slips = [102.8 + 32 * index for index in range(windows)]
+    assert calibration.lock_report(*release_edges(extra=slips)) == cycles
+
+
+def test_too_few_edges_for_four_windows_fail():
+    with pytest.raises(calibration.CalibrationError):
+        calibration.lock_report(*release_edges(cycles=230))
+
+
+def test_negative_window_origin_fails():
+    with pytest.raises(calibration.CalibrationError):
+        calibration.lock_report(*release_edges(), origin=-1)
 
 
 # ---------------------------------------------------------------- lock detector

@@ -101,9 +101,17 @@ def test_up_current_surplus_leaves_fb_early():
 
 # ---------------------------------------------------------------- acquisition
 
-def test_locked_loop_is_declared_at_the_fourth_window():
-    trace = timedomain.simulate(N, linear_curve(), flat_pump(), loop_filter(), V_LOCK, V_LOCK, 200)
-    assert timedomain.lock_cycles(trace) == pytest.approx(129.5)
+def test_locked_loop_is_declared_at_the_fourth_counted_window():
+    # idle pump, fb 20 ps after every ref edge: the windows open after edge 102, as the logic's
+    idle = flat_pump(0.0, 0.0)
+    trace = timedomain.simulate(N, linear_curve(), idle, loop_filter(), V_LOCK, V_LOCK, 300, phase_error=20e-12)
+    assert timedomain.lock_cycles(trace) == 239
+    assert timedomain.lock_cycles(trace, first=134) == 271
+
+
+def test_acquisition_windows_start_where_the_logic_counts():
+    cycles, _ = timedomain.acquire(N, linear_curve(), flat_pump(0.0, 0.0), loop_filter(), 0.7, 20e-12)
+    assert cycles == 239
 
 
 def test_acquisition_from_release_tap():
