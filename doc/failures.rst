@@ -931,6 +931,60 @@ note names the sign-off run that the README's results come from.
    because the register block leaves reset through the synchroniser. Kept
    as designed; the bench waits two edges.
 
+7.3 Pump started on ref's rising edge
+   Cause: cp_en left a flop on ref's rising edge, so a PFD armed only
+   while ref is low lost that edge and the loop started on a down pulse
+   from the free-running fb edge, of up to a whole period (review F1 and
+   G1). Fix: the loop is released on a phase coincidence. The close step
+   holds the tap that the trim's counts give (0.5 vdd, or 0.6 vdd within
+   about 1% of lock), one ref flop samples fb, and cp_en rises and vc_hold
+   falls on the falling edge after the sample changes in the tap's slip
+   direction. In the logic bench of commit 0a867b6 (signoff sim
+   signoff/qpll.toml logic, RTL) every release lay within the rule's skew
+   with ref low, the wait took 4 to 58 cycles, and a table whose held fb
+   runs exactly at lock failed with cause 9 after 257 cycles. A copy of
+   that logic with the two flops on the rising edge failed 72 checks (run
+   outside the repository with the bench as it stood just before that
+   commit).
+
+7.4 Lock and loss cycling unflagged
+   Cause: a loop stuck 0.2% off locked, lost lock about 2000 cycles later,
+   past the 1024-cycle guard, and then recalibrated, or went back to
+   tracking with recalibration off, without end (review F2 and G3). Fix: a
+   loss after the guard is remembered, and a further loss before lock has
+   held 8192 cycles fails with cause 7. The memory is one flop, and the
+   hold runs on the sequencer's timer, widened by three bits. In the logic
+   bench of commit 0a867b6 the loop stuck 0.2% slow failed 5178 cycles
+   after its first release with recalibration on and 4238 with it off
+   (bounds 6038 and 5249), and 0.5% fast failed within the guard after 943
+   cycles. A copy without the memory, run in the same way as in 7.3,
+   raised no cal_fail within those bounds. The logic grew from 279 flops
+   and 1935 mapped cells to 288 and 2076. The flow bench on that logic
+   (signoff sim signoff/qpll.toml flow) left 0.579 ns of setup and 0.028
+   ns of hold slack and no route violation, but took 966.6 CPU-seconds,
+   658 of them in the detailed router, at a load of about 10 on 8 cores.
+   That is over the 15-minute ceiling, and note 9.2 stays open.
+
+7.5 Model's lock windows 30 cycles late
+   Cause: the model counted lock windows from cycle 132 after closing,
+   taking the discarded first count for a whole window, where the logic's
+   first counted window opens half a period after reference edge 102 of
+   the release, and its step table was a fixed schedule (review F10). Fix:
+   the model takes its steps from the logic package, opens its windows at
+   LOCK_WAIT + 2, carries the count's handshake to the locked pin and adds
+   the phase wait. In the logic bench of commit 0a867b6 the model's time
+   from each case's own fb edges was within one cycle of the logic's in
+   all 27 comparisons, the trim's two count returns taking 6 or 7 cycles
+   each with the fb phase against the model's 6.5.
+
+7.6 Bench reference edges counted from time zero
+   Cause: the harness paired fb with the reference edge at the next
+   multiple of 4 ns, which holds only for the first case of a run, since
+   each case starts its clock where the last one ended. Later cases put
+   their loop's phase target anywhere in the period, and release skews
+   read as late as +1187 ps against the rule's +102 to +504 ps. Fix: each
+   case counts its reference edges from its own clock's first edge.
+
 8 Model
 =======
 
