@@ -113,9 +113,7 @@ def evaluate(case, loop_filter, vdd, f_ref=calibration.F_REF):
         cycles.append(count)
     slowest = max(cycles)
 
-    # The coincidence wait is added here, ahead of the lock cycles counted
-    # from the release, because calibration_time takes the lock cycles alone.
-    seconds = calibration.calibration_time(slowest, f_ref=f_ref) + start.wait / f_ref
+    seconds = calibration.calibration_time(slowest, start.wait, f_ref=f_ref)
     return Outcome(case, start, figures["lock_vctrl"] / vdd, figures["bandwidth_hz"], figures["margin_deg"],
                    figures["kvco_hz_per_v"], figures["icp_a"], tuple(cycles), slowest, seconds)
 

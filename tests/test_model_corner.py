@@ -89,7 +89,8 @@ def test_slowest_start_is_kept_in_both_orders(monkeypatch, order):
     outcome = corner.evaluate(case(linear_curve(0.40)), loop_filter(), VDD)
     assert outcome.lock_cycles == 290.5
     assert skews == [(pytest.approx(skew, abs=1e-15), 0.5) for skew in (0.05e-9, 0.225e-9, 0.40e-9)]
-    assert outcome.cal_time_s == pytest.approx((702 + 29 + 290.5) / F_REF, rel=1e-12)
+    before = sum(cycles for _, cycles in calibration.SEQUENCE)
+    assert outcome.cal_time_s == pytest.approx((before + 29 + 290.5) / F_REF, rel=1e-12)
 
 
 def test_start_that_never_locks_fails(monkeypatch):
