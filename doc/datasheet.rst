@@ -128,9 +128,10 @@ Step     Cycles        Action
 =======  ============  ==========================================================================
 preset   34            vctrl held at 0.6 vdd with the pump off; comparator offset trim for 32 cycles
 search   72 to 82      5-bit search, 10 cycles a bit; a check at 0.35 vdd
-trim     about 570     N = 8; fb counted over 256 cycles at 0.35 and then at 0.65 vdd
-close    16            N restored, vctrl released from 0.5 vdd
-lock     100 and 160   loop closed; lock judged over four windows of 32 cycles
+trim     569 to 571    N = 8; fb counted over 256 cycles at 0.35 and then at 0.65 vdd
+close    16            N restored, vctrl held at the release tap
+align    3 to 256      fb sampled on every ref edge until the phase coincidence, then the release
+lock     about 240     loop closed; lock judged over four windows of 32 cycles from cycle 102
 =======  ============  ==========================================================================
 
 The search keeps the slowest band that is still faster than N times the
@@ -141,6 +142,31 @@ count at 0.35 vdd. It is never clipped. Lock is declared when the feedback
 count less 32, summed over the last four windows, is zero. Once locked, lock
 is lost when the sum reaches 4 either way or a window's count does not
 return.
+
+The loop is released on a phase coincidence, since a PFD that arms only
+while ref is low would lose the enabling edge of a pump started on ref's
+rising edge and start on a down pulse of up to a whole period. The trim's
+counts give the error of the 0.5 vdd tap against lock as
+count_low + count_high - 64 N half counts. That tap is held when the error
+is at least 5 N / 8 half counts (about 1%) either way. Closer to lock the
+phase would slip too slowly, so the 0.6 vdd tap, several percent fast, is
+held instead. One ref flop samples fb on every rising edge of the align
+step. When the sample changes in the tap's slip direction (0 to 1 with fb
+fast, 1 to 0 with fb slow), cp_en rises and vc_hold falls on the next
+falling edge of ref. The first reference edge the PFD sees then lies one to
+two slip steps (the tap's frequency error times the reference period) from
+fb, fb early when it runs fast, and the wait is at most one whole slip and
+two cycles. With the code override there are no counts, and the loop
+closes at the end of the close step from the 0.5 vdd tap without this
+alignment.
+
+Once locked, a loss of lock within 1024 cycles of the calibration's lock
+fails the calibration. A later loss recalibrates when CONTROL bit 1 is set
+and otherwise leaves the loop closed while the detector looks for lock
+again. Either way the loss is remembered, and a further loss before lock
+has held 8192 cycles without a break fails, so a loop a fraction of a
+percent off frequency, which four 32-cycle windows cannot tell from lock,
+cannot cycle through lock and loss unflagged.
 
 4.2 Failure codes
 -----------------
@@ -157,10 +183,16 @@ Cause  Condition
 3      count difference under 16
 4      a count window never opened or its count never returned
 5      pump code outside 7 to 63
-6      lock not declared within 500 cycles (2 us) of closing
-7      lock lost within 1024 cycles of being declared after a calibration
+6      lock not declared within 500 cycles (2 us) of the release
+7      lock lost within 1024 cycles of being declared after a calibration,
+       or lost again before lock has held 8192 cycles since an earlier loss
 8      search over 128 cycles or trim over 1024 cycles
+9      no phase coincidence within 256 cycles of the align step
 =====  ====================================================================
+
+Cause 8 guards against a corrupted state. The search and the trim end by
+their own counts well inside these watchdogs, so no sequence that the
+logic can reach fires it.
 
 5 Operating conditions
 ======================
@@ -292,16 +324,38 @@ ff      15, 34             29, 35             -4.61%
 6.4 Whole acquisition on transistors
 ------------------------------------
 
-The whole transistor acquisition from the preset at tt, N = 12 and 19, runs
-outside CI (``make loop``, about 75 CPU-minutes). It was last run to its
-end on commit b4fe928, with band 5 and code 30 at N = 19 and band 14 and
-code 30 at N = 12. It released
-with 167 and 168 ps of phase error and locked to 6.2 ps at N = 19 and 7.4 ps
-at N = 12, with 0.75 ps of drift over the judged cycles, a reference spur of
--62.3 dBc and 2.79 mW at N = 19 (schematic). Since that commit the band
-detector, the band bank (Design failures, note 1.10) and the PFD (note
-3.12) have changed. A run on the final design was started and stopped
-before its end, so the acquisition has not been run on it.
+The whole transistor acquisition runs outside CI (``make loop
+CORNER=tt``, and ss and ff). The whole core, every analog block on
+transistors, starts at each N from the band and code that the search and
+trim rules pick on the bench's own ring runs. The preset holds the release
+tap that the counts give, and cp_en and vc_hold step half a reference
+period before the first reference edge, with fb placed at the worst skew
+that the coincidence rule allows. The run lasts as many reference cycles as
+the model needs to settle, with a margin, and lock is judged over its last
+16 cycles. N = 12 and 19 run side by side, and the target prints each
+run's simulated time every 30 s. The runs below were made on commit
+1fa95ff (schematic). The circuits, the release rule and the deck have not
+changed since that commit.
+
+======  ==  ====  ====  =====  =========  =========  ===========  ====  =====  =====  =====
+corner  N   band  code  tap    placed     first      lowest       lock  drift  spur   power
+                        (vdd)  skew (ps)  skew (ps)  vctrl (vdd)  (ps)  (ps)   (dBc)  (mW)
+======  ==  ====  ====  =====  =========  =========  ===========  ====  =====  =====  =====
+tt      19  7     30    0.50   +300       +230       0.488        2.70  0.69   -65.0  2.82
+tt      12  15    30    0.50   +207       +140       0.488        4.42
+ss      19  2     27    0.50   +204       +135       0.488        4.57  0.77   -65.9  2.34
+ss      12  7     26    0.50   -212       -276       0.448        9.33
+ff      19  15    34    0.50   +349       +283       0.489        2.42  0.44   -67.4  3.36
+ff      12  29    35    0.50   +469       +398       0.489        2.85
+======  ==  ====  ====  =====  =========  =========  ===========  ====  =====  =====  =====
+
+The drift and spur are the worse of the two N, and the power is that at
+N = 19. The preset's release lifts vctrl by a few tens of millivolts
+before the first reference edge, so fb arrives 40 to 70 ps earlier than
+placed. Every run locked within 20 ps and held the
+control voltage above 0.44 vdd after release. The runs took 78.5, 84.1 and
+69.8 CPU-minutes at tt, ss and ff, with three corners side by side on an
+8-core machine shared with other runs.
 
 7 Quadrature and duty cycle
 ===========================
