@@ -351,7 +351,7 @@ ff      12  29    35    0.50   +469       +398       0.489        2.85
 
 The drift and spur are the worse of the two N, and the power is that at
 N = 19. The preset's release lifts vctrl by a few tens of millivolts
-before the first reference edge, so fb arrives 40 to 70 ps earlier than
+before the first reference edge, so fb arrives 64 to 71 ps earlier than
 placed. Every run locked within 20 ps and held the
 control voltage above 0.44 vdd after release. The runs took 78.5, 84.1 and
 69.8 CPU-minutes at tt, ss and ff, with three corners side by side on an
