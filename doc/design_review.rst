@@ -366,6 +366,41 @@ each finding, its severity, the fix and what covers it now.
      - Severity
      - Fix
      - Covered by
+   * - F1
+     - cp_en left a flop on ref's rising edge and the PFD arms only while
+       ref is low, so every close lost the enabling ref edge and started on
+       a down pulse from the free-running fb edge, of up to a whole
+       reference period. The benches released with ref low and fb 0.25 ns
+       late, a start that the logic never made.
+     - high
+     - The loop is released on a phase coincidence. The trim's counts pick
+       the tap held during the wait (0.5 vdd, or 0.6 vdd within about 1% of
+       lock) and the side of lock. One ref flop samples fb, and cp_en rises
+       and vc_hold falls on ref's falling edge after the sample flips in the
+       tap's slip direction, so the first PFD event sees fb one to two slip
+       steps from ref. This was chosen over a divider restart because it
+       needs no change to the TSPC cells (G1) and leaves the smaller start
+       (failures 5.17). The settling run, the whole acquisition and the
+       model all start at the worst skew that the rule allows.
+     - loop bench at every corner (release_low, the lowest vctrl after
+       release, at least 0.3 vdd, with the first skew printed);
+       ``make loop`` at tt, ss and ff (datasheet, section 6.4); the logic
+       bench's release cases (failures 7.3); the model bench's start skews
+       and waits (F10).
+   * - F2
+     - Lock needed four 32-cycle windows to sum to zero, which a loop up to
+       0.78% off can meet, and a loss after the 1024-cycle guard
+       recalibrated without limit. A loop stuck 0.2% off locked, lost lock
+       about 1860 cycles later and recalibrated 14 times in 40,000 cycles,
+       locked 70% of the time, with cal_fail never raised.
+     - high
+     - A loss after the guard is remembered, and a further loss before lock
+       has held 8192 cycles without a break ends in cal_fail with cause 7,
+       with recalibration on or off (failures 7.4).
+     - logic bench: the loop stuck 0.2% and 0.5% off after the release,
+       recalibration on and off, each ending in cause 7 within the bound
+       the case states and never locked for longer; a loop drifting slowly
+       in lock stays locked.
    * - F4
      - Codes 7 and 63, printed for information, ran in the static phase
        error row's job pool, so one failed operating point at code 63
@@ -422,3 +457,29 @@ each finding, its severity, the fix and what covers it now.
        a straight curve, the wrong side and an overlong wait. The lock
        windows still open at cycle 132, and the comparison with the logic
        bench was not run, since the logic has no coincidence wait yet.
+   * - G1
+     - tspc23 and div_ext have no reset, so a divider restart needs new
+       devices on the cells, and stopped TSPC nodes float and leak.
+     - high
+     - The release on a phase coincidence was chosen, which changes no
+       circuit (F1, failures 5.17).
+     - as F1.
+   * - G3
+     - With recalibration off a loss of lock went back to tracking, lock
+       was declared again within a window or two, and a loop stuck 0.2% off
+       showed locked about 90% of the time with cal_fail never raised.
+     - high
+     - The rule of F2 holds with recalibration off as well.
+     - logic bench, the stuck cases with recalibration off.
+   * - G4
+     - Released the logic's way, the ten transistor cycles would start with
+       a skew of two to four times their 0.1 ns step, and eight more cycles
+       for the spur would add 60 to 80% to their CPU.
+     - medium
+     - The release rule binds the settling run, the whole acquisition and
+       the model's start skews. The ten transistor cycles stay started in
+       lock, a start that the logic never makes, as the datasheet says in
+       sections 6.1 and 14.5. The spur's eight cycles of lock come before
+       the phase step in the same run (F6).
+     - the loop bench's CPU at each corner in the whole sign-off run
+       (datasheet, section 12.1).

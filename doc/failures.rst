@@ -889,6 +889,39 @@ note names the sign-off run that the README's results come from.
    the cycles mode at all four crossings and met them, in 369 to 490
    CPU-seconds each.
 
+5.17 Loop released into a down pulse
+   Cause: the loop bench released with ref low and fb 0.25 ns late, where
+   the logic raised cp_en on ref's rising edge and the PFD, armed only while
+   ref is low, lost that edge, so the loop started on a down pulse of up to
+   a whole period (review F1). A settling run with that release drove vctrl
+   to 0.08 vdd at tt. Fix: the release on a phase coincidence (7.3). The
+   settling run and the whole acquisition hold the rule's tap, step cp_en
+   and vc_hold through the logic's 1 kohm source 50 ps after ref's falling
+   edge, and place fb at the largest skew that the rule allows, two slip
+   steps and 0.1 ns for the logic's sample point, on the side the tap runs.
+   The own row release_low holds the lowest vctrl after release to 0.3 vdd.
+   In the loop bench on commit 1fa95ff at tt and 34422a4 at ss (signoff sim
+   signoff/qpll.toml loop, schematic), every release was from the 0.5 vdd
+   tap, the first skews were +253 and +163 ps at tt and +157 and -254 ps at
+   ss (N = 19 and 12), the lowest vctrl was 0.488 vdd at tt and 0.449 vdd at
+   ss N = 12, the one case with fb fast, and every loop row was met.
+
+   The divider restart, the other way, was weighed on the same corners
+   with the model (timedomain.simulate on the band and pump that the loop
+   bench measured at tt, ss and ff on commit 1fa95ff, run outside the bench
+   and not recorded). Restarting cells 1 to 3 leaves fb late by the
+   divider's delay (taken as 0.15 ns) and one or two output cycles of the
+   free cell 0, 2 to 6 ring periods. From those starts the model's peak
+   skew was 0.57 to 2.0 ns, against 0.18 to 0.63 ns from the coincidence
+   rule's least and worst skews. Where fb runs fast (ss, N = 12) the
+   restart needed up to 102 cycles to stay within 20 ps, against 77. Where
+   fb runs slow the slowest start of each came within 14 cycles of the
+   other's, the restart mostly sooner, since a late fb adds to the pull
+   towards lock. The
+   restart also needs reset devices on the TSPC cells (review G1). The
+   coincidence costs a wait of up to 85 cycles, which the calibration time
+   includes (model bench, F10).
+
 6 Noise estimate
 ================
 
