@@ -54,11 +54,16 @@ SETTLE_STEPS    = (         # (pacer periods near the edges and at fb, longest s
     ((200e-12, 70e-12), 200e-12), ((100e-12, 50e-12), 100e-12), (None, 6e-12),
 )
 
-# ---------------------------------------------------------------- ten transistor cycles
-CYCLES          = 10
+# ---------------------------------------------------------------- transistor cycles
+# The run holds LOCK_CYCLES of lock before the phase step, judged for the
+# spur, and the model is compared from STEP_EDGE edges before the step on.
+LOCK_CYCLES     = 8
+CYCLES          = 10        # compared with the model
+STEP_EDGE       = 2         # of the compared edges
+COMPARED_FROM   = LOCK_CYCLES - STEP_EDGE
+RUN_CYCLES      = COMPARED_FROM + CYCLES
 STEPS_PER_CYCLE = 50
-STEP_S          = 0.1e-9    # reference delayed from edge STEP_EDGE on
-STEP_EDGE       = 2
+STEP_S          = 0.1e-9    # reference delayed from run edge LOCK_CYCLES on
 PUMP_OFF_S      = 6e-9
 RESIDUAL_FROM   = 3e-9      # ring and divider running, vctrl settled on C1
 LEAD_S          = 2e-9      # pump off at the start of the core cycles
@@ -115,6 +120,30 @@ def spur_dbc(edges, f_spur):
     if deviation_rad <= 0:
         return -math.inf
     return 20 * math.log10(deviation_rad / 2)
+
+
+def lock_spur(out_edges, fb_edges, cycles=LOCK_CYCLES):
+    """Spur from the output edges between the first and last fb edge, and the reference cycles judged.
+
+    The fb edges must span at least cycles reference periods, and the output
+    edges must cover that span with no missing edge.
+    """
+    out_edges = np.asarray(out_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    for name, edges in (("output", out_edges), ("feedback", fb_edges)):
+        if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise waves.WaveError(f"too few or garbled {name} edges for the spur")
+    judged = fb_edges.size - 1
+    if judged < cycles or np.any(np.abs(np.diff(fb_edges) - T_REF) > T_REF / 4):
+        raise waves.WaveError(f"{judged} feedback cycles of about a reference period, {cycles} needed")
+    inside = out_edges[(out_edges >= fb_edges[0]) & (out_edges <= fb_edges[-1])]
+    if inside.size < 4:
+        raise waves.WaveError("too few output edges in the spur window")
+    period = float(np.median(np.diff(inside)))
+    if (inside[0] - fb_edges[0] > period or fb_edges[-1] - inside[-1] > period
+            or np.any(np.diff(inside) > 1.5 * period)):
+        raise waves.WaveError("output edges missing in the spur window")
+    return spur_dbc(inside, F_REF), judged
 
 
 def phase_spectrum(edges):
@@ -254,6 +283,23 @@ def compared_skews(ref_edges, fb_edges, first_ref, count):
     if np.any(np.abs(fb - ref) > T_REF / 4):
         raise waves.WaveError("a reference edge has no feedback edge within a quarter period")
     return ref, fb, fb - ref
+
+
+def filter_shift(time, level, lead, at):
+    """Change of a node from its mean over the lead window (start, stop) to its level at time at."""
+    time = np.asarray(time, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if time.shape != level.shape or time.ndim != 1 or np.any(np.diff(time) <= 0):
+        raise waves.WaveError("garbled filter wave")
+    start, stop = lead
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 10 or not time[0] <= at <= time[-1]:
+        raise waves.WaveError("the filter wave does not cover the lead window and the compared edge")
+    near = np.searchsorted(time, at)
+    if not (np.all(np.isfinite(level[window])) and np.all(np.isfinite(level[max(near - 1, 0):near + 1]))):
+        raise waves.WaveError("garbled filter wave")
+    mean = np.trapezoid(level[window], time[window]) / (time[window][-1] - time[window][0])
+    return float(np.interp(at, time, level) - mean)
 
 
 # ---------------------------------------------------------------------------
@@ -548,7 +594,7 @@ def next_fb_edge(fb_edges, hz, end, n, hz_next):
 
 
 def transistor_cycles(corner, n, band, code, curve, settled=None):
-    """Ten reference cycles of the whole core, started in lock, with a reference phase step.
+    """Reference cycles of the whole core, started in lock, with a reference phase step after LOCK_CYCLES.
 
     Without a settling run the reference is placed at zero skew, with the
     driver's delay taken from a reference edge in the pump-off run.
@@ -574,32 +620,50 @@ def transistor_cycles(corner, n, band, code, curve, settled=None):
 
     # ref placed at the skew the settling run locked at
     source_first = fb_first - settled["settled_skew_s"] - settled["driver_delay_s"] - decks.EDGE_S / 2
-    ref_rising = [source_first + k * T_REF + (STEP_S if k >= STEP_EDGE else 0.0) for k in range(CYCLES + 1)]
+    ref_rising = [source_first + k * T_REF + (STEP_S if k >= LOCK_CYCLES else 0.0) for k in range(RUN_CYCLES + 1)]
     cp_en_at = source_first - ENABLE_LEAD_S
     stop = ref_rising[-1] + T_REF / 8
     step = T_REF / n / STEPS_PER_CYCLE
     text = decks.core_deck(corner, n, band, code, vctrl, ref_rising, cp_en_at, stop, step, state=state)
+    began = sim.children_cpu_s()
     data = sim.run(corner, f"cycles_n{n}", text).table("core.dat")
+    run_cpu = sim.children_cpu_s() - began
 
     time = data["time"]
     out_edges = rising(data, "clk0", vdd / 2)
     lead = out_edges[(out_edges >= SETTLE_FROM_S) & (out_edges <= cp_en_at)]
     if lead.size < 4:
         raise LoopError(f"N {n}: {lead.size} output edges before the pump starts")
-    residual = ((lead.size - 1) / (lead[-1] - lead[0]) - target) / target
+    start_residual = ((lead.size - 1) / (lead[-1] - lead[0]) - target) / target
     ref_edges = rising(data, "ref", vdd / 2)
     fb_edges = rising(data, "fb", vdd / 2)
-    ref, fb, skews = compared_skews(ref_edges, fb_edges, source_first, CYCLES + 1)
+    ref, fb, skews = compared_skews(ref_edges, fb_edges, source_first, RUN_CYCLES + 1)
     counts = cycle_counts(out_edges, fb)
-    in_lock = out_edges[(out_edges >= fb[0]) & (out_edges <= fb[STEP_EDGE])]
+    spur, spur_cycles = lock_spur(out_edges, fb[:LOCK_CYCLES + 1])
     window = (time >= fb[0]) & (time <= fb[-1])
-    return {
-        "vctrl": vctrl, "pump_off_hz": hz, "residual": residual, "ref": ref, "fb": fb, "skews": skews,
-        "counts": counts, "count_errors": count_errors(counts, n),
-        "sign_errors": sign_errors(skews, STEP_EDGE, STEP_S),
-        "spur_dbc": spur_dbc(in_lock, F_REF),
+
+    # The model starts at the first compared edge, its frequency moved from
+    # the start's by the C1 node's shift up to that edge's pulse. The pulse
+    # before it still holds a few percent of its charge on C2, which is
+    # left out. A frequency from the last fb cycle would carry that pulse's
+    # whole proportional kick.
+    compared_at = min(ref[COMPARED_FROM], fb[COMPARED_FROM])
+    moved = filter_shift(time, data["v(xcore.cfilt)"], (lead[0], cp_en_at), compared_at)
+    moved_hz = curve.frequency(curve.control_at(target * (1 + start_residual)) + moved)
+    result = {
+        "vctrl": vctrl, "pump_off_hz": hz, "start_residual": start_residual, "c1_shift_v": moved,
+        "residual": float(moved_hz) / target - 1, "ref": ref, "fb": fb, "run_skews": skews,
+        "skews": skews[COMPARED_FROM:], "counts": counts, "count_errors": count_errors(counts, n),
+        "sign_errors": sign_errors(skews, LOCK_CYCLES, STEP_S), "spur_dbc": spur, "spur_cycles": spur_cycles,
         "power_mw": supply_power_mw(time[window], data["i(vdd)"][window], vdd, fb[0], fb[-1]),
+        "run_cpu_s": run_cpu,
     }
+    print(f"N {n}: {spur_cycles} cycles in lock before the step, spur {spur:.1f} dBc, residual "
+          f"{start_residual * 1e6:.0f} ppm at the start and {result['residual'] * 1e6:.0f} ppm at edge "
+          f"{COMPARED_FROM} (C1 moved {moved * 1e6:.1f} uV), skews (ps) "
+          f"{' '.join(f'{value * 1e12:.1f}' for value in skews)}, "
+          f"run of {(stop - time[0]) * F_REF:.1f} cycles in {run_cpu:.0f} CPU-seconds", file=sys.stderr)
+    return result
 
 
 def acquisition(corner, n, band, code, cycles, start):
@@ -694,17 +758,20 @@ def plot_cycles(corner, results):
         settled = result["settled"]
         line, = axes[0].plot(settled["fb_edges"] * 1e9, settled["skew"] * 1e12, ".-", ms=2,
                              label=f"N = {result['n']}")
-        edges = np.arange(CYCLES + 1)
-        axes[1].plot(edges, result["cycles"]["skews"] * 1e12, "o-", color=line.get_color(),
+        edges = np.arange(RUN_CYCLES + 1)
+        axes[1].plot(edges, result["cycles"]["run_skews"] * 1e12, "o-", color=line.get_color(),
                      label=f"N = {result['n']}, transistors")
-        axes[1].plot(edges, result["model"] * 1e12, "x--", color=line.get_color(), label=f"N = {result['n']}, model")
+        axes[1].plot(edges[COMPARED_FROM:], result["model"] * 1e12, "x--", color=line.get_color(),
+                     label=f"N = {result['n']}, model")
     axes[0].set_ylim(-500, 500)
     axes[0].set_xlabel("time (ns)")
     axes[0].set_ylabel("fb - ref (ps)")
     axes[0].set_title(f"Settling run from the preset (behavioural ring and divider), {corner.name}", fontsize=9)
     axes[1].set_xlabel("reference edge")
     axes[1].set_ylabel("fb - ref (ps)")
-    axes[1].set_title(f"Ten core cycles, {STEP_S * 1e9:g} ns step at edge {STEP_EDGE}, {corner.name}", fontsize=9)
+    axes[1].axvspan(0, LOCK_CYCLES, color="grey", alpha=0.15, lw=0)
+    axes[1].set_title(f"Core cycles, spur judged over edges 0 to {LOCK_CYCLES}, {STEP_S * 1e9:g} ns step at edge "
+                      f"{LOCK_CYCLES}, model from edge {COMPARED_FROM}, {corner.name}", fontsize=8)
     for axis in axes:
         axis.axhline(0, color="grey", lw=0.5)
         axis.legend(fontsize=7)
@@ -718,7 +785,7 @@ def plot_cycles(corner, results):
 # ---------------------------------------------------------------------------
 
 def model_skews(n, curve, pump, loop_filter, cycles):
-    """The model's skews over the transistor cycles, from the same start."""
+    """The model's skews over the compared cycles, from the transistors' skew and frequency at their start."""
     start = timedomain.start_vctrl(curve, n, cycles["residual"])
     trace = timedomain.simulate(n, curve, pump, loop_filter, start, start, CYCLES + 1,
                                 phase_error=float(cycles["skews"][0]), step_cycle=STEP_EDGE, step_s=STEP_S)
@@ -807,13 +874,15 @@ def bench(corner):
 
 
 def cycle_figures(results):
-    """Figures of the ten core cycles and their comparison with the model."""
+    """Figures of the core cycles and their comparison with the model."""
     by_n = {result["n"]: result for result in results}
     figures = {
-        "start_freq_residual_ppm": worst(1e6 * r["cycles"]["residual"] for r in results),
+        "start_freq_residual_ppm": worst(1e6 * r["cycles"]["start_residual"] for r in results),
+        "compared_freq_residual_ppm": worst(1e6 * r["cycles"]["residual"] for r in results),
         "count_errors": sum(r["cycles"]["count_errors"] for r in results),
         "sign_errors": sum(r["cycles"]["sign_errors"] for r in results),
         "spur_dbc": max(r["cycles"]["spur_dbc"] for r in results),
+        "spur_cycles": min(r["cycles"]["spur_cycles"] for r in results),
         "power_mw": by_n[19]["cycles"]["power_mw"],
         "step_error_pct": max(r["step_error_pct"] for r in results),
         "correction_error_pct": max(r["correction_error_pct"] for r in results),

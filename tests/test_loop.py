@@ -511,3 +511,281 @@ def test_recent_peak_rejects_garbled_values():
         loop.recent_peak([1.0, np.nan])
     with pytest.raises(waves.WaveError):
         loop.recent_peak([1.0], memory=0)
+
+
+# ---------------------------------------------------------------- spur over the cycles in lock
+
+T_REF = 4e-9
+
+
+def lock_edges(amplitude_s, n=19, cycles=8, outside_s=0.0, offset=0.4e-12, delay=30e-12, margin=2):
+    """clk0 edges and fb edges every n of them, fb period T_REF + offset, clk0 modulated at 250 MHz.
+
+    The modulation is amplitude_s between the first and the last fb edge and
+    outside_s beyond them, over margin reference cycles either side.
+    """
+    period = (T_REF + offset) / n
+    base = 10e-9 + period * np.arange(-margin * n, (cycles + margin) * n + 1)
+    fb = base[np.arange(cycles + 1) * n + margin * n] + delay
+    amplitude = np.where((base + delay >= fb[0]) & (base + delay <= fb[-1]), amplitude_s, outside_s)
+    return base + amplitude * np.sin(2 * np.pi * 250e6 * base + 0.7), fb, period
+
+
+def sideband_dbc(amplitude_s, period):
+    return 20 * math.log10(2 * math.pi * amplitude_s / period / 2)
+
+
+def test_lock_spur_of_a_known_modulation_over_eight_cycles():
+    out, fb, period = lock_edges(0.3e-12)
+    spur, cycles = loop.lock_spur(out, fb)
+    assert cycles == 8
+    assert spur == pytest.approx(sideband_dbc(0.3e-12, period), abs=0.05)
+
+
+def test_lock_spur_doubles_with_amplitude():
+    small, _ = loop.lock_spur(*lock_edges(0.2e-12)[:2])
+    large, _ = loop.lock_spur(*lock_edges(0.4e-12)[:2])
+    assert large - small == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+@pytest.mark.parametrize("inside, outside", [(0.1e-12, 0.8e-12), (0.8e-12, 0.1e-12)])
+def test_lock_spur_judges_only_the_window(inside, outside):
+    out, fb, period = lock_edges(inside, outside_s=outside)
+    spur, _ = loop.lock_spur(out, fb)
+    assert spur == pytest.approx(sideband_dbc(inside, period), abs=0.1)
+
+
+def test_lock_spur_counts_every_cycle_given():
+    out, fb, _ = lock_edges(0.2e-12, cycles=12)
+    assert loop.lock_spur(out, fb)[1] == 12
+
+
+def test_lock_spur_needs_eight_cycles():
+    out, fb, _ = lock_edges(0.2e-12, cycles=7)
+    with pytest.raises(waves.WaveError, match="7 feedback cycles"):
+        loop.lock_spur(out, fb)
+    out, fb, _ = lock_edges(0.2e-12)
+    with pytest.raises(waves.WaveError):
+        loop.lock_spur(out, fb[:-1])
+    with pytest.raises(waves.WaveError):
+        loop.lock_spur(out, fb, cycles=9)
+
+
+@pytest.mark.parametrize("garble", ["fb nan", "fb reversed", "fb doubled", "fb half period", "out nan",
+                                    "out reversed", "out gap", "out short", "out late"])
+def test_lock_spur_rejects_garbled_edges(garble):
+    out, fb, period = lock_edges(0.2e-12)
+    if garble == "fb nan":
+        fb[3] = np.nan
+    elif garble == "fb reversed":
+        fb = fb[::-1]
+    elif garble == "fb doubled":
+        fb = np.insert(fb, 4, fb[4])
+    elif garble == "fb half period":
+        fb = np.sort(np.append(fb, fb[4] + T_REF / 2))
+    elif garble == "out nan":
+        out[100] = np.nan
+    elif garble == "out reversed":
+        out = out[::-1]
+    elif garble == "out gap":
+        out = np.delete(out, np.arange(100, 105))
+    elif garble == "out short":
+        out = out[out < fb[5]]
+    else:
+        out = out[out > fb[0] + 3 * period]
+    with pytest.raises(waves.WaveError):
+        loop.lock_spur(out, fb)
+
+
+@pytest.mark.parametrize("slope", [5e3, -5e3])
+def test_filter_shift_of_a_known_ramp(slope):
+    time = np.linspace(0, 40e-9, 4001)
+    level = 0.35 + slope * np.clip(time - 2e-9, 0, None)
+    assert loop.filter_shift(time, level, (0.3e-9, 1.7e-9), 26e-9) == pytest.approx(slope * 24e-9, rel=1e-9)
+    assert loop.filter_shift(time, level, (0.3e-9, 1.7e-9), 1e-9) == pytest.approx(0, abs=1e-15)
+
+
+def test_filter_shift_takes_the_lead_mean():
+    time = np.linspace(0, 10e-9, 1001)
+    level = np.where(time < 1e-9, 0.30, 0.40)
+    assert loop.filter_shift(time, level, (0, 2e-9), 5e-9) == pytest.approx(0.05, abs=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["nan at the edge", "nan in the lead", "short lead", "edge after the run",
+                                    "reversed time", "unequal lengths"])
+def test_filter_shift_rejects_garbled_waves(garble):
+    time = np.linspace(0, 40e-9, 4001)
+    level = np.full(time.size, 0.35)
+    lead, at = (0.3e-9, 1.7e-9), 26e-9
+    if garble == "nan at the edge":
+        level[2600] = np.nan
+    elif garble == "nan in the lead":
+        level[50] = np.nan
+    elif garble == "short lead":
+        lead = (0.3e-9, 0.35e-9)
+    elif garble == "edge after the run":
+        at = 41e-9
+    elif garble == "reversed time":
+        time = time[::-1]
+    else:
+        level = level[:-1]
+    with pytest.raises(waves.WaveError):
+        loop.filter_shift(time, level, lead, at)
+
+
+# ---------------------------------------------------------------- core cycles on stand-in runs
+
+CORE_N      = 19
+CORE_VDD    = 0.7
+DRIVER_S    = 12e-12
+DIVIDER_S   = 30e-12
+LOCK_SPUR_S = 0.25e-12
+STEP_SPUR_S = 1e-12
+CORE_OFFSET = 0.4e-12      # fb period beyond the reference's in lock
+CORE_GAIN   = 4e9
+C1_SLOPE    = 1e3          # V/s on the C1 node once the pump runs
+
+
+def clock_wave(rising, period, vdd=CORE_VDD, edge=2e-12):
+    """Vertices of a clock rising through vdd / 2 exactly at each time given, high for half a period."""
+    points = []
+    for time in rising:
+        points += [(time - edge, 0.0), (time + edge, vdd), (time + period / 2 - edge, vdd),
+                   (time + period / 2 + edge, 0.0)]
+    return np.array(points)
+
+
+def core_table(ref_rising, stop, skews):
+    """Waves of a core run whose fb edges sit at the planted skews from ref.
+
+    clk0 runs n edges a fb cycle, evenly within each, and carries a
+    250 MHz modulation of LOCK_SPUR_S from the first fb edge to fb edge
+    LOCK_CYCLES and of STEP_SPUR_S after it.
+    """
+    ref = np.asarray(ref_rising) + loop.decks.EDGE_S / 2 + DRIVER_S
+    fb = ref + skews
+    lock_period = (T_REF + CORE_OFFSET) / CORE_N
+    lead = fb[0] - DIVIDER_S - lock_period * np.arange(int((fb[0] - 0.2e-9) / lock_period), 0, -1)
+    cycles = [fb[k] - DIVIDER_S + (fb[k + 1] - fb[k]) * np.arange(CORE_N) / CORE_N for k in range(fb.size - 1)]
+    tail = fb[-1] - DIVIDER_S + lock_period * np.arange(int((stop - fb[-1]) / lock_period) + 1)
+    base = np.concatenate([lead] + cycles + [tail])
+    amplitude = np.select([base + DIVIDER_S < fb[0], base + DIVIDER_S <= fb[loop.LOCK_CYCLES]],
+                          [0.0, LOCK_SPUR_S], STEP_SPUR_S)
+    clk0 = base + amplitude * np.sin(2 * np.pi * 250e6 * base + 0.4)
+    waves_at = {"ref": clock_wave(ref, T_REF), "fb": clock_wave(fb, T_REF), "clk0": clock_wave(clk0, lock_period)}
+    time = np.unique(np.concatenate([[0.0, stop]] + [wave[:, 0] for wave in waves_at.values()]))
+    time = time[(time >= 0) & (time <= stop)]
+    table = {"time": time, "i(vdd)": np.full(time.size, -4e-3)}
+    for node, wave in waves_at.items():
+        table[f"v({node})"] = np.interp(time, wave[:, 0], wave[:, 1], left=0.0, right=0.0)
+    return table, lock_period
+
+
+def planted_skews():
+    lock = 3e-12 + CORE_OFFSET * np.arange(loop.LOCK_CYCLES)
+    step = -loop.STEP_S * 0.76 ** np.arange(loop.RUN_CYCLES + 1 - loop.LOCK_CYCLES) + lock[-1] + CORE_OFFSET
+    return np.concatenate([lock, step])
+
+
+def run_core(monkeypatch, garble=None):
+    """transistor_cycles at N = 19 on stand-in pump-off and core runs; its result, the decks' arguments and period."""
+    target = CORE_N * 250e6
+    curve = SimpleNamespace(control_at=lambda hz: 0.35 + (hz - target) / CORE_GAIN, slope=lambda v: CORE_GAIN,
+                            frequency=lambda v: target + CORE_GAIN * (v - 0.35))
+    pump_time = np.linspace(0, 6e-9, 601)
+    source = loop.DRIVER_EDGE_S + loop.decks.EDGE_S / 2 + DRIVER_S
+    pump_data = {"time": pump_time, "vctrl": np.full(pump_time.size, 0.35),
+                 "ref": CORE_VDD * np.clip((pump_time - source) / 10e-12 + 0.5, 0, 1)}
+    monkeypatch.setattr(loop, "pump_off_run", lambda *args, **kwargs: (
+        np.array([1.5e-9, 5.5e-9]), target, {}, 6e-9, pump_data))
+    monkeypatch.setattr(loop, "idle_pump_state", lambda *args: {})
+    decks, made = [], {}
+
+    def core_deck(corner, n, band, code, vctrl, ref_rising, cp_en_at, stop, step, state=None):
+        decks.append(dict(ref_rising=ref_rising, cp_en_at=cp_en_at, stop=stop, vctrl=vctrl))
+        return "core deck"
+
+    def run(corner, name, text):
+        table, made["period"] = core_table(decks[-1]["ref_rising"], decks[-1]["stop"], planted_skews())
+        table["v(xcore.cfilt)"] = 0.35 + C1_SLOPE * np.clip(table["time"] - decks[-1]["cp_en_at"], 0, None)
+        if garble == "clk0 gap":
+            start = decks[-1]["ref_rising"][3]
+            table["v(clk0)"][(table["time"] > start) & (table["time"] < start + 0.4e-9)] = 0.0
+        return SimpleNamespace(table=lambda filename: table)
+
+    monkeypatch.setattr(loop.decks, "core_deck", core_deck)
+    monkeypatch.setattr(loop.sim, "run", run)
+    corner = SimpleNamespace(vdd=CORE_VDD)
+    return loop.transistor_cycles(corner, CORE_N, 7, 30, curve), decks[0], made.get("period")
+
+
+def test_core_run_holds_eight_cycles_of_lock_before_the_step(monkeypatch):
+    _, deck, _ = run_core(monkeypatch)
+    spacing = np.diff(deck["ref_rising"])
+    assert len(deck["ref_rising"]) == 17
+    assert np.allclose(np.delete(spacing, 7), T_REF)
+    assert spacing[7] == pytest.approx(T_REF + 0.1e-9)
+    assert deck["cp_en_at"] == pytest.approx(deck["ref_rising"][0] - loop.ENABLE_LEAD_S)
+
+
+def test_core_run_judges_the_spur_over_the_cycles_before_the_step(monkeypatch):
+    result, _, period = run_core(monkeypatch)
+    assert result["spur_cycles"] == 8
+    assert result["spur_dbc"] == pytest.approx(sideband_dbc(LOCK_SPUR_S, period), abs=0.1)
+
+
+def test_core_run_compares_from_two_edges_before_the_step(monkeypatch):
+    result, deck, _ = run_core(monkeypatch)
+    skews = planted_skews()
+    assert np.allclose(result["run_skews"], skews, atol=1e-15)
+    assert np.allclose(result["skews"], skews[6:], atol=1e-15)
+    assert result["skews"].size == 11 and result["skews"][2] < -0.09e-9 < result["skews"][1]
+    start = -CORE_OFFSET / (T_REF + CORE_OFFSET)
+    moved = C1_SLOPE * (deck["ref_rising"][6] + loop.decks.EDGE_S / 2 + DRIVER_S - deck["cp_en_at"])
+    assert result["start_residual"] == pytest.approx(start, rel=1e-3)
+    assert result["c1_shift_v"] == pytest.approx(moved, rel=1e-6)
+    assert result["residual"] == pytest.approx(start + CORE_GAIN * moved / (CORE_N * 250e6), rel=1e-3)
+
+
+def test_core_run_counts_every_cycle_and_judges_signs_after_the_step(monkeypatch):
+    result, _, _ = run_core(monkeypatch)
+    assert list(result["counts"]) == [19] * 16
+    assert result["count_errors"] == 0
+    assert result["sign_errors"] == 0
+    assert result["power_mw"] == pytest.approx(2.8, rel=1e-6)
+
+
+def test_core_run_with_output_edges_missing_fails(monkeypatch):
+    with pytest.raises(waves.WaveError, match="output edges missing"):
+        run_core(monkeypatch, garble="clk0 gap")
+
+
+# ---------------------------------------------------------------- figures of both settings
+
+def setting(n, spur, cycles, step_error, residual=-100e-6):
+    core = {"start_residual": residual, "residual": residual / 2, "count_errors": 0, "sign_errors": 0,
+            "spur_dbc": spur, "spur_cycles": cycles, "power_mw": 2.5 + n / 100}
+    return {"n": n, "cycles": core, "step_error_pct": step_error, "correction_error_pct": 2 * step_error,
+            "cpu": np.array([30.0, 0.0, 100.0 + n])}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cycle_figures_take_the_worst_setting_in_either_order(order):
+    results = [setting(19, -60.0, 8, 5.0, residual=-300e-6), setting(12, -52.0, 9, 7.0, residual=200e-6)][::order]
+    figures = loop.cycle_figures(results)
+    assert figures["spur_dbc"] == -52.0
+    assert figures["spur_cycles"] == 8
+    assert figures["step_error_pct"] == 7.0
+    assert figures["correction_error_pct"] == 14.0
+    assert figures["start_freq_residual_ppm"] == pytest.approx(-300)
+    assert figures["compared_freq_residual_ppm"] == pytest.approx(-150)
+    assert figures["power_mw"] == pytest.approx(2.69)
+    assert figures["cpu_cycles_s"] == pytest.approx(100 + 19 + 100 + 12)
+
+
+def test_cycles_plot_is_written(tmp_path):
+    skews = planted_skews()
+    results = [{"n": 19, "settled": {"fb_edges": np.arange(5) * T_REF, "skew": np.zeros(5)},
+                "cycles": {"run_skews": skews}, "model": skews[6:] + 1e-12}]
+    loop.plot_cycles(SimpleNamespace(name="tt", workdir=tmp_path), results)
+    assert (tmp_path / "cycles.png").stat().st_size > 1000
