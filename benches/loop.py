@@ -285,21 +285,15 @@ def compared_skews(ref_edges, fb_edges, first_ref, count):
     return ref, fb, fb - ref
 
 
-def filter_shift(time, level, lead, at):
-    """Change of a node from its mean over the lead window (start, stop) to its level at time at."""
-    time = np.asarray(time, dtype=float)
-    level = np.asarray(level, dtype=float)
-    if time.shape != level.shape or time.ndim != 1 or np.any(np.diff(time) <= 0):
-        raise waves.WaveError("garbled filter wave")
-    start, stop = lead
-    window = (time >= start) & (time <= stop)
-    if np.count_nonzero(window) < 10 or not time[0] <= at <= time[-1]:
-        raise waves.WaveError("the filter wave does not cover the lead window and the compared edge")
-    near = np.searchsorted(time, at)
-    if not (np.all(np.isfinite(level[window])) and np.all(np.isfinite(level[max(near - 1, 0):near + 1]))):
-        raise waves.WaveError("garbled filter wave")
-    mean = np.trapezoid(level[window], time[window]) / (time[window][-1] - time[window][0])
-    return float(np.interp(at, time, level) - mean)
+def cycle_residual(fb_edges, edge):
+    """Frequency error, relative to N times the reference, over the fb cycle that ends at fb edge edge."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if not 1 <= edge < fb_edges.size:
+        raise waves.WaveError(f"no feedback cycle ends at edge {edge} of {fb_edges.size}")
+    period = fb_edges[edge] - fb_edges[edge - 1]
+    if not (np.isfinite(period) and abs(period - T_REF) <= T_REF / 4):
+        raise waves.WaveError(f"feedback cycle of {period * 1e9:g} ns is not near a reference period")
+    return float(T_REF / period - 1)
 
 
 # ---------------------------------------------------------------------------
@@ -642,26 +636,22 @@ def transistor_cycles(corner, n, band, code, curve, settled=None):
     spur, spur_cycles = lock_spur(out_edges, fb[:LOCK_CYCLES + 1])
     window = (time >= fb[0]) & (time <= fb[-1])
 
-    # The model starts at the first compared edge, its frequency moved from
-    # the start's by the C1 node's shift up to that edge's pulse. The pulse
-    # before it still holds a few percent of its charge on C2, which is
-    # left out. A frequency from the last fb cycle would carry that pulse's
-    # whole proportional kick.
-    compared_at = min(ref[COMPARED_FROM], fb[COMPARED_FROM])
-    moved = filter_shift(time, data["v(xcore.cfilt)"], (lead[0], cp_en_at), compared_at)
-    moved_hz = curve.frequency(curve.control_at(target * (1 + start_residual)) + moved)
+    # The model starts at the first compared edge from the frequency of the
+    # fb cycle that ends there. The lead's frequency is counted over one to
+    # five nanoseconds just after the hand-over from the pump-off run, and at
+    # N = 19 with 40 steps a cycle it read +512 ppm while the skews of the
+    # cycles in lock moved by 0.2 ps in all.
     result = {
-        "vctrl": vctrl, "pump_off_hz": hz, "start_residual": start_residual, "c1_shift_v": moved,
-        "residual": float(moved_hz) / target - 1, "ref": ref, "fb": fb, "run_skews": skews,
+        "vctrl": vctrl, "pump_off_hz": hz, "start_residual": start_residual,
+        "residual": cycle_residual(fb, COMPARED_FROM), "ref": ref, "fb": fb, "run_skews": skews,
         "skews": skews[COMPARED_FROM:], "counts": counts, "count_errors": count_errors(counts, n),
         "sign_errors": sign_errors(skews, LOCK_CYCLES, STEP_S), "spur_dbc": spur, "spur_cycles": spur_cycles,
         "power_mw": supply_power_mw(time[window], data["i(vdd)"][window], vdd, fb[0], fb[-1]),
         "run_cpu_s": run_cpu,
     }
     print(f"N {n}: {spur_cycles} cycles in lock before the step, spur {spur:.1f} dBc, residual "
-          f"{start_residual * 1e6:.0f} ppm at the start and {result['residual'] * 1e6:.0f} ppm at edge "
-          f"{COMPARED_FROM} (C1 moved {moved * 1e6:.1f} uV), skews (ps) "
-          f"{' '.join(f'{value * 1e12:.1f}' for value in skews)}, "
+          f"{start_residual * 1e6:.0f} ppm at the start and {result['residual'] * 1e6:.0f} ppm over the cycle "
+          f"to edge {COMPARED_FROM}, skews (ps) {' '.join(f'{value * 1e12:.1f}' for value in skews)}, "
           f"run of {(stop - time[0]) * F_REF:.1f} cycles in {run_cpu:.0f} CPU-seconds", file=sys.stderr)
     return result
 

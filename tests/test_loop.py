@@ -597,40 +597,24 @@ def test_lock_spur_rejects_garbled_edges(garble):
         loop.lock_spur(out, fb)
 
 
-@pytest.mark.parametrize("slope", [5e3, -5e3])
-def test_filter_shift_of_a_known_ramp(slope):
-    time = np.linspace(0, 40e-9, 4001)
-    level = 0.35 + slope * np.clip(time - 2e-9, 0, None)
-    assert loop.filter_shift(time, level, (0.3e-9, 1.7e-9), 26e-9) == pytest.approx(slope * 24e-9, rel=1e-9)
-    assert loop.filter_shift(time, level, (0.3e-9, 1.7e-9), 1e-9) == pytest.approx(0, abs=1e-15)
+@pytest.mark.parametrize("offset", [0.4e-12, -0.4e-12])
+def test_cycle_residual_of_a_known_period(offset):
+    fb = 1e-9 + np.cumsum([0, T_REF, T_REF + offset, T_REF])
+    assert loop.cycle_residual(fb, 2) == pytest.approx(-offset / (T_REF + offset), rel=1e-6)
+    assert loop.cycle_residual(fb, 1) == pytest.approx(0, abs=1e-9)
 
 
-def test_filter_shift_takes_the_lead_mean():
-    time = np.linspace(0, 10e-9, 1001)
-    level = np.where(time < 1e-9, 0.30, 0.40)
-    assert loop.filter_shift(time, level, (0, 2e-9), 5e-9) == pytest.approx(0.05, abs=1e-3)
-
-
-@pytest.mark.parametrize("garble", ["nan at the edge", "nan in the lead", "short lead", "edge after the run",
-                                    "reversed time", "unequal lengths"])
-def test_filter_shift_rejects_garbled_waves(garble):
-    time = np.linspace(0, 40e-9, 4001)
-    level = np.full(time.size, 0.35)
-    lead, at = (0.3e-9, 1.7e-9), 26e-9
-    if garble == "nan at the edge":
-        level[2600] = np.nan
-    elif garble == "nan in the lead":
-        level[50] = np.nan
-    elif garble == "short lead":
-        lead = (0.3e-9, 0.35e-9)
-    elif garble == "edge after the run":
-        at = 41e-9
-    elif garble == "reversed time":
-        time = time[::-1]
-    else:
-        level = level[:-1]
+def test_cycle_residual_rejects_a_missing_or_garbled_cycle():
+    fb = 1e-9 + T_REF * np.arange(4)
+    for edge in (0, 4, -1):
+        with pytest.raises(waves.WaveError):
+            loop.cycle_residual(fb, edge)
+    garbled = fb.copy()
+    garbled[2] = np.nan
     with pytest.raises(waves.WaveError):
-        loop.filter_shift(time, level, lead, at)
+        loop.cycle_residual(garbled, 2)
+    with pytest.raises(waves.WaveError):
+        loop.cycle_residual(np.insert(fb, 2, fb[1] + T_REF / 2), 2)
 
 
 # ---------------------------------------------------------------- core cycles on stand-in runs
@@ -642,8 +626,6 @@ DIVIDER_S   = 30e-12
 LOCK_SPUR_S = 0.25e-12
 STEP_SPUR_S = 1e-12
 CORE_OFFSET = 0.4e-12      # fb period beyond the reference's in lock
-CORE_GAIN   = 4e9
-C1_SLOPE    = 1e3          # V/s on the C1 node once the pump runs
 
 
 def clock_wave(rising, period, vdd=CORE_VDD, edge=2e-12):
@@ -681,17 +663,19 @@ def core_table(ref_rising, stop, skews):
     return table, lock_period
 
 
-def planted_skews():
+def planted_skews(kink=False):
+    """Skews of a run in lock and after the step; with kink the fb cycle ending at edge 6 is twice as far off."""
     lock = 3e-12 + CORE_OFFSET * np.arange(loop.LOCK_CYCLES)
+    if kink:
+        lock[6:] += CORE_OFFSET
     step = -loop.STEP_S * 0.76 ** np.arange(loop.RUN_CYCLES + 1 - loop.LOCK_CYCLES) + lock[-1] + CORE_OFFSET
     return np.concatenate([lock, step])
 
 
-def run_core(monkeypatch, garble=None):
+def run_core(monkeypatch, garble=None, kink=False):
     """transistor_cycles at N = 19 on stand-in pump-off and core runs; its result, the decks' arguments and period."""
     target = CORE_N * 250e6
-    curve = SimpleNamespace(control_at=lambda hz: 0.35 + (hz - target) / CORE_GAIN, slope=lambda v: CORE_GAIN,
-                            frequency=lambda v: target + CORE_GAIN * (v - 0.35))
+    curve = SimpleNamespace(control_at=lambda hz: 0.35, slope=lambda v: 4e9)
     pump_time = np.linspace(0, 6e-9, 601)
     source = loop.DRIVER_EDGE_S + loop.decks.EDGE_S / 2 + DRIVER_S
     pump_data = {"time": pump_time, "vctrl": np.full(pump_time.size, 0.35),
@@ -706,8 +690,7 @@ def run_core(monkeypatch, garble=None):
         return "core deck"
 
     def run(corner, name, text):
-        table, made["period"] = core_table(decks[-1]["ref_rising"], decks[-1]["stop"], planted_skews())
-        table["v(xcore.cfilt)"] = 0.35 + C1_SLOPE * np.clip(table["time"] - decks[-1]["cp_en_at"], 0, None)
+        table, made["period"] = core_table(decks[-1]["ref_rising"], decks[-1]["stop"], planted_skews(kink))
         if garble == "clk0 gap":
             start = decks[-1]["ref_rising"][3]
             table["v(clk0)"][(table["time"] > start) & (table["time"] < start + 0.4e-9)] = 0.0
@@ -735,16 +718,13 @@ def test_core_run_judges_the_spur_over_the_cycles_before_the_step(monkeypatch):
 
 
 def test_core_run_compares_from_two_edges_before_the_step(monkeypatch):
-    result, deck, _ = run_core(monkeypatch)
-    skews = planted_skews()
+    result, _, _ = run_core(monkeypatch, kink=True)
+    skews = planted_skews(kink=True)
     assert np.allclose(result["run_skews"], skews, atol=1e-15)
     assert np.allclose(result["skews"], skews[6:], atol=1e-15)
     assert result["skews"].size == 11 and result["skews"][2] < -0.09e-9 < result["skews"][1]
-    start = -CORE_OFFSET / (T_REF + CORE_OFFSET)
-    moved = C1_SLOPE * (deck["ref_rising"][6] + loop.decks.EDGE_S / 2 + DRIVER_S - deck["cp_en_at"])
-    assert result["start_residual"] == pytest.approx(start, rel=1e-3)
-    assert result["c1_shift_v"] == pytest.approx(moved, rel=1e-6)
-    assert result["residual"] == pytest.approx(start + CORE_GAIN * moved / (CORE_N * 250e6), rel=1e-3)
+    assert result["residual"] == pytest.approx(-2 * CORE_OFFSET / (T_REF + 2 * CORE_OFFSET), rel=1e-3)
+    assert result["start_residual"] == pytest.approx(-CORE_OFFSET / (T_REF + CORE_OFFSET), rel=1e-3)
 
 
 def test_core_run_counts_every_cycle_and_judges_signs_after_the_step(monkeypatch):
