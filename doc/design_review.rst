@@ -382,3 +382,21 @@ severity, the fix and what covers it now.
        tests/test_pfdcp.py runs the bench on stand-in phase runs, where a
        failed code-63 run is printed as not measured after the rows and a
        failed row run stops the bench.
+   * - F6
+     - ref_spur was fitted to the clk0 edges of the two reference cycles
+       just after cp_en rose in the ten-cycle core run, so it judged the
+       start of the pump rather than a loop in lock.
+     - medium
+     - The core run holds eight cycles in lock before the 0.1 ns step, now
+       at edge 8, and runs to edge 16. The spur is fitted over those eight
+       cycles, whose count is printed (spur_cycles). The model is compared
+       from edge 6 to 16 and starts from the transistors' skew at edge 6
+       and the frequency of the fb cycle that ends there (failures 5.17
+       and 5.18).
+     - loop bench at every corner (ref_spur, spur_cycles), so far run at tt
+       only (signoff sim signoff/qpll.toml loop --corner tt, commit
+       2b539fb, schematic and model), where it read -67.3 dBc over 8
+       cycles, a step error of 5.52% and a correction error of 7.38% in
+       850 CPU-seconds (failures 5.19). tests/test_loop.py plants a spur of
+       known level in eight synthetic cycles and fails a window of seven
+       cycles or garbled edges.

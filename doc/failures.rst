@@ -889,6 +889,70 @@ note names the sign-off run that the README's results come from.
    the cycles mode at all four crossings and met them, in 369 to 490
    CPU-seconds each.
 
+5.17 Spur judged over the pump's first two cycles
+   Cause: ref_spur was fitted to the clk0 edges between the first and third
+   fb edges after cp_en rose, and the phase step came at the third, so the
+   row judged the start of the pump rather than a loop in lock (Design
+   review, F6). Fix: the core run holds eight reference cycles with the
+   pump on before the step, which now comes at edge 8, and runs on to edge
+   16. The spur is fitted to the clk0 edges of those eight cycles and their
+   count is printed (spur_cycles). The model is still compared over ten
+   cycles, from two edges before the step, and the count row covers all
+   sixteen. In the loop bench at tt (signoff sim signoff/qpll.toml loop
+   --corner tt, commit 2b539fb, schematic and model) the spur read -69.3
+   and -67.3 dBc at N = 19 and 12, over 8 cycles each, against -66.0 dBc
+   from the two cycles in the sign-off run of commit c8b88a7.
+
+5.18 Model started from the lead's frequency
+   Cause: the first version (commit 4ccbfc2) started the model at edge 6
+   from the frequency counted over the lead, before cp_en, moved by the
+   shift of the C1 node up to edge 6. In a trial at 40 steps a cycle the
+   lead read +512 ppm at N = 19 while the skews of the eight cycles in lock
+   moved by 0.2 ps in all, since the lead is counted over one to five
+   nanoseconds just after the hand-over from the pump-off run. Fix: the
+   model starts from the frequency of the fb cycle that ends at edge 6.
+   The model was rerun on the transistor results of the cycles mode at tt
+   (commit 4ccbfc2, 50 steps a cycle, schematic) with each start, as
+   listed below.
+
+   =============================  =================  ======================
+   Model start at edge 6          step error (%)     correction error (%)
+                                  N = 19, N = 12     N = 19, N = 12
+   =============================  =================  ======================
+   lead's frequency               6.38, 8.43         8.40, 10.34
+   lead's frequency and C1 shift  5.78, 7.49         7.83, 9.47
+   fb cycle ending at edge 6      3.42, 3.77         5.60, 5.96
+   =============================  =================  ======================
+
+   The last start takes in the proportional kick of the pulse at edge 5,
+   which recurs in every cycle near lock. There the transistors' pulses
+   carried about 80 aC of net up charge a cycle (the C1 node rose 52.9 uV
+   over six cycles at N = 19), and the model, started from the lead at
+   edge 0, settled near +1.8 ps before the step where the transistors
+   reached -3.3 ps. The model's phase offset thus differs from the
+   transistors' by about 5 ps.
+
+5.19 Loop bench over its CPU share, open
+   Cause: the core runs now simulate 16.8 and 16.9 reference cycles against
+   about 10.9, at a fixed step and about 4.1 Newton iterations a time point.
+   In the loop bench at tt (commit 2b539fb, load falling from 4 to under 1)
+   the bench took 850 CPU-seconds: 28 for calibration, 213 for the settling
+   runs and 608 for the core cycles, of which the core runs took 314 at
+   N = 19 and 251 at N = 12. That is 14.2 CPU-minutes, over the 13.5 aimed
+   at and within the 15 a bench. The core cycles took 641 CPU-seconds in the
+   cycles mode at load 8 to 10 (commit 4ccbfc2). Tried: 40 steps a cycle in
+   the core and pump-off runs (cycles mode at tt, commit 4ccbfc2 with that
+   step, load 4 to 8) took the core cycles to 457 CPU-seconds, but the skew
+   at N = 12 jumped 3.9 ps in the first cycle, so the spur read -54.1
+   against -61.5 dBc, and with the start of 5.18 the step error at N = 19
+   read 10.53% against 3.42% and the correction error 17.41% against 5.60%,
+   so 50 steps were kept. On the first 15 ns of the N = 12 core deck, a
+   relative tolerance of 2e-3, an absolute one of 1e-10, vntol 1e-5 and
+   device bypass each left 4.0 to 4.1 iterations a point. The pump-off runs
+   with the idle pump take 42 CPU-seconds and the lead about 3 ns of each 67
+   ns run, so shortening both would save under 30 CPU-seconds. Not fixed;
+   ss, ff and the whole sign-off run were not run with the longer core runs.
+
 6 Noise estimate
 ================
 
