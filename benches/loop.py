@@ -784,7 +784,7 @@ def model_skews(n, curve, pump, loop_filter, cycles):
 
 
 def one_setting(corner, blocks, loop_filter, n, settling=True):
-    """Calibration, the settling run (unless left out) and the ten core cycles at one N."""
+    """Calibration, the settling run (unless left out) and the core cycles at one N."""
     cpu = [sim.children_cpu_s()]
     found, band = calibrate(blocks, n)
     pump = blocks.pump(found.code).curve
@@ -886,7 +886,7 @@ def cycle_figures(results):
 
 
 def cycles_bench(corner):
-    """Calibration and the ten core cycles at both N, without the settling run, outside CI."""
+    """Calibration and the core cycles at both N, without the settling run, outside CI."""
     blocks = measure.Blocks(corner, workers=WORKERS)
     loop_filter = measure.loop_filter(corner)
     results = [one_setting(corner, blocks, loop_filter, n, settling=False) for n in SETTINGS]
