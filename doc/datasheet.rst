@@ -229,9 +229,16 @@ figures come from the phase-domain model on blocks measured in the same run
 at that corner. The loop rows come from two runs, as the specification
 allows: a settling run from the preset with the ring and divider
 behavioural, fitted to the bench's own ring runs at that corner, with the
-PFD, pump, bias, filter and preset on transistors, and ten reference cycles
-of the whole transistor core started in lock, with a 0.1 ns reference step.
-Random jitter is an estimate from simulated sensitivities and device noise.
+PFD, pump, bias, filter and preset on transistors, and a run of the whole
+transistor core started in lock. The settling run is released as the logic
+does, from the tap its counts give and at the worst skew that its
+coincidence rule allows. The core run holds eight reference cycles of lock,
+over which the reference spur is fitted, then takes a 0.1 ns reference
+step at edge 8 and runs to edge 16. The model is compared with it over the
+ten cycles from edge 6. A start in lock is one that the logic never makes,
+so the release is judged by the settling run alone (release_low, section
+6.2) and by the whole acquisition of section 6.4. Random jitter is an
+estimate from simulated sensitivities and device noise.
 
 .. generated results begin
 
@@ -304,8 +311,8 @@ correction_agreement         at most 20 %   15      14.5   10.7    loop, model a
 The loop bench starts each N from the band that the search rule picks and
 the code that the trim rule gives on the bench's own ring runs at that
 corner, with the trim constant K = 164 that the logic holds at reset. The
-table below gives them with the frequency error at release from the
-0.5 vdd tap (schematic).
+table below gives them with the frequency error of the release tap that
+the counts pick (schematic).
 
 .. generated start codes begin
 
@@ -645,6 +652,8 @@ rows lock_point_low and lock_point_high cover it at every corner.
 The specification asks for the closed loop on transistors at each corner,
 from the preset until it has settled, and allows two runs in its place where
 one would take over 30 minutes a corner. The whole transistor acquisition
-takes about 75 CPU-minutes at tt, so the loop bench makes the two runs at
-every corner, and the whole acquisition at tt is a make target outside CI
-(``make loop``). Section 6.1 names the run behind each loop row.
+takes 70 to 84 CPU-minutes a corner, so the loop bench makes the two runs
+at every corner, and the whole acquisition is a make target outside CI
+(``make loop``), run at tt, ss and ff (section 6.4). Section 6.1 names the
+run behind each loop row. The core run starts in lock, as the specification
+asks, which is a start the logic never makes.
