@@ -466,15 +466,18 @@ each finding, its severity, the fix and what covers it now.
        calibration time, and lock is counted from the release. A case whose
        counts read the tap on the wrong side of lock, or whose wait passes
        the logic's 256 cycles, ends in cal_fail.
-     - model bench at tt, ss and ff (same runs as F7, model): cal_time_us
-       4.162, 4.174 and 4.194 us, longest waits (align_cycles_max) of 77, 80
-       and 85 cycles at N = 12, 19 and 17, each at the 0.5 vdd tap 1.35,
-       1.30 and 1.21% slow, and lock declared 261.5 cycles after release at
-       every start skew of every case (lock_cycles_max), inside the watchdog
-       of 500. tests/test_model_corner.py holds the rule's three outcomes on
-       a straight curve, the wrong side and an overlong wait. The lock
-       windows still open at cycle 132, and the comparison with the logic
-       bench was not run, since the logic has no coincidence wait yet.
+     - model bench at tt, ss and ff (same runs as F7, model), with lock
+       windows still opening at cycle 132: cal_time_us 4.162, 4.174 and
+       4.194 us, longest waits (align_cycles_max) of 77, 80 and 85 cycles at
+       N = 12, 19 and 17, each at the 0.5 vdd tap 1.35, 1.30 and 1.21% slow.
+       The windows then moved to where the logic's open and the steps to
+       the logic package's lengths (failures 7.5). The logic bench of commit
+       0a867b6 holds the model's calibration time, from each case's own fb
+       edges and wait, within one reference cycle of the logic's in all 27
+       cases that lock; the model bench in the sign-off run gives the row
+       (datasheet, section 6.1). tests/test_model_corner.py holds the rule's
+       three outcomes on a straight curve, the wrong side and an overlong
+       wait.
    * - G1
      - tspc23 and div_ext have no reset, so a divider restart needs new
        devices on the cells, and stopped TSPC nodes float and leak.
