@@ -33,9 +33,10 @@ def source_of(row):
     bench = row["figure"].split(".", 1)[0]
     if bench in BENCH_SOURCE:
         return BENCH_SOURCE[bench]
+    # the last part of the closing parentheses, as in "(settling run, schematic)"
     match = re.search(r"\(([^()]*)\)\s*$", row.get("about", ""))
-    if match and match.group(1) in SOURCES:
-        return match.group(1)
+    if match and match.group(1).split(",")[-1].strip() in SOURCES:
+        return match.group(1).split(",")[-1].strip()
     raise ValueError(f"row {row['name']}: its description names no source")
 
 

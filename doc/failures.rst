@@ -904,7 +904,10 @@ note names the sign-off run that the README's results come from.
    signoff/qpll.toml loop, schematic), every release was from the 0.5 vdd
    tap, the first skews were +253 and +163 ps at tt and +157 and -254 ps at
    ss (N = 19 and 12), the lowest vctrl was 0.488 vdd at tt and 0.449 vdd at
-   ss N = 12, the one case with fb fast, and every loop row was met.
+   ss N = 12, the one case with fb fast, and every loop row was met. In
+   the sign-off run of commit 03f4307 the ff releases came with first skews
+   of +299 and +415 ps, and release_low read 0.488, 0.449 and 0.489 vdd at
+   tt, ss and ff.
 
    The divider restart, the other way, was weighed on the same corners
    with the model (timedomain.simulate on the band and pump that the loop
@@ -984,7 +987,12 @@ note names the sign-off run that the README's results come from.
    relative tolerance of 2e-3, an absolute one of 1e-10, vntol 1e-5 and
    device bypass each left 4.0 to 4.1 iterations a point. The pump-off runs
    with the idle pump take 42 CPU-seconds and the lead about 3 ns of each 67
-   ns run, so shortening both would save under 30 CPU-seconds.
+   ns run, so shortening both would save under 30 CPU-seconds. In the
+   sign-off run of commit 03f4307 the loop bench took 12.9, 12.6 and 14.7
+   CPU-minutes at tt, ss and ff, the core cycles 511, 498 and 534
+   CPU-seconds. At ff the settling run at N = 19 stalled at 346 ns and ran
+   again with shorter steps (5.7), so its settling runs took 320
+   CPU-seconds against 227 and 229 at tt and ss.
 
 6 Noise estimate
 ================
@@ -1060,7 +1068,9 @@ note names the sign-off run that the README's results come from.
    (signoff sim signoff/qpll.toml flow) left 0.579 ns of setup and 0.028
    ns of hold slack and no route violation, but took 966.6 CPU-seconds,
    658 of them in the detailed router, at a load of about 10 on 8 cores.
-   That is over the 15-minute ceiling, and note 9.2 stays open.
+   That run was over the 15-minute ceiling, at a load that inflates every
+   bench's CPU. In the sign-off run of commit 03f4307 the flow took 12.9
+   CPU-minutes (note 9.2).
 
 7.5 Model's lock windows 30 cycles late
    Cause: the model counted lock windows from cycle 132 after closing,
@@ -1221,4 +1231,8 @@ note names the sign-off run that the README's results come from.
    steps about 4.5. The flow bench on commit 3d51114 took 807
    CPU-seconds (13.5 CPU-minutes, signoff sim at a load of about 3 on 8
    cores), inside the 15 a bench and over the plan's share of 10, which
-   stays on the pending list as out of reach with this analysis.
+   stays on the pending list as out of reach with this analysis. The
+   phase-aligned release and the second-loss rule (7.3, 7.4) took the
+   logic to 288 flops and 2076 mapped cells, and the flow to 12.9
+   CPU-minutes in the sign-off run of commit 03f4307 (16.1 in a design run
+   of commit 0a867b6 at a load of about 10).

@@ -70,6 +70,16 @@ def test_source_comes_from_the_row_description():
         datasheet.source_of({"name": "x", "figure": "osc.x", "about": "no source named"})
 
 
+def test_source_is_the_last_part_of_the_closing_parentheses():
+    about = "lowest vctrl (settling run with behavioural oscillator, schematic)"
+    assert datasheet.source_of({"name": "x", "figure": "osc.x", "about": about}) == "schematic"
+    about = "agreement (settling run, model against schematic)"
+    assert datasheet.source_of({"name": "x", "figure": "osc.x", "about": about}) == "model against schematic"
+    for about in ("lowest vctrl (schematic, settling run)", "lowest vctrl (schematic) of the run"):
+        with pytest.raises(ValueError):
+            datasheet.source_of({"name": "x", "figure": "osc.x", "about": about})
+
+
 # ---------------------------------------------------------------- CPU and faults
 
 def test_cpu_minutes_take_each_log_last_figure():
