@@ -428,13 +428,13 @@ each finding, its severity, the fix and what covers it now.
        from edge 6 to 16 and starts from the transistors' skew at edge 6
        and the frequency of the fb cycle that ends there (failures 5.18
        and 5.19).
-     - loop bench at every corner (ref_spur, spur_cycles), so far run at tt
-       only (signoff sim signoff/qpll.toml loop --corner tt, commit
-       2b539fb, schematic and model), where it read -67.3 dBc over 8
-       cycles, a step error of 5.52% and a correction error of 7.38% in
-       850 CPU-seconds (failures 5.20). tests/test_loop.py plants a spur of
-       known level in eight synthetic cycles and fails a window of seven
-       cycles or garbled edges.
+     - loop bench at every corner (ref_spur, spur_cycles). In the sign-off
+       run of commit 03f4307 (schematic) the spur read -67.3, -57.5 and
+       -68.7 dBc at tt, ss and ff over 8 cycles each, with step errors of
+       5.52, 4.66 and 4.74% and correction errors of 7.38, 6.97 and 4.91%,
+       and the bench took 12.9, 12.6 and 14.7 CPU-minutes (failures 5.20).
+       tests/test_loop.py plants a spur of known level in eight synthetic
+       cycles and fails a window of seven cycles or garbled edges.
    * - F7
      - The loop bench built the model's filter without the vctrl load (C2
        about 200 fF) and the model bench with it (about 223 fF), so the
