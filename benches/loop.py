@@ -637,10 +637,10 @@ def transistor_cycles(corner, n, band, code, curve, settled=None):
     window = (time >= fb[0]) & (time <= fb[-1])
 
     # The model starts at the first compared edge from the frequency of the
-    # fb cycle that ends there. The lead's frequency is counted over one to
-    # five nanoseconds just after the hand-over from the pump-off run, and at
-    # N = 19 with 40 steps a cycle it read +512 ppm while the skews of the
-    # cycles in lock moved by 0.2 ps in all.
+    # fb cycle that ends there. The frequency before cp_en is counted over
+    # one to five nanoseconds just after the hand-over from the pump-off run,
+    # and at N = 19 with 40 steps a cycle it read +512 ppm while the skews of
+    # the cycles in lock moved by 0.2 ps in all.
     result = {
         "vctrl": vctrl, "pump_off_hz": hz, "start_residual": start_residual,
         "residual": cycle_residual(fb, COMPARED_FROM), "ref": ref, "fb": fb, "run_skews": skews,

@@ -939,13 +939,13 @@ note names the sign-off run that the README's results come from.
    and -67.3 dBc at N = 19 and 12, over 8 cycles each, against -66.0 dBc
    from the two cycles in the sign-off run of commit c8b88a7.
 
-5.19 Model started from the lead's frequency
+5.19 Model started from the frequency before cp_en
    Cause: the first version (commit 4ccbfc2) started the model at edge 6
-   from the frequency counted over the lead, before cp_en, moved by the
-   shift of the C1 node up to edge 6. In a trial at 40 steps a cycle the
-   lead read +512 ppm at N = 19 while the skews of the eight cycles in lock
-   moved by 0.2 ps in all, since the lead is counted over one to five
-   nanoseconds just after the hand-over from the pump-off run. Fix: the
+   from the frequency counted before cp_en rose, moved by the shift of
+   the C1 node up to edge 6. In a trial at 40 steps a cycle that count read
+   +512 ppm at N = 19 while the skews of the eight cycles in lock moved by
+   0.2 ps in all, since it spans one to five nanoseconds just after the
+   hand-over from the pump-off run. Fix: the
    model starts from the frequency of the fb cycle that ends at edge 6.
    The model was rerun on the transistor results of the cycles mode at tt
    (commit 4ccbfc2, 50 steps a cycle, schematic) with each start, as
@@ -955,15 +955,15 @@ note names the sign-off run that the README's results come from.
    Model start at edge 6          step error (%)     correction error (%)
                                   N = 19, N = 12     N = 19, N = 12
    =============================  =================  ======================
-   lead's frequency               6.38, 8.43         8.40, 10.34
-   lead's frequency and C1 shift  5.78, 7.49         7.83, 9.47
+   frequency before cp_en         6.38, 8.43         8.40, 10.34
+   that and the C1 shift          5.78, 7.49         7.83, 9.47
    fb cycle ending at edge 6      3.42, 3.77         5.60, 5.96
    =============================  =================  ======================
 
    The last start takes in the proportional kick of the pulse at edge 5,
    which recurs in every cycle near lock. There the transistors' pulses
    carried about 80 aC of net up charge a cycle (the C1 node rose 52.9 uV
-   over six cycles at N = 19), and the model, started from the lead at
+   over six cycles at N = 19), and the model, started from that count at
    edge 0, settled near +1.8 ps before the step where the transistors
    reached -3.3 ps. The model's phase offset thus differs from the
    transistors' by about 5 ps.
@@ -986,8 +986,9 @@ note names the sign-off run that the README's results come from.
    so 50 steps were kept. On the first 15 ns of the N = 12 core deck, a
    relative tolerance of 2e-3, an absolute one of 1e-10, vntol 1e-5 and
    device bypass each left 4.0 to 4.1 iterations a point. The pump-off runs
-   with the idle pump take 42 CPU-seconds and the lead about 3 ns of each 67
-   ns run, so shortening both would save under 30 CPU-seconds. In the
+   with the idle pump take 42 CPU-seconds and the stretch before cp_en
+   about 3 ns of each 67 ns run, so shortening both would save under 30
+   CPU-seconds. In the
    sign-off run of commit 03f4307 the loop bench took 12.9, 12.6 and 14.7
    CPU-minutes at tt, ss and ff, the core cycles 511, 498 and 534
    CPU-seconds. At ff the settling run at N = 19 stalled at 346 ns and ran
