@@ -993,7 +993,11 @@ note names the sign-off run that the README's results come from.
    CPU-minutes at tt, ss and ff, the core cycles 511, 498 and 534
    CPU-seconds. At ff the settling run at N = 19 stalled at 346 ns and ran
    again with shorter steps (5.7), so its settling runs took 320
-   CPU-seconds against 227 and 229 at tt and ss.
+   CPU-seconds against 227 and 229 at tt and ss. The next sign-off run, of
+   commit ae34d21 with the same benches, took 16.4, 16.1 and 18.4
+   CPU-minutes for the loop bench under the host's load, over the 15 a
+   bench, and the whole run 184.3 against 145.5. The budget stays on the
+   pending list as not yet met.
 
 6 Noise estimate
 ================

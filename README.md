@@ -53,7 +53,9 @@ The table below gives each row of the specification at the three corners.
 Every row of the specification and every own row was met in the last
 sign-off run, which ended SIGNOFF PASS with all four planted faults caught.
 signoff/pending lists what is open, with the reason and the attempts made:
-the flow bench's planned CPU share, which is out of reach.
+the flow bench's planned CPU share, which is out of reach, and the whole
+run's CPU budget, which a second run of the same design missed under the
+host's load.
 
 The figures come from the whole run, `signoff run signoff/qpll.toml`, made by
 `.ci/run` on a clean clone of the commit that each table names
@@ -281,8 +283,11 @@ with shorter steps (note 5.7), which took about 100 CPU-seconds of the
 14.7. The flow took 12.9, inside the 15 a bench and over its planned share
 of 10, which the pending list names as out of reach (note 9.2). Whole runs
 of one design have moved by 11 to 25% from run to run (142.1 and 156.7
-CPU-minutes on commits c8b88a7 and b87570d), so the margins under 15 a
-bench and under 160 in all are thin.
+CPU-minutes on commits c8b88a7 and b87570d). A second run of this design
+(.ci/run on commit ae34d21, which changes only a comment and documents,
+SIGNOFF PASS) took 184.3 CPU-minutes in all, with the loop bench at 16.1 to
+18.4 a corner and the flow at 16.7, over both budgets, so the pending list
+holds the budget as not yet met.
 
 ## Plots
 
