@@ -769,3 +769,58 @@ def test_cycles_plot_is_written(tmp_path):
                 "cycles": {"run_skews": skews}, "model": skews[6:] + 1e-12}]
     loop.plot_cycles(SimpleNamespace(name="tt", workdir=tmp_path), results)
     assert (tmp_path / "cycles.png").stat().st_size > 1000
+
+
+# ---------------------------------------------------------------- release as the logic makes it
+
+def release_case(n, hz_at_tap, counts):
+    curve = SimpleNamespace(frequency=lambda v: hz_at_tap)
+    return loop.release(SimpleNamespace(counts=counts), curve, n, 0.7)
+
+
+def test_release_places_fb_late_by_two_slip_steps_and_the_sample_offset_when_slow():
+    # counts 540 + 600 against 64 N = 1216 read the 0.5 tap slow by far more than 5 N / 8
+    start = release_case(19, 19 * 250e6 * 0.98, (540, 600))
+    assert start["tap"] == 0.50
+    assert start["error"] == pytest.approx(-0.02)
+    assert start["skew_s"] == pytest.approx(2 * 0.02 * 4e-9 + 0.1e-9)
+    assert start["wait"] == 50 + 2
+
+
+def test_release_places_fb_early_when_fast_and_holds_the_06_tap_near_lock():
+    fast = release_case(19, 19 * 250e6 * 1.03, (660, 620))
+    assert fast["tap"] == 0.50 and fast["skew_s"] == pytest.approx(-(2 * 0.03 * 4e-9 + 0.1e-9))
+    near = release_case(19, 19 * 250e6 * 1.05, (600, 620))
+    assert near["tap"] == 0.60 and near["skew_s"] < 0
+
+
+def test_release_refuses_a_tap_on_the_other_side_of_lock():
+    with pytest.raises(loop.LoopError, match="wrong flip"):
+        release_case(19, 19 * 250e6 * 1.02, (540, 600))
+
+
+def test_progress_steps_write_each_mark_then_the_stop():
+    text = loop.decks.progress_steps("tran 1p 50n 0 4p", 20e-9, 50e-9)
+    lines = text.splitlines()
+    assert lines[0] == "stop when time > 2e-08" and lines[1] == "tran 1p 50n 0 4p"
+    assert [line for line in lines if line.startswith("echo")] == [
+        "echo 2e-08 5e-08 >> progress.txt", "echo 4e-08 5e-08 >> progress.txt", "echo 5e-08 5e-08 >> progress.txt"]
+    assert lines.count("resume") == 2
+
+
+def test_tap_levels_of_each_tap_and_none_else():
+    assert loop.decks.tap_levels(0.50) == {"vc_sel0": 1, "vc_sel1": 0}
+    assert loop.decks.tap_levels(0.60) == {"vc_sel0": 0, "vc_sel1": 1}
+    with pytest.raises(loop.sim.SimError):
+        loop.decks.tap_levels(0.55)
+
+
+def test_progress_line_reads_the_last_mark_of_each_run(tmp_path):
+    assert loop.progress_line(tmp_path) is None
+    for name, text in (("acquisition_n19", "2e-08 5.88e-07\n4e-08 5.88e-07\n"), ("acquisition_n12", "2e-08 5.27e-07\n")):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "progress.txt").write_text(text)
+    assert loop.progress_line(tmp_path) == "N12 at 20 of 527 ns, N19 at 40 of 588 ns"
+    (tmp_path / "acquisition_n12" / "progress.txt").write_text("2e-08 garbled\n")
+    with pytest.raises(ValueError):
+        loop.progress_line(tmp_path)
