@@ -8,7 +8,7 @@ from benches import measure, sim
 from model import calibration, corner as model_corner, loop
 
 
-def jitter(corner, blocks, outcomes):
+def jitter(corner, blocks, outcomes, loop_filter):
     """Random-jitter estimate (ps rms) from the noise bench, on the loop the calibration leaves."""
     # The noise bench is imported here so that a failure to load it fails
     # rj_ps alone, after the other figures are printed.
@@ -16,7 +16,7 @@ def jitter(corner, blocks, outcomes):
         from benches import noise
     except Exception as error:
         raise sim.SimError(f"rj_ps: benches/noise.py does not load: {error!r}") from None
-    return noise.rj_ps(corner, blocks, outcomes)
+    return noise.rj_ps(corner, blocks, outcomes, loop_filter)
 
 
 def bench(corner):
@@ -82,7 +82,7 @@ def bench(corner):
     figures["trim_constant"] = loop.TRIM_CONSTANT
 
     try:
-        figures["rj_ps"] = jitter(corner, blocks, outcomes)
+        figures["rj_ps"] = jitter(corner, blocks, outcomes, loop_filter)
     except sim.SimError:
         sim.report(figures)
         raise

@@ -687,7 +687,7 @@ def nominal_outcome(outcomes):
     return chosen[0]
 
 
-def rj_ps(corner, blocks, outcomes):
+def rj_ps(corner, blocks, outcomes, loop_filter):
     """Random-jitter estimate (ps rms) for the model bench: N = 19, no detector error.
 
     The loop is the model's at the lock point, and every run is made at the
@@ -695,7 +695,6 @@ def rj_ps(corner, blocks, outcomes):
     runs at 4.75 GHz.
     """
     outcome = nominal_outcome(outcomes)
-    loop_filter = blocks_measure.loop_filter(corner)
     loop = phase_noise.Loop(icp=outcome.icp_a, r=loop_filter.r, c1=loop_filter.c1, c2=loop_filter.c2, n=N_DIVIDE, kvco=outcome.kvco_hz_per_v)
     measured = measure(corner, outcome.case.band, outcome.case.code, N_DIVIDE * phase_noise.F_REF,
                        outcome.lock_fraction)

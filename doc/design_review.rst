@@ -449,9 +449,9 @@ each finding, its severity, the fix and what covers it now.
        --corner tt``, and ss and ff, commit 92a91ac, schematic), which
        printed R 12.000, 13.800 and 10.200 kohm, C1 8.8002, 9.6802 and
        7.9202 pF and C2 224.00, 242.26 and 206.74 fF, with 23.85, 22.11 and
-       26.59 fF of vctrl load. The jitter estimate prints the same values,
-       and so did the loop bench at each corner in the sign-off run of
-       commit 03f4307.
+       26.59 fF of vctrl load. The jitter estimate takes the same filter,
+       and the loop bench printed the same values at each corner in the
+       sign-off run of commit 03f4307.
    * - F10
      - The calibration time followed a schedule. The model counted lock
        windows from cycle 132 after closing, where the logic's first window
