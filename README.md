@@ -286,8 +286,8 @@ of one design have moved by 11 to 25% from run to run (142.1 and 156.7
 CPU-minutes on commits c8b88a7 and b87570d). A second run of this design
 (.ci/run on commit ae34d21, which changes only a comment and documents,
 SIGNOFF PASS) took 184.3 CPU-minutes in all, with the loop bench at 16.1 to
-18.4 a corner and the flow at 16.7, over both budgets, so the pending list
-holds the budget as not yet met.
+18.4 a corner and the flow at 16.7, over both budgets, and a third (commit 875e5d5) took 167.0, so the
+pending list holds the budget as not yet met.
 
 ## Plots
 
