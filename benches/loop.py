@@ -50,8 +50,11 @@ FB_DRIVER_S     = 20e-12
 FB_FINE_S       = 30e-12
 RESET_S         = {"rise": 150e-12, "fall": 0.0}
 FINE_GUARD_S    = {"rise": (10e-12, 120e-12), "fall": (10e-12, 10e-12)}
+# At ff (N = 19) the 70 ps fb pacer stalled at the same instant of every
+# run whatever the Newton limits, and 60 ps ran through at every corner, so
+# 60 ps leads and 70 ps, at the same cost, is the first fallback.
 SETTLE_STEPS    = (         # (pacer periods near the edges and at fb, longest step); None: one fixed step
-    ((200e-12, 70e-12), 200e-12), ((100e-12, 50e-12), 100e-12), (None, 6e-12),
+    ((200e-12, 60e-12), 200e-12), ((200e-12, 70e-12), 200e-12), ((100e-12, 50e-12), 100e-12), (None, 6e-12),
 )
 
 # ---------------------------------------------------------------- transistor cycles

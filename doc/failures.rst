@@ -999,6 +999,27 @@ note names the sign-off run that the README's results come from.
    bench, and the whole run 184.3 against 145.5. The budget stays on the
    pending list as not yet met.
 
+5.21 Settling run stalled at ff
+   Cause: at ff and N = 19 the settling run on the 70 ps fb pacer stalled at
+   346.03 ns in every sign-off run from commit 03f4307 on, 57 ps after
+   coincident ref and fb edges in lock, the step shrinking to 2.5e-22 s with
+   the log naming the ref driver's inner node. It then ran again from the
+   start on the 100 ps and 50 ps pacers (5.9), which added 100 to 190
+   CPU-seconds to the loop bench at ff. On that deck (the sign-off run of
+   commit f420a8f at ff, load 3 to 5) the stall came at the same
+   instant with 100 Newton iterations a point allowed (itl4) and with vntol
+   1e-5, so it is not a Newton limit. A truncation tolerance of 1 ran
+   through in 177 CPU-seconds and a fb pacer of 60 ps in 139, against about
+   145 for the 70 ps run had it finished. Fix: the 60 ps pacer leads, with
+   70 ps, at the same cost, as the first fallback. With 60 ps the settling
+   decks of both N at tt, ss and ff ran through, and the lock error moved by
+   0.3 ps at most (2.34 to 2.36, 2.46 to 2.39, 2.05 to 1.85, 5.92 to 5.97,
+   2.02 to 1.72 and 1.45 to 1.72 ps for N = 19 and 12 at tt, ss and ff).
+   In the loop bench at ff (signoff sim on the fix, load about 5) the
+   settling runs took 130 and 175 CPU-seconds at N = 19 and 12 with no
+   stall, against 248 and 156 in the sign-off run of f420a8f, and the bench
+   1108.7 against 1247.2, of which the core cycles took 760.
+
 6 Noise estimate
 ================
 
