@@ -125,9 +125,10 @@ def time_corner(folder, corner, libraries):
     return read_results(text, log.name)
 
 
-def children_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def cpu_s():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def bench(folder):
@@ -150,7 +151,7 @@ def bench(folder):
     figures["area_um2"] = results["slow"]["area_um2"]
     figures["core_area_um2"] = results["slow"]["core_um2"]
     figures.update(power_figures(results))
-    figures["cpu_s"] = children_cpu_s()
+    figures["cpu_s"] = cpu_s()
     return figures
 
 

@@ -194,9 +194,15 @@ def print_figures(figures):
         print(f"{key} = {value:.6g}", flush=True)
 
 
+def bench_cpu_s():
+    """CPU time of the bench's own process and of every simulation it ran."""
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + children_cpu_s()
+
+
 def report(figures):
-    """Print the figures for signoff, with the CPU time of every simulation so far."""
-    print_figures(dict(figures, cpu_s=children_cpu_s()))
+    """Print the figures for signoff, with the bench's CPU time so far."""
+    print_figures(dict(figures, cpu_s=bench_cpu_s()))
 
 
 def main(function):

@@ -529,11 +529,11 @@ plots/phase_noise_tt.png       output phase noise at 4.75 GHz by source, an esti
 12.1 CPU
 --------
 
-Each bench prints the CPU time of its simulations. The whole sign-off run
-must stay within 160 CPU-minutes, so that CI finishes on a 2-core machine,
-and one bench at one corner within 15. The table below gives each bench's
-CPU-minutes at each corner. The planted faults rerun their rows after the
-benches and are summed by corner.
+Each bench prints the CPU time of its own process and its simulations. The
+whole sign-off run must stay within 160 CPU-minutes, so that CI finishes on
+a 2-core machine, and one bench at one corner within 15. The table below
+gives each bench's CPU-minutes at each corner. The planted faults rerun
+their rows after the benches and are summed by corner.
 
 .. generated cpu begin
 
