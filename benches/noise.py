@@ -27,7 +27,7 @@ WORKERS            = 2
 # Charge kicks into ph0
 KICKS              = 48
 KICK_SEED          = 1
-KICK_SPACING       = 3          # cycles from kick to kick
+KICK_GAP           = 2          # least cycles from kick to kick
 KICK_CHARGE        = 0.25e-15   # 1.7% of ph0's swing charge in this bench's tt run (schematic)
 KICK_WIDTH         = 4e-12
 KICK_SETTLE        = 1.2        # cycles after a kick left out of the fit
@@ -47,7 +47,7 @@ OWN_DEVICES        = ("n.xstage0.", "n.xstart0.", "n.xband_")
 # Pump and loop when the bench runs on its own
 PUMP_UNITS         = 35
 N_DIVIDE           = 19
-PFD_CYCLES         = 3
+PFD_CYCLES         = 2
 
 ESTIMATE = "estimate from simulated sensitivities and device noise (schematic)"
 ASSUMED  = (f"reference {phase_noise.REF_DBC:g} dBc/Hz at 250 MHz and divider with PFD "
@@ -450,13 +450,28 @@ def find_band(corner, target=TARGET_HZ):
     raise NoiseError(f"no band found near {target / 1e9:.3f} GHz in {SEARCH_RUNS} runs")
 
 
+def kick_positions(phases, gap=KICK_GAP):
+    """Kick positions in cycles: each at its phase, the first whole cycle at least gap after the last."""
+    positions = []
+    for phase in phases:
+        if not 0 <= phase < 1:
+            raise NoiseError(f"kick phase {phase!r} outside 0 to 1")
+        earliest = positions[-1] + gap if positions else 0.0
+        positions.append(np.ceil(earliest - phase) + phase)
+    return np.array(positions)
+
+
 def kick_plan(period):
-    """Kick times and charges: seeded phases, alternating sign."""
+    """Kick times and charges: seeded phases, alternating sign.
+
+    A kick waits for its phase at least KICK_GAP cycles after the last, which
+    leaves at least 0.75 cycles of crossings to fit after the settling.
+    """
     generator = np.random.default_rng(KICK_SEED)
     phases = (np.arange(KICKS) + generator.uniform(0, 1, KICKS)) / KICKS
     phases = phases[generator.permutation(KICKS)]
     start = SETTLE_S + REFERENCE_CYCLES * period
-    times = start + (np.arange(KICKS) * KICK_SPACING + phases) * period
+    times = start + kick_positions(phases) * period
     charges = KICK_CHARGE * np.where(np.arange(KICKS) % 2 == 0, 1.0, -1.0)
     return list(zip(times, charges))
 
@@ -472,7 +487,7 @@ class RingSensitivity:
 
 def ring_sensitivity(corner, code, period, fraction=VCTRL):
     kicks = kick_plan(period)
-    stop = SETTLE_S + (REFERENCE_CYCLES + KICKS * KICK_SPACING + 2) * period
+    stop = kicks[-1][0] + KICK_GAP * period
     table = run_ring(corner, "isf", code, fraction, stop, period, kicks)
     t = table["time"]
     nodes = [table[f"v({name})"] for name in osc.PHASES]
@@ -559,7 +574,7 @@ def reset_width(corner, code, fraction=VCTRL):
 class Measured:
     band:         int
     f_hz:         float
-    kvco:         float      # Hz/V at the control voltage run
+    kvco:         float      # Hz/V over GAIN_STEP either side of the control voltage
     ring:         phase_noise.RingNoise
     isf_rms:      float      # normalised to q_max = C vdd
     isf_dc:       float
@@ -580,13 +595,23 @@ class Measured:
             pump_duty=self.reset_s * phase_noise.F_REF, resistor=self.resistor)
 
 
-def measure(corner, band=None, code=None, f_hz=None, fraction=VCTRL):
+def curve_gain(curve, fraction, vdd, step=GAIN_STEP):
+    """Kvco (Hz/V) over step either side of the control voltage, read on a measured tuning curve."""
+    low, high = (fraction - step) * vdd, (fraction + step) * vdd
+    if low < curve.vctrl[0] or high > curve.vctrl[-1]:
+        raise NoiseError(f"tuning curve of {curve.vctrl[0]:.3f} to {curve.vctrl[-1]:.3f} V "
+                         f"does not hold {low:.3f} to {high:.3f} V")
+    return float(curve.frequency(high) - curve.frequency(low)) / (high - low)
+
+
+def measure(corner, band=None, code=None, f_hz=None, fraction=VCTRL, curve=None):
     """Every simulation the estimate needs at this corner.
 
     With band None the band is searched for at VCTRL, and with code None the
     pump runs at the code nearest PUMP_UNITS units. fraction is the control
     voltage of every run, and f_hz, the band's frequency there, saves a run
-    when known.
+    when known. curve, the band's tuning curve measured at this corner,
+    gives Kvco in place of two runs.
     """
     before = sim.children_cpu_s()
     if band is None:
@@ -602,16 +627,20 @@ def measure(corner, band=None, code=None, f_hz=None, fraction=VCTRL):
     else:
         icp = code * loop_model.unit_current(corner.vdd, corner.rfac)
 
+    kvco = None if curve is None else curve_gain(curve, fraction, corner.vdd)
+
     # Independent runs, each one ngspice at a time
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         kicked = pool.submit(ring_sensitivity, corner, band, period, fraction)
-        low = pool.submit(frequency, corner, band, fraction - GAIN_STEP, period)
-        high = pool.submit(frequency, corner, band, fraction + GAIN_STEP, period)
+        if kvco is None:
+            low = pool.submit(frequency, corner, band, fraction - GAIN_STEP, period)
+            high = pool.submit(frequency, corner, band, fraction + GAIN_STEP, period)
         pump = pool.submit(pump_noise, corner, code, fraction)
         reset = pool.submit(reset_width, corner, code, fraction)
-        kicked, low, high, reset = kicked.result(), low.result(), high.result(), reset.result()
+        if kvco is None:
+            kvco = (high.result() - low.result()) / (2 * GAIN_STEP * corner.vdd)
+        kicked, reset = kicked.result(), reset.result()
         pump_white, pump_flicker = pump.result()
-    kvco = (high - low) / (2 * GAIN_STEP * corner.vdd)
     if not kvco > 0:
         raise NoiseError("ring frequency does not rise with the control voltage")
 
@@ -697,7 +726,7 @@ def rj_ps(corner, blocks, outcomes, loop_filter):
     outcome = nominal_outcome(outcomes)
     loop = phase_noise.Loop(icp=outcome.icp_a, r=loop_filter.r, c1=loop_filter.c1, c2=loop_filter.c2, n=N_DIVIDE, kvco=outcome.kvco_hz_per_v)
     measured = measure(corner, outcome.case.band, outcome.case.code, N_DIVIDE * phase_noise.F_REF,
-                       outcome.lock_fraction)
+                       outcome.lock_fraction, outcome.case.curve)
     result, measured, loop = jitter(corner, loop, measured)
     plot(corner, result, measured)
     print(f"noise: {ESTIMATE}; {ASSUMED}", file=sys.stderr)

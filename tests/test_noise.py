@@ -7,8 +7,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from benches import noise, sim
-from model import noise as phase_noise
+from benches import noise, pfdcp, sim
+from model import noise as phase_noise, tuning
 
 CASES = pathlib.Path(__file__).parent / "cases" / "noise"
 PERIOD = 206e-12
@@ -187,6 +187,77 @@ def test_kicks_too_close_fail():
     records, _, _ = synthetic_record(kicks, np.full(20, 0.25e-15), cycles=40)
     with pytest.raises(noise.NoiseError, match="holds only"):
         noise.phase_steps(records, kicks["time"], 1.2 * PERIOD)
+
+
+# ---------------------------------------------------------------- kick plan
+
+def test_kicks_wait_for_their_phase_a_whole_gap_after_the_last():
+    positions = noise.kick_positions([0.9, 0.1, 0.5, 0.4, 0.4], gap=2)
+    assert positions == pytest.approx([0.9, 3.1, 5.5, 8.4, 10.4])
+
+
+def test_kick_plan_keeps_every_seeded_phase_within_one_cycle_of_the_gap():
+    plan = noise.kick_plan(PERIOD)
+    times = np.array([when for when, _ in plan]) / PERIOD
+    gaps = np.diff(times)
+    assert len(plan) == noise.KICKS
+    assert np.all(gaps >= noise.KICK_GAP - 1e-9) and np.all(gaps < noise.KICK_GAP + 1)
+    phases = np.sort(np.mod(times - noise.SETTLE_S / PERIOD, 1.0))
+    assert np.array_equal(np.floor(phases * noise.KICKS), np.arange(noise.KICKS))
+    assert [charge for _, charge in plan[:3]] == [noise.KICK_CHARGE, -noise.KICK_CHARGE, noise.KICK_CHARGE]
+
+
+@pytest.mark.parametrize("phase", [1.0, -0.1, float("nan")])
+def test_kick_phase_outside_a_cycle_fails(phase):
+    with pytest.raises(noise.NoiseError, match="outside 0 to 1"):
+        noise.kick_positions([0.2, phase])
+
+
+# ---------------------------------------------------------------- gain and reset
+
+def test_gain_is_the_secant_across_the_control_voltage():
+    # 0.5 vdd at 0.7 V: nodes at 0.315 and 0.385 V, 210 MHz apart over 70 mV
+    curve = tuning.TuningCurve([0.0, 0.315, 0.35, 0.385, 0.7], [3.0e9, 4.0e9, 4.2e9, 4.21e9, 5.0e9])
+    assert noise.curve_gain(curve, 0.5, 0.7) == pytest.approx(3.0e9, rel=1e-12)
+
+
+def test_gain_past_the_curve_fails():
+    curve = tuning.TuningCurve([0.0, 0.35, 0.7], [3.0e9, 4.0e9, 5.0e9])
+    with pytest.raises(noise.NoiseError, match="does not hold"):
+        noise.curve_gain(curve, 0.97, 0.7)
+
+
+def pulse_table(edges, widths, delay=40e-12):
+    """up and dn pulses starting delay after each edge, with their widths in ps."""
+    t = np.arange(0, edges[-1] + 1e-9, 1e-12)
+    table = {"time": t}
+    for name, column in (("v(up)", 0), ("v(dn)", 1)):
+        v = np.zeros_like(t)
+        for edge, width in zip(edges, widths):
+            v[(t >= edge + delay) & (t < edge + delay + width[column] * 1e-12)] = 0.7
+        table[name] = v
+    return table
+
+
+def fake_reset(monkeypatch, widths):
+    def run(corner, name, text, expect=()):
+        edges = [1e-9 + k * pfdcp.T_REF for k in range(len(widths))]
+        return SimpleNamespace(table=lambda filename: pulse_table(edges, widths))
+    monkeypatch.setattr(noise.sim, "run", run)
+    monkeypatch.setattr(noise, "reset_deck", lambda corner, code, fraction: ("", [1e-9 + k * pfdcp.T_REF
+                                                                                for k in range(len(widths))]))
+
+
+def test_reset_width_leaves_out_the_first_cycle(monkeypatch):
+    fake_reset(monkeypatch, [(80, 90), (49, 52)])
+    width = noise.reset_width(SimpleNamespace(vdd=0.7), 30)
+    assert width == pytest.approx(50.5e-12, abs=1e-16)
+
+
+def test_reset_without_its_pulse_fails(monkeypatch):
+    fake_reset(monkeypatch, [(49, 52), (0, 52)])
+    with pytest.raises(noise.NoiseError, match="no single reset pulse"):
+        noise.reset_width(SimpleNamespace(vdd=0.7), 30)
 
 
 # ---------------------------------------------------------------- ring phase noise
