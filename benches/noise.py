@@ -27,7 +27,7 @@ WORKERS            = 2
 # Charge kicks into ph0
 KICKS              = 48
 KICK_SEED          = 1
-KICK_GAP           = 2          # least cycles from kick to kick
+KICK_SPACING       = 3          # cycles from kick to kick
 KICK_CHARGE        = 0.25e-15   # 1.7% of ph0's swing charge in this bench's tt run (schematic)
 KICK_WIDTH         = 4e-12
 KICK_SETTLE        = 1.2        # cycles after a kick left out of the fit
@@ -48,6 +48,7 @@ OWN_DEVICES        = ("n.xstage0.", "n.xstart0.", "n.xband_")
 PUMP_UNITS         = 35
 N_DIVIDE           = 19
 PFD_CYCLES         = 2
+RESET_TAIL_S       = 0.4e-9     # after the last edge; the pulses end within 0.13 ns at ss (schematic)
 
 ESTIMATE = "estimate from simulated sensitivities and device noise (schematic)"
 ASSUMED  = (f"reference {phase_noise.REF_DBC:g} dBc/Hz at 250 MHz and divider with PFD "
@@ -391,7 +392,7 @@ def enable_after(delay):
 def reset_deck(corner, code, fraction=VCTRL):
     """PFD on the pump with ref and fb edges together, for the reset pulse width."""
     edges = [1e-9 + k * pfdcp.T_REF for k in range(PFD_CYCLES)]
-    stop = edges[-1] + 1e-9
+    stop = edges[-1] + RESET_TAIL_S
     body = sim.DRIVER + f"""
 Vdd vdd 0 {{vdd}}
 Vref ref_src 0 {pfdcp.clock_pwl(edges)}
@@ -450,28 +451,13 @@ def find_band(corner, target=TARGET_HZ):
     raise NoiseError(f"no band found near {target / 1e9:.3f} GHz in {SEARCH_RUNS} runs")
 
 
-def kick_positions(phases, gap=KICK_GAP):
-    """Kick positions in cycles: each at its phase, the first whole cycle at least gap after the last."""
-    positions = []
-    for phase in phases:
-        if not 0 <= phase < 1:
-            raise NoiseError(f"kick phase {phase!r} outside 0 to 1")
-        earliest = positions[-1] + gap if positions else 0.0
-        positions.append(np.ceil(earliest - phase) + phase)
-    return np.array(positions)
-
-
 def kick_plan(period):
-    """Kick times and charges: seeded phases, alternating sign.
-
-    A kick waits for its phase at least KICK_GAP cycles after the last, which
-    leaves at least 0.75 cycles of crossings to fit after the settling.
-    """
+    """Kick times and charges: seeded phases, alternating sign."""
     generator = np.random.default_rng(KICK_SEED)
     phases = (np.arange(KICKS) + generator.uniform(0, 1, KICKS)) / KICKS
     phases = phases[generator.permutation(KICKS)]
     start = SETTLE_S + REFERENCE_CYCLES * period
-    times = start + kick_positions(phases) * period
+    times = start + (np.arange(KICKS) * KICK_SPACING + phases) * period
     charges = KICK_CHARGE * np.where(np.arange(KICKS) % 2 == 0, 1.0, -1.0)
     return list(zip(times, charges))
 
@@ -487,7 +473,7 @@ class RingSensitivity:
 
 def ring_sensitivity(corner, code, period, fraction=VCTRL):
     kicks = kick_plan(period)
-    stop = kicks[-1][0] + KICK_GAP * period
+    stop = SETTLE_S + (REFERENCE_CYCLES + KICKS * KICK_SPACING + 2) * period
     table = run_ring(corner, "isf", code, fraction, stop, period, kicks)
     t = table["time"]
     nodes = [table[f"v({name})"] for name in osc.PHASES]

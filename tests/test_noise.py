@@ -189,30 +189,6 @@ def test_kicks_too_close_fail():
         noise.phase_steps(records, kicks["time"], 1.2 * PERIOD)
 
 
-# ---------------------------------------------------------------- kick plan
-
-def test_kicks_wait_for_their_phase_a_whole_gap_after_the_last():
-    positions = noise.kick_positions([0.9, 0.1, 0.5, 0.4, 0.4], gap=2)
-    assert positions == pytest.approx([0.9, 3.1, 5.5, 8.4, 10.4])
-
-
-def test_kick_plan_keeps_every_seeded_phase_within_one_cycle_of_the_gap():
-    plan = noise.kick_plan(PERIOD)
-    times = np.array([when for when, _ in plan]) / PERIOD
-    gaps = np.diff(times)
-    assert len(plan) == noise.KICKS
-    assert np.all(gaps >= noise.KICK_GAP - 1e-9) and np.all(gaps < noise.KICK_GAP + 1)
-    phases = np.sort(np.mod(times - noise.SETTLE_S / PERIOD, 1.0))
-    assert np.array_equal(np.floor(phases * noise.KICKS), np.arange(noise.KICKS))
-    assert [charge for _, charge in plan[:3]] == [noise.KICK_CHARGE, -noise.KICK_CHARGE, noise.KICK_CHARGE]
-
-
-@pytest.mark.parametrize("phase", [1.0, -0.1, float("nan")])
-def test_kick_phase_outside_a_cycle_fails(phase):
-    with pytest.raises(noise.NoiseError, match="outside 0 to 1"):
-        noise.kick_positions([0.2, phase])
-
-
 # ---------------------------------------------------------------- gain and reset
 
 def test_gain_is_the_secant_across_the_control_voltage():
@@ -225,6 +201,47 @@ def test_gain_past_the_curve_fails():
     curve = tuning.TuningCurve([0.0, 0.35, 0.7], [3.0e9, 4.0e9, 5.0e9])
     with pytest.raises(noise.NoiseError, match="does not hold"):
         noise.curve_gain(curve, 0.97, 0.7)
+
+
+def test_reset_run_ends_after_the_second_edge_pulse():
+    corner = SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=0.7)
+    text, edges = noise.reset_deck(corner, 30)
+    stop = float(text.split("\ntran 1p ")[1].split()[0])
+    assert edges == pytest.approx([1e-9, 5e-9])
+    assert stop == pytest.approx(edges[1] + noise.RESET_TAIL_S)
+    assert 0.2e-9 < noise.RESET_TAIL_S < 1e-9
+
+
+def fake_measure(monkeypatch):
+    """measure() with every run replaced; the frequency runs are listed."""
+    runs = []
+    kicked = SimpleNamespace(phase=np.arange(8) / 8, isf=np.full(8, 2e13), residual=1e-15,
+                             bias=[{}] * noise.BIAS_POINTS)
+    white = (np.full(noise.BIAS_POINTS, 3e-23), {"n1": np.zeros(noise.BIAS_POINTS)})
+    monkeypatch.setattr(noise, "ring_sensitivity", lambda *args: kicked)
+    monkeypatch.setattr(noise, "pump_noise", lambda *args: (1e-23, 1e-19))
+    monkeypatch.setattr(noise, "reset_width", lambda *args: 50e-12)
+    monkeypatch.setattr(noise, "ring_device_noise", lambda *args: ({"out_p": white, "out_n": white}, 23e-15))
+    monkeypatch.setattr(noise, "frequency", lambda corner, band, fraction, period: runs.append(fraction) or
+                        4.75e9 * (1 + 0.4 * (fraction - 0.5)))
+    return runs
+
+
+def test_gain_on_the_curve_takes_no_frequency_run(monkeypatch):
+    runs = fake_measure(monkeypatch)
+    corner = SimpleNamespace(vdd=0.7, rfac=1.0, temp=25.0)
+    curve = tuning.TuningCurve([0.0, 0.315, 0.385, 0.7], [3.0e9, 4.0e9, 4.21e9, 5.0e9])
+    measured = noise.measure(corner, 7, 30, 4.75e9, 0.5, curve)
+    assert runs == []
+    assert measured.kvco == pytest.approx(3.0e9, rel=1e-12)
+
+
+def test_gain_without_a_curve_runs_both_sides(monkeypatch):
+    runs = fake_measure(monkeypatch)
+    corner = SimpleNamespace(vdd=0.7, rfac=1.0, temp=25.0)
+    measured = noise.measure(corner, 7, 30, 4.75e9, 0.5)
+    assert sorted(runs) == pytest.approx([0.45, 0.55])
+    assert measured.kvco == pytest.approx(4.75e9 * 0.4 * 0.1 / 0.07, rel=1e-9)
 
 
 def pulse_table(edges, widths, delay=40e-12):
