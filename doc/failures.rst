@@ -1028,6 +1028,19 @@ note names the sign-off run that the README's results come from.
    devices count at its node (they carry all but 2e-4 of the white noise
    elsewhere), and white noise above 1e-18 A^2/Hz now fails the bench.
 
+6.6 Capacitance of one frozen bias point, open
+   Cause: in the model bench at tt on commit f420a8f (signoff sim
+   signoff/qpll.toml model --corner tt, schematic) the AC run at bias point
+   17 of the frozen deck read 22.9 F on ph0, where the other 31 points read
+   22 to 26 fF. The noise into ph0 at that point was about 1000 times its
+   neighbours', nearly all of it from one buffer device (n.xbuf0.n2), as in
+   6.5. The mean capacitance, and with it isf_rms and isf_dc, came out
+   garbled (1.14e13 and -2.2e12, against 0.38 and -0.07 at ss). The
+   stage's own devices read the same noise there as at the neighbouring
+   points, so rj_ps is not affected. Open: the capacitance of a bias point
+   is not checked. The bias points of the kick plan tried in 8.6 (commit
+   157ada3) read 22 to 27 fF at every point.
+
 7 Logic
 =======
 
@@ -1158,6 +1171,74 @@ note names the sign-off run that the README's results come from.
    to 0.03 ps with that PFD. With the PFD as built again (commit e58ae21)
    the model bench at ff with doubled loads met every row, with a jitter of
    1.03 ps, in 212 CPU-seconds.
+
+8.6 Model bench CPU
+   Cause: the bench took 3.2, 2.8 and 3.5 CPU-minutes at tt, ss and ff in
+   the sign-off run of commit 03f4307, more under the host's load, and the
+   fault pump_diode_first_cut runs it again at every corner. A copy of the bench that timed each ngspice run at tt on
+   commit f420a8f (load about 4.6) spent 249 CPU-seconds in 60 runs: 136
+   in the 49 ring runs, 83 in the kicked run of the jitter estimate, 12 in
+   its two Kvco runs, 9 in the reset run, 6 in the frozen-bias runs and 4
+   in the rest. Fix: two cuts in the jitter estimate, which leave every
+   run of the model itself as it was.
+
+   - Kvco is read on the model's curve of the band, over the same 0.05 vdd
+     either side of the lock point, in place of two runs of the ring. The
+     estimate's loop already took the model's Kvco, so this moves only the
+     printed kvco_ghz_per_v: 4.0307 against 4.0315 GHz/V at tt, 4.7981
+     against 4.7840 at ss and 3.3257 against 3.3237 at ff. The curve's
+     runs take one step a band, 50 a cycle at 0.65 vdd, where the two runs
+     took 100 a cycle.
+   - The reset pulse is read at the second of two reference edges instead
+     of the second and third of three, and the run ends 0.4 ns after that
+     edge instead of 1 ns. The third edge's pulses had matched the
+     second's within 1e-5 ps, and reset_ps is unchanged at every corner.
+
+   The table below compares the two commits back to back on each corner
+   (signoff sim signoff/qpll.toml model --corner C, commit a30cbb0 against
+   f420a8f, schematic and model).
+
+   ======  ===============  ===============  ==============
+   corner  f420a8f cpu_s    a30cbb0 cpu_s    load average
+   ======  ===============  ===============  ==============
+   tt      246.4            218.1            3.0 to 5.1
+   ss      218.9            198.1            3.1 to 5.1
+   ff      316.2            289.3            3.1 to 4.8
+   ======  ===============  ===============  ==============
+
+   In the timed copy at tt (commit a30cbb0) the bench made 58 runs against
+   60, simulated 131.1 ns against 140.7, and took 37591 time points and
+   139947 Newton iterations against 42315 and 152332, about 6.5% of its
+   CPU by the old runs' shares. Every row and every other printed figure
+   equalled the old run's, but for lock points and bandwidths up to 1.4e-4
+   of themselves apart, where runs of commit f420a8f at the same corner
+   read them up to 3.4e-4 apart. The bench is not repeatable at that
+   level: two cases that share a band take the band's curve while the
+   other's lock-point run may or may not be done, and each ring run's time
+   step and length follow the runs done before it (band 4's step differed
+   by 4% between two runs at tt, and its frequency at 0.6 vdd by 2.3e-4).
+
+   The ring runs and the kicked run, which neither cut touches, took 219 of
+   the 249 CPU-seconds. Tried and dropped:
+
+   - Kicks that wait for their phase at least two cycles after the last,
+     where the three-cycle grid leaves two to four (commit 157ada3, the
+     same command at each corner). The kicked run fell from 32.4 to 27.1
+     ns at tt and the bench to 229 CPU-seconds, but the measured kick
+     phases moved by up to 0.07 cycles, so the sensitivity was sampled at
+     other phases, and rj_ps moved by -0.3%, -1.0% and +1.9% at tt, ss and
+     ff.
+   - One cycle fewer counted at each ring point, read on the waveforms of
+     the timed copy's run of commit f420a8f. The ring runs' frequencies
+     feed whole counts and decisions, and that run's count of band 8 at
+     0.65 vdd lay 0.033 counts under the next (593.967). Counting the first
+     two settled cycles of each one-point run would cut those runs by
+     about a third, but it moved the frequencies by up to 2.7e-4, that
+     count to 594 and code_n18 from 31 to 30.
+   - A save list of the kicked run's eight phases (its first 8 ns), and the
+     KLU solver on one ring run, each run alone in ngspice: the CPU stayed
+     within the host's spread, since loading the devices takes 92% of a
+     ring run.
 
 9 Logic flow
 ============
