@@ -48,7 +48,7 @@ OWN_DEVICES        = ("n.xstage0.", "n.xstart0.", "n.xband_")
 PUMP_UNITS         = 35
 N_DIVIDE           = 19
 PFD_CYCLES         = 2
-RESET_TAIL_S       = 0.4e-9     # after the last edge; the pulses end within 0.13 ns at ss (schematic)
+RESET_TAIL_S       = 0.4e-9     # after the last edge; this bench's pulses end within 0.13 ns of it at ss (schematic)
 
 ESTIMATE = "estimate from simulated sensitivities and device noise (schematic)"
 ASSUMED  = (f"reference {phase_noise.REF_DBC:g} dBc/Hz at 250 MHz and divider with PFD "
