@@ -47,7 +47,8 @@ OWN_DEVICES        = ("n.xstage0.", "n.xstart0.", "n.xband_")
 # Pump and loop when the bench runs on its own
 PUMP_UNITS         = 35
 N_DIVIDE           = 19
-PFD_CYCLES         = 3
+PFD_CYCLES         = 2
+RESET_TAIL_S       = 0.4e-9     # after the last edge; this bench's pulses end within 0.13 ns of it at ss (schematic)
 
 ESTIMATE = "estimate from simulated sensitivities and device noise (schematic)"
 ASSUMED  = (f"reference {phase_noise.REF_DBC:g} dBc/Hz at 250 MHz and divider with PFD "
@@ -391,7 +392,7 @@ def enable_after(delay):
 def reset_deck(corner, code, fraction=VCTRL):
     """PFD on the pump with ref and fb edges together, for the reset pulse width."""
     edges = [1e-9 + k * pfdcp.T_REF for k in range(PFD_CYCLES)]
-    stop = edges[-1] + 1e-9
+    stop = edges[-1] + RESET_TAIL_S
     body = sim.DRIVER + f"""
 Vdd vdd 0 {{vdd}}
 Vref ref_src 0 {pfdcp.clock_pwl(edges)}
@@ -559,7 +560,7 @@ def reset_width(corner, code, fraction=VCTRL):
 class Measured:
     band:         int
     f_hz:         float
-    kvco:         float      # Hz/V at the control voltage run
+    kvco:         float      # Hz/V over GAIN_STEP either side of the control voltage
     ring:         phase_noise.RingNoise
     isf_rms:      float      # normalised to q_max = C vdd
     isf_dc:       float
@@ -580,13 +581,23 @@ class Measured:
             pump_duty=self.reset_s * phase_noise.F_REF, resistor=self.resistor)
 
 
-def measure(corner, band=None, code=None, f_hz=None, fraction=VCTRL):
+def curve_gain(curve, fraction, vdd, step=GAIN_STEP):
+    """Kvco (Hz/V) over step either side of the control voltage, read on a measured tuning curve."""
+    low, high = (fraction - step) * vdd, (fraction + step) * vdd
+    if low < curve.vctrl[0] or high > curve.vctrl[-1]:
+        raise NoiseError(f"tuning curve of {curve.vctrl[0]:.3f} to {curve.vctrl[-1]:.3f} V "
+                         f"does not hold {low:.3f} to {high:.3f} V")
+    return float(curve.frequency(high) - curve.frequency(low)) / (high - low)
+
+
+def measure(corner, band=None, code=None, f_hz=None, fraction=VCTRL, curve=None):
     """Every simulation the estimate needs at this corner.
 
     With band None the band is searched for at VCTRL, and with code None the
     pump runs at the code nearest PUMP_UNITS units. fraction is the control
     voltage of every run, and f_hz, the band's frequency there, saves a run
-    when known.
+    when known. curve, the band's tuning curve measured at this corner,
+    gives Kvco in place of two runs.
     """
     before = sim.children_cpu_s()
     if band is None:
@@ -602,16 +613,20 @@ def measure(corner, band=None, code=None, f_hz=None, fraction=VCTRL):
     else:
         icp = code * loop_model.unit_current(corner.vdd, corner.rfac)
 
+    kvco = None if curve is None else curve_gain(curve, fraction, corner.vdd)
+
     # Independent runs, each one ngspice at a time
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         kicked = pool.submit(ring_sensitivity, corner, band, period, fraction)
-        low = pool.submit(frequency, corner, band, fraction - GAIN_STEP, period)
-        high = pool.submit(frequency, corner, band, fraction + GAIN_STEP, period)
+        if kvco is None:
+            low = pool.submit(frequency, corner, band, fraction - GAIN_STEP, period)
+            high = pool.submit(frequency, corner, band, fraction + GAIN_STEP, period)
         pump = pool.submit(pump_noise, corner, code, fraction)
         reset = pool.submit(reset_width, corner, code, fraction)
-        kicked, low, high, reset = kicked.result(), low.result(), high.result(), reset.result()
+        if kvco is None:
+            kvco = (high.result() - low.result()) / (2 * GAIN_STEP * corner.vdd)
+        kicked, reset = kicked.result(), reset.result()
         pump_white, pump_flicker = pump.result()
-    kvco = (high - low) / (2 * GAIN_STEP * corner.vdd)
     if not kvco > 0:
         raise NoiseError("ring frequency does not rise with the control voltage")
 
@@ -697,7 +712,7 @@ def rj_ps(corner, blocks, outcomes, loop_filter):
     outcome = nominal_outcome(outcomes)
     loop = phase_noise.Loop(icp=outcome.icp_a, r=loop_filter.r, c1=loop_filter.c1, c2=loop_filter.c2, n=N_DIVIDE, kvco=outcome.kvco_hz_per_v)
     measured = measure(corner, outcome.case.band, outcome.case.code, N_DIVIDE * phase_noise.F_REF,
-                       outcome.lock_fraction)
+                       outcome.lock_fraction, outcome.case.curve)
     result, measured, loop = jitter(corner, loop, measured)
     plot(corner, result, measured)
     print(f"noise: {ESTIMATE}; {ASSUMED}", file=sys.stderr)

@@ -7,8 +7,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from benches import noise, sim
-from model import noise as phase_noise
+from benches import noise, pfdcp, sim
+from model import noise as phase_noise, tuning
 
 CASES = pathlib.Path(__file__).parent / "cases" / "noise"
 PERIOD = 206e-12
@@ -187,6 +187,94 @@ def test_kicks_too_close_fail():
     records, _, _ = synthetic_record(kicks, np.full(20, 0.25e-15), cycles=40)
     with pytest.raises(noise.NoiseError, match="holds only"):
         noise.phase_steps(records, kicks["time"], 1.2 * PERIOD)
+
+
+# ---------------------------------------------------------------- gain and reset
+
+def test_gain_is_the_secant_across_the_control_voltage():
+    # 0.5 vdd at 0.7 V: nodes at 0.315 and 0.385 V, 210 MHz apart over 70 mV
+    curve = tuning.TuningCurve([0.0, 0.315, 0.35, 0.385, 0.7], [3.0e9, 4.0e9, 4.2e9, 4.21e9, 5.0e9])
+    assert noise.curve_gain(curve, 0.5, 0.7) == pytest.approx(3.0e9, rel=1e-12)
+
+
+def test_gain_past_the_curve_fails():
+    curve = tuning.TuningCurve([0.0, 0.35, 0.7], [3.0e9, 4.0e9, 5.0e9])
+    with pytest.raises(noise.NoiseError, match="does not hold"):
+        noise.curve_gain(curve, 0.97, 0.7)
+
+
+def test_reset_run_ends_after_the_second_edge_pulse():
+    corner = SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=0.7)
+    text, edges = noise.reset_deck(corner, 30)
+    stop = float(text.split("\ntran 1p ")[1].split()[0])
+    assert edges == pytest.approx([1e-9, 5e-9])
+    assert stop == pytest.approx(edges[1] + noise.RESET_TAIL_S)
+    assert 0.2e-9 < noise.RESET_TAIL_S < 1e-9
+
+
+def fake_measure(monkeypatch):
+    """measure() with every run replaced; the frequency runs are listed."""
+    runs = []
+    kicked = SimpleNamespace(phase=np.arange(8) / 8, isf=np.full(8, 2e13), residual=1e-15,
+                             bias=[{}] * noise.BIAS_POINTS)
+    white = (np.full(noise.BIAS_POINTS, 3e-23), {"n1": np.zeros(noise.BIAS_POINTS)})
+    monkeypatch.setattr(noise, "ring_sensitivity", lambda *args: kicked)
+    monkeypatch.setattr(noise, "pump_noise", lambda *args: (1e-23, 1e-19))
+    monkeypatch.setattr(noise, "reset_width", lambda *args: 50e-12)
+    monkeypatch.setattr(noise, "ring_device_noise", lambda *args: ({"out_p": white, "out_n": white}, 23e-15))
+    monkeypatch.setattr(noise, "frequency", lambda corner, band, fraction, period: runs.append(fraction) or
+                        4.75e9 * (1 + 0.4 * (fraction - 0.5)))
+    return runs
+
+
+def test_gain_on_the_curve_takes_no_frequency_run(monkeypatch):
+    runs = fake_measure(monkeypatch)
+    corner = SimpleNamespace(vdd=0.7, rfac=1.0, temp=25.0)
+    curve = tuning.TuningCurve([0.0, 0.315, 0.385, 0.7], [3.0e9, 4.0e9, 4.21e9, 5.0e9])
+    measured = noise.measure(corner, 7, 30, 4.75e9, 0.5, curve)
+    assert runs == []
+    assert measured.kvco == pytest.approx(3.0e9, rel=1e-12)
+
+
+def test_gain_without_a_curve_runs_both_sides(monkeypatch):
+    runs = fake_measure(monkeypatch)
+    corner = SimpleNamespace(vdd=0.7, rfac=1.0, temp=25.0)
+    measured = noise.measure(corner, 7, 30, 4.75e9, 0.5)
+    assert sorted(runs) == pytest.approx([0.45, 0.55])
+    assert measured.kvco == pytest.approx(4.75e9 * 0.4 * 0.1 / 0.07, rel=1e-9)
+
+
+def pulse_table(edges, widths, delay=40e-12):
+    """up and dn pulses starting delay after each edge, with their widths in ps."""
+    t = np.arange(0, edges[-1] + 1e-9, 1e-12)
+    table = {"time": t}
+    for name, column in (("v(up)", 0), ("v(dn)", 1)):
+        v = np.zeros_like(t)
+        for edge, width in zip(edges, widths):
+            v[(t >= edge + delay) & (t < edge + delay + width[column] * 1e-12)] = 0.7
+        table[name] = v
+    return table
+
+
+def fake_reset(monkeypatch, widths):
+    def run(corner, name, text, expect=()):
+        edges = [1e-9 + k * pfdcp.T_REF for k in range(len(widths))]
+        return SimpleNamespace(table=lambda filename: pulse_table(edges, widths))
+    monkeypatch.setattr(noise.sim, "run", run)
+    monkeypatch.setattr(noise, "reset_deck", lambda corner, code, fraction: ("", [1e-9 + k * pfdcp.T_REF
+                                                                                for k in range(len(widths))]))
+
+
+def test_reset_width_leaves_out_the_first_cycle(monkeypatch):
+    fake_reset(monkeypatch, [(80, 90), (49, 52)])
+    width = noise.reset_width(SimpleNamespace(vdd=0.7), 30)
+    assert width == pytest.approx(50.5e-12, abs=1e-16)
+
+
+def test_reset_without_its_pulse_fails(monkeypatch):
+    fake_reset(monkeypatch, [(49, 52), (0, 52)])
+    with pytest.raises(noise.NoiseError, match="no single reset pulse"):
+        noise.reset_width(SimpleNamespace(vdd=0.7), 30)
 
 
 # ---------------------------------------------------------------- ring phase noise
