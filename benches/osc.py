@@ -19,8 +19,11 @@ TARGETS_GHZ = (3.0, 4.75)
 SEEDS       = range(1, 6)
 WORKERS     = 2
 
-# Control levels of each run, as fractions of vdd, in the order applied
-TABLE_LEVELS = (calibration.CHECK_TAP, WINDOW[0], calibration.SEARCH_TAP, WINDOW[1])
+# Control levels of each run, as fractions of vdd, in the order applied.
+# The search reads the check tap only on the band where it ends for each N,
+# so the band runs leave it out and that band's sweep gives it.
+BAND_LEVELS  = (WINDOW[0], calibration.SEARCH_TAP, WINDOW[1])
+TABLE_LEVELS = tuple(sorted(BAND_LEVELS + (calibration.CHECK_TAP,)))
 SLOPE_LEVELS = tuple(np.round(np.linspace(*LOCK_REGION, 7), 3))
 SWEEP_LEVELS = (0.0,) + SLOPE_LEVELS + (1.0,)
 
@@ -210,14 +213,22 @@ def estimate_hz(pilots, code, fraction):
 
 
 def estimate_from_table(table, code, fraction):
-    """Frequency of a measured band at any level, to size its sweep."""
-    levels = sorted(table)
+    """Frequency of a measured band at any level, to size its sweep, from the taps run on that band."""
+    levels = [level for level in sorted(table) if np.isfinite(table[level][code])]
+    if not levels:
+        raise OscError(f"band {code} has no measured level to size a run from")
     hz = [table[level][code] for level in levels]
     if fraction < levels[0]:
         return hz[0] * (1 + FINE_SLOPE * (fraction - levels[0]))
     if fraction > levels[-1]:
         return hz[-1] * (1 + FINE_SLOPE * (fraction - levels[-1]))
     return float(np.interp(fraction, levels, hz))
+
+
+def time_step(estimate, code, levels):
+    """Step of a run: 50 steps to the fastest cycle among the levels, at most MAX_STEP_S."""
+    fastest = min(1 / estimate(code, level) for level in levels)
+    return min(fastest / STEPS_PER_CYCLE, MAX_STEP_S)
 
 
 def staircase(vdd, levels, periods):
@@ -332,7 +343,7 @@ def run_stairs(corner, runs, estimate):
             body = bench_body(corner, code, levels[0] * corner.vdd, stop, step, stairs=points, probes=PHASES)
             return sim.deck(corner, f"osc {name}", body, blocks=["vco", "vco_load"])
 
-        jobs.append((name, make_text, min(min(periods) / STEPS_PER_CYCLE, MAX_STEP_S)))
+        jobs.append((name, make_text, time_step(estimate, code, levels)))
         windows.append(level_windows)
     hz, watts = [], []
     for result, level_windows in zip(run_retrying(corner, jobs), windows):
@@ -381,29 +392,46 @@ def pilot(corner):
 
 
 def band_table(corner, pilots):
-    """Every band at the window's ends and the search and check taps: {level: frequencies}."""
-    runs = [(f"band{code:02d}", code, TABLE_LEVELS) for code in CODES]
+    """Every band at the window's ends and the search tap: {level: frequencies}."""
+    runs = [(f"band{code:02d}", code, BAND_LEVELS) for code in CODES]
     hz, _ = run_stairs(corner, runs, lambda code, level: estimate_hz(pilots, code, level))
-    return {level: hz[:, column] for column, level in enumerate(TABLE_LEVELS)}
+    return {level: hz[:, column] for column, level in enumerate(BAND_LEVELS)}
 
 
-def search(table, n):
+def search(table, n, check=True):
     """Band that the calibration's search and check pick for N, on the bench's own table."""
     def frequency(code, tap):
         if tap not in table:
             raise OscError(f"search asked for tap {tap} that the band table does not hold")
+        if not np.isfinite(table[tap][code]):
+            raise OscError(f"search asked for band {code} at tap {tap}, which was not run")
         return table[tap][code]
 
     try:
-        return calibration.search_band(calibration.table_decision(frequency, n * calibration.F_REF))
+        return calibration.search_band(calibration.table_decision(frequency, n * calibration.F_REF), check)
     except calibration.CalibrationError as error:
         raise OscError(f"N = {n}: {error}") from error
+
+
+def checked_bands(table, settings=SETTINGS):
+    """Bands on which the search's check reads the check tap: where the search alone ends."""
+    return sorted({search(table, n, check=False) for n in settings})
 
 
 def sweep(corner, codes, table):
     runs = [(f"sweep{code:02d}", code, SWEEP_LEVELS) for code in codes]
     hz, watts = run_stairs(corner, runs, lambda code, level: estimate_from_table(table, code, level))
     return dict(zip(codes, hz)), dict(zip(codes, watts))
+
+
+def check_column(swept):
+    """Each swept band's frequency at the check tap, NaN on the other bands."""
+    if calibration.CHECK_TAP not in SWEEP_LEVELS:
+        raise OscError(f"the sweep does not hold the check tap {calibration.CHECK_TAP}")
+    column = np.full(len(CODES), np.nan)
+    for code, hz in swept.items():
+        column[code] = hz[SWEEP_LEVELS.index(calibration.CHECK_TAP)]
+    return column
 
 
 def start_up(corner, pilots):
@@ -444,7 +472,8 @@ def write_outputs(corner, table, picks, swept, slopes):
         writer = csv.writer(handle)
         writer.writerow(["code"] + [f"f_ghz_at_{level:.2f}vdd" for level in sorted(table)])
         for code in CODES:
-            writer.writerow([code] + [f"{table[level][code] / 1e9:.5f}" for level in sorted(table)])
+            writer.writerow([code] + [f"{table[level][code] / 1e9:.5f}" if np.isfinite(table[level][code]) else ""
+                                      for level in sorted(table)])
     with open(corner.workdir / "osc_sweep.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "vctrl_v", "vctrl_fraction", "f_ghz"])
@@ -492,10 +521,18 @@ def bench(corner):
 
     table = band_table(corner, pilots)
     overlaps = band_overlaps(table[WINDOW[0]], table[WINDOW[1]])
-    picks = {n: search(table, n) for n in SETTINGS}
 
+    # sweep where the search ends, check there, then sweep a band the check moves to
+    swept, watts = sweep(corner, checked_bands(table), table)
+    table[calibration.CHECK_TAP] = check_column(swept)
+    picks = {n: search(table, n) for n in SETTINGS}
     codes = sorted(set(picks.values()))
-    swept, watts = sweep(corner, codes, table)
+    moved = [code for code in codes if code not in swept]
+    if moved:
+        more, more_watts = sweep(corner, moved, table)
+        swept.update(more)
+        watts.update(more_watts)
+    swept = {code: swept[code] for code in codes}
     region = [SWEEP_LEVELS.index(level) for level in SLOPE_LEVELS]
     vctrl = np.array(SLOPE_LEVELS) * corner.vdd
     slopes = {n: slope_spread(vctrl, swept[picks[n]][region]) for n in SETTINGS}

@@ -308,11 +308,35 @@ def test_estimate_between_the_pilots():
     assert osc.estimate_hz(pilots, 0, 1.0) > osc.estimate_hz(pilots, 0, 0.0)
 
 
+def test_step_from_the_fastest_level_in_either_order():
+    def estimate(code, level):
+        return 5e9 * (1 + level)
+    fastest = 1 / (50 * 8.5e9)
+    assert osc.time_step(estimate, 0, (0.3, 0.6, 0.7)) == pytest.approx(fastest)
+    assert osc.time_step(estimate, 0, (0.7, 0.6, 0.3)) == pytest.approx(fastest)
+    assert osc.time_step(estimate, 0, (0.35,)) == pytest.approx(1 / (50 * 6.75e9))
+
+
+def test_step_of_a_slow_band_is_capped():
+    assert osc.time_step(lambda code, level: 1e9, 31, (0.3,)) == osc.MAX_STEP_S
+
+
 def test_estimate_from_table_inside_and_beyond():
     table = {0.3: np.array([4e9]), 0.7: np.array([5e9])}
     assert osc.estimate_from_table(table, 0, 0.5) == pytest.approx(4.5e9)
     assert osc.estimate_from_table(table, 0, 0.0) < 4e9
     assert osc.estimate_from_table(table, 0, 1.0) > 5e9
+
+
+def test_estimate_skips_a_tap_not_run_on_the_band():
+    table = {0.3: np.array([4e9]), 0.35: np.array([np.nan]), 0.7: np.array([5e9])}
+    assert osc.estimate_from_table(table, 0, 0.35) == pytest.approx(4.125e9)
+    assert osc.estimate_from_table(table, 0, 0.5) == pytest.approx(4.5e9)
+
+
+def test_estimate_without_a_measured_level_fails():
+    with pytest.raises(osc.OscError, match="band 0"):
+        osc.estimate_from_table({0.3: np.array([np.nan])}, 0, 0.5)
 
 
 # ---------------------------------------------------------------- search on the table
@@ -326,4 +350,63 @@ def test_search_without_its_tap_fails():
 def test_search_beyond_the_bank_fails():
     table = {level: np.full(32, 1e9) for level in osc.TABLE_LEVELS}
     with pytest.raises(osc.OscError, match="N = 12"):
+        osc.search(table, 12)
+
+
+# ---------------------------------------------------------------- check tap
+
+def linear_table():
+    # 8 GHz at band 0 down to 2 GHz at band 31 at the search tap
+    return {0.3: np.linspace(7e9, 1.7e9, 32), 0.6: np.linspace(8e9, 2e9, 32), 0.7: np.linspace(8.5e9, 2.1e9, 32)}
+
+
+def test_checked_bands_are_where_the_search_alone_ends():
+    # slowest band above 3 GHz is 25, above 4.75 GHz is 16
+    assert osc.checked_bands(linear_table(), (12, 19)) == [16, 25]
+    assert osc.checked_bands(linear_table(), (19, 12)) == [16, 25]
+
+
+def test_check_takes_the_next_band_when_still_fast():
+    table = linear_table()
+    table[0.35] = np.full(32, np.nan)
+    table[0.35][25] = 3.1e9
+    assert osc.search(table, 12) == 26
+    table[0.35][25] = 2.9e9
+    assert osc.search(table, 12) == 25
+
+
+def test_check_on_a_band_not_run_fails():
+    table = linear_table()
+    table[0.35] = np.full(32, np.nan)
+    table[0.35][24] = 3.1e9
+    with pytest.raises(osc.OscError, match="band 25"):
+        osc.search(table, 12)
+
+
+def test_search_alone_needs_no_check_tap():
+    assert osc.search(linear_table(), 12, check=False) == 25
+
+
+def test_check_column_from_the_sweeps():
+    # each sweep rises by 1 GHz a level, so the check tap reads its index plus the band's offset
+    index = osc.SWEEP_LEVELS.index(osc.calibration.CHECK_TAP)
+    swept = {25: 3e9 + 1e9 * np.arange(len(osc.SWEEP_LEVELS)), 16: 4e9 + 1e9 * np.arange(len(osc.SWEEP_LEVELS))}
+    column = osc.check_column(swept)
+    assert column[25] == pytest.approx(3e9 + 1e9 * index)
+    assert column[16] == pytest.approx(4e9 + 1e9 * index)
+    assert np.count_nonzero(np.isfinite(column)) == 2
+
+
+def test_search_checks_on_the_swept_band():
+    table = linear_table()
+    swept = {25: np.full(len(osc.SWEEP_LEVELS), 3.1e9), 16: np.full(len(osc.SWEEP_LEVELS), 4.7e9)}
+    table[osc.calibration.CHECK_TAP] = osc.check_column(swept)
+    assert osc.search(table, 12) == 26
+    assert osc.search(table, 19) == 16
+
+
+def test_check_column_without_sweeps_fails_the_search():
+    table = linear_table()
+    table[osc.calibration.CHECK_TAP] = osc.check_column({})
+    with pytest.raises(osc.OscError, match="not run"):
         osc.search(table, 12)
