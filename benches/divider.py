@@ -119,8 +119,35 @@ def summary(rows):
 # Decks
 # ---------------------------------------------------------------------------
 
-def bench_body(corner, n, tstop, step):
+def counted_stop(vdd, step, tstop, count_from, tail):
+    """Control lines that end a run a tail after the fb edges it counts.
+
+    The run pauses at count_from, then at each rising fb edge, and ends tail
+    after the last one, or at tstop. A finished run is never resumed, since
+    resume starts it again from zero, so a pause within half a step of tstop
+    ends the run.
+    """
+    last = f"{tstop - step / 2:.6g}"
+    edge = []
+    for condition in ("<", ">"):
+        edge += [f"  if time[length(time)-1] < {last}",
+                 "    delete all",
+                 f"    stop when v(fb) {condition} {vdd / 2:.4g}",
+                 "    resume",
+                 "  end"]
+    return "\n".join([f"repeat {SETTLE_PERIODS + COUNT_PERIODS + 1}", *edge, "end",
+                      f"let tail_end = time[length(time)-1] + {tail:.6g}",
+                      f"if time[length(time)-1] < {last}",
+                      "  delete all",
+                      "  stop when time > $&tail_end",
+                      "  resume",
+                      "end"])
+
+
+def bench_body(corner, n, tstop, step, count_from=None, tail=None):
+    """Ring, divider and loads; with count_from and tail the run ends a tail after its counted fb edges."""
     vdd = corner.vdd
+    tstop = float(f"{tstop:.4g}")
     vctrl = VCTRL_FRACTION * vdd
     bands = "".join(static_level(f"b{i}", f"b{i}", (BAND_CODE >> i) & 1) for i in range(5))
     ratio = "".join(static_level(f"n{i}", f"n{i}", (n >> i) & 1) for i in range(5))
@@ -161,14 +188,16 @@ cgates_fb fb vss {FB_GATES_F:g}
 .control
 set wr_vecnames
 set wr_singlescale
+{"" if count_from is None else f"stop when time > {count_from:.6g}"}
 tran {step:.4g} {tstop:.4g} 0 {step:.4g} uic
+{"" if count_from is None else counted_stop(vdd, step, tstop, count_from, tail)}
 wrdata wave.dat v(fin) v(fb) i(vdivider)
 .endc
 """
 
 
-def deck(corner, name, n, tstop, step):
-    return sim.deck(corner, f"divider {name}", bench_body(corner, n, tstop, step),
+def deck(corner, name, n, tstop, step, count_from=None, tail=None):
+    return sim.deck(corner, f"divider {name}", bench_body(corner, n, tstop, step, count_from, tail),
                     blocks=["vco", "vco_load", "divider"])
 
 
@@ -212,7 +241,9 @@ def count_runs(corner, fin_hz):
     jobs = []
     for n in SETTINGS:
         tstop = run_length(n, period)
-        jobs.append((f"n{n:02d}", deck(corner, f"n{n:02d}", n, tstop, period / STEPS_PER_CYCLE), ()))
+        text = deck(corner, f"n{n:02d}", n, tstop, period / STEPS_PER_CYCLE,
+                    count_from=START_S + period, tail=TAIL_CYCLES * period)
+        jobs.append((f"n{n:02d}", text, ()))
     rows, records = [], []
     for n, result in zip(SETTINGS, sim.run_many(corner, jobs, workers=WORKERS)):
         table = result.table("wave.dat")

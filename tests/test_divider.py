@@ -2,6 +2,7 @@
 # test_divider.py: ring-cycle counts between feedback edges
 # ---------------------------------------------------------------------------
 import pathlib
+import subprocess
 
 import numpy as np
 import pytest
@@ -280,3 +281,56 @@ def test_fb_edge_ahead_of_the_first_ring_edge_is_skipped():
     errors, counts = divider.count_errors(t, fin, fb, VDD, n, start=start)
     assert errors == 0
     assert list(counts) == [n] * divider.COUNT_PERIODS
+
+
+# ---------------------------------------------------------------- run ended after the counted edges
+
+def pulse_run(tmp_path, tstop, count_from=100e-12, tail=300e-12, step=1e-12):
+    """fb pulsed every 200 ps, first rising through mid-rail at 55 ps: the time of the last sample and the log."""
+    control = divider.counted_stop(VDD, step, tstop, count_from, tail)
+    deck = f"""* counted stop
+vfb fb 0 pulse(0 {VDD} 50p 10p 10p 90p 200p)
+rload fb 0 1k
+.control
+set wr_vecnames
+stop when time > {count_from:.6g}
+tran {step:.4g} {tstop:.4g} 0 {step:.4g}
+{control}
+wrdata wave.dat v(fb)
+.endc
+.end
+"""
+    (tmp_path / "stop.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "stop.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0
+    t = np.loadtxt(tmp_path / "wave.dat", skiprows=1, ndmin=2)[:, 0]
+    return t, run.stdout + run.stderr
+
+
+def test_run_ends_a_tail_after_the_fifth_counted_edge(tmp_path):
+    # counted from 100 ps: rising edges at 255, 455, 655, 855 and 1055 ps
+    assert divider.SETTLE_PERIODS + divider.COUNT_PERIODS + 1 == 5
+    t, _ = pulse_run(tmp_path, 4e-9)
+    assert t[-1] == pytest.approx(1055e-12 + 300e-12, abs=3e-12)
+    assert np.all(np.diff(t) > 0)
+
+
+def test_run_that_reaches_its_stop_is_not_started_again(tmp_path):
+    t, log = pulse_run(tmp_path, 0.6e-9)
+    assert t[-1] == pytest.approx(0.6e-9)
+    assert np.all(np.diff(t) > 0)
+    assert "run starting" not in log.lower()
+
+
+def test_counted_stop_waits_for_low_then_high_at_mid_rail():
+    lines = divider.counted_stop(VDD, 5e-12, 10e-9, 0.4e-9, 0.2e-9).splitlines()
+    conditions = [line.split("when ")[1] for line in lines if "stop when v(fb)" in line]
+    assert conditions == ["v(fb) < 0.35", "v(fb) > 0.35"]
+    guards = {line.split("< ")[1] for line in lines if line.strip().startswith("if time")}
+    assert guards == {"9.9975e-09"}
+
+
+def test_timing_run_has_no_counted_stop():
+    corner = sim.Corner("tt", "tt", VDD, 25, 1, 1, 1, pathlib.Path("h"), pathlib.Path("n"), pathlib.Path("w"))
+    assert "stop when" not in divider.bench_body(corner, 8, 1.2e-9, 4e-12)
+    assert "stop when v(fb)" in divider.bench_body(corner, 8, 5e-9, 5e-12, count_from=0.4e-9, tail=0.2e-9)
