@@ -23,7 +23,6 @@ WORKERS     = 2
 # The search reads the check tap only on the band where it ends for each N,
 # so the band runs leave it out and that band's sweep gives it.
 BAND_LEVELS  = (WINDOW[0], calibration.SEARCH_TAP, WINDOW[1])
-TABLE_LEVELS = tuple(sorted(BAND_LEVELS + (calibration.CHECK_TAP,)))
 SLOPE_LEVELS = tuple(np.round(np.linspace(*LOCK_REGION, 7), 3))
 SWEEP_LEVELS = (0.0,) + SLOPE_LEVELS + (1.0,)
 

@@ -70,6 +70,36 @@ note names the sign-off run that the README's results come from.
    eight nodes over 1.5 cycles a level, and two short pilot runs to size the
    others.
 
+   Later the band runs left out the check tap (0.35 vdd), which the search
+   reads only on the band where it ends for each N. The sweep of that band
+   holds the tap, so the check is read there, and a band that the check
+   moves to gets a sweep of its own. At tt, ss and ff the check moved no
+   band, so the bench made its 52, 50 and 52 runs with 24.8, 38.7 and
+   16.2 ns less simulated time. The next table gives the counts of the old
+   and new bench, run back to back at each corner (signoff sim
+   signoff/qpll.toml osc, commits f420a8f and 27047e7, each with a
+   temporary rusage line in its decks, load average 2.1 to 5.3, schematic).
+
+   ======  =================  ===================  ================
+   Corner  Time points        Newton iterations    CPU-seconds
+   ======  =================  ===================  ================
+   tt      35898 to 31677     136949 to 120444     212 to 202
+   ss      37739 to 32312     132228 to 112830     235 to 201
+   ff      36843 to 32806     143421 to 127637     262 to 227
+   ======  =================  ===================  ================
+
+   The 0.3 vdd level now comes first in its run, and the fast bands read it
+   up to 0.06% lower at tt and 0.25% lower at ss. The least overlap
+   therefore moved from 59.86 to 59.97% at tt and from 58.28 to 58.67% at
+   ss. The old bench's band and sweep runs read one operating point 0.05 to
+   0.08% apart at tt and 0.09 to 0.22% apart at ss, so these moves lie
+   within the table's own resolution. The sweeps are now sized without the
+   check tap, and the slope spread moved from 9.06 to 8.83% at tt. The old
+   bench with every window shifted by 10 ps gave 8.97%, with one N's figure
+   0.24 points off (osc bench at tt on commit f420a8f with a first settle
+   of 0.21 ns, schematic), so the spread resolves about a quarter of a
+   point. Every band pick was unchanged.
+
 1.10 Band range with doubled wire loads, open
    Cause: at ss with every wire load doubled, band 0 runs under 4.25 GHz at
    the 0.6 vdd search tap and at 4.36 GHz at the top of the window, so the
@@ -218,6 +248,16 @@ note names the sign-off run that the README's results come from.
    for the first two and note 8.5 the fix of the third.
    The runs of the ring as built are in Doubled wire loads, section 3.1.
 
+1.11 First settle of 0.1 ns
+   Cause: with the check tap left out of the band runs (1.9), the wait
+   before a staircase's first level was also cut from 0.2 to 0.1 ns. From
+   its initial levels the ring at band 0 rings for about 0.4 ns and then
+   creeps up by about 0.05% a nanosecond (band 0 held at 0.3 vdd for 2.5 ns
+   at tt, a deck outside the bench, schematic). Band 0 read 0.21% low at
+   0.3 vdd against 0.06% with the 0.2 ns wait, and the least overlap moved
+   from 59.86 to 60.17% against 59.97% (osc bench at tt on commit f420a8f
+   with the changes, schematic). Fix: the first settle stays at 0.2 ns.
+
 2 Divider
 =========
 
@@ -245,6 +285,37 @@ note names the sign-off run that the README's results come from.
 2.5 Start-up fb edge at ss
    Cause: an fb edge 30 ps after start came before the first counted ring
    edges. Fix: such an edge is skipped.
+
+2.6 Divider bench CPU
+   Cause: each count run was long enough for its first counted fb edge to
+   come a whole fb period after start, but that edge comes within a few
+   ring cycles of start. Up to 20 ring cycles then ran after the last
+   counted edge (N = 19 at tt ran to 11.47 ns with its fifth counted edge at
+   9.14 ns). Fix: the run pauses at each rising fb edge from one ring cycle
+   after start and ends two ring cycles after the fifth, with the old length
+   as its limit. In a scratch deck, resume started a finished run again from
+   zero, so a pause within half a step of the limit ends the run. Each pause
+   restarts the step control, which moved the ring's edges by up to 0.2 ps.
+   The next table gives the counts of the old and new bench, run back to
+   back at each corner (signoff sim signoff/qpll.toml divider, commits
+   f420a8f and 27047e7, each with a temporary rusage line in its decks,
+   load average 2.7 to 4.9, schematic).
+
+   ======  =================  ===================  ================
+   Corner  Time points        Newton iterations    CPU-seconds
+   ======  =================  ===================  ================
+   tt      14900 to 13440     62716 to 56327       176 to 171
+   ss      14758 to 12908     60960 to 53384       183 to 177
+   ff      15072 to 13975     66033 to 60461       206 to 197
+   ======  =================  ===================  ================
+
+   Every count was unchanged. The power is a mean from start to the end of
+   the run, and it moved from 30.50 to 30.62 uW at tt, from 19.94 to
+   20.01 uW at ss and from 47.30 to 47.71 uW at ff. The old runs cut at the
+   new ends give the same moves within 0.02%, so they come from where in
+   the fb cycle a run ends. The lowest input frequency moved by 0.004, 0.001
+   and 0.035% at tt, ss and ff, against the 0.026% by which the nine old
+   runs at ff differ.
 
 3 PFD, pump and preset
 ======================

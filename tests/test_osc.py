@@ -348,7 +348,7 @@ def test_search_without_its_tap_fails():
 
 
 def test_search_beyond_the_bank_fails():
-    table = {level: np.full(32, 1e9) for level in osc.TABLE_LEVELS}
+    table = {level: np.full(32, 1e9) for level in osc.BAND_LEVELS + (osc.calibration.CHECK_TAP,)}
     with pytest.raises(osc.OscError, match="N = 12"):
         osc.search(table, 12)
 
