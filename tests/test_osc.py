@@ -410,3 +410,30 @@ def test_check_column_without_sweeps_fails_the_search():
     table[osc.calibration.CHECK_TAP] = osc.check_column({})
     with pytest.raises(osc.OscError, match="not run"):
         osc.search(table, 12)
+
+
+def test_band_the_check_moves_to_gets_its_own_sweep(monkeypatch, tmp_path):
+    # band 25 is still fast at the check tap for N = 12, so N = 12 takes band 26
+    calls, printed = [], {}
+
+    def fake_sweep(corner, codes, table):
+        calls.append(list(codes))
+        levels = np.array(osc.SWEEP_LEVELS)
+        hz = {code: table[0.6][code] * (1 + 0.5 * (levels - 0.6)) for code in codes}
+        if 25 in hz:
+            hz[25] = np.full(levels.size, 3.1e9)
+        return hz, {code: np.full(levels.size, 1e-4) for code in codes}
+
+    corner = osc.sim.Corner("tt", "tt", VDD, 25, 1, 1, 1, tmp_path, tmp_path, tmp_path)
+    monkeypatch.setattr(osc, "check_cells", lambda corner: None)
+    monkeypatch.setattr(osc, "pilot", lambda corner: {0: 8e9, 31: 2e9})
+    monkeypatch.setattr(osc, "band_table", lambda corner, pilots: linear_table())
+    monkeypatch.setattr(osc, "sweep", fake_sweep)
+    monkeypatch.setattr(osc, "start_up", lambda corner, pilots: 0)
+    monkeypatch.setattr(osc, "write_outputs", lambda *args: None)
+    monkeypatch.setattr(osc.sim, "report", printed.update)
+    osc.bench(corner)
+    finals = osc.checked_bands(linear_table())
+    assert calls == [finals, [26]]
+    assert printed["band_n12"] == 26
+    assert printed["band_n19"] == osc.search(linear_table(), 19, check=False)
