@@ -507,8 +507,26 @@ def ring_device_noise(corner, code, bias, fraction=VCTRL):
             for device, coefficient in devices.items():
                 flicker.setdefault(device, []).append(coefficient)
         nodes[port] = (np.array(white), {d: np.array(c) for d, c in flicker.items()})
-    capacitance = np.mean([result.values[f"cap_{i:02d}"] for i in range(len(bias))])
-    return nodes, float(capacitance)
+    return nodes, node_capacitance([result.values[f"cap_{i:02d}"] for i in range(len(bias))])
+
+
+def node_capacitance(values):
+    """Ring node capacitance over the bias points: their median.
+
+    One point's AC run can read farads where the rest read femtofarads
+    (a buffer device's glitch, note 6.6), so the median is taken, and a
+    run with more than a quarter of its points off by 2 times fails.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise NoiseError("garbled bias-point capacitances")
+    median = float(np.median(values))
+    if not median > 0:
+        raise NoiseError(f"median bias-point capacitance of {median:g} F")
+    strays = np.count_nonzero((values < median / 2) | (values > 2 * median))
+    if strays > values.size // 4:
+        raise NoiseError(f"{strays} of {values.size} bias-point capacitances are over 2 times off their median")
+    return median
 
 
 def pump_code(corner):

@@ -1120,7 +1120,7 @@ note names the sign-off run that the README's results come from.
    devices count at its node (they carry all but 2e-4 of the white noise
    elsewhere), and white noise above 1e-18 A^2/Hz now fails the bench.
 
-6.6 Capacitance of one frozen bias point, open
+6.6 Capacitance of one frozen bias point
    Cause: in the model bench at tt on commit f420a8f (signoff sim
    signoff/qpll.toml model --corner tt, schematic) the AC run at bias point
    17 of the frozen deck read 22.9 F on ph0, where the other 31 points read
@@ -1129,9 +1129,12 @@ note names the sign-off run that the README's results come from.
    6.5. The mean capacitance, and with it isf_rms and isf_dc, came out
    garbled (1.14e13 and -2.2e12, against 0.38 and -0.07 at ss). The
    stage's own devices read the same noise there as at the neighbouring
-   points, so rj_ps is not affected. Open: the capacitance of a bias point
-   is not checked. The bias points of the kick plan tried in 8.6 (commit
-   157ada3) read 22 to 27 fF at every point.
+   points, so rj_ps is not affected. The bias points of the kick plan
+   tried in 8.6 (commit 157ada3) read 22 to 27 fF at every point. Fix: the
+   node capacitance is the median over the bias points, and a run with
+   more than a quarter of them over 2 times off the median fails. In the
+   model bench at tt on the fix (signoff sim, schematic) isf_rms read
+   0.373 and isf_dc -0.072, and rj_ps 1.44485 ps as before.
 
 7 Logic
 =======

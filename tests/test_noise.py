@@ -424,3 +424,22 @@ def test_nominal_outcome_in_both_orders(order):
 def test_missing_nominal_outcome_fails():
     with pytest.raises(noise.NoiseError, match="0 outcomes"):
         noise.nominal_outcome([outcome(19, 0.01), outcome(18, 0.0)])
+
+
+# ---------------------------------------------------------------- node capacitance
+
+def test_node_capacitance_is_the_median_and_passes_one_glitched_point():
+    values = [22e-15, 24e-15, 26e-15, 25e-15, 22.9, 23e-15, 24e-15, 26e-15]
+    assert noise.node_capacitance(values) == pytest.approx(24.5e-15)
+    assert noise.node_capacitance(values[::-1]) == pytest.approx(24.5e-15)
+
+
+def test_node_capacitance_with_many_stray_points_fails():
+    with pytest.raises(noise.NoiseError, match="over 2 times"):
+        noise.node_capacitance([24e-15, 24e-15, 24e-15, 1.0, 2.0, 1e-18, 24e-15, 24e-15])
+
+
+@pytest.mark.parametrize("bad", [[], [24e-15, float("nan")], [0.0, 0.0, 0.0], [[24e-15]]])
+def test_garbled_node_capacitance_fails(bad):
+    with pytest.raises(noise.NoiseError):
+        noise.node_capacitance(bad)
