@@ -33,11 +33,11 @@ RETRIES      = (("1e-18", STEP_MAX), (CHARGE_TOL, "20p"), (None, "5p"))
 
 # ---------------------------------------------------------------- search
 
-PROBE_PCT    = 0.25        # period differences of the two interpolation runs
 RESOLUTION   = 0.05        # half width of the final bracket, percent
 SPAN_PCT     = 3.0         # flip point searched in -SPAN_PCT..+SPAN_PCT
 TRIM_CYCLES  = 32
 TRIM_FB_RATIO = 1.3        # fb period during the trim; the detector trims on ref alone
+TRIM_KEPT    = 0.1e-9      # end of the trim run kept in its output
 SLOW_RATIOS  = (1.8, 0.6)
 PUMP_SCALE   = 1.05        # pump A against pump B in the mismatch copy
 PUMP_DEVICE  = "N3"        # pump A in bs_pump
@@ -66,19 +66,27 @@ class Sample:
 
 # ---------------------------------------------------------------- measurement
 
+def final_level(table, name):
+    if name not in table or len(table[name]) == 0:
+        raise DecisionError(f"no {name} in the run's table")
+    value = float(table[name][-1])
+    if not np.isfinite(value):
+        raise DecisionError(f"{name} at the end of the run is not a number")
+    return value
+
+
+def comparator_fired(table, vdd):
+    return final_level(table, "v(x1.fdone)") >= 0.8 * vdd
+
+
 def read_decision(table, vdd, fired=True):
     """Decision at the end of a run: True for fast (fb period shorter).
 
     The level must be clean, and the comparator must have fired when fired is set.
     """
-    for name in ("v(dec)", "v(x1.fdone)"):
-        if name not in table or len(table[name]) == 0:
-            raise DecisionError(f"no {name} in the run's table")
-    dec = float(table["v(dec)"][-1])
-    done = float(table["v(x1.fdone)"][-1])
-    if not (np.isfinite(dec) and np.isfinite(done)):
-        raise DecisionError("decision is not a number")
-    if fired and done < 0.8 * vdd:
+    dec = final_level(table, "v(dec)")
+    done = final_level(table, "v(x1.fdone)")
+    if fired and not comparator_fired(table, vdd):
         raise DecisionError(f"comparator never fired (fdone {done:.3f} V)")
     if 0.2 * vdd < dec < 0.8 * vdd:
         raise DecisionError(f"decision is not a logic level ({dec:.3f} V)")
@@ -132,59 +140,64 @@ def bracket(samples):
     return low, high
 
 
-def flip_point(decide, start=None, probe=PROBE_PCT, resolution=RESOLUTION, span=SPAN_PCT):
+def flip_point(decide, start=0.0, resolution=RESOLUTION, span=SPAN_PCT):
     """Period difference (percent) at which the decision turns slow, and the input difference there.
 
-    decide maps a period difference to a Sample. Without a start, two runs at
-    -probe and +probe give the input difference as a line, and the trimmed
-    detector should flip where it crosses zero; with a start (a related
-    detector's flip point) that point is taken instead. One decision on each
-    side of it, a resolution away, confirms it; the upper one is skipped when
-    the lower one already reads slow. Without confirmation the search strides
-    away from it, doubling each stride, and then halves the bracket. The point returned is the middle of a bracket no wider than
-    twice the resolution, set by decisions alone.
+    decide maps a period difference to a Sample. The first decision is taken at
+    start, and the search walks from it towards the flip point, two
+    resolutions a step and doubling the stride from the third step on. Once it
+    has a decision on each side, it halves the bracket until that is no wider
+    than twice the resolution. The point returned is the bracket's middle, set
+    by decisions alone.
     """
-    if not 0 < resolution < probe <= span:
-        raise ValueError("need 0 < resolution < probe <= span")
+    if not 0 < resolution < span:
+        raise ValueError("need 0 < resolution < span")
+    if not np.isfinite(start):
+        raise ValueError("start of the search is not a number")
+    width = 2 * resolution
     samples = []
 
     def add(difference_pct):
         if all(abs(s.difference_pct - difference_pct) > 1e-9 for s in samples):
             samples.append(decide(difference_pct))
 
-    if start is None:
-        add(-probe)
-        add(probe)
-        slope, intercept = difference_line(samples)
-        start = -intercept / slope
-    guess = float(np.clip(start, -span + resolution, span - resolution))
-    add(guess - resolution)
-    if samples[-1].fast:
-        add(guess + resolution)
-
-    stride = 4 * resolution
+    add(float(np.clip(start, -span, span)))
+    steps = 0
     while True:
         low, high = bracket(samples)
-        if low is not None and high is not None and high - low <= 2 * resolution * (1 + 1e-9):
-            break
-        tried = [s.difference_pct for s in samples]
-        if low is None and min(tried) <= -span:
+        if low is not None and high is not None:
+            if high - low <= width * (1 + 1e-9):
+                break
+            add(0.5 * (low + high))
+            continue
+        if low is None and min(s.difference_pct for s in samples) <= -span:
             raise DecisionError(f"reads slow down to -{span}%: flip point outside the span")
-        if high is None and max(tried) >= span:
+        if high is None and max(s.difference_pct for s in samples) >= span:
             raise DecisionError(f"reads fast up to +{span}%: flip point outside the span")
-        lower = -span if low is None else low
-        upper = span if high is None else high
-        step = low + stride if low is not None and low > guess else high - stride
-        stride *= 2
-        if step <= lower + resolution:
-            step = -span if low is None else 0.5 * (lower + upper)
-        elif step >= upper - resolution:
-            step = span if high is None else 0.5 * (lower + upper)
-        add(step)
+        stride = width * 2 ** max(steps - 1, 0)
+        steps += 1
+        add(float(np.clip(high - stride if low is None else low + stride, -span, span)))
 
+    return bracket_point(samples) + (samples,)
+
+
+def bracket_point(samples):
+    """Middle of the bracket, and the input difference there from the line through every sample."""
+    low, high = bracket(samples)
+    if low is None or high is None:
+        raise DecisionError("no decision on one side of the flip point")
     point = 0.5 * (low + high)
     slope, intercept = difference_line(samples)
-    return point, float(intercept + slope * point), samples
+    return point, float(intercept + slope * point)
+
+
+def halved(decide, samples):
+    """The search carried one decision further, at the middle of its bracket."""
+    low, high = bracket(samples)
+    if low is None or high is None:
+        raise DecisionError("no bracket to halve")
+    samples = samples + [decide(0.5 * (low + high))]
+    return bracket_point(samples) + (samples,)
 
 
 def order_thresholds(point):
@@ -257,8 +270,13 @@ def state_ic(state):
                      for i in range(0, len(names), 8))
 
 
-def body(fb_period, run_window, trim_window, stop, state):
-    """Deck body; with a saved state every node starts there, else every node starts at 0 V (uic)."""
+def body(fb_period, run_window, trim_window, stop, state, stored_from=0.0):
+    """Deck body; with a saved state every node starts there, else every node starts at 0 V (uic).
+
+    Points before stored_from are simulated but not kept or written.
+    """
+    if not 0 <= stored_from < stop:
+        raise ValueError("stored stretch must end at the stop")
     run_start = REF_DELAY + RUN_DELAY
 
     # Every node is pinned at its saved level while ngspice solves the
@@ -287,7 +305,7 @@ X1   ref fb run trim dec vdd 0 bandsel
 Xld  dec decl vdd 0 bench_drive
 {ic}
 .control
-tran 2p {stop:.6g} 0 {STEP_MAX}{start}
+tran 2p {stop:.6g} {stored_from:.6g} {STEP_MAX}{start}
 set wr_vecnames
 set wr_singlescale
 wrdata bandsel.dat {" ".join(PROBES)}{save}
@@ -295,11 +313,22 @@ wrdata bandsel.dat {" ".join(PROBES)}{save}
 """
 
 
-def decision_stop(fb_period):
-    """End of a decision run: the fb window spans the second and third fb edges after the ref window."""
+def decision_stops(fb_period):
+    """Ends of a decision run, earliest first: the fb window spans two fb periods from an fb edge after the ref window.
+
+    The first end takes the window from the first fb edge at or after the ref
+    window's end. An edge within FB_GUARD of that end may be missed, and the
+    second end then takes the window from the next edge.
+    """
+    if not fb_period > 0:
+        raise ValueError("fb period must be positive")
     ref_window_end = REF_DELAY + 2 * REF_PERIOD
-    first = FB_DELAY + math.ceil((ref_window_end + FB_GUARD - FB_DELAY) / fb_period) * fb_period
-    return first + 2 * fb_period + STOP_MARGIN
+    caught = FB_DELAY + math.ceil((ref_window_end - FB_DELAY) / fb_period - 1e-6) * fb_period
+    missed = FB_DELAY + math.ceil((ref_window_end + FB_GUARD - FB_DELAY) / fb_period) * fb_period
+    stops = [caught + 2 * fb_period + STOP_MARGIN]
+    if missed > caught + 1e-12:
+        stops.append(missed + 2 * fb_period + STOP_MARGIN)
+    return stops
 
 
 def trim_stop():
@@ -339,10 +368,11 @@ def stalled(corner, name):
 def step_settings(text, charge_tol, step_max):
     """The deck with another charge tolerance (None: ngspice's default) and maximum step."""
     option = f".option chgtol={CHARGE_TOL}\n"
-    step = f" 0 {STEP_MAX}"
-    if text.count(option) != 1 or text.count(step) != 1:
+    tran = re.compile(rf"^(tran \S+ \S+ \S+ ){re.escape(STEP_MAX)}\b", re.MULTILINE)
+    if text.count(option) != 1 or len(tran.findall(text)) != 1:
         raise sim.SimError("deck has no single charge tolerance and maximum step to change")
-    return text.replace(option, "" if charge_tol is None else f".option chgtol={charge_tol}\n").replace(step, f" 0 {step_max}")
+    text = text.replace(option, "" if charge_tol is None else f".option chgtol={charge_tol}\n")
+    return tran.sub(lambda match: match.group(1) + step_max, text)
 
 
 def run_deck(corner, name, text, retried, first=0):
@@ -363,6 +393,24 @@ def run_deck(corner, name, text, retried, first=0):
     raise sim.SimError(f"{name}: time step stalled at every setting")
 
 
+def decision_run(run_to, fb_period, vdd, late):
+    """Table of a decision run, ended early where the comparator has fired by then.
+
+    run_to runs the deck to the end given. A run whose comparator has not fired
+    by the early end runs again to the late one, and the period goes into late
+    so that later seeds start there.
+    """
+    stops = decision_stops(fb_period)
+    if fb_period in late:
+        stops = stops[-1:]
+    for stop in stops:
+        table = run_to(stop)
+        if comparator_fired(table, vdd):
+            break
+        late.add(fb_period)
+    return table
+
+
 def trim_fb_period(ratio=TRIM_FB_RATIO):
     """fb period near ratio times the reference period that fits the trim run a whole number of times.
 
@@ -378,21 +426,79 @@ def trim_fb_period(ratio=TRIM_FB_RATIO):
 def trim(corner, seed, retried, first=0):
     """Every node's voltage after a whole offset trim, fb away from ref, run low again."""
     window = TRIM_CYCLES * REF_PERIOD
+
+    # only the last row of the state is read, so the points before it are not stored
     text = bandsel_deck(corner, f"bandsel trim seed {seed}",
-                        body(trim_fb_period(), window + REF_PERIOD, window, trim_stop(), None), seed)
+                        body(trim_fb_period(), window + REF_PERIOD, window, trim_stop(), None,
+                             stored_from=trim_stop() - TRIM_KEPT), seed)
     result = run_deck(corner, f"trim_s{seed}", text, retried, first)
     return read_state(result.workdir / "state.dat")
+
+
+@dataclasses.dataclass
+class Search:
+    """One variant's flip point search at one seed, kept so that it can go on."""
+    decide: object
+    point: float
+    flip_v: float
+    samples: list
+    halved: bool = False
+
+
+def halve_worst(searches, measure):
+    """Halve brackets until the search with the largest measure (absolute) is one that has been halved.
+
+    The worst search sets a printed figure, so that figure is read to half the
+    resolution at the cost of a decision or two.
+    """
+    searches = list(searches)
+    if not searches:
+        raise ValueError("no searches to judge")
+    while True:
+        worst = max(searches, key=lambda search: abs(measure(search)))
+        if worst.halved:
+            return
+        worst.point, worst.flip_v, worst.samples = halved(worst.decide, worst.samples)
+        worst.halved = True
+
+
+def first_guesses(points):
+    """Where the searches of the next seed start: the mean nominal flip point of the earlier seeds, and the pump5 offset."""
+    nominal, pump5 = points["nominal"], points["pump5"][:len(points["nominal"])]
+    if not nominal:
+        return 0.0, 0.0
+    if not np.all(np.isfinite(nominal + pump5)):
+        raise ValueError("earlier flip points are not numbers")
+    shift = float(np.mean(np.subtract(pump5, nominal[:len(pump5)]))) if pump5 else 0.0
+    return float(np.mean(nominal)), shift
 
 
 def bench(corner):
     check_cells(corner)
     variants = {"nominal": corner, "pump5": mismatched(corner)}
-    points = {variant: [] for variant in variants}
-    offsets, swings, retried, runs = [], [], [], 0
+    searches = {variant: [] for variant in variants}
+    swings, retried = {}, []
     errors = 0
+    late = set()
 
     def run_table(deck_corner, name, text):
         return run_deck(deck_corner, name, text, retried).table("bandsel.dat")
+
+    def decision_table(deck_corner, name, title, fb_period, seed, state):
+        def run_to(stop):
+            return run_table(deck_corner, name, bandsel_deck(deck_corner, title,
+                                                             body(fb_period, None, None, stop, state), seed))
+        return decision_run(run_to, fb_period, corner.vdd, late)
+
+    def decider(variant, deck_corner, seed, state):
+        def decide(difference_pct):
+            table = decision_table(deck_corner, f"dec_{variant}_s{seed}_{difference_pct:+.4f}",
+                                   f"bandsel decision {variant} seed {seed} at {difference_pct:+.4f}%",
+                                   REF_PERIOD * (1 + difference_pct / 100), seed, state)
+            swings.setdefault((variant, seed), []).append(float(table["v(x1.va)"][-1]))
+            return Sample(difference_pct, input_difference(table, corner.vdd, REF_DELAY + 2 * REF_PERIOD),
+                          read_decision(table, corner.vdd))
+        return decide
 
     # At ss every trim stalled at the first setting near a ref edge and was run
     # again at the tighter tolerance (commit b7542de), so once a trim has
@@ -404,30 +510,19 @@ def bench(corner):
         if f"trim_s{seed}" in retried:
             trim_first = 1
 
-        # flip point of each variant; the mismatch copy starts where the nominal one flipped
-        start = None
+        # flip point of each variant, from this corner's earlier seeds
+        guess, shift = first_guesses({variant: [search.point for search in found]
+                                      for variant, found in searches.items()})
         for variant, deck_corner in variants.items():
-            def decide(difference_pct):
-                fb_period = REF_PERIOD * (1 + difference_pct / 100)
-                text = bandsel_deck(deck_corner, f"bandsel decision {variant} seed {seed} at {difference_pct:+.4f}%",
-                                    body(fb_period, None, None, decision_stop(fb_period), state), seed)
-                table = run_table(deck_corner, f"dec_{variant}_s{seed}_{difference_pct:+.4f}", text)
-                swings.append(float(table["v(x1.va)"][-1]))
-                return Sample(difference_pct, input_difference(table, corner.vdd, REF_DELAY + 2 * REF_PERIOD),
-                              read_decision(table, corner.vdd))
-
-            point, flip_v, samples = flip_point(decide, start)
-            points[variant].append(point)
-            offsets.append(flip_v)
-            runs += len(samples)
-            start = point
+            decide = decider(variant, deck_corner, seed, state)
+            point, flip_v, samples = flip_point(decide, guess)
+            searches[variant].append(Search(decide, point, flip_v, samples))
+            guess = point + shift
 
         # slow and fast bands, and a run cut before the fb window ends
         for ratio in SLOW_RATIOS:
-            fb_period = REF_PERIOD * ratio
-            text = bandsel_deck(corner, f"bandsel ratio {ratio} seed {seed}",
-                                body(fb_period, None, None, decision_stop(fb_period), state), seed)
-            table = run_table(corner, f"band_s{seed}_r{ratio}", text)
+            table = decision_table(corner, f"band_s{seed}_r{ratio}", f"bandsel ratio {ratio} seed {seed}",
+                                   REF_PERIOD * ratio, seed, state)
             errors += read_decision(table, corner.vdd) != (ratio < 1)
 
         # run ends one ref period after the ref window, while the long fb window is still open
@@ -438,13 +533,20 @@ def bench(corner):
         table = run_table(corner, f"band_s{seed}_cut", text)
         errors += read_decision(table, corner.vdd, fired=False)
 
+    # the searches that set the printed figures are taken one decision further
+    done = [search for found in searches.values() for search in found]
+    for found in searches.values():
+        halve_worst(found, lambda search: search.point)
+    halve_worst(done, lambda search: search.flip_v)
+
     sim.report({
-        "threshold_pct": worst_threshold(points["nominal"]),
-        "threshold_mismatch_pct": worst_threshold(points["pump5"]),
+        "threshold_pct": worst_threshold(search.point for search in searches["nominal"]),
+        "threshold_mismatch_pct": worst_threshold(search.point for search in searches["pump5"]),
         "slow_band_errors": errors,
-        "swing_v": float(np.mean(swings)),
-        "flip_input_mv": 1e3 * max(offsets, key=abs),
-        "decisions": runs,
+        # every search weighs the same, however many runs it took
+        "swing_v": float(np.mean([np.mean(swing) for swing in swings.values()])),
+        "flip_input_mv": 1e3 * max((search.flip_v for search in done), key=abs),
+        "decisions": sum(len(search.samples) for search in done),
         "retried_runs": len(retried),
     })
 

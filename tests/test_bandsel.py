@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import pathlib
 
+import numpy as np
 import pytest
 
 from benches import bandsel, sim
@@ -17,6 +18,9 @@ def table(name):
 SLOPE = -4.1e-3     # V per percent, as the pump gives at tt
 START = 8.5e-9
 
+# the middle of the last bracket lies at most a resolution from the flip point
+WITHIN = bandsel.RESOLUTION * (1 + 1e-6)
+
 
 def detector(zero_pct, flip_v=0.0, slope=SLOPE, calls=None):
     """A detector whose input difference is slope * (p - zero_pct), reading fast above flip_v."""
@@ -30,47 +34,64 @@ def detector(zero_pct, flip_v=0.0, slope=SLOPE, calls=None):
 
 # ---------------------------------------------------------------- flip point
 
-def test_trimmed_detector_is_confirmed_in_four_runs():
+def test_detector_flipping_near_the_start_takes_two_runs():
     calls = []
-    point, flip_v, _ = bandsel.flip_point(detector(0.43, calls=calls))
-    assert point == pytest.approx(0.43, abs=bandsel.RESOLUTION)
-    assert flip_v == pytest.approx(0.0, abs=0.3e-3)
-    assert len(calls) == 4
+    point, flip_v, _ = bandsel.flip_point(detector(0.04, calls=calls))
+    assert point == pytest.approx(0.04, abs=WITHIN)
+    assert flip_v == pytest.approx(0.0, abs=0.25e-3)
+    assert calls == [0.0, 0.1]
 
 
 @pytest.mark.parametrize("zero, flip_v, expected", [
     (0.2, 2.05e-3, -0.3),      # fb longer order met early by the offset
     (-0.1, -3.28e-3, 0.7),     # offset the other way
-    (1.9, 0.0, 1.9),           # beyond the probe
+    (1.9, 0.0, 1.9),
     (-2.6, 0.0, -2.6),
+    (0.43, 0.0, 0.43),
 ])
 def test_flip_point_known_answers(zero, flip_v, expected):
     point, found_v, _ = bandsel.flip_point(detector(zero, flip_v))
-    assert point == pytest.approx(expected, abs=bandsel.RESOLUTION)
+    assert point == pytest.approx(expected, abs=WITHIN)
     assert found_v == pytest.approx(flip_v, abs=0.25e-3)
 
 
 def test_flip_point_tells_half_and_double_apart():
     half, _, _ = bandsel.flip_point(detector(0.4))
     double, _, _ = bandsel.flip_point(detector(0.8))
-    assert half == pytest.approx(0.4, abs=bandsel.RESOLUTION)
-    assert double == pytest.approx(0.8, abs=bandsel.RESOLUTION)
+    assert half == pytest.approx(0.4, abs=WITHIN)
+    assert double == pytest.approx(0.8, abs=WITHIN)
 
 
-def test_start_from_a_related_detector_is_confirmed_in_two_runs():
+def test_walk_steps_and_doubles_towards_the_flip_point():
+    calls = []
+    bandsel.flip_point(detector(0.55, calls=calls))
+    assert calls == pytest.approx([0.0, 0.1, 0.2, 0.4, 0.8, 0.6, 0.5])
+    calls.clear()
+    bandsel.flip_point(detector(-0.55, calls=calls))
+    assert calls == pytest.approx([0.0, -0.1, -0.2, -0.4, -0.8, -0.6, -0.5])
+
+
+def test_start_next_to_the_flip_point_is_confirmed_in_two_runs():
     calls = []
     point, flip_v, _ = bandsel.flip_point(detector(0.2, 2.05e-3, calls=calls), start=-0.31)
-    assert point == pytest.approx(-0.3, abs=bandsel.RESOLUTION)
+    assert point == pytest.approx(-0.3, abs=WITHIN)
     assert flip_v == pytest.approx(2.05e-3, abs=0.25e-3)
     assert len(calls) == 2
 
 
-@pytest.mark.parametrize("start, most", [(-0.5, 5), (-0.1, 5), (0.6, 8), (-2.9, 10)])
+@pytest.mark.parametrize("start, most", [(-0.1, 3), (-0.5, 5), (0.6, 9), (-2.9, 11), (2.9, 11)])
 def test_start_off_the_flip_point_still_finds_it(start, most):
     calls = []
-    point, _, _ = bandsel.flip_point(detector(0.2, 2.05e-3, calls=calls), start=start)
-    assert point == pytest.approx(-0.3, abs=bandsel.RESOLUTION)
+    point, _, _ = bandsel.flip_point(detector(0.2, 2.0e-3, calls=calls), start=start)
+    assert point == pytest.approx(0.2 - 2.0e-3 / -SLOPE, abs=WITHIN)
     assert len(calls) <= most
+
+
+def test_start_beyond_the_span_is_held_inside_it():
+    calls = []
+    point, _, _ = bandsel.flip_point(detector(2.95, calls=calls), start=7.0)
+    assert point == pytest.approx(2.95, abs=WITHIN)
+    assert calls[0] == pytest.approx(bandsel.SPAN_PCT)
 
 
 def test_flip_point_outside_span_fails():
@@ -115,7 +136,9 @@ def test_flip_point_rejects_bad_settings():
     with pytest.raises(ValueError):
         bandsel.flip_point(detector(0.0), resolution=0.0)
     with pytest.raises(ValueError):
-        bandsel.flip_point(detector(0.0), probe=4.0, span=3.0)
+        bandsel.flip_point(detector(0.0), resolution=4.0, span=3.0)
+    with pytest.raises(ValueError):
+        bandsel.flip_point(detector(0.0), start=float("nan"))
 
 
 # ---------------------------------------------------------------- input difference
@@ -335,3 +358,156 @@ def test_other_failures_are_not_retried(monkeypatch, tmp_path):
 def test_deck_without_step_settings_fails():
     with pytest.raises(sim.SimError):
         bandsel.step_settings(".control\ntran 2p 1e-8\n.endc\n", None, "5p")
+
+
+# ---------------------------------------------------------------- run ends
+
+def test_decision_near_equal_periods_has_one_end():
+    # fb edge 0.8 ns after the ref window, outside the guard
+    assert bandsel.decision_stops(4e-9) == pytest.approx([18.3e-9])
+    assert bandsel.decision_stops(4e-9 * 1.03) == pytest.approx([9.54e-9 + 8.24e-9 + 1e-9])
+
+
+@pytest.mark.parametrize("ratio, early, late", [(1.8, 23.9e-9, 31.1e-9), (0.6, 14.3e-9, 16.7e-9)])
+def test_fb_edge_at_the_window_end_gives_an_early_and_a_late_end(ratio, early, late):
+    assert bandsel.decision_stops(ratio * bandsel.REF_PERIOD) == pytest.approx([early, late])
+
+
+@pytest.mark.parametrize("fb_period", [0.0, -4e-9, float("nan")])
+def test_run_ends_need_a_positive_period(fb_period):
+    with pytest.raises(ValueError):
+        bandsel.decision_stops(fb_period)
+
+
+def test_comparator_fired_reads_the_done_flag():
+    assert bandsel.comparator_fired(table("fast.dat"), 0.7) is True
+    assert bandsel.comparator_fired(table("unfired.dat"), 0.7) is False
+    broken = {name: column for name, column in table("fast.dat").items() if name != "v(x1.fdone)"}
+    with pytest.raises(sim.SimError):
+        bandsel.comparator_fired(broken, 0.7)
+    broken = dict(table("fast.dat"), **{"v(x1.fdone)": np.array([0.0, float("nan")])})
+    with pytest.raises(sim.SimError):
+        bandsel.comparator_fired(broken, 0.7)
+
+
+def test_unfired_run_still_needs_its_done_flag():
+    broken = {name: column for name, column in table("unfired.dat").items() if name != "v(x1.fdone)"}
+    with pytest.raises(sim.SimError):
+        bandsel.read_decision(broken, 0.7, fired=False)
+
+
+def test_trim_keeps_only_its_end():
+    text = bandsel.body(bandsel.trim_fb_period(), 33e-9, 32e-9, 136e-9, None, stored_from=135.9e-9)
+    assert "tran 2p 1.36e-07 1.359e-07 100p uic" in text
+    changed = bandsel.step_settings(text, "1e-18", "20p")
+    assert "tran 2p 1.36e-07 1.359e-07 20p uic" in changed and ".option chgtol=1e-18" in changed
+    with pytest.raises(ValueError):
+        bandsel.body(4e-9, None, None, 18e-9, None, stored_from=18e-9)
+
+
+# ---------------------------------------------------------------- first guesses
+
+def test_first_seed_starts_at_equal_periods():
+    assert bandsel.first_guesses({"nominal": [], "pump5": []}) == (0.0, 0.0)
+
+
+def test_later_seeds_start_from_the_earlier_ones():
+    guess, shift = bandsel.first_guesses({"nominal": [0.1, 0.3], "pump5": [0.0, 0.1]})
+    assert guess == pytest.approx(0.2)
+    assert shift == pytest.approx(-0.15)
+    guess, shift = bandsel.first_guesses({"nominal": [0.0, 0.1], "pump5": [0.1, 0.3]})
+    assert guess == pytest.approx(0.05)
+    assert shift == pytest.approx(0.15)
+
+
+def test_first_guesses_need_numbers():
+    with pytest.raises(ValueError):
+        bandsel.first_guesses({"nominal": [0.1, float("nan")], "pump5": [0.0, 0.1]})
+
+
+# ---------------------------------------------------------------- halved brackets
+
+def search_of(zero, flip_v=0.0, start=0.0, calls=None):
+    decide = detector(zero, flip_v, calls=calls)
+    return bandsel.Search(decide, *bandsel.flip_point(decide, start))
+
+
+def test_halved_bracket_is_half_as_wide():
+    search = search_of(0.07)
+    assert bandsel.bracket(search.samples) == pytest.approx((0.0, 0.1))
+    point, flip_v, samples = bandsel.halved(search.decide, search.samples)
+    assert point == pytest.approx(0.075)
+    assert bandsel.bracket(samples) == pytest.approx((0.05, 0.1))
+    assert flip_v == pytest.approx(SLOPE * (0.075 - 0.07), abs=1e-9)
+
+
+def test_halving_needs_a_bracket():
+    with pytest.raises(sim.SimError):
+        bandsel.halved(detector(0.07), [bandsel.Sample(0.0, 0.3e-3, True)])
+
+
+@pytest.mark.parametrize("zeros", [(0.33, -0.57, 0.12), (-0.57, 0.12, 0.33), (0.12, 0.33, -0.57)])
+def test_worst_search_is_halved_in_either_order(zeros):
+    searches = [search_of(zero) for zero in zeros]
+    bandsel.halve_worst(searches, lambda search: search.point)
+    worst = next(search for search in searches if search.point < 0)
+    assert worst.halved and [search.halved for search in searches].count(True) == 1
+    assert worst.point == pytest.approx(-0.57, abs=WITHIN / 2)
+
+
+def test_halving_goes_on_while_the_worst_changes():
+    # -0.45 at first, -0.425 once halved, below the 0.435 of the other seed
+    searches = [search_of(-0.42), search_of(0.44, start=-0.015)]
+    assert [search.point for search in searches] == pytest.approx([-0.45, 0.435])
+    bandsel.halve_worst(searches, lambda search: search.point)
+    assert [search.halved for search in searches] == [True, True]
+    assert [search.point for search in searches] == pytest.approx([-0.425, 0.46])
+
+
+def test_halving_nothing_fails():
+    with pytest.raises(ValueError):
+        bandsel.halve_worst([], lambda search: search.point)
+
+
+# ---------------------------------------------------------------- early and late ends
+
+def ends_run(tables):
+    stops = []
+
+    def run_to(stop):
+        stops.append(stop)
+        return table(tables[len(stops) - 1])
+    return run_to, stops
+
+
+def test_band_run_that_fired_early_runs_once():
+    run_to, stops = ends_run(["fast.dat"])
+    late = set()
+    assert bandsel.read_decision(bandsel.decision_run(run_to, 7.2e-9, 0.7, late), 0.7) is True
+    assert stops == pytest.approx([23.9e-9]) and late == set()
+
+
+def test_band_run_unfired_at_the_early_end_runs_to_the_late_one():
+    run_to, stops = ends_run(["unfired.dat", "slow.dat"])
+    late = set()
+    assert bandsel.read_decision(bandsel.decision_run(run_to, 7.2e-9, 0.7, late), 0.7) is False
+    assert stops == pytest.approx([23.9e-9, 31.1e-9]) and late == {7.2e-9}
+
+    # the next seed starts at the late end
+    run_to, stops = ends_run(["slow.dat"])
+    bandsel.decision_run(run_to, 7.2e-9, 0.7, late)
+    assert stops == pytest.approx([31.1e-9])
+
+
+def test_run_unfired_at_its_last_end_still_fails():
+    run_to, stops = ends_run(["unfired.dat", "unfired.dat"])
+    with pytest.raises(sim.SimError):
+        bandsel.read_decision(bandsel.decision_run(run_to, 7.2e-9, 0.7, set()), 0.7)
+    assert len(stops) == 2
+
+
+def test_decision_near_equal_periods_runs_once_even_unfired():
+    run_to, stops = ends_run(["unfired.dat"])
+    with pytest.raises(sim.SimError):
+        bandsel.read_decision(bandsel.decision_run(run_to, 4e-9, 0.7, set()), 0.7)
+    assert stops == pytest.approx([18.3e-9])
