@@ -635,6 +635,36 @@ note names the sign-off run that the README's results come from.
    The stall itself was not found. Not fixed; the bench stays over its 8
    CPU-minutes at every corner on this loaded machine.
 
+   Commit 318d910 cut the bench again. The two interpolation runs are gone.
+   Each search walks from a first guess, two resolutions a step with the
+   stride doubled from the third step, and halves its bracket once it holds
+   a decision on each side. The nominal search starts at equal periods for
+   seed 1 and at the mean flip point of the corner's earlier seeds after
+   that, and the pump5 search at its own seed's nominal point plus the mean
+   pump5 offset of the earlier seeds. The band runs at 0.6 and 1.8 times the
+   reference period end 1 ns after the fb window that starts on the fb edge
+   falling exactly at the ref window's end, which the detector took at every
+   corner, and only a run whose comparator has not fired by then runs again
+   to the old end. The trim run stores only its last 0.1 ns, which leaves
+   the saved state bit for bit as it was. With signoff sim bandsel run on
+   commits f420a8f and 318d910 side by side at each corner, the bench took
+   603.6 against 511.9 CPU-seconds at tt (load 3.2 to 5.5), 832.4 against
+   677.0 at ss (load 2.5 to 3.9) and 790.4 against 694.0 at ff (load 1.2 to
+   2.1). The time points accepted over all runs fell from 77821 to 66133 at
+   tt, from 92807 to 75957 at ss and from 83170 to 75700 at ff, the runs
+   from 59 to 48, 63 to 45 and 61 to 55, and the decisions from 39 to 28, 43
+   to 25 and 41 to 35. The five trims are unchanged at 28846, 41790 and
+   30050 points, now 40 to 55% of the bench, since each is 136 ns against 14
+   to 24 ns for every other run. Tried: one deck for the three band runs of
+   a seed, but an ngspice run spends 0.07 s before its transient against
+   about 6 s in it; stop when and resume in the control block, to end a band
+   run as fdone rises, but resume did not go on in batch mode (ngspice 45);
+   the ss trim at 1e-17 with a 20 ps maximum step, which did not stall but
+   took 31032 iterations against 31909 at 1e-18 (seed 1, the deck of commit
+   f420a8f). At ff the seeds' flip points spread over -0.32 to +0.21%, so
+   the searches there still take 3.5 decisions each. Not fixed; the cut is 9
+   to 18% in time points and 12 to 19% in CPU, against the 40% aimed at.
+
 4.16 Margin at ff with a low swing, open
    Cause: not found. At ff, 110 C and 0.665 V the bench read 0.77% and,
    with the 5% pump mismatch, 0.97% against 1.0% (commit b7542de), and at ff
@@ -647,6 +677,36 @@ note names the sign-off run that the README's results come from.
    may be the simulator's. Every other crossing and doubled wire load read
    at most 0.66%. Not fixed; both should be run again at the default
    tolerance.
+
+4.17 Printed figures moved with the search's grid
+   Cause: the middle of a bracket lies anywhere within a resolution of the
+   flip point, so searches on two grids can read up to twice the resolution
+   apart. Taken together, the decisions of the runs below put seed 2's flip
+   at tt between +0.1500 and +0.1513%. The old search bracketed it from below
+   and read +0.102%, and the walk without the fix bracketed it from above and
+   read +0.200%, which moved threshold_pct from 0.133 to 0.200% and
+   flip_input_mv from -0.40 to -0.80 mV (signoff sim bandsel at tt on commit
+   f420a8f, and on that commit with the walk, not committed). swing_v, the
+   mean of va over the decision runs, weighed each seed by the runs its
+   search took, and moved by 1.7 mV although each seed's va stays within
+   0.07 mV over its runs. Fix: the searches that set threshold_pct,
+   threshold_mismatch_pct and flip_input_mv have their brackets halved once
+   more, two or three decisions a corner, and swing_v weighs every search the
+   same. On commit 318d910 tt reads 0.175% and -0.69 mV against 0.133% and
+   -0.40 mV, and swing_v 0.44037 V against 0.43919 V (0.44037 V with the old
+   runs weighed the same way).
+
+4.18 Decision not monotonic at ff, open
+   Cause: not found. For seed 2 at ff the nominal detector reads fast at
+   -0.108%, slow at -0.050%, fast at +0.092 and +0.171% and slow at +0.250%,
+   at input differences of -0.22, -0.48, -1.12, -1.49 and -1.86 mV, so over
+   at least 1 mV of input difference the decision follows more than the input
+   difference (signoff sim bandsel at ff, commits f420a8f and 318d910,
+   schematic). A search that keeps one bracket finds the flip nearest its
+   first guess: the old search read +0.210% for this seed and the new one
+   -0.100%, so flip_input_mv at ff moved from -1.67 to -1.19 mV, while
+   threshold_pct was set by seed 4 in both (0.300 and 0.283%). Not fixed;
+   judging the outermost wrong decision of a seed needs a scan over the band.
 
 5 Closed loop
 =============
