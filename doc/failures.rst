@@ -258,6 +258,15 @@ note names the sign-off run that the README's results come from.
    from 59.86 to 60.17% against 59.97% (osc bench at tt on commit f420a8f
    with the changes, schematic). Fix: the first settle stays at 0.2 ns.
 
+1.12 Band runs short of 50 steps a cycle, open
+   Cause: a band run's step is sized from a frequency estimated from the
+   pilot runs, which reads about 5% slow at the fastest level, so that
+   level gets 46 to 49 steps a cycle instead of 50 (band 5 at tt, 46.3;
+   osc bench on commit 27047e7, schematic). Not fixed: steps sized for a
+   frequency 10% above the estimate would add about a tenth of the band
+   runs' time points and move the fastest levels, and that has not been
+   run.
+
 2 Divider
 =========
 
