@@ -292,7 +292,11 @@ its CPU of the run of 03f4307, the core cycles at N = 12 for example 333 to
 reference cycles of lock and eight after the phase step at 50 steps a cycle,
 about 510 CPU-seconds a corner on a quiet host (note 5.20), so that bench
 has no margin under load, and the pending list holds the budget as not yet
-met. The flow's planned share of 10 is out of reach (note 9.2).
+met. The flow's planned share of 10 is out of reach (note 9.2). A later run
+of the same code (.ci/run on commit 670a9f7, which changes only documents,
+SIGNOFF PASS, spec 37 of 37, faults 4 of 4) took 146.2 CPU-minutes in all,
+with the loop bench at 14.3 to 14.6 a corner, bandsel at 6.1 to 7.4 and the
+flow at 16.8, over the 15 a bench, and its fault run 12.2.
 
 ## Plots
 
