@@ -5,10 +5,11 @@ import math
 import os
 import pathlib
 import re
-import resource
 import shutil
 import subprocess
 import sys
+
+from benches import sim
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"
@@ -125,12 +126,6 @@ def time_corner(folder, corner, libraries):
     return read_results(text, log.name)
 
 
-def cpu_s():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def bench(folder):
     # Every run starts from an empty work folder, so make never reuses a stage.
     shutil.rmtree(WORK, ignore_errors=True)
@@ -151,7 +146,7 @@ def bench(folder):
     figures["area_um2"] = results["slow"]["area_um2"]
     figures["core_area_um2"] = results["slow"]["core_um2"]
     figures.update(power_figures(results))
-    figures["cpu_s"] = cpu_s()
+    figures["cpu_s"] = sim.bench_cpu_s()
     return figures
 
 
