@@ -5,7 +5,7 @@ import csv
 
 import numpy as np
 
-from benches import sim, waves
+from benches import fb_load, sim, waves
 from benches.sim import static_level
 from benches.osc import PHASES, RUNNING
 
@@ -27,10 +27,12 @@ TIMING_RUN_S    = 1.2e-9
 TIMING_STEP_S   = 4e-12
 LENGTH_MARGIN   = 1.03
 
-# pfd fb input, div2 input and logic clock, beside the 1 fF wire
-FB_GATES_F = 2e-15
+# reference clock into the PFD of fb's load, first rising edge
+F_REF     = 250e6
+REF_FIRST = 0.5e-9
+REF_EDGE  = 18e-12
 
-CELLS = {"tspc23", "div_ext", "ring_stage", "ring_start", "band_cell", "clk_buf"}
+CELLS = {"tspc23", "div_ext", "ring_stage", "ring_start", "band_cell", "clk_buf", *fb_load.CELLS}
 
 
 class DividerError(sim.SimError):
@@ -144,6 +146,16 @@ def counted_stop(vdd, step, tstop, count_from, tail):
                       "end"])
 
 
+def ref_pwl(tstop):
+    """Reference clock up to tstop, rising first at REF_FIRST."""
+    points = ["0 0"]
+    for edge in np.arange(REF_FIRST, tstop, 1 / F_REF):
+        fall = edge + 0.5 / F_REF
+        points += [f"{edge:.6e} 0", f"{edge + REF_EDGE:.6e} {{vdd}}",
+                   f"{fall:.6e} {{vdd}}", f"{fall + REF_EDGE:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
 def bench_body(corner, n, tstop, step, count_from=None, tail=None):
     """Ring, divider and loads; with count_from and tail the run ends a tail after its counted fb edges."""
     vdd = corner.vdd
@@ -154,7 +166,7 @@ def bench_body(corner, n, tstop, step, count_from=None, tail=None):
     levels = " ".join(f"v({name})={vdd * RUNNING[name]:.4g}" for name in PHASES)
     held = " ".join(f"v({node})={vdd * bit:.4g}" for node, bit in
                     [(f"b{i}", (BAND_CODE >> i) & 1) for i in range(5)] + [(f"n{i}", (n >> i) & 1) for i in range(5)])
-    return f"""
+    return sim.DRIVER + fb_load.definition() + f"""
 * supplies
 vsupply vdd 0 {vdd}
 vdivider vdd_div 0 {vdd}
@@ -174,11 +186,15 @@ cphy90 clk90 vss 100f
 cphy180 clk180 vss 100f
 cphy270 clk270 vss 100f
 
-* divider on its own supply, fb into its next stages
+* divider on its own supply
 xdiv fin n0 n1 n2 n3 n4 fb vdd_div vss divider
 cwire_fin fin vss {{1f*wire_scale}}
-cwire_fb fb vss {{1f*wire_scale}}
-cgates_fb fb vss {FB_GATES_F:g}
+
+* fb into its next stages, the PFD running with the pump enabled as in lock
+vref ref_src 0 {ref_pwl(tstop)}
+xdref ref_src ref vdd vss bench_driver
+cwire_ref ref vss {{1f*wire_scale}}
+{static_level("cp_en", "cp_en", 1)}xfbload fb ref cp_en vdd vss fb_load
 
 * The operating point of the ring and the divider's dynamic nodes does not
 * converge, so the run starts from the initial conditions alone (uic).

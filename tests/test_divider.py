@@ -334,3 +334,44 @@ def test_timing_run_has_no_counted_stop():
     corner = sim.Corner("tt", "tt", VDD, 25, 1, 1, 1, pathlib.Path("h"), pathlib.Path("n"), pathlib.Path("w"))
     assert "stop when" not in divider.bench_body(corner, 8, 1.2e-9, 4e-12)
     assert "stop when v(fb)" in divider.bench_body(corner, 8, 5e-9, 5e-12, count_from=0.4e-9, tail=0.2e-9)
+
+
+# ---------------------------------------------------------------- fb's load
+
+def body_lines(n=12):
+    corner = sim.Corner("tt", "tt", VDD, 25, 1, 1, 1, CASES, CASES, CASES)
+    return divider.bench_body(corner, n, 10e-9, 5e-12).splitlines()
+
+
+def test_fb_drives_its_next_stages_and_no_bare_capacitor():
+    lines = [line.split() for line in body_lines() if line and not line.startswith(("*", "+", "."))]
+    loads = [fields for fields in lines if fields[-1] == "fb_load"]
+    assert len(loads) == 1 and loads[0][1:3] == ["fb", "ref"]
+
+    # only the wire inside the load's own definition
+    on_fb = [fields for fields in lines if fields[0][0].lower() == "c" and "fb" in fields[1:3]]
+    assert [fields[0] for fields in on_fb] == ["cw_fb"]
+
+
+def test_pfd_of_the_load_sees_ref_through_a_driver_and_cp_en_high():
+    lines = body_lines()
+    driver = next(line.split() for line in lines if line.split()[:1] == ["xdref"])
+    assert driver[1:3] == ["ref_src", "ref"] and driver[-1] == "bench_driver"
+    assert "Vcp_en cp_en_src 0 {vdd}" in lines
+    assert "Rcp_en cp_en_src cp_en 1k" in lines
+
+
+def test_reference_clock_known_edges():
+    points = divider.ref_pwl(9e-9)[4:-1].split()
+    times = np.array([float(value) for value in points[0::2]])
+    levels = points[1::2]
+    rises = times[:-1][[a == "0" and b == "{vdd}" for a, b in zip(levels[:-1], levels[1:])]]
+    assert rises == pytest.approx([0.5e-9, 4.5e-9, 8.5e-9], abs=1e-15)
+
+
+def test_bench_without_the_load_cells_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in sorted(divider.CELLS - {"phase_sel"})))
+    corner = sim.Corner("tt", "tt", VDD, 25, 1, 1, 1, netlist, netlist, tmp_path)
+    with pytest.raises(divider.DividerError, match="phase_sel"):
+        divider.check_cells(corner)
