@@ -9,6 +9,7 @@ import numpy as np
 
 from benches import measure, sim, waves
 from benches.sim import static_level
+from model import calibration
 
 F_REF        = 250e6
 T_REF        = 1 / F_REF
@@ -29,12 +30,23 @@ RELEASE_SEL  = (1, 0)              # sel0, sel1 of the 0.5 vdd tap, where the lo
 R_BIAS       = 35e3                # times rfac
 UNIT_DIVISOR = 12                  # unit current: 0.5 vdd over R_BIAS, divided by 12
 TAPS         = {0: 0.35, 1: 0.5, 2: 0.6, 3: 0.65}
-TAP_ORDER    = (0, 3, 2, 1)
-PRESET_SEG   = 50e-9
+TAP_ORDER    = (2, 0, 3, 1)        # search, check, trim's second window, release
+PRESET_TAIL  = 4                   # cycles held after each step's given cycles
 PRESET_TOL   = 2e-3
 FB_RATIO     = 2.4
 PATH_RAMP    = 60                  # path points: supply ramp from 0 V at the first level
 PATH_STEP    = 12                  # path points from one level to the next
+
+
+# Reference cycles from the select flops' edge to the step that needs each
+# tap: the search's first run, the check's run, the opening of the trim's
+# second window (its bound moves to ref's falling edge) and the release on a
+# falling edge, at the end of CLOSE when the code override skips the
+# alignment. The search's tap is held from reset.
+GIVEN_CYCLES = (calibration.logic("PRESET_CYCLES") + 1,
+                calibration.logic("CHECK_SETTLE"),
+                calibration.logic("TRIM_SETTLE") + 0.5,
+                calibration.logic("CLOSE_CYCLES") - 1.5)
 
 
 class MeasureError(sim.SimError):
@@ -215,14 +227,6 @@ def clock_pwl(edges, high=None):
     for edge in edges:
         points += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {{vdd}}",
                    f"{edge + high:.6e} {{vdd}}", f"{edge + high + EDGE:.6e} 0"]
-    return "pwl(" + " ".join(points) + ")"
-
-
-def level_pwl(steps, ramp=0.5e-9):
-    """Piecewise-constant fractions of vdd: steps is [(time, fraction)], the first at 0."""
-    points = [f"0 {{{steps[0][1]}*vdd}}"]
-    for (time, fraction), (_, previous) in zip(steps[1:], steps[:-1]):
-        points += [f"{time:.6e} {{{previous}*vdd}}", f"{time + ramp:.6e} {{{fraction}*vdd}}"]
     return "pwl(" + " ".join(points) + ")"
 
 
@@ -543,27 +547,50 @@ def information(corner, leaks):
 
 # ---------------------------------------------------------------- preset hold
 
+def preset_plan():
+    """Start of each tap's step and the end of the run.
+
+    The run starts at power-up with vctrl and C1 at 0 V, hold high and the
+    0.6 vdd tap selected, as the logic leaves reset. Each later tap is
+    selected on a reference rising edge, as the select flops change, and each
+    step lasts its given cycles and a tail, in whole cycles.
+    """
+    starts, edge = [0.0], 0
+    for given in GIVEN_CYCLES[:-1]:
+        edge += int(np.ceil(given + PRESET_TAIL))
+        starts.append(FIRST_EDGE + edge * T_REF)
+    return starts, starts[-1] + (GIVEN_CYCLES[-1] + PRESET_TAIL) * T_REF
+
+
+def select_pwl(starts, bit):
+    """One select bit of each step's tap, switching on the step's reference edge."""
+    points = [f"0 {{{(TAP_ORDER[0] >> bit) & 1}*vdd}}"]
+    for start, previous, tap in zip(starts[1:], TAP_ORDER[:-1], TAP_ORDER[1:]):
+        points += [f"{start:.6e} {{{(previous >> bit) & 1}*vdd}}",
+                   f"{start + EDGE:.6e} {{{(tap >> bit) & 1}*vdd}}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
 def preset_deck(corner, code):
-    """Preset, PFD and pump with cp_en low and fb at 2.4 times ref; taps in turn."""
-    stop = len(TAP_ORDER) * PRESET_SEG
-    ref_edges = list(np.arange(0.5e-9, stop, T_REF))
+    """Preset, PFD and pump with cp_en low and fb at 2.4 times ref; taps in the sequencer's order."""
+    starts, stop = preset_plan()
+    ref_edges = list(np.arange(FIRST_EDGE, stop, T_REF))
     fb_period = T_REF / FB_RATIO
-    fb_edges = list(np.arange(0.7e-9, stop, fb_period))
-    selects = []
-    for bit in (0, 1):
-        steps = [(k * PRESET_SEG, (tap >> bit) & 1) for k, tap in enumerate(TAP_ORDER)]
-        selects.append(level_pwl(steps, EDGE))
+    fb_edges = list(np.arange(FIRST_EDGE + 0.2e-9, stop, fb_period))
     body = sim.DRIVER + f"""
 Vdd vdd 0 {{vdd}}
 Vref ref_src 0 {clock_pwl(ref_edges)}
 Vfb fb_src 0 {clock_pwl(fb_edges, fb_period / 2)}
 xdref ref_src ref vdd 0 bench_driver
 xdfb fb_src fb vdd 0 bench_driver
-{static_level("en", "en", 0)}{static_level("hold", "hold", 1)}
-Vsel0 sel0_src 0 {selects[0]}
-Vsel1 sel1_src 0 {selects[1]}
-Rsel0 sel0_src sel0 1k
-Rsel1 sel1_src sel1 1k
+{static_level("en", "en", 0)}
+* selects change on ref's rising edge and hold stays high, from the logic's flops
+Vsel0 sel0_src 0 {select_pwl(starts, 0)}
+Vsel1 sel1_src 0 {select_pwl(starts, 1)}
+Vhold hold_src 0 {{vdd}}
+xdsel0 sel0_src sel0 vdd 0 bench_driver
+xdsel1 sel1_src sel1 vdd 0 bench_driver
+xdhold hold_src hold vdd 0 bench_driver
 {static_inputs(code)}
 xpfd ref fb en up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vctrl vdd 0 cp
@@ -571,30 +598,63 @@ xbias ibias vdd 0 cp_bias
 xlpf vctrl cfilt 0 lpf
 xpre vctrl cfilt sel0 sel1 hold vdd 0 preset
 {wires(WIRES + ("sel0", "sel1", "hold", "en"))}
+* filter discharged at power-up
+.ic v(vctrl)=0 v(cfilt)=0
 .options method=trap vntol=1e-5
 .control
-tran 2p {stop:.6e} 0 20p
+* The taps settle over nanoseconds and the clock edges set their own steps,
+* so a 100 ps largest step leaves every figure as 20 ps did on under half the points.
+tran 2p {stop:.6e} 0 100p
 set wr_vecnames
 set wr_singlescale
 wrdata preset.dat v(vctrl)
 .endc
 """
-    return sim.deck(corner, "pfdcp bench: preset hold against a running PFD", body)
+    return sim.deck(corner, "pfdcp bench: preset steps in the sequencer's order against a running PFD", body)
+
+
+def step_margin(t, v, target, start, given, stop):
+    """Reference cycles given less those taken to settle within PRESET_TOL of target.
+
+    A step still outside the tolerance at stop gives at most given less the
+    cycles from start to stop, which is returned.
+    """
+    try:
+        taken = settle_time(t, v, target, PRESET_TOL, start, stop)
+    except MeasureError:
+        inside = (np.asarray(t) >= start) & (np.asarray(t) <= stop)
+        if inside.sum() < 2:
+            raise
+        taken = stop - start
+        print(f"preset step to {target:.4f} V: not settled by {stop * 1e9:.2f} ns", file=sys.stderr)
+    return given - taken / T_REF
+
+
+def preset_steps(t, v, vdd):
+    """Each step's tap, its hold error over the last 10 ns in V, and its margin in cycles."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size != v.size or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise MeasureError("preset record is not a finite wave on increasing time")
+    starts, stop = preset_plan()
+    steps = []
+    for tap, start, end, given in zip(TAP_ORDER, starts, starts[1:] + [stop], GIVEN_CYCLES):
+        target = TAPS[tap] * vdd
+        tail = (t >= end - 10e-9) & (t <= end)
+        if tail.sum() < 2:
+            raise MeasureError(f"no samples in the last 10 ns of the step to {TAPS[tap]} vdd")
+        steps.append((TAPS[tap], worst_magnitude(v[tail] - target), step_margin(t, v, target, start, given, end)))
+    return steps
 
 
 def preset_hold(corner, code):
-    """Worst distance from the nominal tap (a fraction of vdd) and worst settling time."""
+    """Worst distance from the nominal taps, in V, and the smallest settling margin in cycles."""
     data = sim.run(corner, "preset", preset_deck(corner, code)).table("preset.dat")
-    t, v = data["time"], data["v(vctrl)"]
-    errors, settles = [], []
-    for k, tap in enumerate(TAP_ORDER):
-        target = TAPS[tap] * corner.vdd
-        start, stop = k * PRESET_SEG, (k + 1) * PRESET_SEG
-        tail = (t >= stop - 10e-9) & (t <= stop)
-        errors.append(worst_magnitude(v[tail] - target))
-        if k > 0:
-            settles.append(settle_time(t, v, target, PRESET_TOL, start, stop))
-    return worst_magnitude(errors), max(settles)
+    steps = preset_steps(data["time"], data["v(vctrl)"], corner.vdd)
+    for (tap, error, margin), given in zip(steps, GIVEN_CYCLES):
+        print(f"preset {tap} vdd: {error * 1e3:.3f} mV off when held, settled {margin:.2f} of its "
+              f"{given:g} cycles early", file=sys.stderr)
+    return worst_magnitude([error for _, error, _ in steps]), min(margin for _, _, margin in steps)
 
 
 # ---------------------------------------------------------------- bench
@@ -638,7 +698,7 @@ def measure_all(corner):
 
     keys = [(code, seed) for code in sorted(set(trimmed)) for seed in SEEDS]
     errors = {key: future.result() for key, future in static_phase_error(corner, keys, leaks).items()}
-    preset_error, preset_settle = preset_hold(corner, trimmed[0])
+    preset_error, preset_margin = preset_hold(corner, trimmed[0])
     for key, zeros in errors.items():
         print_zeros(key, zeros)
 
@@ -649,7 +709,7 @@ def measure_all(corner):
         "unit_ua": np.mean(list(units.values())) * 1e6,
         "unit_error_pct": worst_magnitude([unit / design_unit - 1 for unit in units.values()]) * 100,
         "preset_error_mv": preset_error * 1e3,
-        "preset_settle_ns": preset_settle * 1e9,
+        "preset_margin_cycles": preset_margin,
         "code_n12": trimmed[0],
         "code_n19": trimmed[1],
     })

@@ -2,11 +2,13 @@
 # test_pfdcp.py: charge, skew and hold measurements of the pfdcp bench
 # ---------------------------------------------------------------------------
 import pathlib
+import re
 
 import numpy as np
 import pytest
 
 from benches import pfdcp, sim
+from model import calibration
 
 CASES = pathlib.Path(__file__).parent / "cases" / "pfdcp"
 ICP = 48e-6
@@ -221,6 +223,134 @@ def test_settle_time_of_unsettled_wave_fails():
         pfdcp.settle_time(t, v, 0.455, 2e-3, 0.0, 20e-9)
 
 
+# ---------------------------------------------------------------- preset steps
+
+PRESET_VDD = 0.7
+
+
+def preset_wave(taus, kicks=(), step=0.05e-9):
+    """vctrl from 0 V through each step's tap, settling with the step's time constant.
+
+    kicks are (step index, time after its start, size in V) of a decaying
+    disturbance that pushes vctrl out of the tolerance again.
+    """
+    starts, stop = pfdcp.preset_plan()
+    t = np.arange(0.0, stop + step / 2, step)
+    v = np.zeros_like(t)
+    level = 0.0
+    for k, (tap, start, end) in enumerate(zip(pfdcp.TAP_ORDER, starts, starts[1:] + [stop])):
+        inside = (t >= start) & (t <= end)
+        target = pfdcp.TAPS[tap] * PRESET_VDD
+        v[inside] = target + (level - target) * np.exp(-(t[inside] - start) / taus[k])
+        for index, after, size in kicks:
+            if index == k:
+                late = inside & (t >= start + after)
+                v[late] += size * np.exp(-(t[late] - start - after) / 0.5e-9)
+        level = v[inside][-1]
+    return t, v
+
+
+def expected_margin(k, tau, start_level):
+    target = pfdcp.TAPS[pfdcp.TAP_ORDER[k]] * PRESET_VDD
+    return pfdcp.GIVEN_CYCLES[k] - tau * np.log(abs(start_level - target) / pfdcp.PRESET_TOL) / pfdcp.T_REF
+
+
+def test_taps_follow_the_sequencer():
+    fractions = [pfdcp.TAPS[tap] for tap in pfdcp.TAP_ORDER]
+    assert fractions == [calibration.SEARCH_TAP, calibration.CHECK_TAP, calibration.TRIM_TAPS[1],
+                         calibration.RELEASE_TAP]
+    package = (sim.ROOT / "rtl" / "qpll_pkg.sv").read_text()
+    codes = {int(value, 2): int(name) / 100 for name, value in
+             re.findall(r"TAP_0(\d\d)\s*=\s*2'b([01]{2})", package)}
+    assert codes == pfdcp.TAPS
+    assert pfdcp.GIVEN_CYCLES == (35, 10, 16.5, 14.5)
+
+
+def test_steps_start_on_reference_edges_and_outlast_their_cycles():
+    starts, stop = pfdcp.preset_plan()
+    assert starts[0] == 0.0
+    edges = (np.array(starts[1:]) - pfdcp.FIRST_EDGE) / pfdcp.T_REF
+    assert edges == pytest.approx(np.round(edges), abs=1e-9)
+    lengths = np.diff(starts + [stop]) / pfdcp.T_REF
+    assert np.all(lengths >= np.array(pfdcp.GIVEN_CYCLES) + pfdcp.PRESET_TAIL - 1e-9)
+
+
+def test_selects_carry_each_step_tap():
+    starts, _ = pfdcp.preset_plan()
+    for bit in (0, 1):
+        fields = pfdcp.select_pwl(starts, bit)[4:-1].split()
+        times = np.array([float(value) for value in fields[0::2]])
+        levels = [fields[k] for k in range(1, len(fields), 2)]
+        for start, tap in zip(starts, pfdcp.TAP_ORDER):
+            level = levels[int(np.searchsorted(times, start + 2 * pfdcp.EDGE, side="right")) - 1]
+            assert level == f"{{{(tap >> bit) & 1}*vdd}}"
+
+
+def test_margin_of_known_steps():
+    taus = (6e-9, 3e-9, 4e-9, 5e-9)
+    t, v = preset_wave(taus)
+    steps = pfdcp.preset_steps(t, v, PRESET_VDD)
+    levels = [0.0] + [pfdcp.TAPS[tap] * PRESET_VDD for tap in pfdcp.TAP_ORDER[:-1]]
+    for k, (fraction, error, margin) in enumerate(steps):
+        assert fraction == pfdcp.TAPS[pfdcp.TAP_ORDER[k]]
+        assert error < 1e-6
+        assert margin == pytest.approx(expected_margin(k, taus[k], levels[k]), abs=0.02)
+
+
+@pytest.mark.parametrize("slow, tau", [(1, 6e-9), (3, 8e-9)])
+def test_slowest_step_sets_the_margin_in_either_place(slow, tau, tmp_path, monkeypatch):
+    taus = [2e-9] * 4
+    taus[slow] = tau
+    t, v = preset_wave(taus)
+    monkeypatch.setattr(sim, "run", lambda corner, name, text: sim.Result(name, "", {}, tmp_path))
+    with open(tmp_path / "preset.dat", "w") as handle:
+        handle.write(" time v(vctrl)\n")
+        np.savetxt(handle, np.column_stack([t, v]))
+    _, margin = pfdcp.preset_hold(corner_at(tmp_path), 30)
+    levels = [0.0] + [pfdcp.TAPS[tap] * PRESET_VDD for tap in pfdcp.TAP_ORDER[:-1]]
+    assert margin == pytest.approx(expected_margin(slow, taus[slow], levels[slow]), abs=0.02)
+
+
+def test_kick_after_settling_counts_from_its_end():
+    t, v = preset_wave([3e-9] * 4, kicks=[(1, 30e-9, 5e-3)])
+    margin = pfdcp.preset_steps(t, v, PRESET_VDD)[1][2]
+    start = pfdcp.preset_plan()[0][1]
+    settled = start + 30e-9 + 0.5e-9 * np.log(5e-3 / pfdcp.PRESET_TOL)
+    assert margin == pytest.approx(pfdcp.GIVEN_CYCLES[1] - (settled - start) / pfdcp.T_REF, abs=0.02)
+    assert margin < 3
+
+
+def test_step_never_settled_gives_a_negative_margin():
+    t, v = preset_wave([3e-9, 40e-9, 3e-9, 3e-9])
+    starts, stop = pfdcp.preset_plan()
+    margin = pfdcp.preset_steps(t, v, PRESET_VDD)[1][2]
+    assert margin == pytest.approx(pfdcp.GIVEN_CYCLES[1] - (starts[2] - starts[1]) / pfdcp.T_REF, abs=1e-6)
+    assert margin < 0
+
+
+def test_hold_error_is_read_at_each_step_end():
+    t, v = preset_wave([3e-9] * 4)
+    starts, stop = pfdcp.preset_plan()
+    v = v + np.where((t > starts[3] - 5e-9) & (t < starts[3]), 0.8e-3, 0.0)
+    errors = [error for _, error, _ in pfdcp.preset_steps(t, v, PRESET_VDD)]
+    assert errors[2] == pytest.approx(0.8e-3, rel=1e-3)
+    assert max(errors[:2] + errors[3:]) < 1e-6
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "reversed"])
+def test_garbled_preset_record_fails(damage):
+    t, v = preset_wave([3e-9] * 4)
+    if damage == "short":
+        keep = t < pfdcp.preset_plan()[0][3]
+        t, v = t[keep], v[keep]
+    elif damage == "nan":
+        v[len(v) // 3] = np.nan
+    else:
+        t = t[::-1]
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.preset_steps(t, v, PRESET_VDD)
+
+
 # ---------------------------------------------------------------- simulator output
 
 def test_garbled_wrdata_file_fails():
@@ -421,7 +551,7 @@ def fake_bench(monkeypatch, failing):
     monkeypatch.setattr(pfdcp, "pump_current", lambda corner, codes: {
         code: (vctrl, np.full(15, code * 0.8e-6), np.full(15, code * 0.8e-6)) for code in codes})
     monkeypatch.setattr(pfdcp, "write_currents", lambda corner, currents: None)
-    monkeypatch.setattr(pfdcp, "preset_hold", lambda corner, code: (0.1e-3, 30e-9))
+    monkeypatch.setattr(pfdcp, "preset_hold", lambda corner, code: (0.1e-3, 4.0))
     monkeypatch.setattr(pfdcp, "run_phase", fake_phase(failing))
 
 
