@@ -326,6 +326,47 @@ note names the sign-off run that the README's results come from.
    and 0.035% at tt, ss and ff, against the 0.026% by which the nine old
    runs at ff differ.
 
+2.7 fb loaded by a capacitor
+   Cause: the divider bench loaded fb with 2 fF beside its 1 fF wire, in
+   place of the stages that fb drives (Design review, F9). Fix: fb drives
+   fb_load, which holds a pfd instance with ref from the bench driver at
+   250 MHz and cp_en held high as in lock, the band detector's phase
+   selector idle as in the chip (run and trim low, its dividers' outputs at
+   their reset levels), the logic's input buffer and the 1 fF long-net wire.
+   The routed logic puts the kit's BUFx8_ASAP7_75t_R on fb, and the bench
+   takes it from the kit's schematic netlist, converted for ngspice (N
+   instances, no width, the project's junction and mismatch terms). The
+   kit's extracted netlist of the cell was not used. It draws each finger
+   as a device with its wiring, five times the devices for about 0.2 fF on
+   the input pin, which the long-net wire stands for. fb_side_load is the
+   same load without the PFD, for a bench whose PFD is under test.
+
+   In input-charge runs at tt (nominal devices, schematic) the load took
+   1.36 fC for a 0.7 V rise with cp_en low and 1.51 fC with it high, 1.95
+   and 2.16 fF, against the 3 fF it replaces, and doubling the wire loads
+   added 1.30 fF. The next table gives the divider bench on the real load
+   (signoff sim signoff/qpll.toml divider, commit e47e716, load average 4.6
+   to 6.1, schematic) beside the sign-off run of commit 1141487 on the old
+   one.
+
+   ==========  ============  ===================  =================
+   Corner      Errors        Lowest input (GHz)   Power (uW)
+   ==========  ============  ===================  =================
+   tt          0 and 0       8.8742 and 8.8715    30.19 and 30.62
+   ss          0 and 0       6.3519 and 6.3508    19.64 and 20.01
+   ff          0 and 0       12.131 and 12.135    47.14 and 47.71
+   ss, -40 C   0             7.3736               20.76
+   ==========  ============  ===================  =================
+
+   The divider's power fell by 1.2 to 1.9%, since its output stage charges
+   the lighter load. The bench's CPU grew with the 96 devices of the load.
+   The run at N = 19 at tt grew from 685 to 947 circuit equations, with
+   1708 against 1679 time points and 7196 against 6962 Newton iterations.
+   Run side by side at tt with a copy of commit e77481f, the bench took
+   180.5 CPU-seconds against 124.1 (load average 5.2 to 6.6), and in runs
+   seven minutes apart 172.1 against 133.2 (load average 1.1 to 5.2), so
+   about 1.3 to 1.45 times its cost on the old load.
+
 3 PFD, pump and preset
 ======================
 
@@ -587,6 +628,71 @@ note names the sign-off run that the README's results come from.
    and at single and doubled loads, with the figures that commit 43c5537
    had made wherever it made them (static phase error 12.92 ps at ss with
    doubled loads), in 120 to 203 CPU-seconds a run.
+
+3.15 Preset timed in an order the logic never uses
+   Cause: the preset bench stepped 0.35, 0.65, 0.6 and 0.5 vdd, 50 ns
+   each, and printed the longest settling time, while the sequencer steps
+   0.6 vdd for the search, 0.35 for the check, 0.65 for the trim's second
+   window and 0.5 for the release. The step from 0.6 to 0.35 vdd, which
+   the check gives 10 cycles, was never timed (Design review, F9). Fix: the
+   preset deck starts at power-up with vctrl and C1 at 0 V, hold high and
+   the 0.6 vdd tap selected, as the logic leaves reset, and then steps the
+   taps in the sequencer's order. Each select changes on ref's rising edge
+   through the bench driver, as from the logic's flops, and hold stays high
+   through a driver. Each step runs the cycles that the logic gives it and
+   four more, and the new row preset_settle holds the smallest margin, the
+   cycles given less the cycles vctrl takes to stay within 2 mV of the
+   nominal tap, at 0 or more. preset_hold still reads the worst distance
+   from each tap over the last 10 ns of its step.
+
+   The cycles given to each step are taken from the logic's package and
+   are counted from the select's edge at the core, as listed below.
+
+   ============  ======  ===================================================
+   Tap (vdd)     Cycles  Step that needs the tap
+   ============  ======  ===================================================
+   0.6           35      the search's first run, from the release of reset
+   0.35          10      the check's run (CHECK_SETTLE)
+   0.65          16.5    the trim's second window, whose bound moves to
+                         ref's falling edge (TRIM_SETTLE and a half)
+   0.5           14.5    the release on ref's falling edge at the end of
+                         CLOSE when the code override skips the alignment,
+                         three cycles before the earliest aligned release
+   ============  ======  ===================================================
+
+   The next table gives each step's margin in cycles and the two rows
+   (signoff sim signoff/qpll.toml pfdcp, commit e47e716, schematic).
+
+   ===================  =======  =======  =======  ==========
+   Figure               tt       ss       ff       ss, -40 C
+   ===================  =======  =======  =======  ==========
+   0.6 vdd from 0 V     27.57    24.25    29.80    24.05
+   0.35 vdd, check      4.99     2.99     6.45     3.39
+   0.65 vdd             11.14    8.14     12.90    9.24
+   0.5 vdd              8.91     6.97     10.52    6.02
+   preset_settle        4.99     2.99     6.45     3.39
+   preset_hold (mV)     0.075    0.791    0.459    0.063
+   cpu_s                126.9    124.1    134.3    160.6
+   ===================  =======  =======  =======  ==========
+
+   The check is the tightest step at every corner, and at ss it settles in
+   7.0 cycles (28.0 ns). preset_hold moved from 1.234 to 0.791 mV at ss.
+   The old deck read the 0.65 vdd tap 40 to 50 ns after a step of 0.3 vdd,
+   while it was still settling from 1.234 to 0.887 mV off (a run of the
+   old deck outside the bench, code 26). The new deck reads it 74 to 84 ns
+   after its step. On a copy of commit e47e716 with the 0.5 vdd tap's
+   select switch Nl2 cut from 128 to 16 fins, as a deliberate test bug,
+   preset_settle moved from 4.99 to 1.59 cycles at tt, the 0.5 vdd step
+   from 8.91 to 1.59, and preset_hold from 0.075 to 0.725 mV.
+
+   The deck runs 370 ns against 200 ns. Its largest time step went from
+   20 to 100 ps, which moved no figure by more than 0.001 mV or 0.001
+   cycles at tt (a run outside the bench on the same deck) and cut its time
+   points from 22673 to 9862. The old deck took 12275 time points and 31339
+   Newton iterations with 349 circuit equations, and the new one 9862 and
+   33132 with 376, the three drivers added. The bench took 126.9
+   CPU-seconds at tt against 133.2 for a copy of commit e77481f run just
+   before it (load average 5.0 to 6.1).
 
 4 Band selection
 ================
