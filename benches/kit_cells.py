@@ -6,6 +6,8 @@ import pathlib
 import re
 from dataclasses import dataclass
 
+from benches import sim
+
 NETLISTS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist"
 
 # schematic netlists by threshold flavour, named by the cell's suffix
@@ -28,7 +30,7 @@ DEVICE_TAIL = ("asej={{({n})*7.3e-16}} adej={{({n})*7.3e-16}} "
                "delvtrand={{mismatch*agauss(0,0.01,1)/sqrt({n})}}")
 
 
-class KitCellError(RuntimeError):
+class KitCellError(sim.SimError):
     pass
 
 

@@ -83,6 +83,10 @@ def test_unknown_library_fails():
         kit_cells.load("BUFx8_nokit")
 
 
+def test_kit_cell_error_ends_a_bench_with_its_reason():
+    assert issubclass(kit_cells.KitCellError, sim.SimError)
+
+
 # ---------------------------------------------------------------- simulated
 
 def input_charge(tmp_path, name, cells, lines, wire_scale=1):
