@@ -90,24 +90,69 @@ C {lab_pin.sym} 20 570 0 0 {name=l49 lab=pgate}
 C {lab_pin.sym} -20 600 0 0 {name=l50 lab=c5}
 C {lab_pin.sym} 20 630 0 0 {name=l51 lab=dac5}
 C {lab_pin.sym} 20 600 2 0 {name=l52 lab=vss}
-C {pmos_lvt.sym} 420 600 0 0 {name=Npd model=pmos_lvt nfin=128 l=320n}
-C {lab_pin.sym} 440 570 0 0 {name=l53 lab=pgate}
-C {lab_pin.sym} 400 600 0 0 {name=l54 lab=pgate}
-C {lab_pin.sym} 440 630 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 440 600 2 0 {name=l56 lab=vdd}
-T {320 nm mirrors: Icp within 6% of the code times Iref/12 at 0.5 vdd (pfdcp bench, codes 7 to 63, tt and ss, schematic)} 480 640 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 840 600 0 0 {name=Npu model=pmos_lvt nfin=128 l=320n}
-C {lab_pin.sym} 860 570 0 0 {name=l57 lab=psrc}
-C {lab_pin.sym} 820 600 0 0 {name=l58 lab=pgate}
-C {lab_pin.sym} 860 630 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 860 600 2 0 {name=l60 lab=vdd}
-T {up source, 1:1 with the code diode} 900 640 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1260 600 0 0 {name=Nnu model=nmos_lvt nfin=96 l=80n}
-C {lab_pin.sym} 1280 570 0 0 {name=l61 lab=nsrc}
-C {lab_pin.sym} 1240 600 0 0 {name=l62 lab=ngate}
-C {lab_pin.sym} 1280 630 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 1280 600 2 0 {name=l64 lab=vss}
-T {down source, gate driven by the replica amplifier} 1320 640 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 0 5000 0 0 {name=Npd1 model=pmos_lvt nfin=128 l=160n}
+C {lab_pin.sym} 20 4970 0 0 {name=l401 lab=pgate}
+C {lab_pin.sym} -20 5000 0 0 {name=l402 lab=pgate}
+C {lab_pin.sym} 20 5030 0 0 {name=l403 lab=pd1}
+C {lab_pin.sym} 20 5000 2 0 {name=l404 lab=vdd}
+C {pmos_lvt.sym} 420 5000 0 0 {name=Npd2 model=pmos_lvt nfin=128 l=160n}
+C {lab_pin.sym} 440 4970 0 0 {name=l405 lab=pd1}
+C {lab_pin.sym} 400 5000 0 0 {name=l406 lab=pgate}
+C {lab_pin.sym} 440 5030 0 0 {name=l407 lab=pd2}
+C {lab_pin.sym} 440 5000 2 0 {name=l408 lab=vdd}
+C {pmos_lvt.sym} 840 5000 0 0 {name=Npd3 model=pmos_lvt nfin=128 l=160n}
+C {lab_pin.sym} 860 4970 0 0 {name=l409 lab=pd2}
+C {lab_pin.sym} 820 5000 0 0 {name=l410 lab=pgate}
+C {lab_pin.sym} 860 5030 0 0 {name=l411 lab=pd3}
+C {lab_pin.sym} 860 5000 2 0 {name=l412 lab=vdd}
+C {pmos_lvt.sym} 1260 5000 0 0 {name=Npd4 model=pmos_lvt nfin=128 l=160n}
+C {lab_pin.sym} 1280 4970 0 0 {name=l413 lab=pd3}
+C {lab_pin.sym} 1240 5000 0 0 {name=l414 lab=pgate}
+C {lab_pin.sym} 1280 5030 0 0 {name=l415 lab=vdd}
+C {lab_pin.sym} 1280 5000 2 0 {name=l416 lab=vdd}
+T {code diode, four 160 nm devices in series like the up sources: Icp within UNITPCT of the code times Iref/12 at 0.5 vdd (pfdcp bench, codes 7 to 63, tt and ss, schematic)} 1320 5040 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 0 5200 0 0 {name=Npu1 model=pmos_lvt nfin=128 l=160n}
+C {lab_pin.sym} 20 5170 0 0 {name=l417 lab=psrc}
+C {lab_pin.sym} -20 5200 0 0 {name=l418 lab=pgate}
+C {lab_pin.sym} 20 5230 0 0 {name=l419 lab=pu1}
+C {lab_pin.sym} 20 5200 2 0 {name=l420 lab=vdd}
+C {pmos_lvt.sym} 420 5200 0 0 {name=Npu2 model=pmos_lvt nfin=128 l=160n}
+C {lab_pin.sym} 440 5170 0 0 {name=l421 lab=pu1}
+C {lab_pin.sym} 400 5200 0 0 {name=l422 lab=pgate}
+C {lab_pin.sym} 440 5230 0 0 {name=l423 lab=pu2}
+C {lab_pin.sym} 440 5200 2 0 {name=l424 lab=vdd}
+C {pmos_lvt.sym} 840 5200 0 0 {name=Npu3 model=pmos_lvt nfin=128 l=160n}
+C {lab_pin.sym} 860 5170 0 0 {name=l425 lab=pu2}
+C {lab_pin.sym} 820 5200 0 0 {name=l426 lab=pgate}
+C {lab_pin.sym} 860 5230 0 0 {name=l427 lab=pu3}
+C {lab_pin.sym} 860 5200 2 0 {name=l428 lab=vdd}
+C {pmos_lvt.sym} 1260 5200 0 0 {name=Npu4 model=pmos_lvt nfin=128 l=160n}
+C {lab_pin.sym} 1280 5170 0 0 {name=l429 lab=pu3}
+C {lab_pin.sym} 1240 5200 0 0 {name=l430 lab=pgate}
+C {lab_pin.sym} 1280 5230 0 0 {name=l431 lab=vdd}
+C {lab_pin.sym} 1280 5200 2 0 {name=l432 lab=vdd}
+T {up source, 1:1 with the code diode; four devices in series, each with its own offset, average the mismatch} 1320 5240 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 0 5400 0 0 {name=Nnu1 model=nmos_lvt nfin=96 l=320n}
+C {lab_pin.sym} 20 5370 0 0 {name=l433 lab=nsrc}
+C {lab_pin.sym} -20 5400 0 0 {name=l434 lab=ngate}
+C {lab_pin.sym} 20 5430 0 0 {name=l435 lab=nu1}
+C {lab_pin.sym} 20 5400 2 0 {name=l436 lab=vss}
+C {nmos_lvt.sym} 420 5400 0 0 {name=Nnu2 model=nmos_lvt nfin=96 l=320n}
+C {lab_pin.sym} 440 5370 0 0 {name=l437 lab=nu1}
+C {lab_pin.sym} 400 5400 0 0 {name=l438 lab=ngate}
+C {lab_pin.sym} 440 5430 0 0 {name=l439 lab=nu2}
+C {lab_pin.sym} 440 5400 2 0 {name=l440 lab=vss}
+C {nmos_lvt.sym} 840 5400 0 0 {name=Nnu3 model=nmos_lvt nfin=96 l=320n}
+C {lab_pin.sym} 860 5370 0 0 {name=l441 lab=nu2}
+C {lab_pin.sym} 820 5400 0 0 {name=l442 lab=ngate}
+C {lab_pin.sym} 860 5430 0 0 {name=l443 lab=nu3}
+C {lab_pin.sym} 860 5400 2 0 {name=l444 lab=vss}
+C {nmos_lvt.sym} 1260 5400 0 0 {name=Nnu4 model=nmos_lvt nfin=96 l=320n}
+C {lab_pin.sym} 1280 5370 0 0 {name=l445 lab=nu3}
+C {lab_pin.sym} 1240 5400 0 0 {name=l446 lab=ngate}
+C {lab_pin.sym} 1280 5430 0 0 {name=l447 lab=vss}
+C {lab_pin.sym} 1280 5400 2 0 {name=l448 lab=vss}
+T {down source, gate driven by the replica amplifier; four 320 nm devices in series keep it out of weak inversion} 1320 5440 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 0 800 0 0 {name=Nsu model=pmos_lvt nfin=24 l=20n}
 C {lab_pin.sym} 20 770 0 0 {name=l65 lab=vctrl}
 C {lab_pin.sym} -20 800 0 0 {name=l66 lab=upb}
@@ -129,31 +174,63 @@ C {lab_pin.sym} 1280 770 0 0 {name=l77 lab=dump}
 C {lab_pin.sym} 1240 800 0 0 {name=l78 lab=dnb}
 C {lab_pin.sym} 1280 830 0 0 {name=l79 lab=nsrc}
 C {lab_pin.sym} 1280 800 2 0 {name=l80 lab=vss}
-C {pmos_lvt.sym} 0 1000 0 0 {name=Npr model=pmos_lvt nfin=32 l=320n}
-C {lab_pin.sym} 20 970 0 0 {name=l81 lab=psr}
-C {lab_pin.sym} -20 1000 0 0 {name=l82 lab=pgate}
-C {lab_pin.sym} 20 1030 0 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 20 1000 2 0 {name=l84 lab=vdd}
-T {replica branch: a quarter of the main sources, switches held on} 60 1040 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 420 1000 0 0 {name=Nsur model=pmos_lvt nfin=6 l=20n}
+C {pmos_lvt.sym} 0 5600 0 0 {name=Npr1 model=pmos_lvt nfin=128 l=160n}
+C {lab_pin.sym} 20 5570 0 0 {name=l449 lab=psr}
+C {lab_pin.sym} -20 5600 0 0 {name=l450 lab=pgate}
+C {lab_pin.sym} 20 5630 0 0 {name=l451 lab=pr1}
+C {lab_pin.sym} 20 5600 2 0 {name=l452 lab=vdd}
+C {pmos_lvt.sym} 420 5600 0 0 {name=Npr2 model=pmos_lvt nfin=128 l=160n}
+C {lab_pin.sym} 440 5570 0 0 {name=l453 lab=pr1}
+C {lab_pin.sym} 400 5600 0 0 {name=l454 lab=pgate}
+C {lab_pin.sym} 440 5630 0 0 {name=l455 lab=pr2}
+C {lab_pin.sym} 440 5600 2 0 {name=l456 lab=vdd}
+C {pmos_lvt.sym} 840 5600 0 0 {name=Npr3 model=pmos_lvt nfin=128 l=160n}
+C {lab_pin.sym} 860 5570 0 0 {name=l457 lab=pr2}
+C {lab_pin.sym} 820 5600 0 0 {name=l458 lab=pgate}
+C {lab_pin.sym} 860 5630 0 0 {name=l459 lab=pr3}
+C {lab_pin.sym} 860 5600 2 0 {name=l460 lab=vdd}
+C {pmos_lvt.sym} 1260 5600 0 0 {name=Npr4 model=pmos_lvt nfin=128 l=160n}
+C {lab_pin.sym} 1280 5570 0 0 {name=l461 lab=pr3}
+C {lab_pin.sym} 1240 5600 0 0 {name=l462 lab=pgate}
+C {lab_pin.sym} 1280 5630 0 0 {name=l463 lab=vdd}
+C {lab_pin.sym} 1280 5600 2 0 {name=l464 lab=vdd}
+T {full-size replica of the up source, so no ratio of two sizes adds mismatch} 1320 5640 0 0 0.15 0.15 {}
+T {replica switches as wide as the main ones, held on} 60 1040 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 420 1000 0 0 {name=Nsur model=pmos_lvt nfin=24 l=20n}
 C {lab_pin.sym} 440 970 0 0 {name=l85 lab=rep}
 C {lab_pin.sym} 400 1000 0 0 {name=l86 lab=vss}
 C {lab_pin.sym} 440 1030 0 0 {name=l87 lab=psr}
 C {lab_pin.sym} 440 1000 2 0 {name=l88 lab=vdd}
-C {nmos_lvt.sym} 840 1000 0 0 {name=Nsdr model=nmos_lvt nfin=4 l=20n}
+C {nmos_lvt.sym} 840 1000 0 0 {name=Nsdr model=nmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} 860 970 0 0 {name=l89 lab=rep}
 C {lab_pin.sym} 820 1000 0 0 {name=l90 lab=vdd}
 C {lab_pin.sym} 860 1030 0 0 {name=l91 lab=nsr}
 C {lab_pin.sym} 860 1000 2 0 {name=l92 lab=vss}
-C {nmos_lvt.sym} 1260 1000 0 0 {name=Nnr model=nmos_lvt nfin=24 l=80n}
-C {lab_pin.sym} 1280 970 0 0 {name=l93 lab=nsr}
-C {lab_pin.sym} 1240 1000 0 0 {name=l94 lab=ngate}
-C {lab_pin.sym} 1280 1030 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 1280 1000 2 0 {name=l96 lab=vss}
+C {nmos_lvt.sym} 0 5800 0 0 {name=Nnr1 model=nmos_lvt nfin=96 l=320n}
+C {lab_pin.sym} 20 5770 0 0 {name=l465 lab=nsr}
+C {lab_pin.sym} -20 5800 0 0 {name=l466 lab=ngate}
+C {lab_pin.sym} 20 5830 0 0 {name=l467 lab=nr1}
+C {lab_pin.sym} 20 5800 2 0 {name=l468 lab=vss}
+C {nmos_lvt.sym} 420 5800 0 0 {name=Nnr2 model=nmos_lvt nfin=96 l=320n}
+C {lab_pin.sym} 440 5770 0 0 {name=l469 lab=nr1}
+C {lab_pin.sym} 400 5800 0 0 {name=l470 lab=ngate}
+C {lab_pin.sym} 440 5830 0 0 {name=l471 lab=nr2}
+C {lab_pin.sym} 440 5800 2 0 {name=l472 lab=vss}
+C {nmos_lvt.sym} 840 5800 0 0 {name=Nnr3 model=nmos_lvt nfin=96 l=320n}
+C {lab_pin.sym} 860 5770 0 0 {name=l473 lab=nr2}
+C {lab_pin.sym} 820 5800 0 0 {name=l474 lab=ngate}
+C {lab_pin.sym} 860 5830 0 0 {name=l475 lab=nr3}
+C {lab_pin.sym} 860 5800 2 0 {name=l476 lab=vss}
+C {nmos_lvt.sym} 1260 5800 0 0 {name=Nnr4 model=nmos_lvt nfin=96 l=320n}
+C {lab_pin.sym} 1280 5770 0 0 {name=l477 lab=nr3}
+C {lab_pin.sym} 1240 5800 0 0 {name=l478 lab=ngate}
+C {lab_pin.sym} 1280 5830 0 0 {name=l479 lab=vss}
+C {lab_pin.sym} 1280 5800 2 0 {name=l480 lab=vss}
+T {full-size replica of the down source} 1320 5840 0 0 0.15 0.15 {}
 C {cap.sym} 0 1200 0 0 {name=Cc value=100f*cfac}
 C {lab_pin.sym} 0 1170 0 0 {name=l97 lab=ngate}
 C {lab_pin.sym} 0 1230 0 0 {name=l98 lab=ccz}
-T {Miller capacitor across the replica down source: loop unity gain 40 to 270 MHz, margin 63 degrees or more (AC, codes 7 and 63, tt ss ff, schematic)} 60 1240 0 0 0.15 0.15 {}
+T {Miller capacitor across the replica down source: ngate within 0.2 mV 24 ns after a 0.2 vdd step of vctrl (codes 7, 30 and 63, tt ss ff, schematic)} 60 1240 0 0 0.15 0.15 {}
 C {res.sym} 420 1200 0 0 {name=Rz value=15k*rfac}
 C {lab_pin.sym} 420 1170 0 0 {name=l99 lab=ccz}
 C {lab_pin.sym} 420 1230 0 0 {name=l100 lab=rep}
@@ -169,13 +246,13 @@ C {lab_pin.sym} 1280 1170 0 0 {name=l105 lab=apb}
 C {lab_pin.sym} 1240 1200 0 0 {name=l106 lab=apb}
 C {lab_pin.sym} 1280 1230 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 1280 1200 2 0 {name=l108 lab=vdd}
-C {nmos_lvt.sym} 0 1400 0 0 {name=Nra1 model=nmos_lvt nfin=8 l=40n}
+C {nmos_lvt.sym} 0 1400 0 0 {name=Nra1 model=nmos_lvt nfin=32 l=40n}
 C {lab_pin.sym} 20 1370 0 0 {name=l109 lab=ral}
 C {lab_pin.sym} -20 1400 0 0 {name=l110 lab=rep}
 C {lab_pin.sym} 20 1430 0 0 {name=l111 lab=rant}
 C {lab_pin.sym} 20 1400 2 0 {name=l112 lab=vss}
-T {n pair works above about 0.3 V} 60 1440 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 420 1400 0 0 {name=Nra2 model=nmos_lvt nfin=8 l=40n}
+T {32-fin n pair, works above about 0.3 V} 60 1440 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 420 1400 0 0 {name=Nra2 model=nmos_lvt nfin=32 l=40n}
 C {lab_pin.sym} 440 1370 0 0 {name=l113 lab=rbl}
 C {lab_pin.sym} 400 1400 0 0 {name=l114 lab=vctrl}
 C {lab_pin.sym} 440 1430 0 0 {name=l115 lab=rant}
@@ -185,44 +262,44 @@ C {lab_pin.sym} 860 1370 0 0 {name=l117 lab=rant}
 C {lab_pin.sym} 820 1400 0 0 {name=l118 lab=ibias}
 C {lab_pin.sym} 860 1430 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 860 1400 2 0 {name=l120 lab=vss}
-C {pmos_lvt.sym} 1260 1400 0 0 {name=Nra3 model=pmos_lvt nfin=4 l=80n}
+C {pmos_lvt.sym} 1260 1400 0 0 {name=Nra3 model=pmos_lvt nfin=16 l=320n}
 C {lab_pin.sym} 1280 1370 0 0 {name=l121 lab=ral}
 C {lab_pin.sym} 1240 1400 0 0 {name=l122 lab=ral}
 C {lab_pin.sym} 1280 1430 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 1280 1400 2 0 {name=l124 lab=vdd}
-C {pmos_lvt.sym} 0 1600 0 0 {name=Nra4 model=pmos_lvt nfin=4 l=80n}
+C {pmos_lvt.sym} 0 1600 0 0 {name=Nra4 model=pmos_lvt nfin=16 l=320n}
 C {lab_pin.sym} 20 1570 0 0 {name=l125 lab=rbl}
 C {lab_pin.sym} -20 1600 0 0 {name=l126 lab=rbl}
 C {lab_pin.sym} 20 1630 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 20 1600 2 0 {name=l128 lab=vdd}
-C {pmos_lvt.sym} 420 1600 0 0 {name=Nra6 model=pmos_lvt nfin=4 l=80n}
+C {pmos_lvt.sym} 420 1600 0 0 {name=Nra6 model=pmos_lvt nfin=16 l=320n}
 C {lab_pin.sym} 440 1570 0 0 {name=l129 lab=ngate}
 C {lab_pin.sym} 400 1600 0 0 {name=l130 lab=ral}
 C {lab_pin.sym} 440 1630 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 440 1600 2 0 {name=l132 lab=vdd}
-T {pair currents mirrored to ngate, so its swing does not follow vctrl} 480 1640 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 840 1600 0 0 {name=Nra7 model=pmos_lvt nfin=4 l=80n}
+T {pair currents mirrored to ngate, so its swing does not follow vctrl; 16-fin 320 nm loads and mirrors halve the offset that the window's ends turn into mismatch} 480 1640 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 840 1600 0 0 {name=Nra7 model=pmos_lvt nfin=16 l=320n}
 C {lab_pin.sym} 860 1570 0 0 {name=l133 lab=rcm}
 C {lab_pin.sym} 820 1600 0 0 {name=l134 lab=rbl}
 C {lab_pin.sym} 860 1630 0 0 {name=l135 lab=vdd}
 C {lab_pin.sym} 860 1600 2 0 {name=l136 lab=vdd}
-C {nmos_lvt.sym} 1260 1600 0 0 {name=Nra8 model=nmos_lvt nfin=4 l=80n}
+C {nmos_lvt.sym} 1260 1600 0 0 {name=Nra8 model=nmos_lvt nfin=16 l=320n}
 C {lab_pin.sym} 1280 1570 0 0 {name=l137 lab=rcm}
 C {lab_pin.sym} 1240 1600 0 0 {name=l138 lab=rcm}
 C {lab_pin.sym} 1280 1630 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 1280 1600 2 0 {name=l140 lab=vss}
-C {nmos_lvt.sym} 0 1800 0 0 {name=Nra9 model=nmos_lvt nfin=4 l=80n}
+C {nmos_lvt.sym} 0 1800 0 0 {name=Nra9 model=nmos_lvt nfin=16 l=320n}
 C {lab_pin.sym} 20 1770 0 0 {name=l141 lab=ngate}
 C {lab_pin.sym} -20 1800 0 0 {name=l142 lab=rcm}
 C {lab_pin.sym} 20 1830 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 20 1800 2 0 {name=l144 lab=vss}
-C {pmos_lvt.sym} 420 1800 0 0 {name=Nrp1 model=pmos_lvt nfin=8 l=40n}
+C {pmos_lvt.sym} 420 1800 0 0 {name=Nrp1 model=pmos_lvt nfin=32 l=40n}
 C {lab_pin.sym} 440 1770 0 0 {name=l145 lab=rpl}
 C {lab_pin.sym} 400 1800 0 0 {name=l146 lab=rep}
 C {lab_pin.sym} 440 1830 0 0 {name=l147 lab=rpt}
 C {lab_pin.sym} 440 1800 2 0 {name=l148 lab=vdd}
-T {p pair works below about 0.4 V} 480 1840 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 840 1800 0 0 {name=Nrp2 model=pmos_lvt nfin=8 l=40n}
+T {32-fin p pair, works below about 0.4 V} 480 1840 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 840 1800 0 0 {name=Nrp2 model=pmos_lvt nfin=32 l=40n}
 C {lab_pin.sym} 860 1770 0 0 {name=l149 lab=rql}
 C {lab_pin.sym} 820 1800 0 0 {name=l150 lab=vctrl}
 C {lab_pin.sym} 860 1830 0 0 {name=l151 lab=rpt}
@@ -232,32 +309,32 @@ C {lab_pin.sym} 1280 1770 0 0 {name=l153 lab=rpt}
 C {lab_pin.sym} 1240 1800 0 0 {name=l154 lab=apb}
 C {lab_pin.sym} 1280 1830 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 1280 1800 2 0 {name=l156 lab=vdd}
-C {nmos_lvt.sym} 0 2000 0 0 {name=Nrp3 model=nmos_lvt nfin=4 l=80n}
+C {nmos_lvt.sym} 0 2000 0 0 {name=Nrp3 model=nmos_lvt nfin=16 l=320n}
 C {lab_pin.sym} 20 1970 0 0 {name=l157 lab=rpl}
 C {lab_pin.sym} -20 2000 0 0 {name=l158 lab=rpl}
 C {lab_pin.sym} 20 2030 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 20 2000 2 0 {name=l160 lab=vss}
-C {nmos_lvt.sym} 420 2000 0 0 {name=Nrp4 model=nmos_lvt nfin=4 l=80n}
+C {nmos_lvt.sym} 420 2000 0 0 {name=Nrp4 model=nmos_lvt nfin=16 l=320n}
 C {lab_pin.sym} 440 1970 0 0 {name=l161 lab=rql}
 C {lab_pin.sym} 400 2000 0 0 {name=l162 lab=rql}
 C {lab_pin.sym} 440 2030 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 440 2000 2 0 {name=l164 lab=vss}
-C {nmos_lvt.sym} 840 2000 0 0 {name=Nrp6 model=nmos_lvt nfin=4 l=80n}
+C {nmos_lvt.sym} 840 2000 0 0 {name=Nrp6 model=nmos_lvt nfin=16 l=320n}
 C {lab_pin.sym} 860 1970 0 0 {name=l165 lab=ngate}
 C {lab_pin.sym} 820 2000 0 0 {name=l166 lab=rpl}
 C {lab_pin.sym} 860 2030 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 860 2000 2 0 {name=l168 lab=vss}
-C {nmos_lvt.sym} 1260 2000 0 0 {name=Nrp7 model=nmos_lvt nfin=4 l=80n}
+C {nmos_lvt.sym} 1260 2000 0 0 {name=Nrp7 model=nmos_lvt nfin=16 l=320n}
 C {lab_pin.sym} 1280 1970 0 0 {name=l169 lab=rpm}
 C {lab_pin.sym} 1240 2000 0 0 {name=l170 lab=rql}
 C {lab_pin.sym} 1280 2030 0 0 {name=l171 lab=vss}
 C {lab_pin.sym} 1280 2000 2 0 {name=l172 lab=vss}
-C {pmos_lvt.sym} 0 2200 0 0 {name=Nrp8 model=pmos_lvt nfin=4 l=80n}
+C {pmos_lvt.sym} 0 2200 0 0 {name=Nrp8 model=pmos_lvt nfin=16 l=320n}
 C {lab_pin.sym} 20 2170 0 0 {name=l173 lab=rpm}
 C {lab_pin.sym} -20 2200 0 0 {name=l174 lab=rpm}
 C {lab_pin.sym} 20 2230 0 0 {name=l175 lab=vdd}
 C {lab_pin.sym} 20 2200 2 0 {name=l176 lab=vdd}
-C {pmos_lvt.sym} 420 2200 0 0 {name=Nrp9 model=pmos_lvt nfin=4 l=80n}
+C {pmos_lvt.sym} 420 2200 0 0 {name=Nrp9 model=pmos_lvt nfin=16 l=320n}
 C {lab_pin.sym} 440 2170 0 0 {name=l177 lab=ngate}
 C {lab_pin.sym} 400 2200 0 0 {name=l178 lab=rpm}
 C {lab_pin.sym} 440 2230 0 0 {name=l179 lab=vdd}
@@ -284,12 +361,27 @@ C {lab_pin.sym} 440 2370 0 0 {name=l193 lab=dump}
 C {lab_pin.sym} 400 2400 0 0 {name=l194 lab=anl}
 C {lab_pin.sym} 440 2430 0 0 {name=l195 lab=vdd}
 C {lab_pin.sym} 440 2400 2 0 {name=l196 lab=vdd}
-C {nmos_lvt.sym} 840 2400 0 0 {name=Nan5 model=nmos_lvt nfin=48 l=80n}
-C {lab_pin.sym} 860 2370 0 0 {name=l197 lab=ant}
-C {lab_pin.sym} 820 2400 0 0 {name=l198 lab=ngate}
-C {lab_pin.sym} 860 2430 0 0 {name=l199 lab=vss}
-C {lab_pin.sym} 860 2400 2 0 {name=l200 lab=vss}
-T {tails follow the code, so the follower's drive scales with Icp} 900 2440 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 0 6000 0 0 {name=Nant1 model=nmos_lvt nfin=48 l=320n}
+C {lab_pin.sym} 20 5970 0 0 {name=l481 lab=ant}
+C {lab_pin.sym} -20 6000 0 0 {name=l482 lab=ngate}
+C {lab_pin.sym} 20 6030 0 0 {name=l483 lab=nt1}
+C {lab_pin.sym} 20 6000 2 0 {name=l484 lab=vss}
+C {nmos_lvt.sym} 420 6000 0 0 {name=Nant2 model=nmos_lvt nfin=48 l=320n}
+C {lab_pin.sym} 440 5970 0 0 {name=l485 lab=nt1}
+C {lab_pin.sym} 400 6000 0 0 {name=l486 lab=ngate}
+C {lab_pin.sym} 440 6030 0 0 {name=l487 lab=nt2}
+C {lab_pin.sym} 440 6000 2 0 {name=l488 lab=vss}
+C {nmos_lvt.sym} 840 6000 0 0 {name=Nant3 model=nmos_lvt nfin=48 l=320n}
+C {lab_pin.sym} 860 5970 0 0 {name=l489 lab=nt2}
+C {lab_pin.sym} 820 6000 0 0 {name=l490 lab=ngate}
+C {lab_pin.sym} 860 6030 0 0 {name=l491 lab=nt3}
+C {lab_pin.sym} 860 6000 2 0 {name=l492 lab=vss}
+C {nmos_lvt.sym} 1260 6000 0 0 {name=Nant4 model=nmos_lvt nfin=48 l=320n}
+C {lab_pin.sym} 1280 5970 0 0 {name=l493 lab=nt3}
+C {lab_pin.sym} 1240 6000 0 0 {name=l494 lab=ngate}
+C {lab_pin.sym} 1280 6030 0 0 {name=l495 lab=vss}
+C {lab_pin.sym} 1280 6000 2 0 {name=l496 lab=vss}
+T {follower tails stacked as the sources, half their fins: the drive scales with Icp} 1320 6040 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 1260 2400 0 0 {name=Nap1 model=pmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} 1280 2370 0 0 {name=l201 lab=apl}
 C {lab_pin.sym} 1240 2400 0 0 {name=l202 lab=vctrl}
@@ -311,11 +403,27 @@ C {lab_pin.sym} 860 2570 0 0 {name=l213 lab=dump}
 C {lab_pin.sym} 820 2600 0 0 {name=l214 lab=apl}
 C {lab_pin.sym} 860 2630 0 0 {name=l215 lab=vss}
 C {lab_pin.sym} 860 2600 2 0 {name=l216 lab=vss}
-C {pmos_lvt.sym} 1260 2600 0 0 {name=Nap5 model=pmos_lvt nfin=64 l=320n}
-C {lab_pin.sym} 1280 2570 0 0 {name=l217 lab=apt}
-C {lab_pin.sym} 1240 2600 0 0 {name=l218 lab=pgate}
-C {lab_pin.sym} 1280 2630 0 0 {name=l219 lab=vdd}
-C {lab_pin.sym} 1280 2600 2 0 {name=l220 lab=vdd}
+C {pmos_lvt.sym} 0 6200 0 0 {name=Napt1 model=pmos_lvt nfin=64 l=160n}
+C {lab_pin.sym} 20 6170 0 0 {name=l497 lab=apt}
+C {lab_pin.sym} -20 6200 0 0 {name=l498 lab=pgate}
+C {lab_pin.sym} 20 6230 0 0 {name=l499 lab=pt1}
+C {lab_pin.sym} 20 6200 2 0 {name=l500 lab=vdd}
+C {pmos_lvt.sym} 420 6200 0 0 {name=Napt2 model=pmos_lvt nfin=64 l=160n}
+C {lab_pin.sym} 440 6170 0 0 {name=l501 lab=pt1}
+C {lab_pin.sym} 400 6200 0 0 {name=l502 lab=pgate}
+C {lab_pin.sym} 440 6230 0 0 {name=l503 lab=pt2}
+C {lab_pin.sym} 440 6200 2 0 {name=l504 lab=vdd}
+C {pmos_lvt.sym} 840 6200 0 0 {name=Napt3 model=pmos_lvt nfin=64 l=160n}
+C {lab_pin.sym} 860 6170 0 0 {name=l505 lab=pt2}
+C {lab_pin.sym} 820 6200 0 0 {name=l506 lab=pgate}
+C {lab_pin.sym} 860 6230 0 0 {name=l507 lab=pt3}
+C {lab_pin.sym} 860 6200 2 0 {name=l508 lab=vdd}
+C {pmos_lvt.sym} 1260 6200 0 0 {name=Napt4 model=pmos_lvt nfin=64 l=160n}
+C {lab_pin.sym} 1280 6170 0 0 {name=l509 lab=pt3}
+C {lab_pin.sym} 1240 6200 0 0 {name=l510 lab=pgate}
+C {lab_pin.sym} 1280 6230 0 0 {name=l511 lab=vdd}
+C {lab_pin.sym} 1280 6200 2 0 {name=l512 lab=vdd}
+T {p tail stacked as the up source, half its fins} 1320 6240 0 0 0.15 0.15 {}
 C {cap.sym} 0 2800 0 0 {name=Cd value=200f*cfac}
 C {lab_pin.sym} 0 2770 0 0 {name=l221 lab=dump}
 C {lab_pin.sym} 0 2830 0 0 {name=l222 lab=vss}
@@ -440,3 +548,66 @@ C {lab_pin.sym} 1260 4630 0 0 {name=l300 lab=vss}
 C {cap.sym} 0 4800 0 0 {name=Cw_apt value=0.15f*wire_scale}
 C {lab_pin.sym} 0 4770 0 0 {name=l301 lab=apt}
 C {lab_pin.sym} 0 4830 0 0 {name=l302 lab=vss}
+C {cap.sym} 0 6600 0 0 {name=Cw_pd1 value=0.15f*wire_scale}
+C {lab_pin.sym} 0 6570 0 0 {name=l513 lab=pd1}
+C {lab_pin.sym} 0 6630 0 0 {name=l514 lab=vss}
+C {cap.sym} 420 6600 0 0 {name=Cw_pd2 value=0.15f*wire_scale}
+C {lab_pin.sym} 420 6570 0 0 {name=l515 lab=pd2}
+C {lab_pin.sym} 420 6630 0 0 {name=l516 lab=vss}
+C {cap.sym} 840 6600 0 0 {name=Cw_pd3 value=0.15f*wire_scale}
+C {lab_pin.sym} 840 6570 0 0 {name=l517 lab=pd3}
+C {lab_pin.sym} 840 6630 0 0 {name=l518 lab=vss}
+C {cap.sym} 1260 6600 0 0 {name=Cw_pu1 value=0.15f*wire_scale}
+C {lab_pin.sym} 1260 6570 0 0 {name=l519 lab=pu1}
+C {lab_pin.sym} 1260 6630 0 0 {name=l520 lab=vss}
+C {cap.sym} 0 6800 0 0 {name=Cw_pu2 value=0.15f*wire_scale}
+C {lab_pin.sym} 0 6770 0 0 {name=l521 lab=pu2}
+C {lab_pin.sym} 0 6830 0 0 {name=l522 lab=vss}
+C {cap.sym} 420 6800 0 0 {name=Cw_pu3 value=0.15f*wire_scale}
+C {lab_pin.sym} 420 6770 0 0 {name=l523 lab=pu3}
+C {lab_pin.sym} 420 6830 0 0 {name=l524 lab=vss}
+C {cap.sym} 840 6800 0 0 {name=Cw_nu1 value=0.15f*wire_scale}
+C {lab_pin.sym} 840 6770 0 0 {name=l525 lab=nu1}
+C {lab_pin.sym} 840 6830 0 0 {name=l526 lab=vss}
+C {cap.sym} 1260 6800 0 0 {name=Cw_nu2 value=0.15f*wire_scale}
+C {lab_pin.sym} 1260 6770 0 0 {name=l527 lab=nu2}
+C {lab_pin.sym} 1260 6830 0 0 {name=l528 lab=vss}
+C {cap.sym} 0 7000 0 0 {name=Cw_nu3 value=0.15f*wire_scale}
+C {lab_pin.sym} 0 6970 0 0 {name=l529 lab=nu3}
+C {lab_pin.sym} 0 7030 0 0 {name=l530 lab=vss}
+C {cap.sym} 420 7000 0 0 {name=Cw_pr1 value=0.15f*wire_scale}
+C {lab_pin.sym} 420 6970 0 0 {name=l531 lab=pr1}
+C {lab_pin.sym} 420 7030 0 0 {name=l532 lab=vss}
+C {cap.sym} 840 7000 0 0 {name=Cw_pr2 value=0.15f*wire_scale}
+C {lab_pin.sym} 840 6970 0 0 {name=l533 lab=pr2}
+C {lab_pin.sym} 840 7030 0 0 {name=l534 lab=vss}
+C {cap.sym} 1260 7000 0 0 {name=Cw_pr3 value=0.15f*wire_scale}
+C {lab_pin.sym} 1260 6970 0 0 {name=l535 lab=pr3}
+C {lab_pin.sym} 1260 7030 0 0 {name=l536 lab=vss}
+C {cap.sym} 0 7200 0 0 {name=Cw_nr1 value=0.15f*wire_scale}
+C {lab_pin.sym} 0 7170 0 0 {name=l537 lab=nr1}
+C {lab_pin.sym} 0 7230 0 0 {name=l538 lab=vss}
+C {cap.sym} 420 7200 0 0 {name=Cw_nr2 value=0.15f*wire_scale}
+C {lab_pin.sym} 420 7170 0 0 {name=l539 lab=nr2}
+C {lab_pin.sym} 420 7230 0 0 {name=l540 lab=vss}
+C {cap.sym} 840 7200 0 0 {name=Cw_nr3 value=0.15f*wire_scale}
+C {lab_pin.sym} 840 7170 0 0 {name=l541 lab=nr3}
+C {lab_pin.sym} 840 7230 0 0 {name=l542 lab=vss}
+C {cap.sym} 1260 7200 0 0 {name=Cw_nt1 value=0.15f*wire_scale}
+C {lab_pin.sym} 1260 7170 0 0 {name=l543 lab=nt1}
+C {lab_pin.sym} 1260 7230 0 0 {name=l544 lab=vss}
+C {cap.sym} 0 7400 0 0 {name=Cw_nt2 value=0.15f*wire_scale}
+C {lab_pin.sym} 0 7370 0 0 {name=l545 lab=nt2}
+C {lab_pin.sym} 0 7430 0 0 {name=l546 lab=vss}
+C {cap.sym} 420 7400 0 0 {name=Cw_nt3 value=0.15f*wire_scale}
+C {lab_pin.sym} 420 7370 0 0 {name=l547 lab=nt3}
+C {lab_pin.sym} 420 7430 0 0 {name=l548 lab=vss}
+C {cap.sym} 840 7400 0 0 {name=Cw_pt1 value=0.15f*wire_scale}
+C {lab_pin.sym} 840 7370 0 0 {name=l549 lab=pt1}
+C {lab_pin.sym} 840 7430 0 0 {name=l550 lab=vss}
+C {cap.sym} 1260 7400 0 0 {name=Cw_pt2 value=0.15f*wire_scale}
+C {lab_pin.sym} 1260 7370 0 0 {name=l551 lab=pt2}
+C {lab_pin.sym} 1260 7430 0 0 {name=l552 lab=vss}
+C {cap.sym} 0 7600 0 0 {name=Cw_pt3 value=0.15f*wire_scale}
+C {lab_pin.sym} 0 7570 0 0 {name=l553 lab=pt3}
+C {lab_pin.sym} 0 7630 0 0 {name=l554 lab=vss}
