@@ -35,6 +35,7 @@ PRESET_TOL   = 2e-3
 FB_RATIO     = 2.4
 PATH_RAMP    = 60                  # path points: supply ramp from 0 V at the first level
 PATH_STEP    = 12                  # path points from one level to the next
+PATH_MOVE    = 40                  # path points from the end of one sweep to the start of the next
 
 
 class MeasureError(sim.SimError):
@@ -190,11 +191,6 @@ def static_inputs(code, ramped=False):
     return "".join(held(f"c{i}", f"c{i}", bit, ramped) for i, bit in enumerate(code_bits(code)))
 
 
-def code_alters(code, vdd):
-    """Control lines that set the code sources to a new code."""
-    return "".join(f"alter vc{i} dc={vdd if bit else 0}\n" for i, bit in enumerate(code_bits(code)))
-
-
 def idle_preset(ramped=False):
     """The preset with hold low and the release tap selected."""
     return (held("hold", "hold", 0) + held("sel0", "sel0", RELEASE_SEL[0], ramped)
@@ -230,109 +226,193 @@ def wires(nets):
     return "".join(f"Cw_{net} {net} 0 {{1f*wire_scale}}\n" for net in nets)
 
 
-# ---------------------------------------------------------------- leakage
+# ---------------------------------------------------------------- DC paths of the sweeps
 
 def sweep_points():
     start, stop, step = SWEEP
     return int(round((stop - start) / step)) + 1
 
 
-def dc_sweep(source, vdd):
-    # The sweeps stay in the control window: from 0 V an operating point of
-    # the pump can need gmin stepping, whose passes warn of a singular matrix.
-    start, stop, step = SWEEP
-    return f"dc {source} {start * vdd:.5f} {(stop + step / 2) * vdd:.5f} {step * vdd:.5f}\n"
+def switches(vdd, up=False, down=False):
+    """Levels of up, upb, dn and dnb with each switch on or off."""
+    return {"up": vdd if up else 0.0, "upb": 0.0 if up else vdd, "dn": vdd if down else 0.0, "dnb": 0.0 if down else vdd}
+
+
+def code_levels(code, vdd):
+    return {f"c{i}": vdd * bit for i, bit in enumerate(code_bits(code))}
+
+
+def sweep_path(vdd, codes, states):
+    """Breakpoints (point, {line: volts}) of one DC path, and the first point of each sweep by (code, state index).
+
+    The supply ramps from 0 V with vctrl at half the supply and the pump
+    idle. For each code, and each switch state of states in turn, vctrl
+    then moves to the sweep's start as the code and the switches change,
+    and the sweep runs to its end, one point a step.
+    """
+    start, stop, _ = SWEEP
+    idle = switches(vdd)
+    points = [(0, dict({line: 0.0 for line in idle}, supply=0.0, vctrl=0.0, **code_levels(codes[0], 0.0))),
+              (PATH_RAMP, dict(idle, supply=vdd, vctrl=0.5 * vdd, **code_levels(codes[0], vdd)))]
+    firsts = {}
+    for code in codes:
+        for k, state in enumerate(states):
+            levels = dict(switches(vdd, **state), supply=vdd, **code_levels(code, vdd))
+            points.append((points[-1][0] + PATH_MOVE, dict(levels, vctrl=start * vdd)))
+            firsts[(code, k)] = points[-1][0]
+            points.append((points[-1][0] + sweep_points() - 1, dict(levels, vctrl=stop * vdd)))
+    return points, firsts
+
+
+def path_lines(points, lines):
+    """B sources of the path: each line follows its breakpoints, a control line through 1 kohm."""
+    index = [point for point, _ in points]
+    text = "Vpath path 0 0\n"
+    for line, node in lines.items():
+        pwl = measure.path_pwl(index, [levels[line] for _, levels in points])
+        if node == line:
+            text += f"B{line} {node} 0 V = {pwl}\n"
+        else:
+            text += f"B{line} {node} 0 V = {pwl}\nR{line} {node} {line} 1k\n"
+    return text
+
+
+# Each point of a path starts from the last, from a 0 V supply, so stepping
+# is off and a point that fails voids the run.
+PATH_OPTIONS = ".options vntol=1e-5 rshunt=1e12 gminsteps=0 srcsteps=0\n"
+
+
+def path_control(last, data, saved):
+    return f""".control
+dc vpath 0 {last} 1
+set wr_vecnames
+set wr_singlescale
+wrdata {data} {saved}
+.endc
+"""
+
+
+def path_sweeps(table, points, firsts, columns):
+    """{key: (vctrl, column values...)} on each sweep's points of the path."""
+    scale = [name for name in table if name not in columns and name != "v(vctrl)"]
+    rows = points[-1][0] + 1
+    if len(scale) != 1 or any(name not in table for name in ("v(vctrl)",) + columns):
+        raise MeasureError("sweep path: columns " + ", ".join(table) + " instead of the path, v(vctrl) and "
+                           + ", ".join(columns))
+    path = table[scale[0]]
+    if path.size != rows or not np.allclose(path, np.arange(rows), atol=1e-6):
+        raise MeasureError(f"sweep path: {path.size} points, 0 to {rows - 1} expected")
+    start, stop, _ = SWEEP
+    vdd = points[-1][1]["supply"]
+    expected = np.linspace(start * vdd, stop * vdd, sweep_points())
+    sweeps = {}
+    for key, first in firsts.items():
+        rows = slice(first, first + sweep_points())
+        if not np.allclose(table["v(vctrl)"][rows], expected, atol=1e-6):
+            raise MeasureError(f"sweep path: vctrl off the sweep's points from point {first}")
+        values = [table[column][rows] for column in columns]
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"sweep path: non-finite current from point {first}")
+        sweeps[key] = (expected,) + tuple(values)
+    return sweeps
+
+
+def run_name(kind, seed):
+    return f"{kind}_" + ("nominal" if seed is None else f"s{seed}")
+
+
+# ---------------------------------------------------------------- leakage
+
+LEAK_LINES = {"supply": "vdd", "vctrl": "vctrl", **{f"c{i}": f"c{i}_src" for i in range(6)}}
 
 
 def leakage_deck(corner, codes):
-    """Pump (cp_en low), preset (hold low) and ring load on a swept vctrl, one sweep per code."""
-    sweeps = "".join(code_alters(code, corner.vdd) + dc_sweep("vlevel", corner.vdd)
-                     + f"wrdata leak_c{code:02d}.dat i(vmeter) i(vmc1)\n" for code in codes)
+    """Pump (cp_en low), preset (hold low) and ring load on vctrl, swept on one DC path through every code."""
+    points, _ = sweep_path(corner.vdd, codes, [{}])
     body = f"""
-Vdd vdd 0 {{vdd}}
-{static_level("ref", "ref", 0)}{static_level("fb", "fb", 0)}{static_level("en", "en", 0)}{static_inputs(codes[0])}{idle_preset()}
+{path_lines(points, LEAK_LINES)}{static_level("ref", "ref", 0)}{static_level("fb", "fb", 0)}{static_level("en", "en", 0)}{idle_preset(True)}
 xpfd ref fb en up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vout vdd 0 cp
 xbias ibias vdd 0 cp_bias
 xpre vout cpre sel0 sel1 hold vdd 0 preset
-{ring_load("vout")}
-Vlevel vctrl 0 0
+{ring_load("vout", True)}
 Vmeter vout vctrl 0
 Vmc1 cpre vctrl 0
 {wires(("up", "upb", "dn", "dnb", "ibias", "vout", "cpre"))}
-.options rshunt=1e12
-.control
-set wr_vecnames
-set wr_singlescale
-{sweeps}.endc
-"""
+{PATH_OPTIONS}{path_control(points[-1][0], "leak.dat", "v(vctrl) i(vmeter) i(vmc1)")}"""
     return sim.deck(corner, "pfdcp bench: current into the filter with pump and preset idle", body)
-
-
-def sweep(table, column, points):
-    """The swept control voltage and one current column of a DC sweep."""
-    swept = [name for name in table if name.startswith("v")]
-    if len(swept) != 1 or column not in table or table[swept[0]].size != points:
-        raise MeasureError(f"sweep of {column} is garbled: {len(swept)} sweep columns, {points} points expected")
-    return table[swept[0]], table[column]
 
 
 def leakage(corner, codes):
     """{code: (vctrl, current into vctrl and C1)}, positive into the filter."""
+    points, firsts = sweep_path(corner.vdd, codes, [{}])
     result = sim.run(corner, "leakage", leakage_deck(corner, codes))
-    currents = {}
-    for code in codes:
-        table = result.table(f"leak_c{code:02d}.dat")
-        vctrl, into_vctrl = sweep(table, "i(vmeter)", sweep_points())
-        _, into_c1 = sweep(table, "i(vmc1)", sweep_points())
-        currents[code] = (vctrl, into_vctrl + into_c1)
-    return currents
+    try:
+        sweeps = path_sweeps(result.table("leak.dat"), points, firsts, ("i(vmeter)", "i(vmc1)"))
+    except MeasureError as error:
+        raise MeasureError(f"leakage: {error}") from None
+    return {code: (vctrl, into_vctrl + into_c1) for (code, _), (vctrl, into_vctrl, into_c1) in sweeps.items()}
 
 
 # ---------------------------------------------------------------- pump current
 
-def current_deck(corner, codes):
-    """Up and down held on in turn, vctrl swept over the window by a source, one pair of sweeps per code."""
-    dc_line = dc_sweep("vctrl", corner.vdd)
-    up = "alter vup dc={v}\nalter vupb dc=0\nalter vdn dc=0\nalter vdnb dc={v}\n".format(v=corner.vdd)
-    down = "alter vup dc=0\nalter vupb dc={v}\nalter vdn dc={v}\nalter vdnb dc=0\n".format(v=corner.vdd)
-    sweeps = "".join(code_alters(code, corner.vdd) + up + dc_line + f"wrdata up_c{code:02d}.dat i(vmeter)\n"
-                     + down + dc_line + f"wrdata down_c{code:02d}.dat i(vmeter)\n" for code in codes)
+CURRENT_LINES = {"supply": "vdd", "vctrl": "vctrl", **{line: f"{line}_src" for line in ("up", "upb", "dn", "dnb")},
+                 **{f"c{i}": f"c{i}_src" for i in range(6)}}
+UP, DOWN = {"up": True}, {"down": True}
+
+
+def current_deck(corner, codes, seed=None):
+    """Up and then down held on at each code, vctrl swept over the window, all on one DC path."""
+    points, _ = sweep_path(corner.vdd, codes, [UP, DOWN])
     body = f"""
-Vdd vdd 0 {{vdd}}
-{static_level("up", "up", 0)}{static_level("upb", "upb", 1)}{static_level("dn", "dn", 0)}{static_level("dnb", "dnb", 1)}{static_inputs(codes[0])}
-xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vpump vdd 0 cp
+{path_lines(points, CURRENT_LINES)}xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vpump vdd 0 cp
 xbias ibias vdd 0 cp_bias
 Vmeter vpump vctrl 0
-Vctrl vctrl 0 0
 {wires(("up", "upb", "dn", "dnb", "ibias", "vctrl"))}
-.options rshunt=1e12
-.control
-set wr_vecnames
-set wr_singlescale
-{sweeps}.endc
-"""
-    return sim.deck(corner, "pfdcp bench: pump current against vctrl", body)
+{PATH_OPTIONS}{path_control(points[-1][0], "current.dat", "v(vctrl) i(vmeter)")}"""
+    title = "pfdcp bench: pump current against vctrl" + ("" if seed is None else f", seed {seed}")
+    return sim.deck(corner, title, body, seed=seed)
 
 
-def pump_current(corner, codes):
+def pump_current(corner, codes, seed=None):
     """{code: (vctrl, up, down)}, both currents positive."""
-    result = sim.run(corner, "current", current_deck(corner, codes))
-    currents = {}
-    for code in codes:
-        vctrl, up = sweep(result.table(f"up_c{code:02d}.dat"), "i(vmeter)", sweep_points())
-        _, down = sweep(result.table(f"down_c{code:02d}.dat"), "i(vmeter)", sweep_points())
-        currents[code] = (vctrl, up, -down)
-    return currents
+    name = run_name("current", seed)
+    points, firsts = sweep_path(corner.vdd, codes, [UP, DOWN])
+    result = sim.run(corner, name, current_deck(corner, codes, seed))
+    try:
+        sweeps = path_sweeps(result.table("current.dat"), points, firsts, ("i(vmeter)",))
+    except MeasureError as error:
+        raise MeasureError(f"{name}: {error}") from None
+    return {code: (sweeps[(code, 0)][0], sweeps[(code, 0)][1], -sweeps[(code, 1)][1]) for code in codes}
 
 
-def write_currents(corner, currents):
-    with open(corner.workdir / "pfdcp_current.csv", "w", newline="") as handle:
+def seeded_currents(corner, codes):
+    """{seed: {code: (vctrl, up, down)}} at SEEDS, one run a seed, two runs at a time."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=measure.WORKERS) as pool:
+        futures = {seed: pool.submit(pump_current, corner, codes, seed) for seed in SEEDS}
+        return {seed: future.result() for seed, future in futures.items()}
+
+
+def worst_mismatch(corner, seeded):
+    """Worst up/down mismatch in percent over seeds and codes, each printed."""
+    low, high = WINDOW[0] * corner.vdd, WINDOW[1] * corner.vdd
+    worst = []
+    for seed, currents in seeded.items():
+        for code, (v, u, d) in currents.items():
+            worst.append(mismatch_pct(v, u, d, low, high))
+            print(f"code {code}, seed {seed}: up/down mismatch {worst[-1]:.3f}%", file=sys.stderr)
+    return max(worst)
+
+
+def write_currents(corner, seeded, name="pfdcp_current.csv"):
+    with open(corner.workdir / name, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["code", "vctrl_v", "up_ua", "down_ua"])
-        for code, (vctrl, up, down) in sorted(currents.items()):
-            for v, u, d in zip(vctrl, up, down):
-                writer.writerow([code, f"{v:.4f}", f"{u * 1e6:.3f}", f"{d * 1e6:.3f}"])
+        writer.writerow(["seed", "code", "vctrl_v", "up_ua", "down_ua"])
+        for seed, currents in seeded.items():
+            for code, (vctrl, up, down) in sorted(currents.items()):
+                for v, u, d in zip(vctrl, up, down):
+                    writer.writerow(["nominal" if seed is None else seed, code, f"{v:.4f}",
+                                     f"{u * 1e6:.3f}", f"{d * 1e6:.3f}"])
 
 
 # ---------------------------------------------------------------- static phase error
@@ -522,22 +602,54 @@ def print_zeros(key, zeros):
     print(f"code {code}, {'nominal' if seed is None else f'seed {seed}'}: zero net charge at {levels}", file=sys.stderr)
 
 
-def information(corner, leaks):
-    """Worst zero-charge skew in ps at each of INFO_CODES with nominal devices, printed after the rows.
+def unit_figures(corner, codes):
+    """Unit current and its worst error from the design's, nominal devices."""
+    currents = pump_current(corner, codes)
+    write_currents(corner, {None: currents}, "pfdcp_current_nominal.csv")
+    low, high = WINDOW[0] * corner.vdd, WINDOW[1] * corner.vdd
+    design = 0.5 * corner.vdd / (R_BIAS * corner.rfac) / UNIT_DIVISOR
+    units = {code: np.interp(0.5 * corner.vdd, v, (u + d) / 2) / code for code, (v, u, d) in currents.items()}
+    for code, (v, u, d) in currents.items():
+        print(f"code {code}, nominal: Icp {units[code] * code * 1e6:.2f} uA at 0.5 vdd, "
+              f"{(units[code] / design - 1) * 100:+.2f}% from {code} units of {design * 1e6:.4f} uA, "
+              f"up/down mismatch {mismatch_pct(v, u, d, low, high):.3f}%", file=sys.stderr)
+    return {"unit_ua": np.mean(list(units.values())) * 1e6,
+            "unit_error_pct": worst_magnitude([unit / design - 1 for unit in units.values()]) * 100}
+
+
+def seeded_information(corner, names):
+    """Worst up/down mismatch over the seeds at each of INFO_CODES, one run a seed for both."""
+    seeded = seeded_currents(corner, list(INFO_CODES))
+    return {name: worst_mismatch(corner, {seed: {code: currents[code]} for seed, currents in seeded.items()})
+            for name, code in zip(names, INFO_CODES)}
+
+
+def information(corner, codes, leaks):
+    """Figures printed after the rows: the unit current, and codes 7 and 63.
 
     An information run never decides the bench: whatever stops one is
-    printed as its reason and the figure is left out.
+    printed as its reason and its figures are left out.
     """
     figures = {}
-    for key, future in static_phase_error(corner, [(code, None) for code in INFO_CODES], leaks).items():
-        name = f"spe_code{key[0]}_ps"
+
+    def attempt(names, work):
         try:
-            zeros = future.result()
-            figures[name] = worst_ps({key: zeros})
+            figures.update(work())
         except Exception as error:
-            print(f"{name} not measured, its run failed: {error}", flush=True)
-            continue
+            for name in names:
+                print(f"{name} not measured, its run failed: {error}", flush=True)
+
+    def phase_error(key, future):
+        zeros = future.result()
         print_zeros(key, zeros)
+        return {f"spe_code{key[0]}_ps": worst_ps({key: zeros})}
+
+    attempt(("unit_ua", "unit_error_pct"), lambda: unit_figures(corner, codes))
+    phases = static_phase_error(corner, [(code, None) for code in INFO_CODES], leaks)
+    names = [f"mismatch_code{code}_pct" for code in INFO_CODES]
+    attempt(names, lambda: seeded_information(corner, names))
+    for key, future in phases.items():
+        attempt((f"spe_code{key[0]}_ps",), lambda: phase_error(key, future))
     return figures
 
 
@@ -621,22 +733,17 @@ def bench(corner):
 
 def measure_all(corner):
     trimmed = trimmed_codes(corner)
-    codes = sorted(set(trimmed) | set(INFO_CODES))
+    codes = sorted(set(trimmed))
     low, high = WINDOW[0] * corner.vdd, WINDOW[1] * corner.vdd
 
-    leaks = leakage(corner, codes)
+    leaks = leakage(corner, sorted(set(trimmed) | set(INFO_CODES)))
     inside = [current[(vctrl >= low - 1e-6) & (vctrl <= high + 1e-6)] for vctrl, current in leaks.values()]
 
-    currents = pump_current(corner, codes)
-    write_currents(corner, currents)
-    design_unit = 0.5 * corner.vdd / (R_BIAS * corner.rfac) / UNIT_DIVISOR
-    units = {code: np.interp(0.5 * corner.vdd, v, (u + d) / 2) / code for code, (v, u, d) in currents.items()}
-    for code, (v, u, d) in currents.items():
-        print(f"code {code}: Icp {units[code] * code * 1e6:.2f} uA at 0.5 vdd, "
-              f"{(units[code] / design_unit - 1) * 100:+.2f}% from {code} units of {design_unit * 1e6:.4f} uA, "
-              f"up/down mismatch {mismatch_pct(v, u, d, low, high):.3f}%", file=sys.stderr)
+    seeded = seeded_currents(corner, codes)
+    write_currents(corner, seeded)
+    mismatch = worst_mismatch(corner, seeded)
 
-    keys = [(code, seed) for code in sorted(set(trimmed)) for seed in SEEDS]
+    keys = [(code, seed) for code in codes for seed in SEEDS]
     errors = {key: future.result() for key, future in static_phase_error(corner, keys, leaks).items()}
     preset_error, preset_settle = preset_hold(corner, trimmed[0])
     for key, zeros in errors.items():
@@ -644,18 +751,16 @@ def measure_all(corner):
 
     sim.print_figures({
         "spe_ps": worst_ps(errors),
-        "mismatch_pct": max(mismatch_pct(v, u, d, low, high) for v, u, d in currents.values()),
+        "mismatch_pct": mismatch,
         "leakage_na": worst_magnitude(np.concatenate(inside)) * 1e9,
-        "unit_ua": np.mean(list(units.values())) * 1e6,
-        "unit_error_pct": worst_magnitude([unit / design_unit - 1 for unit in units.values()]) * 100,
         "preset_error_mv": preset_error * 1e3,
         "preset_settle_ns": preset_settle * 1e9,
         "code_n12": trimmed[0],
         "code_n19": trimmed[1],
     })
 
-    # Codes 7 and 63, nominal devices, only after the rows are out
-    sim.report(information(corner, leaks))
+    # unit current and codes 7 and 63, only after the rows are out
+    sim.report(information(corner, sorted(set(trimmed) | set(INFO_CODES)), leaks))
 
 
 if __name__ == "__main__":
