@@ -155,8 +155,7 @@ def test_charge_zero_of_garbled_input_fails():
 def test_code_bits_lsb_first():
     assert pfdcp.code_bits(25) == [1, 0, 0, 1, 1, 0]
     assert pfdcp.code_bits(40) == [0, 0, 0, 1, 0, 1]
-    assert "alter vc5 dc=0.7" in pfdcp.code_alters(40, 0.7)
-    assert "alter vc0 dc=0\n" in pfdcp.code_alters(40, 0.7)
+    assert pfdcp.code_levels(40, 0.7) == {"c0": 0, "c1": 0, "c2": 0, "c3": 0.7, "c4": 0, "c5": 0.7}
 
 
 @pytest.mark.parametrize("code", [-1, 64])
@@ -229,25 +228,130 @@ def test_garbled_wrdata_file_fails():
         result.table("garbled_phase.dat")
 
 
-def test_sweep_reads_one_current_column():
-    result = sim.Result("leakage", "", {}, CASES)
-    vctrl, current = pfdcp.sweep(result.table("leak_sweep.dat"), "i(vmeter)", 3)
-    assert vctrl == pytest.approx([0.21, 0.35, 0.49])
-    assert current == pytest.approx([-2e-9, 1e-9, 4e-9])
-
-
-def test_sweep_of_the_wrong_length_fails():
-    result = sim.Result("leakage", "", {}, CASES)
-    with pytest.raises(pfdcp.MeasureError):
-        pfdcp.sweep(result.table("leak_sweep.dat"), "i(vmeter)", pfdcp.sweep_points())
-    with pytest.raises(pfdcp.MeasureError):
-        pfdcp.sweep(result.table("leak_sweep.dat"), "i(vmc1)", 3)
-
-
 def test_missing_wrdata_file_fails():
     result = sim.Result("phase", "", {}, CASES)
     with pytest.raises(sim.SimError):
         result.table("absent.dat")
+
+
+# ---------------------------------------------------------------- DC path of the current sweeps
+
+UP_AND_DOWN = [pfdcp.UP, pfdcp.DOWN]
+
+
+def path_currents(vdd, codes, states, current, points=None):
+    """A sweep path's wrdata columns, with current(code, state, vctrl) on each sweep's points and 0 elsewhere."""
+    breaks, firsts = pfdcp.sweep_path(vdd, codes, states)
+    count = breaks[-1][0] + 1 if points is None else points
+    path = np.arange(count, dtype=float)
+    index = [point for point, _ in breaks]
+    vctrl = np.interp(path, index, [levels["vctrl"] for _, levels in breaks])
+    meter = np.zeros(count)
+    for (code, state), first in firsts.items():
+        rows = slice(first, first + pfdcp.sweep_points())
+        meter[rows] = [current(code, state, v) for v in vctrl[rows]]
+    return {"v-sweep": path, "v(vctrl)": vctrl, "i(vmeter)": meter}
+
+
+def test_sweep_path_ramps_the_supply_then_runs_each_code_up_and_down():
+    points, firsts = pfdcp.sweep_path(VDD, [30, 7], UP_AND_DOWN)
+    assert points[0][0] == 0 and set(points[0][1].values()) == {0.0}
+    assert points[1][0] == pfdcp.PATH_RAMP and points[1][1]["supply"] == VDD
+    assert points[1][1]["vctrl"] == pytest.approx(0.5 * VDD)
+    assert list(firsts) == [(30, 0), (30, 1), (7, 0), (7, 1)]
+    steps = pfdcp.sweep_points() - 1
+    for (code, state), first in firsts.items():
+        start = next(levels for point, levels in points if point == first)
+        end = next(levels for point, levels in points if point == first + steps)
+        assert start["vctrl"] == pytest.approx(0.3 * VDD) and end["vctrl"] == pytest.approx(0.7 * VDD)
+        # up on: up high and upb low; down on: dn high and dnb low
+        on = {0: ("up", "upb"), 1: ("dn", "dnb")}[state]
+        off = {0: ("dn", "dnb"), 1: ("up", "upb")}[state]
+        assert (start[on[0]], start[on[1]], start[off[0]], start[off[1]]) == (VDD, 0, 0, VDD)
+        assert start == dict(end, vctrl=start["vctrl"])
+        assert [start[f"c{i}"] for i in range(6)] == [VDD * bit for bit in pfdcp.code_bits(code)]
+
+
+def test_path_sweeps_take_each_sweep_from_its_own_points():
+    def current(code, state, vctrl):
+        return (1.0 if state == 0 else -1.1) * code * 1e-6 * (1 + vctrl)
+    points, firsts = pfdcp.sweep_path(VDD, [30, 7], UP_AND_DOWN)
+    sweeps = pfdcp.path_sweeps(path_currents(VDD, [30, 7], UP_AND_DOWN, current), points, firsts, ("i(vmeter)",))
+    vctrl, up = sweeps[(7, 0)]
+    assert vctrl == pytest.approx(np.linspace(0.21, 0.49, pfdcp.sweep_points()))
+    assert up == pytest.approx(7e-6 * (1 + vctrl))
+    assert sweeps[(30, 1)][1] == pytest.approx(-33e-6 * (1 + vctrl))
+
+
+def test_path_sweeps_of_a_short_or_garbled_path_fail():
+    points, firsts = pfdcp.sweep_path(VDD, [30], UP_AND_DOWN)
+    with pytest.raises(pfdcp.MeasureError, match="points"):
+        pfdcp.path_sweeps(path_currents(VDD, [30], UP_AND_DOWN, lambda *_: 1e-6, points=100),
+                          points, firsts, ("i(vmeter)",))
+    table = path_currents(VDD, [30], UP_AND_DOWN, lambda *_: 1e-6)
+    table["v(vctrl)"][firsts[(30, 1)] + 2] += 0.01
+    with pytest.raises(pfdcp.MeasureError, match="vctrl"):
+        pfdcp.path_sweeps(table, points, firsts, ("i(vmeter)",))
+    table = path_currents(VDD, [30], UP_AND_DOWN, lambda *_: 1e-6)
+    table["i(vmeter)"][firsts[(30, 0)]] = np.nan
+    with pytest.raises(pfdcp.MeasureError, match="non-finite"):
+        pfdcp.path_sweeps(table, points, firsts, ("i(vmeter)",))
+    with pytest.raises(pfdcp.MeasureError, match="columns"):
+        pfdcp.path_sweeps(table, points, firsts, ("i(vmc1)",))
+
+
+def test_path_sweeps_refuse_a_cold_sweep_file():
+    # the leakage file of the former cold DC sweep: no path and no vctrl column
+    table = sim.Result("leakage", "", {}, CASES).table("leak_sweep.dat")
+    points, firsts = pfdcp.sweep_path(VDD, [30], [{}])
+    with pytest.raises(pfdcp.MeasureError):
+        pfdcp.path_sweeps(table, points, firsts, ("i(vmeter)",))
+
+
+def test_current_deck_draws_its_seed_on_one_path_without_stepping(tmp_path):
+    corner = corner_at(tmp_path)
+    text = pfdcp.current_deck(corner, [30, 31], seed=3)
+    points, _ = pfdcp.sweep_path(VDD, [30, 31], UP_AND_DOWN)
+    assert ".option seed=3" in text and ".param mismatch=1" in text
+    assert f"\ndc vpath 0 {points[-1][0]} 1\n" in text and text.count("\ndc ") == 1
+    assert "gminsteps=0 srcsteps=0" in text and "alter" not in text and "Vdd " not in text
+    assert "Bsupply vdd 0 V = pwl(v(path), 0, 0, 60, 0.7," in text and "Rup up_src up 1k" in text
+    nominal = pfdcp.current_deck(corner, [30, 31])
+    assert ".option seed" not in nominal and ".param mismatch=0" in nominal
+
+
+def test_current_decks_of_one_seed_draw_alike_at_any_codes(tmp_path):
+    # the row's and the information runs of a seed hold the same devices in the same order
+    corner = corner_at(tmp_path)
+    row = pfdcp.current_deck(corner, [30, 31], seed=2)
+    info = pfdcp.current_deck(corner, list(pfdcp.INFO_CODES), seed=2)
+    assert instances(row) == instances(info) and len(instances(row)) == 2
+
+
+def test_pump_current_reads_up_and_down_of_each_code(tmp_path, monkeypatch):
+    def current(code, state, vctrl):
+        return code * 1e-6 if state == 0 else -code * 1.05e-6
+
+    def run(corner, name, text, expect=()):
+        write_table(tmp_path / "current.dat", path_currents(VDD, [30, 7], UP_AND_DOWN, current))
+        assert name == "current_s4"
+        return sim.Result(name, "", {}, tmp_path)
+    monkeypatch.setattr(sim, "run", run)
+    currents = pfdcp.pump_current(corner_at(tmp_path), [30, 7], seed=4)
+    vctrl, up, down = currents[7]
+    assert up == pytest.approx(np.full(9, 7e-6)) and down == pytest.approx(np.full(9, 7.35e-6))
+    assert pfdcp.mismatch_pct(vctrl, up, down, 0.21, 0.49) == pytest.approx(0.35 / 7.175 * 100)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_mismatch_over_seeds_and_codes_either_order(tmp_path, order, capsys):
+    vctrl = np.linspace(0.21, 0.49, 9)
+    flat = np.full(9, 20e-6)
+    seeded = {1: {30: (vctrl, flat, flat * 1.01), 31: (vctrl, flat, flat)},
+              2: {30: (vctrl, flat * 0.97, flat), 31: (vctrl, flat, flat * 1.005)}}
+    seeded = dict(list(seeded.items())[::order])
+    assert pfdcp.worst_mismatch(corner_at(tmp_path), seeded) == pytest.approx(0.03 / 0.985 * 100)
+    assert "code 30, seed 2: up/down mismatch 3.046%" in capsys.readouterr().err
 
 
 # ---------------------------------------------------------------- one phase run
@@ -413,16 +517,36 @@ def fake_phase(failing):
     return run
 
 
-def fake_bench(monkeypatch, failing):
+def fake_current(failing):
+    """pump_current stand-in: up a tenth of a percent high for each seed, or a failed run at the failing codes."""
+    vctrl = np.linspace(0.21, 0.49, 9)
+
+    def run(corner, codes, seed=None):
+        if failing & set(codes):
+            raise sim.SimError(f"{pfdcp.run_name('current', seed)}: ngspice: doAnalyses: DC: trouble with node up")
+        return {code: (vctrl, np.full(9, code * 0.8e-6 * (1 + 0.001 * (seed or 0))), np.full(9, code * 0.8e-6))
+                for code in codes}
+    return run
+
+
+def fake_bench(monkeypatch, failing, failing_current=frozenset()):
     leak = (np.linspace(0.0, 0.7, 15), np.full(15, 1e-9))
-    vctrl = np.linspace(0.0, 0.7, 15)
+    calls = []
+    current = fake_current(set(failing_current))
+
+    def pump_current(corner, codes, seed=None):
+        calls.append((tuple(codes), seed))
+        return current(corner, codes, seed)
     monkeypatch.setattr(pfdcp, "trimmed_codes", lambda corner: (32, 33))
     monkeypatch.setattr(pfdcp, "leakage", lambda corner, codes: {code: leak for code in codes})
-    monkeypatch.setattr(pfdcp, "pump_current", lambda corner, codes: {
-        code: (vctrl, np.full(15, code * 0.8e-6), np.full(15, code * 0.8e-6)) for code in codes})
-    monkeypatch.setattr(pfdcp, "write_currents", lambda corner, currents: None)
+    monkeypatch.setattr(pfdcp, "pump_current", pump_current)
     monkeypatch.setattr(pfdcp, "preset_hold", lambda corner, code: (0.1e-3, 30e-9))
     monkeypatch.setattr(pfdcp, "run_phase", fake_phase(failing))
+    return calls
+
+
+def printed(out):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
 
 
 def test_failed_information_run_is_printed_as_failed_after_the_rows(tmp_path, monkeypatch, capsys):
@@ -446,14 +570,45 @@ def test_information_figures_print_when_their_runs_pass(tmp_path, monkeypatch, c
     pfdcp.measure_all(corner_at(tmp_path))
     out = capsys.readouterr().out
     assert "not measured" not in out
-    figure = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+    figure = printed(out)
     assert figure["spe_code7_ps"] == pytest.approx(3.0 + 0.077, abs=0.02)
     assert figure["spe_code63_ps"] == pytest.approx(2.0 - 0.077, abs=0.02)
+    assert figure["mismatch_code7_pct"] == pytest.approx(0.5 / 1.0025, rel=1e-4)
+    assert figure["unit_ua"] == pytest.approx(0.8, rel=1e-6)
+
+
+def test_pump_match_is_judged_at_the_trimmed_codes_and_every_seed(tmp_path, monkeypatch, capsys):
+    calls = fake_bench(monkeypatch, failing=set())
+    pfdcp.measure_all(corner_at(tmp_path))
+    figure = printed(capsys.readouterr().out)
+
+    # seed 5 puts up 0.5% above down, and the rows' runs come before every information run
+    assert figure["mismatch_pct"] == pytest.approx(0.5 / 1.0025, rel=1e-4)
+    assert calls[:len(pfdcp.SEEDS)] == [((32, 33), seed) for seed in pfdcp.SEEDS]
+    assert ((32, 33), None) not in calls and ((7, 32, 33, 63), None) in calls
+    assert sorted(seed for codes, seed in calls if codes == pfdcp.INFO_CODES) == list(pfdcp.SEEDS)
+
+
+def test_failed_information_current_run_leaves_the_rows(tmp_path, monkeypatch, capsys):
+    fake_bench(monkeypatch, failing=set(), failing_current={63})
+    pfdcp.measure_all(corner_at(tmp_path))
+    out = capsys.readouterr().out
+    figure = printed(out)
+    assert figure["mismatch_pct"] == pytest.approx(0.5 / 1.0025, rel=1e-4) and "spe_code63_ps" in figure
+    for name in ("unit_ua", "unit_error_pct", "mismatch_code7_pct", "mismatch_code63_pct"):
+        assert name not in figure and f"{name} not measured, its run failed: current_" in out
 
 
 def test_failed_row_run_stops_the_bench(tmp_path, monkeypatch, capsys):
     fake_bench(monkeypatch, failing={33})
     with pytest.raises(sim.SimError, match="singular matrix"):
+        pfdcp.measure_all(corner_at(tmp_path))
+    assert " = " not in capsys.readouterr().out
+
+
+def test_failed_row_current_run_stops_the_bench(tmp_path, monkeypatch, capsys):
+    fake_bench(monkeypatch, failing=set(), failing_current={33})
+    with pytest.raises(sim.SimError, match="trouble with node"):
         pfdcp.measure_all(corner_at(tmp_path))
     assert " = " not in capsys.readouterr().out
 
