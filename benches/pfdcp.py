@@ -35,7 +35,7 @@ PRESET_TOL   = 2e-3
 FB_RATIO     = 2.4
 PATH_RAMP    = 60                  # path points: supply ramp from 0 V at the first level
 PATH_STEP    = 12                  # path points from one level to the next
-PATH_MOVE    = 40                  # path points from the end of one sweep to the start of the next
+PATH_MOVE    = 100                 # path points from the end of one sweep to the start of the next
 
 
 class MeasureError(sim.SimError):
@@ -278,7 +278,10 @@ def path_lines(points, lines):
 
 
 # Each point of a path starts from the last, from a 0 V supply, so stepping
-# is off and a point that fails voids the run.
+# is off and a point that fails voids the run. The moves between sweeps take
+# 100 points: with one switch held on, the other source's current runs into
+# the dump node, which the follower cannot hold, and it falls within a few
+# points of the changeover.
 PATH_OPTIONS = ".options vntol=1e-5 rshunt=1e12 gminsteps=0 srcsteps=0\n"
 
 
