@@ -35,7 +35,7 @@ PRESET_TOL   = 2e-3
 FB_RATIO     = 2.4
 PATH_RAMP    = 60                  # path points: supply ramp from 0 V at the first level
 PATH_STEP    = 12                  # path points from one level to the next
-PATH_MOVE    = 100                 # path points from the end of one sweep to the start of the next
+PATH_MOVE    = 100                 # path points from the up sweeps to the down sweeps
 
 
 class MeasureError(sim.SimError):
@@ -245,20 +245,22 @@ def code_levels(code, vdd):
 def sweep_path(vdd, codes, states):
     """Breakpoints (point, {line: volts}) of one DC path, and the first point of each sweep by (code, state index).
 
-    The supply ramps from 0 V with vctrl at half the supply and the pump
-    idle. For each code, and each switch state of states in turn, vctrl
-    then moves to the sweep's start as the code and the switches change,
-    and the sweep runs to its end, one point a step.
+    The supply ramps from 0 V to the first sweep's start, with the control
+    lines and vctrl following it. Each state's sweeps then run code after
+    code, vctrl moving back to the start as the code changes, and the
+    switches change over once between states.
     """
     start, stop, _ = SWEEP
-    idle = switches(vdd)
-    points = [(0, dict({line: 0.0 for line in idle}, supply=0.0, vctrl=0.0, **code_levels(codes[0], 0.0))),
-              (PATH_RAMP, dict(idle, supply=vdd, vctrl=0.5 * vdd, **code_levels(codes[0], vdd)))]
-    firsts = {}
-    for code in codes:
-        for k, state in enumerate(states):
+    points, firsts = [], {}
+    for k, state in enumerate(states):
+        for code in codes:
             levels = dict(switches(vdd, **state), supply=vdd, **code_levels(code, vdd))
-            points.append((points[-1][0] + PATH_MOVE, dict(levels, vctrl=start * vdd)))
+            if not points:
+                points.append((0, {line: 0.0 for line in dict(levels, vctrl=0.0)}))
+                move = PATH_RAMP
+            else:
+                move = PATH_STEP if code != codes[0] else PATH_MOVE
+            points.append((points[-1][0] + move, dict(levels, vctrl=start * vdd)))
             firsts[(code, k)] = points[-1][0]
             points.append((points[-1][0] + sweep_points() - 1, dict(levels, vctrl=stop * vdd)))
     return points, firsts
@@ -278,10 +280,10 @@ def path_lines(points, lines):
 
 
 # Each point of a path starts from the last, from a 0 V supply, so stepping
-# is off and a point that fails voids the run. The moves between sweeps take
+# is off and a point that fails voids the run. The switches change over in
 # 100 points: with one switch held on, the other source's current runs into
-# the dump node, which the follower cannot hold, and it falls within a few
-# points of the changeover.
+# the dump node, which the follower cannot hold, and it swings from rail to
+# rail within a few points.
 PATH_OPTIONS = ".options vntol=1e-5 rshunt=1e12 gminsteps=0 srcsteps=0\n"
 
 

@@ -253,16 +253,19 @@ def path_currents(vdd, codes, states, current, points=None):
     return {"v-sweep": path, "v(vctrl)": vctrl, "i(vmeter)": meter}
 
 
-def test_sweep_path_ramps_the_supply_then_runs_each_code_up_and_down():
+def test_sweep_path_ramps_the_supply_then_runs_every_code_up_and_then_down():
     points, firsts = pfdcp.sweep_path(VDD, [30, 7], UP_AND_DOWN)
     assert points[0][0] == 0 and set(points[0][1].values()) == {0.0}
-    assert points[1][0] == pfdcp.PATH_RAMP and points[1][1]["supply"] == VDD
-    assert points[1][1]["vctrl"] == pytest.approx(0.5 * VDD)
-    assert list(firsts) == [(30, 0), (30, 1), (7, 0), (7, 1)]
+    assert list(firsts) == [(30, 0), (7, 0), (30, 1), (7, 1)]
     steps = pfdcp.sweep_points() - 1
+    assert [firsts[key] for key in firsts] == [
+        pfdcp.PATH_RAMP, pfdcp.PATH_RAMP + steps + pfdcp.PATH_STEP,
+        pfdcp.PATH_RAMP + 2 * steps + pfdcp.PATH_STEP + pfdcp.PATH_MOVE,
+        pfdcp.PATH_RAMP + 3 * steps + 2 * pfdcp.PATH_STEP + pfdcp.PATH_MOVE]
     for (code, state), first in firsts.items():
         start = next(levels for point, levels in points if point == first)
         end = next(levels for point, levels in points if point == first + steps)
+        assert start["supply"] == VDD
         assert start["vctrl"] == pytest.approx(0.3 * VDD) and end["vctrl"] == pytest.approx(0.7 * VDD)
         # up on: up high and upb low; down on: dn high and dnb low
         on = {0: ("up", "upb"), 1: ("dn", "dnb")}[state]
@@ -270,6 +273,13 @@ def test_sweep_path_ramps_the_supply_then_runs_each_code_up_and_down():
         assert (start[on[0]], start[on[1]], start[off[0]], start[off[1]]) == (VDD, 0, 0, VDD)
         assert start == dict(end, vctrl=start["vctrl"])
         assert [start[f"c{i}"] for i in range(6)] == [VDD * bit for bit in pfdcp.code_bits(code)]
+
+
+def test_leakage_path_keeps_the_pump_idle():
+    points, firsts = pfdcp.sweep_path(VDD, [30, 7, 63], [{}])
+    assert list(firsts) == [(30, 0), (7, 0), (63, 0)]
+    for _, levels in points[1:]:
+        assert (levels["up"], levels["upb"], levels["dn"], levels["dnb"]) == (0, VDD, 0, VDD)
 
 
 def test_path_sweeps_take_each_sweep_from_its_own_points():
