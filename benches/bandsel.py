@@ -39,8 +39,19 @@ TRIM_CYCLES  = 32
 TRIM_FB_RATIO = 1.3        # fb period during the trim; the detector trims on ref alone
 TRIM_KEPT    = 0.1e-9      # end of the trim run kept in its output
 SLOW_RATIOS  = (1.8, 0.6)
-PUMP_SCALE   = 1.05        # pump A against pump B in the mismatch copy
-PUMP_DEVICE  = "N3"        # pump A in bs_pump
+
+# ---------------------------------------------------------------- planted mismatch
+
+# Pumps A and B are steered into both capacitors alike, so a mismatch between
+# them changes nothing. The 5% goes on va's steering switch, the one pump
+# device that carries one capacitor's charge alone. Planted at 20% (tt, seed
+# 1, each copy trimmed on its own netlist), the switch moved the flip point by
+# +0.20%, the clear devices by 0 and -0.05%, and the comparator's input pair
+# by -0.05% once the offset trim had taken it out. A capacitor moves it one
+# for one (-15.8% at 20%), a ratio error of the capacitors, not of the pump.
+PLANT_CELL   = "bs_pump"
+PLANT_DEVICE = "N5"
+PLANT_SCALE  = 1.05
 
 # ---------------------------------------------------------------- run ends
 
@@ -336,18 +347,18 @@ def trim_stop():
     return (TRIM_CYCLES + 2) * REF_PERIOD
 
 
-def mismatched(corner):
-    """A copy of the corner whose pump A carries PUMP_SCALE times its fins."""
+def mismatched(corner, scale=PLANT_SCALE):
+    """A copy of the corner whose planted device carries scale times its fins."""
     text = corner.netlist.read_text()
-    match = re.search(r"^\.subckt\s+bs_pump\b.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    match = re.search(rf"^\.subckt\s+{PLANT_CELL}\b.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
-        raise sim.SimError("no bs_pump in the netlist")
+        raise sim.SimError(f"no {PLANT_CELL} in the netlist")
     block = match.group(0)
-    pattern = re.compile(rf"^({PUMP_DEVICE}\s.*?nfin=)\{{\s*([^}}]+?)\s*\}}", re.MULTILINE)
+    pattern = re.compile(rf"^({PLANT_DEVICE}\s.*?nfin=)\{{\s*([^}}]+?)\s*\}}", re.MULTILINE)
     if len(pattern.findall(block)) != 1:
-        raise sim.SimError(f"bs_pump has no single {PUMP_DEVICE} with nfin")
-    changed = pattern.sub(lambda m: f"{m.group(1)}{{ ({m.group(2)})*{PUMP_SCALE} }}", block, count=1)
-    path = corner.workdir / "cells_pump_mismatch.spice"
+        raise sim.SimError(f"{PLANT_CELL} has no single {PLANT_DEVICE} with nfin")
+    changed = pattern.sub(lambda m: f"{m.group(1)}{{ ({m.group(2)})*{scale} }}", block, count=1)
+    path = corner.workdir / "cells_mismatch.spice"
     path.write_text(text.replace(block, changed))
     return dataclasses.replace(corner, netlist=path)
 
@@ -423,16 +434,31 @@ def trim_fb_period(ratio=TRIM_FB_RATIO):
     return trim_stop() / periods
 
 
-def trim(corner, seed, retried, first=0):
+def trim(corner, seed, retried, first=0, variant="nominal"):
     """Every node's voltage after a whole offset trim, fb away from ref, run low again."""
     window = TRIM_CYCLES * REF_PERIOD
 
     # only the last row of the state is read, so the points before it are not stored
-    text = bandsel_deck(corner, f"bandsel trim seed {seed}",
+    text = bandsel_deck(corner, f"bandsel trim {variant} seed {seed}",
                         body(trim_fb_period(), window + REF_PERIOD, window, trim_stop(), None,
                              stored_from=trim_stop() - TRIM_KEPT), seed)
-    result = run_deck(corner, f"trim_s{seed}", text, retried, first)
+    result = run_deck(corner, f"trim_{variant}_s{seed}", text, retried, first)
     return read_state(result.workdir / "state.dat")
+
+
+def own_trims(variants, seed, retried, first=0):
+    """Trimmed state of each variant at one seed, each on its own netlist, and the step setting for later trims.
+
+    At ss every trim stalled at the first setting near a ref edge and ran
+    again at the tighter tolerance (commit b7542de), so once a trim has
+    stalled the later ones start there, whichever variant it was.
+    """
+    states = {}
+    for variant, deck_corner in variants.items():
+        states[variant] = trim(deck_corner, seed, retried, first, variant)
+        if f"trim_{variant}_s{seed}" in retried:
+            first = max(first, 1)
+    return states, first
 
 
 @dataclasses.dataclass
@@ -463,19 +489,19 @@ def halve_worst(searches, measure):
 
 
 def first_guesses(points):
-    """Where the searches of the next seed start: the mean nominal flip point of the earlier seeds, and the pump5 offset."""
-    nominal, pump5 = points["nominal"], points["pump5"][:len(points["nominal"])]
+    """Where the searches of the next seed start: the mean nominal flip point of the earlier seeds, and the mismatch offset."""
+    nominal, mismatch = points["nominal"], points["mismatch"][:len(points["nominal"])]
     if not nominal:
         return 0.0, 0.0
-    if not np.all(np.isfinite(nominal + pump5)):
+    if not np.all(np.isfinite(nominal + mismatch)):
         raise ValueError("earlier flip points are not numbers")
-    shift = float(np.mean(np.subtract(pump5, nominal[:len(pump5)]))) if pump5 else 0.0
+    shift = float(np.mean(np.subtract(mismatch, nominal[:len(mismatch)]))) if mismatch else 0.0
     return float(np.mean(nominal)), shift
 
 
 def bench(corner):
     check_cells(corner)
-    variants = {"nominal": corner, "pump5": mismatched(corner)}
+    variants = {"nominal": corner, "mismatch": mismatched(corner)}
     searches = {variant: [] for variant in variants}
     swings, retried = {}, []
     errors = 0
@@ -500,21 +526,17 @@ def bench(corner):
                           read_decision(table, corner.vdd))
         return decide
 
-    # At ss every trim stalled at the first setting near a ref edge and was run
-    # again at the tighter tolerance (commit b7542de), so once a trim has
-    # stalled the later ones start there.
     trim_first = 0
     for seed in SEEDS:
-        # one trim a seed, shared by both pump variants
-        state = trim(corner, seed, retried, trim_first)
-        if f"trim_s{seed}" in retried:
-            trim_first = 1
+        # the mismatch copy's offset trim runs on its own netlist
+        states, trim_first = own_trims(variants, seed, retried, trim_first)
+        state = states["nominal"]
 
         # flip point of each variant, from this corner's earlier seeds
         guess, shift = first_guesses({variant: [search.point for search in found]
                                       for variant, found in searches.items()})
         for variant, deck_corner in variants.items():
-            decide = decider(variant, deck_corner, seed, state)
+            decide = decider(variant, deck_corner, seed, states[variant])
             point, flip_v, samples = flip_point(decide, guess)
             searches[variant].append(Search(decide, point, flip_v, samples))
             guess = point + shift
@@ -541,7 +563,7 @@ def bench(corner):
 
     sim.report({
         "threshold_pct": worst_threshold(search.point for search in searches["nominal"]),
-        "threshold_mismatch_pct": worst_threshold(search.point for search in searches["pump5"]),
+        "threshold_mismatch_pct": worst_threshold(search.point for search in searches["mismatch"]),
         "slow_band_errors": errors,
         # every search weighs the same, however many runs it took
         "swing_v": float(np.mean([np.mean(swing) for swing in swings.values()])),

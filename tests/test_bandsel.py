@@ -227,20 +227,75 @@ def corner_for(netlist, workdir):
     return sim.Corner("tt", "tt", 0.7, 25, 1, 1, 1, netlist, netlist, workdir)
 
 
-def test_mismatch_scales_pump_a_only(tmp_path):
+def test_mismatch_scales_the_steering_switch_of_va_only(tmp_path):
     copy = bandsel.mismatched(corner_for(CASES / "cells.spice", tmp_path))
     lines = copy.netlist.read_text().splitlines()
-    scaled = [line for line in lines if f"*{bandsel.PUMP_SCALE}" in line]
-    assert len(scaled) == 1 and scaled[0].startswith("N3 pout pbias")
-    assert "N3 n3 out n2 vdd pmos_lvt nfin={ 1 } l=20n" in lines
-    assert "N4 pout pbias vdd vdd pmos_lvt nfin={ 1 } l=100n" in lines
+    scaled = [line for line in lines if f"*{bandsel.PLANT_SCALE}" in line]
+    assert scaled == [f"N5 va win_a pout vdd pmos_lvt nfin={{ (4)*{bandsel.PLANT_SCALE} }} l=20n"]
+    for untouched in ["N5 n5 in n4 vdd pmos_lvt nfin={ 2 } l=20n", "N5 n5 ref vdd vdd pmos_lvt nfin={ 1 } l=20n",
+                      "N6 vb win_b pout vdd pmos_lvt nfin={ 4 } l=20n", "N3 pout pbias vdd vdd pmos_lvt nfin={ 1 } l=100n",
+                      "C1 va vss { 50f*cfac }"]:
+        assert untouched in lines
 
 
-def test_mismatch_without_pump_fails(tmp_path):
+def test_mismatch_copy_takes_the_scale_given(tmp_path):
+    copy = bandsel.mismatched(corner_for(CASES / "cells.spice", tmp_path), 1.2)
+    assert "N5 va win_a pout vdd pmos_lvt nfin={ (4)*1.2 } l=20n" in copy.netlist.read_text().splitlines()
+    assert copy.netlist != CASES / "cells.spice" and copy.netlist.parent == tmp_path
+
+
+def test_mismatch_without_the_switch_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt div2 in out\nN3 a b c d pmos_lvt nfin={ 1 }\n.ends\n")
+    netlist.write_text(".subckt bs_pump va vb\nN3 pout pbias vdd vdd pmos_lvt nfin={ 1 }\n.ends\n"
+                       ".subckt bs_comp a b\nN5 a b c d pmos_lvt nfin={ 1 }\n.ends\n")
     with pytest.raises(sim.SimError):
         bandsel.mismatched(corner_for(netlist, tmp_path))
+    netlist.write_text(".subckt div2 in out\nN5 a b c d pmos_lvt nfin={ 1 }\n.ends\n")
+    with pytest.raises(sim.SimError):
+        bandsel.mismatched(corner_for(netlist, tmp_path))
+
+
+# ---------------------------------------------------------------- own trims
+
+def fake_trims(monkeypatch, tmp_path, stall=()):
+    """sim.run stand-in whose trim state is the netlist the deck includes; names in stall stall once."""
+    decks = []
+
+    def run(corner, name, text, expect=()):
+        decks.append((name, text))
+        folder = tmp_path / "runs" / name
+        folder.mkdir(parents=True, exist_ok=True)
+        if name in stall and sum(deck_name == name for deck_name, _ in decks) == 1:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise sim.SimError(f"{name}: stalled")
+        level = 0.4 if "cells_mismatch.spice" in text else 0.3
+        (folder / "state.dat").write_text(f" time x1.va\n 1.36e-07 {level}\n")
+        return sim.Result(name, "", {}, folder)
+
+    monkeypatch.setattr(sim, "run", run)
+    (tmp_path / "runs").mkdir()
+    nominal = corner_for(CASES / "cells.spice", tmp_path / "runs")
+    return {"nominal": nominal, "mismatch": bandsel.mismatched(nominal)}, decks
+
+
+def test_each_variant_is_trimmed_on_its_own_netlist(monkeypatch, tmp_path):
+    variants, decks = fake_trims(monkeypatch, tmp_path)
+    states, first = bandsel.own_trims(variants, 3, [])
+    assert states == {"nominal": {"x1.va": 0.3}, "mismatch": {"x1.va": 0.4}}
+    assert [name for name, _ in decks] == ["trim_nominal_s3", "trim_mismatch_s3"]
+    assert f".include {CASES / 'cells.spice'}" in decks[0][1] and "cells_mismatch.spice" not in decks[0][1]
+    assert f".include {variants['mismatch'].netlist}" in decks[1][1]
+    assert all(".option seed=3" in text and "uic" in text for _, text in decks)
+    assert first == 0
+
+
+def test_a_stalled_trim_moves_every_later_trim_to_the_tighter_setting(monkeypatch, tmp_path):
+    variants, decks = fake_trims(monkeypatch, tmp_path, stall={"trim_nominal_s1"})
+    retried = []
+    states, first = bandsel.own_trims(variants, 1, retried)
+    assert retried == ["trim_nominal_s1"] and first == 1
+    assert ".option chgtol=1e-18" in decks[2][1] and decks[2][0] == "trim_mismatch_s1"
+    assert states["mismatch"] == {"x1.va": 0.4}
 
 
 # ---------------------------------------------------------------- trim run
@@ -408,21 +463,21 @@ def test_trim_keeps_only_its_end():
 # ---------------------------------------------------------------- first guesses
 
 def test_first_seed_starts_at_equal_periods():
-    assert bandsel.first_guesses({"nominal": [], "pump5": []}) == (0.0, 0.0)
+    assert bandsel.first_guesses({"nominal": [], "mismatch": []}) == (0.0, 0.0)
 
 
 def test_later_seeds_start_from_the_earlier_ones():
-    guess, shift = bandsel.first_guesses({"nominal": [0.1, 0.3], "pump5": [0.0, 0.1]})
+    guess, shift = bandsel.first_guesses({"nominal": [0.1, 0.3], "mismatch": [0.0, 0.1]})
     assert guess == pytest.approx(0.2)
     assert shift == pytest.approx(-0.15)
-    guess, shift = bandsel.first_guesses({"nominal": [0.0, 0.1], "pump5": [0.1, 0.3]})
+    guess, shift = bandsel.first_guesses({"nominal": [0.0, 0.1], "mismatch": [0.1, 0.3]})
     assert guess == pytest.approx(0.05)
     assert shift == pytest.approx(0.15)
 
 
 def test_first_guesses_need_numbers():
     with pytest.raises(ValueError):
-        bandsel.first_guesses({"nominal": [0.1, float("nan")], "pump5": [0.0, 0.1]})
+        bandsel.first_guesses({"nominal": [0.1, float("nan")], "mismatch": [0.0, 0.1]})
 
 
 # ---------------------------------------------------------------- halved brackets
