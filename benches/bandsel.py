@@ -499,6 +499,16 @@ def first_guesses(points):
     return float(np.mean(nominal)), shift
 
 
+def mean_shift(nominal, mismatch):
+    """Mean flip point of the mismatch copy less the nominal one, seed by seed, in percent."""
+    nominal, mismatch = list(nominal), list(mismatch)
+    if not nominal or len(nominal) != len(mismatch):
+        raise ValueError("need one mismatch flip point for each nominal one")
+    if not np.all(np.isfinite(nominal + mismatch)):
+        raise ValueError("flip points are not numbers")
+    return float(np.mean(np.subtract(mismatch, nominal)))
+
+
 def bench(corner):
     check_cells(corner)
     variants = {"nominal": corner, "mismatch": mismatched(corner)}
@@ -564,6 +574,8 @@ def bench(corner):
     sim.report({
         "threshold_pct": worst_threshold(search.point for search in searches["nominal"]),
         "threshold_mismatch_pct": worst_threshold(search.point for search in searches["mismatch"]),
+        "mismatch_shift_pct": mean_shift((search.point for search in searches["nominal"]),
+                                         (search.point for search in searches["mismatch"])),
         "slow_band_errors": errors,
         # every search weighs the same, however many runs it took
         "swing_v": float(np.mean([np.mean(swing) for swing in swings.values()])),

@@ -480,6 +480,20 @@ def test_first_guesses_need_numbers():
         bandsel.first_guesses({"nominal": [0.1, float("nan")], "mismatch": [0.0, 0.1]})
 
 
+@pytest.mark.parametrize("nominal, mismatch, shift", [
+    ([0.1, -0.2, 0.0], [0.3, 0.0, 0.1], 0.1667),
+    ([0.3, 0.0, 0.1], [0.1, -0.2, 0.0], -0.1667),
+])
+def test_mismatch_shift_keeps_its_sign(nominal, mismatch, shift):
+    assert bandsel.mean_shift(nominal, mismatch) == pytest.approx(shift, abs=1e-4)
+
+
+@pytest.mark.parametrize("nominal, mismatch", [([], []), ([0.1, 0.2], [0.1]), ([0.1], [float("nan")])])
+def test_mismatch_shift_needs_pairs_of_numbers(nominal, mismatch):
+    with pytest.raises(ValueError):
+        bandsel.mean_shift(nominal, mismatch)
+
+
 # ---------------------------------------------------------------- halved brackets
 
 def search_of(zero, flip_v=0.0, start=0.0, calls=None):
