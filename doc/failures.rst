@@ -788,6 +788,50 @@ note names the sign-off run that the README's results come from.
    threshold_pct was set by seed 4 in both (0.300 and 0.283%). Not fixed;
    judging the outermost wrong decision of a seed needs a scan over the band.
 
+4.19 Pump mismatch row that could not fail, cost open
+   Cause: pumps A and B of bs_pump are on together and their one current is
+   steered into either capacitor, so the bench's 5% on pump A raised the
+   common current by 2.5% and mismatched nothing. The mismatch copy also
+   took its decisions from the nominal copy's trim. The row read the
+   nominal figure at two crossings (0.70 and 0.206%, commit 3c9c70b) and
+   0.075% against 0.175% nominal at tt (signoff sim bandsel, commit e77481f,
+   schematic). Fix: the 5% goes on va's steering switch (N5, 4.2 fins
+   against vb's 4), the one device that carries one capacitor's charge
+   alone, and the copy runs its own offset trim on its own netlist at every
+   seed.
+
+   The candidates were planted at 20% in design runs of the bench's trim
+   and decision decks outside signoff (tt, seed 1, each copy trimmed on its
+   own netlist, decks of commit e77481f, schematic). From a nominal flip
+   point of -0.025%, the switch moved it to +0.175%, the clear devices N7
+   and N10 to -0.075 and -0.025%, and the comparator's input device N12 to
+   -0.075%, after the offset trim had moved its store by 39 mV. The
+   capacitor C1 moved it to -15.8%, one for one with its ratio, so a
+   planted capacitor would judge the capacitors' matching, not the pump.
+
+   With 5% the bench reads 0.175, 0.175 and 0.475% at tt, ss and ff against
+   0.175, 0.150 and 0.283% nominal, and the copy's flip point lies on
+   average 0.059, 0.056 and 0.026% above the nominal one
+   (``mismatch_shift_pct``; signoff sim bandsel at each corner, commit
+   259479e, schematic). With 20% (that commit with ``PLANT_SCALE`` at 1.20,
+   not committed) tt reads 0.325% and the mean shift is 0.214%. At ff the
+   seeds' shifts spread from -0.19 to +0.30%, because a search that starts
+   elsewhere can find another flip of a decision that is not monotonic
+   there (4.18): seed 2 read -0.100% nominal and +0.200% with the switch.
+
+   The five added trims cost about a third of the bench. The copies share
+   the rule that moves every later trim to the tighter setting once one has
+   stalled, the first guesses of the searches, and the band runs, which use
+   the nominal copy only. Started side by side at tt, the bench took 607.5
+   CPU-seconds on commit 259479e against 420.7 on commit e77481f (load 3.4
+   to 5.2), 1.44 times, and its ten trims ran 376 s of wall time against
+   178 s for the five before. That is over the 25% that a bench may grow,
+   so the cost is open. The copy's own trim ended within 5 uV of the
+   nominal trim store at tt, seed 1, even at 20%. One deck holding both
+   copies would save nothing: each instance draws its own device offsets,
+   and device evaluation takes 91% of a trim's time (ngspice's counters on
+   the trim of seed 1 at tt).
+
 5 Closed loop
 =============
 
