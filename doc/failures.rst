@@ -818,6 +818,10 @@ note names the sign-off run that the README's results come from.
    seeds' shifts spread from -0.19 to +0.30%, because a search that starts
    elsewhere can find another flip of a decision that is not monotonic
    there (4.18): seed 2 read -0.100% nominal and +0.200% with the switch.
+   At the four crossings the mean shift is -0.004 to +0.146% and the row
+   reads at most 0.675% (passives_high, commit 87b6a28), and with doubled
+   wire loads it reads 0.225, 0.525 and 0.308% at tt, ss and ff (commit
+   7a42cb5), all schematic.
 
    The five added trims cost about a third of the bench. The copies share
    the rule that moves every later trim to the tighter setting once one has
