@@ -3,11 +3,12 @@
 # ---------------------------------------------------------------------------
 import concurrent.futures
 import csv
+import re
 import sys
 
 import numpy as np
 
-from benches import measure, sim, waves
+from benches import fb_load, measure, sim, waves
 from benches.sim import static_level
 
 F_REF        = 250e6
@@ -21,7 +22,6 @@ OSCILLATOR   = ("ring_stage", "ring_start", "band_cell", "clk_buf", "tspc23")
 LEVELS       = (0.3, 0.5, 0.7)
 SKEWS        = (-10e-12, 10e-12)
 FIRST_EDGE   = 0.35e-9
-PAIR_SPACING = 0.3e-9
 LEAD         = 0.05e-9
 ENABLE       = 0.2e-9
 SWEEP        = (0.3, 0.7, 0.05)    # vctrl from, to, step, fractions of vdd
@@ -337,14 +337,24 @@ def write_currents(corner, currents):
 
 # ---------------------------------------------------------------- static phase error
 
+# fb is low while mod2 is high, one clk2 period (4 to 6 input cycles) before each rising edge
+FB_LOW   = 1e-9
+FB_DELAY = 40e-12    # about modout_b to the PFD's fb pin less ref's driver, tt (schematic)
+
+
 def pair_plan():
-    """Reference edges, fb edges and charge windows of the skews at one level."""
+    """Reference edges, fb edges and charge windows of the skews at one level, one reference period each.
+
+    A first period at the first skew goes unmeasured: the period after the
+    pump's first pulse carries its tail, as every period in lock does.
+    """
     ref, fb, windows = [], [], []
-    for k, skew in enumerate(SKEWS):
-        edge = FIRST_EDGE + k * PAIR_SPACING
+    for k, skew in enumerate(SKEWS[:1] + SKEWS):
+        edge = FIRST_EDGE + k * T_REF
         ref.append(edge)
         fb.append(edge + skew)
-        windows.append((edge - LEAD, edge - LEAD + PAIR_SPACING))
+        if k:
+            windows.append((edge - LEAD, edge - LEAD + T_REF))
     return ref, fb, windows, windows[-1][1] + LEAD
 
 
@@ -362,24 +372,78 @@ def phase_path(vdd):
     return points, [point for point, _, _ in points[1:]]
 
 
+def subckt_lines(netlist, cell):
+    """Device and capacitor lines of one subcircuit, continuation lines joined."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise MeasureError(f"no subcircuit {cell} in the netlist")
+    lines = []
+    for line in match.group(0).splitlines()[1:-1]:
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line[:1] in ("N", "n", "C", "c"):
+            lines.append(line.strip())
+    return lines
+
+
+def stage_copy(netlist, cell, name, ports, drives=(), gates=()):
+    """A subcircuit of the devices of cell that drive a node in drives or are gated by a node in gates.
+
+    Each port keeps the wire of its node. Every other node of a copied device
+    is tied to the device's bulk, so a device copied for its gate loads the
+    port as a gate at a rail would.
+    """
+    body = []
+    for line in subckt_lines(netlist, cell):
+        words = line.split()
+        if words[0][0] in "Cc":
+            if len(words) >= 4 and words[1] in ports:
+                body.append(line)
+            continue
+        if len(words) < 6 or not re.fullmatch(r"[np]mos_\w+", words[5]):
+            raise MeasureError(f"{cell}: device line {words[0]} is garbled")
+        drain, gate, source, bulk = words[1:5]
+        if drain in drives or source in drives or gate in gates:
+            nodes = [node if node in ports else bulk for node in (drain, gate, source)]
+            body.append(" ".join([words[0], *nodes, bulk, *words[5:]]))
+    if not any(line[0] in "Nn" for line in body):
+        raise MeasureError(f"{cell}: no device drives {', '.join(drives)} or is gated by {', '.join(gates)}")
+    return f".subckt {name} {' '.join(ports)}\n" + "\n".join(body) + "\n.ends " + name + "\n"
+
+
+def fb_stages(netlist):
+    """Copies of the divider's stages ahead of fb, and fb's load beside the PFD."""
+    modout = stage_copy(netlist, "tspc23", "modout_stage", ("modout_b", "modout", "vdd", "vss"),
+                        drives=("modout",), gates=("modout",))
+    modin = stage_copy(netlist, "tspc23", "modin_load", ("modin", "vdd", "vss"), gates=("modin",))
+    return modout + modin + fb_load.definition()
+
+
 def phase_circuit(code, ramped):
     """PFD, pump, bias, preset, ring load and filter of the phase decks, with clocks and controls.
 
     cp_en is low and ref and fb are low up to the first edges, the state the
     PFD holds in reset between edges in lock, so the replica bias and the
     filter start settled. After a step within one transient the replica took
-    up to 27 ns to settle at code 7 (schematic, tt and ss).
+    up to 27 ns to settle at code 7 (schematic, tt and ss). fb comes from
+    div_ext and a copy of the third divider cell's modout driver, driven at
+    that cell's modout_b node, and carries its load from the chip.
     """
     ref, fb, _, _ = pair_plan()
     return f"""
-Vref ref_src 0 {clock_pwl(ref, PAIR_SPACING / 2)}
-Vfb fb_src 0 {clock_pwl(fb, PAIR_SPACING / 2)}
+Vref ref_src 0 {clock_pwl(ref)}
 xdref ref_src ref vdd 0 bench_driver
-xdfb fb_src fb vdd 0 bench_driver
+Vmod modb_src 0 {clock_pwl([edge - FB_DELAY for edge in fb], T_REF - FB_LOW)}
+xdmod modb_src modout_b vdd 0 bench_driver
+xcell2 modout_b mod2 vdd 0 modout_stage
+xcell1 mod2 vdd 0 modin_load
+xext mod3 n4 mod3_ext mod2 fb vdd 0 div_ext
+{static_level("mod3", "mod3", 0)}{static_level("n4", "n4", 0)}
 Ven en_src 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + EDGE:.4e} {{vdd}})
 Ren en_src en 1k
 {static_inputs(code, ramped)}{idle_preset(ramped)}
 xpfd ref fb en up upb dn dnb vdd 0 pfd
+xfb fb ref vdd 0 fb_side_load
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vout vdd 0 cp
 xbias ibias vdd 0 cp_bias
 xpre vout cpre sel0 sel1 hold vdd 0 preset
@@ -387,17 +451,19 @@ xpre vout cpre sel0 sel1 hold vdd 0 preset
 Vmeter vout vctrl 0
 Vmc1 cpre cfilt 0
 xlpf vctrl cfilt 0 lpf
-{wires(WIRES + ("vout", "cpre"))}"""
+{wires([net for net in WIRES if net != "fb"] + ["vout", "cpre", "mod2", "mod3", "mod3_ext"])}"""
 
 
 # Every operating point of the phase decks is solved from the path or the
 # run fails: no gmin or source stepping and no transient operating point.
 # The 10 Gohm shunts (100 pA at 1 V) of the earlier cold decks are kept, so
 # the operating points are the ones those decks found where they converged.
-# The step is capped at 2 ps, since at 4 ps ngspice stops at some clock
-# edges with a time step too small.
-PHASE_OPTIONS = ".options method=trap reltol=1e-4 vntol=1e-5 rshunt=1e10 gminsteps=0 srcsteps=0\n"
+# With trtol at 1 the truncation error sets the step at the edges, and the
+# step between them may grow to 40 ps. At the default trtol of 7 a 4 ps
+# cap stopped ngspice at some clock edges with a time step too small.
+PHASE_OPTIONS = ".options method=trap reltol=1e-4 trtol=1 vntol=1e-5 rshunt=1e10 gminsteps=0 srcsteps=0\n"
 NEWTON_ONLY   = "optran 1 0 0 0 1n 0\n"
+PHASE_STEP    = 40e-12
 
 
 def phase_path_deck(corner, code, seed):
@@ -412,7 +478,7 @@ def phase_path_deck(corner, code, seed):
     """
     points, _ = phase_path(corner.vdd)
     index = [point for point, _, _ in points]
-    body = sim.DRIVER + f"""
+    body = sim.DRIVER + fb_stages(corner.netlist.read_text()) + f"""
 Vpath path 0 0
 Bdd vdd 0 V = {measure.path_pwl(index, [supply for _, supply, _ in points])}
 {phase_circuit(code, True)}
@@ -453,12 +519,12 @@ def phase_deck(corner, code, seed, level, state):
     """One level's transient, its operating point solved from that level's state on the path (nodesets)."""
     _, _, _, stop = pair_plan()
     nodesets = "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in state.items())
-    body = sim.DRIVER + f"""
+    body = sim.DRIVER + fb_stages(corner.netlist.read_text()) + f"""
 Vdd vdd 0 {{vdd}}
 {phase_circuit(code, False)}
 Vlevel cfilt 0 {level * corner.vdd:.5f}
 {PHASE_OPTIONS}{nodesets}.control
-{NEWTON_ONLY}tran 1p {stop:.4e} 0 2p
+{NEWTON_ONLY}tran 1p {stop:.4e} 0 {PHASE_STEP:.3g}
 set wr_vecnames
 set wr_singlescale
 wrdata phase.dat i(vmeter) i(vmc1) v(ref) v(fb)
@@ -468,19 +534,16 @@ wrdata phase.dat i(vmeter) i(vmc1) v(ref) v(fb)
     return sim.deck(corner, title + f", {level} vdd", body, seed=seed)
 
 
-def phase_point(data, windows, vdd, level, leak):
-    """Skews and net charges of one level's run, with the leakage of the rest of the reference period added."""
+def phase_point(data, windows, vdd):
+    """Skews and net charges, each over a whole reference period, of one level's run."""
     missing = [column for column in ("time", "i(vmeter)", "i(vmc1)", "v(ref)", "v(fb)") if column not in data]
     if missing:
         raise MeasureError("phase run: no column " + ", ".join(missing))
-    vctrl, current = leak
-    rest = T_REF - (windows[0][1] - windows[0][0])
 
     # positive charge is net into vctrl and C1
     charges = window_charges(data["time"], data["i(vmeter)"] + data["i(vmc1)"], windows)
     skews = window_skews(data["time"], data["v(ref)"], data["v(fb)"], vdd / 2, windows)
-    idle = float(np.interp(level * vdd, vctrl, current))
-    return skews, [charge + idle * rest for charge in charges]
+    return skews, charges
 
 
 def run_phase(corner, code, seed):
@@ -498,13 +561,13 @@ def run_phase(corner, code, seed):
     return tables
 
 
-def static_phase_error(corner, keys, leaks):
+def static_phase_error(corner, keys):
     """{(code, seed): future of {level: skew of zero net charge over a reference period}}, two runs at a time."""
     _, _, windows, _ = pair_plan()
 
     def zeros(key):
         code, seed = key
-        return {level: charge_zero(*phase_point(data, windows, corner.vdd, level, leaks[code]))
+        return {level: charge_zero(*phase_point(data, windows, corner.vdd))
                 for level, data in run_phase(corner, code, seed).items()}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=measure.WORKERS) as pool:
@@ -522,14 +585,14 @@ def print_zeros(key, zeros):
     print(f"code {code}, {'nominal' if seed is None else f'seed {seed}'}: zero net charge at {levels}", file=sys.stderr)
 
 
-def information(corner, leaks):
+def information(corner):
     """Worst zero-charge skew in ps at each of INFO_CODES with nominal devices, printed after the rows.
 
     An information run never decides the bench: whatever stops one is
     printed as its reason and the figure is left out.
     """
     figures = {}
-    for key, future in static_phase_error(corner, [(code, None) for code in INFO_CODES], leaks).items():
+    for key, future in static_phase_error(corner, [(code, None) for code in INFO_CODES]).items():
         name = f"spe_code{key[0]}_ps"
         try:
             zeros = future.result()
@@ -637,7 +700,7 @@ def measure_all(corner):
               f"up/down mismatch {mismatch_pct(v, u, d, low, high):.3f}%", file=sys.stderr)
 
     keys = [(code, seed) for code in sorted(set(trimmed)) for seed in SEEDS]
-    errors = {key: future.result() for key, future in static_phase_error(corner, keys, leaks).items()}
+    errors = {key: future.result() for key, future in static_phase_error(corner, keys).items()}
     preset_error, preset_settle = preset_hold(corner, trimmed[0])
     for key, zeros in errors.items():
         print_zeros(key, zeros)
@@ -655,7 +718,7 @@ def measure_all(corner):
     })
 
     # Codes 7 and 63, nominal devices, only after the rows are out
-    sim.report(information(corner, leaks))
+    sim.report(information(corner))
 
 
 if __name__ == "__main__":

@@ -167,13 +167,16 @@ def test_code_outside_the_dac_fails(code):
 
 # ---------------------------------------------------------------- charge windows of one level
 
-def test_pair_windows_hold_one_edge_pair_each():
+def test_pair_windows_are_whole_periods_after_an_unmeasured_one():
     ref, fb, windows, stop = pfdcp.pair_plan()
-    assert len(windows) == len(pfdcp.SKEWS)
-    for r, f, (start, end), skew in zip(ref, fb, windows, pfdcp.SKEWS):
+    assert len(ref) == len(fb) == len(pfdcp.SKEWS) + 1 and len(windows) == len(pfdcp.SKEWS)
+    assert fb[0] - ref[0] == pytest.approx(pfdcp.SKEWS[0])
+    for r, f, (start, end), skew in zip(ref[1:], fb[1:], windows, pfdcp.SKEWS):
+        assert end - start == pytest.approx(pfdcp.T_REF)
         assert start < min(r, f) and max(r, f) + 0.2e-9 < end
         assert f - r == pytest.approx(skew)
-    assert windows[0][1] <= windows[1][0] and windows[-1][1] < stop
+    assert windows[0][0] > ref[0] + 0.2e-9
+    assert windows[0][1] == pytest.approx(windows[1][0]) and windows[-1][1] < stop
 
 
 # ---------------------------------------------------------------- worst picks
@@ -252,19 +255,23 @@ def test_missing_wrdata_file_fails():
 
 # ---------------------------------------------------------------- one phase run
 
-def phase_table(offset, vdd=0.7, step=0.5e-12):
-    """Charge and clock columns of one level's run: a pump with the given offset."""
+def phase_table(offset, vdd=0.7, step=0.5e-12, tail=0.0):
+    """Charge and clock columns of one level's run: a pump with the given offset and a steady tail current."""
     ref_edges, fb_edges, _, stop = pfdcp.pair_plan()
     t = np.arange(0.0, stop, step)
-    current = np.zeros_like(t)
+    current = np.full_like(t, tail)
     ref = np.zeros_like(t)
     fb = np.zeros_like(t)
     for r, f in zip(ref_edges, fb_edges):
-        current += np.where((t >= r) & (t < r + 60e-12 + (f - r) - offset), ICP, 0.0)
-        current -= np.where((t >= r) & (t < r + 60e-12), ICP, 0.0)
+        current += ICP * (pulse(t, r, r + 60e-12 + (f - r) - offset) - pulse(t, r, r + 60e-12))
         ref += np.clip((t - r) / 18e-12, 0, 1) * (t < r + 0.1e-9) * vdd
         fb += np.clip((t - f) / 18e-12, 0, 1) * (t < f + 0.1e-9) * vdd
     return {"time": t, "i(vmeter)": current, "i(vmc1)": np.zeros_like(t), "v(ref)": ref, "v(fb)": fb}
+
+
+def pulse(t, start, stop, edge=2e-12):
+    """Unit pulse from start to stop with linear edges, so its charge is exact on any time grid."""
+    return np.clip((t - start) / edge, 0, 1) - np.clip((t - stop) / edge, 0, 1)
 
 
 def write_table(path, table):
@@ -274,18 +281,28 @@ def write_table(path, table):
             handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
 
 
-def test_phase_point_adds_the_idle_current_of_the_period(tmp_path):
-    write_table(tmp_path / "phase.dat", phase_table(offset=2.0e-12))
+@pytest.mark.parametrize("skews", [(-10e-12, 10e-12), (10e-12, -10e-12)])
+def test_phase_point_counts_the_tail_of_a_whole_period(tmp_path, monkeypatch, skews):
+    monkeypatch.setattr(pfdcp, "SKEWS", skews)
+    write_table(tmp_path / "phase.dat", phase_table(offset=2.0e-12, tail=20e-9))
     data = sim.Result("phase", "", {}, tmp_path).table("phase.dat")
     _, _, windows, _ = pfdcp.pair_plan()
-    idle = 20e-9
-    leak = (np.array([0.0, 0.7]), np.array([idle, idle]))
-    rest = pfdcp.T_REF - (windows[0][1] - windows[0][0])
-    for level in pfdcp.LEVELS:
-        skews, charges = pfdcp.phase_point(data, windows, 0.7, level, leak)
-        # idle current into the filter calls for less up time, so the zero moves early
-        expected = 2.0e-12 - idle * rest / ICP
-        assert pfdcp.charge_zero(skews, charges) == pytest.approx(expected, abs=0.1e-12)
+    measured, charges = pfdcp.phase_point(data, windows, 0.7)
+    assert measured == pytest.approx(list(skews), abs=0.05e-12)
+
+    # 20 nA into the filter over 4 ns calls for 1.67 ps less up time
+    assert pfdcp.charge_zero(measured, charges) == pytest.approx(2.0e-12 - 20e-9 * 4e-9 / ICP, abs=0.1e-12)
+
+
+def test_phase_point_splits_the_periods_at_the_lead():
+    # the tail flows only in the second measured period, so only its charge carries it
+    table = phase_table(offset=0.0)
+    _, _, windows, _ = pfdcp.pair_plan()
+    late = (table["time"] >= windows[1][0]) & (table["time"] < windows[1][1])
+    table["i(vmeter)"] = table["i(vmeter)"] + np.where(late, 10e-9, 0.0)
+    _, charges = pfdcp.phase_point(table, windows, 0.7)
+    assert charges[0] == pytest.approx(ICP * pfdcp.SKEWS[0], abs=0.01e-15)
+    assert charges[1] == pytest.approx(ICP * pfdcp.SKEWS[1] + 10e-9 * pfdcp.T_REF, abs=0.01e-15)
 
 
 def test_phase_point_without_a_column_fails():
@@ -293,7 +310,31 @@ def test_phase_point_without_a_column_fails():
     del table["i(vmc1)"]
     _, _, windows, _ = pfdcp.pair_plan()
     with pytest.raises(pfdcp.MeasureError, match="i\\(vmc1\\)"):
-        pfdcp.phase_point(table, windows, 0.7, 0.5, (np.array([0.0, 0.7]), np.zeros(2)))
+        pfdcp.phase_point(table, windows, 0.7)
+
+
+def test_phase_point_of_a_run_cut_short_fails():
+    table = phase_table(offset=0.0)
+    _, _, windows, _ = pfdcp.pair_plan()
+    short = {name: column[table["time"] < windows[-1][1] - 1e-9] for name, column in table.items()}
+    with pytest.raises(pfdcp.MeasureError, match="outside the data"):
+        pfdcp.phase_point(short, windows, 0.7)
+
+
+def test_phase_point_of_a_garbled_current_fails():
+    table = phase_table(offset=0.0)
+    table["i(vmeter)"][1000] = np.nan
+    _, _, windows, _ = pfdcp.pair_plan()
+    with pytest.raises(pfdcp.MeasureError, match="non-finite"):
+        pfdcp.phase_point(table, windows, 0.7)
+
+
+def test_phase_point_without_an_fb_edge_fails():
+    table = phase_table(offset=0.0)
+    _, fb_edges, windows, _ = pfdcp.pair_plan()
+    table["v(fb)"] = np.where(table["time"] > fb_edges[-1] - 10e-12, 0.0, table["v(fb)"])
+    with pytest.raises(pfdcp.MeasureError, match="0 fb edges"):
+        pfdcp.phase_point(table, windows, 0.7)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -360,7 +401,7 @@ def test_path_states_refuse_a_supply_off_its_value():
 
 
 def corner_at(tmp_path, vdd=VDD):
-    return sim.Corner("tt", "tt", vdd, 25, 1.0, 1.0, 1, tmp_path / "h", tmp_path / "n", tmp_path)
+    return sim.Corner("tt", "tt", vdd, 25, 1.0, 1.0, 1, tmp_path / "h", CASES / "divider_cell.spice", tmp_path)
 
 
 def instances(text):
@@ -396,6 +437,67 @@ def test_path_and_level_decks_hold_the_same_devices_in_order(tmp_path):
     path = pfdcp.phase_path_deck(corner, 33, 5)
     level = pfdcp.phase_deck(corner, 33, 5, 0.7, {"vdd": 0.7})
     assert instances(path) == instances(level) and len(instances(path)) > 10
+
+
+def test_phase_decks_take_fb_from_the_divider_stages(tmp_path):
+    corner = corner_at(tmp_path)
+    for text in (pfdcp.phase_path_deck(corner, 33, 5), pfdcp.phase_deck(corner, 33, 5, 0.5, {"vdd": 0.7})):
+        lines = text.splitlines()
+        assert "xdmod modb_src modout_b vdd 0 bench_driver" in lines
+        assert "xcell2 modout_b mod2 vdd 0 modout_stage" in lines and "xcell1 mod2 vdd 0 modin_load" in lines
+        assert "xext mod3 n4 mod3_ext mod2 fb vdd 0 div_ext" in lines
+        assert "xfb fb ref vdd 0 fb_side_load" in lines and "xpfd ref fb en up upb dn dnb vdd 0 pfd" in lines
+
+        # fb's only driver is div_ext, and its long-net wire sits in the load
+        assert not any(line.split()[2:3] == ["fb"] and "bench_driver" in line for line in lines)
+        assert "Cw_fb fb 0 {1f*wire_scale}" not in lines and "Cw_ref ref 0 {1f*wire_scale}" in lines
+
+
+def test_level_deck_runs_whole_periods_with_the_edge_step(tmp_path):
+    text = pfdcp.phase_deck(corner_at(tmp_path), 37, 4, 0.5, {"vdd": 0.7})
+    _, _, _, stop = pfdcp.pair_plan()
+    assert stop > 2 * pfdcp.T_REF + pfdcp.FIRST_EDGE
+    assert f"\ntran 1p {stop:.4e} 0 4e-11\n" in text and "trtol=1 " in text
+
+
+# ---------------------------------------------------------------- copies of the divider's stages
+
+def divider_cell():
+    return (CASES / "divider_cell.spice").read_text()
+
+
+def test_stage_copy_takes_the_driver_and_the_gates_on_its_output():
+    text = pfdcp.stage_copy(divider_cell(), "tspc23", "modout_stage", ("modout_b", "modout", "vdd", "vss"),
+                            drives=("modout",), gates=("modout",))
+    lines = text.splitlines()
+    assert lines[0] == ".subckt modout_stage modout_b modout vdd vss" and lines[-1] == ".ends modout_stage"
+    devices = {line.split()[0]: line.split()[1:5] for line in lines if line.startswith("N")}
+    assert devices == {"Nkeep": ["vdd", "modout", "vdd", "vdd"], "Nfoot": ["vss", "modout", "vss", "vss"],
+                       "Nup": ["modout", "modout_b", "vdd", "vdd"], "Ndown": ["modout", "modout_b", "vss", "vss"]}
+
+    # continuation lines come along, so the copies draw their seeded offsets
+    assert "delvtrand={mismatch*agauss(0,0.01,1)/sqrt( 2 )}" in next(line for line in lines if line.startswith("Nkeep"))
+    assert sorted(line.split()[0] for line in lines if line.startswith("C")) == ["C18", "C4"]
+
+
+def test_stage_copy_of_an_input_keeps_only_its_gates():
+    text = pfdcp.stage_copy(divider_cell(), "tspc23", "modin_load", ("modin", "vdd", "vss"), gates=("modin",))
+    devices = [line.split()[:5] for line in text.splitlines() if line.startswith("N")]
+    assert devices == [["Nin", "vss", "modin", "vss", "vss"]]
+    assert [line.split()[0] for line in text.splitlines() if line.startswith("C")] == ["C3"]
+
+
+def test_stage_copy_of_a_missing_cell_or_node_fails():
+    with pytest.raises(pfdcp.MeasureError, match="no subcircuit"):
+        pfdcp.stage_copy(divider_cell(), "nokit_cell", "copy", ("a", "vdd", "vss"), drives=("a",))
+    with pytest.raises(pfdcp.MeasureError, match="no device"):
+        pfdcp.stage_copy(divider_cell(), "tspc23", "copy", ("absent", "vdd", "vss"), drives=("absent",))
+
+
+def test_stage_copy_of_a_garbled_device_line_fails():
+    garbled = divider_cell().replace("Nup modout modout_b vdd vdd pmos_lvt", "Nup modout modout_b")
+    with pytest.raises(pfdcp.MeasureError, match="Nup"):
+        pfdcp.stage_copy(garbled, "tspc23", "copy", ("modout_b", "modout", "vdd", "vss"), drives=("modout",))
 
 
 # ---------------------------------------------------------------- information runs
@@ -436,9 +538,9 @@ def test_failed_information_run_is_printed_as_failed_after_the_rows(tmp_path, mo
     assert len(failed) == 1 and "singular matrix" in failed[0]
     assert out.index(failed[0]) > names.index("code_n19")
 
-    # seed 5 of code 33 gives the worst offset, 2 + 5 ps, less 1 nA over the rest of the period
+    # seed 5 of code 33 gives the worst offset, 2 + 5 ps
     spe = float(next(line for line in out if line.startswith("spe_ps = ")).split(" = ")[1])
-    assert spe == pytest.approx(7.0 - 1e-9 * 3.7e-9 / ICP * 1e12, abs=0.02)
+    assert spe == pytest.approx(7.0, abs=0.02)
 
 
 def test_information_figures_print_when_their_runs_pass(tmp_path, monkeypatch, capsys):
@@ -447,8 +549,8 @@ def test_information_figures_print_when_their_runs_pass(tmp_path, monkeypatch, c
     out = capsys.readouterr().out
     assert "not measured" not in out
     figure = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
-    assert figure["spe_code7_ps"] == pytest.approx(3.0 + 0.077, abs=0.02)
-    assert figure["spe_code63_ps"] == pytest.approx(2.0 - 0.077, abs=0.02)
+    assert figure["spe_code7_ps"] == pytest.approx(3.0, abs=0.02)
+    assert figure["spe_code63_ps"] == pytest.approx(2.0, abs=0.02)
 
 
 def test_failed_row_run_stops_the_bench(tmp_path, monkeypatch, capsys):
