@@ -338,8 +338,9 @@ def write_currents(corner, currents):
 # ---------------------------------------------------------------- static phase error
 
 # fb is low while mod2 is high, one clk2 period (4 to 6 input cycles) before each rising edge
-FB_LOW   = 1e-9
-FB_DELAY = 40e-12    # about modout_b to the PFD's fb pin less ref's driver, tt (schematic)
+FB_LOW     = 1e-9
+PROBE_EDGE = 0.3e-9
+PROBE_STOP = 0.7e-9
 
 
 def pair_plan():
@@ -419,7 +420,49 @@ def fb_stages(netlist):
     return modout + modin + fb_load.definition()
 
 
-def phase_circuit(code, ramped):
+def fb_chain(ref, fb, delay):
+    """ref through a bench driver, and fb through the divider's stages with their source edges delay early."""
+    return f"""
+Vref ref_src 0 {clock_pwl(ref)}
+xdref ref_src ref vdd 0 bench_driver
+Vmod modb_src 0 {clock_pwl([edge - delay for edge in fb], T_REF - FB_LOW)}
+xdmod modb_src modout_b vdd 0 bench_driver
+xcell2 modout_b mod2 vdd 0 modout_stage
+xcell1 mod2 vdd 0 modin_load
+xext mod3 n4 mod3_ext mod2 fb vdd 0 div_ext
+xfb fb ref vdd 0 fb_side_load
+{static_level("mod3", "mod3", 0)}{static_level("n4", "n4", 0)}"""
+
+
+def delay_deck(corner):
+    """ref and the fb chain from edges at the same time into the PFD, cp_en low and devices nominal."""
+    body = sim.DRIVER + fb_stages(corner.netlist.read_text()) + f"""
+Vdd vdd 0 {{vdd}}
+{fb_chain([PROBE_EDGE], [PROBE_EDGE], 0.0)}{static_level("en", "en", 0)}
+xpfd ref fb en up upb dn dnb vdd 0 pfd
+{wires(["ref", "up", "upb", "dn", "dnb", "mod2", "mod3", "mod3_ext"])}
+.options method=trap reltol=1e-4 trtol=1 vntol=1e-5 rshunt=1e10 noopiter
+.control
+tran 1p {PROBE_STOP:.4e} 0 2p
+set wr_vecnames
+set wr_singlescale
+wrdata delay.dat v(ref) v(fb)
+.endc
+"""
+    return sim.deck(corner, "pfdcp bench: fb behind ref from edges at the same time", body)
+
+
+def fb_delay(corner):
+    """Delay of fb at the PFD behind ref from source edges at the same time."""
+    data = sim.run(corner, "fb_delay", delay_deck(corner)).table("delay.dat")
+    if "time" not in data or "v(ref)" not in data or "v(fb)" not in data:
+        raise MeasureError("fb delay run: no time, v(ref) or v(fb) column")
+    delay = window_skews(data["time"], data["v(ref)"], data["v(fb)"], corner.vdd / 2, [(0.0, PROBE_STOP)])[0]
+    print(f"fb {delay * 1e12:.2f} ps behind ref from source edges at the same time", file=sys.stderr)
+    return delay
+
+
+def phase_circuit(code, ramped, delay):
     """PFD, pump, bias, preset, ring load and filter of the phase decks, with clocks and controls.
 
     cp_en is low and ref and fb are low up to the first edges, the state the
@@ -427,23 +470,16 @@ def phase_circuit(code, ramped):
     filter start settled. After a step within one transient the replica took
     up to 27 ns to settle at code 7 (schematic, tt and ss). fb comes from
     div_ext and a copy of the third divider cell's modout driver, driven at
-    that cell's modout_b node, and carries its load from the chip.
+    that cell's modout_b node, and carries its load from the chip. Its
+    source edges lead by the chain's delay, so the skews at the PFD stay
+    near those planned.
     """
     ref, fb, _, _ = pair_plan()
-    return f"""
-Vref ref_src 0 {clock_pwl(ref)}
-xdref ref_src ref vdd 0 bench_driver
-Vmod modb_src 0 {clock_pwl([edge - FB_DELAY for edge in fb], T_REF - FB_LOW)}
-xdmod modb_src modout_b vdd 0 bench_driver
-xcell2 modout_b mod2 vdd 0 modout_stage
-xcell1 mod2 vdd 0 modin_load
-xext mod3 n4 mod3_ext mod2 fb vdd 0 div_ext
-{static_level("mod3", "mod3", 0)}{static_level("n4", "n4", 0)}
+    return fb_chain(ref, fb, delay) + f"""
 Ven en_src 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + EDGE:.4e} {{vdd}})
 Ren en_src en 1k
 {static_inputs(code, ramped)}{idle_preset(ramped)}
 xpfd ref fb en up upb dn dnb vdd 0 pfd
-xfb fb ref vdd 0 fb_side_load
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vout vdd 0 cp
 xbias ibias vdd 0 cp_bias
 xpre vout cpre sel0 sel1 hold vdd 0 preset
@@ -466,7 +502,7 @@ NEWTON_ONLY   = "optran 1 0 0 0 1n 0\n"
 PHASE_STEP    = 40e-12
 
 
-def phase_path_deck(corner, code, seed):
+def phase_path_deck(corner, code, seed, delay):
     """The phase circuit at a code on one DC path from a 0 V supply through every level.
 
     Every op, dc or tran command of ngspice starts from a cold operating
@@ -481,7 +517,7 @@ def phase_path_deck(corner, code, seed):
     body = sim.DRIVER + fb_stages(corner.netlist.read_text()) + f"""
 Vpath path 0 0
 Bdd vdd 0 V = {measure.path_pwl(index, [supply for _, supply, _ in points])}
-{phase_circuit(code, True)}
+{phase_circuit(code, True, delay)}
 Blevel cfilt 0 V = {measure.path_pwl(index, [level for _, _, level in points])}
 {PHASE_OPTIONS}.control
 {NEWTON_ONLY}dc vpath 0 {index[-1]} 1
@@ -515,13 +551,13 @@ def path_states(table, vdd):
     return states
 
 
-def phase_deck(corner, code, seed, level, state):
+def phase_deck(corner, code, seed, level, state, delay):
     """One level's transient, its operating point solved from that level's state on the path (nodesets)."""
     _, _, _, stop = pair_plan()
     nodesets = "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in state.items())
     body = sim.DRIVER + fb_stages(corner.netlist.read_text()) + f"""
 Vdd vdd 0 {{vdd}}
-{phase_circuit(code, False)}
+{phase_circuit(code, False, delay)}
 Vlevel cfilt 0 {level * corner.vdd:.5f}
 {PHASE_OPTIONS}{nodesets}.control
 {NEWTON_ONLY}tran 1p {stop:.4e} 0 {PHASE_STEP:.3g}
@@ -546,10 +582,10 @@ def phase_point(data, windows, vdd):
     return skews, charges
 
 
-def run_phase(corner, code, seed):
+def run_phase(corner, code, seed, delay):
     """The DC path of one code and seed, then each level's transient from its point: {level: table}."""
     name = phase_name(code, seed)
-    path = sim.run(corner, f"{name}_path", phase_path_deck(corner, code, seed))
+    path = sim.run(corner, f"{name}_path", phase_path_deck(corner, code, seed, delay))
     try:
         states = path_states(path.table("phase_path.dat"), corner.vdd)
     except MeasureError as error:
@@ -557,18 +593,19 @@ def run_phase(corner, code, seed):
     tables = {}
     for level, state in zip(LEVELS, states):
         run = f"{name}_v{round(level * 100)}"
-        tables[level] = sim.run(corner, run, phase_deck(corner, code, seed, level, state)).table("phase.dat")
+        tables[level] = sim.run(corner, run, phase_deck(corner, code, seed, level, state, delay)).table("phase.dat")
     return tables
 
 
 def static_phase_error(corner, keys):
     """{(code, seed): future of {level: skew of zero net charge over a reference period}}, two runs at a time."""
     _, _, windows, _ = pair_plan()
+    delay = fb_delay(corner)
 
     def zeros(key):
         code, seed = key
         return {level: charge_zero(*phase_point(data, windows, corner.vdd))
-                for level, data in run_phase(corner, code, seed).items()}
+                for level, data in run_phase(corner, code, seed, delay).items()}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=measure.WORKERS) as pool:
         return {key: pool.submit(zeros, key) for key in keys}

@@ -409,7 +409,7 @@ def instances(text):
 
 
 def test_path_deck_ramps_every_high_level_with_the_supply(tmp_path):
-    text = pfdcp.phase_path_deck(corner_at(tmp_path), 37, 4)
+    text = pfdcp.phase_path_deck(corner_at(tmp_path), 37, 4, 40e-12)
     assert "Vdd " not in text and "Bdd vdd 0 V = pwl(v(path), 0, 0, 60, 0.7, 72, 0.7, 84, 0.7)" in text
     assert "Blevel cfilt 0 V = pwl(v(path), 0, 0, 60, 0.21, 72, 0.35, 84, 0.49)" in text
 
@@ -423,7 +423,7 @@ def test_path_deck_ramps_every_high_level_with_the_supply(tmp_path):
 
 def test_level_deck_starts_from_its_state_without_stepping(tmp_path):
     state = {"vdd": 0.7, "vctrl": 0.350123, "xcp.apt": 0.177714}
-    text = pfdcp.phase_deck(corner_at(tmp_path), 37, 4, 0.5, state)
+    text = pfdcp.phase_deck(corner_at(tmp_path), 37, 4, 0.5, state, 40e-12)
     assert ".nodeset v(xcp.apt)=0.177714" in text and ".nodeset v(vctrl)=0.350123" in text
     assert text.count(".nodeset") == len(state)
     assert "Vlevel cfilt 0 0.35000" in text and "Vdd vdd 0 {vdd}" in text
@@ -434,14 +434,14 @@ def test_level_deck_starts_from_its_state_without_stepping(tmp_path):
 def test_path_and_level_decks_hold_the_same_devices_in_order(tmp_path):
     # the seeded threshold offsets are drawn in the order of the devices, so both decks must draw alike
     corner = corner_at(tmp_path)
-    path = pfdcp.phase_path_deck(corner, 33, 5)
-    level = pfdcp.phase_deck(corner, 33, 5, 0.7, {"vdd": 0.7})
+    path = pfdcp.phase_path_deck(corner, 33, 5, 40e-12)
+    level = pfdcp.phase_deck(corner, 33, 5, 0.7, {"vdd": 0.7}, 40e-12)
     assert instances(path) == instances(level) and len(instances(path)) > 10
 
 
 def test_phase_decks_take_fb_from_the_divider_stages(tmp_path):
     corner = corner_at(tmp_path)
-    for text in (pfdcp.phase_path_deck(corner, 33, 5), pfdcp.phase_deck(corner, 33, 5, 0.5, {"vdd": 0.7})):
+    for text in (pfdcp.phase_path_deck(corner, 33, 5, 40e-12), pfdcp.phase_deck(corner, 33, 5, 0.5, {"vdd": 0.7}, 40e-12)):
         lines = text.splitlines()
         assert "xdmod modb_src modout_b vdd 0 bench_driver" in lines
         assert "xcell2 modout_b mod2 vdd 0 modout_stage" in lines and "xcell1 mod2 vdd 0 modin_load" in lines
@@ -454,10 +454,45 @@ def test_phase_decks_take_fb_from_the_divider_stages(tmp_path):
 
 
 def test_level_deck_runs_whole_periods_with_the_edge_step(tmp_path):
-    text = pfdcp.phase_deck(corner_at(tmp_path), 37, 4, 0.5, {"vdd": 0.7})
+    text = pfdcp.phase_deck(corner_at(tmp_path), 37, 4, 0.5, {"vdd": 0.7}, 40e-12)
     _, _, _, stop = pfdcp.pair_plan()
     assert stop > 2 * pfdcp.T_REF + pfdcp.FIRST_EDGE
     assert f"\ntran 1p {stop:.4e} 0 4e-11\n" in text and "trtol=1 " in text
+
+
+def test_phase_deck_leads_the_fb_source_by_the_delay(tmp_path):
+    text = pfdcp.phase_deck(corner_at(tmp_path), 37, 4, 0.5, {"vdd": 0.7}, 50e-12)
+    ref, fb, _, _ = pfdcp.pair_plan()
+    source = next(line for line in text.splitlines() if line.startswith("Vmod "))
+    assert f"{fb[0] - 50e-12:.6e} 0 {fb[0] - 50e-12 + pfdcp.EDGE:.6e} {{vdd}}" in source
+    assert f"{ref[0]:.6e} 0 {ref[0] + pfdcp.EDGE:.6e} {{vdd}}" in text
+
+
+def probe_result(tmp_path, delay, columns=("time", "v(ref)", "v(fb)")):
+    t = np.arange(0.0, pfdcp.PROBE_STOP, 0.5e-12)
+    ramp = {"v(ref)": pfdcp.PROBE_EDGE + 20e-12, "v(fb)": pfdcp.PROBE_EDGE + 20e-12 + delay}
+    table = {"time": t, **{name: np.clip((t - start) / 18e-12, 0, 1) * VDD for name, start in ramp.items()}}
+    write_table(tmp_path / "delay.dat", {name: table[name] for name in columns})
+    return sim.Result("fb_delay", "", {}, tmp_path)
+
+
+@pytest.mark.parametrize("delay", [37.5e-12, -6e-12])
+def test_fb_delay_of_known_edges(tmp_path, monkeypatch, delay):
+    monkeypatch.setattr(pfdcp.sim, "run", lambda corner, name, text: probe_result(tmp_path, delay))
+    assert pfdcp.fb_delay(corner_at(tmp_path)) == pytest.approx(delay, abs=0.05e-12)
+
+
+def test_fb_delay_without_fb_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(pfdcp.sim, "run", lambda corner, name, text: probe_result(tmp_path, 0.0, ("time", "v(ref)")))
+    with pytest.raises(pfdcp.MeasureError, match="v\\(fb\\)"):
+        pfdcp.fb_delay(corner_at(tmp_path))
+
+
+def test_delay_deck_holds_the_fb_chain_and_the_pfd_in_reset(tmp_path):
+    lines = pfdcp.delay_deck(corner_at(tmp_path)).splitlines()
+    assert "xcell2 modout_b mod2 vdd 0 modout_stage" in lines and "xfb fb ref vdd 0 fb_side_load" in lines
+    assert "xpfd ref fb en up upb dn dnb vdd 0 pfd" in lines and "Ven en_src 0 0" in lines
+    assert not any(line.startswith(".option seed") for line in lines)
 
 
 # ---------------------------------------------------------------- copies of the divider's stages
@@ -508,7 +543,7 @@ OFFSETS_PS = {32: 1.0, 33: 2.0, 7: -3.0, 63: 2.0}
 
 def fake_phase(failing):
     """run_phase stand-in: synthetic levels, or a singular matrix at the failing codes."""
-    def run(corner, code, seed):
+    def run(corner, code, seed, delay):
         if code in failing:
             raise sim.SimError(f"{pfdcp.phase_name(code, seed)}_v70: ngspice: Warning: singular matrix: check node x")
         return {level: phase_table(offset=(OFFSETS_PS[code] + (seed or 0)) * 1e-12) for level in pfdcp.LEVELS}
@@ -525,6 +560,7 @@ def fake_bench(monkeypatch, failing):
     monkeypatch.setattr(pfdcp, "write_currents", lambda corner, currents: None)
     monkeypatch.setattr(pfdcp, "preset_hold", lambda corner, code: (0.1e-3, 30e-9))
     monkeypatch.setattr(pfdcp, "run_phase", fake_phase(failing))
+    monkeypatch.setattr(pfdcp, "fb_delay", lambda corner: 40e-12)
 
 
 def test_failed_information_run_is_printed_as_failed_after_the_rows(tmp_path, monkeypatch, capsys):
