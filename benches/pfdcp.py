@@ -339,6 +339,10 @@ def write_currents(corner, currents):
 
 # fb is low while mod2 is high, one clk2 period (4 to 6 input cycles) before each rising edge
 FB_LOW     = 1e-9
+
+# Divider clocks and controls around the copied stages, as just after the
+# clk2 edge that ends mod2
+CELL_LEVELS = {"clk1": 0, "clk2": 1, "clk3": 0, "n2": 0, "mod3": 0, "n4": 0}
 PROBE_EDGE = 0.3e-9
 PROBE_STOP = 0.7e-9
 
@@ -388,50 +392,64 @@ def subckt_lines(netlist, cell):
 
 
 def stage_copy(netlist, cell, name, ports, drives=(), gates=()):
-    """A subcircuit of the devices of cell that drive a node in drives or are gated by a node in gates.
+    """A subcircuit of the devices of cell that drive a node in drives or are gated by a node in gates,
+    with every device that shares a channel node with them, ports and rails aside.
 
-    Each port keeps the wire of its node. Every other node of a copied device
-    is tied to the device's bulk, so a device copied for its gate loads the
-    port as a gate at a rail would.
+    Every other gate of the copy must be a port, for the bench to hold. Each
+    port and inner node keeps its wire.
     """
-    body = []
+    devices, caps = [], []
     for line in subckt_lines(netlist, cell):
         words = line.split()
         if words[0][0] in "Cc":
-            if len(words) >= 4 and words[1] in ports:
-                body.append(line)
-            continue
-        if len(words) < 6 or not re.fullmatch(r"[np]mos_\w+", words[5]):
+            caps.append(line)
+        elif len(words) < 6 or not re.fullmatch(r"[np]mos_\w+", words[5]):
             raise MeasureError(f"{cell}: device line {words[0]} is garbled")
-        drain, gate, source, bulk = words[1:5]
-        if drain in drives or source in drives or gate in gates:
-            nodes = [node if node in ports else bulk for node in (drain, gate, source)]
-            body.append(" ".join([words[0], *nodes, bulk, *words[5:]]))
-    if not any(line[0] in "Nn" for line in body):
+        else:
+            devices.append((words[0], words[1:4], line))
+    chosen = {device for device, (drain, gate, source), _ in devices
+              if drain in drives or source in drives or gate in gates}
+    if not chosen:
         raise MeasureError(f"{cell}: no device drives {', '.join(drives)} or is gated by {', '.join(gates)}")
+
+    # grow the copy over shared channel nodes
+    fixed = set(ports) | {"vdd", "vss"}
+    while True:
+        inner = {node for device, (drain, _, source), _ in devices if device in chosen for node in (drain, source)}
+        inner -= fixed
+        grown = chosen | {device for device, (drain, _, source), _ in devices if drain in inner or source in inner}
+        if grown == chosen:
+            break
+        chosen = grown
+
+    loose = {gate for device, (_, gate, _), _ in devices if device in chosen} - inner - fixed
+    if loose:
+        raise MeasureError(f"{cell}: gates {', '.join(sorted(loose))} of the copy are not ports")
+    body = [line for device, _, line in devices if device in chosen]
+    body += [line for line in caps if len(line.split()) >= 4 and line.split()[1] in inner | set(ports)]
     return f".subckt {name} {' '.join(ports)}\n" + "\n".join(body) + "\n.ends " + name + "\n"
 
 
 def fb_stages(netlist):
     """Copies of the divider's stages ahead of fb, and fb's load beside the PFD."""
-    modout = stage_copy(netlist, "tspc23", "modout_stage", ("modout_b", "modout", "vdd", "vss"),
+    modout = stage_copy(netlist, "tspc23", "modout_stage", ("modout_b", "modout", "fin", "fout", "p", "vdd", "vss"),
                         drives=("modout",), gates=("modout",))
-    modin = stage_copy(netlist, "tspc23", "modin_load", ("modin", "vdd", "vss"), gates=("modin",))
+    modin = stage_copy(netlist, "tspc23", "modin_load", ("modin", "fin", "fout", "vdd", "vss"), gates=("modin",))
     return modout + modin + fb_load.definition()
 
 
-def fb_chain(ref, fb, delay):
+def fb_chain(ref, fb, delay, ramped=False):
     """ref through a bench driver, and fb through the divider's stages with their source edges delay early."""
     return f"""
 Vref ref_src 0 {clock_pwl(ref)}
 xdref ref_src ref vdd 0 bench_driver
 Vmod modb_src 0 {clock_pwl([edge - delay for edge in fb], T_REF - FB_LOW)}
 xdmod modb_src modout_b vdd 0 bench_driver
-xcell2 modout_b mod2 vdd 0 modout_stage
-xcell1 mod2 vdd 0 modin_load
+xcell2 modout_b mod2 clk2 clk3 n2 vdd 0 modout_stage
+xcell1 mod2 clk1 clk2 vdd 0 modin_load
 xext mod3 n4 mod3_ext mod2 fb vdd 0 div_ext
 xfb fb ref vdd 0 fb_side_load
-{static_level("mod3", "mod3", 0)}{static_level("n4", "n4", 0)}"""
+{"".join(held(node, node, level, ramped) for node, level in CELL_LEVELS.items())}"""
 
 
 def delay_deck(corner):
@@ -475,7 +493,7 @@ def phase_circuit(code, ramped, delay):
     near those planned.
     """
     ref, fb, _, _ = pair_plan()
-    return fb_chain(ref, fb, delay) + f"""
+    return fb_chain(ref, fb, delay, ramped) + f"""
 Ven en_src 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + EDGE:.4e} {{vdd}})
 Ren en_src en 1k
 {static_inputs(code, ramped)}{idle_preset(ramped)}
@@ -494,10 +512,14 @@ xlpf vctrl cfilt 0 lpf
 # run fails: no gmin or source stepping and no transient operating point.
 # The 10 Gohm shunts (100 pA at 1 V) of the earlier cold decks are kept, so
 # the operating points are the ones those decks found where they converged.
+# The path alone takes 1 Gohm: at -40 C the phase selector's keepers on fb
+# left its 10 Gohm ramp without a solution at 50 to 90 mV of supply.
 # With trtol at 1 the truncation error sets the step at the edges, and the
 # step between them may grow to 40 ps. At the default trtol of 7 a 4 ps
 # cap stopped ngspice at some clock edges with a time step too small.
-PHASE_OPTIONS = ".options method=trap reltol=1e-4 trtol=1 vntol=1e-5 rshunt=1e10 gminsteps=0 srcsteps=0\n"
+PHASE_OPTIONS = ".options method=trap reltol=1e-4 trtol=1 vntol=1e-5 rshunt={shunt:g} gminsteps=0 srcsteps=0\n"
+PHASE_SHUNT   = 1e10
+PATH_SHUNT    = 1e9
 NEWTON_ONLY   = "optran 1 0 0 0 1n 0\n"
 PHASE_STEP    = 40e-12
 
@@ -519,7 +541,7 @@ Vpath path 0 0
 Bdd vdd 0 V = {measure.path_pwl(index, [supply for _, supply, _ in points])}
 {phase_circuit(code, True, delay)}
 Blevel cfilt 0 V = {measure.path_pwl(index, [level for _, _, level in points])}
-{PHASE_OPTIONS}.control
+{PHASE_OPTIONS.format(shunt=PATH_SHUNT)}.control
 {NEWTON_ONLY}dc vpath 0 {index[-1]} 1
 set wr_vecnames
 set wr_singlescale
@@ -559,7 +581,7 @@ def phase_deck(corner, code, seed, level, state, delay):
 Vdd vdd 0 {{vdd}}
 {phase_circuit(code, False, delay)}
 Vlevel cfilt 0 {level * corner.vdd:.5f}
-{PHASE_OPTIONS}{nodesets}.control
+{PHASE_OPTIONS.format(shunt=PHASE_SHUNT)}{nodesets}.control
 {NEWTON_ONLY}tran 1p {stop:.4e} 0 {PHASE_STEP:.3g}
 set wr_vecnames
 set wr_singlescale

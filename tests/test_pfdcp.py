@@ -417,6 +417,8 @@ def test_path_deck_ramps_every_high_level_with_the_supply(tmp_path):
     for bit, level in enumerate(pfdcp.code_bits(37)):
         assert (f"Bc{bit} c{bit}_src 0 V = v(vdd)" if level else f"Vc{bit} c{bit}_src 0 0") in text
     assert "Bsel0 sel0_src 0 V = v(vdd)" in text and "Bhigh high 0 V = v(vdd)" in text
+    assert "Bclk2 clk2_src 0 V = v(vdd)" in text and "Vclk3 clk3_src 0 0" in text
+    assert " rshunt=1e+09 " in text
     assert "\ndc vpath 0 84 1\n" in text and ".nodeset" not in text and "\ntran " not in text
     assert ".option seed=4" in text and "noopiter" not in text
 
@@ -428,6 +430,7 @@ def test_level_deck_starts_from_its_state_without_stepping(tmp_path):
     assert text.count(".nodeset") == len(state)
     assert "Vlevel cfilt 0 0.35000" in text and "Vdd vdd 0 {vdd}" in text
     assert "gminsteps=0 srcsteps=0" in text and "optran 1 0 0 0 " in text and "noopiter" not in text
+    assert " rshunt=1e+10 " in text and "Vclk2 clk2_src 0 {vdd}" in text
     assert text.count("\ntran 1p") == 1 and "dc vpath" not in text
 
 
@@ -444,7 +447,8 @@ def test_phase_decks_take_fb_from_the_divider_stages(tmp_path):
     for text in (pfdcp.phase_path_deck(corner, 33, 5, 40e-12), pfdcp.phase_deck(corner, 33, 5, 0.5, {"vdd": 0.7}, 40e-12)):
         lines = text.splitlines()
         assert "xdmod modb_src modout_b vdd 0 bench_driver" in lines
-        assert "xcell2 modout_b mod2 vdd 0 modout_stage" in lines and "xcell1 mod2 vdd 0 modin_load" in lines
+        assert "xcell2 modout_b mod2 clk2 clk3 n2 vdd 0 modout_stage" in lines
+        assert "xcell1 mod2 clk1 clk2 vdd 0 modin_load" in lines
         assert "xext mod3 n4 mod3_ext mod2 fb vdd 0 div_ext" in lines
         assert "xfb fb ref vdd 0 fb_side_load" in lines and "xpfd ref fb en up upb dn dnb vdd 0 pfd" in lines
 
@@ -490,7 +494,7 @@ def test_fb_delay_without_fb_fails(tmp_path, monkeypatch):
 
 def test_delay_deck_holds_the_fb_chain_and_the_pfd_in_reset(tmp_path):
     lines = pfdcp.delay_deck(corner_at(tmp_path)).splitlines()
-    assert "xcell2 modout_b mod2 vdd 0 modout_stage" in lines and "xfb fb ref vdd 0 fb_side_load" in lines
+    assert "xcell2 modout_b mod2 clk2 clk3 n2 vdd 0 modout_stage" in lines and "xfb fb ref vdd 0 fb_side_load" in lines
     assert "xpfd ref fb en up upb dn dnb vdd 0 pfd" in lines and "Ven en_src 0 0" in lines
     assert not any(line.startswith(".option seed") for line in lines)
 
@@ -501,25 +505,39 @@ def divider_cell():
     return (CASES / "divider_cell.spice").read_text()
 
 
-def test_stage_copy_takes_the_driver_and_the_gates_on_its_output():
-    text = pfdcp.stage_copy(divider_cell(), "tspc23", "modout_stage", ("modout_b", "modout", "vdd", "vss"),
-                            drives=("modout",), gates=("modout",))
+MODOUT_PORTS = ("modout_b", "modout", "fin", "fout", "p", "vdd", "vss")
+
+
+def test_stage_copy_takes_the_driver_and_the_stacks_on_its_output():
+    text = pfdcp.stage_copy(divider_cell(), "tspc23", "modout_stage", MODOUT_PORTS, drives=("modout",),
+                            gates=("modout",))
     lines = text.splitlines()
-    assert lines[0] == ".subckt modout_stage modout_b modout vdd vss" and lines[-1] == ".ends modout_stage"
+    assert lines[0] == ".subckt modout_stage " + " ".join(MODOUT_PORTS) and lines[-1] == ".ends modout_stage"
+
+    # the stack through a_top comes along whole, the stage that a_next drives does not
     devices = {line.split()[0]: line.split()[1:5] for line in lines if line.startswith("N")}
-    assert devices == {"Nkeep": ["vdd", "modout", "vdd", "vdd"], "Nfoot": ["vss", "modout", "vss", "vss"],
-                       "Nup": ["modout", "modout_b", "vdd", "vdd"], "Ndown": ["modout", "modout_b", "vss", "vss"]}
+    assert devices == {"Ntop": ["a_top", "fout", "vdd", "vdd"], "Nkeep": ["a_next", "modout", "a_top", "vdd"],
+                       "Nfoot": ["a_next", "modout", "vss", "vss"], "Nup": ["modout", "modout_b", "vdd", "vdd"],
+                       "Ndown": ["modout", "modout_b", "vss", "vss"]}
 
     # continuation lines come along, so the copies draw their seeded offsets
     assert "delvtrand={mismatch*agauss(0,0.01,1)/sqrt( 2 )}" in next(line for line in lines if line.startswith("Nkeep"))
-    assert sorted(line.split()[0] for line in lines if line.startswith("C")) == ["C18", "C4"]
+    assert sorted(line.split()[0] for line in lines if line.startswith("C")) == ["C1", "C18", "C4", "C8"]
 
 
-def test_stage_copy_of_an_input_keeps_only_its_gates():
-    text = pfdcp.stage_copy(divider_cell(), "tspc23", "modin_load", ("modin", "vdd", "vss"), gates=("modin",))
+def test_stage_copy_of_an_input_takes_its_stack():
+    text = pfdcp.stage_copy(divider_cell(), "tspc23", "modin_load", ("modin", "fin", "fout", "vdd", "vss"),
+                            gates=("modin",))
     devices = [line.split()[:5] for line in text.splitlines() if line.startswith("N")]
-    assert devices == [["Nin", "vss", "modin", "vss", "vss"]]
-    assert [line.split()[0] for line in text.splitlines() if line.startswith("C")] == ["C3"]
+    assert devices == [["Nclock", "m_next", "fin", "vdd", "vdd"], ["Nin", "m_next", "modin", "m_down", "vss"],
+                       ["Nout", "m_down", "fout", "vss", "vss"]]
+    assert sorted(line.split()[0] for line in text.splitlines() if line.startswith("C")) == ["C1", "C14", "C3"]
+
+
+def test_stage_copy_with_a_gate_left_loose_fails():
+    with pytest.raises(pfdcp.MeasureError, match="gates fout, p"):
+        pfdcp.stage_copy(divider_cell().replace("Nfoot a_next modout vss", "Nfoot a_next p vss"), "tspc23", "copy",
+                         ("modout_b", "modout", "fin", "vdd", "vss"), drives=("modout",), gates=("modout",))
 
 
 def test_stage_copy_of_a_missing_cell_or_node_fails():
@@ -532,7 +550,7 @@ def test_stage_copy_of_a_missing_cell_or_node_fails():
 def test_stage_copy_of_a_garbled_device_line_fails():
     garbled = divider_cell().replace("Nup modout modout_b vdd vdd pmos_lvt", "Nup modout modout_b")
     with pytest.raises(pfdcp.MeasureError, match="Nup"):
-        pfdcp.stage_copy(garbled, "tspc23", "copy", ("modout_b", "modout", "vdd", "vss"), drives=("modout",))
+        pfdcp.stage_copy(garbled, "tspc23", "copy", MODOUT_PORTS, drives=("modout",))
 
 
 # ---------------------------------------------------------------- information runs
