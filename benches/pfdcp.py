@@ -3,11 +3,12 @@
 # ---------------------------------------------------------------------------
 import concurrent.futures
 import csv
+import re
 import sys
 
 import numpy as np
 
-from benches import measure, sim, waves
+from benches import fb_load, measure, sim, waves
 from benches.sim import static_level
 from model import calibration
 
@@ -22,7 +23,6 @@ OSCILLATOR   = ("ring_stage", "ring_start", "band_cell", "clk_buf", "tspc23")
 LEVELS       = (0.3, 0.5, 0.7)
 SKEWS        = (-10e-12, 10e-12)
 FIRST_EDGE   = 0.35e-9
-PAIR_SPACING = 0.3e-9
 LEAD         = 0.05e-9
 ENABLE       = 0.2e-9
 SWEEP        = (0.3, 0.7, 0.05)    # vctrl from, to, step, fractions of vdd
@@ -426,14 +426,29 @@ def write_currents(corner, seeded, name="pfdcp_current.csv"):
 
 # ---------------------------------------------------------------- static phase error
 
+# fb is low while mod2 is high, one clk2 period (4 to 6 input cycles) before each rising edge
+FB_LOW     = 1e-9
+
+# Divider clocks and controls around the copied stages, as just after the
+# clk2 edge that ends mod2
+CELL_LEVELS = {"clk1": 0, "clk2": 1, "clk3": 0, "n2": 0, "mod3": 0, "n4": 0}
+PROBE_EDGE = 0.3e-9
+PROBE_STOP = 0.7e-9
+
+
 def pair_plan():
-    """Reference edges, fb edges and charge windows of the skews at one level."""
+    """Reference edges, fb edges and charge windows of the skews at one level, one reference period each.
+
+    A first period at the first skew goes unmeasured: the period after the
+    pump's first pulse carries its tail, as every period in lock does.
+    """
     ref, fb, windows = [], [], []
-    for k, skew in enumerate(SKEWS):
-        edge = FIRST_EDGE + k * PAIR_SPACING
+    for k, skew in enumerate(SKEWS[:1] + SKEWS):
+        edge = FIRST_EDGE + k * T_REF
         ref.append(edge)
         fb.append(edge + skew)
-        windows.append((edge - LEAD, edge - LEAD + PAIR_SPACING))
+        if k:
+            windows.append((edge - LEAD, edge - LEAD + T_REF))
     return ref, fb, windows, windows[-1][1] + LEAD
 
 
@@ -451,20 +466,123 @@ def phase_path(vdd):
     return points, [point for point, _, _ in points[1:]]
 
 
-def phase_circuit(code, ramped):
+def subckt_lines(netlist, cell):
+    """Device and capacitor lines of one subcircuit, continuation lines joined."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise MeasureError(f"no subcircuit {cell} in the netlist")
+    lines = []
+    for line in match.group(0).splitlines()[1:-1]:
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line[:1] in ("N", "n", "C", "c"):
+            lines.append(line.strip())
+    return lines
+
+
+def stage_copy(netlist, cell, name, ports, drives=(), gates=()):
+    """A subcircuit of the devices of cell that drive a node in drives or are gated by a node in gates,
+    with every device that shares a channel node with them, ports and rails aside.
+
+    Every other gate of the copy must be a port, for the bench to hold. Each
+    port and inner node keeps its wire.
+    """
+    devices, caps = [], []
+    for line in subckt_lines(netlist, cell):
+        words = line.split()
+        if words[0][0] in "Cc":
+            caps.append(line)
+        elif len(words) < 6 or not re.fullmatch(r"[np]mos_\w+", words[5]):
+            raise MeasureError(f"{cell}: device line {words[0]} is garbled")
+        else:
+            devices.append((words[0], words[1:4], line))
+    chosen = {device for device, (drain, gate, source), _ in devices
+              if drain in drives or source in drives or gate in gates}
+    if not chosen:
+        raise MeasureError(f"{cell}: no device drives {', '.join(drives)} or is gated by {', '.join(gates)}")
+
+    # grow the copy over shared channel nodes
+    fixed = set(ports) | {"vdd", "vss"}
+    while True:
+        inner = {node for device, (drain, _, source), _ in devices if device in chosen for node in (drain, source)}
+        inner -= fixed
+        grown = chosen | {device for device, (drain, _, source), _ in devices if drain in inner or source in inner}
+        if grown == chosen:
+            break
+        chosen = grown
+
+    loose = {gate for device, (_, gate, _), _ in devices if device in chosen} - inner - fixed
+    if loose:
+        raise MeasureError(f"{cell}: gates {', '.join(sorted(loose))} of the copy are not ports")
+    body = [line for device, _, line in devices if device in chosen]
+    body += [line for line in caps if len(line.split()) >= 4 and line.split()[1] in inner | set(ports)]
+    return f".subckt {name} {' '.join(ports)}\n" + "\n".join(body) + "\n.ends " + name + "\n"
+
+
+def fb_stages(netlist):
+    """Copies of the divider's stages ahead of fb, and fb's load beside the PFD."""
+    modout = stage_copy(netlist, "tspc23", "modout_stage", ("modout_b", "modout", "fin", "fout", "p", "vdd", "vss"),
+                        drives=("modout",), gates=("modout",))
+    modin = stage_copy(netlist, "tspc23", "modin_load", ("modin", "fin", "fout", "vdd", "vss"), gates=("modin",))
+    return modout + modin + fb_load.definition()
+
+
+def fb_chain(ref, fb, delay, ramped=False):
+    """ref through a bench driver, and fb through the divider's stages with their source edges delay early."""
+    return f"""
+Vref ref_src 0 {clock_pwl(ref)}
+xdref ref_src ref vdd 0 bench_driver
+Vmod modb_src 0 {clock_pwl([edge - delay for edge in fb], T_REF - FB_LOW)}
+xdmod modb_src modout_b vdd 0 bench_driver
+xcell2 modout_b mod2 clk2 clk3 n2 vdd 0 modout_stage
+xcell1 mod2 clk1 clk2 vdd 0 modin_load
+xext mod3 n4 mod3_ext mod2 fb vdd 0 div_ext
+xfb fb ref vdd 0 fb_side_load
+{"".join(held(node, node, level, ramped) for node, level in CELL_LEVELS.items())}"""
+
+
+def delay_deck(corner):
+    """ref and the fb chain from edges at the same time into the PFD, cp_en low and devices nominal."""
+    body = sim.DRIVER + fb_stages(corner.netlist.read_text()) + f"""
+Vdd vdd 0 {{vdd}}
+{fb_chain([PROBE_EDGE], [PROBE_EDGE], 0.0)}{static_level("en", "en", 0)}
+xpfd ref fb en up upb dn dnb vdd 0 pfd
+{wires(["ref", "up", "upb", "dn", "dnb", "mod2", "mod3", "mod3_ext"])}
+.options method=trap reltol=1e-4 trtol=1 vntol=1e-5 rshunt=1e10 noopiter
+.control
+tran 1p {PROBE_STOP:.4e} 0 2p
+set wr_vecnames
+set wr_singlescale
+wrdata delay.dat v(ref) v(fb)
+.endc
+"""
+    return sim.deck(corner, "pfdcp bench: fb behind ref from edges at the same time", body)
+
+
+def fb_delay(corner):
+    """Delay of fb at the PFD behind ref from source edges at the same time."""
+    data = sim.run(corner, "fb_delay", delay_deck(corner)).table("delay.dat")
+    if "time" not in data or "v(ref)" not in data or "v(fb)" not in data:
+        raise MeasureError("fb delay run: no time, v(ref) or v(fb) column")
+    delay = window_skews(data["time"], data["v(ref)"], data["v(fb)"], corner.vdd / 2, [(0.0, PROBE_STOP)])[0]
+    print(f"fb {delay * 1e12:.2f} ps behind ref from source edges at the same time", file=sys.stderr)
+    return delay
+
+
+def phase_circuit(code, ramped, delay):
     """PFD, pump, bias, preset, ring load and filter of the phase decks, with clocks and controls.
 
     cp_en is low and ref and fb are low up to the first edges, the state the
     PFD holds in reset between edges in lock, so the replica bias and the
     filter start settled. After a step within one transient the replica took
-    up to 27 ns to settle at code 7 (schematic, tt and ss).
+    up to 27 ns to settle at code 7 (schematic, tt and ss). fb comes from
+    div_ext and a copy of the third divider cell's modout driver, driven at
+    that cell's modout_b node, and carries its load from the chip. Its
+    source edges lead by the chain's delay, so the skews at the PFD stay
+    near those planned.
     """
     ref, fb, _, _ = pair_plan()
-    return f"""
-Vref ref_src 0 {clock_pwl(ref, PAIR_SPACING / 2)}
-Vfb fb_src 0 {clock_pwl(fb, PAIR_SPACING / 2)}
-xdref ref_src ref vdd 0 bench_driver
-xdfb fb_src fb vdd 0 bench_driver
+    return fb_chain(ref, fb, delay, ramped) + f"""
 Ven en_src 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + EDGE:.4e} {{vdd}})
 Ren en_src en 1k
 {static_inputs(code, ramped)}{idle_preset(ramped)}
@@ -476,20 +594,26 @@ xpre vout cpre sel0 sel1 hold vdd 0 preset
 Vmeter vout vctrl 0
 Vmc1 cpre cfilt 0
 xlpf vctrl cfilt 0 lpf
-{wires(WIRES + ("vout", "cpre"))}"""
+{wires([net for net in WIRES if net != "fb"] + ["vout", "cpre", "mod2", "mod3", "mod3_ext"])}"""
 
 
 # Every operating point of the phase decks is solved from the path or the
 # run fails: no gmin or source stepping and no transient operating point.
 # The 10 Gohm shunts (100 pA at 1 V) of the earlier cold decks are kept, so
 # the operating points are the ones those decks found where they converged.
-# The step is capped at 2 ps, since at 4 ps ngspice stops at some clock
-# edges with a time step too small.
-PHASE_OPTIONS = ".options method=trap reltol=1e-4 vntol=1e-5 rshunt=1e10 gminsteps=0 srcsteps=0\n"
+# The path alone takes 1 Gohm: at -40 C the phase selector's keepers on fb
+# left its 10 Gohm ramp without a solution at 50 to 90 mV of supply.
+# With trtol at 1 the truncation error sets the step at the edges, and the
+# step between them may grow to 40 ps. At the default trtol of 7 a 4 ps
+# cap stopped ngspice at some clock edges with a time step too small.
+PHASE_OPTIONS = ".options method=trap reltol=1e-4 trtol=1 vntol=1e-5 rshunt={shunt:g} gminsteps=0 srcsteps=0\n"
+PHASE_SHUNT   = 1e10
+PATH_SHUNT    = 1e9
 NEWTON_ONLY   = "optran 1 0 0 0 1n 0\n"
+PHASE_STEP    = 40e-12
 
 
-def phase_path_deck(corner, code, seed):
+def phase_path_deck(corner, code, seed, delay):
     """The phase circuit at a code on one DC path from a 0 V supply through every level.
 
     Every op, dc or tran command of ngspice starts from a cold operating
@@ -501,12 +625,12 @@ def phase_path_deck(corner, code, seed):
     """
     points, _ = phase_path(corner.vdd)
     index = [point for point, _, _ in points]
-    body = sim.DRIVER + f"""
+    body = sim.DRIVER + fb_stages(corner.netlist.read_text()) + f"""
 Vpath path 0 0
 Bdd vdd 0 V = {measure.path_pwl(index, [supply for _, supply, _ in points])}
-{phase_circuit(code, True)}
+{phase_circuit(code, True, delay)}
 Blevel cfilt 0 V = {measure.path_pwl(index, [level for _, _, level in points])}
-{PHASE_OPTIONS}.control
+{PHASE_OPTIONS.format(shunt=PATH_SHUNT)}.control
 {NEWTON_ONLY}dc vpath 0 {index[-1]} 1
 set wr_vecnames
 set wr_singlescale
@@ -538,16 +662,16 @@ def path_states(table, vdd):
     return states
 
 
-def phase_deck(corner, code, seed, level, state):
+def phase_deck(corner, code, seed, level, state, delay):
     """One level's transient, its operating point solved from that level's state on the path (nodesets)."""
     _, _, _, stop = pair_plan()
     nodesets = "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in state.items())
-    body = sim.DRIVER + f"""
+    body = sim.DRIVER + fb_stages(corner.netlist.read_text()) + f"""
 Vdd vdd 0 {{vdd}}
-{phase_circuit(code, False)}
+{phase_circuit(code, False, delay)}
 Vlevel cfilt 0 {level * corner.vdd:.5f}
-{PHASE_OPTIONS}{nodesets}.control
-{NEWTON_ONLY}tran 1p {stop:.4e} 0 2p
+{PHASE_OPTIONS.format(shunt=PHASE_SHUNT)}{nodesets}.control
+{NEWTON_ONLY}tran 1p {stop:.4e} 0 {PHASE_STEP:.3g}
 set wr_vecnames
 set wr_singlescale
 wrdata phase.dat i(vmeter) i(vmc1) v(ref) v(fb)
@@ -557,25 +681,22 @@ wrdata phase.dat i(vmeter) i(vmc1) v(ref) v(fb)
     return sim.deck(corner, title + f", {level} vdd", body, seed=seed)
 
 
-def phase_point(data, windows, vdd, level, leak):
-    """Skews and net charges of one level's run, with the leakage of the rest of the reference period added."""
+def phase_point(data, windows, vdd):
+    """Skews and net charges, each over a whole reference period, of one level's run."""
     missing = [column for column in ("time", "i(vmeter)", "i(vmc1)", "v(ref)", "v(fb)") if column not in data]
     if missing:
         raise MeasureError("phase run: no column " + ", ".join(missing))
-    vctrl, current = leak
-    rest = T_REF - (windows[0][1] - windows[0][0])
 
     # positive charge is net into vctrl and C1
     charges = window_charges(data["time"], data["i(vmeter)"] + data["i(vmc1)"], windows)
     skews = window_skews(data["time"], data["v(ref)"], data["v(fb)"], vdd / 2, windows)
-    idle = float(np.interp(level * vdd, vctrl, current))
-    return skews, [charge + idle * rest for charge in charges]
+    return skews, charges
 
 
-def run_phase(corner, code, seed):
+def run_phase(corner, code, seed, delay):
     """The DC path of one code and seed, then each level's transient from its point: {level: table}."""
     name = phase_name(code, seed)
-    path = sim.run(corner, f"{name}_path", phase_path_deck(corner, code, seed))
+    path = sim.run(corner, f"{name}_path", phase_path_deck(corner, code, seed, delay))
     try:
         states = path_states(path.table("phase_path.dat"), corner.vdd)
     except MeasureError as error:
@@ -583,18 +704,19 @@ def run_phase(corner, code, seed):
     tables = {}
     for level, state in zip(LEVELS, states):
         run = f"{name}_v{round(level * 100)}"
-        tables[level] = sim.run(corner, run, phase_deck(corner, code, seed, level, state)).table("phase.dat")
+        tables[level] = sim.run(corner, run, phase_deck(corner, code, seed, level, state, delay)).table("phase.dat")
     return tables
 
 
-def static_phase_error(corner, keys, leaks):
+def static_phase_error(corner, keys):
     """{(code, seed): future of {level: skew of zero net charge over a reference period}}, two runs at a time."""
     _, _, windows, _ = pair_plan()
+    delay = fb_delay(corner)
 
     def zeros(key):
         code, seed = key
-        return {level: charge_zero(*phase_point(data, windows, corner.vdd, level, leaks[code]))
-                for level, data in run_phase(corner, code, seed).items()}
+        return {level: charge_zero(*phase_point(data, windows, corner.vdd))
+                for level, data in run_phase(corner, code, seed, delay).items()}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=measure.WORKERS) as pool:
         return {key: pool.submit(zeros, key) for key in keys}
@@ -633,7 +755,7 @@ def seeded_information(corner, names):
             for name, code in zip(names, INFO_CODES)}
 
 
-def information(corner, codes, leaks):
+def information(corner, codes):
     """Figures printed after the rows: the unit current, and codes 7 and 63.
 
     An information run never decides the bench: whatever stops one is
@@ -654,7 +776,7 @@ def information(corner, codes, leaks):
         return {f"spe_code{key[0]}_ps": worst_ps({key: zeros})}
 
     attempt(("unit_ua", "unit_error_pct"), lambda: unit_figures(corner, codes))
-    phases = static_phase_error(corner, [(code, None) for code in INFO_CODES], leaks)
+    phases = static_phase_error(corner, [(code, None) for code in INFO_CODES])
     names = [f"mismatch_code{code}_pct" for code in INFO_CODES]
     attempt(names, lambda: seeded_information(corner, names))
     for key, future in phases.items():
@@ -809,7 +931,7 @@ def measure_all(corner):
     mismatch = worst_mismatch(corner, seeded)
 
     keys = [(code, seed) for code in codes for seed in SEEDS]
-    errors = {key: future.result() for key, future in static_phase_error(corner, keys, leaks).items()}
+    errors = {key: future.result() for key, future in static_phase_error(corner, keys).items()}
     preset_error, preset_margin = preset_hold(corner, trimmed[0])
     for key, zeros in errors.items():
         print_zeros(key, zeros)
@@ -825,7 +947,7 @@ def measure_all(corner):
     })
 
     # unit current and codes 7 and 63, only after the rows are out
-    sim.report(information(corner, sorted(set(trimmed) | set(INFO_CODES)), leaks))
+    sim.report(information(corner, sorted(set(trimmed) | set(INFO_CODES))))
 
 
 if __name__ == "__main__":
