@@ -548,7 +548,7 @@ Vdd vdd 0 {{vdd}}
 {fb_chain([PROBE_EDGE], [PROBE_EDGE], 0.0)}{static_level("en", "en", 0)}
 xpfd ref fb en up upb dn dnb vdd 0 pfd
 {wires(["ref", "up", "upb", "dn", "dnb", "mod2", "mod3", "mod3_ext"])}
-.options method=trap reltol=1e-4 trtol=1 vntol=1e-5 rshunt=1e10 noopiter
+.options method=gear reltol=1e-4 trtol=1 vntol=1e-5 rshunt=1e10 noopiter
 .control
 tran 1p {PROBE_STOP:.4e} 0 2p
 set wr_vecnames
@@ -606,7 +606,9 @@ xlpf vctrl cfilt 0 lpf
 # With trtol at 1 the truncation error sets the step at the edges, and the
 # step between them may grow to 40 ps. At the default trtol of 7 a 4 ps
 # cap stopped ngspice at some clock edges with a time step too small.
-PHASE_OPTIONS = ".options method=trap reltol=1e-4 trtol=1 vntol=1e-5 rshunt={shunt:g} gminsteps=0 srcsteps=0\n"
+# Gear, because trap stalled at ff on the ref driver's inner node (failures
+# 3.17), as the settling run's steps did in 5.9.
+PHASE_OPTIONS = ".options method=gear reltol=1e-4 trtol=1 vntol=1e-5 rshunt={shunt:g} gminsteps=0 srcsteps=0\n"
 PHASE_SHUNT   = 1e10
 PATH_SHUNT    = 1e9
 NEWTON_ONLY   = "optran 1 0 0 0 1n 0\n"
