@@ -401,22 +401,61 @@ each finding, its severity, the fix and what covers it now.
        recalibration on and off, each ending in cause 7 within the bound
        the case states and never locked for longer; a loop drifting slowly
        in lock stays locked.
+   * - F3
+     - In bs_pump both pumps are on together and one current is steered
+       into either capacitor, so the bench's 5% on pump A raised the common
+       current and mismatched nothing. band_detector_pump_mismatch read the
+       nominal figure at the crossings.
+     - high
+     - The 5% goes on va's steering switch (N5), the one device that
+       carries one capacitor's charge alone, and the mismatched copy runs
+       its own offset trim on its own netlist at every seed. The bench
+       prints the copy's mean shift of the flip point (mismatch_shift_pct)
+       as information (failures 4.19).
+     - bandsel bench at tt, ss and ff (commit 259479e, schematic): 0.175,
+       0.175 and 0.475% against 0.175, 0.150 and 0.283% nominal, mean
+       shift +0.059, +0.056 and +0.026%. With 20% on the switch (a design
+       run, not committed) tt read 0.325% with a mean shift of 0.214%.
+       ``make crossings`` (commit 87b6a28) and ``make wire_loads`` (commit
+       7a42cb5) for the bench met every row. The bench costs 1.44 times its
+       former CPU at tt, which is open (failures 4.19).
    * - F4
      - Codes 7 and 63, printed for information, ran in the static phase
        error row's job pool, so one failed operating point at code 63
        stopped the pfdcp bench before it printed a row. The replica fault
        went uncaught at ss in the sign-off run of commit 23191af because of it.
      - high
-     - The row's phase runs (trimmed codes, seeds 1 to 5) and the preset
-       run print first. Codes 7 and 63 run after them, and one that fails
+     - The row's runs (the seeded current sweep and the phase runs at the
+       trimmed codes, seeds 1 to 5) and the preset run print first. The
+       unit current and codes 7 and 63 run after them, and one that fails
        is printed as not measured with its reason. Every phase run's
-       operating point is solved from one DC path from a 0 V supply, with
-       no stepping and no second run (failures 3.14).
-     - pfdcp bench at every corner and at the four crossings
-       (static_phase_error); the replica fault at every corner;
-       tests/test_pfdcp.py runs the bench on stand-in phase runs, where a
-       failed code-63 run is printed as not measured after the rows and a
-       failed row run stops the bench.
+       operating point is solved from one DC path from a 0 V supply, and
+       the current and leakage sweeps from their own DC paths, with no
+       stepping and no second run (failures 3.14 and 3.16).
+     - pfdcp bench at tt, ss and ff (commit 64674c3, schematic), where the
+       replica fault failed static_phase_error at 30.82, 45.98 and 24.31 ps
+       (failures 3.17), and at ss and -40 C (crossing_slow_cold_pfdcp),
+       which makes its rows; tests/test_pfdcp.py runs the bench on stand-in
+       runs, where a failed code-63 phase run or information current run is
+       printed as not measured after the rows and a failed row run stops
+       the bench.
+   * - F5
+     - fb reached the PFD through a strong bench driver into about 1.5 fF,
+       where the chip's fb comes from div_ext's 2-fin inverter into the
+       PFD, the phase selector, the logic pin and the wire, and charge was
+       summed 250 ps after each edge with the rest of the period from the
+       nominal leakage.
+     - medium
+     - fb comes through a copy of the third divider cell's modout driver
+       and div_ext into fb_side_load beside the PFD under test, ref through
+       the bench driver, and the net charge is integrated over whole
+       reference periods of the seeded circuit. div_ext's fb driver is now
+       three inverters of 1, 2 and 6/4 fins, since the 2-fin one read 27.24
+       ps at ss with doubled wires (failures 2.8 and 3.17).
+     - pfdcp bench (commit 64674c3, schematic): 7.03, 13.22 and 5.94 ps at
+       tt, ss and ff, and 16.03 ps at ss with doubled wires; the divider
+       bench at tt and ss on the new driver. The whole sign-off run makes
+       the row at every corner.
    * - F6
      - ref_spur was fitted to the clk0 edges of the two reference cycles
        just after cp_en rose in the ten-cycle core run, so it judged the
@@ -452,6 +491,35 @@ each finding, its severity, the fix and what covers it now.
        26.59 fF of vctrl load. The jitter estimate takes the same filter,
        and the loop bench printed the same values at each corner in the
        sign-off run of commit 03f4307.
+   * - F8
+     - The replica balanced a quarter-size copy of the pump, so the main
+       pump's up/down error was the mismatch of two 1:4 ratios, and
+       pump_mismatch was run with no seed. With seeds 1 to 5 the old pump
+       read 11.06% at tt against 2%.
+     - medium
+     - The replica is full size. The sources, the replica's up source, the
+       code diode and the follower tails are each four long devices in
+       series, and the replica amplifier is four times larger. The row
+       takes the worst of seeds 1 to 5 at the trimmed codes (failures 3.16).
+     - pfdcp bench (commit 64674c3, schematic): 1.271, 1.161 and 1.429% at
+       tt, ss and ff, 1.143% at ss with doubled wires. The pump's new gain
+       is judged by the loop and model benches of the whole run.
+   * - F9
+     - The divider bench loaded fb with 2 fF, and the preset bench stepped
+       the taps in an order the logic never uses, so the check's step from
+       0.6 to 0.35 vdd, which gets 10 cycles, was never timed.
+     - medium
+     - fb drives fb_load (a pfd, the idle phase selector, the kit's
+       BUFx8_ASAP7_75t_R and the wire). The preset deck starts at power-up
+       and steps the taps in the sequencer's order with the cycles of the
+       logic package, and the own row preset_settle holds the smallest
+       margin in cycles at 0 or more (failures 2.7 and 3.15).
+     - divider bench at tt, ss, ff and ss -40 C, every count right (commit
+       e47e716, schematic); preset_settle 4.99, 2.99 and 6.45 cycles at tt,
+       ss and ff and 3.39 at ss -40 C (same commit), and 4.99 and 2.99
+       cycles at commit 64674c3. With the 0.5 vdd tap's select switch cut
+       from 128 to 16 fins (a design run, not committed) tt read 1.59
+       cycles.
    * - F10
      - The calibration time followed a schedule. The model counted lock
        windows from cycle 132 after closing, where the logic's first window

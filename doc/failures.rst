@@ -367,6 +367,19 @@ note names the sign-off run that the README's results come from.
    seven minutes apart 172.1 against 133.2 (load average 1.1 to 5.2), so
    about 1.3 to 1.45 times its cost on the old load.
 
+2.8 fb driven by a 2-fin inverter
+   Cause: with fb from the real stages into its real load (failures 3.17),
+   div_ext's 2-fin output inverter gave slow fb edges at the PFD, and the
+   static phase error read 27.24 ps at ss with doubled wire loads against
+   20 ps (signoff sim signoff/qpll.toml pfdcp --corner ss --at
+   wire_scale=2, commit 64674c3 with div_ext of commit e77481f, schematic).
+   Fix (attempt 1): fb is driven by three inverters of 1, 2 and 6/4 fins,
+   which taper from the flop's node to the load. The same run then read
+   16.03 ps. In the divider bench (commit 64674c3, schematic) every count
+   was right at tt and ss, with the lowest input at 8.874 and 6.352 GHz and
+   power of 31.09 and 20.29 uW, 3.0 and 3.3% above the runs of commit
+   e47e716 in 2.7, in 197 and 199 CPU-seconds.
+
 3 PFD, pump and preset
 ======================
 
@@ -693,6 +706,99 @@ note names the sign-off run that the README's results come from.
    33132 with 376, the three drivers added. The bench took 126.9
    CPU-seconds at tt against 133.2 for a copy of commit e77481f run just
    before it (load average 5.0 to 6.1).
+
+3.16 Pump matched on nominal devices only
+   Cause: the replica amplifier balanced a quarter-size copy of the pump,
+   so the main pump's up/down error was the mismatch of the two 1:4 ratios,
+   and pump_mismatch was judged on nominal devices (Design review, F8). On
+   a copy of commit 64674c3 with the pump of commit e77481f, with the
+   current sweep run at mismatch seeds 1 to 5, the row read 11.06% at tt
+   against 2% (signoff sim signoff/qpll.toml pfdcp --corner tt, schematic).
+   The repair was made in three steps on cp.sch, whose runs were not kept
+   apart, so only the final circuit's figures are given here.
+
+   Fix: the replica is full size, so it sees the main pump's own devices.
+   The up sources, the replica's up source and the code diode are each four
+   128-fin pmos of 160 nm in series, and the down sources and the follower
+   tails four 96-fin nmos of 320 nm in series, which cuts the offset of each
+   ratio by the longer channel. The replica amplifier's input pair and loads
+   are four times larger. The current sweep and the leakage sweep run on DC
+   paths from a 0 V supply (as 8.5 did), the sweep at the trimmed codes runs
+   once a seed, and the unit current and codes 7 and 63 are printed after
+   the rows as information, where a failed run is printed as not measured
+   (Design review, F4).
+
+   The next table gives the rows on the fix (signoff sim signoff/qpll.toml
+   pfdcp, commit 64674c3, schematic; ss at -40 C in the next note).
+
+   ===================  =======  =======  =======  =================
+   Figure               tt       ss       ff       ss, doubled wires
+   ===================  =======  =======  =======  =================
+   pump_mismatch (%)    1.271    1.161    1.429    1.143
+   pump_leakage (nA)    0.495    2.755    0.775    2.755
+   mismatch_code7_pct   2.456    2.103    2.974
+   mismatch_code63_pct  0.989    1.899    1.083
+   unit_error_pct       3.97     6.54     2.12
+   codes at N = 12, 19  30, 30   26, 27   35, 34
+   ===================  =======  =======  =======  =================
+
+   The trim picked the same codes at tt as with the old pump (30 and 30),
+   whose unit current read 3.83% high against 3.97% now. Codes 7 and 63,
+   which the trim does not pick at these corners, are printed as
+   information, worst of seeds 1 to 5.
+
+3.17 Static phase error from a driver stronger than the chip's
+   Cause: the phase decks fed ref and fb through the same strong bench
+   driver into about 1.5 fF, while in the chip fb comes from div_ext's
+   2-fin output inverter into the PFD, the phase selector, the logic pin
+   and the wire, and the PFD's two set stacks differ. Charge was summed
+   250 ps after each edge, with the rest of the period taken from the
+   nominal leakage (Design review, F5).
+
+   Fix: fb reaches the PFD through a copy of the third divider cell's
+   modout driver, driven at its modout_b node, and div_ext, with the
+   divider cells around mod2 as whole stacks and fb loaded by fb_side_load
+   (the phase selector, the logic's input buffer and the wire) beside the
+   PFD under test. ref comes through the bench driver and its 1 fF wire. A
+   probe run at each corner finds the chain's delay, and fb's source edges
+   lead by it, so the skews at the PFD stay near the planned ones. The net
+   charge into the filter and preset is integrated over whole reference
+   periods of the seeded circuit (seeds 1 to 5 at the trimmed codes), with
+   no part from a leakage figure. div_ext's fb driver became three stages
+   (failures 2.8).
+
+   On the first run of the merged bench (commit ac58d90) ff stopped: the
+   run at code 34, seed 3, 0.3 vdd stalled at 3.35 ns with a time step too
+   small on the ref driver's inner node. Outside the bench on that deck,
+   trap at the default trtol stalled at 4.42 ns, trap with a 20 ps largest
+   step at 3.35 ns, and gear finished in 11.7 CPU-seconds. The phase and
+   probe decks run on gear since commit 64674c3, as the settling run does
+   (5.9). At tt gear read 7.03 ps against 6.80 ps on trap, at ss 13.22
+   against 13.21 ps and at ss with doubled wires 16.03 against 16.27 ps.
+
+   The next table gives the row on the fix (signoff sim signoff/qpll.toml
+   pfdcp, commit 64674c3, schematic) beside the sign-off run of commit
+   23191af on the old bench (doubled wires from make wire_loads, commit
+   b910d1b).
+
+   ======================  ==========  ==========  ==========  ==============
+   Figure                  tt          ss          ff          ss, doubled
+   ======================  ==========  ==========  ==========  ==============
+   static_phase_error      7.03 ps     13.22 ps    5.94 ps     16.03 ps
+   old bench               6.77 ps     9.53 ps     6.26 ps     12.92 ps
+   spe_code7_ps            22.03 ps    28.17 ps    17.89 ps    33.96 ps
+   spe_code63_ps           5.90 ps     8.91 ps     3.87 ps     12.65 ps
+   replica fault           30.82 ps    45.98 ps    24.31 ps
+   cpu_s                   297         418         478         477
+   ======================  ==========  ==========  ==========  ==============
+
+   The replica fault (tests/faults/replica_up_source_quarter.patch on a
+   copy of commit 64674c3) fails the row at every corner, in 312, 453 and
+   512 CPU-seconds. Code 7, information only, reads above 20 ps, as E3 of
+   the design review expects of a code the trim does not pick. The bench
+   costs about 2.4 times the 126.9 CPU-seconds of commit e47e716 at tt,
+   from the seeded current sweep, the fb chain and the whole periods; the
+   runs were made four to six at a time on 8 cores.
 
 4 Band selection
 ================
