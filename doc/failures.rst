@@ -800,6 +800,17 @@ note names the sign-off run that the README's results come from.
    from the seeded current sweep, the fb chain and the whole periods; the
    runs were made four to six at a time on 8 cores.
 
+3.18 Preset hold read as another unit at ss and -40 C
+   Cause: at ss and -40 C the preset held each tap within 0.063 mV, and
+   signoff printed preset_hold as not measured, taking a figure that small
+   against 2 mV for one printed in another unit (signoff sim
+   signoff/qpll.toml pfdcp --corner ss --at temp=-40, commit 64674c3). The
+   bench prints preset_error_mv in mV. Fix: the pfdcp bench lists
+   preset_error_mv in as_printed, as the loop bench lists spur_dbc. The other
+   rows of that run were made and met: static phase error 7.74 ps,
+   preset_settle 3.39 cycles, pump mismatch 1.413% and leakage 0.275 nA, in
+   488 CPU-seconds.
+
 4 Band selection
 ================
 
