@@ -14,7 +14,7 @@ import numpy as np
 
 from benches import loop_decks as decks
 from benches import measure, sim, waves
-from model import calibration, timedomain
+from model import calibration, loop as loop_model, timedomain
 
 F_REF           = calibration.F_REF
 T_REF           = 1 / F_REF
@@ -786,6 +786,17 @@ def model_skews(n, curve, pump, loop_filter, cycles):
     return skews
 
 
+def exact_skews(n, curve, pump, loop_filter, cycles):
+    """Skews of the per-cycle small-signal loop from the same start, with Kvco and Icp at lock."""
+    lock = curve.control_at(n * F_REF)
+    start = timedomain.start_vctrl(curve, n, cycles["residual"])
+    kvco, icp = curve.slope(lock), float(pump.mean(lock))
+    skews = loop_model.step_skews(icp, kvco, n, loop_filter.r, loop_filter.c1, loop_filter.c2,
+                                  float(cycles["skews"][0]), CYCLES + 1, STEP_EDGE, STEP_S,
+                                  vctrl_offset=start - lock)
+    return skews, kvco, icp
+
+
 def one_setting(corner, blocks, loop_filter, n, settling=True):
     """Calibration, the settling run (unless left out) and the core cycles at one N."""
     cpu = [sim.children_cpu_s()]
@@ -802,8 +813,11 @@ def one_setting(corner, blocks, loop_filter, n, settling=True):
     cycles = transistor_cycles(corner, n, found.band, found.code, band.curve, settled)
     cpu.append(sim.children_cpu_s())
     model = model_skews(n, band.curve, pump, loop_filter, cycles)
+    exact, kvco, icp = exact_skews(n, band.curve, pump, loop_filter, cycles)
     return {
         "n": n, "found": found, "band": band, "settled": settled, "cycles": cycles, "model": model,
+        "exact": exact, "kvco": kvco, "icp": icp,
+        "exact_step_error_pct": step_error_pct(exact, cycles["skews"], STEP_S),
         "step_error_pct": step_error_pct(model, cycles["skews"], STEP_S),
         "correction_error_pct": correction_error_pct(model, cycles["skews"], STEP_EDGE),
         "cpu": np.diff(cpu),
@@ -827,6 +841,9 @@ def describe(result):
     model = " ".join(f"{value * 1e12:.1f}" for value in result["model"])
     print(f"N {n}: core from vctrl {cycles['vctrl']:.4f} V, residual {cycles['residual'] * 1e6:.0f} ppm, "
           f"counts {[int(count) for count in cycles['counts']]}, skews (ps) {skews}, model (ps) {model}", file=sys.stderr)
+    exact = " ".join(f"{value * 1e12:.1f}" for value in result["exact"])
+    print(f"N {n}: per-cycle loop at Kvco {result['kvco'] / 1e9:.4f} GHz/V, Icp {result['icp'] * 1e6:.3f} uA "
+          f"(ps) {exact}, {result['exact_step_error_pct']:.2f}% of the step from the transistors", file=sys.stderr)
     settling = f"settling run of {settled['cycles']} cycles {result['cpu'][1]:.0f}, " if settled else ""
     print(f"N {n}: CPU (s) calibration {result['cpu'][0]:.0f}, {settling}core cycles {result['cpu'][2]:.0f}",
           file=sys.stderr)
@@ -881,6 +898,7 @@ def cycle_figures(results):
         "correction_error_pct": max(r["correction_error_pct"] for r in results),
     }
     for n, result in sorted(by_n.items(), reverse=True):
+        figures[f"exact_step_error_n{n}_pct"] = result["exact_step_error_pct"]
         figures[f"step_error_n{n}_pct"] = result["step_error_pct"]
         figures[f"correction_error_n{n}_pct"] = result["correction_error_pct"]
     figures["cpu_calibration_s"] = sum(r["cpu"][0] for r in results)

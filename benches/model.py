@@ -58,7 +58,9 @@ def bench(corner):
         print(f"N {case.n} detector {case.error:+.1%}: band {case.band}, code {case.code}, "
               f"counts {case.counts}, lock at {outcome.lock_fraction:.3f} vdd, "
               f"Kvco {outcome.kvco_hz_per_v / 1e9:.2f} GHz/V, Icp {outcome.icp_a * 1e6:.1f} uA, "
-              f"bandwidth {outcome.bandwidth_hz / 1e6:.2f} MHz, margin {outcome.margin_deg:.1f} deg", file=sys.stderr)
+              f"bandwidth {outcome.bandwidth_hz / 1e6:.2f} MHz, margin {outcome.margin_deg:.1f} deg "
+              f"(continuous form {outcome.continuous['bandwidth_hz'] / 1e6:.2f} MHz, "
+              f"{outcome.continuous['margin_deg']:.1f} deg)", file=sys.stderr)
         skews = ", ".join(f"{skew * 1e12:+.0f}" for skew in start.skews)
         cycles = ", ".join(f"{count:.1f}" for count in outcome.phase_cycles)
         print(f"    release at {start.tap:.2f} vdd, {start.error:+.2%} from lock, wait up to {start.wait} cycles; "
@@ -80,6 +82,12 @@ def bench(corner):
             figures[f"lockpoint_n{n}_vdd"] = outcome.lock_fraction
             figures[f"bw_n{n}_mhz"] = outcome.bandwidth_hz / 1e6
     figures["trim_constant"] = loop.TRIM_CONSTANT
+
+    # continuous form, printed beside the per-cycle rows as a cross-check
+    continuous = [outcome.continuous for outcome in outcomes]
+    figures["bw_continuous_min_mhz"] = min(item["bandwidth_hz"] for item in continuous) / 1e6
+    figures["bw_continuous_max_mhz"] = max(item["bandwidth_hz"] for item in continuous) / 1e6
+    figures["pm_continuous_min_deg"] = min(item["margin_deg"] for item in continuous)
 
     try:
         figures["rj_ps"] = jitter(corner, blocks, outcomes, loop_filter)

@@ -358,22 +358,33 @@ def frozen_deck(corner, code, points, fraction=VCTRL):
     return sim.deck(corner, "noise: ring stage frozen at its bias points", body)
 
 
-def pump_deck(corner, code, up, down, analysis, fraction=VCTRL):
-    """Pump and its bias at a code, switches held, vctrl held; one analysis."""
-    def held(name, level):
-        volts = "{vdd}" if level else "0"
-        return f"V{name} {name}_src 0 {volts}\nxd{name} {name}_src {name} vdd 0 bench_driver\n"
+def pump_deck(corner, code, up, down, analysis, fraction=VCTRL, ramped=False, nodeset=""):
+    """Pump and its bias at a code, switches held, vctrl held; one analysis.
 
+    Ramped, the supply follows v(path) from 0 V and every held level follows
+    the supply, for a DC path to the operating point.
+    """
+    def held(name, level):
+        if ramped and level:
+            source = f"B{name} {name}_src 0 V = v(vdd)\n"
+        else:
+            source = f"V{name} {name}_src 0 {'{vdd}' if level else '0'}\n"
+        return source + f"xd{name} {name}_src {name} vdd 0 bench_driver\n"
+
+    supply = "Vpath path 0 1\nBdd vdd 0 V = {vdd}*v(path)" if ramped else "Vdd vdd 0 {vdd}"
+    control = f"Bctrl vctrl 0 V = {fraction:.4f}*v(vdd)" if ramped else f"Vctrl vctrl 0 {{{fraction:.4f}*vdd}} ac 1"
+    options = pfdcp.PATH_OPTIONS if ramped else ""
     body = sim.DRIVER + f"""
-Vdd vdd 0 {{vdd}}
+{supply}
 {held("up", up)}{held("upb", not up)}{held("dn", down)}{held("dnb", not down)}
-{pfdcp.static_inputs(code)}
+{pfdcp.static_inputs(code, ramped)}
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vpump vdd 0 cp
 xbias ibias vdd 0 cp_bias
 Vmeter vpump vctrl 0
-Vctrl vctrl 0 {{{fraction:.4f}*vdd}} ac 1
+{control}
 Hsense sense 0 Vmeter 1
 {pfdcp.wires(("up", "upb", "dn", "dnb", "ibias", "vctrl"))}
+{options}{nodeset}
 .control
 set wr_vecnames
 set wr_singlescale
@@ -381,6 +392,15 @@ set wr_singlescale
 .endc
 """
     return sim.deck(corner, f"noise: pump at code {code}", body)
+
+
+def path_nodeset(table, skip=("v-sweep", "path", "vdd")):
+    """.nodeset line from the last point of a DC path's node voltages."""
+    levels = {name: values[-1] for name, values in table.items()
+              if "#" not in name and not name.startswith("i(") and name not in skip}
+    if not levels or not all(np.isfinite(value) for value in levels.values()):
+        raise NoiseError("DC path gives no finite node voltages")
+    return ".nodeset " + " ".join(f"v({name})={value:.9g}" for name, value in levels.items())
 
 
 def enable_after(delay):
@@ -545,10 +565,17 @@ def pump_code(corner):
 
 
 def pump_noise(corner, code, fraction=VCTRL):
-    """The pump's output noise at a code with up and down both on."""
+    """The pump's output noise at a code with up and down both on.
+
+    A noise analysis always solves its operating point cold, which met a
+    singular matrix at some codes. A DC path from a 0 V supply gives every
+    node's voltage first, and the noise run starts from them as nodesets.
+    """
+    path = pump_deck(corner, code, True, True, "dc vpath 0 1 0.02\nwrdata path.dat all", fraction, ramped=True)
+    nodeset = path_nodeset(sim.run(corner, "pump_path", path).table("path.dat"))
     analysis = (f"noise v(sense) vctrl lin 2 {F_FLICKER:g} {F_PUMP_WHITE:g} 1\n"
                 "setplot noise1\nwrdata pump.dat all")
-    result = sim.run(corner, "pump_noise", pump_deck(corner, code, True, True, analysis, fraction))
+    result = sim.run(corner, "pump_noise", pump_deck(corner, code, True, True, analysis, fraction, nodeset=nodeset))
     white, flicker = device_noise(result.table("pump.dat"), F_FLICKER, F_PUMP_WHITE)
     return white, sum(flicker.values())
 

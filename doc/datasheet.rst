@@ -96,7 +96,7 @@ Address  Name        Bits  Access  Reset  Function
 0x1      N           4:0   RW      16     divider ratio in lock, 12 to 19
 0x2      BAND        4:0   RW      16     band override, 0 to 31
 0x3      CODE        5:0   RW      32     pump code override, 7 to 63
-0x4      K           7:0   RW      164    trim constant
+0x4      K           7:0   RW      187    trim constant
 0x5      STATUS      0     R       0      locked
 \        \           1     R       0      cal_done
 \        \           2     R       0      cal_fail
@@ -109,8 +109,8 @@ Address  Name        Bits  Access  Reset  Function
 =======  ==========  ====  ======  =====  ================================================
 
 With the band override the search is skipped and BAND is used. With the
-code override the trim is skipped and CODE is used. K = 164 gives a
-closed-loop bandwidth of 15 MHz at nominal values.
+code override the trim is skipped and CODE is used. K = 187 gives a
+closed-loop bandwidth of 15.5 MHz at nominal values in the per-cycle loop.
 
 4 Calibration
 =============
@@ -311,7 +311,7 @@ correction_agreement         at most 20 %   7.3     6.87   5.25    loop, model a
 
 The loop bench starts each N from the band that the search rule picks and
 the code that the trim rule gives on the bench's own ring runs at that
-corner, with the trim constant K = 164 that the logic holds at reset. The
+corner, with the trim constant K = 187 that the logic holds at reset. The
 table below gives them with the frequency error of the release tap that
 the counts pick (schematic).
 

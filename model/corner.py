@@ -46,6 +46,7 @@ class Outcome:
     phase_cycles: tuple    # cycles from release to locked at each start skew
     lock_cycles: float     # the longest of them
     cal_time_s: float
+    continuous: dict = None  # bandwidth and margin of the continuous form, for comparison
 
 
 def label(case):
@@ -115,7 +116,8 @@ def evaluate(case, loop_filter, vdd, f_ref=calibration.F_REF):
 
     seconds = calibration.calibration_time(slowest, start.wait, f_ref=f_ref)
     return Outcome(case, start, figures["lock_vctrl"] / vdd, figures["bandwidth_hz"], figures["margin_deg"],
-                   figures["kvco_hz_per_v"], figures["icp_a"], tuple(cycles), slowest, seconds)
+                   figures["kvco_hz_per_v"], figures["icp_a"], tuple(cycles), slowest, seconds,
+                   {name: figures[f"continuous_{name}"] for name in ("bandwidth_hz", "margin_deg")})
 
 
 def rows(outcomes):

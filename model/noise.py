@@ -42,13 +42,13 @@ class Loop:
 
 
 def open_loop_gain(f, loop):
-    """Open-loop gain of the loop's parameters, as the loop model gives it."""
+    """Per-cycle loop gain of the loop's parameters, as the loop model gives it."""
     loop.check()
     return loop_model.open_loop(f, loop.icp, loop.kvco, loop.n, loop.r, loop.c1, loop.c2, loop.f_ref)
 
 
 def crossover_hz(loop, gain=None):
-    return loop_model.crossover(gain or (lambda f: open_loop_gain(f, loop)))
+    return loop_model.crossover(gain or (lambda f: open_loop_gain(f, loop)), loop.f_ref / 2)
 
 
 # ---------------------------------------------------------------------------

@@ -44,7 +44,7 @@ module qpll_regs
   localparam logic [3:0] ADDR_HIGH_L  = 4'hA;
   localparam logic [3:0] ADDR_HIGH_H  = 4'hB;
 
-  localparam logic [7:0] GAIN_RESET   = 8'd164;
+  localparam logic [7:0] GAIN_RESET   = 8'd187;
 
   logic refused;
 

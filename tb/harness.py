@@ -17,7 +17,7 @@ REF_PS        = 4000
 F_REF         = calibration.F_REF
 TAPS          = {0: 0.35, 1: 0.50, 2: 0.60, 3: 0.65}
 DETECTOR_PS   = 1000       # comparator and latch after the fb window
-GAIN_RESET    = 164
+GAIN_RESET    = 187
 SEED          = 7
 MONITORED     = 5          # invariants the monitor holds every cycle
 

@@ -746,7 +746,7 @@ def setting(n, spur, cycles, step_error, residual=-100e-6):
     core = {"start_residual": residual, "residual": residual / 2, "count_errors": 0, "sign_errors": 0,
             "spur_dbc": spur, "spur_cycles": cycles, "power_mw": 2.5 + n / 100}
     return {"n": n, "cycles": core, "step_error_pct": step_error, "correction_error_pct": 2 * step_error,
-            "cpu": np.array([30.0, 0.0, 100.0 + n])}
+            "exact_step_error_pct": step_error / 4, "cpu": np.array([30.0, 0.0, 100.0 + n])}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -757,6 +757,8 @@ def test_cycle_figures_take_the_worst_setting_in_either_order(order):
     assert figures["spur_cycles"] == 8
     assert figures["step_error_pct"] == 7.0
     assert figures["correction_error_pct"] == 14.0
+    assert figures["exact_step_error_n12_pct"] == 1.75
+    assert figures["exact_step_error_n19_pct"] == 1.25
     assert figures["start_freq_residual_ppm"] == pytest.approx(-300)
     assert figures["compared_freq_residual_ppm"] == pytest.approx(-150)
     assert figures["power_mw"] == pytest.approx(2.69)

@@ -40,12 +40,76 @@ def test_margin_of_second_order_loop():
     assert result["margin_deg"] == pytest.approx(expected, abs=0.05)
 
 
-def test_sampling_delay_costs_its_phase():
-    ideal = loop.figures(ICP, KVCO, N, R, C1, TINY, f_ref=FAST)
-    sampled = loop.figures(ICP, KVCO, N, R, C1, TINY, f_ref=250e6)
+def test_continuous_form_pays_the_sampling_delay():
+    ideal = loop.continuous_figures(ICP, KVCO, N, R, C1, TINY, f_ref=FAST)
+    sampled = loop.continuous_figures(ICP, KVCO, N, R, C1, TINY, f_ref=250e6)
     lost = 360 * sampled["crossover_hz"] / (2 * 250e6)
     assert sampled["crossover_hz"] == pytest.approx(ideal["crossover_hz"], rel=1e-3)
     assert ideal["margin_deg"] - sampled["margin_deg"] == pytest.approx(lost, abs=0.05)
+
+
+def test_slow_loop_meets_the_continuous_form():
+    # the aliases of the per-cycle gain vanish as the reference outruns the loop
+    exact = loop.figures(ICP, KVCO, N, R, C1, 220e-15, f_ref=1e11)
+    continuous = loop.continuous_figures(ICP, KVCO, N, R, C1, 220e-15, f_ref=1e11)
+    assert exact["bandwidth_hz"] == pytest.approx(continuous["bandwidth_hz"], rel=2e-3)
+    assert exact["margin_deg"] == pytest.approx(continuous["margin_deg"], abs=0.1)
+
+
+# ---------------------------------------------------------------- independent implementation
+
+@pytest.mark.parametrize("icp, kvco, n, c2", [(40e-6, 3e9, 16, 220e-15), (25e-6, 4.2e9, 12, 330e-15),
+                                              (60e-6, 2.1e9, 19, 150e-15)])
+def test_per_cycle_gain_matches_fracpll(icp, kvco, n, c2):
+    import fracpll
+    f = np.logspace(4, np.log10(125e6), 41)
+    ours = loop.open_loop(f, icp, kvco, n, R, C1, c2)
+    theirs = fracpll.sampled_open_loop(f, icp, kvco, n, 250e6, c2, [(R, C1)])
+    assert np.max(np.abs(ours / theirs - 1)) < 1e-9
+
+
+def test_per_cycle_margin_matches_fracpll():
+    import fracpll
+    ours = loop.figures(ICP, KVCO, N, R, C1, 220e-15)
+    theirs = fracpll.sampled_margins(ICP, KVCO, N, 250e6, 220e-15, [(R, C1)])
+    assert ours["crossover_hz"] == pytest.approx(theirs["f_crossover_hz"], rel=1e-4)
+    assert ours["margin_deg"] == pytest.approx(theirs["phase_margin_deg"], abs=0.01)
+
+
+def test_per_cycle_gain_is_real_at_half_the_reference():
+    gain = loop.open_loop(125e6, ICP, KVCO, N, R, C1, 220e-15)
+    assert abs(gain.imag) < 1e-9 * abs(gain.real)
+    assert gain.real < 0
+
+
+# ---------------------------------------------------------------- step
+
+def test_step_settles_and_is_first_answered_one_edge_late():
+    skews = loop.step_skews(ICP, KVCO, N, R, C1, 220e-15, 0.0, 400, 5, 100e-12)
+    assert np.all(skews[:5] == 0.0)
+    assert skews[5] == pytest.approx(-100e-12)
+    # the charge of edge 5 has moved fb by edge 6, towards ref
+    assert skews[5] < skews[6] < 0.0
+    assert abs(skews[-1]) < 1e-15
+
+
+def test_step_follows_the_error_transfer():
+    """Skews after a step are the step response of 1 / (1 + G), taken here by inverse FFT of G."""
+    c2, cycles, points = 220e-15, 256, 1 << 14
+    skews = loop.step_skews(ICP, KVCO, N, R, C1, c2, 0.0, cycles, 0, 100e-12)
+    f = np.fft.rfftfreq(points, 1 / 250e6)[1:]
+    error = np.concatenate([[0.0], 1 / (1 + loop.open_loop(f, ICP, KVCO, N, R, C1, c2))])
+    impulse = np.fft.irfft(error, points)
+    impulse[0] = 1.0          # the error transfer passes an edge's own step at once
+    expected = -100e-12 * np.cumsum(impulse)[:cycles]
+    assert np.max(np.abs(skews - expected)) < 1e-3 * 100e-12
+
+
+def test_step_from_a_frequency_offset_drifts_the_right_way():
+    # vctrl above lock runs the ring fast, so fb comes earlier at the next edge
+    skews = loop.step_skews(ICP, KVCO, N, R, C1, 220e-15, 0.0, 3, 99, 0.0, vctrl_offset=1e-3)
+    advance = KVCO * 1e-3 / N / 250e6 * (1 / 250e6)
+    assert skews[1] == pytest.approx(-advance, rel=0.02)
 
 
 def test_double_current_moves_the_bandwidth():
@@ -68,7 +132,7 @@ def test_trim_constant_gives_the_nominal_bandwidth():
 
 def test_trimmed_gain_does_not_depend_on_supply():
     # icp kvco / N after the trim
-    values = [loop.trimmed_gain(164, vdd, 1.0) for vdd in (0.665, 0.7, 0.735)]
+    values = [loop.trimmed_gain(loop.TRIM_CONSTANT, vdd, 1.0) for vdd in (0.665, 0.7, 0.735)]
     assert values == pytest.approx([values[0]] * 3, rel=1e-12)
 
 

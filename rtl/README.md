@@ -110,7 +110,7 @@ The registers are written on the rising edge of `ref_clk` while `reg_we` is high
 | 0x1     | N          | 4:0  | RW     | 16    | divider ratio in lock, 12 to 19                                |
 | 0x2     | BAND       | 4:0  | RW     | 16    | band override, 0 to 31                                         |
 | 0x3     | CODE       | 5:0  | RW     | 32    | pump code override, 7 to 63                                    |
-| 0x4     | K          | 7:0  | RW     | 164   | trim constant                                                  |
+| 0x4     | K          | 7:0  | RW     | 187   | trim constant                                                  |
 | 0x5     | STATUS     | 0    | R      | 0     | locked                                                         |
 |         |            | 1    | R      | 0     | cal_done                                                       |
 |         |            | 2    | R      | 0     | cal_fail                                                       |
@@ -121,7 +121,7 @@ The registers are written on the rising edge of `ref_clk` while `reg_we` is high
 | 0x8     | COUNT_LOW  | 7:0  | R      | 0     | count at 0.35 vdd, bits 7:0 (0x9 holds bits 10:8)              |
 | 0xA     | COUNT_HIGH | 7:0  | R      | 0     | count at 0.65 vdd, bits 7:0 (0xB holds bits 10:8)              |
 
-With the band override the search is skipped and BAND is used. With the code override the trim is skipped and CODE is used. K = 164 is the model's trim constant for a closed-loop bandwidth of 15 MHz at nominal values (model.loop.TRIM_CONSTANT).
+With the band override the search is skipped and BAND is used. With the code override the trim is skipped and CODE is used. K = 187 is the model's trim constant for a closed-loop bandwidth of 15.5 MHz at nominal values in the per-cycle loop (model.loop.TRIM_CONSTANT).
 
 ## 6 Clock domains and reset
 
