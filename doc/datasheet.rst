@@ -58,6 +58,14 @@ divider output. A phase-domain model in Python covers the loop, both
 calibrations and noise, and takes its parameters from block simulations at
 each corner.
 
+The bandwidth and phase-margin rows come from the loop as it is sampled.
+At each reference edge the pump puts the charge Icp times the skew onto
+the filter, the filter's state is carried exactly over one period, and the
+ring integrates vctrl. The trim constant K = 187 sets that loop to 15.5 MHz
+at nominal values. A continuous loop gain with a half-period delay is
+printed beside the rows as a cross-check. It reads the bandwidth 11 to 15%
+high and the margin about 6 degrees low (Design failures, note 8.7).
+
 2 Ports
 =======
 

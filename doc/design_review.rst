@@ -573,3 +573,35 @@ each finding, its severity, the fix and what covers it now.
        the phase step in the same run (F6).
      - the loop bench's CPU at each corner in the whole sign-off run
        (datasheet, section 12.1).
+
+6 Review of the release and lock-detector work
+==============================================
+
+The landed release, lock rule, spur window and single model were read
+against the plan and measured in a clean-clone run. The table below gives
+each finding of that review, its severity, the fix and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H3
+     - The bandwidth and phase-margin rows came from a continuous loop gain
+       with a half-period delay for the sampling, which put the bandwidth
+       about 13% high and the margin 5 to 6 degrees low against the loop as
+       sampled, so bandwidth_low kept 4% of margin at the crossings.
+     - high
+     - The rows come from the per-cycle loop (the filter's state over one
+       reference period, the pump's charge at each edge), the continuous
+       form is printed beside them, and K = 187 sets 15.5 MHz in that loop
+       (failures 8.7).
+     - tests/test_model_loop.py against fracpll 0.7.0's sampled_open_loop
+       and sampled_margins, the second-order closed forms of a slow loop,
+       and the transistor core's step (tests/cases/loop_step_tt.txt);
+       the model bench at every corner in the sign-off run and at the four
+       crossings (doc/corners.rst).

@@ -1675,6 +1675,61 @@ note names the sign-off run that the README's results come from.
      within the host's spread, since loading the devices takes 92% of a
      ring run.
 
+8.7 Bandwidth and margin from the continuous loop
+   Cause: the bandwidth and phase-margin rows came from a continuous loop
+   gain with a half-period delay standing in for the sampling. The loop is
+   sampled: the pump puts its charge onto the filter at each reference
+   edge, and the filter's state then moves for a whole period before the
+   next edge. Against that per-cycle loop the continuous form put the
+   bandwidth 13% high and the margin 5 to 6 degrees low, so K = 164, set
+   for 15 MHz in the continuous form, gave 13.41 MHz in the per-cycle loop
+   at nominal values (model.loop.nominal_bandwidth), and bandwidth_low kept
+   about 4% of margin at the crossings where 17% was printed.
+   Fix: model/loop.py takes the loop gain from the filter's state-transition
+   matrix over one reference period, the charge Icp times the skew at each
+   edge, and the ring's phase as the integral of vctrl. Its gain equals
+   fracpll 0.7.0's sampled_open_loop within 1e-9, and a slow loop meets the
+   continuous form and the second-order closed forms. Its step response
+   follows the transistor core's skews after the 0.1 ns step within 1.79%
+   and 1.30% of the step at N = 19 and 12 at tt, and 1.49% and 2.53% at ff
+   (LOOP_RUN=cycles signoff sim signoff/qpll.toml loop, commit 44c1c2b,
+   schematic and model), where the cycle-by-cycle model reads 1.65% and
+   1.77% at tt and 2.15% and 3.25% at ff. The test holds both corners within 3%, and a pump current
+   1.5 times off moves them to 17 to 22%. The jitter estimate's
+   noise transfer uses the same gain. The trim constant now targets
+   15.5 MHz in the per-cycle loop, the middle of 12 to 20 MHz on a log
+   scale, which gives K = 187. The continuous form is printed beside the
+   rows (bw_continuous_min_mhz, bw_continuous_max_mhz,
+   pm_continuous_min_deg). The model bench on commit 44c1c2b (signoff sim
+   signoff/qpll.toml model, schematic and model) gave the figures below.
+
+   ======  ==================  ==================  ===============
+   corner  bandwidth, MHz      continuous, MHz     margin, deg
+   ======  ==================  ==================  ===============
+   tt      15.01 to 16.06      17.04 to 18.37      69.97 (63.93)
+   ss      14.43 to 16.37      16.44 to 18.86      69.45 (63.11)
+   ff      14.98 to 16.67      16.72 to 18.85      69.40 (63.54)
+   ======  ==================  ==================  ===============
+
+   The margins in parentheses are the continuous form's.
+
+8.8 Pump noise run singular at code 34
+   Cause: with K = 187 the model bench at tt stopped in the jitter
+   estimate's pump noise run at code 34 and 0.541 vdd, on a singular matrix
+   at the thermal node of a replica device (commit 44c1c2b before this fix,
+   schematic). A noise analysis solves its operating point cold, as every
+   op does in ngspice. Run outside the bench at codes 20 to 45 and 0.45,
+   0.541 and 0.6 vdd (tt), the deck warned in 6 of 78 runs, in 1 with
+   noopiter and 10 Gohm shunts, and in 5 when a DC path ran first in the
+   same deck, since the noise analysis solved its point again. Fix: a
+   separate run takes the pump along a DC path from a 0 V supply, with
+   every held level following the supply and stepping off, and the noise
+   run starts from that path's last node voltages as nodesets. Neither run
+   warned in the same 78 cases, and the input noise at 10 kHz moved by at
+   most 4e-5 of itself (5.8933e-4 against 5.8931e-4 at code 30). The model
+   bench then made every row at tt, ss and ff (rj_ps 1.215, 1.752 and
+   0.802 ps).
+
 9 Logic flow
 ============
 

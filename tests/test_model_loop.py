@@ -2,6 +2,8 @@
 # test_model_loop.py: loop bandwidth, phase margin and the trim constant
 # ---------------------------------------------------------------------------
 import math
+import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -218,3 +220,52 @@ def test_garbled_tuning_curve_fails(vctrl, hz):
 def test_lock_outside_the_band_fails():
     with pytest.raises(tuning.CurveError):
         loop.at_lock(25, knee_curve(), flat_pump(ICP), R, C1, 220e-15)
+
+
+# ---------------------------------------------------------------- transistor step
+
+CASES = pathlib.Path(__file__).parent / "cases"
+STEP  = 100e-12
+
+
+def transistor_step(path):
+    """Filter, and per N the transistor skews, residual, Kvco and Icp, from a loop bench log."""
+    text = path.read_text()
+    match = re.search(r"^filter R ([\d.]+) kohm, C1 ([\d.]+) pF, C2 ([\d.]+) fF", text, re.M)
+    assert match, f"{path.name}: no filter line"
+    r, c1, c2 = float(match[1]) * 1e3, float(match[2]) * 1e-12, float(match[3]) * 1e-15
+    settings = {}
+    for n, residual, skews in re.findall(r"^N (\d+): core from .*?residual (-?\d+) ppm, .*?skews \(ps\) ([-\d. ]+),",
+                                         text, re.M):
+        settings[int(n)] = {"residual": float(residual) * 1e-6,
+                            "skews": np.array(skews.split(), dtype=float) * 1e-12}
+    for n, kvco, icp in re.findall(r"^N (\d+): per-cycle loop at Kvco ([\d.]+) GHz/V, Icp ([\d.]+) uA", text, re.M):
+        settings[int(n)].update(kvco=float(kvco) * 1e9, icp=float(icp) * 1e-6)
+    assert settings and all(len(setting) == 4 for setting in settings.values()), f"{path.name}: garbled"
+    return (r, c1, c2), settings
+
+
+def step_error_pct(filter_values, n, setting, icp_scale=1.0):
+    kvco = setting["kvco"]
+    offset = setting["residual"] * n * calibration.F_REF / kvco
+    skews = loop.step_skews(icp_scale * setting["icp"], kvco, n, *filter_values, setting["skews"][0],
+                            setting["skews"].size, 2, STEP, vctrl_offset=offset)
+    return 100 * np.max(np.abs(skews - setting["skews"])) / STEP
+
+
+@pytest.mark.parametrize("case", sorted(CASES.glob("loop_step_*.txt")), ids=lambda path: path.stem)
+def test_per_cycle_step_follows_the_transistor_core(case):
+    filter_values, settings = transistor_step(case)
+    for n, setting in settings.items():
+        assert step_error_pct(filter_values, n, setting) < 3.0, f"N = {n}"
+        # a loop with the pump current off by 1.5 would not
+        assert step_error_pct(filter_values, n, setting, icp_scale=1.5) > 5, f"N = {n}"
+        assert step_error_pct(filter_values, n, setting, icp_scale=1 / 1.5) > 5, f"N = {n}"
+
+
+def test_garbled_transistor_step_fails(tmp_path):
+    case = tmp_path / "loop_step_garbled.txt"
+    case.write_text("filter R 12.000 kohm, C1 8.8 pF, C2 225 fF with 25 fF of vctrl load\n"
+                    "N 19: core from vctrl 0.37 V, residual -60 ppm, counts [19], skews (ps) 2.0 2.2 -97.3, model\n")
+    with pytest.raises(AssertionError):
+        transistor_step(case)
