@@ -809,7 +809,9 @@ note names the sign-off run that the README's results come from.
    preset_error_mv in as_printed, as the loop bench lists spur_dbc. The other
    rows of that run were made and met: static phase error 7.74 ps,
    preset_settle 3.39 cycles, pump mismatch 1.413% and leakage 0.275 nA, in
-   488 CPU-seconds.
+   488 CPU-seconds. make crossings for pfdcp and divider on commit 4877cf8
+   then made every pfdcp row at all four crossings, slow_cold included
+   (doc/corners.rst).
 
 4 Band selection
 ================
