@@ -389,25 +389,96 @@ def enable_after(delay):
             "xden en_src en vdd 0 bench_driver\n")
 
 
-def reset_deck(corner, code, fraction=VCTRL):
-    """PFD on the pump with ref and fb edges together, for the reset pulse width."""
+def reset_circuit(code, fraction, ramped):
+    """Drivers, PFD, pump and bias of the reset runs, with ref and fb edges together.
+
+    On the supply ramp of the path the code lines follow the supply and
+    vctrl holds its fraction of it. The clock and enable sources sit at 0 V
+    there, their level before the first edge.
+    """
     edges = [1e-9 + k * pfdcp.T_REF for k in range(PFD_CYCLES)]
-    stop = edges[-1] + RESET_TAIL_S
-    body = sim.DRIVER + f"""
-Vdd vdd 0 {{vdd}}
+    vctrl = f"Bctrl vctrl 0 V = {fraction:.4f}*v(vdd)" if ramped else f"Vctrl vctrl 0 {{{fraction:.4f}*vdd}}"
+    text = f"""
 Vref ref_src 0 {pfdcp.clock_pwl(edges)}
 Vfb fb_src 0 {pfdcp.clock_pwl(edges)}
 xdref ref_src ref vdd 0 bench_driver
 xdfb fb_src fb vdd 0 bench_driver
-{enable_after(0.3e-9)}{pfdcp.static_inputs(code)}
+{enable_after(0.3e-9)}{pfdcp.static_inputs(code, ramped)}
 xpfd ref fb en up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vctrl vdd 0 cp
 xbias ibias vdd 0 cp_bias
-Vctrl vctrl 0 {{{fraction:.4f}*vdd}}
-{pfdcp.wires(("ref", "fb", "up", "upb", "dn", "dnb", "ibias", "vctrl"))}
-.options method=trap reltol=1e-4 vntol=1e-5
+{vctrl}
+{pfdcp.wires(("ref", "fb", "up", "upb", "dn", "dnb", "ibias", "vctrl"))}"""
+    return text, edges
+
+
+def reset_path(vdd):
+    """Breakpoints (point, supply) of the reset runs' DC path: the supply ramped from 0 V."""
+    return [(0, 0.0), (pfdcp.PATH_RAMP, vdd)]
+
+
+def reset_path_deck(corner, code, fraction=VCTRL):
+    """The reset circuit on one DC path from a 0 V supply, every node written at each point.
+
+    At ss and -40 C the cold operating point of the reset run failed in gmin
+    and source stepping and in the transient operating point. The path
+    starts where the operating point is trivial and each point starts from
+    the last, as in the pump sweep and the phase decks. It takes 1 Gohm
+    shunts, as the phase path does: with 1 Tohm its first point at 0 V
+    failed at -40 C.
+    """
+    points = reset_path(corner.vdd)
+    index = [point for point, _ in points]
+    circuit, _ = reset_circuit(code, fraction, True)
+    body = sim.DRIVER + f"""
+Vpath path 0 0
+Bdd vdd 0 V = {blocks_measure.path_pwl(index, [supply for _, supply in points])}
+{circuit}
+.options vntol=1e-5 rshunt={pfdcp.PATH_SHUNT:g} gminsteps=0 srcsteps=0
 .control
-tran 1p {stop:.6e} 0 2p
+{pfdcp.NEWTON_ONLY}dc vpath 0 {index[-1]} 1
+set wr_vecnames
+set wr_singlescale
+wrdata reset_path.dat all
+.endc
+"""
+    return sim.deck(corner, f"noise: DC path of the PFD reset run, code {code}", body)
+
+
+def reset_state(table, vdd, fraction):
+    """Every node's voltage at the end of the reset path: {node: volts}."""
+    rows = reset_path(vdd)[-1][0] + 1
+    path = table.get("v-sweep")
+    if path is None or path.size != rows or not np.allclose(path, np.arange(rows), atol=1e-6):
+        raise NoiseError(f"reset path: {0 if path is None else path.size} points, 0 to {rows - 1} expected")
+    state = {node: float(values[-1]) for node, values in table.items()
+             if "#" not in node and node not in ("v-sweep", "path")}
+    for node, level in (("vdd", vdd), ("vctrl", round(fraction, 4) * vdd)):
+        if node not in state or not abs(state[node] - level) <= 1e-6:
+            raise NoiseError(f"reset path: does not end with {node} at {level:.6f} V")
+    if not all(np.isfinite(list(state.values()))):
+        raise NoiseError("reset path: non-finite node voltage at its end")
+    return state
+
+
+def reset_deck(corner, code, fraction, state):
+    """PFD on the pump with ref and fb edges together, for the reset pulse width.
+
+    The operating point is solved from the path's state (nodesets) by
+    Newton alone, so one that fails voids the run.
+    """
+    # 10 Gohm shunts, because at -40 C Newton stalled on the PFD's stacked
+    # nodes (ustk, dstk, rstk, rsten) without them. They widen the pulse
+    # by under 5e-5 of itself.
+    circuit, edges = reset_circuit(code, fraction, False)
+    stop = edges[-1] + RESET_TAIL_S
+    nodesets = "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in state.items())
+    body = sim.DRIVER + f"""
+Vdd vdd 0 {{vdd}}
+{circuit}
+.options method=trap reltol=1e-4 vntol=1e-5 rshunt={pfdcp.PHASE_SHUNT:g} gminsteps=0 srcsteps=0
+{nodesets}.control
+{pfdcp.NEWTON_ONLY}tran 1p {stop:.6e} 0 2p
 set wr_vecnames
 set wr_singlescale
 wrdata reset.dat v(up) v(dn)
@@ -555,7 +626,9 @@ def pump_noise(corner, code, fraction=VCTRL):
 
 def reset_width(corner, code, fraction=VCTRL):
     """Mean width of the up and down pulses with ref and fb aligned, after the first cycle."""
-    text, edges = reset_deck(corner, code, fraction)
+    path = sim.run(corner, "reset_path", reset_path_deck(corner, code, fraction))
+    state = reset_state(path.table("reset_path.dat"), corner.vdd, fraction)
+    text, edges = reset_deck(corner, code, fraction, state)
     table = sim.run(corner, "reset", text).table("reset.dat")
     widths = []
     for name in ("v(up)", "v(dn)"):

@@ -2,6 +2,7 @@
 # test_noise.py: sensitivity fit, device noise, shaping and jitter
 # ---------------------------------------------------------------------------
 import pathlib
+import re
 from types import SimpleNamespace
 
 import numpy as np
@@ -203,13 +204,91 @@ def test_gain_past_the_curve_fails():
         noise.curve_gain(curve, 0.97, 0.7)
 
 
+RESET_CORNER = SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=0.7)
+RESET_STATE  = {"vdd": 0.7, "vctrl": 0.378, "xpfd.rstk": 0.0214801, "xcp.anl": 0.376647}
+
+
 def test_reset_run_ends_after_the_second_edge_pulse():
-    corner = SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=0.7)
-    text, edges = noise.reset_deck(corner, 30)
+    text, edges = noise.reset_deck(RESET_CORNER, 30, 0.54, RESET_STATE)
     stop = float(text.split("\ntran 1p ")[1].split()[0])
     assert edges == pytest.approx([1e-9, 5e-9])
     assert stop == pytest.approx(edges[1] + noise.RESET_TAIL_S)
     assert 0.2e-9 < noise.RESET_TAIL_S < 1e-9
+
+
+def analyses(text):
+    return re.findall(r"^(?:dc|op|tran)\b.*$", text, re.MULTILINE)
+
+
+def instances(text):
+    return [line for line in text.splitlines() if line[:1] in "xNRC"]
+
+
+def test_reset_path_ramps_the_supply_with_the_code_lines_and_vctrl():
+    text = noise.reset_path_deck(RESET_CORNER, 37, 0.54)
+    assert analyses(text) == [f"dc vpath 0 {pfdcp.PATH_RAMP} 1"]
+    assert f"Bdd vdd 0 V = pwl(v(path), 0, 0, {pfdcp.PATH_RAMP}, 0.7)" in text
+    assert "Bctrl vctrl 0 V = 0.5400*v(vdd)" in text and "Vdd " not in text and "Vctrl " not in text
+
+    # code 37 is 100101, least significant bit first
+    for bit, level in enumerate(pfdcp.code_bits(37)):
+        assert (f"Bc{bit} c{bit}_src 0 V = v(vdd)" if level else f"Vc{bit} c{bit}_src 0 0") in text
+    assert "gminsteps=0 srcsteps=0" in text and pfdcp.NEWTON_ONLY in text
+    assert f"rshunt={pfdcp.PATH_SHUNT:g} " in text and "wrdata reset_path.dat all" in text
+
+
+def test_reset_run_starts_from_the_path_state_by_newton_alone():
+    text, _ = noise.reset_deck(RESET_CORNER, 37, 0.54, RESET_STATE)
+    assert analyses(text) == ["tran 1p 5.400000e-09 0 2p"]
+    assert ".nodeset v(xpfd.rstk)=0.0214801\n" in text and ".nodeset v(xcp.anl)=0.376647\n" in text
+    assert text.count(".nodeset ") == len(RESET_STATE)
+    assert pfdcp.NEWTON_ONLY + "tran " in text
+    assert f".options method=trap reltol=1e-4 vntol=1e-5 rshunt={pfdcp.PHASE_SHUNT:g} gminsteps=0 srcsteps=0\n" in text
+    assert "Vdd vdd 0 {vdd}" in text and "Vctrl vctrl 0 {0.5400*vdd}" in text
+    assert "uic" not in text
+
+
+def test_reset_path_and_run_hold_the_same_circuit():
+    path = noise.reset_path_deck(RESET_CORNER, 33, 0.583149)
+    run, _ = noise.reset_deck(RESET_CORNER, 33, 0.583149, RESET_STATE)
+    assert instances(path) == instances(run) and len(instances(path)) > 15
+    for line in ("Vref ref_src 0 pwl(0 0 1.000000e-09 0 ", "Ven en_src 0 pwl(0 0 3.0000e-10 0 "):
+        assert line in path and line in run
+
+
+def path_table(vdd=0.7, fraction=0.54, points=None):
+    """Columns of the reset path as wrdata writes them, each node ramped with the supply."""
+    count = pfdcp.PATH_RAMP + 1 if points is None else points
+    path = np.arange(count, dtype=float)
+    supply = vdd * np.minimum(path / pfdcp.PATH_RAMP, 1.0)
+    return {"v-sweep": path, "bdd#branch": -1e-5 * path, "path": path, "vdd": supply,
+            "vctrl": round(fraction, 4) * supply, "xpfd.rstk": 0.03 * supply, "n.xcp.npr#di": 0.1 * path}
+
+
+def test_reset_state_takes_every_node_at_the_path_end():
+    state = noise.reset_state(path_table(fraction=0.583149), 0.7, 0.583149)
+    assert state == pytest.approx({"vdd": 0.7, "vctrl": 0.5831 * 0.7, "xpfd.rstk": 0.021}, abs=1e-12)
+
+
+@pytest.mark.parametrize("garble", ["short", "long", "no sweep", "not finite", "other vctrl", "other vdd", "no vctrl"])
+def test_garbled_reset_path_fails(garble):
+    table, vdd, fraction = path_table(), 0.7, 0.54
+    if garble == "short":
+        table = path_table(points=pfdcp.PATH_RAMP)
+    elif garble == "long":
+        table = path_table(points=pfdcp.PATH_RAMP + 2)
+    elif garble == "no sweep":
+        del table["v-sweep"]
+    elif garble == "not finite":
+        table["xpfd.rstk"][-1] = np.nan
+    elif garble == "other vctrl":
+        fraction = 0.55
+    elif garble == "other vdd":
+        vdd = 0.665
+    else:
+        del table["vctrl"]
+    with pytest.raises(noise.NoiseError, match="reset path"):
+        noise.reset_state(table, vdd, fraction)
 
 
 def fake_measure(monkeypatch):
@@ -256,25 +335,51 @@ def pulse_table(edges, widths, delay=40e-12):
     return table
 
 
-def fake_reset(monkeypatch, widths):
+def fake_reset(monkeypatch, widths, path=None):
+    """sim.run with the reset path's table and pulses of the given widths; the decks run are listed."""
+    runs = []
+
     def run(corner, name, text, expect=()):
+        runs.append((name, text))
+        if name == "reset_path":
+            return SimpleNamespace(table=lambda filename: path_table() if path is None else path)
         edges = [1e-9 + k * pfdcp.T_REF for k in range(len(widths))]
         return SimpleNamespace(table=lambda filename: pulse_table(edges, widths))
     monkeypatch.setattr(noise.sim, "run", run)
-    monkeypatch.setattr(noise, "reset_deck", lambda corner, code, fraction: ("", [1e-9 + k * pfdcp.T_REF
-                                                                                for k in range(len(widths))]))
+    monkeypatch.setattr(noise, "PFD_CYCLES", len(widths))
+    return runs
 
 
 def test_reset_width_leaves_out_the_first_cycle(monkeypatch):
-    fake_reset(monkeypatch, [(80, 90), (49, 52)])
-    width = noise.reset_width(SimpleNamespace(vdd=0.7), 30)
+    runs = fake_reset(monkeypatch, [(80, 90), (49, 52)])
+    width = noise.reset_width(RESET_CORNER, 30, 0.54)
     assert width == pytest.approx(50.5e-12, abs=1e-16)
+    assert [name for name, _ in runs] == ["reset_path", "reset"]
+    assert ".nodeset v(xpfd.rstk)=0.021\n" in runs[1][1]
+
+
+def test_reset_width_is_the_mean_of_up_and_down_either_way(monkeypatch):
+    fake_reset(monkeypatch, [(80, 90), (60, 44)])
+    assert noise.reset_width(RESET_CORNER, 30, 0.54) == pytest.approx(52e-12, abs=1e-16)
 
 
 def test_reset_without_its_pulse_fails(monkeypatch):
     fake_reset(monkeypatch, [(49, 52), (0, 52)])
     with pytest.raises(noise.NoiseError, match="no single reset pulse"):
-        noise.reset_width(SimpleNamespace(vdd=0.7), 30)
+        noise.reset_width(RESET_CORNER, 30, 0.54)
+
+
+def test_reset_after_a_garbled_path_is_not_run(monkeypatch):
+    runs = fake_reset(monkeypatch, [(80, 90), (49, 52)], path=path_table(points=20))
+    with pytest.raises(noise.NoiseError, match="reset path"):
+        noise.reset_width(RESET_CORNER, 30, 0.54)
+    assert [name for name, _ in runs] == ["reset_path"]
+
+
+def test_reset_path_without_its_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise.sim, "run", lambda corner, name, text, expect=(): sim.Result(name, "", {}, tmp_path))
+    with pytest.raises(sim.SimError, match="no data file reset_path.dat"):
+        noise.reset_width(RESET_CORNER, 30, 0.54)
 
 
 # ---------------------------------------------------------------- ring phase noise
