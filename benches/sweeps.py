@@ -40,7 +40,7 @@ CROSSINGS = {
     "passives_low":  ("ss", ["rfac=0.85", "cfac=0.90"]),
     "passives_high": ("ff", ["rfac=1.15", "cfac=1.10"]),
 }
-CROSSING_BENCHES = ["osc", "divider", "bandsel", "pfdcp", "loop"]
+CROSSING_BENCHES = ["osc", "divider", "bandsel", "pfdcp", "model", "loop"]
 WIRE_CORNERS     = ["tt", "ss", "ff"]
 WIRE_BENCHES     = ["osc", "divider", "bandsel", "pfdcp", "model", "loop"]
 

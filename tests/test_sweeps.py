@@ -244,3 +244,51 @@ def test_status_paths_keep_the_first_character():
 def test_garbled_status_line_fails(porcelain):
     with pytest.raises(ValueError):
         sweeps.status_paths(porcelain)
+
+
+# ---------------------------------------------------------------- model bench at the crossings
+
+MODEL_ROWS = ["calibration_time", "bandwidth_low", "bandwidth_high", "phase_margin", "jitter",
+              "lock_point_low", "lock_point_high"]
+
+
+def model_entry(name):
+    entry = {"case": "slow_cold", "bench": "model", "commit": "abc1234", "exit_status": 0, "env": {}}
+    return sweeps.finish(entry, CASES / name, ROWS)
+
+
+def test_model_bench_runs_whole_at_every_crossing():
+    jobs = [job for job in sweeps.crossing_jobs(sweeps.CROSSING_BENCHES) if job["bench"] == "model"]
+    assert [job["case"] for job in jobs] == list(sweeps.CROSSINGS)
+    assert all(job["env"] == {} for job in jobs)
+    assert "model" not in sweeps.MODE_ABSENT and sweeps.SLOTS["model"] == 2
+
+
+def test_model_crossing_gives_every_row():
+    entry = model_entry("model_crossing")
+    assert entry["status"] == "ran"
+    rows = {row["row"]: row for row in entry["rows"]}
+    assert list(rows) == MODEL_ROWS
+    assert rows["jitter"]["figure"] == pytest.approx(1.37024)
+    assert rows["lock_point_low"]["figure"] == pytest.approx(0.389713)
+    assert rows["lock_point_low"]["margin"] == pytest.approx(0.389713 - 0.35)
+    assert all(row["verdict"] == "met on the schematic" for row in rows.values())
+    assert entry["cpu_s"] == pytest.approx(151.89)
+
+
+def test_model_crossing_without_rows_fails():
+    # the reset run's cold operating point stopped the bench at ss and -40 C
+    entry = model_entry("model_failed")
+    assert entry["status"] == "failed"
+    assert entry["failure"].startswith("no figure for calibration_time, bandwidth_low")
+    assert all(row["figure"] is None and row["verdict"] == "not measured" for row in entry["rows"])
+
+
+def test_crossing_table_lists_the_model_between_the_pump_and_the_loop():
+    data = {"entries": {f"slow_cold/{bench}": dict(run_entry(bench, "ss", {row: (1.0, "met on the schematic")}),
+                                                    status="ran")
+                        for bench, row in (("loop", "lock"), ("model", "jitter"), ("pfdcp", "pump_leakage"))}}
+    lines = sweeps.crossing_tables(data).splitlines()
+    benches = [line.split()[1] for line in lines[3:-1]]
+    assert benches == ["pfdcp", "model", "loop"]
+    assert next(line for line in lines if " model " in line).split()[2:6] == ["jitter", "1", "ps", "model"]
