@@ -469,7 +469,7 @@ def reset_deck(corner, code, fraction, state):
     """
     # 10 Gohm shunts, because at -40 C Newton stalled on the PFD's stacked
     # nodes (ustk, dstk, rstk, rsten) without them. They widen the pulse
-    # by under 5e-5 of itself.
+    # by 1 to 3 fs, under 6e-5 of itself.
     circuit, edges = reset_circuit(code, fraction, False)
     stop = edges[-1] + RESET_TAIL_S
     nodesets = "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in state.items())

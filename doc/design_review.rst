@@ -573,3 +573,43 @@ each finding, its severity, the fix and what covers it now.
        the phase step in the same run (F6).
      - the loop bench's CPU at each corner in the whole sign-off run
        (datasheet, section 12.1).
+
+6 Review after the release and lock-detector work
+=================================================
+
+The landed release, lock rule, spur window and single model were read
+against the plan and measured. The table below gives each finding, its
+severity, the fix and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H4
+     - At ss and -40 C the jitter estimate's reset run found no operating
+       point (every node NaN at the first time point, a time step too small
+       at the reference driver's inner node), so the model bench exited 1
+       and signoff gave every model row as not measured there. The model
+       bench was not among the crossing benches, so this was never seen.
+     - high
+     - The reset run's operating point is solved by Newton alone from the
+       node voltages at the end of a DC path from a 0 V supply, with the
+       phase decks' 10 Gohm shunts on the PFD's stacked nodes and no
+       stepping, as in the pump sweep and the phase decks (failures 6.7).
+       The model bench is one of the crossing benches.
+     - model bench at ss and -40 C (``signoff sim signoff/qpll.toml model
+       --corner ss --at temp=-40``, at 0.665 V and with ``--at vdd=0.735``,
+       commit 3db5d1b, schematic and model): every row made and met,
+       jitter 1.37024 and 1.23503 ps, where commit 4877cf8 made none at
+       0.665 V. At tt every row equalled that commit's, jitter 1.35557 ps,
+       but for bandwidth_low 14.1734 against 14.1730 MHz, the bench's
+       spread between runs (failures 8.6). tests/test_noise.py holds the
+       path and transient decks and fails a garbled path, and
+       tests/test_sweeps.py holds the model bench's crossing runs and a
+       stopped run, which fails. ``make crossings`` for the model bench
+       has not been run, since the trim constant changes with H3.

@@ -1476,6 +1476,88 @@ note names the sign-off run that the README's results come from.
    model bench at tt on the fix (signoff sim, schematic) isf_rms read
    0.373 and isf_dc -0.072, and rj_ps 1.44485 ps as before.
 
+6.7 Reset run's cold operating point at ss and -40 C
+   Cause: the jitter estimate's reset run, the PFD on the pump with ref and
+   fb edges together, solved its operating point cold. At ss and -40 C
+   (signoff sim signoff/qpll.toml model --corner ss --at temp=-40, commit
+   4877cf8, schematic, 0.665 V) dynamic and true gmin stepping, source
+   stepping and the transient operating point all failed at code 33 and
+   0.583 vdd. Every node read NaN at the first time point and ngspice
+   stopped with a time step too small at xdref.mid, which is not the
+   culprit. The bench printed the model's figures and exited 1, so signoff
+   gave every model row as not measured (review H4). The same command with
+   --at vdd=0.735 made every row, since its reset run at code 31 and
+   0.599 vdd converged in dynamic gmin stepping.
+
+   The trials were run outside the bench on the reset decks of that commit
+   at tt, ss, ff, ss and -40 C at 0.665 and 0.735 V, and the other three
+   crossings, at codes 26, 30, 34 and 38 and vctrl of 0.45 and 0.60 vdd
+   (64 points, the bench's cells and corner headers as signoff writes them,
+   schematic, not recorded). The old deck failed at all 16 points at -40 C
+   and warned of a singular matrix at two more (tt code 26 and ff code 30,
+   both at 0.45 vdd), and each of the other 46 needed gmin stepping. The
+   same deck with 10 Gohm shunts still needed gmin stepping at -40 C and
+   warned at one point. A DC path from a 0 V supply reached every point,
+   but the transient's Newton pass from its node voltages stalled on the
+   PFD's stacked nodes (ustk, dstk, rstk and rsten), which have no DC path
+   but leakage at -40 C. It failed at 13 of the 16 cold points with no
+   shunt, 6 with 1 Tohm, 1 with 100 Gohm and none with 10 Gohm.
+
+   Fix: the reset run first runs its own circuit on a DC path. The supply
+   ramps from 0 V in 60 points with the code lines following it, vctrl at
+   its fraction of the supply and ref, fb and cp_en low, with 1 Gohm
+   shunts as in the phase path (at 1 Tohm the path's first point failed at
+   -40 C). The transient then solves its operating point from the node
+   voltages at the path's end as nodesets, by Newton alone, with the 10
+   Gohm shunts of the phase decks (3.14). Gmin and source stepping and the
+   transient operating point are off in both decks, so a point that fails
+   voids the run, and a path that does not end at the supply and vctrl
+   asked for fails. The transient, its time steps and the reading of the
+   pulses are unchanged. At the 46 trial points where the old deck
+   converged the new one read the pulse 0.8 to 2.5 fs wider, 1.7e-5 to
+   5.0e-5 of itself, from the shunts.
+
+   The next table compares the model bench on the fix (signoff sim
+   signoff/qpll.toml model --corner C, commit 3db5d1b, schematic and model)
+   with the same command on commit 4877cf8. The runs went two at a time
+   on a machine shared with other work, at a load of about 2 to 8 on 8
+   cores.
+
+   ==================  ======================  ======================
+   Figure              Commit 4877cf8          Commit 3db5d1b
+   ==================  ======================  ======================
+   ss -40 C, 0.665 V
+   calibration_time    not measured            3.98 us
+   bandwidth           not measured            13.858 to 15.479 MHz
+   phase_margin        not measured            64.94 deg
+   jitter (rj_ps)      not measured            1.37024 ps
+   lock points         not measured            0.390 to 0.599 vdd
+   reset_ps            (run failed)            60.0717 ps
+   cpu_s               154.2 s (to the stop)   151.9 s
+   ss -40 C, 0.735 V
+   jitter (rj_ps)      1.23503 ps              1.23503 ps
+   reset_ps            53.0678 ps              53.0709 ps
+   cpu_s               150.1 s                 143.4 s
+   tt
+   jitter (rj_ps)      1.35557 ps              1.35557 ps
+   bandwidth_low       14.1730 MHz             14.1734 MHz
+   reset_ps            50.3753 ps              50.3777 ps
+   cpu_s               123.8 s                 115.5 s
+   ==================  ======================  ======================
+
+   Every row was met in the three runs of the fix. At 0.735 V the pulse
+   read 3.1 fs wider, 5.8e-5 of itself, and every other row and printed
+   model figure equalled the old run's, but for bw_n13_mhz (15.5177
+   against 15.5176 MHz). At tt every other row equalled the old run's.
+   bandwidth_low there, and the noise figures that take Kvco from the
+   band's curve (kvco_ghz_per_v 4.0305 against 4.0316), moved with the
+   bench's spread between runs (8.6), since the model's figures are made
+   before the reset run starts. At 0.665 V the figures that the old run
+   printed before it stopped differed from the new run's by up to 1.4% from
+   the same spread (bw_n19_mhz 15.009 against 15.221 MHz, with N = 18 and
+   19 sharing band 4). The model bench is one of the crossing benches now,
+   and make crossings has not been run for it.
+
 7 Logic
 =======
 
