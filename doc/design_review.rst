@@ -574,12 +574,12 @@ each finding, its severity, the fix and what covers it now.
      - the loop bench's CPU at each corner in the whole sign-off run
        (datasheet, section 12.1).
 
-6 Review after the release and lock-detector work
-=================================================
+6 Review of the release and lock-detector work
+==============================================
 
 The landed release, lock rule, spur window and single model were read
-against the plan and measured. The table below gives each finding, its
-severity, the fix and what covers it now.
+against the plan and measured in a clean-clone run. The table below gives
+each finding of that review, its severity, the fix and what covers it now.
 
 .. list-table::
    :header-rows: 1
