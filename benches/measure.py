@@ -97,40 +97,60 @@ def filter_values(corner):
     return resistance[0], sum(c1), sum(c2)
 
 
-def load_deck(corner, code):
-    """Every block on vctrl but the filter, idle, at mid-rail, for an AC run."""
-    body = [sim.DRIVER, "Vdd vdd 0 {vdd}"]
+def load_deck(corner, code, analysis, ramped=False, nodeset=""):
+    """Every block on vctrl but the filter, idle, at mid-rail, for one analysis.
+
+    Ramped, the supply follows v(path) from 0 V and every fixed level follows
+    the supply, for a DC path to the operating point.
+    """
+    def level(name, node, fraction):
+        if ramped:
+            return f"B{name} {node} 0 V = {fraction:g}*v(vdd)"
+        return f"V{name} {node} 0 {{{fraction:g}*vdd}}"
+
+    body = [sim.DRIVER, "Vpath path 0 1\nBdd vdd 0 V = {vdd}*v(path)" if ramped else "Vdd vdd 0 {vdd}"]
     idle = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "hold": 0, "sel0": 0, "sel1": 0}
-    for node, level in idle.items():
-        body.append(f"V{node} {node}_src 0 {'{vdd}' if level else '0'}\nxd{node} {node}_src {node} vdd 0 bench_driver")
+    for node, high in idle.items():
+        body.append(f"{level(node, node + '_src', high)}\nxd{node} {node}_src {node} vdd 0 bench_driver")
     for i in range(6):
-        body.append(f"Vc{i} c{i}_src 0 {'{vdd}' if (code >> i) & 1 else '0'}\nxdc{i} c{i}_src c{i} vdd 0 bench_driver")
+        body.append(f"{level(f'c{i}', f'c{i}_src', (code >> i) & 1)}\nxdc{i} c{i}_src c{i} vdd 0 bench_driver")
     body.append("xcp up upb dn dnb c0 c1 c2 c3 c4 c5 ibias vctrl vdd 0 cp")
     body.append("xbias ibias vdd 0 cp_bias")
     body.append("xpre vctrl cfilt sel0 sel1 hold vdd 0 preset")
-    body.append("Vcfilt cfilt 0 {0.5*vdd}")
+    body.append(level("cfilt", "cfilt", 0.5))
 
     # Ring stages held in one static state: their control devices load
     # vctrl as they would at a point of the cycle, which is an estimate.
-    body.append("Vhigh high 0 {vdd}")
+    body.append(level("high", "high", 1))
     for k in range(4):
         body.append(f"xstage{k} high 0 out{k}p out{k}n vctrl vdd 0 ring_stage")
     body.append("Cw_vctrl vctrl 0 {1f*wire_scale}")
-    body.append("Vctrl vctrl 0 dc {0.5*vdd} ac 1")
+    body.append("Bctrl vctrl 0 V = 0.5*v(vdd)" if ramped else "Vctrl vctrl 0 dc {0.5*vdd} ac 1")
+    options = ".options vntol=1e-5 rshunt=1e12 gminsteps=0 srcsteps=0" if ramped else ".options rshunt=1e9"
     body.append(f"""
-.options rshunt=1e9 noopiter
+{options}
+{nodeset}
 .control
-ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}
-let load = -imag(i(vctrl)) / (2 * pi * {LOAD_HZ:g})
-print load
+set wr_vecnames
+set wr_singlescale
+{analysis}
 .endc
 """)
     return sim.deck(corner, "measure: blocks on vctrl, filter excluded", "\n".join(body))
 
 
 def vctrl_load(corner, code=32):
-    """Capacitance that the pump, the preset, the ring and the wire add to C2."""
-    result = sim.run(corner, "vctrl_load", load_deck(corner, code), expect=("load",))
+    """Capacitance that the pump, the preset, the ring and the wire add to C2.
+
+    An op in ngspice always starts cold, which met a singular matrix in the
+    pump at ff, 110 C and 0.665 V. The AC run starts from the node voltages
+    at the end of a DC path from a 0 V supply instead.
+    """
+    path = load_deck(corner, code, "dc vpath 0 1 0.02\nwrdata path.dat all", ramped=True)
+    nodeset = sim.path_nodeset(sim.run(corner, "vctrl_path", path).table("path.dat"))
+    analysis = (f"ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}\n"
+                f"let load = -imag(i(vctrl)) / (2 * pi * {LOAD_HZ:g})\nprint load")
+    result = sim.run(corner, "vctrl_load", load_deck(corner, code, analysis, nodeset=nodeset), expect=("load",))
     load = result.values["load"]
     if not 0 < load < 1e-12:
         raise MeasureError(f"vctrl load of {load:g} F is not a few fF")

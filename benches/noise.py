@@ -394,15 +394,6 @@ set wr_singlescale
     return sim.deck(corner, f"noise: pump at code {code}", body)
 
 
-def path_nodeset(table, skip=("v-sweep", "path", "vdd")):
-    """.nodeset line from the last point of a DC path's node voltages."""
-    levels = {name: values[-1] for name, values in table.items()
-              if "#" not in name and not name.startswith("i(") and name not in skip}
-    if not levels or not all(np.isfinite(value) for value in levels.values()):
-        raise NoiseError("DC path gives no finite node voltages")
-    return ".nodeset " + " ".join(f"v({name})={value:.9g}" for name, value in levels.items())
-
-
 def enable_after(delay):
     """cp_en rising after a delay, through the bench driver."""
     return (f"Ven en_src 0 pwl(0 0 {delay:.4e} 0 {delay + pfdcp.EDGE:.4e} {{vdd}})\n"
@@ -643,7 +634,7 @@ def pump_noise(corner, code, fraction=VCTRL):
     node's voltage first, and the noise run starts from them as nodesets.
     """
     path = pump_deck(corner, code, True, True, "dc vpath 0 1 0.02\nwrdata path.dat all", fraction, ramped=True)
-    nodeset = path_nodeset(sim.run(corner, "pump_path", path).table("path.dat"))
+    nodeset = sim.path_nodeset(sim.run(corner, "pump_path", path).table("path.dat"))
     analysis = (f"noise v(sense) vctrl lin 2 {F_FLICKER:g} {F_PUMP_WHITE:g} 1\n"
                 "setplot noise1\nwrdata pump.dat all")
     result = sim.run(corner, "pump_noise", pump_deck(corner, code, True, True, analysis, fraction, nodeset=nodeset))

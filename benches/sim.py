@@ -171,6 +171,21 @@ def run(corner, name, text, expect=()):
     return Result(name, log, values, folder)
 
 
+def path_nodeset(table, skip=("v-sweep", "path", "vdd")):
+    """.nodeset line from the last point of a DC path's node voltages.
+
+    The path is swept from 0 to 1 (v-sweep), the supply following it.
+    """
+    sweep = table.get("v-sweep")
+    if sweep is None or sweep.size < 2 or not np.isclose(sweep[-1], 1.0, atol=1e-9, rtol=0):
+        raise SimError("DC path does not end at the full supply")
+    levels = {name: values[-1] for name, values in table.items()
+              if "#" not in name and not name.startswith("i(") and name not in skip}
+    if not levels or not all(np.isfinite(value) for value in levels.values()):
+        raise SimError("DC path gives no finite node voltages")
+    return ".nodeset " + " ".join(f"v({name})={value:.9g}" for name, value in levels.items())
+
+
 def run_many(corner, jobs, workers=None):
     """Run (name, text, expect) jobs side by side, one ngspice thread each."""
     if workers is None:

@@ -31,7 +31,7 @@ TIMEOUT_S  = 150 * 60
 BENCH_ENV = {"loop": {"LOOP_RUN": "cycles"}}
 
 # Rows that a bench's sweep mode does not make (the cycles mode has no settling run)
-MODE_ABSENT = {"loop": {"lock_typical", "lock", "lock_settled"}}
+MODE_ABSENT = {"loop": {"lock_typical", "lock", "lock_settled", "release_low"}}
 
 # Sets of runs: case -> (corner, --at settings)
 CROSSINGS = {

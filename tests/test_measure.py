@@ -168,3 +168,23 @@ def test_garbled_pump_sweep_fails(garble):
         table["v(vpump)"] = table["v(vctrl)"]
     with pytest.raises(measure.MeasureError):
         measure.pump_curve(table, VDD)
+
+
+# ---------------------------------------------------------------- vctrl load from a DC path
+
+def test_load_path_deck_follows_the_supply():
+    corner = SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=0.7)
+    text = measure.load_deck(corner, 34, "dc vpath 0 1 0.02", ramped=True)
+    assert "Bdd vdd 0 V = {vdd}*v(path)" in text and "Vdd vdd" not in text
+    assert "Bctrl vctrl 0 V = 0.5*v(vdd)" in text and "Bcfilt cfilt 0 V = 0.5*v(vdd)" in text
+    # code 34 sets c1 and c5; upb and dnb idle high
+    assert "Bc1 c1_src 0 V = 1*v(vdd)" in text and "Bc5 c5_src 0 V = 1*v(vdd)" in text
+    assert "Bc0 c0_src 0 V = 0*v(vdd)" in text and "Bupb upb_src 0 V = 1*v(vdd)" in text
+    assert "gminsteps=0" in text
+
+
+def test_load_deck_starts_from_the_nodeset():
+    corner = SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=0.7)
+    text = measure.load_deck(corner, 32, "ac lin 1 1e8 1e8", nodeset=".nodeset v(vctrl)=0.35")
+    assert "Vctrl vctrl 0 dc {0.5*vdd} ac 1" in text and "Vc5 c5_src 0 {1*vdd}" in text
+    assert ".nodeset v(vctrl)=0.35" in text and "gminsteps" not in text

@@ -552,20 +552,6 @@ def test_garbled_node_capacitance_fails(bad):
 
 # ---------------------------------------------------------------- operating point from a DC path
 
-def test_nodeset_takes_each_node_at_the_end_of_the_path():
-    table = {"v-sweep": np.array([0.0, 1.0]), "vdd": np.array([0.0, 0.7]), "xcp.tail": np.array([0.0, 0.21]),
-             "vctrl": np.array([0.0, 0.35]), "bdd#branch": np.array([0.0, -1e-6]), "i(vmeter)": np.array([0.0, 3e-5])}
-    line = noise.path_nodeset(table)
-    assert line == ".nodeset v(xcp.tail)=0.21 v(vctrl)=0.35"
-
-
-@pytest.mark.parametrize("table", [{}, {"v-sweep": np.array([0.0, 1.0])},
-                                   {"xcp.tail": np.array([0.0, float("nan")])}])
-def test_nodeset_from_a_garbled_path_fails(table):
-    with pytest.raises(noise.NoiseError):
-        noise.path_nodeset(table)
-
-
 def test_ramped_pump_deck_follows_the_supply():
     corner = SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=0.7)
     text = noise.pump_deck(corner, 34, True, True, "op", 0.541, ramped=True)

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import pathlib
 
+import numpy as np
 import pytest
 
 from benches import sim
@@ -64,3 +65,21 @@ def test_unmeasured_figure_fails(capsys):
     with pytest.raises(sim.SimError):
         sim.report({"fmax_ghz": float("nan")})
     assert "fmax_ghz" not in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------- operating point from a DC path
+
+def test_nodeset_takes_each_node_at_the_end_of_the_path():
+    table = {"v-sweep": np.array([0.0, 1.0]), "vdd": np.array([0.0, 0.7]), "xcp.tail": np.array([0.0, 0.21]),
+             "vctrl": np.array([0.0, 0.35]), "bdd#branch": np.array([0.0, -1e-6]), "i(vmeter)": np.array([0.0, 3e-5])}
+    line = sim.path_nodeset(table)
+    assert line == ".nodeset v(xcp.tail)=0.21 v(vctrl)=0.35"
+
+
+@pytest.mark.parametrize("table", [{}, {"v-sweep": np.array([0.0, 1.0])},
+                                   {"v-sweep": np.array([0.0, 1.0]), "xcp.tail": np.array([0.0, float("nan")])},
+                                   {"v-sweep": np.array([0.0, 0.5]), "xcp.tail": np.array([0.0, 0.1])},
+                                   {"xcp.tail": np.array([0.0, 0.21])}])
+def test_nodeset_from_a_garbled_path_fails(table):
+    with pytest.raises(sim.SimError):
+        sim.path_nodeset(table)

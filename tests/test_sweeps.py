@@ -223,6 +223,13 @@ def test_cycles_mode_keeps_the_rows_it_makes():
     assert rows["lock"]["verdict"] == "not made in this mode"
 
 
+def test_cycles_mode_leaves_out_every_settling_row():
+    # the settling run makes the lock rows and the release row, and the cycles mode has none
+    settling = {"loop.lock_error_ps", "loop.lock_drift_ps", "loop.release_vctrl_min_vdd"}
+    names = {row["name"] for row in ROWS if row["figure"] in settling}
+    assert {"lock", "lock_settled", "release_low"} <= names <= sweeps.MODE_ABSENT["loop"]
+
+
 def test_missing_settling_rows_fail_outside_the_cycles_mode():
     entry = loop_entry({})
     assert entry["status"] == "failed"
