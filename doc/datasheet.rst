@@ -491,26 +491,29 @@ GDS by flow/picture.py (``make flow_picture``).
 10 Crossings and doubled wire loads
 ===================================
 
-Each block's shortest bench was also run outside CI at four crossings of the
-specification's ranges: ss at -40 C, ff at 110 C and 0.665 V, and ss and ff
-with the resistors and capacitors at the opposite extreme (``make
-crossings``). The loop runs there in its short mode, calibration and the ten
-transistor cycles. Every row that these runs made was met. The closest are
-the correction agreement at 17.3% (ss at -40 C), the tuning slope's spread at
-10.1% (ff, hot, low supply) and the preset's hold error at 1.69 mV (ss,
-passives low). The pfdcp bench at ss and -40 C and the loop bench at ff,
-110 C and 0.665 V had stopped on a singular matrix in an operating point.
-Both now reach that point on a DC path from a 0 V supply (Design failures,
-notes 3.14 and 5.16) and met every row there. Benches at range crossings,
-section 3, holds the table with the commit of each run (schematic).
+Each block's shortest bench and the model were also run outside CI at four
+crossings of the specification's ranges: ss at -40 C, ff at 110 C and
+0.665 V, and ss and ff with the resistors and capacitors at the opposite
+extreme (``make crossings``). The loop runs there in its short mode,
+calibration and the ten transistor cycles. Every row that these runs made
+was met. The closest are the correction agreement at 16.4% (ff, passives
+high), the tuning slope's spread at 10.1% (ff, hot, low supply), the
+preset's hold error at 1.65 mV (ss, passives low) and the pump mismatch at
+1.57% (ff, passives high). The model's bandwidth stays within 14.39 and
+17.09 MHz there, and within 15.04 and 16.55 MHz at ss, -40 C and 0.735 V,
+with a phase margin of at least 69.0 degrees. Runs that had stopped on a
+singular matrix in an operating point now reach it on a DC path from a
+0 V supply (Design failures, notes 3.14, 5.16, 6.7 and 8.9). Benches at
+range crossings, section 3, holds the table with the commit of each run (schematic).
 
 Every bench was also run at every corner with each wire load doubled, which
 stands in for layout since nothing analog is drawn on ASAP7 (``make
 wire_loads``). Every row holds at every corner. The fastest band slows by
 about 19% and still reaches 5.19 GHz at ss, and the static phase error grows
-by 2.6 to 3.4 ps, to 12.9 ps at ss. Doubled wire loads, section 3, holds the
-margin table with the commit of each run (schematic, and model for the model
-rows).
+by 0.3 to 2.8 ps, to 16.0 ps at ss (commit 4877cf8). Doubled wire loads,
+section 3, holds the margin table with the commit of each run (schematic,
+and model for the model rows). Those runs of the pfdcp, model and loop
+benches predate K = 187 and were not made again with the new codes.
 
 11 Plots
 ========

@@ -602,7 +602,7 @@ each finding of that review, its severity, the fix and what covers it now.
        (failures 8.7).
      - tests/test_model_loop.py against fracpll 0.7.0's sampled_open_loop
        and sampled_margins, the second-order closed forms of a slow loop,
-       and the transistor core's step (tests/cases/loop_step_tt.txt);
+       and the transistor core's step at tt and ff (tests/cases/loop_step_*.txt);
        the model bench at every corner in the sign-off run and at the four
        crossings (doc/corners.rst).
    * - H4
@@ -626,5 +626,7 @@ each finding of that review, its severity, the fix and what covers it now.
        spread between runs (failures 8.6). tests/test_noise.py holds the
        path and transient decks and fails a garbled path, and
        tests/test_sweeps.py holds the model bench's crossing runs and a
-       stopped run, which fails. ``make crossings`` for the model bench
-       has not been run, since the trim constant changes with H3.
+       stopped run, which fails. ``make crossings`` with the model bench at
+       commit bcf972c made and met every model row at the four crossings
+       (doc/corners.rst), and the model bench at ss, -40 C and 0.735 V met
+       every row at commit f6e63e2 (jitter 1.098 ps).

@@ -1814,6 +1814,18 @@ note names the sign-off run that the README's results come from.
    bench then made every row at tt, ss and ff (rj_ps 1.215, 1.752 and
    0.802 ps).
 
+8.9 vctrl load singular at ff, 110 C and 0.665 V
+   Cause: make crossings stopped the model and loop benches at fast_hot_low
+   in the AC run that measures the load the pump, the preset and the ring
+   put on vctrl, on a singular matrix at a pump device's inner node
+   (commit f6e63e2, schematic). The AC run solved its operating point cold
+   with noopiter and 1 Gohm shunts. Fix: as for the pump noise run (8.8), a
+   DC path from a 0 V supply runs first, every fixed level following the
+   supply, and the AC run starts from the path's last node voltages as
+   nodesets. The load read 25.12, 23.60 and 27.49 fF at tt, ss and ff, as
+   before to 0.01 fF, and 26.80 fF at fast_hot_low, where both benches then
+   made and met every row (commit bcf972c, doc/corners.rst).
+
 9 Logic flow
 ============
 
