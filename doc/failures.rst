@@ -1629,6 +1629,19 @@ note names the sign-off run that the README's results come from.
    read as late as +1187 ps against the rule's +102 to +504 ps. Fix: each
    case counts its reference edges from its own clock's first edge.
 
+7.7 Band-edge case past the code range with K = 187
+   Cause: the logic bench's band-edge case at the 0.35 vdd check halves the
+   ss table's gain about 0.6 vdd to bring the check's edge in reach. With
+   K = 187 (note 8.7) its counts, 462 and 508 at N = 16, ask for code 65,
+   so the trim ended in cal_fail with the code cause, as the model's rules
+   give, and the case's lock hold failed (logic_bench 1 in the sign-off run
+   of commit cf4c1ea). Fix: the case cuts the gain to 0.6, which reaches
+   the same edge of band 4 with code 53, and checks that the calibration
+   locked before it holds lock. The halved table stays in as its own case
+   (band_edge_code_limit), which must end in cal_fail with the code cause.
+   The logic bench then ran 38 cases with no failure (signoff sim
+   signoff/qpll.toml logic on the tree of this fix, RTL).
+
 8 Model
 =======
 

@@ -15,6 +15,7 @@ TRIM_N = calibration.TRIM_N
 
 # detector error of each N in the corner cases
 ERRORS = {12: 0.01, 16: 0.0, 19: -0.01}
+CHECK_EDGE_GAIN = 0.6        # band_edge at the check tap, ss table
 
 
 def in_trim(bench):
@@ -91,14 +92,29 @@ async def band_edge(dut, tap, side):
 
     # On the measured tables the fine range from 0.35 to 0.6 vdd exceeds the
     # band step, so a band picked at 0.6 vdd is never still fast at the check
-    # tap. The ss table, whose fast-end step is largest, with its gain halved
-    # about 0.6 vdd, brings the check's edge in reach.
+    # tap. The ss table, whose fast-end step is largest, with its gain cut
+    # about 0.6 vdd, brings the check's edge in reach. Cut to 0.6 and not
+    # further, so the trim's code stays within 63 with K = 187.
     if tap == calibration.CHECK_TAP:
-        table = corner_table("ss").with_gain(0.5, centre=calibration.SEARCH_TAP)
+        table = corner_table("ss").with_gain(CHECK_EDGE_GAIN, centre=calibration.SEARCH_TAP)
     table = table.scaled(edge_scale(table, 16, tap, side))
     where = "above" if side > 0 else "below"
     bench = await calibrated(dut, f"edge_{where}_{tap:.2f}vdd", table)
-    await bench.hold_lock(4)
+    if bench.check(bench.result == "locked", f"ended {bench.result}, not locked"):
+        await bench.hold_lock(4)
+    bench.finish()
+
+
+@cocotb.test()
+async def band_edge_code_limit(dut):
+    """The check's edge on the ss table with its gain halved: the counts then ask
+    for a code above 63, and the trim must end in cal_fail with the code cause."""
+    table = corner_table("ss").with_gain(0.5, centre=calibration.SEARCH_TAP)
+    table = table.scaled(edge_scale(table, 16, calibration.CHECK_TAP, -1))
+    bench = Bench(dut, "edge_below_0.35vdd_gain_halved", table)
+    await bench.start()
+    result, cause = await bench.calibrate(16, expect=CAUSES["code"])
+    bench.check(result == "fail" and cause == CAUSES["code"], f"ended {result} with cause {cause}, not the code cause")
     bench.finish()
 
 
