@@ -33,10 +33,11 @@ def source_of(row):
     bench = row["figure"].split(".", 1)[0]
     if bench in BENCH_SOURCE:
         return BENCH_SOURCE[bench]
-    # the last part of the closing parentheses, as in "(settling run, schematic)"
-    match = re.search(r"\(([^()]*)\)\s*$", row.get("about", ""))
-    if match and match.group(1).split(",")[-1].strip() in SOURCES:
-        return match.group(1).split(",")[-1].strip()
+    # the last part of the parentheses closing the text or a clause before a
+    # semicolon, as in "(settling run, schematic)"
+    for match in reversed(list(re.finditer(r"\(([^()]*)\)\s*(?:;|$)", row.get("about", "")))):
+        if match.group(1).split(",")[-1].strip() in SOURCES:
+            return match.group(1).split(",")[-1].strip()
     raise ValueError(f"row {row['name']}: its description names no source")
 
 

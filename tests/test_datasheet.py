@@ -75,7 +75,10 @@ def test_source_is_the_last_part_of_the_closing_parentheses():
     assert datasheet.source_of({"name": "x", "figure": "osc.x", "about": about}) == "schematic"
     about = "agreement (settling run, model against schematic)"
     assert datasheet.source_of({"name": "x", "figure": "osc.x", "about": about}) == "model against schematic"
-    for about in ("lowest vctrl (schematic, settling run)", "lowest vctrl (schematic) of the run"):
+    about = "duty at the load (schematic); the corrector is later work"
+    assert datasheet.source_of({"name": "x", "figure": "osc.x", "about": about}) == "schematic"
+    for about in ("lowest vctrl (schematic, settling run)", "lowest vctrl (schematic) of the run",
+                  "duty (schematic) at the load; the corrector (later work)"):
         with pytest.raises(ValueError):
             datasheet.source_of({"name": "x", "figure": "osc.x", "about": about})
 
