@@ -1772,6 +1772,12 @@ note names the sign-off run that the README's results come from.
      within the host's spread, since loading the devices takes 92% of a
      ring run.
 
+   Open: two runs of the same code at ss and -40 C (commit 4877cf8,
+   schematic and model) gave bw_n19 15.009 and 15.221 MHz, 1.4% apart,
+   where N = 18 and 19 share band 4 and Kvco read 3.85 and 3.89 GHz/V. That
+   spread is well above the 3.4e-4 seen at tt, ss and ff, and it points at
+   the band-curve runs that two cases share. Its cause was not searched.
+
 8.7 Bandwidth and margin from the continuous loop
    Cause: the bandwidth and phase-margin rows came from a continuous loop
    gain with a half-period delay standing in for the sampling. The loop is
