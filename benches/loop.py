@@ -788,9 +788,8 @@ def model_skews(n, curve, pump, loop_filter, cycles):
 
 def exact_skews(n, curve, pump, loop_filter, cycles):
     """Skews of the per-cycle small-signal loop from the same start, with Kvco and Icp at lock."""
-    lock = curve.control_at(n * F_REF)
+    lock, kvco, icp = loop_model.lock_point(n, curve, pump)
     start = timedomain.start_vctrl(curve, n, cycles["residual"])
-    kvco, icp = curve.slope(lock), float(pump.mean(lock))
     skews = loop_model.step_skews(icp, kvco, n, loop_filter.r, loop_filter.c1, loop_filter.c2,
                                   float(cycles["skews"][0]), CYCLES + 1, STEP_EDGE, STEP_S,
                                   vctrl_offset=start - lock)

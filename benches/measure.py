@@ -126,10 +126,9 @@ def load_deck(corner, code, analysis, ramped=False, nodeset=""):
         body.append(f"xstage{k} high 0 out{k}p out{k}n vctrl vdd 0 ring_stage")
     body.append("Cw_vctrl vctrl 0 {1f*wire_scale}")
     body.append("Bctrl vctrl 0 V = 0.5*v(vdd)" if ramped else "Vctrl vctrl 0 dc {0.5*vdd} ac 1")
-    options = ".options vntol=1e-5 rshunt=1e12 gminsteps=0 srcsteps=0" if ramped else ".options rshunt=1e9"
+    options = PATH_OPTIONS if ramped else ".options rshunt=1e9\n"
     body.append(f"""
-{options}
-{nodeset}
+{options}{nodeset}
 .control
 set wr_vecnames
 set wr_singlescale
@@ -294,6 +293,11 @@ def pump_path(vdd):
 def idle_path(vdd, vctrl):
     """The path to the idle pump: both switches off, vctrl moved from half the supply to vctrl."""
     return powered_path(vdd, [(PUMP_PATH[1], vctrl, switch_levels(vdd))])
+
+
+# Each point of a path starts from the last, from a 0 V supply, so stepping
+# is off and a point that fails voids the run.
+PATH_OPTIONS = ".options vntol=1e-5 rshunt=1e12 gminsteps=0 srcsteps=0\n"
 
 
 def path_pwl(points, column):

@@ -83,11 +83,7 @@ def bench(corner):
             figures[f"bw_n{n}_mhz"] = outcome.bandwidth_hz / 1e6
     figures["trim_constant"] = loop.TRIM_CONSTANT
 
-    # continuous form, printed beside the per-cycle rows as a cross-check
-    continuous = [outcome.continuous for outcome in outcomes]
-    figures["bw_continuous_min_mhz"] = min(item["bandwidth_hz"] for item in continuous) / 1e6
-    figures["bw_continuous_max_mhz"] = max(item["bandwidth_hz"] for item in continuous) / 1e6
-    figures["pm_continuous_min_deg"] = min(item["margin_deg"] for item in continuous)
+    figures.update(model_corner.continuous_rows(outcomes))
 
     try:
         figures["rj_ps"] = jitter(corner, blocks, outcomes, loop_filter)

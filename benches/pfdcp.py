@@ -283,12 +283,10 @@ def path_lines(points, lines):
     return text
 
 
-# Each point of a path starts from the last, from a 0 V supply, so stepping
-# is off and a point that fails voids the run. The switches change over in
-# 100 points: with one switch held on, the other source's current runs into
-# the dump node, which the follower cannot hold, and it swings from rail to
-# rail within a few points.
-PATH_OPTIONS = ".options vntol=1e-5 rshunt=1e12 gminsteps=0 srcsteps=0\n"
+# The switches change over in 100 points: with one switch held on, the
+# other source's current runs into the dump node, which the follower cannot
+# hold, and it swings from rail to rail within a few points.
+PATH_OPTIONS = measure.PATH_OPTIONS
 
 
 def path_control(last, data, saved):

@@ -120,6 +120,18 @@ def evaluate(case, loop_filter, vdd, f_ref=calibration.F_REF):
                    {name: figures[f"continuous_{name}"] for name in ("bandwidth_hz", "margin_deg")})
 
 
+def continuous_rows(outcomes):
+    """Worst bandwidth and margin of the continuous form, printed beside the rows."""
+    if not outcomes:
+        raise calibration.CalibrationError("no calibration outcome to judge")
+    bandwidths = [outcome.continuous["bandwidth_hz"] for outcome in outcomes]
+    return {
+        "bw_continuous_min_mhz": min(bandwidths) / 1e6,
+        "bw_continuous_max_mhz": max(bandwidths) / 1e6,
+        "pm_continuous_min_deg": min(outcome.continuous["margin_deg"] for outcome in outcomes),
+    }
+
+
 def rows(outcomes):
     """Worst figures over every N, detector error and start skew."""
     if not outcomes:

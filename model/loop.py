@@ -183,6 +183,12 @@ TRIM_CONSTANT = trim_constant()
 
 # ---------------------------------------------------------------- at the lock point
 
+def lock_point(n, curve, pump, f_ref=calibration.F_REF):
+    """vctrl where the band runs at N f_ref, with the local Kvco and the pump's mean current there."""
+    vctrl = curve.control_at(n * f_ref)
+    return vctrl, curve.slope(vctrl), float(pump.mean(vctrl))
+
+
 def at_lock(n, curve, pump, r, c1, c2, f_ref=calibration.F_REF):
     """Loop figures where the band runs at N f_ref, with its local slope there.
 
@@ -190,9 +196,7 @@ def at_lock(n, curve, pump, r, c1, c2, f_ref=calibration.F_REF):
     rounding are in its current. The continuous form's figures come along
     under continuous_*.
     """
-    vctrl = curve.control_at(n * f_ref)
-    kvco = curve.slope(vctrl)
-    icp = float(pump.mean(vctrl))
+    vctrl, kvco, icp = lock_point(n, curve, pump, f_ref)
     result = figures(icp, kvco, n, r, c1, c2, f_ref)
     continuous = continuous_figures(icp, kvco, n, r, c1, c2, f_ref)
     result.update({f"continuous_{name}": value for name, value in continuous.items()})

@@ -193,6 +193,17 @@ def test_worst_figures_in_both_orders(order):
     assert rows["cal_time_us"] == pytest.approx(3.4)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_continuous_figures_in_both_orders(order):
+    outcomes = [outcome(12, 13e6, 62.0, 0.41, 3.1e-6), outcome(19, 18e6, 58.0, 0.59, 3.4e-6)][::order]
+    outcomes[0].continuous = {"bandwidth_hz": 15e6, "margin_deg": 60.0}
+    outcomes[1].continuous = {"bandwidth_hz": 19e6, "margin_deg": 57.0}
+    rows = corner.continuous_rows(outcomes)
+    assert rows["bw_continuous_min_mhz"] == pytest.approx(15.0)
+    assert rows["bw_continuous_max_mhz"] == pytest.approx(19.0)
+    assert rows["pm_continuous_min_deg"] == pytest.approx(57.0)
+
+
 def test_no_outcome_fails():
     with pytest.raises(calibration.CalibrationError):
         corner.rows([])
