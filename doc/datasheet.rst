@@ -64,7 +64,8 @@ the filter, the filter's state is carried exactly over one period, and the
 ring integrates vctrl. The trim constant K = 187 sets that loop to 15.5 MHz
 at nominal values. A continuous loop gain with a half-period delay is
 printed beside the rows as a cross-check. It reads the bandwidth 11 to 15%
-high and the margin about 6 degrees low (Design failures, note 8.7).
+high and the margin about 6 degrees low at tt, ss and ff (model bench,
+commit 44c1c2b, model; Design failures, note 8.7).
 
 2 Ports
 =======
@@ -499,14 +500,18 @@ crossings of the specification's ranges: ss at -40 C, ff at 110 C and
 extreme (``make crossings``). The loop runs there in its short mode,
 calibration and the ten transistor cycles. Every row that these runs made
 was met. The closest are the correction agreement at 16.4% (ff, passives
-high), the tuning slope's spread at 10.1% (ff, hot, low supply), the
-preset's hold error at 1.65 mV (ss, passives low) and the pump mismatch at
-1.57% (ff, passives high). The model's bandwidth stays within 14.39 and
-17.09 MHz there, and within 15.04 and 16.55 MHz at ss, -40 C and 0.735 V,
-with a phase margin of at least 69.0 degrees. Runs that had stopped on a
-singular matrix in an operating point now reach it on a DC path from a
-0 V supply (Design failures, notes 3.14, 5.16, 6.7 and 8.9). Benches at
-range crossings, section 3, holds the table with the commit of each run (schematic).
+high; loop bench, commit bcf972c, model against schematic), the tuning
+slope's spread at 10.1% (ff, hot, low supply; osc bench, commit fc8732d,
+schematic), the preset's hold error at 1.65 mV (ss, passives low) and the
+pump mismatch at 1.57% (ff, passives high), both from the pfdcp bench at
+commit f6e63e2 (schematic). The model's bandwidth stays within 14.39 and
+17.09 MHz there (model bench, commit bcf972c, model), and within 15.04 and
+16.55 MHz at ss, -40 C and 0.735 V (commit f6e63e2, model), with a phase
+margin of at least 69.0 degrees. Runs that had stopped on a singular matrix
+in an operating point now reach it on a DC path from a 0 V supply (Design
+failures, notes 3.14, 5.16, 6.7 and 8.9). Benches at range crossings,
+section 3, holds the table with the commit of each run (schematic, and
+model for the model rows).
 
 Every bench was also run at every corner with each wire load doubled, which
 stands in for layout since nothing analog is drawn on ASAP7 (``make

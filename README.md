@@ -213,9 +213,10 @@ crossings of the specification's ranges: ss at -40 C, ff at 110 C and
 extreme (`make crossings`). The loop runs there in its short mode,
 calibration and the ten transistor cycles. Every row that these runs made
 was met. The closest are the correction agreement at 16.4% (ff, passives
-high) and the preset's hold error at 1.65 mV (ss, passives low). The
-model's bandwidth stays within 14.39 and 17.09 MHz, with a phase margin of
-at least 69.0 degrees. Runs that had stopped on a singular matrix in an
+high; loop bench, commit bcf972c, model against schematic) and the preset's
+hold error at 1.65 mV (ss, passives low; pfdcp bench, commit f6e63e2,
+schematic). The model's bandwidth stays within 14.39 and 17.09 MHz, with a
+phase margin of at least 69.0 degrees (model bench, commit bcf972c, model). Runs that had stopped on a singular matrix in an
 operating point now reach it on a DC path from a 0 V supply (Design
 failures, notes 3.14, 5.16, 6.7 and 8.9).
 doc/corners.rst holds the table, with the commit of each run (schematic).
