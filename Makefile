@@ -25,14 +25,13 @@ signoff: setup netlists
 	signoff run signoff/qpll.toml
 
 # whole transistor acquisition from the preset, N = 12 and 19 side by side, at CORNER
-# (tt unless set), about 75 CPU-minutes at tt; progress is printed every 30 s.
-# signoff sim also judges the rows of the ten core cycles, which this run does
-# not make, so the target passes when the acquisition printed its figures.
+# (tt unless set), ending with the 0.1 ns reference step once locked; about 80
+# CPU-minutes at tt, progress printed every 30 s. Exits with signoff's verdict.
 CORNER   ?= tt
 LOOP_DIR := build/signoff/qpll.sim.loop/spec/loop/$(CORNER)
 loop: setup netlists
 	$(PYTHON) -m benches.loop watch $(LOOP_DIR) -- env LOOP_RUN=acquisition \
-	  signoff sim signoff/qpll.toml loop --corner $(CORNER) || grep -q '^lock_error_ps = ' $(LOOP_DIR)/command.log
+	  signoff sim signoff/qpll.toml loop --corner $(CORNER)
 
 .PHONY: logic
 logic: setup

@@ -65,6 +65,7 @@ CYCLES          = 10        # compared with the model
 STEP_EDGE       = 2         # of the compared edges
 COMPARED_FROM   = LOCK_CYCLES - STEP_EDGE
 RUN_CYCLES      = COMPARED_FROM + CYCLES
+STEP_CYCLES     = RUN_CYCLES - LOCK_CYCLES + 1    # reference edges from the step on
 STEPS_PER_CYCLE = 50
 STEP_S          = 0.1e-9    # reference delayed from run edge LOCK_CYCLES on
 PUMP_OFF_S      = 6e-9
@@ -632,35 +633,46 @@ def transistor_cycles(corner, n, band, code, curve, settled=None):
     if lead.size < 4:
         raise LoopError(f"N {n}: {lead.size} output edges before the pump starts")
     start_residual = ((lead.size - 1) / (lead[-1] - lead[0]) - target) / target
-    ref_edges = rising(data, "ref", vdd / 2)
-    fb_edges = rising(data, "fb", vdd / 2)
-    ref, fb, skews = compared_skews(ref_edges, fb_edges, source_first, RUN_CYCLES + 1)
-    counts = cycle_counts(out_edges, fb)
-    spur, spur_cycles = lock_spur(out_edges, fb[:LOCK_CYCLES + 1])
-    window = (time >= fb[0]) & (time <= fb[-1])
-
-    # The model starts at the first compared edge from the frequency of the
-    # fb cycle that ends there. The frequency before cp_en is counted over
-    # one to five nanoseconds just after the hand-over from the pump-off run,
-    # and at N = 19 with 40 steps a cycle it read +512 ppm while the skews of
-    # the cycles in lock moved by 0.2 ps in all.
-    result = {
-        "vctrl": vctrl, "pump_off_hz": hz, "start_residual": start_residual,
-        "residual": cycle_residual(fb, COMPARED_FROM), "ref": ref, "fb": fb, "run_skews": skews,
-        "skews": skews[COMPARED_FROM:], "counts": counts, "count_errors": count_errors(counts, n),
-        "sign_errors": sign_errors(skews, LOCK_CYCLES, STEP_S), "spur_dbc": spur, "spur_cycles": spur_cycles,
-        "power_mw": supply_power_mw(time[window], data["i(vdd)"][window], vdd, fb[0], fb[-1]),
-        "run_cpu_s": run_cpu,
-    }
-    print(f"N {n}: {spur_cycles} cycles in lock before the step, spur {spur:.1f} dBc, residual "
-          f"{start_residual * 1e6:.0f} ppm at the start and {result['residual'] * 1e6:.0f} ppm over the cycle "
-          f"to edge {COMPARED_FROM}, skews (ps) {' '.join(f'{value * 1e12:.1f}' for value in skews)}, "
+    result = dict(judged_cycles(data, vdd, n, source_first), vctrl=vctrl, pump_off_hz=hz,
+                  start_residual=start_residual, run_cpu_s=run_cpu)
+    print(f"N {n}: {result['spur_cycles']} cycles in lock before the step, spur {result['spur_dbc']:.1f} dBc, "
+          f"residual {start_residual * 1e6:.0f} ppm at the start and {result['residual'] * 1e6:.0f} ppm over the "
+          f"cycle to edge {COMPARED_FROM}, skews (ps) {' '.join(f'{value * 1e12:.1f}' for value in result['run_skews'])}, "
           f"run of {(stop - time[0]) * F_REF:.1f} cycles in {run_cpu:.0f} CPU-seconds", file=sys.stderr)
     return result
 
 
+def judged_cycles(data, vdd, n, first_ref):
+    """The reference cycles from first_ref on: LOCK_CYCLES of lock, then the phase step.
+
+    The model starts at the first compared edge from the frequency of the
+    fb cycle that ends there. The frequency before cp_en is counted over
+    one to five nanoseconds just after the hand-over from the pump-off run,
+    and at N = 19 with 40 steps a cycle it read +512 ppm while the skews of
+    the cycles in lock moved by 0.2 ps in all.
+    """
+    time = data["time"]
+    out_edges = rising(data, "clk0", vdd / 2)
+    ref_edges = rising(data, "ref", vdd / 2)
+    fb_edges = rising(data, "fb", vdd / 2)
+    ref, fb, skews = compared_skews(ref_edges, fb_edges, first_ref, RUN_CYCLES + 1)
+    counts = cycle_counts(out_edges, fb)
+    spur, spur_cycles = lock_spur(out_edges, fb[:LOCK_CYCLES + 1])
+    window = (time >= fb[0]) & (time <= fb[-1])
+    return {
+        "residual": cycle_residual(fb, COMPARED_FROM), "ref": ref, "fb": fb, "run_skews": skews,
+        "skews": skews[COMPARED_FROM:], "counts": counts, "count_errors": count_errors(counts, n),
+        "sign_errors": sign_errors(skews, LOCK_CYCLES, STEP_S), "spur_dbc": spur, "spur_cycles": spur_cycles,
+        "power_mw": supply_power_mw(time[window], data["i(vdd)"][window], vdd, fb[0], fb[-1]),
+    }
+
+
 def acquisition(corner, n, band, code, cycles, start):
-    """The whole transistor core from the release tap to lock, released as in the settling run."""
+    """The whole transistor core from the release tap to lock, released as in the settling run.
+
+    Once locked, the reference takes the core cycles' phase step, so the
+    counts, the signs and the model's agreement are judged from real lock.
+    """
     vdd = corner.vdd
     vctrl = start["tap"] * vdd
     # The pump-off run holds the tap too. Placed from a run on the filter
@@ -678,27 +690,35 @@ def acquisition(corner, n, band, code, cycles, start):
     cp_en_at = reference - T_REF / 2 + CP_EN_DELAY_S
     ref_rising = [reference - T_REF * k for k in range(int((reference - LEAD_S) / T_REF), 0, -1)]
     ref_rising += [reference + T_REF * k for k in range(cycles + 1)]
+    ref_rising += [reference + T_REF * k + STEP_S for k in range(cycles + 1, cycles + 1 + STEP_CYCLES)]
     stop = ref_rising[-1] + T_REF / 8
     step = T_REF / n / STEPS_PER_CYCLE
     text = decks.core_deck(corner, n, band, code, vctrl, ref_rising, cp_en_at, stop, step, state=state, hold=True,
                            tap=start["tap"], progress=PROGRESS_S)
     data = sim.run(corner, f"acquisition_n{n}", text).table("core.dat")
+    return acquired(data, vdd, n, cp_en_at, reference, reference + T_REF * (cycles + 1 - LOCK_CYCLES))
 
+
+def acquired(data, vdd, n, cp_en_at, reference, first_ref):
+    """Lock over the CYCLES_JUDGED fb cycles before the step, and the core cycles from first_ref on."""
     ref_edges = rising(data, "ref", vdd / 2)
     fb_edges = rising(data, "fb", vdd / 2)
     fb_edges = fb_edges[fb_edges > cp_en_at]
     _, _, initial = compared_skews(ref_edges, fb_edges, reference, 1)
-    error, tail = lock_error(ref_edges, fb_edges, CYCLES_JUDGED)
+    stepped = first_ref + LOCK_CYCLES * T_REF - T_REF / 2
+    locked = fb_edges[fb_edges < stepped]
+    error, tail = lock_error(ref_edges, locked, CYCLES_JUDGED)
     out_edges = rising(data, "clk0", vdd / 2)
-    out_edges = out_edges[(out_edges >= fb_edges[-CYCLES_JUDGED - 1]) & (out_edges <= fb_edges[-1])]
+    out_edges = out_edges[(out_edges >= locked[-CYCLES_JUDGED - 1]) & (out_edges <= locked[-1])]
     time = data["time"]
     return {
         "n": n, "initial_error_ps": float(initial[0]) * 1e12, "lock_error_ps": error * 1e12,
         "vctrl_min_vdd": float(np.min(data["v(vctrl)"][data["time"] > cp_en_at])) / vdd,
         "drift_ps": settling_drift(tail) * 1e12, "spur_dbc": spur_dbc(out_edges, F_REF),
-        "power_mw": supply_power_mw(time, data["i(vdd)"], vdd, fb_edges[-CYCLES_JUDGED - 1], fb_edges[-1]),
+        "power_mw": supply_power_mw(time, data["i(vdd)"], vdd, locked[-CYCLES_JUDGED - 1], locked[-1]),
         "time": time, "vctrl": data["v(vctrl)"], "fb_edges": fb_edges,
         "skew": waves.skews(ref_edges, fb_edges), "out_edges": out_edges,
+        "cycles": judged_cycles(data, vdd, n, first_ref),
     }
 
 
@@ -811,15 +831,19 @@ def one_setting(corner, blocks, loop_filter, n, settling=True):
     cpu.append(sim.children_cpu_s())
     cycles = transistor_cycles(corner, n, found.band, found.code, band.curve, settled)
     cpu.append(sim.children_cpu_s())
-    model = model_skews(n, band.curve, pump, loop_filter, cycles)
-    exact, kvco, icp = exact_skews(n, band.curve, pump, loop_filter, cycles)
+    return dict(comparison(n, band.curve, pump, loop_filter, cycles), found=found, band=band, settled=settled,
+                cpu=np.diff(cpu))
+
+
+def comparison(n, curve, pump, loop_filter, cycles):
+    """The model and the per-cycle loop on the core cycles after the step, and their errors."""
+    model = model_skews(n, curve, pump, loop_filter, cycles)
+    exact, kvco, icp = exact_skews(n, curve, pump, loop_filter, cycles)
     return {
-        "n": n, "found": found, "band": band, "settled": settled, "cycles": cycles, "model": model,
-        "exact": exact, "kvco": kvco, "icp": icp,
+        "n": n, "cycles": cycles, "model": model, "exact": exact, "kvco": kvco, "icp": icp,
         "exact_step_error_pct": step_error_pct(exact, cycles["skews"], STEP_S),
         "step_error_pct": step_error_pct(model, cycles["skews"], STEP_S),
         "correction_error_pct": correction_error_pct(model, cycles["skews"], STEP_EDGE),
-        "cpu": np.diff(cpu),
     }
 
 
@@ -836,16 +860,21 @@ def describe(result):
               f"{settled['initial_error_ps']:.0f} ps after release ({start['skew_s'] * 1e12:.0f} ps placed), "
               f"lowest vctrl {settled['vctrl_min_vdd']:.3f} vdd, lock error {settled['lock_error_ps']:.1f} ps, "
               f"drift {settled['drift_ps']:.2f} ps", file=sys.stderr)
-    skews = " ".join(f"{value * 1e12:.1f}" for value in cycles["skews"])
-    model = " ".join(f"{value * 1e12:.1f}" for value in result["model"])
-    print(f"N {n}: core from vctrl {cycles['vctrl']:.4f} V, residual {cycles['residual'] * 1e6:.0f} ppm, "
-          f"counts {[int(count) for count in cycles['counts']]}, skews (ps) {skews}, model (ps) {model}", file=sys.stderr)
-    exact = " ".join(f"{value * 1e12:.1f}" for value in result["exact"])
-    print(f"N {n}: per-cycle loop at Kvco {result['kvco'] / 1e9:.4f} GHz/V, Icp {result['icp'] * 1e6:.3f} uA "
-          f"(ps) {exact}, {result['exact_step_error_pct']:.2f}% of the step from the transistors", file=sys.stderr)
+    describe_comparison(result, f"core from vctrl {cycles['vctrl']:.4f} V")
     settling = f"settling run of {settled['cycles']} cycles {result['cpu'][1]:.0f}, " if settled else ""
     print(f"N {n}: CPU (s) calibration {result['cpu'][0]:.0f}, {settling}core cycles {result['cpu'][2]:.0f}",
           file=sys.stderr)
+
+
+def describe_comparison(result, start):
+    n, cycles = result["n"], result["cycles"]
+    skews = " ".join(f"{value * 1e12:.1f}" for value in cycles["skews"])
+    model = " ".join(f"{value * 1e12:.1f}" for value in result["model"])
+    print(f"N {n}: {start}, residual {cycles['residual'] * 1e6:.0f} ppm, counts "
+          f"{[int(count) for count in cycles['counts']]}, skews (ps) {skews}, model (ps) {model}", file=sys.stderr)
+    exact = " ".join(f"{value * 1e12:.1f}" for value in result["exact"])
+    print(f"N {n}: per-cycle loop at Kvco {result['kvco'] / 1e9:.4f} GHz/V, Icp {result['icp'] * 1e6:.3f} uA "
+          f"(ps) {exact}, {result['exact_step_error_pct']:.2f}% of the step from the transistors", file=sys.stderr)
 
 
 def worst(values):
@@ -883,25 +912,34 @@ def bench(corner):
 
 
 def cycle_figures(results):
-    """Figures of the core cycles and their comparison with the model."""
+    """Figures of the core cycles started in lock and their comparison with the model."""
     by_n = {result["n"]: result for result in results}
     figures = {
         "start_freq_residual_ppm": worst(1e6 * r["cycles"]["start_residual"] for r in results),
-        "compared_freq_residual_ppm": worst(1e6 * r["cycles"]["residual"] for r in results),
-        "count_errors": sum(r["cycles"]["count_errors"] for r in results),
-        "sign_errors": sum(r["cycles"]["sign_errors"] for r in results),
         "spur_dbc": max(r["cycles"]["spur_dbc"] for r in results),
         "spur_cycles": min(r["cycles"]["spur_cycles"] for r in results),
         "power_mw": by_n[19]["cycles"]["power_mw"],
+    }
+    figures.update(step_figures(results))
+    figures["cpu_calibration_s"] = sum(r["cpu"][0] for r in results)
+    figures["cpu_cycles_s"] = sum(r["cpu"][2] for r in results)
+    return figures
+
+
+def step_figures(results):
+    """Counts, signs and the model's agreement over the cycles around the phase step, worst of each N."""
+    figures = {
+        "compared_freq_residual_ppm": worst(1e6 * r["cycles"]["residual"] for r in results),
+        "count_errors": sum(r["cycles"]["count_errors"] for r in results),
+        "sign_errors": sum(r["cycles"]["sign_errors"] for r in results),
         "step_error_pct": max(r["step_error_pct"] for r in results),
         "correction_error_pct": max(r["correction_error_pct"] for r in results),
     }
-    for n, result in sorted(by_n.items(), reverse=True):
+    for result in sorted(results, key=lambda result: -result["n"]):
+        n = result["n"]
         figures[f"exact_step_error_n{n}_pct"] = result["exact_step_error_pct"]
         figures[f"step_error_n{n}_pct"] = result["step_error_pct"]
         figures[f"correction_error_n{n}_pct"] = result["correction_error_pct"]
-    figures["cpu_calibration_s"] = sum(r["cpu"][0] for r in results)
-    figures["cpu_cycles_s"] = sum(r["cpu"][2] for r in results)
     return figures
 
 
@@ -920,29 +958,33 @@ def cycles_bench(corner):
 
 
 def acquisition_bench(corner):
-    """The whole transistor acquisition at both N side by side, outside CI."""
+    """The whole transistor acquisition at both N side by side, ending with the phase step, outside CI."""
     blocks = measure.Blocks(corner, workers=WORKERS)
     loop_filter = measure.loop_filter(corner)
 
     plans = []
     for n in SETTINGS:
         found, band = calibrate(blocks, n)
+        pump = blocks.pump(found.code).curve
         start = release(found, band.curve, n, corner.vdd)
-        length = settling_length(corner, n, band.curve, blocks.pump(found.code).curve, loop_filter, start)
-        plans.append((n, found, start, length))
+        length = settling_length(corner, n, band.curve, pump, loop_filter, start)
+        plans.append((n, found, band, pump, start, length))
         print(f"N {n}: band {found.band}, code {found.code}, release at the {start['tap']:.2f} tap "
               f"({100 * start['error']:+.2f}%), worst first skew {start['skew_s'] * 1e12:.0f} ps, "
-              f"{length} cycles", file=sys.stderr, flush=True)
+              f"{length} cycles, then {STEP_CYCLES} after a {STEP_S * 1e9:g} ns reference step",
+              file=sys.stderr, flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(plans)) as pool:
         futures = [pool.submit(acquisition, corner, n, found.band, found.code, length, start)
-                   for n, found, start, length in plans]
+                   for n, found, _, _, start, length in plans]
         results = [future.result() for future in futures]
     plot(corner, results)
 
-    figures = {}
-    for (n, found, start, _), result in zip(plans, results):
+    figures, steps = {}, []
+    for (n, found, band, pump, start, _), result in zip(plans, results):
         print(f"N {n}: first skew {result['initial_error_ps']:.0f} ps after release, lowest vctrl "
-              f"{result['vctrl_min_vdd']:.3f} vdd", file=sys.stderr)
+              f"{result['vctrl_min_vdd']:.3f} vdd, lock error {result['lock_error_ps']:.2f} ps", file=sys.stderr)
+        steps.append(comparison(n, band.curve, pump, loop_filter, result["cycles"]))
+        describe_comparison(steps[-1], "phase step from lock")
         figures[f"band_n{n}"] = found.band
         figures[f"code_n{n}"] = found.code
         figures[f"release_skew_n{n}_ps"] = result["initial_error_ps"]
@@ -952,6 +994,7 @@ def acquisition_bench(corner):
     figures["lock_drift_ps"] = max(r["drift_ps"] for r in results)
     figures["spur_dbc"] = max(r["spur_dbc"] for r in results)
     figures["power_mw"] = next(r["power_mw"] for r in results if r["n"] == 19)
+    figures.update(step_figures(steps))
     sim.report(figures)
 
 

@@ -8,6 +8,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass
 
 import numpy as np
@@ -25,6 +26,9 @@ FATAL = re.compile(
 )
 # Known harmless lines that the pattern above would catch
 BENIGN = re.compile(r"(error\s*=\s*0|reltol|abstol|vntol|chgtol)", re.IGNORECASE)
+
+# ngspice's own counters, printed by 'rusage all' at the end of each deck's control block
+COUNTERS = {"iterations": "Total iterations", "points": "Accepted timepoints", "equations": "Circuit Equations"}
 
 
 class SimError(RuntimeError):
@@ -146,6 +150,55 @@ def printed_values(log):
     return values
 
 
+def counted(text):
+    """The deck with 'rusage all' closing its control block."""
+    ends = [match.start() for match in re.finditer(r"^\.endc\b", text, re.IGNORECASE | re.MULTILINE)]
+    if len(ends) != 1:
+        raise SimError(f"{len(ends)} control blocks in the deck, one expected")
+    return text[:ends[0]] + "rusage all\n" + text[ends[0]:]
+
+
+def read_counts(log):
+    """Newton iterations, accepted time points and circuit equations of one run.
+
+    ngspice adds a circuit's counts up over its analyses, so a deck's last
+    'rusage all' holds its totals.
+    """
+    counts = {}
+    for key, label in COUNTERS.items():
+        found = re.findall(rf"^{label}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+        if not found:
+            raise SimError(f"the log has no {label.lower()}")
+        if not found[-1].isdigit():
+            raise SimError(f"garbled {label.lower()} {found[-1]!r}")
+        counts[key] = int(found[-1])
+    return counts
+
+
+class Counts:
+    """ngspice's counts summed over a bench's runs, with the largest deck's equations."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.runs = self.iterations = self.points = self.equations = 0
+
+    def add(self, counts):
+        with self.lock:
+            self.runs += 1
+            self.iterations += counts["iterations"]
+            self.points += counts["points"]
+            self.equations = max(self.equations, counts["equations"])
+
+    def figures(self):
+        if not self.runs:
+            return {}
+        return {"ngspice_runs": self.runs, "newton_iterations": self.iterations,
+                "accepted_points": self.points, "equations_max": self.equations}
+
+
+COUNTS = Counts()
+
+
 def run(corner, name, text, expect=()):
     """Run one deck in its own folder; raise SimError on any sign of failure.
 
@@ -154,7 +207,7 @@ def run(corner, name, text, expect=()):
     folder = corner.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\nset ngbehavior=hsa\n")
-    (folder / f"{name}.sp").write_text(text)
+    (folder / f"{name}.sp").write_text(counted(text))
     proc = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=folder,
                           stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
                           stderr=subprocess.PIPE, text=True)
@@ -164,6 +217,7 @@ def run(corner, name, text, expect=()):
     if proc.returncode != 0:
         raise SimError(f"{name}: ngspice exited {proc.returncode}; see {logfile}")
     check_log(name, log)
+    COUNTS.add(read_counts(log))
     values = printed_values(log)
     missing = [key for key in expect if key.lower() not in values]
     if missing:
@@ -216,8 +270,8 @@ def bench_cpu_s():
 
 
 def report(figures):
-    """Print the figures for signoff, with the bench's CPU time so far."""
-    print_figures(dict(figures, cpu_s=bench_cpu_s()))
+    """Print the figures for signoff, with the bench's CPU time and ngspice's counts so far."""
+    print_figures(dict(figures, cpu_s=bench_cpu_s(), **COUNTS.figures()))
 
 
 def main(function):

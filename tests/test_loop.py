@@ -740,6 +740,73 @@ def test_core_run_with_output_edges_missing_fails(monkeypatch):
         run_core(monkeypatch, garble="clk0 gap")
 
 
+# ---------------------------------------------------------------- acquisition ending in the step
+
+SETTLE_CYCLES = 30
+
+
+def acquisition_case(first_offset=0):
+    """An acquisition's waves: a pull-in to lock over SETTLE_CYCLES, then the step's response."""
+    reference = 3e-9
+    ref_rising = [reference + T_REF * k for k in range(SETTLE_CYCLES + 1)]
+    ref_rising += [reference + T_REF * k + loop.STEP_S
+                   for k in range(SETTLE_CYCLES + 1, SETTLE_CYCLES + 1 + loop.STEP_CYCLES)]
+    pull_in = 150e-12 * 0.7 ** np.arange(SETTLE_CYCLES + 1) + 2e-12
+    step = -loop.STEP_S * 0.76 ** np.arange(loop.STEP_CYCLES) + 2e-12
+    skews = np.concatenate([pull_in, step])
+    table, _ = core_table(ref_rising, ref_rising[-1] + T_REF / 8, skews)
+    table["v(vctrl)"] = 0.45 - 0.1 * np.exp(-table["time"] / 20e-9)
+    first_ref = reference + T_REF * (SETTLE_CYCLES + 1 - loop.LOCK_CYCLES + first_offset)
+    return loop.acquired(table, CORE_VDD, CORE_N, reference - T_REF / 2, reference, first_ref), skews
+
+
+def test_acquisition_judges_lock_over_the_cycles_before_the_step():
+    result, skews = acquisition_case()
+    assert result["lock_error_ps"] == pytest.approx(1e12 * skews[SETTLE_CYCLES - 15], rel=1e-6)
+    assert result["initial_error_ps"] == pytest.approx(152, rel=1e-6)
+    assert result["fb_edges"].size == skews.size
+    assert result["power_mw"] == pytest.approx(2.8, rel=1e-6)
+    assert result["vctrl_min_vdd"] == pytest.approx((0.45 - 0.1 * np.exp(-1 / 20)) / CORE_VDD, rel=1e-3)
+
+
+def test_acquisition_judges_the_step_from_lock():
+    result, skews = acquisition_case()
+    cycles = result["cycles"]
+    judged = skews[SETTLE_CYCLES + 1 - loop.LOCK_CYCLES:]
+    assert judged.size == loop.RUN_CYCLES + 1
+    assert np.allclose(cycles["run_skews"], judged, atol=1e-15)
+    assert np.allclose(cycles["skews"], judged[loop.COMPARED_FROM:], atol=1e-15)
+    assert cycles["skews"][loop.STEP_EDGE] == pytest.approx(-loop.STEP_S + 2e-12, abs=1e-15)
+    assert list(cycles["counts"]) == [CORE_N] * loop.RUN_CYCLES
+    assert cycles["count_errors"] == 0 and cycles["sign_errors"] == 0
+
+
+def test_acquisition_deck_steps_the_reference_after_its_cycles(monkeypatch):
+    monkeypatch.setattr(loop, "pump_off_run", lambda *args, **kwargs: (np.array([1.5e-9, 5.5e-9]), 19 * 250e6,
+                                                                        {}, 6e-9, None))
+    monkeypatch.setattr(loop, "idle_pump_state", lambda *args: {})
+    decks = []
+    monkeypatch.setattr(loop.decks, "core_deck", lambda *args, **kwargs: decks.append(args) or "core deck")
+    monkeypatch.setattr(loop.sim, "run", lambda *args: SimpleNamespace(table=lambda filename: {}))
+    monkeypatch.setattr(loop, "acquired", lambda *args: args)
+    start = {"tap": 0.5, "skew_s": 0.3e-9}
+    _, _, _, cp_en_at, reference, first_ref = loop.acquisition(SimpleNamespace(vdd=CORE_VDD), 19, 7, 34,
+                                                                SETTLE_CYCLES, start)
+    ref_rising = np.array(decks[0][5])
+    after = ref_rising[ref_rising >= reference]
+    assert after.size == SETTLE_CYCLES + 1 + loop.STEP_CYCLES
+    spacing = np.diff(after)
+    assert np.allclose(np.delete(spacing, SETTLE_CYCLES), T_REF)
+    assert spacing[SETTLE_CYCLES] == pytest.approx(T_REF + loop.STEP_S)
+    assert first_ref == pytest.approx(after[SETTLE_CYCLES + 1 - loop.LOCK_CYCLES])
+    assert cp_en_at == pytest.approx(reference - T_REF / 2 + loop.CP_EN_DELAY_S)
+
+
+def test_acquisition_judged_a_cycle_late_runs_out_of_edges():
+    with pytest.raises(waves.WaveError, match="16 reference edges, 17 needed"):
+        acquisition_case(first_offset=1)
+
+
 # ---------------------------------------------------------------- figures of both settings
 
 def setting(n, spur, cycles, step_error, residual=-100e-6):

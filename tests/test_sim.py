@@ -83,3 +83,46 @@ def test_nodeset_takes_each_node_at_the_end_of_the_path():
 def test_nodeset_from_a_garbled_path_fails(table):
     with pytest.raises(sim.SimError):
         sim.path_nodeset(table)
+
+
+# ---------------------------------------------------------------- ngspice counts
+
+def test_counts_close_the_control_block():
+    text = "* deck\nv1 a 0 1\n.control\ntran 1p 1n\n.endc\n.end\n"
+    assert sim.counted(text).splitlines()[-3:] == ["rusage all", ".endc", ".end"]
+
+
+@pytest.mark.parametrize("text", ["* deck\n.tran 1p 1n\n.end\n",
+                                  "* deck\n.control\nop\n.endc\n.control\ntran 1p 1n\n.endc\n.end\n"])
+def test_deck_without_one_control_block_fails(text):
+    with pytest.raises(sim.SimError):
+        sim.counted(text)
+
+
+def test_counts_are_the_last_totals_of_the_log():
+    counts = sim.read_counts((CASES / "rusage.log").read_text())
+    assert counts == {"iterations": 17774, "points": 5024, "equations": 28}
+
+
+@pytest.mark.parametrize("old, new", [("Accepted timepoints = 5024", "Accepted timepoints = 5e3"),
+                                      ("Total iterations = 17774", "Total iterations = -")])
+def test_garbled_count_fails(old, new):
+    log = (CASES / "rusage.log").read_text()
+    assert old in log
+    with pytest.raises(sim.SimError):
+        sim.read_counts(log.replace(old, new))
+
+
+def test_log_without_counts_fails():
+    with pytest.raises(sim.SimError):
+        sim.read_counts((CASES / "clean_run.log").read_text())
+
+
+@pytest.mark.parametrize("order", [(12, 313), (313, 12)])
+def test_counts_add_up_and_keep_the_largest_deck(order):
+    counts = sim.Counts()
+    assert counts.figures() == {}
+    for equations in order:
+        counts.add({"iterations": 100, "points": 40, "equations": equations})
+    assert counts.figures() == {"ngspice_runs": 2, "newton_iterations": 200, "accepted_points": 80,
+                                "equations_max": 313}

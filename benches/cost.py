@@ -1,0 +1,265 @@
+# ---------------------------------------------------------------------------
+# cost.py: bench CPU in units of a fixed reference deck
+# ---------------------------------------------------------------------------
+import argparse
+import json
+import math
+import os
+import pathlib
+import sys
+import tempfile
+from types import SimpleNamespace
+
+from benches import sim
+from benches.sweeps import FIGURE_LINE, ROOT
+
+REFERENCE      = ROOT / "tests" / "cases" / "cost" / "reference.sp"
+MODELS         = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice/7nm_TT.pm"
+BASELINE       = ROOT / "doc" / "data" / "cost_baseline.json"
+PENDING        = ROOT / "signoff" / "pending"
+REPEATS        = 3
+RUN_MARGIN     = 1.25      # a bench and corner over its baseline
+WHOLE_MARGIN   = 1.5       # the whole run over its baseline
+COUNT_SPREAD   = 0.05      # the reference's own counts, run to run
+PERIOD_S       = (0.30e-9, 0.37e-9)
+COUNTED        = ("newton_iterations", "accepted_points", "equations_max", "router_iterations", "routed_nets")
+
+
+class CostError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- reference deck
+
+def reference_run(folder, index):
+    """One run of the reference deck: its CPU-seconds and ngspice's counts."""
+    name = f"reference_{index}"
+    (folder / name).mkdir(parents=True, exist_ok=True)
+    model = folder / name / MODELS.name
+    if not model.exists():
+        model.symlink_to(MODELS)
+    began = sim.children_cpu_s()
+    result = sim.run(SimpleNamespace(workdir=folder), name, REFERENCE.read_text(), expect=("period",))
+    seconds = sim.children_cpu_s() - began
+    period = result.values["period"]
+    if not PERIOD_S[0] <= period <= PERIOD_S[1]:
+        raise CostError(f"{name}: the ring ran at {period * 1e12:.0f} ps, not the reference deck's 335 ps")
+    return {"cpu_s": seconds, **sim.read_counts(result.log)}
+
+
+def time_reference(folder, repeats=REPEATS):
+    """CPU-seconds of the reference deck, the mean of repeats runs one after another."""
+    if not MODELS.is_file():
+        raise CostError(f"missing {MODELS}")
+    runs = [reference_run(pathlib.Path(folder), index) for index in range(repeats)]
+    for key in ("iterations", "points", "equations"):
+        values = [run[key] for run in runs]
+        if max(values) > (1 + COUNT_SPREAD) * min(values):
+            raise CostError(f"the reference deck's {key} moved from run to run: {values}")
+    seconds = [run["cpu_s"] for run in runs]
+    return {"cpu_s": sum(seconds) / len(seconds), "runs": seconds, "iterations": runs[0]["iterations"],
+            "points": runs[0]["points"], "equations": runs[0]["equations"]}
+
+
+def reference_seconds(before, after):
+    """The reference's CPU-seconds for a run: the mean of its timings before and after the benches."""
+    for name, timing in (("before", before), ("after", after)):
+        seconds = timing.get("cpu_s") if isinstance(timing, dict) else None
+        if not isinstance(seconds, (int, float)) or not math.isfinite(seconds) or seconds <= 0:
+            raise CostError(f"no CPU time in the reference timing {name} the benches")
+    if before["iterations"] != after["iterations"] or before["points"] != after["points"]:
+        raise CostError("the reference deck ran differently before and after the benches")
+    return (before["cpu_s"] + after["cpu_s"]) / 2
+
+
+# ---------------------------------------------------------------- bench runs
+
+def bench_runs(folder):
+    """CPU-seconds and counts of every bench run under a sign-off run's folder, by run folder.
+
+    A run that printed no cpu_s stopped before its end, and raises.
+    """
+    folder = pathlib.Path(folder)
+    logs = sorted(folder.rglob("command.log"))
+    if not logs:
+        raise CostError(f"{folder}: no bench log")
+    runs = {}
+    for log in logs:
+        figures = {}
+        for line in log.read_text(errors="replace").splitlines():
+            if match := FIGURE_LINE.match(line):
+                figures[match.group(1)] = float(match.group(2))
+        name = str(log.parent.relative_to(folder))
+        if not math.isfinite(figures.get("cpu_s", math.nan)):
+            raise CostError(f"{name}: the bench printed no cpu_s")
+        runs[name] = {key: figures[key] for key in ("cpu_s",) + COUNTED if key in figures}
+    return runs
+
+
+def units(runs, seconds):
+    """Each run's CPU over the reference's."""
+    if not seconds > 0:
+        raise CostError("the reference took no CPU time")
+    return {name: run["cpu_s"] / seconds for name, run in runs.items()}
+
+
+def judge(measured, baseline):
+    """Runs over budget, runs without one and baseline runs that did not run, and the whole run's figure.
+
+    measured and baseline hold reference units by run folder. A run's budget
+    is its baseline times RUN_MARGIN, the whole run's the baseline's sum
+    times WHOLE_MARGIN.
+    """
+    if not baseline:
+        raise CostError("the baseline holds no run")
+    over = {name: (value, baseline[name] * RUN_MARGIN) for name, value in measured.items()
+            if name in baseline and value > baseline[name] * RUN_MARGIN}
+    unbudgeted = sorted(set(measured) - set(baseline))
+    missing = sorted(set(baseline) - set(measured))
+    whole = (sum(measured.values()), sum(baseline.values()) * WHOLE_MARGIN)
+    return {"over": over, "unbudgeted": unbudgeted, "missing": missing, "whole": whole}
+
+
+def pending_keys(path=PENDING):
+    keys = set()
+    for line in pathlib.Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def failures(verdict, pending):
+    """Lines of every miss, each marked as pending where signoff/pending lists it as cost:RUN."""
+    lines, failed = [], False
+    misses = [(f"cost:{name}", f"{name}: {value:.2f} units, budget {budget:.2f}")
+              for name, (value, budget) in sorted(verdict["over"].items())]
+    misses += [(f"cost:{name}", f"{name}: no budget in the baseline") for name in verdict["unbudgeted"]]
+    misses += [(f"cost:{name}", f"{name}: in the baseline, but did not run") for name in verdict["missing"]]
+    value, budget = verdict["whole"]
+    if value > budget:
+        misses.append(("cost:whole_run", f"whole run: {value:.1f} units, budget {budget:.1f}"))
+    for key, text in misses:
+        listed = key in pending
+        failed |= not listed
+        lines.append(f"{'pending' if listed else 'over'}  {text}")
+    return lines, failed
+
+
+# ---------------------------------------------------------------- report
+
+def table(runs, measured, baseline, seconds):
+    """Text table of each run's CPU, reference units, budget and counts."""
+    header = ["run", "CPU s", "units", "baseline", "budget", "Newton it.", "accepted pts", "equations",
+              "router it.", "routed nets"]
+    lines = []
+    for name in sorted(runs):
+        run, base = runs[name], baseline.get(name)
+        lines.append([name, f"{run['cpu_s']:.0f}", f"{measured[name]:.2f}",
+                      "" if base is None else f"{base:.2f}", "" if base is None else f"{base * RUN_MARGIN:.2f}"]
+                     + [f"{run[key]:.0f}" if key in run else "" for key in COUNTED])
+    lines.append(["whole run", f"{sum(run['cpu_s'] for run in runs.values()):.0f}",
+                  f"{sum(measured.values()):.1f}", f"{sum(baseline.values()):.1f}",
+                  f"{sum(baseline.values()) * WHOLE_MARGIN:.1f}"] + [""] * len(COUNTED))
+    widths = [max(len(row[i]) for row in [header] + lines) for i in range(len(header))]
+    text = [f"reference deck {REFERENCE.relative_to(ROOT)}: {seconds:.2f} CPU-seconds a run"]
+    for row in [header] + lines:
+        text.append("  ".join(cell.ljust(width) if i == 0 else cell.rjust(width)
+                              for i, (cell, width) in enumerate(zip(row, widths))))
+    return "\n".join(text)
+
+
+def read_json(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CostError(f"missing {path}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CostError(f"{path} is garbled: {error}") from None
+
+
+def read_baseline(path=BASELINE):
+    data = read_json(path)
+    runs = data.get("units")
+    if not isinstance(runs, dict) or not runs or not all(
+            isinstance(value, (int, float)) and value > 0 for value in runs.values()):
+        raise CostError(f"{path}: no reference units by run")
+    return data
+
+
+def report(folder, before, after, record, baseline=BASELINE, pending=PENDING):
+    """Print the cost table and the misses, write the record; True when every miss is pending."""
+    seconds = reference_seconds(read_json(before), read_json(after))
+    runs = bench_runs(folder)
+    measured = units(runs, seconds)
+    base = read_baseline(baseline)
+    verdict = judge(measured, base["units"])
+    print(f"cost in reference units, budget {RUN_MARGIN:g} times the baseline of commit {base['commit']} "
+          f"a run, {WHOLE_MARGIN:g} times its sum in all")
+    print(table(runs, measured, base["units"], seconds))
+    lines, failed = failures(verdict, pending_keys(pending))
+    for line in lines:
+        print(line)
+    print(f"cost {'FAIL' if failed else 'met'}: whole run {verdict['whole'][0]:.1f} of {verdict['whole'][1]:.1f} "
+          f"units, {len(verdict['over'])} run(s) over budget")
+    pathlib.Path(record).parent.mkdir(parents=True, exist_ok=True)
+    pathlib.Path(record).write_text(json.dumps({
+        "reference_s": {"before": read_json(before)["cpu_s"], "after": read_json(after)["cpu_s"], "mean": seconds},
+        "runs": {name: dict(runs[name], units=measured[name]) for name in runs},
+        "baseline": base, "whole": list(verdict["whole"]), "failed": failed,
+    }, indent=1) + "\n")
+    return not failed
+
+
+def baseline(folder, before, after, commit, output=BASELINE):
+    """Write the baseline file from one whole run of the baseline commit."""
+    seconds = reference_seconds(read_json(before), read_json(after))
+    measured = units(bench_runs(folder), seconds)
+    pathlib.Path(output).write_text(json.dumps({
+        "generated": "by python3 -m benches.cost baseline, from a whole sign-off run of the commit below "
+                     "timed between two runs of the reference deck",
+        "commit": commit, "reference_s": seconds, "units": {name: round(value, 4) for name, value in measured.items()},
+    }, indent=1) + "\n")
+
+
+# ---------------------------------------------------------------- command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.cost")
+    commands = parser.add_subparsers(dest="command", required=True)
+    timing = commands.add_parser("reference", help="time the reference deck")
+    timing.add_argument("output")
+    timing.add_argument("--repeats", type=int, default=REPEATS)
+    for name in ("report", "baseline"):
+        command = commands.add_parser(name)
+        command.add_argument("folder")
+        command.add_argument("--before", required=True)
+        command.add_argument("--after", required=True)
+        if name == "report":
+            command.add_argument("--record", required=True)
+            command.add_argument("--baseline", default=str(BASELINE))
+        else:
+            command.add_argument("--commit", required=True)
+            command.add_argument("--output", default=str(BASELINE))
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "reference":
+            with tempfile.TemporaryDirectory() as folder:
+                timing = time_reference(folder, arguments.repeats)
+            pathlib.Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
+            pathlib.Path(arguments.output).write_text(json.dumps(timing) + "\n")
+            print(f"reference deck: {timing['cpu_s']:.2f} CPU-seconds a run "
+                  f"({', '.join(f'{value:.2f}' for value in timing['runs'])})")
+        elif arguments.command == "report":
+            if not report(arguments.folder, arguments.before, arguments.after, arguments.record, arguments.baseline):
+                return 1
+        else:
+            baseline(arguments.folder, arguments.before, arguments.after, arguments.commit, arguments.output)
+    except (CostError, sim.SimError) as error:
+        print(f"cost: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
