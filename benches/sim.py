@@ -271,7 +271,7 @@ def bench_cpu_s():
 
 def report(figures):
     """Print the figures for signoff, with the bench's CPU time and ngspice's counts so far."""
-    print_figures(dict(figures, cpu_s=bench_cpu_s(), **COUNTS.figures()))
+    print_figures(dict(figures, **COUNTS.figures(), cpu_s=bench_cpu_s()))
 
 
 def main(function):
