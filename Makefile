@@ -64,12 +64,13 @@ wire_loads: setup netlists
 	$(PYTHON) -m benches.sweeps run wire_loads $(if $(BENCHES),--benches $(BENCHES))
 
 # tables of doc/datasheet.rst and README.md from the last whole run of .ci/run
-# RUN and RECORD name another run's folder and record, such as a clean clone's
+# RUN, RECORD and COST name another run's folder, record and cost record, such as a clean clone's
 RUN    ?= build/signoff/qpll
 RECORD ?= build/ci/run.json
+COST   ?= build/ci/cost.json
 .PHONY: datasheet
 datasheet:
-	$(PYTHON) -m benches.datasheet collect $(RUN) --record $(RECORD)
+	$(PYTHON) -m benches.datasheet collect $(RUN) --record $(RECORD) --cost $(COST)
 	$(PYTHON) -m benches.datasheet report
 
 clean:

@@ -8,15 +8,17 @@ import pathlib
 import re
 import tomllib
 
+from benches import cost
 from benches.sweeps import FIGURE_LINE, ROOT, read_table, read_values, simple_table
 
-RUN_FOLDER = pathlib.Path("build/signoff/qpll")
-RUN_RECORD = pathlib.Path("build/ci/run.json")
-DATA_FILE  = ROOT / "doc" / "data" / "signoff_run.json"
-LIMITS     = ROOT / "signoff" / "qpll.limits.toml"
-CONFIG     = ROOT / "signoff" / "qpll.toml"
-PENDING    = ROOT / "signoff" / "pending"
-CORNERS    = ["tt", "ss", "ff"]
+RUN_FOLDER  = pathlib.Path("build/signoff/qpll")
+RUN_RECORD  = pathlib.Path("build/ci/run.json")
+COST_RECORD = pathlib.Path("build/ci/cost.json")
+DATA_FILE   = ROOT / "doc" / "data" / "signoff_run.json"
+LIMITS      = ROOT / "signoff" / "qpll.limits.toml"
+CONFIG      = ROOT / "signoff" / "qpll.toml"
+PENDING     = ROOT / "signoff" / "pending"
+CORNERS     = ["tt", "ss", "ff"]
 
 SOURCES = ("model against schematic", "schematic", "model")
 BENCH_SOURCE = {"logic": "RTL", "flow": "routed logic"}
@@ -84,8 +86,32 @@ def fault_items(report):
     return [{"name": item["name"], "status": item["status"], "text": item["text"]} for item in faults["items"]]
 
 
-def collect(folder=RUN_FOLDER, record=RUN_RECORD, limits=LIMITS, config=CONFIG):
-    """One whole run's figures, verdicts, CPU and faults. Raises ValueError where a part is missing."""
+def cost_record(path):
+    """The cost record that benches.cost report wrote for the run."""
+    try:
+        record = cost.read_json(path)
+    except cost.CostError as error:
+        raise ValueError(str(error)) from None
+    if not isinstance(record, dict):
+        raise ValueError(f"{path}: not a cost record")
+    runs, baseline = record.get("runs"), record.get("baseline")
+    if not isinstance(runs, dict) or not runs:
+        raise ValueError(f"{path}: no runs")
+    for name, run in runs.items():
+        for key in ("units", "cpu_s"):
+            if not isinstance(run, dict) or not isinstance(run.get(key), (int, float)):
+                raise ValueError(f"{path}: run {name} has no {key}")
+    if not isinstance(baseline, dict) or "commit" not in baseline:
+        raise ValueError(f"{path}: no baseline commit")
+    if not isinstance(baseline.get("units"), dict):
+        raise ValueError(f"{path}: no baseline units")
+    if not isinstance(record.get("reference_s"), dict) or "mean" not in record["reference_s"]:
+        raise ValueError(f"{path}: no reference_s mean")
+    return record
+
+
+def collect(folder=RUN_FOLDER, record=RUN_RECORD, cost_file=COST_RECORD, limits=LIMITS, config=CONFIG):
+    """One whole run's figures, verdicts, cost and faults. Raises ValueError where a part is missing."""
     folder, record = pathlib.Path(folder), pathlib.Path(record)
     for path in (folder / "report.json", folder / "spec" / "values.csv", folder / "spec" / "table.md", record):
         if not path.is_file():
@@ -119,8 +145,8 @@ def collect(folder=RUN_FOLDER, record=RUN_RECORD, limits=LIMITS, config=CONFIG):
             "corners": row.get("corners", CORNERS), "stretch": bool(row.get("stretch")),
             "source": source_of(row), "by_corner": by_corner, "status": line["status"],
         })
-    return {"run": run, "verdict": report["verdict"], "rows": rows,
-            "printed": printed_figures(folder), "faults": fault_items(report)}
+    return {"run": run, "verdict": report["verdict"], "rows": rows, "printed": printed_figures(folder),
+            "faults": fault_items(report), "cost": cost_record(cost_file)}
 
 
 # ---------------------------------------------------------------- tables
@@ -163,35 +189,50 @@ def result_lines(data, locked, pending):
     return lines
 
 
-def cpu_lines(data):
-    """CPU-minutes of each bench at each corner; the faults' reruns summed by corner."""
-    benches, faults = {}, {corner: 0.0 for corner in CORNERS}
-    total = 0.0
-    unprinted = []
-    for run, figures in data["printed"].items():
-        seconds = figures.get("cpu_s")
-        if seconds is None:
-            # a run that stopped before its end prints no CPU
-            unprinted.append(run)
+def run_label(name):
+    """Sort key and table label of a run folder: benches before faults, then by bench and corner."""
+    parts = name.split("/")
+    if len(parts) < 3 or parts[-3] != "spec" or parts[-1] not in CORNERS:
+        raise ValueError(f"{name}: not a bench's run folder")
+    bench, corner = parts[-2], parts[-1]
+    fault = parts[1] if parts[0] == "faults" else ""
+    label = f"fault {fault}, {bench} {corner}" if fault else f"{bench} {corner}"
+    return (bool(fault), fault, bench, CORNERS.index(corner)), label
+
+
+def count(value):
+    return "" if value is None else f"{value:.0f}"
+
+
+def whole_count(runs, key):
+    values = [run[key] for run in runs.values() if key in run]
+    if not values:
+        return None
+    # equations are the whole run's largest deck; the other counts add up
+    return max(values) if key == "equations_max" else sum(values)
+
+
+def cost_table(data):
+    """Header and lines of each run's cost in reference units against its baseline, and the whole run."""
+    if "cost" not in data:
+        raise ValueError("the run data holds no cost record; collect the run again")
+    runs, baseline = data["cost"]["runs"], data["cost"]["baseline"]
+    header = [cell.format(commit=baseline["commit"]) for cell in COST_HEADER]
+    lines = []
+    for _, label, name in sorted(run_label(name) + (name,) for name in set(runs) | set(baseline["units"])):
+        base = baseline["units"].get(name)
+        budget = ["", ""] if base is None else [f"{base:.2f}", f"{base * cost.RUN_MARGIN:.2f}"]
+        if name not in runs:
+            lines.append([label] + budget + ["did not run"] + [""] * (1 + len(cost.COUNTED)))
             continue
-        parts = run.split("/")
-        if len(parts) < 3 or parts[-3] != "spec" or parts[-1] not in CORNERS:
-            raise ValueError(f"{run}: not a bench's run folder")
-        bench, corner = parts[-2], parts[-1]
-        total += seconds
-        if parts[0] == "faults":
-            faults[corner] += seconds / 60
-        else:
-            benches.setdefault(bench, {})[corner] = seconds / 60
-    lines = [[bench] + [f"{cpu[corner]:.1f}" if corner in cpu else "" for corner in CORNERS]
-             for bench, cpu in benches.items()]
-    lines.append(["faults"] + [f"{faults[corner]:.1f}" if faults[corner] else "" for corner in CORNERS])
-    if unprinted:
-        lines.append([f"not printed: {', '.join(unprinted)}", "", "", ""])
-        lines.append(["sum of the printed", "", "", f"{total / 60:.1f}"])
-    else:
-        lines.append(["sum", "", "", f"{total / 60:.1f}"])
-    return lines
+        run = runs[name]
+        lines.append([label] + budget + [f"{run['units']:.2f}", count(run["cpu_s"])]
+                     + [count(run.get(key)) for key in cost.COUNTED])
+    base_sum = sum(baseline["units"].values())
+    lines.append(["whole run", f"{base_sum:.1f}", f"{base_sum * cost.WHOLE_MARGIN:.1f}",
+                  f"{sum(run['units'] for run in runs.values()):.1f}"]
+                 + [count(whole_count(runs, key)) for key in ("cpu_s",) + cost.COUNTED])
+    return header, lines
 
 
 def start_lines(data):
@@ -264,7 +305,8 @@ def run_sentence(data):
 # ---------------------------------------------------------------- documents
 
 RESULT_HEADER = ["row", "limit", "tt", "ss", "ff", "bench, source", "status"]
-CPU_HEADER    = ["bench", "tt", "ss", "ff"]
+COST_HEADER   = ["run", "{commit}, units", "budget", "this run, units", "CPU-seconds", "Newton iterations",
+                 "accepted points", "equations, largest deck", "router iterations", "routed nets"]
 FAULT_HEADER  = ["fault", "check", "signoff says"]
 QUAD_OUTPUTS  = ("clk0", "clk90", "clk180", "clk270")
 QUAD_HEADER   = ["corner", "spacing error, deg", "systematic, deg"] + [f"duty {name}, %" for name in QUAD_OUTPUTS]
@@ -279,7 +321,7 @@ def sections(data, pending):
         "start codes": (START_HEADER, start_lines(data)),
         "quadrature": (QUAD_HEADER, quad_lines(data)),
         "flow": (FLOW_HEADER, flow_lines(data)),
-        "cpu": (CPU_HEADER, cpu_lines(data)),
+        "cpu": cost_table(data),
         "faults": (FAULT_HEADER, fault_lines(data)),
     }
 
@@ -323,10 +365,11 @@ def main(argv=None):
     take = commands.add_parser("collect", help="record the last whole run in doc/data/signoff_run.json")
     take.add_argument("folder", nargs="?", default=str(RUN_FOLDER))
     take.add_argument("--record", default=str(RUN_RECORD))
+    take.add_argument("--cost", default=str(COST_RECORD))
     commands.add_parser("report", help="regenerate the tables of doc/datasheet.rst and README.md")
     args = parser.parse_args(argv)
     if args.command == "collect":
-        data = collect(args.folder, args.record)
+        data = collect(args.folder, args.record, args.cost)
         DATA_FILE.write_text(json.dumps(data, indent=1) + "\n")
     else:
         report()

@@ -12,8 +12,8 @@ from benches import datasheet
 CASES = pathlib.Path(__file__).parent / "cases" / "datasheet"
 
 
-def collect(folder=CASES / "run", record=CASES / "run.json"):
-    return datasheet.collect(folder, record, CASES / "limits.toml", CASES / "config.toml")
+def collect(folder=CASES / "run", record=CASES / "run.json", cost=CASES / "cost.json"):
+    return datasheet.collect(folder, record, cost, CASES / "limits.toml", CASES / "config.toml")
 
 
 def row(data, name):
@@ -24,7 +24,13 @@ def row(data, name):
 def run_copy(tmp_path):
     shutil.copytree(CASES / "run", tmp_path / "run")
     shutil.copy(CASES / "run.json", tmp_path / "run.json")
+    shutil.copy(CASES / "cost.json", tmp_path / "cost.json")
     return tmp_path
+
+
+def cost_line(label):
+    _, lines = datasheet.cost_table(collect())
+    return next(line for line in lines if line[0] == label)
 
 
 # ---------------------------------------------------------------- worst at each corner
@@ -83,17 +89,55 @@ def test_source_is_the_last_part_of_the_closing_parentheses():
             datasheet.source_of({"name": "x", "figure": "osc.x", "about": about})
 
 
-# ---------------------------------------------------------------- CPU and faults
+# ---------------------------------------------------------------- cost
 
-def test_cpu_minutes_take_each_log_last_figure():
-    lines = datasheet.cpu_lines(collect())
-    assert lines[1] == ["loop", "0.1", "0.1", "0.1"]
-    assert lines[2] == ["osc", "2.0", "1.0", ""]
-    assert lines[0] == ["flow", "10.0", "", ""]
-    assert lines[3] == ["quad", "1.0", "1.0", "1.0"]
-    assert lines[4] == ["faults", "1.5", "", ""]
-    assert lines[5] == ["sum", "", "", "17.8"]
+def test_cost_header_names_the_baseline_commit():
+    header, _ = datasheet.cost_table(collect())
+    assert header[:5] == ["run", "4c99de8, units", "budget", "this run, units", "CPU-seconds"]
 
+
+def test_cost_lines_go_by_bench_then_corner_with_the_faults_last():
+    _, lines = datasheet.cost_table(collect())
+    assert [line[0] for line in lines] == [
+        "flow tt", "loop tt", "loop ss", "loop ff", "osc tt", "osc ss", "osc ff", "quad tt", "quad ss", "quad ff",
+        "fault slow_ring, osc tt", "whole run"]
+
+
+def test_cost_line_keeps_each_count_in_its_column():
+    _, lines = datasheet.cost_table(collect())
+    assert lines[0] == ["flow tt", "50.00", "62.50", "60.00", "600", "", "", "", "4", "2203"]
+    assert lines[2] == ["loop ss", "40.00", "50.00", "45.00", "450", "1874000", "468000", "1405", "", ""]
+    assert lines[3] == ["loop ff", "38.00", "47.50", "42.00", "420", "1731000", "437000", "1405", "", ""]
+    assert lines[10] == ["fault slow_ring, osc tt", "8.00", "10.00", "9.00", "90", "298000", "74000", "212", "", ""]
+
+
+def test_cost_lines_do_not_follow_the_record_order():
+    record = json.loads((CASES / "cost.json").read_text())
+    forward = datasheet.cost_table({"cost": record})
+    record["runs"] = dict(reversed(record["runs"].items()))
+    record["baseline"]["units"] = dict(reversed(record["baseline"]["units"].items()))
+    assert datasheet.cost_table({"cost": record}) == forward
+
+
+def test_run_without_baseline_has_no_budget():
+    assert cost_line("quad ff") == ["quad ff", "", "", "6.00", "60", "249000", "60500", "388", "", ""]
+
+
+def test_baseline_run_that_did_not_run_is_named():
+    assert cost_line("osc ff") == ["osc ff", "5.20", "6.50", "did not run", "", "", "", "", "", ""]
+
+
+def test_whole_run_sums_every_run_and_takes_the_largest_deck():
+    _, lines = datasheet.cost_table(collect())
+    assert lines[-1] == ["whole run", "204.6", "306.9", "231.0", "2310", "7067000", "1770500", "1405", "4", "2203"]
+
+
+def test_cost_table_without_a_cost_record_fails():
+    with pytest.raises(ValueError, match="cost record"):
+        datasheet.cost_table({"run": {}})
+
+
+# ---------------------------------------------------------------- bench figures and faults
 
 def test_start_codes_keep_each_n_apart():
     lines = datasheet.start_lines(collect())
@@ -107,12 +151,6 @@ def test_start_code_not_printed_fails(run_copy):
     with pytest.raises(ValueError, match="code_n12"):
         datasheet.start_lines(collect(run_copy / "run", run_copy / "run.json"))
 
-
-def test_a_log_without_cpu_is_named_and_left_out_of_the_sum(run_copy):
-    (run_copy / "run" / "spec" / "osc" / "ss" / "command.log").write_text("osc ss: fmax_ghz=4.9\n")
-    lines = datasheet.cpu_lines(collect(run_copy / "run", run_copy / "run.json"))
-    assert lines[-2][0] == "not printed: spec/osc/ss"
-    assert lines[-1] == ["sum of the printed", "", "", "16.8"]
 
 def test_quadrature_keeps_each_output_in_its_column():
     lines = datasheet.quad_lines(collect())
@@ -152,10 +190,37 @@ def test_missing_run_file_fails(run_copy, name):
         collect(run_copy / "run", run_copy / "run.json")
 
 
-def test_missing_run_record_fails(run_copy):
-    (run_copy / "run.json").unlink()
+@pytest.mark.parametrize("name", ["run.json", "cost.json"])
+def test_missing_record_fails(run_copy, name):
+    (run_copy / name).unlink()
     with pytest.raises(ValueError, match="missing"):
-        collect(run_copy / "run", run_copy / "run.json")
+        collect(run_copy / "run", run_copy / "run.json", run_copy / "cost.json")
+
+
+@pytest.mark.parametrize("text", ["{", "[]"])
+def test_garbled_cost_record_fails(run_copy, text):
+    (run_copy / "cost.json").write_text(text)
+    with pytest.raises(ValueError, match="garbled|not a cost record"):
+        collect(run_copy / "run", run_copy / "run.json", run_copy / "cost.json")
+
+
+@pytest.mark.parametrize("keys, words", [
+    (["runs"], "no runs"),
+    (["runs", "spec/osc/tt", "units"], "spec/osc/tt has no units"),
+    (["baseline"], "no baseline commit"),
+    (["baseline", "commit"], "no baseline commit"),
+    (["baseline", "units"], "no baseline units"),
+    (["reference_s", "mean"], "no reference_s mean"),
+])
+def test_cost_record_without_a_part_fails(run_copy, keys, words):
+    record = json.loads((run_copy / "cost.json").read_text())
+    part = record
+    for key in keys[:-1]:
+        part = part[key]
+    del part[keys[-1]]
+    (run_copy / "cost.json").write_text(json.dumps(record))
+    with pytest.raises(ValueError, match=words):
+        collect(run_copy / "run", run_copy / "run.json", run_copy / "cost.json")
 
 
 def test_garbled_values_line_fails(run_copy):
