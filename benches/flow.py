@@ -47,14 +47,18 @@ def read_results(text, source):
     return values
 
 
+def finished_route(log_text):
+    if "Complete detail routing" not in log_text:
+        raise FlowError("the detailed router did not finish")
+
+
 def route_violations(log_text, report_text):
     """Violations left by the detailed router's last iteration.
 
     The count in the router's log must agree with the entries of its DRC
     report, which the router rewrites at every run.
     """
-    if "Complete detail routing" not in log_text:
-        raise FlowError("the detailed router did not finish")
+    finished_route(log_text)
     counts = re.findall(r"Number of violations\s*=\s*(\S+?)\.?\s*$", log_text, re.MULTILINE)
     if not counts:
         raise FlowError("the detailed router's log has no count of violations")
@@ -65,6 +69,38 @@ def route_violations(log_text, report_text):
     if entries != count:
         raise FlowError(f"the router's log gives {count} violations, its report {entries}")
     return count
+
+
+def router_iterations(log_text):
+    """Iterations the detailed router ran, its guides and stubborn tiles passes included."""
+    finished_route(log_text)
+    heads = re.findall(r"^\[INFO DRT-0195\](.*)$", log_text, re.MULTILINE)
+    if not heads:
+        raise FlowError("the detailed router's log has no iterations")
+    for number, head in enumerate(heads):
+        match = re.fullmatch(r" Start (\d+)(?:st|nd|rd|th) [a-z ]+ iteration\.\s*", head)
+        if not match:
+            raise FlowError(f"garbled iteration {head.strip()!r}")
+        if int(match.group(1)) != number:
+            raise FlowError(f"the router's iteration {number} is logged as {head.strip()!r}")
+    return len(heads)
+
+
+def routed_nets(log_text):
+    """Nets of the design as the detailed router read it before routing.
+
+    One-pin nets are counted too, so the global router's count of routed
+    nets in its own log is a few lower.
+    """
+    finished_route(log_text)
+    counts = re.findall(r"^Number of nets:\s*(\S+)\s*$", log_text, re.MULTILINE)
+    if len(counts) != 1:
+        raise FlowError(f"the detailed router's log has {len(counts)} counts of nets, not one")
+    if not counts[0].isdigit():
+        raise FlowError(f"garbled count of nets {counts[0]!r}")
+    if int(counts[0]) == 0:
+        raise FlowError("the detailed router read no nets")
+    return int(counts[0])
 
 
 def slack_figures(results):
@@ -138,10 +174,11 @@ def bench(folder):
             raise FlowError(f"the flow left no {path.name}")
     results = {corner: time_corner(folder, corner, libraries[corner]) for corner in CORNERS}
 
-    violations = route_violations(read_file(WORK / "logs" / STAGE / "5_2_route.log"),
-                                  read_file(WORK / "reports" / STAGE / "5_route_drc.rpt"))
+    route_log = read_file(WORK / "logs" / STAGE / "5_2_route.log")
+    violations = route_violations(route_log, read_file(WORK / "reports" / STAGE / "5_route_drc.rpt"))
 
-    figures = dict(slack_figures(results), route_violations=violations)
+    figures = dict(slack_figures(results), route_violations=violations,
+                   router_iterations=router_iterations(route_log), routed_nets=routed_nets(route_log))
     figures["cells"] = int(results["slow"]["cells"])
     figures["area_um2"] = results["slow"]["area_um2"]
     figures["core_area_um2"] = results["slow"]["core_um2"]

@@ -14,6 +14,10 @@ def case(name):
     return (CASES / name).read_text()
 
 
+def case_without(name, part):
+    return "\n".join(line for line in case(name).splitlines() if part not in line)
+
+
 def corner(setup_ps, hold_ps):
     return {"setup_slack_ps": setup_ps, "hold_slack_ps": hold_ps,
             "cells": 3481, "area_um2": 397.4, "core_um2": 780.9}
@@ -74,6 +78,7 @@ def test_worst_corner_is_taken_in_either_order(order):
 
 def test_clean_route_counts_the_last_iteration():
     assert flow.route_violations(case("route_clean.log"), "") == 0
+    assert flow.route_violations(case("route_whole.log"), "") == 0
 
 
 def test_violations_left_agree_with_the_report():
@@ -93,7 +98,7 @@ def test_unfinished_route_fails():
 
 
 def test_route_log_without_a_count_fails():
-    text = "\n".join(line for line in case("route_clean.log").splitlines() if "Number of" not in line)
+    text = case_without("route_clean.log", "Number of")
     with pytest.raises(flow.FlowError, match="no count"):
         flow.route_violations(text, "")
 
@@ -102,6 +107,71 @@ def test_garbled_count_fails():
     text = case("route_clean.log").replace("Number of violations = 0.", "Number of violations = O.")
     with pytest.raises(flow.FlowError, match="garbled"):
         flow.route_violations(text, "")
+
+
+# ---------------------------------------------------------------- router's effort
+
+def test_every_kind_of_iteration_is_counted():
+    assert flow.router_iterations(case("route_whole.log")) == 6
+    assert flow.router_iterations(case("route_clean.log")) == 4
+
+
+def test_iterations_are_counted_from_their_heads_alone():
+    text = case_without("route_whole.log", "Completing")
+    text = text.replace("[INFO DRT-0199]   Number of violations = 405.\n", "")
+    assert flow.router_iterations(text) == 6
+
+
+def test_iterations_of_an_unfinished_route_fail():
+    with pytest.raises(flow.FlowError, match="did not finish"):
+        flow.router_iterations(case("route_cut.log"))
+
+
+def test_route_log_without_iterations_fails():
+    text = case_without("route_whole.log", "DRT-0195")
+    with pytest.raises(flow.FlowError, match="no iterations"):
+        flow.router_iterations(text)
+
+
+@pytest.mark.parametrize("reader, line, garbled", [
+    (flow.router_iterations, "Start 5th stubborn", "Start 5h stubborn"),
+    (flow.router_iterations, "4th guides tiles iteration.", "4th guides tiles iter"),
+    (flow.routed_nets, "2580", "25BO"),
+    (flow.routed_nets, "2580", "2580."),
+])
+def test_garbled_iteration_or_count_of_nets_fails(reader, line, garbled):
+    with pytest.raises(flow.FlowError, match="garbled"):
+        reader(case("route_whole.log").replace(line, garbled))
+
+
+def test_iteration_lost_from_the_log_fails():
+    text = case_without("route_whole.log", "Start 2nd")
+    with pytest.raises(flow.FlowError, match="iteration 2 is logged as 'Start 3rd"):
+        flow.router_iterations(text)
+
+
+def test_nets_are_read_from_the_design_summary():
+    assert flow.routed_nets(case("route_whole.log")) == 2580
+
+
+def test_route_log_without_a_count_of_nets_fails():
+    text = case("route_whole.log").replace("Number of nets:", "Number of net:")
+    with pytest.raises(flow.FlowError, match="0 counts of nets"):
+        flow.routed_nets(text)
+    with pytest.raises(flow.FlowError, match="0 counts of nets"):
+        flow.routed_nets(case("route_clean.log"))
+
+
+def test_second_count_of_nets_fails():
+    text = case("route_whole.log").replace("Number of snets:", "Number of nets:")
+    with pytest.raises(flow.FlowError, match="2 counts of nets"):
+        flow.routed_nets(text)
+
+
+def test_design_without_nets_fails():
+    text = case("route_whole.log").replace("2580", "0")
+    with pytest.raises(flow.FlowError, match="no nets"):
+        flow.routed_nets(text)
 
 
 # ---------------------------------------------------------------- power
