@@ -8,6 +8,7 @@ import os
 import pathlib
 import sys
 import tempfile
+import tomllib
 from types import SimpleNamespace
 
 from benches import sim
@@ -16,6 +17,7 @@ from benches.sweeps import FIGURE_LINE, ROOT
 REFERENCE      = ROOT / "tests" / "cases" / "cost" / "reference.sp"
 MODELS         = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice/7nm_TT.pm"
 BASELINE       = ROOT / "doc" / "data" / "cost_baseline.json"
+GROWN          = ROOT / "doc" / "data" / "cost_grown.toml"
 PENDING        = ROOT / "signoff" / "pending"
 REPEATS        = 3
 RUN_MARGIN     = 1.25      # a bench and corner over its baseline
@@ -103,21 +105,24 @@ def units(runs, seconds):
     return {name: run["cpu_s"] / seconds for name, run in runs.items()}
 
 
-def judge(measured, baseline):
-    """Runs over budget, runs without one and baseline runs that did not run, and the whole run's figure.
+def judge(measured, baseline, grown=None):
+    """Runs over budget, runs without one and budgeted runs that did not run, and the whole run's figure.
 
-    measured and baseline hold reference units by run folder. A run's budget
-    is its baseline times RUN_MARGIN, the whole run's the baseline's sum
-    times WHOLE_MARGIN.
+    measured and baseline hold reference units by run folder, and grown the
+    figures of runs whose decks grew after the baseline, which stand in for
+    theirs. A run's budget is its figure times RUN_MARGIN; the whole run's
+    stays the baseline's sum times WHOLE_MARGIN.
     """
     if not baseline:
         raise CostError("the baseline holds no run")
-    over = {name: (value, baseline[name] * RUN_MARGIN) for name, value in measured.items()
-            if name in baseline and value > baseline[name] * RUN_MARGIN}
-    unbudgeted = sorted(set(measured) - set(baseline))
-    missing = sorted(set(baseline) - set(measured))
+    figures = dict(baseline, **(grown or {}))
+    budgets = {name: value * RUN_MARGIN for name, value in figures.items()}
+    over = {name: (value, budgets[name]) for name, value in measured.items()
+            if name in budgets and value > budgets[name]}
+    unbudgeted = sorted(set(measured) - set(budgets))
+    missing = sorted(set(budgets) - set(measured))
     whole = (sum(measured.values()), sum(baseline.values()) * WHOLE_MARGIN)
-    return {"over": over, "unbudgeted": unbudgeted, "missing": missing, "whole": whole}
+    return {"over": over, "unbudgeted": unbudgeted, "missing": missing, "whole": whole, "budgets": budgets}
 
 
 def pending_keys(path=PENDING):
@@ -147,15 +152,17 @@ def failures(verdict, pending):
 
 # ---------------------------------------------------------------- report
 
-def table(runs, measured, baseline, seconds):
+def table(runs, measured, baseline, budgets, seconds):
     """Text table of each run's CPU, reference units, budget and counts."""
     header = ["run", "CPU s", "units", "baseline", "budget", "Newton it.", "accepted pts", "equations",
               "router it.", "routed nets"]
     lines = []
     for name in sorted(runs):
-        run, base = runs[name], baseline.get(name)
+        run, base, budget = runs[name], baseline.get(name), budgets.get(name)
+        grown = budget is not None and (base is None or abs(budget - base * RUN_MARGIN) > 1e-9)
         lines.append([name, f"{run['cpu_s']:.0f}", f"{measured[name]:.2f}",
-                      "" if base is None else f"{base:.2f}", "" if base is None else f"{base * RUN_MARGIN:.2f}"]
+                      "" if base is None else f"{base:.2f}",
+                      "" if budget is None else f"{budget:.2f}{' grown' if grown else ''}"]
                      + [f"{run[key]:.0f}" if key in run else "" for key in COUNTED])
     lines.append(["whole run", f"{sum(run['cpu_s'] for run in runs.values()):.0f}",
                   f"{sum(measured.values()):.1f}", f"{sum(baseline.values()):.1f}",
@@ -187,16 +194,43 @@ def read_baseline(path=BASELINE):
     return data
 
 
-def report(folder, before, after, record, baseline=BASELINE, pending=PENDING):
+def read_grown(path=GROWN):
+    """Figures of runs whose decks grew after the baseline, each with the run and note that give it."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CostError(f"missing {path}")
+    try:
+        entries = tomllib.loads(path.read_text()).get("run", [])
+    except tomllib.TOMLDecodeError as error:
+        raise CostError(f"{path} is garbled: {error}") from None
+    grown = {}
+    for entry in entries:
+        name, units = entry.get("name"), entry.get("units")
+        if not isinstance(name, str) or not isinstance(units, (int, float)) or not units > 0:
+            raise CostError(f"{path}: an entry without a run or its units")
+        if not all(isinstance(entry.get(key), str) and entry[key] for key in ("commit", "note", "reason")):
+            raise CostError(f"{path}: {name} names no commit, note or reason")
+        if name in grown:
+            raise CostError(f"{path}: {name} twice")
+        grown[name] = entry
+    return grown
+
+
+def report(folder, before, after, record, baseline=BASELINE, pending=PENDING, grown=GROWN):
     """Print the cost table and the misses, write the record; True when every miss is pending."""
     seconds = reference_seconds(read_json(before), read_json(after))
     runs = bench_runs(folder)
     measured = units(runs, seconds)
     base = read_baseline(baseline)
-    verdict = judge(measured, base["units"])
+    changes = read_grown(grown)
+    verdict = judge(measured, base["units"], {name: entry["units"] for name, entry in changes.items()})
     print(f"cost in reference units, budget {RUN_MARGIN:g} times the baseline of commit {base['commit']} "
-          f"a run, {WHOLE_MARGIN:g} times its sum in all")
-    print(table(runs, measured, base["units"], seconds))
+          f"a run, or the figure of a run whose deck grew since, and {WHOLE_MARGIN:g} times the baseline's "
+          f"sum in all")
+    print(table(runs, measured, base["units"], verdict["budgets"], seconds))
+    for name, entry in sorted(changes.items()):
+        print(f"grown  {name}: {entry['units']:.2f} units in the run of commit {entry['commit']}, "
+              f"Design failures, note {entry['note']}")
     lines, failed = failures(verdict, pending_keys(pending))
     for line in lines:
         print(line)
@@ -206,7 +240,8 @@ def report(folder, before, after, record, baseline=BASELINE, pending=PENDING):
     pathlib.Path(record).write_text(json.dumps({
         "reference_s": {"before": read_json(before)["cpu_s"], "after": read_json(after)["cpu_s"], "mean": seconds},
         "runs": {name: dict(runs[name], units=measured[name]) for name in runs},
-        "baseline": base, "whole": list(verdict["whole"]), "failed": failed,
+        "baseline": base, "budgets": verdict["budgets"], "grown": changes,
+        "whole": list(verdict["whole"]), "failed": failed,
     }, indent=1) + "\n")
     return not failed
 
@@ -238,6 +273,7 @@ def main(argv=None):
         if name == "report":
             command.add_argument("--record", required=True)
             command.add_argument("--baseline", default=str(BASELINE))
+            command.add_argument("--grown", default=str(GROWN))
         else:
             command.add_argument("--commit", required=True)
             command.add_argument("--output", default=str(BASELINE))
@@ -251,7 +287,8 @@ def main(argv=None):
             print(f"reference deck: {timing['cpu_s']:.2f} CPU-seconds a run "
                   f"({', '.join(f'{value:.2f}' for value in timing['runs'])})")
         elif arguments.command == "report":
-            if not report(arguments.folder, arguments.before, arguments.after, arguments.record, arguments.baseline):
+            if not report(arguments.folder, arguments.before, arguments.after, arguments.record, arguments.baseline,
+                          grown=arguments.grown):
                 return 1
         else:
             baseline(arguments.folder, arguments.before, arguments.after, arguments.commit, arguments.output)

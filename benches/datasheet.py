@@ -105,6 +105,8 @@ def cost_record(path):
         raise ValueError(f"{path}: no baseline commit")
     if not isinstance(baseline.get("units"), dict):
         raise ValueError(f"{path}: no baseline units")
+    if not isinstance(record.get("budgets"), dict):
+        raise ValueError(f"{path}: no budgets")
     if not isinstance(record.get("reference_s"), dict) or "mean" not in record["reference_s"]:
         raise ValueError(f"{path}: no reference_s mean")
     return record
@@ -216,12 +218,15 @@ def cost_table(data):
     """Header and lines of each run's cost in reference units against its baseline, and the whole run."""
     if "cost" not in data:
         raise ValueError("the run data holds no cost record; collect the run again")
-    runs, baseline = data["cost"]["runs"], data["cost"]["baseline"]
+    runs, baseline, budgets = data["cost"]["runs"], data["cost"]["baseline"], data["cost"]["budgets"]
+    grown = data["cost"].get("grown", {})
     header = [cell.format(commit=baseline["commit"]) for cell in COST_HEADER]
     lines = []
-    for _, label, name in sorted(run_label(name) + (name,) for name in set(runs) | set(baseline["units"])):
-        base = baseline["units"].get(name)
-        budget = ["", ""] if base is None else [f"{base:.2f}", f"{base * cost.RUN_MARGIN:.2f}"]
+    for _, label, name in sorted(run_label(name) + (name,) for name in set(runs) | set(budgets)):
+        base, limit = baseline["units"].get(name), budgets.get(name)
+        budget = ["" if base is None else f"{base:.2f}", "" if limit is None else f"{limit:.2f}"]
+        if name in grown:
+            budget[1] += f" (grown, note {grown[name]['note']})"
         if name not in runs:
             lines.append([label] + budget + ["did not run"] + [""] * (1 + len(cost.COUNTED)))
             continue

@@ -111,16 +111,65 @@ def test_garbled_baseline_fails(tmp_path, text):
         cost.read_baseline(path)
 
 
+def test_a_grown_run_takes_its_own_figure_and_leaves_the_whole_budget():
+    grown = cost.read_grown(CASES / "grown.toml")
+    assert list(grown) == [FAULT] and grown[FAULT]["note"] == "3.20"
+    baseline = cost.read_baseline(CASES / "baseline.json")["units"]
+    verdict = cost.judge(cost.units(cost.bench_runs(CASES / "run"), 12.0), baseline,
+                         {name: entry["units"] for name, entry in grown.items()})
+    assert verdict["over"] == {}
+    assert verdict["budgets"][FAULT] == pytest.approx(1.25 * 8.5)
+    assert verdict["budgets"][LOOP] == pytest.approx(1.25 * 40.0)
+    assert verdict["whole"] == (pytest.approx(95.0), pytest.approx(1.5 * 83.5))
+
+
+def test_a_new_deck_is_budgeted_by_its_grown_figure():
+    verdict = cost.judge({"a": 1.0, "new": 2.0}, {"a": 1.0}, {"new": 1.5})
+    assert verdict["unbudgeted"] == [] and verdict["over"] == {"new": (2.0, 1.875)}
+    assert verdict["whole"] == (3.0, 1.5)
+
+
+@pytest.mark.parametrize("text", [
+    "[[run]]\nname = 'a'\nunits = 1.0\ncommit = 'x'\nnote = '1.1'\n",
+    "[[run]]\nname = 'a'\nunits = 0\ncommit = 'x'\nnote = '1.1'\nreason = 'r'\n",
+    "[[run]]\nunits = 1.0\ncommit = 'x'\nnote = '1.1'\nreason = 'r'\n",
+    "[[run]]\nname = 'a'\nunits = 1.0\ncommit = 'x'\nnote = '1.1'\nreason = 'r'\n" * 2,
+    "[[run]\nname = 'a'\n",
+])
+def test_garbled_or_unexplained_grown_entry_fails(tmp_path, text):
+    path = tmp_path / "grown.toml"
+    path.write_text(text)
+    with pytest.raises(cost.CostError):
+        cost.read_grown(path)
+
+
+def test_missing_grown_file_fails(tmp_path):
+    with pytest.raises(cost.CostError):
+        cost.read_grown(tmp_path / "grown.toml")
+
+
 def test_report_fails_on_a_run_over_budget_and_writes_its_record(tmp_path, capsys):
     pending = tmp_path / "pending"
     pending.write_text("# rows\nqpll:spec:duty_cycle  not built\n")
     record = tmp_path / "cost.json"
     assert not cost.report(CASES / "run", CASES / "before.json", CASES / "after.json", record,
-                           CASES / "baseline.json", pending)
+                           CASES / "baseline.json", pending, CASES / "none_grown.toml")
     out = capsys.readouterr().out
     assert f"over  {FAULT}: 10.00 units, budget 9.38" in out
     data = json.loads(record.read_text())
     assert data["failed"] and data["runs"][LOOP]["units"] == pytest.approx(45.0)
+    assert data["budgets"][FAULT] == pytest.approx(9.375) and data["grown"] == {}
     pending.write_text(f"cost:{FAULT}  a deck that grew\n")
     assert cost.report(CASES / "run", CASES / "before.json", CASES / "after.json", record,
-                       CASES / "baseline.json", pending)
+                       CASES / "baseline.json", pending, CASES / "none_grown.toml")
+
+
+def test_report_passes_a_grown_run_and_names_its_note(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    record = tmp_path / "cost.json"
+    assert cost.report(CASES / "run", CASES / "before.json", CASES / "after.json", record,
+                       CASES / "baseline.json", pending, CASES / "grown.toml")
+    out = capsys.readouterr().out
+    assert f"grown  {FAULT}: 8.50 units in the run of commit def5678, Design failures, note 3.20" in out
+    assert json.loads(record.read_text())["budgets"][FAULT] == pytest.approx(10.625)

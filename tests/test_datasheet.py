@@ -127,6 +127,16 @@ def test_baseline_run_that_did_not_run_is_named():
     assert cost_line("osc ff") == ["osc ff", "5.20", "6.50", "did not run", "", "", "", "", "", ""]
 
 
+def test_grown_run_takes_its_own_budget_and_names_its_note():
+    record = json.loads((CASES / "cost.json").read_text())
+    record["budgets"]["spec/loop/ss"] = 56.25
+    record["grown"] = {"spec/loop/ss": {"units": 45.0, "commit": "def5678", "note": "5.22", "reason": "r"}}
+    _, lines = datasheet.cost_table({"cost": record})
+    line = next(line for line in lines if line[0] == "loop ss")
+    assert line[:4] == ["loop ss", "40.00", "56.25 (grown, note 5.22)", "45.00"]
+    assert lines[-1][1:3] == ["204.6", "306.9"]
+
+
 def test_whole_run_sums_every_run_and_takes_the_largest_deck():
     _, lines = datasheet.cost_table(collect())
     assert lines[-1] == ["whole run", "204.6", "306.9", "231.0", "2310", "7067000", "1770500", "1405", "4", "2203"]
@@ -211,6 +221,7 @@ def test_garbled_cost_record_fails(run_copy, text):
     (["baseline", "commit"], "no baseline commit"),
     (["baseline", "units"], "no baseline units"),
     (["reference_s", "mean"], "no reference_s mean"),
+    (["budgets"], "no budgets"),
 ])
 def test_cost_record_without_a_part_fails(run_copy, keys, words):
     record = json.loads((run_copy / "cost.json").read_text())

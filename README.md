@@ -330,14 +330,21 @@ list. That is not a sign-off.
 
 Two commands do all the set-up on a fresh machine. The first runs the whole
 transistor acquisition from the preset at tt, N = 12 and 19, with the band
-and code from the calibration rules (about 80 CPU-minutes), and leaves
-lock.png and spectrum.png in build/signoff/qpll.sim.loop/spec/loop/tt. The
-second runs the tests.
+and code from the calibration rules, and once locked steps the reference by
+0.1 ns (about 80 CPU-minutes). It leaves lock.png and spectrum.png in
+build/signoff/qpll.sim.loop/spec/loop/tt. The second runs the tests.
 
 ```
 make loop
 make test
 ```
+
+`make loop` is `signoff sim` of the loop bench on that acquisition, and it
+exits with signoff's own status. Every row of the loop bench is judged
+there: lock, drift and spur over the 16 reference cycles before the step,
+the release, the power, and the counts, signs and the model's agreement
+over the cycles around the step. A zero exit means that every one was met.
+`CORNER=ss` or `ff` runs another corner.
 
 `make logic` runs the logic's bench, `make flow` the logic's flow and its
 bench, `make datasheet` the tables of doc/datasheet.rst and this file from
