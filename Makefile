@@ -25,7 +25,7 @@ signoff: setup netlists
 	signoff run signoff/qpll.toml
 
 # whole transistor acquisition from the preset, N = 12 and 19 side by side, at CORNER
-# (tt unless set), ending with the 0.1 ns reference step once locked; about 80
+# (tt unless set), ending with the 0.1 ns reference step once locked; about 40
 # CPU-minutes at tt, progress printed every 30 s. Exits with signoff's verdict.
 CORNER   ?= tt
 LOOP_DIR := build/signoff/qpll.sim.loop/spec/loop/$(CORNER)

@@ -210,8 +210,8 @@ def whole_count(runs, key):
     values = [run[key] for run in runs.values() if key in run]
     if not values:
         return None
-    # equations are the whole run's largest deck; the other counts add up
-    return max(values) if key == "equations_max" else sum(values)
+    # equations and nets are the whole run's largest; the other counts add up
+    return max(values) if key in ("equations_max", "routed_nets") else sum(values)
 
 
 def cost_table(data):

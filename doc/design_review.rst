@@ -204,7 +204,8 @@ finding, its severity, the fix and what covers it now.
      - high
      - Each bench cut to its share of 160 CPU-minutes; the loop in two runs
        (behavioural settling run and ten transistor cycles); no agree bench.
-     - .ci/run prints each bench's CPU at each corner and the sum.
+     - .ci/run prints each bench run's CPU in reference units against its
+       budget, and the whole run's figure (H1, I1 below).
    * - D6
      - The pump's "replica" was a follower on the dump node, with 7.5 to
        9.6% up/down mismatch and up to 27.7 ps of static phase error.
@@ -246,9 +247,9 @@ finding, its severity, the fix and what covers it now.
      - bandsel trims once per seed and starts each decision from the saved
        trimmed state; the divider runs once per N; pfdcp runs one sweep per
        code; the osc bench steps vctrl within one run per band.
-     - .ci/run's CPU table and sum. The logic's flow bench takes about
-       13.5 CPU-minutes, inside the 15 a bench and over its share of 10,
-       which the pending list names as out of reach (failures 9.2).
+     - .ci/run's cost table in reference units (I1 below). The flow's
+       share of 10 CPU-minutes left the pending list when cost became a
+       ratio (failures 9.2 and 9.3).
    * - E5
      - At ss the fast-end band step is near 10%, so lock could fall on the
        knee or below the floor, and a detector that allowed one count
@@ -590,6 +591,38 @@ each finding of that review, its severity, the fix and what covers it now.
      - Severity
      - Fix
      - Covered by
+   * - H1
+     - Cost was judged in CPU-seconds, which moved 1.3 to 2.3 times between
+       runs of the same code (146 and 217 CPU-minutes for commits 670a9f7
+       and 1141487, 92.0 for 4c99de8 on a quiet host), so the pending
+       list's flow_cpu and cpu_budget described the host and sent work into
+       time the host had added.
+     - medium
+     - Cost is a ratio measured in one run (I1 below): each bench's CPU
+       over that of a fixed reference deck timed before and after the
+       benches, with ngspice's counts and the router's passes printed
+       beside it. flow_cpu and cpu_budget are off the pending list.
+     - .ci/run's cost table (``python3 -m benches.cost report``), with
+       tests/test_cost.py, tests/test_sim.py (counts) and
+       tests/test_flow.py (router passes and nets). The baseline is the
+       run of commit 4c99de8 (doc/data/cost_baseline.json). The sign-off
+       run of commit 06d1f83 on the same host found pfdcp, bandsel, divider
+       and the flow over it, each grown since (failures 2.9, 3.19, 4.20 and
+       9.3), and that of commit 79b698e met every budget (datasheet,
+       section 12.1).
+   * - H2
+     - In its acquisition mode the loop bench made no core-cycle rows, so
+       ``signoff sim`` failed there every time, and ``make loop`` returned
+       0 whenever the log held lock_error_ps, met or not.
+     - medium
+     - Once locked, the acquisition steps the reference by 0.1 ns, and the
+       counts, signs and the model's agreement are judged over eight cycles
+       of real lock and the eight after the step. The target exits with
+       signoff's status, with no grep after it (failures 5.22).
+     - ``make loop`` at tt on commit da5f750 met every row of the loop
+       bench and exited 0 (datasheet, section 6.4). tests/test_loop.py
+       holds the acquisition's step edges, the lock window before the step
+       and the cycles judged after it.
    * - H3
      - The bandwidth and phase-margin rows came from a continuous loop gain
        with a half-period delay for the sampling, which put the bandwidth
@@ -630,3 +663,37 @@ each finding of that review, its severity, the fix and what covers it now.
        commit bcf972c made and met every model row at the four crossings
        (doc/corners.rst), and the model bench at ss, -40 C and 0.735 V met
        every row at commit f6e63e2 (jitter 1.098 ps).
+
+7 Review of the corrector plan and the cost budget
+==================================================
+
+The corrector's plan and the cost budget were read against the
+specification and the landed ring, buffers, quad bench and register block.
+The finding on the cost budget is below. Findings I2 to I5 concern the
+duty-cycle corrector, which is not built yet, and are covered with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - Budgets in Newton iterations do not grow with a deck: corrector
+       cells add 15 to 45% to the core's cost an iteration while its count
+       passes, and a second mode of the quad bench doubles its decks.
+     - high
+     - Each bench's CPU is judged in units of the reference deck
+       tests/cases/cost/reference.sp, timed by .ci/run before and after the
+       benches, against its figure in the run of commit 4c99de8 plus 25%;
+       the whole run within 1.5 times that run's sum. A deck that grew
+       records its figure and reason in a failure note and in
+       doc/data/cost_grown.toml (failures 2.9, 3.19, 4.20 and 9.3).
+     - .ci/run prints each run's units, budget and counts and the whole
+       run's figure, and fails on a run over its budget unless the pending
+       list names it. In the sign-off run of commit 79b698e the whole run
+       took 503.7 units against a budget of 637.9, and every run met its
+       own budget (datasheet, section 12.1).

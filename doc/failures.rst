@@ -380,6 +380,18 @@ note names the sign-off run that the README's results come from.
    power of 31.09 and 20.29 uW, 3.0 and 3.3% above the runs of commit
    e47e716 in 2.7, in 197 and 199 CPU-seconds.
 
+2.9 Divider bench grown by its real load
+   Cause: with fb loaded by its next stages (2.7, Design review, F9), the
+   divider bench took 7.85, 7.49 and 8.61 reference units at tt, ss and
+   ff in the sign-off run of commit 06d1f83 (.ci/run on a clean clone,
+   schematic), against 5.68, 5.34 and 6.09 for commit 4c99de8 in its run
+   of the same day (1.38 to 1.41 times). That is over the 25% that a bench
+   may grow on the baseline. The run's ngspice counts were 57705, 54391 and
+   62058 Newton iterations, with 957 equations in the largest deck. Fix:
+   none to the bench, since the load is the chip's. The figures of that
+   run stand as the bench's base in doc/data/cost_grown.toml, and its
+   budget is 25% above them.
+
 3 PFD, pump and preset
 ======================
 
@@ -813,6 +825,20 @@ note names the sign-off run that the README's results come from.
    then made every pfdcp row at all four crossings, slow_cold included
    (doc/corners.rst).
 
+3.19 pfdcp bench grown by five seeds and the real fb stage
+   Cause: the pump's up and down currents are swept at mismatch seeds 1 to
+   5 on a DC path through the larger pump of 3.16 (Design review, F8), and
+   the static phase error runs with fb from a copy of div_ext's output
+   stage into its real load over whole reference periods (3.17, F5). In
+   the sign-off run of commit 06d1f83 (.ci/run on a clean clone,
+   schematic) the bench took 10.42, 15.06 and 17.19 reference units at tt,
+   ss and ff, and the replica fault's rerun 10.92, 15.58 and 20.35, against
+   5.33, 7.30 and 7.63, and 5.31, 7.08 and 7.14, for commit 4c99de8 (1.95
+   to 2.85 times). The largest deck holds 817 equations. Fix: none to the
+   bench, since every added run judges a row. The figures of that run
+   stand as the base of both in doc/data/cost_grown.toml, with a budget
+   25% above them.
+
 4 Band selection
 ================
 
@@ -1060,6 +1086,15 @@ note names the sign-off run that the README's results come from.
    copies would save nothing: each instance draws its own device offsets,
    and device evaluation takes 91% of a trim's time (ngspice's counters on
    the trim of seed 1 at tt).
+
+4.20 Band detector bench cost with the mismatch copy
+   Cause: the copy's own offset trims of 4.19 took the bench to 25.16,
+   32.39 and 29.03 reference units at tt, ss and ff in the sign-off run of
+   commit 06d1f83 (.ci/run on a clean clone, schematic), against 20.12,
+   24.26 and 23.44 for commit 4c99de8 (1.20 to 1.34 times), over the 25%
+   at tt and ss. Fix: none to the bench, for the reasons given in 4.19. The
+   figures of that run stand as its base in doc/data/cost_grown.toml, with
+   a budget 25% above them, which closes the cost left open in 4.19.
 
 5 Closed loop
 =============
@@ -1412,6 +1447,13 @@ note names the sign-off run that the README's results come from.
    bench, and the whole run 184.3 against 145.5. The budget stays on the
    pending list as not yet met.
 
+   Closed: CPU-minutes moved with the host's load (Design review, H1), and
+   cost is now judged in units of a reference deck timed in the same run.
+   In the sign-off run of commit 06d1f83 (.ci/run on a clean clone) the loop
+   bench took 40.27, 40.13 and 40.28 units at tt, ss and ff, against 40.30,
+   40.13 and 41.09 for commit 4c99de8, within its budget of 25% above
+   them.
+
 5.21 Settling run stalled at ff
    Cause: at ff and N = 19 the settling run on the 70 ps fb pacer stalled at
    346.03 ns in every sign-off run from commit 03f4307 on, 57 ps after
@@ -1432,6 +1474,24 @@ note names the sign-off run that the README's results come from.
    settling runs took 130 and 175 CPU-seconds at N = 19 and 12 with no
    stall, against 248 and 156 in the sign-off run of f420a8f, and the bench
    1108.7 against 1247.2, of which the core cycles took 760.
+
+5.22 make loop passed whatever the lock
+   Cause: in its acquisition mode the loop bench made the lock, drift,
+   release, spur and power figures but not the rows of the core cycles, so
+   signoff sim failed there every time, and the Makefile then returned 0
+   whenever the log held a line lock_error_ps. A run that ended 50 ps off
+   read as success (Design review, H2). Fix: once the settling length is
+   over, the reference steps by 0.1 ns for nine more edges. The counts,
+   the signs and the model's agreement are judged over eight cycles of real
+   lock and the eight after the step, as in the core-cycle run, and lock,
+   drift, spur and power over the 16 cycles before the step. The target
+   exits with signoff's own status, and signoff sim exits 1 on a missed row
+   (the quad bench at tt, duty_cycle missed). make loop at tt (commit
+   da5f750, schematic) met every row: lock error 4.09 and 2.25 ps at
+   N = 19 and 12, drift 0.71 ps, spur -64.2 dBc, power 2.84 mW, lowest
+   vctrl 0.488 vdd, no count or sign error, and the model within 2.67% of
+   the step and 6.05% of the first two corrections. It took 2392
+   CPU-seconds with 978966 Newton iterations.
 
 6 Noise estimate
 ================
@@ -1927,3 +1987,22 @@ note names the sign-off run that the README's results come from.
    logic to 288 flops and 2076 mapped cells, and the flow to 12.9
    CPU-minutes in the sign-off run of commit 03f4307 (16.1 in a design run
    of commit 0a867b6 at a load of about 10).
+
+   Closed: the share and the ceiling were CPU-minutes, which moved 1.3 to
+   2.3 times with the host's load (Design review, H1). The flow is now
+   judged in units of the reference deck against commit 4c99de8's run
+   (9.3).
+
+9.3 Flow: two more router passes with K = 187
+   Cause: in the sign-off run of commit 06d1f83 (.ci/run on a clean clone)
+   the flow bench took 46.09 reference units (518 CPU-seconds) against
+   37.22 (387) for commit 4c99de8, 1.24 times, inside its budget by 1%. The
+   detailed router ran six passes (405, 54, 5, 1, 1 and 0 violations)
+   against four (511, 32, 22 and 0). The logic differs only in K's reset
+   value, 187 against 164 (commit 44c1c2b), which changes the mapped
+   netlist (2580 nets against 2582). Fix: none to the logic, since K follows
+   the loop. The flow's CPU moved by 15% between two sign-off runs of one
+   logic (8.7 and 10.0 CPU-minutes, commits 0e34106 and c38fbe2), far more
+   than 1% of margin, so that run's figure stands as the flow's base in
+   doc/data/cost_grown.toml, with a budget 25% above it.
+
