@@ -12,7 +12,7 @@ import tomllib
 from types import SimpleNamespace
 
 from benches import sim
-from benches.sweeps import FIGURE_LINE, ROOT
+from benches.sweeps import ROOT, printed_figures, simple_table
 
 REFERENCE      = ROOT / "tests" / "cases" / "cost" / "reference.sp"
 MODELS         = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice/7nm_TT.pm"
@@ -25,9 +25,12 @@ WHOLE_MARGIN   = 1.5       # the whole run over its baseline
 COUNT_SPREAD   = 0.05      # the reference's own counts, run to run
 PERIOD_S       = (0.30e-9, 0.37e-9)
 COUNTED        = ("newton_iterations", "accepted_points", "equations_max", "router_iterations", "routed_nets")
+CORNERS        = ["tt", "ss", "ff"]
+COST_HEADER    = ["run", "{commit}, units", "budget", "this run, units", "CPU-seconds", "Newton iterations",
+                  "accepted points", "equations, largest deck", "router iterations", "routed nets"]
 
 
-class CostError(RuntimeError):
+class CostError(ValueError):
     pass
 
 
@@ -81,17 +84,11 @@ def bench_runs(folder):
 
     A run that printed no cpu_s stopped before its end, and raises.
     """
-    folder = pathlib.Path(folder)
-    logs = sorted(folder.rglob("command.log"))
-    if not logs:
+    printed = printed_figures(folder)
+    if not printed:
         raise CostError(f"{folder}: no bench log")
     runs = {}
-    for log in logs:
-        figures = {}
-        for line in log.read_text(errors="replace").splitlines():
-            if match := FIGURE_LINE.match(line):
-                figures[match.group(1)] = float(match.group(2))
-        name = str(log.parent.relative_to(folder))
+    for name, figures in printed.items():
         if not math.isfinite(figures.get("cpu_s", math.nan)):
             raise CostError(f"{name}: the bench printed no cpu_s")
         runs[name] = {key: figures[key] for key in ("cpu_s",) + COUNTED if key in figures}
@@ -126,10 +123,13 @@ def judge(measured, baseline, grown=None):
 
 
 def pending_keys(path=PENDING):
-    keys = set()
+    """Keys of the pending list with their reasons."""
+    keys = {}
     for line in pathlib.Path(path).read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            keys.add(line.split()[0])
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, reason = line.partition(" ")
+        keys[key] = reason.strip()
     return keys
 
 
@@ -152,27 +152,51 @@ def failures(verdict, pending):
 
 # ---------------------------------------------------------------- report
 
-def table(runs, measured, baseline, budgets, seconds):
-    """Text table of each run's CPU, reference units, budget and counts."""
-    header = ["run", "CPU s", "units", "baseline", "budget", "Newton it.", "accepted pts", "equations",
-              "router it.", "routed nets"]
+def run_label(name):
+    """Sort key and table label of a run folder: benches before faults, then by bench and corner."""
+    parts = name.split("/")
+    if len(parts) < 3 or parts[-3] != "spec" or parts[-1] not in CORNERS:
+        raise CostError(f"{name}: not a bench's run folder")
+    bench, corner = parts[-2], parts[-1]
+    fault = parts[1] if parts[0] == "faults" else ""
+    label = f"fault {fault}, {bench} {corner}" if fault else f"{bench} {corner}"
+    return (bool(fault), fault, bench, CORNERS.index(corner)), label
+
+
+def count(value):
+    return "" if value is None else f"{value:.0f}"
+
+
+def whole_count(runs, key):
+    values = [run[key] for run in runs.values() if key in run]
+    if not values:
+        return None
+    # equations and nets are the whole run's largest; the other counts add up
+    return max(values) if key in ("equations_max", "routed_nets") else sum(values)
+
+
+def cost_lines(record):
+    """Header and lines of each run's cost in reference units against its budget, and the whole run."""
+    runs, baseline, budgets = record["runs"], record["baseline"], record["budgets"]
+    grown = record.get("grown", {})
+    header = [cell.format(commit=baseline["commit"]) for cell in COST_HEADER]
     lines = []
-    for name in sorted(runs):
-        run, base, budget = runs[name], baseline.get(name), budgets.get(name)
-        grown = budget is not None and (base is None or abs(budget - base * RUN_MARGIN) > 1e-9)
-        lines.append([name, f"{run['cpu_s']:.0f}", f"{measured[name]:.2f}",
-                      "" if base is None else f"{base:.2f}",
-                      "" if budget is None else f"{budget:.2f}{' grown' if grown else ''}"]
-                     + [f"{run[key]:.0f}" if key in run else "" for key in COUNTED])
-    lines.append(["whole run", f"{sum(run['cpu_s'] for run in runs.values()):.0f}",
-                  f"{sum(measured.values()):.1f}", f"{sum(baseline.values()):.1f}",
-                  f"{sum(baseline.values()) * WHOLE_MARGIN:.1f}"] + [""] * len(COUNTED))
-    widths = [max(len(row[i]) for row in [header] + lines) for i in range(len(header))]
-    text = [f"reference deck {REFERENCE.relative_to(ROOT)}: {seconds:.2f} CPU-seconds a run"]
-    for row in [header] + lines:
-        text.append("  ".join(cell.ljust(width) if i == 0 else cell.rjust(width)
-                              for i, (cell, width) in enumerate(zip(row, widths))))
-    return "\n".join(text)
+    for _, label, name in sorted(run_label(name) + (name,) for name in set(runs) | set(budgets)):
+        base, limit = baseline["units"].get(name), budgets.get(name)
+        budget = ["" if base is None else f"{base:.2f}", "" if limit is None else f"{limit:.2f}"]
+        if name in grown:
+            budget[1] += f" (grown, note {grown[name]['note']})"
+        if name not in runs:
+            lines.append([label] + budget + ["did not run"] + [""] * (1 + len(COUNTED)))
+            continue
+        run = runs[name]
+        lines.append([label] + budget + [f"{run['units']:.2f}", count(run["cpu_s"])]
+                     + [count(run.get(key)) for key in COUNTED])
+    base_sum = sum(baseline["units"].values())
+    lines.append(["whole run", f"{base_sum:.1f}", f"{base_sum * WHOLE_MARGIN:.1f}",
+                  f"{sum(run['units'] for run in runs.values()):.1f}"]
+                 + [count(whole_count(runs, key)) for key in ("cpu_s",) + COUNTED])
+    return header, lines
 
 
 def read_json(path):
@@ -224,10 +248,16 @@ def report(folder, before, after, record, baseline=BASELINE, pending=PENDING, gr
     base = read_baseline(baseline)
     changes = read_grown(grown)
     verdict = judge(measured, base["units"], {name: entry["units"] for name, entry in changes.items()})
-    print(f"cost in reference units, budget {RUN_MARGIN:g} times the baseline of commit {base['commit']} "
-          f"a run, or the figure of a run whose deck grew since, and {WHOLE_MARGIN:g} times the baseline's "
-          f"sum in all")
-    print(table(runs, measured, base["units"], verdict["budgets"], seconds))
+    record_data = {
+        "reference_s": {"before": read_json(before)["cpu_s"], "after": read_json(after)["cpu_s"], "mean": seconds},
+        "runs": {name: dict(runs[name], units=measured[name]) for name in runs},
+        "baseline": base, "budgets": verdict["budgets"], "grown": changes,
+        "whole": list(verdict["whole"]),
+    }
+    print(f"cost in reference units of {REFERENCE.relative_to(ROOT)} ({seconds:.2f} CPU-seconds a run), budget "
+          f"{RUN_MARGIN:g} times the baseline of commit {base['commit']} a run, or the figure of a run whose deck "
+          f"grew since, and {WHOLE_MARGIN:g} times the baseline's sum in all")
+    print(simple_table(*cost_lines(record_data)))
     for name, entry in sorted(changes.items()):
         print(f"grown  {name}: {entry['units']:.2f} units in the run of commit {entry['commit']}, "
               f"Design failures, note {entry['note']}")
@@ -237,12 +267,7 @@ def report(folder, before, after, record, baseline=BASELINE, pending=PENDING, gr
     print(f"cost {'FAIL' if failed else 'met'}: whole run {verdict['whole'][0]:.1f} of {verdict['whole'][1]:.1f} "
           f"units, {len(verdict['over'])} run(s) over budget")
     pathlib.Path(record).parent.mkdir(parents=True, exist_ok=True)
-    pathlib.Path(record).write_text(json.dumps({
-        "reference_s": {"before": read_json(before)["cpu_s"], "after": read_json(after)["cpu_s"], "mean": seconds},
-        "runs": {name: dict(runs[name], units=measured[name]) for name in runs},
-        "baseline": base, "budgets": verdict["budgets"], "grown": changes,
-        "whole": list(verdict["whole"]), "failed": failed,
-    }, indent=1) + "\n")
+    pathlib.Path(record).write_text(json.dumps(dict(record_data, failed=failed), indent=1) + "\n")
     return not failed
 
 

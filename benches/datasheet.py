@@ -9,7 +9,7 @@ import re
 import tomllib
 
 from benches import cost
-from benches.sweeps import FIGURE_LINE, ROOT, read_table, read_values, simple_table
+from benches.sweeps import ROOT, printed_figures, read_table, read_values, simple_table
 
 RUN_FOLDER  = pathlib.Path("build/signoff/qpll")
 RUN_RECORD  = pathlib.Path("build/ci/run.json")
@@ -43,17 +43,6 @@ def source_of(row):
     raise ValueError(f"row {row['name']}: its description names no source")
 
 
-def pending_keys(path=PENDING):
-    """Keys of the pending list with their reasons."""
-    keys = {}
-    for line in pathlib.Path(path).read_text().splitlines():
-        if not line.strip() or line.startswith("#"):
-            continue
-        key, _, reason = line.partition(" ")
-        keys[key] = reason.strip()
-    return keys
-
-
 def worst(row, figures):
     """The figure nearest to failing a row: the largest under a max, the smallest over a min."""
     if not figures:
@@ -65,18 +54,6 @@ def worst(row, figures):
     if "min" in row:
         return min(figures)
     raise ValueError(f"row {row['name']}: no limit")
-
-
-def printed_figures(folder):
-    """Every 'name = number' line that each bench log printed, by its run folder under the run."""
-    printed = {}
-    for log in sorted(pathlib.Path(folder).rglob("command.log")):
-        figures = {}
-        for line in log.read_text(errors="replace").splitlines():
-            if match := FIGURE_LINE.match(line):
-                figures[match.group(1)] = float(match.group(2))
-        printed[str(log.parent.relative_to(folder))] = figures
-    return printed
 
 
 def fault_items(report):
@@ -191,53 +168,11 @@ def result_lines(data, locked, pending):
     return lines
 
 
-def run_label(name):
-    """Sort key and table label of a run folder: benches before faults, then by bench and corner."""
-    parts = name.split("/")
-    if len(parts) < 3 or parts[-3] != "spec" or parts[-1] not in CORNERS:
-        raise ValueError(f"{name}: not a bench's run folder")
-    bench, corner = parts[-2], parts[-1]
-    fault = parts[1] if parts[0] == "faults" else ""
-    label = f"fault {fault}, {bench} {corner}" if fault else f"{bench} {corner}"
-    return (bool(fault), fault, bench, CORNERS.index(corner)), label
-
-
-def count(value):
-    return "" if value is None else f"{value:.0f}"
-
-
-def whole_count(runs, key):
-    values = [run[key] for run in runs.values() if key in run]
-    if not values:
-        return None
-    # equations and nets are the whole run's largest; the other counts add up
-    return max(values) if key in ("equations_max", "routed_nets") else sum(values)
-
-
 def cost_table(data):
-    """Header and lines of each run's cost in reference units against its baseline, and the whole run."""
+    """Header and lines of each run's cost in reference units against its budget, and the whole run."""
     if "cost" not in data:
         raise ValueError("the run data holds no cost record; collect the run again")
-    runs, baseline, budgets = data["cost"]["runs"], data["cost"]["baseline"], data["cost"]["budgets"]
-    grown = data["cost"].get("grown", {})
-    header = [cell.format(commit=baseline["commit"]) for cell in COST_HEADER]
-    lines = []
-    for _, label, name in sorted(run_label(name) + (name,) for name in set(runs) | set(budgets)):
-        base, limit = baseline["units"].get(name), budgets.get(name)
-        budget = ["" if base is None else f"{base:.2f}", "" if limit is None else f"{limit:.2f}"]
-        if name in grown:
-            budget[1] += f" (grown, note {grown[name]['note']})"
-        if name not in runs:
-            lines.append([label] + budget + ["did not run"] + [""] * (1 + len(cost.COUNTED)))
-            continue
-        run = runs[name]
-        lines.append([label] + budget + [f"{run['units']:.2f}", count(run["cpu_s"])]
-                     + [count(run.get(key)) for key in cost.COUNTED])
-    base_sum = sum(baseline["units"].values())
-    lines.append(["whole run", f"{base_sum:.1f}", f"{base_sum * cost.WHOLE_MARGIN:.1f}",
-                  f"{sum(run['units'] for run in runs.values()):.1f}"]
-                 + [count(whole_count(runs, key)) for key in ("cpu_s",) + cost.COUNTED])
-    return header, lines
+    return cost.cost_lines(data["cost"])
 
 
 def start_lines(data):
@@ -310,8 +245,6 @@ def run_sentence(data):
 # ---------------------------------------------------------------- documents
 
 RESULT_HEADER = ["row", "limit", "tt", "ss", "ff", "bench, source", "status"]
-COST_HEADER   = ["run", "{commit}, units", "budget", "this run, units", "CPU-seconds", "Newton iterations",
-                 "accepted points", "equations, largest deck", "router iterations", "routed nets"]
 FAULT_HEADER  = ["fault", "check", "signoff says"]
 QUAD_OUTPUTS  = ("clk0", "clk90", "clk180", "clk270")
 QUAD_HEADER   = ["corner", "spacing error, deg", "systematic, deg"] + [f"duty {name}, %" for name in QUAD_OUTPUTS]
@@ -343,7 +276,7 @@ def splice(text, name, body, comment):
 def report(data_file=DATA_FILE, datasheet=ROOT / "doc" / "datasheet.rst", readme=ROOT / "README.md",
            pending_file=PENDING):
     data = json.loads(pathlib.Path(data_file).read_text())
-    pending = pending_keys(pending_file)
+    pending = cost.pending_keys(pending_file)
     tables = sections(data, pending)
     sentence = run_sentence(data)
 

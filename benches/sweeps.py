@@ -121,18 +121,25 @@ def read_table(path):
     return entries
 
 
+def log_figures(log):
+    """Every 'name = number' line of one bench log."""
+    figures = {}
+    for line in pathlib.Path(log).read_text(errors="replace").splitlines():
+        if match := FIGURE_LINE.match(line):
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
 def read_figures(folder, bench):
     """Every 'name = number' line each bench log printed, with cpu_s, by log."""
     logs = sorted(glob.glob(str(folder / "spec" / bench / "**" / "command.log"), recursive=True))
-    found = {}
-    for log in logs:
-        figures = {}
-        for line in pathlib.Path(log).read_text(errors="replace").splitlines():
-            match = FIGURE_LINE.match(line)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-        found[str(pathlib.Path(log).relative_to(folder))] = figures
-    return found
+    return {str(pathlib.Path(log).relative_to(folder)): log_figures(log) for log in logs}
+
+
+def printed_figures(folder):
+    """Every 'name = number' line that each bench log printed, by its run folder under the run."""
+    return {str(log.parent.relative_to(folder)): log_figures(log)
+            for log in sorted(pathlib.Path(folder).rglob("command.log"))}
 
 
 def collect(folder, bench, rows, absent=()):
