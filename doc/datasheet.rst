@@ -578,8 +578,9 @@ and ngspice's counts summed over its runs (``rusage all`` at the end of
 each deck's control block). The flow prints its detailed router's passes
 and routed nets. CPU-seconds move 1.3 to 2.3 times with the host's load, so
 .ci/run also times the fixed reference deck tests/cases/cost/reference.sp
-(a 31-stage ring of kit inverters at fanout two, 6 ns at 1 ps steps, about
-10.5 CPU-seconds) three times before the benches and three times after
+(a 31-stage ring of kit inverters at fanout two, 6 ns at 1 ps steps, 10.3
+to 11.8 CPU-seconds a run in the sign-off runs of commits 79b698e and
+b311ee0) three times before the benches and three times after
 them. A run's cost is its CPU over the mean of the two timings, in
 reference units. Its budget is 25% above its figure in the sign-off run of
 commit 4c99de8, measured the same way on the same host
@@ -587,7 +588,8 @@ commit 4c99de8, measured the same way on the same host
 baseline``). A run whose deck or circuit grew since stands on its own
 figure in a named run, with the reason in a design failure note
 (doc/data/cost_grown.toml). The whole run must stay within 1.5 times the
-4c99de8 run's sum, which keeps a 2-core CI run near an hour. A run over its
+4c99de8 run's sum, which the plan sets to keep a 2-core CI run near an hour
+(no run was made on 2 cores here). A run over its
 budget fails CI unless the pending list names it. The planted faults rerun
 their rows after the benches and are listed as runs of their own.
 

@@ -1491,7 +1491,8 @@ note names the sign-off run that the README's results come from.
    N = 19 and 12, drift 0.71 ps, spur -64.2 dBc, power 2.84 mW, lowest
    vctrl 0.488 vdd, no count or sign error, and the model within 2.67% of
    the step and 6.05% of the first two corrections. It took 2392
-   CPU-seconds with 978966 Newton iterations.
+   CPU-seconds with 978966 Newton iterations, while whole sign-off runs
+   shared the 8-core host.
 
 6 Noise estimate
 ================
@@ -1995,8 +1996,9 @@ note names the sign-off run that the README's results come from.
 
 9.3 Flow: two more router passes with K = 187
    Cause: in the sign-off run of commit 06d1f83 (.ci/run on a clean clone)
-   the flow bench took 46.09 reference units (518 CPU-seconds) against
-   37.22 (387) for commit 4c99de8, 1.24 times, inside its budget by 1%. The
+   the flow bench took 46.09 reference units (518 CPU-seconds, with that
+   run's other benches on the 8-core host) against 37.22 (387, with make
+   loop and a second flow run on the host as well) for commit 4c99de8, 1.24 times, inside its budget by 1%. The
    detailed router ran six passes (405, 54, 5, 1, 1 and 0 violations)
    against four (511, 32, 22 and 0). The logic differs only in K's reset
    value, 187 against 164 (commit 44c1c2b), which changes the mapped

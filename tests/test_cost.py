@@ -173,3 +173,43 @@ def test_report_passes_a_grown_run_and_names_its_note(tmp_path, capsys):
     out = capsys.readouterr().out
     assert f"grown  {FAULT}: 8.50 units in the run of commit def5678, Design failures, note 3.20" in out
     assert json.loads(record.read_text())["budgets"][FAULT] == pytest.approx(10.625)
+
+
+# ---------------------------------------------------------------- timing the reference deck
+
+def stand_in_runs(monkeypatch, seconds, iterations, period=0.335e-9):
+    """reference_run on stand-in ngspice runs taking the given CPU-seconds and iterations in turn."""
+    clock, calls = [0.0], []
+    log = (CASES.parent / "sim" / "rusage.log").read_text()
+
+    def run(corner, name, text, expect=()):
+        clock[0] += seconds[len(calls)]
+        counted = log.replace("Total iterations = 17774", f"Total iterations = {iterations[len(calls)]}")
+        calls.append(name)
+        return cost.sim.Result(name, counted, {"period": period}, corner.workdir / name)
+
+    monkeypatch.setattr(cost.sim, "run", run)
+    monkeypatch.setattr(cost.sim, "children_cpu_s", lambda: clock[0])
+    return calls
+
+
+def test_reference_timing_is_the_mean_of_its_runs(monkeypatch, tmp_path):
+    calls = stand_in_runs(monkeypatch, [9.0, 12.0, 10.5], [17774] * 3)
+    timing = cost.time_reference(tmp_path, 3)
+    assert calls == ["reference_0", "reference_1", "reference_2"]
+    assert timing["runs"] == [9.0, 12.0, 10.5] and timing["cpu_s"] == pytest.approx(10.5)
+    assert (timing["iterations"], timing["points"], timing["equations"]) == (17774, 5024, 28)
+
+
+@pytest.mark.parametrize("iterations", [[17774, 19000], [19000, 17774]])
+def test_reference_whose_counts_move_fails(monkeypatch, tmp_path, iterations):
+    stand_in_runs(monkeypatch, [10.0, 10.0], iterations)
+    with pytest.raises(cost.CostError, match="moved"):
+        cost.time_reference(tmp_path, 2)
+
+
+@pytest.mark.parametrize("period", [0.67e-9, 0.17e-9])
+def test_reference_ring_at_another_period_fails(monkeypatch, tmp_path, period):
+    stand_in_runs(monkeypatch, [10.0], [17774], period)
+    with pytest.raises(cost.CostError, match="ring ran"):
+        cost.time_reference(tmp_path, 1)
