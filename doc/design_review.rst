@@ -697,3 +697,25 @@ duty-cycle corrector, which is not built yet, and are covered with it.
        list names it. In the sign-off run of commit 79b698e the whole run
        took 503.7 units against a budget of 637.9, and every run met its
        own budget (datasheet, section 12.1).
+
+8 Calibration over temperature
+==============================
+
+The finding below concerns use after a calibration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - Band and code are not tracked. Calibrated at ff and -40 C, the loop
+       lost lock at 110 C.
+     - medium
+     - Datasheet section 4.1 calls for a recalibration after a large
+       temperature change.
+     - No bench. None moves temperature after calibration.

@@ -44,8 +44,10 @@ falling edge once a sample of fb taken by ref flips, so the first PFD event
 sees fb one to two slip steps from ref. Lock is declared when the count
 difference over four 32-cycle windows is zero. A second loss of lock before
 lock has held 8192 cycles ends in cal_fail, so a loop a little off frequency
-cannot cycle through lock and loss. rtl/README.md holds the logic's ports,
-steps, failure causes and registers.
+cannot cycle through lock and loss. Band and code are not tracked after
+calibration, so a large temperature change calls for a recalibration
+(datasheet, section 4.1). rtl/README.md holds the logic's ports, steps,
+failure causes and registers.
 
 ## Results
 
