@@ -182,9 +182,10 @@ and are not tracked. A calibration at -40 C fails to hold lock once the die
 reaches 110 C at the fast corner, because the bands picked for 3.0 and
 4.75 GHz can no longer reach them. A calibration at 110 C at the slow corner
 leaves the lock point far below the control window (0.35 to 0.65 vdd) at
--40 C. After a large temperature change, recalibrate with CONTROL bit 0, or
-set CONTROL bit 1 so that the loss of lock starts a recalibration. The
-outputs are not locked while it runs.
+-40 C. Both cases come from schematic runs of the ring with its band bank,
+made outside the project's benches. After a large temperature change,
+recalibrate with CONTROL bit 0, or set CONTROL bit 1 so that the loss of
+lock starts a recalibration. The outputs are not locked while it runs.
 
 4.2 Failure codes
 -----------------

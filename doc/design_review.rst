@@ -713,9 +713,9 @@ The finding below concerns use after a calibration.
      - Fix
      - Covered by
    * - J1
-     - Band and code are not tracked. Calibrated at ff and -40 C, the loop
-       lost lock at 110 C.
+     - Calibrated at ff and -40 C, its bands reached neither 3.0 nor 4.75
+       GHz at 110 C (schematic, outside the benches).
      - medium
-     - Datasheet section 4.1 calls for a recalibration after a large
-       temperature change.
-     - No bench. None moves temperature after calibration.
+     - Datasheet section 4.1 says to recalibrate after a large temperature
+       change.
+     - No bench moves temperature after calibration.
